@@ -1,0 +1,17 @@
+* aged-sense arc run @RUN@: @CELL@ at corner @CORNER@
+.lib "@MODELS@" @SECTION@
+.include "@NETLIST@"
+.temp @TEMP@
+.options reltol=@RELTOL@
+
+Vpower vpower 0 @VDD@
+Vground vground 0 0
+@SOURCES@
+Xcell @PINS@ @CELL@
+Cload @OUTPUT@ 0 @LOAD@
+
+.control
+set num_threads=1
+@POINTS@
+.endc
+.end

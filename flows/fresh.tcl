@@ -1,0 +1,18 @@
+# Fresh tt library of the cell set
+#
+#   tclsh flows/fresh.tcl ?JOBS?
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require aged_sense
+cd $root
+
+set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : [aged_sense::default_jobs]}]
+source [file join $root flows cells.tcl]
+
+foreach cell $cells {
+    define_cell $cell -netlist cells/$cell.spice -mirror
+    discover_arcs $cell
+}
+char_cell $cells -corner tt -jobs $jobs
+write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib

@@ -1,0 +1,12 @@
+# aged-sense: transistor-level characterisation of fresh and NBTI-aged cells
+
+namespace eval ::aged_sense {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {kit netlist switch table deck measure char liberty commands} {
+    source [file join $::aged_sense::home $part.tcl]
+}
+
+namespace import ::aged_sense::*
+package provide aged_sense 0.1

@@ -1,0 +1,406 @@
+# Characterisation of one cell at one corner: table runs, refinement probes, pin capacitance
+
+namespace eval ::aged_sense::char {
+    variable limits {
+        passes 2
+        axis_points 10
+        probe_share 0.025
+        probe_floor 0.001
+        convergence_share 0.005
+        convergence_floor 0.0002
+    }
+}
+
+proc ::aged_sense::char::limit {name} {
+    variable limits
+    return [dict get $limits $name]
+}
+
+# Every table of a cell: one per arc, side state and output edge
+
+proc ::aged_sense::char::table_specs {arcs} {
+    set specs {}
+    foreach arc $arcs {
+        foreach state [dict get $arc states] {
+            foreach edge [dict get $state edges] {
+                lassign $edge inputEdge outputEdge
+                lappend specs [dict create key [::aged_sense::switch::table_key $arc $state $outputEdge] \
+                    pin [dict get $arc pin] side [dict get $state side] \
+                    input_edge $inputEdge output_edge $outputEdge]
+            }
+        }
+    }
+    return $specs
+}
+
+proc ::aged_sense::char::point_key {slew load} {
+    return [format "%.6g %.6g" $slew $load]
+}
+
+# Points of the grid that a table has not been run at, in rows of rising load
+
+proc ::aged_sense::char::missing_points {spec measured slews loads} {
+    set key [dict get $spec key]
+    set points {}
+    foreach slew $slews {
+        set previous ""
+        foreach load $loads {
+            set here [point_key $slew $load]
+            if {[dict exists $measured $key $here]} {
+                set previous [dict get $measured $key $here transition]
+                continue
+            }
+            if {$previous eq ""} {
+                set bound ramp
+            } elseif {$previous eq "chain"} {
+                set bound chain
+            } else {
+                set bound $previous
+            }
+            lappend points [dict merge $spec [dict create slew $slew load $load bound $bound]]
+            set previous chain
+        }
+    }
+    return $points
+}
+
+# Write a run folder holding the given points; returns {folder ids}
+
+proc ::aged_sense::char::arc_run {record corner netlist folder run points} {
+    set lines {}
+    set ids {}
+    set serial 0
+    foreach point $points {
+        set id p[incr serial]
+        dict set point id $id
+        lappend ids $id $point
+        lappend lines {*}[::aged_sense::measure::arc_point $record $point] ""
+    }
+    set text [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record $corner $netlist $run \
+        [list @POINTS@ [join $lines \n] @LOAD@ 1f]]]
+    ::aged_sense::deck::prepare $folder $text
+    return [list $folder $ids]
+}
+
+proc ::aged_sense::char::read_arc_run {run record} {
+    lassign $run folder ids
+    set values [::aged_sense::measure::read_log [file join $folder run.log]]
+    set derate [dict get [::aged_sense::kit::header_facts] slew_derate_from_library]
+    set results {}
+    foreach {id point} $ids {
+        set what "[dict get $record name] [dict get $point pin] [::aged_sense::switch::vector_text [dict get $point side]] [dict get $point output_edge]"
+        if {[catch {
+            set delay [::aged_sense::measure::value $values d_$id $folder "delay of $what"]
+            set transition [::aged_sense::measure::value $values t_$id $folder "transition of $what"]
+        } message]} {
+            error "arc $what is void: $message"
+        }
+        if {$transition <= 0} {
+            error "arc $what is void: transition $transition is not positive in [file join $folder deck.sp]"
+        }
+        dict set point delay [expr {$delay * 1e9}]
+        dict set point transition [expr {$transition * $derate * 1e9}]
+        lappend results $point
+    }
+    return $results
+}
+
+proc ::aged_sense::char::store {measuredVar results} {
+    upvar 1 $measuredVar measured
+    foreach point $results {
+        dict set measured [dict get $point key] [point_key [dict get $point slew] [dict get $point load]] \
+            [dict create delay [dict get $point delay] transition [dict get $point transition]]
+    }
+}
+
+proc ::aged_sense::char::grid_table {measured key slews loads field} {
+    set rows {}
+    foreach slew $slews {
+        set row {}
+        foreach load $loads {
+            lappend row [dict get $measured $key [point_key $slew $load] $field]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# The slowest table for each output edge: the greatest mean delay over the grid
+
+proc ::aged_sense::char::slowest {specs measured slews loads} {
+    set best [dict create]
+    foreach spec $specs {
+        set edge [dict get $spec output_edge]
+        set sum 0.0
+        set count 0
+        foreach row [grid_table $measured [dict get $spec key] $slews $loads delay] {
+            foreach value $row {
+                set sum [expr {$sum + $value}]
+                incr count
+            }
+        }
+        set mean [expr {$sum / $count}]
+        if {![dict exists $best $edge] || $mean > [dict get $best $edge mean]} {
+            dict set best $edge [dict create spec $spec mean $mean]
+        }
+    }
+    set chosen {}
+    foreach edge [lsort [dict keys $best]] {
+        lappend chosen [dict get $best $edge spec]
+    }
+    return $chosen
+}
+
+# Probe points: each interval's geometric midpoint along the first, middle and last line of the other axis
+
+proc ::aged_sense::char::probe_points {specs measured slews loads} {
+    set points {}
+    set lines1 [lsort -unique -real [list [lindex $loads 0] [lindex $loads [expr {[llength $loads] / 2}]] [lindex $loads end]]]
+    set lines2 [lsort -unique -real [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end]]]
+    foreach spec $specs {
+        set key [dict get $spec key]
+        set transitions [grid_table $measured $key $slews $loads transition]
+        for {set k 0} {$k < [llength $slews] - 1} {incr k} {
+            set slew [expr {sqrt([lindex $slews $k] * [lindex $slews [expr {$k + 1}]])}]
+            foreach load $lines1 {
+                lappend points [dict merge $spec [dict create slew $slew load $load axis slew interval $k \
+                    bound [lighter_bound $slews $loads $transitions $slew $load]]]
+            }
+        }
+        for {set k 0} {$k < [llength $loads] - 1} {incr k} {
+            set load [expr {sqrt([lindex $loads $k] * [lindex $loads [expr {$k + 1}]])}]
+            foreach slew $lines2 {
+                lappend points [dict merge $spec [dict create slew $slew load $load axis load interval $k \
+                    bound [lighter_bound $slews $loads $transitions $slew $load]]]
+            }
+        }
+    }
+    return $points
+}
+
+# Output transition at the next lighter grid load, from the table, bounds the step of a lone point
+
+proc ::aged_sense::char::lighter_bound {slews loads transitions slew load} {
+    set lighter ""
+    foreach candidate $loads {
+        if {$candidate < $load * (1 - 1e-9)} {
+            set lighter $candidate
+        }
+    }
+    if {$lighter eq ""} {
+        return ramp
+    }
+    return [::aged_sense::table::lookup $slews $loads $transitions $slew $lighter]
+}
+
+# Compare probes with the tables; returns the report and the midpoints to add to each axis
+
+proc ::aged_sense::char::judge_probes {results measured slews loads} {
+    set share [limit probe_share]
+    set floor [limit probe_floor]
+    set report {}
+    set worst [dict create slew {} load {}]
+    foreach point $results {
+        set key [dict get $point key]
+        set excess 0.0
+        set entry [dict create key $key slew [dict get $point slew] load [dict get $point load] axis [dict get $point axis]]
+        foreach field {delay transition} {
+            set table [::aged_sense::table::lookup $slews $loads [grid_table $measured $key $slews $loads $field] \
+                [dict get $point slew] [dict get $point load]]
+            set run [dict get $point $field]
+            set allowed [expr {max($share * abs($run), $floor)}]
+            set excess [expr {max($excess, abs($table - $run) / $allowed)}]
+            dict set entry ${field}_table $table
+            dict set entry ${field}_run $run
+        }
+        dict set entry excess $excess
+        lappend report $entry
+        if {$excess > 1.0} {
+            set axis [dict get $point axis]
+            set interval [dict get $point interval]
+            if {![dict exists $worst $axis $interval] || [dict get $worst $axis $interval] < $excess} {
+                dict set worst $axis $interval $excess
+            }
+        }
+    }
+    set additions [dict create]
+    foreach axis {slew load} values [list $slews $loads] {
+        set room [expr {[limit axis_points] - [llength $values]}]
+        set ranked [lsort -stride 2 -index 1 -real -decreasing [dict get $worst $axis]]
+        set added {}
+        foreach {interval excess} $ranked {
+            if {[llength $added] >= $room} {
+                break
+            }
+            lappend added [format %.4g [expr {sqrt([lindex $values $interval] * [lindex $values [expr {$interval + 1}]])}]]
+        }
+        dict set additions $axis $added
+    }
+    return [list $report $additions]
+}
+
+# Pin capacitance: charge over swing, rising and falling, in every side state
+
+proc ::aged_sense::char::pincap_run {record corner netlist folder slew load} {
+    set lines {}
+    set ids {}
+    set serial 0
+    foreach pin [dict get $record inputs] {
+        set others [lsearch -all -inline -not -exact [dict get $record inputs] $pin]
+        foreach side [::aged_sense::switch::vectors $others] {
+            foreach edge {rise fall} {
+                set id p[incr serial]
+                set point [dict create id $id pin $pin side $side edge $edge slew $slew load $load]
+                lappend ids $id $point
+                lappend lines {*}[::aged_sense::measure::pincap_point $record $point] ""
+            }
+        }
+    }
+    set text [::aged_sense::deck::fill pincap.sp [::aged_sense::deck::cell_mapping $record $corner $netlist pincap \
+        [list @POINTS@ [join $lines \n] @LOAD@ 1f]]]
+    ::aged_sense::deck::prepare $folder $text
+    return [list $folder $ids]
+}
+
+proc ::aged_sense::char::read_pincap_run {run record} {
+    lassign $run folder ids
+    set values [::aged_sense::measure::read_log [file join $folder run.log]]
+    set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    set result [dict create]
+    foreach {id point} $ids {
+        set pin [dict get $point pin]
+        set edge [dict get $point edge]
+        set charge [::aged_sense::measure::value $values q_$id $folder "charge on $pin, $edge"]
+        set capacitance [expr {abs($charge) / $vdd * 1e12}]
+        if {![dict exists $result $pin $edge] || $capacitance > [dict get $result $pin $edge]} {
+            dict set result $pin $edge $capacitance
+            dict set result $pin ${edge}_state [::aged_sense::switch::vector_text [dict get $point side]]
+        }
+    }
+    return $result
+}
+
+# The whole characterisation of one cell; runs inside a coroutine of the pool
+
+proc ::aged_sense::char::cell {name corner} {
+    set record [::aged_sense::cell_record $name]
+    set arcs [dict get [::aged_sense::arc_record $name] arcs]
+    set netlist [::aged_sense::build_path netlist $corner $name.spice]
+    if {![file readable $netlist]} {
+        error "char_cell $name: netlist of corner $corner not found: $netlist"
+    }
+    set base [::aged_sense::build_path runs $corner $name]
+    lassign [::aged_sense::kit::cell_axes $name] slews loads
+    set specs [table_specs $arcs]
+    set measured [dict create]
+    set runs {}
+    set refinement {}
+
+    # First pass, with the pin capacitance beside it
+    set points {}
+    foreach spec $specs {
+        lappend points {*}[missing_points $spec $measured $slews $loads]
+    }
+    set tableRun [arc_run $record $corner $netlist [file join $base pass1] pass1 $points]
+    set capRun [pincap_run $record $corner $netlist [file join $base pincap] \
+        [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads 0]]
+    set started [clock milliseconds]
+    ::aged_sense::deck::submit [list [lindex $tableRun 0] [lindex $capRun 0]]
+    lappend runs [run_entry $tableRun $started] [run_entry $capRun $started]
+    store measured [read_arc_run $tableRun $record]
+    set pincap [read_pincap_run $capRun $record]
+
+    for {set pass 1} {$pass <= [limit passes]} {incr pass} {
+        set probes [probe_points [slowest $specs $measured $slews $loads] $measured $slews $loads]
+        set probeRun [arc_run $record $corner $netlist [file join $base probe$pass] probe$pass $probes]
+        set started [clock milliseconds]
+        ::aged_sense::deck::submit [list [lindex $probeRun 0]]
+        lappend runs [run_entry $probeRun $started]
+        lassign [judge_probes [read_arc_run $probeRun $record] $measured $slews $loads] report additions
+        lappend refinement [dict create pass $pass probes $report \
+            added_slews [dict get $additions slew] added_loads [dict get $additions load]]
+        if {[llength [dict get $additions slew]] == 0 && [llength [dict get $additions load]] == 0} {
+            break
+        }
+        set slews [lsort -real [concat $slews [dict get $additions slew]]]
+        set loads [lsort -real [concat $loads [dict get $additions load]]]
+        set points {}
+        foreach spec $specs {
+            lappend points {*}[missing_points $spec $measured $slews $loads]
+        }
+        set run pass[expr {$pass + 1}]
+        set tableRun [arc_run $record $corner $netlist [file join $base $run] $run $points]
+        set started [clock milliseconds]
+        ::aged_sense::deck::submit [list [lindex $tableRun 0]]
+        lappend runs [run_entry $tableRun $started]
+        store measured [read_arc_run $tableRun $record]
+    }
+
+    set tables [dict create]
+    foreach spec $specs {
+        set key [dict get $spec key]
+        dict set tables $key [dict create \
+            delay [grid_table $measured $key $slews $loads delay] \
+            transition [grid_table $measured $key $slews $loads transition]]
+    }
+    set result [dict create cell $name corner $corner netlist $netlist \
+        settings [dict create reltol [::aged_sense::deck::setting reltol] step_share [::aged_sense::deck::setting step_share]] \
+        slews $slews loads $loads tables $tables pincap $pincap refinement $refinement runs $runs]
+    ::aged_sense::write_dict [::aged_sense::build_path meas $corner $name.tcl] \
+        "measured tables of $name at corner $corner, written by char_cell from the runs under $base" $result
+    return $name
+}
+
+proc ::aged_sense::char::run_entry {run started} {
+    lassign $run folder ids
+    return [dict create folder $folder points [expr {[llength $ids] / 2}] \
+        seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# A move of the halved settings is small enough below 0.2 ps or 0.5% of the value, whichever is larger
+
+proc ::aged_sense::char::converged {move value} {
+    return [expr {abs($move) < max([limit convergence_floor], [limit convergence_share] * abs($value))}]
+}
+
+# Convergence test: every table's rows at the first and last slew, run with the
+# settings and with step share and reltol halved; returns one move per corner point
+
+proc ::aged_sense::char::convergence {name corner} {
+    set record [::aged_sense::cell_record $name]
+    set arcs [dict get [::aged_sense::arc_record $name] arcs]
+    set netlist [::aged_sense::build_path netlist $corner $name.spice]
+    lassign [::aged_sense::kit::cell_axes $name] slews loads
+    set rows [list [lindex $slews 0] [lindex $slews end]]
+    set corners [list [lindex $loads 0] [lindex $loads end]]
+    set points {}
+    foreach spec [table_specs $arcs] {
+        lappend points {*}[missing_points $spec {} $rows $loads]
+    }
+    set base [::aged_sense::build_path runs $corner $name]
+    set saved $::aged_sense::deck::settings
+    set runs {}
+    foreach label {chosen halved} {
+        if {$label eq "halved"} {
+            dict set ::aged_sense::deck::settings reltol [expr {[dict get $saved reltol] / 2.0}]
+            dict set ::aged_sense::deck::settings step_share [expr {[dict get $saved step_share] / 2.0}]
+        }
+        lappend runs [arc_run $record $corner $netlist [file join $base convergence_$label] convergence_$label $points]
+        set ::aged_sense::deck::settings $saved
+    }
+    ::aged_sense::deck::submit [lmap run $runs {lindex $run 0}]
+    set chosen [read_arc_run [lindex $runs 0] $record]
+    set halved [read_arc_run [lindex $runs 1] $record]
+    set moves {}
+    foreach a $chosen b $halved {
+        if {[lsearch -real -exact $corners [dict get $a load]] < 0} {
+            continue
+        }
+        foreach field {delay transition} {
+            lappend moves [dict create key [dict get $a key] slew [dict get $a slew] load [dict get $a load] \
+                field $field chosen [dict get $a $field] halved [dict get $b $field] \
+                move [expr {abs([dict get $a $field] - [dict get $b $field])}]]
+        }
+    }
+    return $moves
+}

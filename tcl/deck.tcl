@@ -1,0 +1,211 @@
+# Deck templates, simulator settings and the run pool
+
+namespace eval ::aged_sense::deck {
+    # Chosen by the convergence test at the four grid corners (see doc/method.rst)
+    variable settings {
+        reltol 1e-3
+        step_share 0.0025
+        start 10e-12
+        stop 20e-9
+        settle 0.01
+    }
+    variable templates [file join [file dirname [file dirname [file normalize [info script]]]] decks]
+    variable queue {}
+    variable running 0
+    variable jobs 1
+    variable wake 0
+}
+
+proc ::aged_sense::deck::setting {name} {
+    variable settings
+    return [dict get $settings $name]
+}
+
+proc ::aged_sense::deck::template {name} {
+    variable templates
+    set file [file join $templates $name]
+    if {![file readable $file]} {
+        error "deck template not found: $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::aged_sense::deck::fill {name mapping} {
+    set text [string map $mapping [template $name]]
+    if {[regexp {@[A-Z_]+@} $text placeholder]} {
+        error "deck $name: placeholder $placeholder is not filled"
+    }
+    return $text
+}
+
+proc ::aged_sense::deck::number {value} {
+    return [format %.6g $value]
+}
+
+# The parts common to every cell deck: models, supplies, sources and the instance
+
+proc ::aged_sense::deck::cell_mapping {record corner netlist run overrides} {
+    set header [::aged_sense::kit::header_facts]
+    set vdd [dict get $header vdd]
+    set sources {}
+    foreach pin [dict get $record inputs] {
+        set net [string tolower $pin]
+        lappend sources "V$net $net 0 PULSE(0 0 [number [setting start]] 1p 1p 1 2)"
+    }
+    set pins {}
+    foreach port [dict get $record ports] {
+        if {$port eq [::aged_sense::kit::get power] || $port eq [::aged_sense::kit::get nwell]} {
+            lappend pins vpower
+        } elseif {$port eq [::aged_sense::kit::get ground] || $port eq [::aged_sense::kit::get pwell]} {
+            lappend pins vground
+        } else {
+            lappend pins [string tolower $port]
+        }
+    }
+    set mapping [list \
+        @RUN@ $run @CELL@ [dict get $record name] @CORNER@ $corner \
+        @MODELS@ [::aged_sense::kit::path models] @SECTION@ [::aged_sense::kit::get section] \
+        @NETLIST@ [file normalize $netlist] @TEMP@ [number [dict get $header temperature]] \
+        @RELTOL@ [number [setting reltol]] @VDD@ [number $vdd] \
+        @SOURCES@ [join $sources \n] @PINS@ [join $pins " "] \
+        @OUTPUT@ [string tolower [lindex [dict get $record outputs] 0]]]
+    return [concat $mapping $overrides]
+}
+
+# Control lines setting every input: the switching pin ramps, the others sit at their side state
+
+proc ::aged_sense::deck::drive {record pin edge side ramp} {
+    set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    set lines {}
+    foreach input [dict get $record inputs] {
+        if {$input eq $pin} {
+            lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+        } else {
+            set from [expr {[dict get $side $input] ? $vdd : 0}]
+            set to $from
+        }
+        set net [string tolower $input]
+        lappend lines "alter @v$net\[pulse\] = \[ [number $from] [number $to] [number [setting start]] [number $ramp] [number $ramp] 1 2 \]"
+    }
+    return $lines
+}
+
+# Run pool
+#
+# A caller inside a coroutine hands over a list of runs and yields; it is resumed
+# with the run folders once every one of them has ended.
+
+proc ::aged_sense::deck::configure {count} {
+    variable jobs
+    if {![string is integer -strict $count] || $count < 1} {
+        error "-jobs must be a whole number of at least 1, not '$count'"
+    }
+    set jobs $count
+}
+
+proc ::aged_sense::deck::prepare {folder deckText} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel $deckText
+    close $channel
+    return $folder
+}
+
+proc ::aged_sense::deck::submit {folders} {
+    variable queue
+    set caller [info coroutine]
+    if {$caller eq ""} {
+        error "deck::submit runs inside a coroutine"
+    }
+    set batch [dict create caller $caller left [llength $folders] folders $folders failed {}]
+    set id [incr ::aged_sense::deck::batches]
+    set ::aged_sense::deck::batch($id) $batch
+    foreach folder $folders {
+        lappend queue [list $id $folder]
+    }
+    after 0 [namespace current]::start
+    set failed [yield]
+    if {[llength $failed] > 0} {
+        error "ngspice failed in [join $failed ", "]"
+    }
+    return $folders
+}
+
+proc ::aged_sense::deck::start {} {
+    variable queue
+    variable running
+    variable jobs
+    global env
+    set env(OMP_NUM_THREADS) 1
+    while {$running < $jobs && [llength $queue] > 0} {
+        set queue [lassign $queue entry]
+        lassign $entry id folder
+        set log [open [file join $folder run.log] w]
+        set pipe [open |[list ngspice -b [file join $folder deck.sp] 2>@1] r]
+        fconfigure $pipe -blocking 0 -translation binary
+        fileevent $pipe readable [list [namespace current]::collect $pipe $log $id $folder]
+        incr running
+    }
+}
+
+proc ::aged_sense::deck::collect {pipe log id folder} {
+    variable running
+    variable wake
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    close $log
+    incr running -1
+    upvar #0 ::aged_sense::deck::batch($id) batch
+    if {$status} {
+        dict lappend batch failed "$folder ($message)"
+    }
+    dict incr batch left -1
+    if {[dict get $batch left] == 0} {
+        set caller [dict get $batch caller]
+        set failed [dict get $batch failed]
+        unset batch
+        after 0 [list $caller $failed]
+    }
+    start
+    incr wake
+}
+
+# Runs each body as a coroutine and waits until all have ended; returns {name error ...}
+
+proc ::aged_sense::deck::run_all {bodies} {
+    variable wake
+    variable live
+    variable outcomes
+    set live [dict create]
+    set outcomes [dict create]
+    foreach {name script} $bodies {
+        set coroutine [namespace current]::task[incr ::aged_sense::deck::tasks]
+        dict set live $coroutine $name
+        coroutine $coroutine [namespace current]::task_body $coroutine $name $script
+    }
+    while {[dict size $live] > 0} {
+        vwait ::aged_sense::deck::wake
+    }
+    return $outcomes
+}
+
+proc ::aged_sense::deck::task_body {coroutine name script} {
+    variable live
+    variable outcomes
+    variable wake
+    if {[catch {uplevel #0 $script} message options]} {
+        dict set outcomes $name [list error $message [dict get $options -errorinfo]]
+    } else {
+        dict set outcomes $name [list ok $message {}]
+    }
+    dict unset live $coroutine
+    incr wake
+}

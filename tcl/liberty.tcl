@@ -1,0 +1,246 @@
+# Liberty writer
+
+namespace eval ::aged_sense::liberty {
+    variable header_attributes {
+        delay_model time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit
+        input_threshold_pct_rise input_threshold_pct_fall
+        output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+        slew_derate_from_library nom_process nom_temperature nom_voltage
+        default_operating_conditions
+    }
+}
+
+proc ::aged_sense::liberty::quote {text} {
+    return "\"$text\""
+}
+
+proc ::aged_sense::liberty::value {number} {
+    return [format %.7f $number]
+}
+
+proc ::aged_sense::liberty::numbers {list {format %.7f}} {
+    set parts {}
+    foreach number $list {
+        lappend parts [format $format $number]
+    }
+    return [quote [join $parts ", "]]
+}
+
+proc ::aged_sense::liberty::line {depth text} {
+    return "[string repeat "    " $depth]$text\n"
+}
+
+# Header attributes read from the kit, in the kit's own words
+
+proc ::aged_sense::liberty::header {pins} {
+    variable header_attributes
+    set kit [::aged_sense::kit::liberty_header]
+    set text ""
+    foreach name $header_attributes {
+        set found [::aged_sense::kit::attribute $kit $name]
+        if {$found eq ""} {
+            error "kit Liberty header has no $name"
+        }
+        if {[string is double -strict $found]} {
+            append text [line 1 "$name : $found ;"]
+        } else {
+            append text [line 1 "$name : [quote $found] ;"]
+        }
+    }
+    set unit [lindex [::aged_sense::kit::complex $kit capacitive_load_unit] 0]
+    if {$unit ne {1.0000000000 pf} && [lindex $unit 1] ne "pf"} {
+        error "kit capacitive_load_unit is '$unit'; tables are written in pF"
+    }
+    if {[::aged_sense::kit::attribute $kit time_unit] ne "1ns"} {
+        error "kit time_unit is not 1ns; tables are written in ns"
+    }
+    append text [line 1 "capacitive_load_unit ([lindex $unit 0], [quote [lindex $unit 1]]) ;"]
+    set maps [dict create]
+    foreach entry [::aged_sense::kit::complex $kit voltage_map] {
+        dict set maps [lindex $entry 0] [lindex $entry 1]
+    }
+    foreach pin $pins {
+        if {![dict exists $maps $pin]} {
+            error "kit Liberty header has no voltage_map for $pin"
+        }
+        append text [line 1 "voltage_map ([quote $pin], [dict get $maps $pin]) ;"]
+    }
+    set conditions [lindex [::aged_sense::kit::groups $kit operating_conditions] 0]
+    append text [line 1 "operating_conditions ([quote [lindex [dict get $conditions args] 0]]) \{"]
+    foreach statement [dict get $conditions body] {
+        lassign $statement kind name item
+        if {[string is double -strict $item]} {
+            append text [line 2 "$name : $item ;"]
+        } else {
+            append text [line 2 "$name : [quote $item] ;"]
+        }
+    }
+    append text [line 1 "\}"]
+    return $text
+}
+
+proc ::aged_sense::liberty::template_name {cell} {
+    return "aged_sense_delay_$cell"
+}
+
+proc ::aged_sense::liberty::template {cell slews loads} {
+    set text [line 1 "lu_table_template ([quote [template_name $cell]]) \{"]
+    append text [line 2 "variable_1 : input_net_transition ;"]
+    append text [line 2 "variable_2 : total_output_net_capacitance ;"]
+    append text [line 2 "index_1 ([numbers $slews %.8g]) ;"]
+    append text [line 2 "index_2 ([numbers $loads %.8g]) ;"]
+    append text [line 1 "\}"]
+    return $text
+}
+
+proc ::aged_sense::liberty::table {depth kind cell slews loads rows} {
+    set text [line $depth "$kind ([quote [template_name $cell]]) \{"]
+    append text [line [expr {$depth + 1}] "index_1 ([numbers $slews %.8g]) ;"]
+    append text [line [expr {$depth + 1}] "index_2 ([numbers $loads %.8g]) ;"]
+    set quoted {}
+    foreach row $rows {
+        lappend quoted [numbers $row]
+    }
+    append text [line [expr {$depth + 1}] "values ([join $quoted ", \\\n[string repeat "    " [expr {$depth + 2}]]"]) ;"]
+    append text [line $depth "\}"]
+    return $text
+}
+
+# Entry by entry, the greatest of several tables
+
+proc ::aged_sense::liberty::entrywise_max {tables} {
+    set result [lindex $tables 0]
+    foreach other [lrange $tables 1 end] {
+        if {[llength $other] != [llength $result]} {
+            error "tables to merge differ in size"
+        }
+        set merged {}
+        foreach row $result otherRow $other {
+            if {[llength $row] != [llength $otherRow]} {
+                error "tables to merge differ in size"
+            }
+            set mergedRow {}
+            foreach a $row b $otherRow {
+                lappend mergedRow [expr {max($a, $b)}]
+            }
+            lappend merged $mergedRow
+        }
+        set result $merged
+    }
+    return $result
+}
+
+# Timing groups of one arc: unate arcs with several states hold the slowest state entry by entry
+
+proc ::aged_sense::liberty::timing_groups {cell arc measured} {
+    set sense [dict get $arc sense]
+    if {$sense eq "non_unate"} {
+        error "$cell: arc from [dict get $arc pin] is non_unate; non-unate arcs are not written in this release"
+    }
+    set slews [dict get $measured slews]
+    set loads [dict get $measured loads]
+    set text [line 3 "timing () \{"]
+    append text [line 4 "related_pin : [quote [dict get $arc pin]] ;"]
+    append text [line 4 "timing_type : [dict get $arc type] ;"]
+    append text [line 4 "timing_sense : $sense ;"]
+    foreach edge {rise fall} {
+        set delays {}
+        set transitions {}
+        foreach state [dict get $arc states] {
+            set key [::aged_sense::switch::table_key $arc $state $edge]
+            if {![dict exists $measured tables $key]} {
+                error "$cell: no measured table for [join $key " "]"
+            }
+            lappend delays [dict get $measured tables $key delay]
+            lappend transitions [dict get $measured tables $key transition]
+        }
+        append text [table 4 cell_$edge $cell $slews $loads [entrywise_max $delays]]
+        append text [table 4 ${edge}_transition $cell $slews $loads [entrywise_max $transitions]]
+    }
+    append text [line 3 "\}"]
+    return $text
+}
+
+proc ::aged_sense::liberty::cell {name corner} {
+    set record [::aged_sense::cell_record $name]
+    set arcs [::aged_sense::arc_record $name]
+    set measured [::aged_sense::read_dict [::aged_sense::build_path meas $corner $name.tcl] \
+        "measurements of $name at corner $corner (run char_cell first)"]
+    set power [::aged_sense::kit::get power]
+    set ground [::aged_sense::kit::get ground]
+    set nwell [::aged_sense::kit::get nwell]
+    set pwell [::aged_sense::kit::get pwell]
+
+    set text [template $name [dict get $measured slews] [dict get $measured loads]]
+    append text [line 1 "cell ([quote $name]) \{"]
+    append text [line 2 "area : [format %.4f [::aged_sense::kit::cell_area $name]] ;"]
+    foreach {pin type bias} [list $ground primary_ground $pwell  $pwell pwell ""  $nwell nwell ""  $power primary_power $nwell] {
+        append text [line 2 "pg_pin ([quote $pin]) \{"]
+        append text [line 3 "pg_type : $type ;"]
+        append text [line 3 "voltage_name : [quote $pin] ;"]
+        if {$bias ne ""} {
+            append text [line 3 "related_bias_pin : [quote $bias] ;"]
+        } else {
+            append text [line 3 "physical_connection : device_layer ;"]
+        }
+        append text [line 2 "\}"]
+    }
+    foreach pin [dict get $record inputs] {
+        if {![dict exists $measured pincap $pin]} {
+            error "$name: no pin capacitance measured for $pin"
+        }
+        set rise [dict get $measured pincap $pin rise]
+        set fall [dict get $measured pincap $pin fall]
+        append text [line 2 "pin ([quote $pin]) \{"]
+        append text [line 3 "direction : input ;"]
+        append text [line 3 "capacitance : [value [expr {max($rise, $fall)}]] ;"]
+        append text [line 3 "rise_capacitance : [value $rise] ;"]
+        append text [line 3 "fall_capacitance : [value $fall] ;"]
+        append text [line 3 "related_power_pin : [quote $power] ;"]
+        append text [line 3 "related_ground_pin : [quote $ground] ;"]
+        append text [line 2 "\}"]
+    }
+    foreach output [dict get $record outputs] {
+        append text [line 2 "pin ([quote $output]) \{"]
+        append text [line 3 "direction : output ;"]
+        append text [line 3 "function : [quote [dict get $arcs functions $output]] ;"]
+        append text [line 3 "max_capacitance : [value [lindex [dict get $measured loads] end]] ;"]
+        append text [line 3 "related_power_pin : [quote $power] ;"]
+        append text [line 3 "related_ground_pin : [quote $ground] ;"]
+        foreach arc [dict get $arcs arcs] {
+            if {[dict get $arc output] eq $output} {
+                append text [timing_groups $name $arc $measured]
+            }
+        }
+        append text [line 2 "\}"]
+    }
+    append text [line 1 "\}"]
+    return [list $text [dict get $measured runs]]
+}
+
+proc ::aged_sense::liberty::library {corner cells} {
+    set library "aged_sense_$corner"
+    set supplies [::aged_sense::kit::supplies]
+    set body ""
+    set folders {}
+    foreach name $cells {
+        lassign [cell $name $corner] text runs
+        append body $text
+        foreach run $runs {
+            lappend folders [dict get $run folder]
+        }
+    }
+    set text "/* Generated by aged-sense write_liberty; do not edit.\n"
+    append text " * Corner $corner, cells [join $cells " "].\n"
+    append text " * Every table and capacitance comes from the ngspice runs in [join [lsort -unique [lmap folder $folders {file dirname [file dirname $folder]}]] " "],\n"
+    append text " * on the netlists in [::aged_sense::build_path netlist $corner]; header attributes and areas are the kit's.\n"
+    append text " */\n"
+    append text "library ([quote $library]) \{\n"
+    append text [line 1 "technology (cmos) ;"]
+    append text [header $supplies]
+    append text $body
+    append text "\}\n"
+    return $text
+}

@@ -1,0 +1,311 @@
+# Subcircuit reader and the mirror comparison with the kit netlist
+
+namespace eval ::aged_sense::netlist {}
+
+# SI suffixes as ngspice reads them
+
+proc ::aged_sense::netlist::number {text} {
+    set text [string tolower $text]
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    set scales {meg 1e6 mil 25.4e-6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    foreach {suffix scale} $scales {
+        if {[regexp "^(\[-+0-9.eE\]+)${suffix}\[a-z\]*\$" $text -> mantissa] && [string is double -strict $mantissa]} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    error "not a number: '$text'"
+}
+
+# Physical lines of a SPICE text, continuation lines joined, with their line numbers
+
+proc ::aged_sense::netlist::logical_lines {text} {
+    set lines {}
+    set number 0
+    foreach raw [split $text "\n"] {
+        incr number
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        regsub {\s*[;$].*$} $line "" line
+        if {[string index $line 0] eq "+"} {
+            if {[llength $lines] == 0} {
+                error "line $number: continuation with no line before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# Read one subcircuit: its ports and its devices
+#
+# Returns {name N ports P devices D}; each device is a dict with name, model,
+# kind, drain, gate, source, bulk, w and l (in um, as the kit writes them) and line.
+
+proc ::aged_sense::netlist::read_subckt {text cell source} {
+    set inside 0
+    set found 0
+    set ports {}
+    set devices {}
+    foreach entry [logical_lines $text] {
+        lassign $entry number line
+        set where "$source line $number"
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$head eq ".subckt" && [lindex $words 1] eq $cell} {
+                set inside 1
+                set found 1
+                foreach port [lrange $words 2 end] {
+                    if {[string first "=" $port] >= 0} {
+                        error "$where: subcircuit parameters are not read: $port"
+                    }
+                    lappend ports $port
+                }
+            }
+            continue
+        }
+        if {$head eq ".ends"} {
+            set inside 0
+            break
+        }
+        if {[string index $head 0] eq "."} {
+            error "$where: '[lindex $words 0]' is not read inside a cell subcircuit"
+        }
+        if {[string index $head 0] ni {x m}} {
+            error "$where: only transistors are read, not '[lindex $words 0]'"
+        }
+        lappend devices [device_record $words $where]
+    }
+    if {!$found} {
+        error "$source: no subcircuit $cell"
+    }
+    if {$inside} {
+        error "$source: subcircuit $cell has no .ends"
+    }
+    if {[llength $ports] == 0} {
+        error "$source: subcircuit $cell has no ports"
+    }
+    if {[llength $devices] == 0} {
+        error "$source: subcircuit $cell has no devices"
+    }
+    set names {}
+    foreach device $devices {
+        set name [dict get $device name]
+        if {$name in $names} {
+            error "$source: device $name appears twice"
+        }
+        lappend names $name
+    }
+    return [dict create name $cell ports $ports devices $devices]
+}
+
+proc ::aged_sense::netlist::device_record {words where} {
+    set nodes {}
+    set model ""
+    set parameters [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
+            if {$value eq ""} {
+                error "$where: parameter $key has no value"
+            }
+            dict set parameters [string tolower $key] $value
+        } elseif {[dict size $parameters] > 0} {
+            error "$where: '$word' after the parameters"
+        } else {
+            lappend nodes $word
+        }
+    }
+    if {[llength $nodes] != 5} {
+        error "$where: a transistor needs drain, gate, source, bulk and a model, not '[join $nodes " "]'"
+    }
+    set model [lindex $nodes 4]
+    set kind [::aged_sense::kit::device_kind $model]
+    if {$kind eq ""} {
+        error "$where: unknown device model $model"
+    }
+    foreach key [dict keys $parameters] {
+        if {$key ni {w l m mult nf}} {
+            error "$where: parameter $key is not read"
+        }
+    }
+    foreach key {w l} {
+        if {![dict exists $parameters $key]} {
+            error "$where: device has no $key"
+        }
+        if {[catch {number [dict get $parameters $key]} value]} {
+            error "$where: $key is $value"
+        }
+        if {$value <= 0} {
+            error "$where: $key is not positive"
+        }
+        # The models take sizes in um, so the kit's 650000u is 0.65 um.
+        set size($key) $value
+    }
+    set multiplier 1
+    foreach key {m mult nf} {
+        if {[dict exists $parameters $key]} {
+            set value [number [dict get $parameters $key]]
+            if {$value != 1} {
+                error "$where: $key=[dict get $parameters $key] is not read; write each finger as a device"
+            }
+        }
+    }
+    lassign $nodes drain gate source bulk
+    return [dict create name [lindex $words 0] model $model kind $kind \
+        drain $drain gate $gate source $source bulk $bulk w $size(w) l $size(l) line $where]
+}
+
+proc ::aged_sense::netlist::read_file {file cell} {
+    if {![file readable $file]} {
+        error "netlist file not found: $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return [read_subckt $text $cell $file]
+}
+
+# Mirror comparison
+#
+# Devices are keyed by kind, gate signal and stack position; parallel devices
+# (same kind, gate and channel nets) are merged by adding their widths.
+
+proc ::aged_sense::netlist::stack_positions {record} {
+    set power [::aged_sense::kit::get power]
+    set ground [::aged_sense::kit::get ground]
+    set positions [dict create]
+    foreach kind {nmos pmos} rail [list $ground $power] {
+        set distance [dict create $rail 0]
+        set changed 1
+        while {$changed} {
+            set changed 0
+            foreach device [dict get $record devices] {
+                if {[dict get $device kind] ne $kind} {
+                    continue
+                }
+                set ends [list [dict get $device drain] [dict get $device source]]
+                foreach from $ends to [lreverse $ends] {
+                    if {[dict exists $distance $from]} {
+                        set step [expr {[dict get $distance $from] + 1}]
+                        if {![dict exists $distance $to] || [dict get $distance $to] > $step} {
+                            dict set distance $to $step
+                            set changed 1
+                        }
+                    }
+                }
+            }
+        }
+        foreach device [dict get $record devices] {
+            if {[dict get $device kind] ne $kind} {
+                continue
+            }
+            set best ""
+            foreach end [list [dict get $device drain] [dict get $device source]] {
+                if {[dict exists $distance $end] && ($best eq "" || [dict get $distance $end] < $best)} {
+                    set best [dict get $distance $end]
+                }
+            }
+            if {$best eq ""} {
+                error "[dict get $record name]: device [dict get $device name] has no channel path to $rail"
+            }
+            dict set positions [dict get $device name] $best
+        }
+    }
+    return $positions
+}
+
+proc ::aged_sense::netlist::merged_groups {record gateSignals} {
+    set positions [stack_positions $record]
+    set merged [dict create]
+    foreach device [dict get $record devices] {
+        set name [dict get $device name]
+        set channel [lsort [list [dict get $device drain] [dict get $device source]]]
+        set gate [dict get $gateSignals [dict get $device gate]]
+        set key [list [dict get $device kind] $gate [dict get $positions $name]]
+        set parallel [list $key $channel [format %.6g [dict get $device l]]]
+        if {[dict exists $merged $parallel]} {
+            dict with merged $parallel {
+                set w [expr {$w + [dict get $device w]}]
+                lappend names $name
+            }
+        } else {
+            dict set merged $parallel [dict create key $key w [dict get $device w] l [dict get $device l] names [list $name]]
+        }
+    }
+    set groups [dict create]
+    foreach entry [dict values $merged] {
+        dict lappend groups [dict get $entry key] $entry
+    }
+    dict for {key entries} $groups {
+        dict set groups $key [lsort -command [namespace current]::compare_size $entries]
+    }
+    return $groups
+}
+
+proc ::aged_sense::netlist::compare_size {first second} {
+    foreach field {w l} {
+        set a [dict get $first $field]
+        set b [dict get $second $field]
+        if {$a < $b} {
+            return -1
+        } elseif {$a > $b} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc ::aged_sense::netlist::relative_difference {ours theirs} {
+    return [expr {abs($ours - $theirs) / abs($theirs)}]
+}
+
+# Returns a list of differences; each is a sentence naming the device, its value and the kit's
+
+proc ::aged_sense::netlist::mirror_differences {ours oursSignals kit kitSignals {tolerance 0.01}} {
+    set differences {}
+    if {[dict get $ours ports] ne [dict get $kit ports]} {
+        lappend differences "port order [join [dict get $ours ports] " "] differs from the kit's [join [dict get $kit ports] " "]"
+    }
+    set ourGroups [merged_groups $ours $oursSignals]
+    set kitGroups [merged_groups $kit $kitSignals]
+    foreach key [lsort -unique [concat [dict keys $ourGroups] [dict keys $kitGroups]]] {
+        lassign $key kind gate position
+        set label "$kind gated by $gate at stack position $position"
+        if {![dict exists $kitGroups $key]} {
+            foreach entry [dict get $ourGroups $key] {
+                lappend differences "[join [dict get $entry names] +]: $label has no kit counterpart"
+            }
+            continue
+        }
+        if {![dict exists $ourGroups $key]} {
+            foreach entry [dict get $kitGroups $key] {
+                lappend differences "kit [join [dict get $entry names] +]: $label is missing from our netlist"
+            }
+            continue
+        }
+        set ourEntries [dict get $ourGroups $key]
+        set kitEntries [dict get $kitGroups $key]
+        if {[llength $ourEntries] != [llength $kitEntries]} {
+            lappend differences "$label: [llength $ourEntries] merged devices, the kit has [llength $kitEntries]"
+            continue
+        }
+        foreach mine $ourEntries theirs $kitEntries {
+            foreach field {w l} {
+                set a [dict get $mine $field]
+                set b [dict get $theirs $field]
+                if {[relative_difference $a $b] > $tolerance} {
+                    lappend differences [format "%s: %s %s = %.4g um, kit %s %s = %.4g um (%.2f%% off, limit %.2g%%)" \
+                        [join [dict get $mine names] +] $label $field $a [join [dict get $theirs names] +] $field $b \
+                        [expr {100.0 * [relative_difference $a $b]}] [expr {100.0 * $tolerance}]]
+                }
+            }
+        }
+    }
+    return $differences
+}

@@ -1,0 +1,129 @@
+# char_cell parts that need no simulator: probes, picks of the worst, merging, reading logs
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set record {name hand inputs {A B} outputs Y}
+
+proc point {key edge slew load delay transition args} {
+    return [dict merge [dict create key $key pin A side {B 0} input_edge rise output_edge $edge \
+        slew $slew load $load delay $delay transition $transition] $args]
+}
+
+# A two by two grid whose tables are flat, so the table value at every probe is known
+proc flat_grid {key delay transition} {
+    set measured [dict create]
+    foreach slew {0.01 1.0} {
+        foreach load {0.001 0.1} {
+            dict set measured $key [aged_sense::char::point_key $slew $load] [dict create delay $delay transition $transition]
+        }
+    }
+    return $measured
+}
+
+test probe-just-past-share {a probe 2.6% off the table adds the midpoint, 2.4% does not} -body {
+    set measured [flat_grid k 0.1 0.2]
+    set over [point k fall 0.1 0.001 [expr {0.1 / 1.026}] 0.2 axis slew interval 0]
+    set under [point k fall 0.1 0.001 [expr {0.1 / 1.024}] 0.2 axis load interval 0]
+    lassign [aged_sense::char::judge_probes [list $over $under] $measured {0.01 1.0} {0.001 0.1}] report additions
+    list [dict get $additions slew] [dict get $additions load]
+} -result {0.1 {}}
+
+test probe-just-past-floor {a probe 1.1 ps off a small delay misses, 0.9 ps does not} -body {
+    set measured [flat_grid k 0.02 0.2]
+    set over [point k fall 0.1 0.001 0.0189 0.2 axis slew interval 0]
+    set under [point k fall 0.1 0.001 0.0191 0.2 axis load interval 0]
+    lassign [aged_sense::char::judge_probes [list $over $under] $measured {0.01 1.0} {0.001 0.1}] report additions
+    list [dict get $additions slew] [dict get $additions load]
+} -result {0.1 {}}
+
+test probe-transition-counts {a transition miss adds a point though the delay agrees} -body {
+    set measured [flat_grid k 0.1 0.2]
+    set probe [point k fall 0.1 0.001 0.1 0.21 axis load interval 0]
+    lassign [aged_sense::char::judge_probes [list $probe] $measured {0.01 1.0} {0.001 0.1}] report additions
+    dict get $additions load
+} -result 0.01
+
+test probe-room-worst-first {with room for one point the interval missing most wins, in both orders} -body {
+    set slews {0.01 0.1 1 2 3 4 5 6 7}
+    set loads {0.001 0.1}
+    set measured [dict create]
+    foreach slew $slews {
+        foreach load $loads {
+            dict set measured k [aged_sense::char::point_key $slew $load] [dict create delay 0.1 transition 0.2]
+        }
+    }
+    set small [point k fall 0.05 0.001 0.09 0.2 axis slew interval 0]
+    set large [point k fall 0.5 0.001 0.08 0.2 axis slew interval 1]
+    lassign [aged_sense::char::judge_probes [list $small $large] $measured $slews $loads] report first
+    lassign [aged_sense::char::judge_probes [list $large $small] $measured $slews $loads] report second
+    list [dict get $first slew] [dict get $second slew]
+} -result {0.3162 0.3162}
+
+test slowest-both-orders {the slowest table of each edge is the one with the greater mean delay} -body {
+    set slow [dict create key slow output_edge fall]
+    set fast [dict create key fast output_edge fall]
+    set measured [dict merge [flat_grid slow 0.3 0.2] [flat_grid fast 0.1 0.2]]
+    list [dict get [lindex [aged_sense::char::slowest [list $slow $fast] $measured {0.01 1.0} {0.001 0.1}] 0] key] \
+        [dict get [lindex [aged_sense::char::slowest [list $fast $slow] $measured {0.01 1.0} {0.001 0.1}] 0] key]
+} -result {slow slow}
+
+test merge-both-orders {the merged table takes the larger value entry by entry, whatever the order} -body {
+    set p {{1 5} {7 2}}
+    set q {{3 4} {6 8}}
+    list [aged_sense::liberty::entrywise_max [list $p $q]] [aged_sense::liberty::entrywise_max [list $q $p]]
+} -result {{{3 5} {7 8}} {{3 5} {7 8}}}
+
+test merge-size-mismatch {tables of different sizes are not merged} -body {
+    failure {aged_sense::liberty::entrywise_max {{{1 2}} {{1 2 3}}}}
+} -result {tables to merge differ in size}
+
+proc fake_run {name log ids} {
+    set folder [scratch $name]
+    write_text [file join $folder run.log] $log
+    return [list $folder $ids]
+}
+
+test failed-measure-voids-arc {a missing measure voids the arc and names the deck} -body {
+    set ids [list p1 [point k fall 0.1 0.001 0 0] p2 [point k fall 0.1 0.01 0 0]]
+    set run [fake_run char-void "d_p1 = 1.0e-11 targ= 1 trig= 1\nt_p1 = 2.0e-11 targ= 1 trig= 1\nd_p2 = 1.1e-11 targ= 1 trig= 1\n" $ids]
+    failure {aged_sense::char::read_arc_run $run $record}
+} -match glob -result "arc hand A B=0 fall is void: measure t_p2 (transition of hand A B=0 fall) failed in */char-void/deck.sp"
+
+test garbled-measure {a measure that is not a number is refused} -body {
+    set run [fake_run char-garbled "d_p1 = nan targ= 1\n" [list p1 [point k fall 0.1 0.001 0 0]]]
+    failure {aged_sense::char::read_arc_run $run $record}
+} -match glob -result "*run.log: measure d_p1 is 'nan', not a number"
+
+test missing-log {a run without its log fails} -body {
+    set folder [scratch char-nolog]
+    failure {aged_sense::char::read_arc_run [list $folder {}] $record}
+} -match glob -result "run log not found: *char-nolog/run.log"
+
+test measure-units {delays come back in ns with the kit's slew derate} -body {
+    set run [fake_run char-units "d_p1 = 1.5e-11\nt_p1 = 4.0e-11\n" [list p1 [point k fall 0.1 0.001 0 0]]]
+    set result [lindex [aged_sense::char::read_arc_run $run $record] 0]
+    list [format %.4f [dict get $result delay]] [format %.4f [dict get $result transition]]
+} -result {0.0150 0.0400}
+
+test negative-transition {a transition of zero or less voids the arc} -body {
+    set run [fake_run char-negative "d_p1 = 1.5e-11\nt_p1 = -4.0e-11\n" [list p1 [point k fall 0.1 0.001 0 0]]]
+    failure {aged_sense::char::read_arc_run $run $record}
+} -match glob -result "arc hand A B=0 fall is void: transition -4.0e-11 is not positive in *"
+
+test pincap-largest-state {pin capacitance takes the state with the larger charge, in both orders} -body {
+    set ids [list p1 [dict create pin A side {B 0} edge rise] p2 [dict create pin A side {B 1} edge rise]]
+    set one [fake_run char-cap1 "q_p1 = -1.8e-15\nq_p2 = -3.6e-15\n" $ids]
+    set two [fake_run char-cap2 "q_p1 = -3.6e-15\nq_p2 = -1.8e-15\n" $ids]
+    set a [aged_sense::char::read_pincap_run $one $record]
+    set b [aged_sense::char::read_pincap_run $two $record]
+    list [format %.4f [dict get $a A rise]] [dict get $a A rise_state] [format %.4f [dict get $b A rise]] [dict get $b A rise_state]
+} -result {0.0020 B=1 0.0020 B=0}
+
+test missing-points-bounds {a new load column takes its step bound from the lighter measured load} -body {
+    set measured [dict create]
+    dict set measured k [aged_sense::char::point_key 0.1 0.001] [dict create delay 0.1 transition 0.05]
+    dict set measured k [aged_sense::char::point_key 0.1 0.1] [dict create delay 0.2 transition 0.3]
+    set spec [dict create key k]
+    lmap p [aged_sense::char::missing_points $spec $measured {0.1 0.2} {0.001 0.01 0.1}] {list [dict get $p slew] [dict get $p load] [dict get $p bound]}
+} -result {{0.1 0.01 0.05} {0.2 0.001 ramp} {0.2 0.01 chain} {0.2 0.1 chain}}
+
+cleanupTests

@@ -1,0 +1,107 @@
+# discover_arcs: switch-level function, arcs, senses and the kit comparison
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set ::aged_sense::build [scratch switch]
+set a21oi sky130_fd_sc_hd__a21oi_1
+foreach cell $flowCells {
+    define_cell $cell -netlist cells/$cell.spice -mirror
+}
+
+proc arc_of {arcs pin} {
+    foreach arc $arcs {
+        if {[dict get $arc pin] eq $pin} {
+            return $arc
+        }
+    }
+    error "no arc from $pin"
+}
+
+test a21oi-function {the a21oi_1 function is the sum of its prime implicants} -body {
+    discover_arcs $a21oi
+    dict get [aged_sense::arc_record $a21oi] functions Y
+} -result {(!A2&!B1) | (!A1&!B1)}
+
+test a21oi-b1-states {B1 is sensitised in three side states, each negative} -body {
+    set arc [arc_of [discover_arcs $a21oi] B1]
+    list [dict get $arc sense] [lmap state [dict get $arc states] {aged_sense::switch::vector_text [dict get $state side]}] \
+        [lsort -unique [lmap state [dict get $arc states] {dict get $state edges}]]
+} -result {negative_unate {A1=0,A2=0 A1=0,A2=1 A1=1,A2=0} {{{rise fall} {fall rise}}}}
+
+test a21oi-a1-state {A1 is sensitised only with A2 high and B1 low} -body {
+    set arc [arc_of [discover_arcs $a21oi] A1]
+    lmap state [dict get $arc states] {aged_sense::switch::vector_text [dict get $state side]}
+} -result {A2=1,B1=0}
+
+test inv8-arc {inv_8 has one negative arc with one state} -body {
+    set arcs [discover_arcs sky130_fd_sc_hd__inv_8]
+    list [llength $arcs] [dict get [lindex $arcs 0] sense] [llength [dict get [lindex $arcs 0] states]]
+} -result {1 negative_unate 1}
+
+test truth-table {the switch-level truth table of a21oi_1 Y, A1 most significant} -body {
+    dict get [aged_sense::switch::truth_tables [aged_sense::cell_record $a21oi]] Y
+} -result {1 0 1 0 1 0 0 0}
+
+test senses-positive-and-non-unate {the sense rule on hand-made tables, in both orders} -body {
+    set record [dict create name hand]
+    set inputs {A B}
+    set buffer [aged_sense::switch::arcs $record {Y {0 0 1 1}} $inputs Y]
+    set xnor [aged_sense::switch::arcs $record {Y {1 0 0 1}} $inputs Y]
+    set xnorFlipped [aged_sense::switch::arcs $record {Y {0 1 1 0}} $inputs Y]
+    list [lmap arc $buffer {dict get $arc sense}] [lmap arc $xnor {dict get $arc sense}] [lmap arc $xnorFlipped {dict get $arc sense}]
+} -result {positive_unate {non_unate non_unate} {non_unate non_unate}}
+
+test function-evaluator {Liberty expressions with !, ', &, space, |, + and ^} -body {
+    set values {A 1 B 0 C 1}
+    lmap text {{(!A&!B) | (!A2&!B)} {A B} {A' + C} {A ^ C} {!(A&C)} {A*(B+C)}} {
+        failure-or-value $text $values
+    }
+} -setup {
+    proc failure-or-value {text values} {
+        if {[catch {aged_sense::switch::evaluate_function $text $values} result]} {
+            return error
+        }
+        return $result
+    }
+} -result {error 0 1 0 0 1}
+
+test function-garbled {a function with a stray character is refused} -body {
+    failure {aged_sense::switch::evaluate_function {A & # B} {A 1 B 1}}
+} -result {cannot read function 'A & # B'}
+
+test cover-xnor {the cover of an XNOR table is its two minterms} -body {
+    aged_sense::switch::sop {A B} {1 0 0 1} 1
+} -result {(!A&!B) | (A&B)}
+
+test cover-dont-care {high impedance vectors are don't cares of the function} -body {
+    aged_sense::switch::sop {A TE_B} {0 Z 1 Z} 1 Z
+} -result {A}
+
+test kitdiff-flow {both flow cells equal the kit in function and arcs} -body {
+    set lines {}
+    foreach cell $flowCells {
+        discover_arcs $cell
+        lappend lines {*}[split [string trim [read_text [file join $::aged_sense::build arcs $cell.kitdiff]]] \n]
+    }
+    lsearch -all -inline -regexp $lines {^(function \S+ unequal|arc (kit|ours) |kit:)}
+} -result {}
+
+test kitdiff-unequal-function {an unequal function and a missing kit arc are recorded, not raised} -body {
+    set result [aged_sense::read_dict [file join $::aged_sense::build arcs $a21oi.tcl] arcs]
+    dict set result truth Y {1 0 1 0 1 0 0 1}
+    dict set result arcs [lrange [dict get $result arcs] 0 1]
+    aged_sense::kitdiff $result
+} -match glob -result {{function Y unequal: * at A1=1,A2=1,B1=1} {arc both Y A1 combinational negative_unate} {arc both Y A2 combinational negative_unate} {arc kit Y B1 combinational negative_unate}}
+
+test kitdiff-wrong-sense {a wrong sense shows as an arc of ours and a kit arc we lack} -body {
+    set result [aged_sense::read_dict [file join $::aged_sense::build arcs $a21oi.tcl] arcs]
+    set arcs [dict get $result arcs]
+    lset arcs 0 [dict replace [lindex $arcs 0] sense positive_unate]
+    dict set result arcs $arcs
+    lsearch -all -inline [aged_sense::kitdiff $result] "arc *A1*"
+} -result {{arc kit Y A1 combinational negative_unate} {arc ours Y A1 combinational positive_unate}}
+
+test discover-needs-record {discover_arcs without define_cell ends with a clear error} -body {
+    failure {discover_arcs sky130_fd_sc_hd__nothing}
+} -match glob -result "cell record of sky130_fd_sc_hd__nothing (run define_cell first) not found: *"
+
+cleanupTests
