@@ -304,18 +304,16 @@ proc ::aged_sense::char::cell {name corner} {
     set tableRun [arc_run $record $corner $netlist [file join $base pass1] pass1 $points]
     set capRun [pincap_run $record $corner $netlist [file join $base pincap] \
         [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads 0]]
-    set started [clock milliseconds]
     ::aged_sense::deck::submit [list [lindex $tableRun 0] [lindex $capRun 0]]
-    lappend runs [run_entry $tableRun $started] [run_entry $capRun $started]
+    lappend runs [run_entry $tableRun] [run_entry $capRun]
     store measured [read_arc_run $tableRun $record]
     set pincap [read_pincap_run $capRun $record]
 
     for {set pass 1} {$pass <= [limit passes]} {incr pass} {
         set probes [probe_points [slowest $specs $measured $slews $loads] $measured $slews $loads]
         set probeRun [arc_run $record $corner $netlist [file join $base probe$pass] probe$pass $probes]
-        set started [clock milliseconds]
         ::aged_sense::deck::submit [list [lindex $probeRun 0]]
-        lappend runs [run_entry $probeRun $started]
+        lappend runs [run_entry $probeRun]
         lassign [judge_probes [read_arc_run $probeRun $record] $measured $slews $loads] report additions
         lappend refinement [dict create pass $pass probes $report \
             added_slews [dict get $additions slew] added_loads [dict get $additions load]]
@@ -330,9 +328,8 @@ proc ::aged_sense::char::cell {name corner} {
         }
         set run pass[expr {$pass + 1}]
         set tableRun [arc_run $record $corner $netlist [file join $base $run] $run $points]
-        set started [clock milliseconds]
         ::aged_sense::deck::submit [list [lindex $tableRun 0]]
-        lappend runs [run_entry $tableRun $started]
+        lappend runs [run_entry $tableRun]
         store measured [read_arc_run $tableRun $record]
     }
 
@@ -351,10 +348,14 @@ proc ::aged_sense::char::cell {name corner} {
     return $name
 }
 
-proc ::aged_sense::char::run_entry {run started} {
+# A run's folder, its number of transients and the wall time of its ngspice process
+
+proc ::aged_sense::char::run_entry {run} {
     lassign $run folder ids
-    return [dict create folder $folder points [expr {[llength $ids] / 2}] \
-        seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
+    set channel [open [file join $folder seconds] r]
+    set seconds [string trim [read $channel]]
+    close $channel
+    return [dict create folder $folder points [expr {[llength $ids] / 2}] seconds $seconds]
 }
 
 # A move of the halved settings is small enough below 0.2 ps or 0.5% of the value, whichever is larger

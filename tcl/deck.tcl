@@ -121,7 +121,7 @@ proc ::aged_sense::deck::submit {folders} {
     if {$caller eq ""} {
         error "deck::submit runs inside a coroutine"
     }
-    set batch [dict create caller $caller left [llength $folders] folders $folders failed {}]
+    set batch [dict create caller $caller left [llength $folders] failed {}]
     set id [incr ::aged_sense::deck::batches]
     set ::aged_sense::deck::batch($id) $batch
     foreach folder $folders {
@@ -140,10 +140,13 @@ proc ::aged_sense::deck::start {} {
     variable running
     variable jobs
     global env
+
+    # One thread a run, whatever the caller's environment says
     set env(OMP_NUM_THREADS) 1
     while {$running < $jobs && [llength $queue] > 0} {
         set queue [lassign $queue entry]
         lassign $entry id folder
+        set ::aged_sense::deck::began($folder) [clock milliseconds]
         set log [open [file join $folder run.log] w]
         set pipe [open |[list ngspice -b [file join $folder deck.sp] 2>@1] r]
         fconfigure $pipe -blocking 0 -translation binary
@@ -162,6 +165,10 @@ proc ::aged_sense::deck::collect {pipe log id folder} {
     fconfigure $pipe -blocking 1
     set status [catch {close $pipe} message]
     close $log
+    set seconds [open [file join $folder seconds] w]
+    puts $seconds [expr {([clock milliseconds] - $::aged_sense::deck::began($folder)) / 1000.0}]
+    close $seconds
+    unset ::aged_sense::deck::began($folder)
     incr running -1
     upvar #0 ::aged_sense::deck::batch($id) batch
     if {$status} {
@@ -178,10 +185,9 @@ proc ::aged_sense::deck::collect {pipe log id folder} {
     incr wake
 }
 
-# Runs each body as a coroutine and waits until all have ended; returns {name error ...}
+# Runs each body as a coroutine and waits until all have ended; returns name to {ok|error message errorinfo}
 
 proc ::aged_sense::deck::run_all {bodies} {
-    variable wake
     variable live
     variable outcomes
     set live [dict create]

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed once before any code was written, and the second review of the plan added five cases later. This table names, for each finding, the case that failed, its severity, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The ebufn_2 disable arc measured with a 10 kOhm pull to the opposite rail never crosses its 10% threshold, because Z already sits at 1.03 V (driven high) before the edge, so every disable table is void.
+     - high
+     - Disable delay is the time for the current into a half-supply holding source to fall to 10% of its value before the edge. It does not depend on the load, and disable arcs carry delay tables only.
+     - Not built yet (three-state arcs). The planned test characterises the disable arc at two loads and expects equal, positive delays.
+   * - 2
+     - The edge-pair sense rule labels the ebufn_2 TE_B arcs non_unate, against the kit's negative_unate and positive_unate.
+     - high
+     - A three-state arc takes its sense from the enable edge in the ``three_state`` condition, and the data value picks cell_rise or cell_fall.
+     - Not built yet (three-state arcs). ``discover_arcs`` refuses an arc into high impedance with a clear error until then.
+   * - 3
+     - The planted xnor2 wrong-sense fault made the kit comparison abort ``discover_arcs``, so no library was written and signoff never judged the fault.
+     - high
+     - The comparison only records and prints. A separate test fails on an unequal function or a missing kit arc.
+     - Built for the comparison: ``kitdiff-unequal-function`` and ``kitdiff-wrong-sense`` in ``tests/switch.test`` show that a difference is recorded and not raised, and ``kitdiff-files`` in ``tests/flow.test`` judges the flow's files. The xnor2 fault itself is not built yet.
+   * - 4
+     - The exclusion list was read by ``write_liberty`` before the benches that write it had run.
+     - medium
+     - Benches run on the measured tables, the list is written before the one final write, and the writer fails when the list is missing.
+     - Not built yet (held-out bench and exclusion list).
+   * - 5
+     - Eq. (4) summed over 400 steps of 10 years leaves 6e-8 s, which an absolute 1e-9 s bound refuses.
+     - medium
+     - The bound is 1e-9 of the lifetime, in floating-point seconds.
+     - Not built yet (ageing).
+   * - 6
+     - The CI budget counted no model loads and 0.1 s a transient.
+     - high
+     - One run per cell, corner and pass, probes instead of every table, axes capped at 10, measured budget with a fixed-sample fallback.
+     - The measured budget in ``doc/results.rst``, from the CI run named there.
+   * - 7
+     - A maximum step set as a share of the input ramp gives inv_8 at 1.5 ns slew a delay far from its converged value, and a one-point test on delay alone accepts it.
+     - high
+     - The step is a share of the smaller of the ramp and the lighter load's output transition, and the share and ``reltol`` are fixed by a convergence test at the four grid corners on delay and transition.
+     - ``convergence-corners`` in ``tests/convergence.test``, and signoff arcs at bends. ECSM crossings join the test when ECSM lands.
+   * - 8
+     - Refinement that watched only delay and transition let inv_8's 10% ECSM crossing miss at a held-out point.
+     - high
+     - Refinement also checks every ECSM crossing at half the bound.
+     - Not built yet (ECSM). Refinement checks delay and transition now (``probe-*`` tests in ``tests/char.test``).
+
+Second review
+-------------
+
+Each case was read against this release. None could be simulated in the part it names, because those parts are not built yet, so each rule went into ``doc/design.rst`` under the parts not built yet, and each part keeps its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - case
+     - rule
+     - status
+   * - 1
+     - The benches read ``build/meas`` before the library is written, so a writer that swaps edges or indices in ``ecsm_waveform`` groups passes every check.
+     - Read the groups back from the written file and repeat the held-out comparison on them.
+     - Not built yet (ECSM), row ``unbuilt:liberty:ecsm``.
+   * - 2
+     - The threshold sweep compares the netlist's shift with the shift that the stress model asked for, so a wrong temperature factor or the SP fault passes it.
+     - Compare the measured shift with hand-calculated values at two stress temperatures and at an input probability of 0.1.
+     - Not built yet (ageing), row ``unbuilt:ageing:sweep``.
+   * - 3
+     - A unate arc merged from several states has no single run behind its waveform, so ECSM and NLDM can disagree.
+     - Keep the merged NLDM group without waveforms and write one ``when`` group per state with its own tables and waveform.
+     - Not built yet (ECSM), row ``unbuilt:liberty:ecsm``. In the fresh a21oi_1 run of ``make``, the state with the largest B1 delay also had the largest transition at all 140 entries, so its merged NLDM tables are one run's each. o211ai_4 is still to be looked at.
+   * - 4
+     - The playback bound is taken on driver plus receiver delay, which hides an error in the receiver's own delay, and the held-out bench lets the implied transition drift by 12%.
+     - Hold the receiver's delay from its own input to 5% or 2 ps, and the 20% to 80% time of each held-out waveform to the crossings' bound.
+     - Not built yet (playback and held-out benches), rows ``unbuilt:checks:playback`` and ``unbuilt:checks:heldout``.
+   * - 5
+     - The 1-year library is written by ``make`` but no signoff run or timed path judges it.
+     - A separate configuration and make target for the 1-year corner, whose SIGNOFF PASS gates its release.
+     - Not built yet (aged libraries), row ``unbuilt:ageing:libraries``.

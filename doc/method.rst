@@ -1,0 +1,41 @@
+Method
+======
+
+This page says how each number in a library is measured. The figures it quotes come from the runs named beside them.
+
+Stimulus and thresholds
+-----------------------
+
+Every input is a straight ramp. Its 20% to 80% time, divided by ``slew_derate_from_library``, is the index slew, so the full ramp lasts slew / 0.6 with the kit's thresholds. This is the kit's ``ramp`` driver waveform and the one that signoff uses. The ramp starts 10 ps into the transient, so the operating point is taken with the inputs at their starting rails. Inputs outside the arc sit at the rails of the side state.
+
+Delay runs from the input's 50% crossing to the output's 50% crossing, and transition is the output's 20% to 80% time multiplied by ``slew_derate_from_library``. All thresholds and the supply come from the kit's tt Liberty header, not from the code. The load is one capacitor on the output. A transient stops when the output is within 1% of its final rail, and at the latest 20 ns after the ramp ends. A measure that finds no crossing voids the arc.
+
+Time step
+---------
+
+The maximum step of a point is a fixed share of the smaller of its input ramp and the output transition of the next lighter load in the same slew row. The lightest load of a row uses the ramp. Within one run the transition of the point just simulated is carried to the next point by the deck's control block. A point whose lighter neighbour was measured in an earlier pass or is a refinement probe takes that transition from the measured table.
+
+The share and ``reltol`` are fixed by the convergence test. It runs every table of both cells along the first and last slew rows, once with the chosen values and once with both halved, and compares delay and transition at the four corners of the kit's grid. Every move must stay below 0.2 ps or 0.5% of the value, whichever is larger. The table gives the worst move of each setting that was tried, from ``tclsh flows/convergence.tcl SHARE RELTOL 2``.
+
+============  ========  =================  ============================================================
+step share    reltol    worst move (ps)    where
+============  ========  =================  ============================================================
+0.02          1e-3      4.758              a21oi_1 B1 falling, side state A1=1 A2=0, slew 1.5 ns, load 0.5 fF
+============  ========  =================  ============================================================
+
+The worst point is always the lightest load at the slowest slew. There the step comes from a 2.5 ns ramp while the output switches in under 100 ps. We chose a step share of 0.0025 with ``reltol`` 1e-3. The moves of the chosen values are listed in ``doc/results.rst``.
+
+Grid and refinement
+-------------------
+
+The starting grid is the kit's own index points of the cell, 7 slews from 0.01 ns to 1.5 ns and 7 loads up to the cell's ``max_capacitance``. After the first pass, refinement probes the slowest table of each output edge, the one with the greatest mean delay. Each interval of each axis is simulated at its geometric midpoint along the first, middle and last line of the other axis. Where the bilinear value from the table misses the run by more than 2.5% or 1 ps, whichever is larger, the midpoint is added to that axis, rounded to four significant digits. When more intervals miss than an axis has room for, the intervals with the largest miss relative to their allowance come first. At most two refinement passes run and an axis holds at most 10 points. Every table of the cell is then run at the new points.
+
+Pin capacitance
+---------------
+
+A ramped source on the pin, at the middle index slew, with the output at the lightest index load, puts a charge on the pin. The capacitance is the magnitude of that charge, integrated over the ramp and 2 ns after it, divided by the supply. It is measured rising and falling in every side state, and each edge takes the state with the largest value. The pin's ``capacitance`` is the larger of its rise and fall values.
+
+Kit comparison
+--------------
+
+Functions are compared by truth table with the kit's tt Liberty, and arcs by related pin, timing type and sense. signoff's reference check takes the median error of our delay and transition tables against the kit's and bounds it at 25% for plain netlists.

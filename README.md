@@ -1,0 +1,43 @@
+# aged-sense
+
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of `sky130_fd_sc_hd__inv_8` and `sky130_fd_sc_hd__a21oi_1` with NLDM delay and transition tables. ECSM waveforms, NBTI-aged corners and the other four cells of the design follow in later releases and stand in `signoff/pending` until then.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | runs `flows/fresh.tcl` and writes `build/lib/tt/aged_sense_tt.lib` |
+| `make test` | runs the tcltest suite (`tests/all.tcl`), then `signoff run signoff/aged-sense.toml`, and fails when either fails |
+
+`JOBS=N` sets how many ngspice runs go at once (default 2). `.ci/run` installs what the project uses, calls `make test` with an empty HOME and prints `signoff/pending`.
+
+## Tools the project needs
+
+| tool | used for |
+| --- | --- |
+| tclsh 8.6 with tcltest | the package, the flows and the suite |
+| ngspice 45 | every simulation |
+| the sky130A kit under `$PDK_ROOT` | device models, the kit netlists that our cells mirror, the tt Liberty header, index points and reference tables, the LEF areas |
+| `signoff` | the sign-off of the written libraries, with OpenSTA and Yosys behind it |
+
+`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints.
+
+## Use from tclsh
+
+```tcl
+lappend auto_path tcl
+package require aged_sense
+define_cell sky130_fd_sc_hd__a21oi_1 -netlist cells/sky130_fd_sc_hd__a21oi_1.spice -mirror
+discover_arcs sky130_fd_sc_hd__a21oi_1
+char_cell sky130_fd_sc_hd__a21oi_1 -corner tt -jobs 2
+write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib
+```
+
+| command | reads | writes |
+| --- | --- | --- |
+| `define_cell NAME -netlist FILE ?-mirror?` | the cell subcircuit, and with `-mirror` the kit netlist of the same cell | `build/cells/NAME.tcl`, `build/cells/NAME.mirror`, `build/netlist/tt/NAME.spice` |
+| `discover_arcs NAME` | the cell record, the kit's tt Liberty | `build/arcs/NAME.tcl`, `build/arcs/NAME.kitdiff` |
+| `char_cell NAMES -corner CORNER ?-jobs N?` | arcs, the corner's netlist, the kit's index points | `build/meas/CORNER/NAME.tcl`, run folders under `build/runs/CORNER/NAME/` |
+| `write_liberty -corner CORNER -out FILE ?-cells NAMES?` | measurements, the kit header and LEF | the library |
+
+`char_cell` takes several cells at once so that their runs share the pool. The design is in `doc/design.rst`, the measurement method in `doc/method.rst` and the measured figures in `doc/results.rst`.
