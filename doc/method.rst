@@ -17,13 +17,17 @@ The maximum step of a point is a fixed share of the smaller of its input ramp an
 
 The share and ``reltol`` are fixed by the convergence test. It runs every table of both cells along the first and last slew rows, once with the chosen values and once with both halved, and compares delay and transition at the four corners of the kit's grid. Every move must stay below 0.2 ps or 0.5% of the value, whichever is larger. The table gives the worst move of each setting that was tried, from ``tclsh flows/convergence.tcl SHARE RELTOL 2``.
 
-============  ========  =================  ============================================================
-step share    reltol    worst move (ps)    where
-============  ========  =================  ============================================================
-0.02          1e-3      4.758              a21oi_1 B1 falling, side state A1=1 A2=0, slew 1.5 ns, load 0.5 fF
-============  ========  =================  ============================================================
+============  ========  =================  ========================
+step share    reltol    worst move (ps)    share of its allowance
+============  ========  =================  ========================
+0.02          1e-3      4.758              20.70
+0.01          1e-3      2.107              8.77
+0.005         1e-3      0.699              2.87
+0.005         1e-4      0.698              2.86
+0.0025        1e-3      0.176              0.72
+============  ========  =================  ========================
 
-The worst point is always the lightest load at the slowest slew. There the step comes from a 2.5 ns ramp while the output switches in under 100 ps. We chose a step share of 0.0025 with ``reltol`` 1e-3. The moves of the chosen values are listed in ``doc/results.rst``.
+Every worst move was the delay of a21oi_1 B1 falling in the side state A1=1, A2=0, at the slowest slew (1.5 ns) and the lightest load (0.5 fF). There the step comes from a 2.5 ns ramp while the output switches in well under 100 ps. A tighter ``reltol`` does not help, as the two rows at a share of 0.005 show, so the step share is what matters. We chose a step share of 0.0025 with ``reltol`` 1e-3, the first setting that passes. The moves of the chosen values in CI are listed in ``doc/results.rst``.
 
 Grid and refinement
 -------------------
