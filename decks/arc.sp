@@ -8,7 +8,8 @@ Vpower vpower 0 @VDD@
 Vground vground 0 0
 @SOURCES@
 Xcell @PINS@ @CELL@
-Cload @OUTPUT@ 0 @LOAD@
+Cload @OUTPUT@ 0 1f
+@FIXTURE@
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ Design
 
 aged-sense turns a cell's transistor netlist into Liberty timing models. Five commands make up a flow, and each is a thin layer over one part of the ``aged_sense`` package in ``tcl/``. Every step writes its result under ``build/`` as a plain Tcl dict, so a later step can be rerun alone and a planted fault can be built without simulating again.
 
-This release builds the fresh ``tt`` corner of ``sky130_fd_sc_hd__inv_8`` and ``sky130_fd_sc_hd__a21oi_1`` with NLDM tables. The parts that are not built yet are named at the end, with the rules they must follow.
+This release builds the fresh ``tt`` corner of the six cells below with NLDM tables. The parts that are not built yet are named at the end, with the rules they must follow.
 
 Flow
 ----
@@ -13,13 +13,14 @@ step          command             reads                                        w
 ============  ==================  ===========================================  =============================================
 1             ``define_cell``     ``cells/CELL.spice``, kit netlist            ``build/cells/CELL.tcl``, ``.mirror``,
                                                                                ``build/netlist/tt/CELL.spice``
-2             ``discover_arcs``   cell record, kit tt Liberty                  ``build/arcs/CELL.tcl``, ``.kitdiff``
+2             ``discover_arcs``   cell record, kit tt Liberty                  ``build/arcs/CELL.tcl``, ``.kitdiff``,
+                                                                               ``build/runs/tt/CELL/confirm/``
 3             ``char_cell``       arcs, corner netlist, kit index points       ``build/meas/CORNER/CELL.tcl``,
                                                                                ``build/runs/CORNER/CELL/RUN/``
 4             ``write_liberty``   measurements, kit header, kit LEF            ``build/lib/CORNER/aged_sense_CORNER.lib``
 ============  ==================  ===========================================  =============================================
 
-``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``. ``set_stress``, the fifth command of the design, comes with the ageing part.
+``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``. ``flows/rewrite.tcl`` reruns steps 2 and 4 on the stored records and measurements. ``set_stress``, the fifth command of the design, comes with the ageing part.
 
 Package
 -------
@@ -32,16 +33,27 @@ file               contents
 ``switch.tcl``     channel-connected partition, switch-level evaluation, function, arcs
 ``deck.tcl``       simulator settings, template filling and the run pool
 ``measure.tcl``    ``.measure`` lines of each point and the reader of run logs
-``char.tcl``       table runs, refinement probes, pin capacitance, convergence test
+``char.tcl``       table runs, refinement probes, pin capacitance, confirmation, convergence
 ``table.tcl``      the one bilinear lookup
 ``liberty.tcl``    the writer
-``commands.tcl``   the user commands
+``commands.tcl``   the user commands and the kit comparison
 =================  =====================================================================
 
 Cells and the mirror
 --------------------
 
-Each netlist in ``cells/`` is written by us from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` instances with the kit's cell name and port order, readable internal nets and no parasitics. Sizes are in um, as the kit's models take them. ``inv_8`` has eight fingers on each side, like the kit's cell, so every device falls in the same model bin as the kit's.
+============================  ===============================  =======  =====================================
+cell                          function                         devices  arcs (states)
+============================  ===============================  =======  =====================================
+``sky130_fd_sc_hd__inv_8``    Y = !A                           16       A 1
+``sky130_fd_sc_hd__a21oi_1``  Y = !((A1&A2) | B1)              6        A1 1, A2 1, B1 3
+``sky130_fd_sc_hd__mux2i_1``  Y = !(S ? A1 : A0)               10       A0 2, A1 2, S 2 (non-unate)
+``sky130_fd_sc_hd__xnor2_1``  Y = !(A ^ B)                     10       A 2, B 2 (non-unate)
+``sky130_fd_sc_hd__ebufn_2``  Z = A while TE_B is low          12       A 1, TE_B enable 2, TE_B disable 2
+``sky130_fd_sc_hd__o211ai_4`` Y = !((A1|A2) & B1 & C1)         32       A1 1, A2 1, B1 3, C1 3
+============================  ===============================  =======  =====================================
+
+Each netlist in ``cells/`` is written by us from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` instances with the kit's cell name and port order, readable internal nets and no parasitics. Sizes are in um, as the kit's models take them. Each cell keeps the kit's fingers, so every device falls in the same model bin as the kit's. The kit's o211ai_4 has 32 devices, four fingers on each of its eight transistor positions, and ours has the same.
 
 ``define_cell -mirror`` reads the kit netlist of the same cell and groups the devices of both by kind, gate signal and stack position. The gate signal is a port name, or the truth table of the internal net that drives the gate. The stack position is the number of devices between a device and its rail. Parallel devices (same kind, gate, channel nets and length) are merged by adding their widths. Every width and length must agree within 1%. A difference names our device, its value, the kit's device and its value, and the command fails after writing the report. A missing file, a missing subcircuit, an unknown device model and a garbled line each end with an error that names the file and line.
 
@@ -50,39 +62,57 @@ Switch-level analysis
 
 Devices that share a source or drain net other than a rail form a channel-connected component. Components are evaluated in the order of their gate dependencies, and a cell whose components form a loop is refused. For every input vector a net is 1 when conducting devices join it to VPWR, 0 when they join it to VGND, Z when neither does and X when both do. An X on a gate or an output stops the command with the vector named.
 
-The output's truth table gives the Liberty ``function`` as a cover of prime implicants, with Z vectors as don't cares. An input is sensitised in a side state when toggling it changes the output. The arc is positive_unate when every sensitising state gives a rising output for a rising input, negative_unate when every one gives the opposite, and non_unate otherwise. The stimulus of each table is the sensitising vector and input edge, so the sense label is used only by the writer.
+The output's truth table gives the Liberty ``function`` as a cover of prime implicants, with Z vectors as don't cares, and the ``three_state`` condition as the cover of the Z vectors. An input is sensitised in a side state when toggling it changes the output.
 
-``discover_arcs`` compares the function by truth table and the arcs by related pin, timing type and sense with the kit's tt Liberty. Each line of ``build/arcs/CELL.kitdiff`` reads ``function PIN equal|unequal ...`` or ``arc both|ours|kit OUTPUT PIN TYPE SENSE``. The comparison never stops the flow. The test ``kitdiff-files`` fails on an unequal function or an ``arc kit`` line, a kit arc that we lack.
+======================================  ==========================================================================
+arc                                     Liberty groups written
+======================================  ==========================================================================
+unate, one state                        one ``timing`` group
+unate, several states                   one ``timing`` group holding, entry by entry, the largest delay and the
+                                        largest transition of its states
+non-unate                               one ``timing`` group per state, with ``when`` for that state and the sense
+                                        it has there
+output goes from Z to driven            ``three_state_enable``, cell_rise where the data makes the output 1,
+                                        cell_fall where it makes it 0
+output goes from driven to Z            ``three_state_disable``, cell_rise for 0 to Z and cell_fall for 1 to Z,
+                                        delay tables only
+======================================  ==========================================================================
+
+A state's sense is positive_unate when a rising input gives a rising output, and negative_unate otherwise. An arc whose states all share one sense has that sense, and non_unate otherwise. A three-state arc takes its sense from the enable edge alone (for ebufn_2, TE_B falling enables Z, so enable is negative_unate and disable positive_unate, as in the kit), while the data value picks the table. The stimulus of each table is the sensitising vector and input edge, and measurements are keyed by pin, output, state, output edge and arc type, never by sense. A wrong sense label therefore changes only what the writer says.
+
+Every sensitisation is confirmed by one transient at the middle point of the kit's grid, all of a cell's in one run. The output must cross 10% and 90% of the supply in the predicted direction. A disable arc is confirmed when the current into a source holding the output at half the supply ends below 1% of its value before the edge. A sensitisation that does not confirm stops ``discover_arcs`` with the arc, state and edges named, and no arc file is written for that cell.
+
+``discover_arcs`` compares the function and the ``three_state`` condition by truth table and the arcs by related pin, timing type and sense with the kit's tt Liberty, before the confirmation runs. Each line of ``build/arcs/CELL.kitdiff`` reads ``function PIN equal|unequal ...``, ``three_state PIN equal|unequal ...``, ``arc both|ours|kit OUTPUT PIN TYPE SENSE`` or ``when OUTPUT PIN SENSE ours CONDITION kit none``. The comparison never stops the flow. The test ``kitdiff-files`` fails on an unequal function or condition and on an ``arc kit`` line, a kit arc that we lack.
 
 Runs
 ----
 
-``decks/arc.sp`` and ``decks/pincap.sp`` are ngspice templates with ``@NAME@`` placeholders filled by ``string map``. The cell is instantiated once, every input is a ``PULSE`` source, and the load is one capacitor. Each point of a run changes the sources and the load with ``alter`` and runs one transient, so the models load once per run. One run holds every table of one cell, corner and pass. It lives in ``build/runs/CORNER/CELL/RUN/`` with its deck and log.
+``decks/arc.sp``, ``decks/confirm.sp`` and ``decks/pincap.sp`` are ngspice templates with ``@NAME@`` placeholders filled by ``string map``. The cell is instantiated once, every input is a ``PULSE`` source, and the load is one capacitor. A three-state cell's decks also hold a switched pull from the output to a rail and a switched source holding the output at half the supply. Each point of a run changes the sources, the load and the switches with ``alter`` and runs one transient, so the models load once per run. One run holds every table of one cell, corner and pass. It lives in ``build/runs/CORNER/CELL/RUN/`` with its deck, its log and the wall time of its ngspice process.
 
-The runner keeps at most ``-jobs N`` ngspice processes going, each on one thread. A cell's characterisation is a coroutine that hands its runs to the pool and waits for them, so several cells given to one ``char_cell`` share the pool. A failed ``.measure`` voids the arc, and the error names the arc and the deck. No measurement file is then written for that cell.
+The runner keeps at most ``-jobs N`` ngspice processes going, each on one thread. A cell's confirmation and characterisation are coroutines that hand their runs to the pool and wait for them, so several cells given to one ``discover_arcs`` or ``char_cell`` share the pool. A failed ``.measure`` voids the arc, and the error names the arc and the deck. No measurement file is then written for that cell.
 
 Liberty
 -------
 
-``write_liberty`` copies the header attributes from the kit's tt Liberty (units, thresholds, ``slew_derate_from_library``, ``nom_*``, ``operating_conditions`` and the ``voltage_map`` of VPWR, VGND, VPB and VNB). Each cell has one ``lu_table_template`` with its final axes, its LEF area, the four ``pg_pin`` groups, and pins with direction, capacitance, related power and ground pins and function. A unate arc is one ``timing`` group with ``cell_rise``, ``rise_transition``, ``cell_fall`` and ``fall_transition``. Where it has several sensitising states, each entry holds the largest delay and the largest transition of its states. No table value comes from the kit, and the file says in its first lines that it was generated and from which runs.
+``write_liberty`` copies the header attributes from the kit's tt Liberty (units, thresholds, ``slew_derate_from_library``, ``nom_*``, ``operating_conditions`` and the ``voltage_map`` of VPWR, VGND, VPB and VNB). Each cell has one ``lu_table_template`` with its final axes, its LEF area, the four ``pg_pin`` groups, and pins with direction, capacitance, related power and ground pins and function. A three-state output has its ``three_state`` condition and the capacitance measured with its driver off. No table value comes from the kit, and the file says in its first lines that it was generated and from which runs.
 
 Sign-off
 --------
 
 ``signoff/aged-sense.toml`` includes the locked ``signoff/aged-sense.limits.toml`` and names the cells, their netlists ``build/netlist/{corner}/{cell}.spice`` and the planted faults. ``make test`` runs ``signoff run`` on it after the suite.
 
-=============================  ================================================  ====================================
-fault                          planted in                                        caught by
-=============================  ================================================  ====================================
-one pull-down length doubled   ``cells/sky130_fd_sc_hd__a21oi_1.spice``          ``make mirror`` (``define_cell -mirror``)
-=============================  ================================================  ====================================
+==============================  ======================================  ==========================================
+fault                           planted in                              caught by
+==============================  ======================================  ==========================================
+one pull-down length doubled    ``cells/sky130_fd_sc_hd__a21oi_1.spice``  ``make mirror`` (``define_cell -mirror``)
+wrong sense on one xnor2 arc    sense labelling in ``tcl/switch.tcl``   signoff liberty, after ``flows/rewrite.tcl``
+==============================  ======================================  ==========================================
 
 Parts not built yet
 -------------------
 
 Each part below keeps its row in ``signoff/pending`` until it lands.
 
-* Non-unate arcs get one ``timing`` group per sensitising state with its ``when``. Three-state cells get ``three_state`` with enable and disable arcs. Every sensitisation is confirmed by one transient.
 * ECSM crossing times are measured in the same transients and written as ``ecsm_waveform`` groups. After the library is written, the groups are read back from the file and compared again with the stored direct runs of the held-out points, so a swapped edge or swapped indices fail CI.
 * A unate arc with several states keeps its merged NLDM group as the unconditional default, without waveforms, and gains one ``when`` group per state with that state's delay, transition and waveform. A waveform is never merged from several runs.
 * The held-out bench holds the 20% to 80% time of each waveform to the same bound as its crossings. Playback holds the receiver's own delay, from its input's 50% crossing, to 5% or 2 ps, besides the delay from the driver's input.

@@ -19,17 +19,17 @@ First review
      - The ebufn_2 disable arc measured with a 10 kOhm pull to the opposite rail never crosses its 10% threshold, because Z already sits at 1.03 V (driven high) before the edge, so every disable table is void.
      - high
      - Disable delay is the time for the current into a half-supply holding source to fall to 10% of its value before the edge. It does not depend on the load, and disable arcs carry delay tables only.
-     - Not built yet (three-state arcs). The planned test characterises the disable arc at two loads and expects equal, positive delays.
+     - ``disable-two-loads`` in ``tests/threestate.test`` characterises the disable arcs at the middle index slew and the lightest and heaviest index loads, and finds equal, positive delays. ``ebufn-disable-loads`` in ``tests/flow.test`` finds every row of the written disable tables flat across load. signoff arcs does not simulate disable arcs (its note says so), so these tests are the only judges of the measurement.
    * - 2
      - The edge-pair sense rule labels the ebufn_2 TE_B arcs non_unate, against the kit's negative_unate and positive_unate.
      - high
      - A three-state arc takes its sense from the enable edge in the ``three_state`` condition, and the data value picks cell_rise or cell_fall.
-     - Not built yet (three-state arcs). ``discover_arcs`` refuses an arc into high impedance with a clear error until then.
+     - ``ebufn-senses`` in ``tests/switch.test`` reads the ebufn_2 arcs and finds enable negative_unate and disable positive_unate with their tables, and signoff liberty judges the senses of the written library.
    * - 3
      - The planted xnor2 wrong-sense fault made the kit comparison abort ``discover_arcs``, so no library was written and signoff never judged the fault.
      - high
      - The comparison only records and prints. A separate test fails on an unequal function or a missing kit arc.
-     - Built for the comparison: ``kitdiff-unequal-function`` and ``kitdiff-wrong-sense`` in ``tests/switch.test`` show that a difference is recorded and not raised, and ``kitdiff-files`` in ``tests/flow.test`` judges the flow's files. The xnor2 fault itself is not built yet.
+     - The ``[[fault]]`` entry ``xnor2_wrong_sense``, run by signoff in CI: its build reruns ``discover_arcs`` and the writer through ``flows/rewrite.tcl``, and signoff liberty fails on the senses. ``kitdiff-unequal-function`` and ``kitdiff-wrong-sense`` in ``tests/switch.test`` show that a difference is recorded and not raised, and ``kitdiff-files`` in ``tests/flow.test`` judges the flow's files.
    * - 4
      - The exclusion list was read by ``write_liberty`` before the benches that write it had run.
      - medium
@@ -49,7 +49,7 @@ First review
      - A maximum step set as a share of the input ramp gives inv_8 at 1.5 ns slew a delay far from its converged value, and a one-point test on delay alone accepts it.
      - high
      - The step is a share of the smaller of the ramp and the lighter load's output transition, and the share and ``reltol`` are fixed by a convergence test at the four grid corners on delay and transition.
-     - ``convergence-corners`` in ``tests/convergence.test``, and signoff arcs at bends. ECSM crossings join the test when ECSM lands.
+     - ``convergence-corners`` in ``tests/convergence.test``, and signoff arcs at bends. ECSM crossings join the test when ECSM lands. The lightest load of a row is now bounded by the faster row's transition too, as ``doc/method.rst`` explains.
    * - 8
      - Refinement that watched only delay and transition let inv_8's 10% ECSM crossing miss at a held-out point.
      - high

@@ -8,14 +8,27 @@ Stimulus and thresholds
 
 Every input is a straight ramp. Its 20% to 80% time, divided by ``slew_derate_from_library``, is the index slew, so the full ramp lasts slew / 0.6 with the kit's thresholds. This is the kit's ``ramp`` driver waveform and the one that signoff uses. The ramp starts 10 ps into the transient, so the operating point is taken with the inputs at their starting rails. Inputs outside the arc sit at the rails of the side state.
 
-Delay runs from the input's 50% crossing to the output's 50% crossing, and transition is the output's 20% to 80% time multiplied by ``slew_derate_from_library``. All thresholds and the supply come from the kit's tt Liberty header, not from the code. The load is one capacitor on the output. A transient stops when the output is within 1% of its final rail, and at the latest 20 ns after the ramp ends. A measure that finds no crossing voids the arc.
+Delay runs from the input's 50% crossing to the output's 50% crossing, and transition is the output's 20% to 80% time multiplied by ``slew_derate_from_library``. All thresholds and the supply come from the kit's tt Liberty header, not from the code. The load is one capacitor on the output. A transient stops once the input ramp has ended and the output is within 5% of its final rail, and at the latest 20 ns after the ramp ends. Both conditions are needed because at a slow ramp and a light load the output can settle before the input crosses its threshold. A measure that finds no crossing voids the arc.
+
+Three-state arcs
+----------------
+
+An enable arc starts with the output held at the opposite rail by a switch of 1 Ohm, which opens when the enable input crosses its threshold. The delay and transition are then measured as above.
+
+A disable arc cannot be measured by a pull to the opposite rail, because the ebufn_2 pull-up is weak. The output is instead held at half the supply by an ideal source behind a 1 Ohm switch. The disable delay runs from the enable input's threshold crossing to the moment the current through that source falls to 10% of its value at the start of the ramp. This measures the driver turning off, so it does not depend on the load, and disable arcs carry delay tables only. At a slow ramp the current can fall to 10% before the input reaches its threshold, so the delay can be negative. The transient runs to 0.5 ns after the ramp ends.
 
 Time step
 ---------
 
-The maximum step of a point is a fixed share of the smaller of its input ramp and the output transition of the next lighter load in the same slew row. The lightest load of a row uses the ramp. Within one run the transition of the point just simulated is carried to the next point by the deck's control block. A point whose lighter neighbour was measured in an earlier pass or is a refinement probe takes that transition from the measured table.
+The maximum step of a point is a fixed share of the smaller of its input ramp and the output transition of the next lighter load in the same slew row. For the lightest load of a row, which has no lighter neighbour, the output transition of the same load in the next faster row takes its place. Only the lightest load of the fastest row is bounded by its ramp alone. A disable arc has no output edge, so the 90% to 10% fall time of its holding current stands in for the output transition.
 
-The share and ``reltol`` are fixed by the convergence test. It runs every table of both cells along the first and last slew rows, once with the chosen values and once with both halved, and compares delay and transition at the four corners of the kit's grid. Every move must stay below 0.2 ps or 0.5% of the value, whichever is larger. The table gives the worst move of each setting that was tried, from ``tclsh flows/convergence.tcl SHARE RELTOL 2``.
+Within one run these transitions are carried from point to point by the deck's control block. A point whose neighbour was measured in an earlier pass, and a refinement probe, take the transition from the measured table.
+
+The plan bounded the lightest load of every row by its ramp alone. At the slowest slew that step comes from a 2.5 ns ramp while the output switches in well under 100 ps, and the convergence test then needed a share of 0.0025. Bounding it by the faster row's transition lets a share eight times larger pass, which cut the cost of a transient by about the same factor.
+
+The share and ``reltol`` are fixed by the convergence test. It runs every table of every cell along the first and last slew rows, once with the chosen values and once with both halved, and compares delay and transition at the four corners of the kit's grid. Every move must stay below 0.2 ps or 0.5% of the value, whichever is larger. The tables give the worst move of each setting that was tried, from ``tclsh flows/convergence.tcl SHARE RELTOL JOBS``.
+
+With the lightest load of each row bounded by its ramp, on inv_8 and a21oi_1 (the first two cells):
 
 ============  ========  =================  ========================
 step share    reltol    worst move (ps)    share of its allowance
@@ -27,19 +40,33 @@ step share    reltol    worst move (ps)    share of its allowance
 0.0025        1e-3      0.176              0.72
 ============  ========  =================  ========================
 
-Every worst move was the delay of a21oi_1 B1 falling in the side state A1=1, A2=0, at the slowest slew (1.5 ns) and the lightest load (0.5 fF). There the step comes from a 2.5 ns ramp while the output switches in well under 100 ps. A tighter ``reltol`` does not help, as the two rows at a share of 0.005 show, so the step share is what matters. We chose a step share of 0.0025 with ``reltol`` 1e-3, the first setting that passes. The moves of the chosen values in CI are listed in ``doc/results.rst``.
+Every worst move of that table was the delay of a21oi_1 B1 falling in the side state A1=1, A2=0, at the slowest slew (1.5 ns) and the lightest load (0.5 fF). A tighter ``reltol`` does not help, as the two rows at a share of 0.005 show, so the step share is what matters.
+
+With the bound of this release, on all six cells:
+
+============  ========  =================  ========================  ==========================================================
+step share    reltol    worst move (ps)    share of its allowance    where
+============  ========  =================  ========================  ==========================================================
+0.1           1e-3      2.488              4.64                      ebufn_2 disable, A=1, at 1.5 ns slew and 128 fF
+0.05          1e-3      0.563              1.04                      ebufn_2 disable, A=1, at 1.5 ns slew and 128 fF
+0.02          1e-3      0.182              0.33                      ebufn_2 disable, A=1, at 1.5 ns slew and 3.25 fF
+============  ========  =================  ========================  ==========================================================
+
+The disable arc is the hardest case, because its holding current falls during a slow ramp.
+
+We chose a step share of 0.02 with ``reltol`` 1e-3. The moves of the chosen values in CI are listed in ``doc/results.rst``.
 
 Grid and refinement
 -------------------
 
-The starting grid is the kit's own index points of the cell, 7 slews from 0.01 ns to 1.5 ns and 7 loads up to the cell's ``max_capacitance``. After the first pass, refinement probes the slowest table of each output edge, the one with the greatest mean delay. Each interval of each axis is simulated at its geometric midpoint along the first, middle and last line of the other axis. Where the bilinear value from the table misses the run by more than 2.5% or 1 ps, whichever is larger, the midpoint is added to that axis, rounded to four significant digits. When more intervals miss than an axis has room for, the intervals with the largest miss relative to their allowance come first. At most two refinement passes run and an axis holds at most 10 points. Every table of the cell is then run at the new points.
+The starting grid is the kit's own index points of the cell, 7 slews from 0.01 ns to 1.5 ns and 7 loads up to the cell's ``max_capacitance``. After the first pass, refinement probes the slowest table of each output edge, the one with the greatest mean delay among the tables that have a transition. Each interval of each axis is simulated at its geometric midpoint along the first, middle and last line of the other axis. Where the bilinear value from the table misses the run by more than 2.5% or 1 ps, whichever is larger, the midpoint is added to that axis, rounded to four significant digits. When more intervals miss than an axis has room for, the intervals with the largest miss relative to their allowance come first. At most two refinement passes run and an axis holds at most 10 points. Every table of the cell is then run at the new points.
 
 Pin capacitance
 ---------------
 
-A ramped source on the pin, at the middle index slew, with the output at the lightest index load, puts a charge on the pin. The capacitance is the magnitude of that charge, integrated over the ramp and 2 ns after it, divided by the supply. It is measured rising and falling in every side state, and each edge takes the state with the largest value. The pin's ``capacitance`` is the larger of its rise and fall values.
+A ramped source on the pin, at the middle index slew, with the output at the lightest index load, puts a charge on the pin. The capacitance is the magnitude of that charge, integrated over the ramp and 0.5 ns after it, divided by the supply. It is measured rising and falling in every side state, and each edge takes the state with the largest value. The pin's ``capacitance`` is the larger of its rise and fall values. A three-state output is measured the same way from a source on the output, with no load capacitor, in the input states that leave it in high impedance (for ebufn_2, TE_B high).
 
 Kit comparison
 --------------
 
-Functions are compared by truth table with the kit's tt Liberty, and arcs by related pin, timing type and sense. signoff's reference check takes the median error of our delay and transition tables against the kit's and bounds it at 25% for plain netlists.
+Functions and three-state conditions are compared by truth table with the kit's tt Liberty, and arcs by related pin, timing type and sense. signoff's reference check takes the median error of our delay and transition tables against the kit's and bounds it at 25% for plain netlists.

@@ -13,7 +13,7 @@ set corner [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tt"}]
 set record [aged_sense::cell_record [lindex $cells 0]]
 set folder [file join build budget load]
 aged_sense::deck::prepare $folder [aged_sense::deck::fill arc.sp [aged_sense::deck::cell_mapping $record $corner \
-    [aged_sense::build_path netlist $corner [lindex $cells 0].spice] load [list @POINTS@ op @LOAD@ 1f]]]
+    [aged_sense::build_path netlist $corner [lindex $cells 0].spice] load "" [list @POINTS@ op]]]
 set started [clock milliseconds]
 exec ngspice -b [file join $folder deck.sp] >[file join $folder run.log] 2>@1
 set load [expr {([clock milliseconds] - $started) / 1000.0}]

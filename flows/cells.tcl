@@ -2,4 +2,8 @@
 set cells {
     sky130_fd_sc_hd__inv_8
     sky130_fd_sc_hd__a21oi_1
+    sky130_fd_sc_hd__mux2i_1
+    sky130_fd_sc_hd__xnor2_1
+    sky130_fd_sc_hd__ebufn_2
+    sky130_fd_sc_hd__o211ai_4
 }

@@ -12,7 +12,7 @@ source [file join $root flows cells.tcl]
 
 foreach cell $cells {
     define_cell $cell -netlist cells/$cell.spice -mirror
-    discover_arcs $cell
 }
+discover_arcs $cells -jobs $jobs
 char_cell $cells -corner tt -jobs $jobs
 write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib

@@ -8,6 +8,7 @@ namespace eval ::aged_sense::char {
         probe_floor 0.001
         convergence_share 0.005
         convergence_floor 0.0002
+        confirm_share 0.01
     }
 }
 
@@ -25,7 +26,7 @@ proc ::aged_sense::char::table_specs {arcs} {
             foreach edge [dict get $state edges] {
                 lassign $edge inputEdge outputEdge
                 lappend specs [dict create key [::aged_sense::switch::table_key $arc $state $outputEdge] \
-                    pin [dict get $arc pin] side [dict get $state side] \
+                    pin [dict get $arc pin] type [dict get $arc type] side [dict get $state side] \
                     input_edge $inputEdge output_edge $outputEdge]
             }
         }
@@ -38,27 +39,37 @@ proc ::aged_sense::char::point_key {slew load} {
 }
 
 # Points of the grid that a table has not been run at, in rows of rising load
+#
+# Each point carries the bound of its step: the output transition of the next lighter load in
+# its row or, for the lightest load, of the same load in the next faster row, where one is known.
+# A disable arc has no output edge, so the fall time of its holding current stands in.
+# "chain" and "row" take that transition from the point just run in the deck, "ramp" means none.
 
 proc ::aged_sense::char::missing_points {spec measured slews loads} {
     set key [dict get $spec key]
+    set edgeTime [expr {[dict get $spec type] eq "three_state_disable" ? "current_fall" : "transition"}]
     set points {}
+    set faster ""
     foreach slew $slews {
-        set previous ""
+        set previous $faster
+        set first 1
         foreach load $loads {
             set here [point_key $slew $load]
             if {[dict exists $measured $key $here]} {
-                set previous [dict get $measured $key $here transition]
-                continue
-            }
-            if {$previous eq ""} {
-                set bound ramp
-            } elseif {$previous eq "chain"} {
-                set bound chain
+                set previous [dict get $measured $key $here $edgeTime]
             } else {
-                set bound $previous
+                if {$previous eq ""} {
+                    set bound ramp
+                } else {
+                    set bound $previous
+                }
+                lappend points [dict merge $spec [dict create slew $slew load $load bound $bound first $first]]
+                set previous chain
             }
-            lappend points [dict merge $spec [dict create slew $slew load $load bound $bound]]
-            set previous chain
+            if {$first} {
+                set faster [expr {$previous eq "chain" ? "row" : $previous}]
+            }
+            set first 0
         }
     }
     return $points
@@ -77,9 +88,21 @@ proc ::aged_sense::char::arc_run {record corner netlist folder run points} {
         lappend lines {*}[::aged_sense::measure::arc_point $record $point] ""
     }
     set text [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record $corner $netlist $run \
-        [list @POINTS@ [join $lines \n] @LOAD@ 1f]]]
+        [fixture $record] [list @POINTS@ [join $lines \n]]]]
     ::aged_sense::deck::prepare $folder $text
     return [list $folder $ids]
+}
+
+proc ::aged_sense::char::fixture {record} {
+    return [expr {[dict get $record three_state] ? "three_state" : ""}]
+}
+
+# The cell record as the decks need it: with a flag for a three-state output
+
+proc ::aged_sense::char::simulation_record {name arcRecord} {
+    set record [::aged_sense::cell_record $name]
+    dict set record three_state [expr {[dict size [dict get $arcRecord three_state]] > 0}]
+    return $record
 }
 
 proc ::aged_sense::char::read_arc_run {run record} {
@@ -91,15 +114,28 @@ proc ::aged_sense::char::read_arc_run {run record} {
         set what "[dict get $record name] [dict get $point pin] [::aged_sense::switch::vector_text [dict get $point side]] [dict get $point output_edge]"
         if {[catch {
             set delay [::aged_sense::measure::value $values d_$id $folder "delay of $what"]
-            set transition [::aged_sense::measure::value $values t_$id $folder "transition of $what"]
         } message]} {
             error "arc $what is void: $message"
         }
-        if {$transition <= 0} {
-            error "arc $what is void: transition $transition is not positive in [file join $folder deck.sp]"
-        }
         dict set point delay [expr {$delay * 1e9}]
-        dict set point transition [expr {$transition * $derate * 1e9}]
+        if {[dict get $point type] eq "three_state_disable"} {
+            if {[catch {
+                set fall [::aged_sense::measure::value $values f_$id $folder "holding current fall of $what"]
+            } message]} {
+                error "arc $what is void: $message"
+            }
+            dict set point current_fall [expr {abs($fall) * 1e9}]
+        } else {
+            if {[catch {
+                set transition [::aged_sense::measure::value $values t_$id $folder "transition of $what"]
+            } message]} {
+                error "arc $what is void: $message"
+            }
+            if {$transition <= 0} {
+                error "arc $what is void: transition $transition is not positive in [file join $folder deck.sp]"
+            }
+            dict set point transition [expr {$transition * $derate * 1e9}]
+        }
         lappend results $point
     }
     return $results
@@ -109,7 +145,7 @@ proc ::aged_sense::char::store {measuredVar results} {
     upvar 1 $measuredVar measured
     foreach point $results {
         dict set measured [dict get $point key] [point_key [dict get $point slew] [dict get $point load]] \
-            [dict create delay [dict get $point delay] transition [dict get $point transition]]
+            [dict filter $point key delay transition current_fall]
     }
 }
 
@@ -130,6 +166,9 @@ proc ::aged_sense::char::grid_table {measured key slews loads field} {
 proc ::aged_sense::char::slowest {specs measured slews loads} {
     set best [dict create]
     foreach spec $specs {
+        if {[dict get $spec type] eq "three_state_disable"} {
+            continue
+        }
         set edge [dict get $spec output_edge]
         set sum 0.0
         set count 0
@@ -178,7 +217,8 @@ proc ::aged_sense::char::probe_points {specs measured slews loads} {
     return $points
 }
 
-# Output transition at the next lighter grid load, from the table, bounds the step of a lone point
+# A lone point takes its step bound from the table: the transition at the next lighter grid
+# load, or at the lightest load the transition at the next faster grid slew
 
 proc ::aged_sense::char::lighter_bound {slews loads transitions slew load} {
     set lighter ""
@@ -187,10 +227,19 @@ proc ::aged_sense::char::lighter_bound {slews loads transitions slew load} {
             set lighter $candidate
         }
     }
-    if {$lighter eq ""} {
-        return ramp
+    if {$lighter ne ""} {
+        return [::aged_sense::table::lookup $slews $loads $transitions $slew $lighter]
     }
-    return [::aged_sense::table::lookup $slews $loads $transitions $slew $lighter]
+    set faster ""
+    foreach candidate $slews {
+        if {$candidate < $slew * (1 - 1e-9)} {
+            set faster $candidate
+        }
+    }
+    if {$faster ne ""} {
+        return [::aged_sense::table::lookup $slews $loads $transitions $faster $load]
+    }
+    return ramp
 }
 
 # Compare probes with the tables; returns the report and the midpoints to add to each axis
@@ -239,15 +288,19 @@ proc ::aged_sense::char::judge_probes {results measured slews loads} {
     return [list $report $additions]
 }
 
-# Pin capacitance: charge over swing, rising and falling, in every side state
+# Pin capacitance: charge over swing, rising and falling, in every side state; a three-state
+# output is measured in the states that turn its driver off, from a source of its own
 
-proc ::aged_sense::char::pincap_run {record corner netlist folder slew load} {
+proc ::aged_sense::char::pincap_run {record corner netlist folder run slew load pins} {
     set lines {}
     set ids {}
     set serial 0
-    foreach pin [dict get $record inputs] {
-        set others [lsearch -all -inline -not -exact [dict get $record inputs] $pin]
-        foreach side [::aged_sense::switch::vectors $others] {
+    set fixture ""
+    foreach {pin states} $pins {
+        if {$pin ni [dict get $record inputs]} {
+            set fixture output_source
+        }
+        foreach side $states {
             foreach edge {rise fall} {
                 set id p[incr serial]
                 set point [dict create id $id pin $pin side $side edge $edge slew $slew load $load]
@@ -256,10 +309,40 @@ proc ::aged_sense::char::pincap_run {record corner netlist folder slew load} {
             }
         }
     }
-    set text [::aged_sense::deck::fill pincap.sp [::aged_sense::deck::cell_mapping $record $corner $netlist pincap \
-        [list @POINTS@ [join $lines \n] @LOAD@ 1f]]]
+    set text [::aged_sense::deck::fill pincap.sp [::aged_sense::deck::cell_mapping $record $corner $netlist $run \
+        $fixture [list @POINTS@ [join $lines \n]]]]
     ::aged_sense::deck::prepare $folder $text
     return [list $folder $ids]
+}
+
+# Pins to measure with their side states: every input in every state of the others
+
+proc ::aged_sense::char::input_pins {record} {
+    set pins {}
+    foreach pin [dict get $record inputs] {
+        set others [lsearch -all -inline -not -exact [dict get $record inputs] $pin]
+        lappend pins $pin [::aged_sense::switch::vectors $others]
+    }
+    return $pins
+}
+
+# Three-state outputs with the input vectors that leave them in high impedance
+
+proc ::aged_sense::char::three_state_pins {record arcRecord} {
+    set pins {}
+    set inputs [dict get $record inputs]
+    dict for {output condition} [dict get $arcRecord three_state] {
+        set states {}
+        set index 0
+        foreach vector [::aged_sense::switch::vectors $inputs] {
+            if {[lindex [dict get $arcRecord truth $output] $index] eq "Z"} {
+                lappend states $vector
+            }
+            incr index
+        }
+        lappend pins $output $states
+    }
+    return $pins
 }
 
 proc ::aged_sense::char::read_pincap_run {run record} {
@@ -283,8 +366,9 @@ proc ::aged_sense::char::read_pincap_run {run record} {
 # The whole characterisation of one cell; runs inside a coroutine of the pool
 
 proc ::aged_sense::char::cell {name corner} {
-    set record [::aged_sense::cell_record $name]
-    set arcs [dict get [::aged_sense::arc_record $name] arcs]
+    set arcRecord [::aged_sense::arc_record $name]
+    set record [simulation_record $name $arcRecord]
+    set arcs [dict get $arcRecord arcs]
     set netlist [::aged_sense::build_path netlist $corner $name.spice]
     if {![file readable $netlist]} {
         error "char_cell $name: netlist of corner $corner not found: $netlist"
@@ -302,12 +386,21 @@ proc ::aged_sense::char::cell {name corner} {
         lappend points {*}[missing_points $spec $measured $slews $loads]
     }
     set tableRun [arc_run $record $corner $netlist [file join $base pass1] pass1 $points]
-    set capRun [pincap_run $record $corner $netlist [file join $base pincap] \
-        [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads 0]]
-    ::aged_sense::deck::submit [list [lindex $tableRun 0] [lindex $capRun 0]]
-    lappend runs [run_entry $tableRun] [run_entry $capRun]
+    set capSlew [lindex $slews [expr {[llength $slews] / 2}]]
+    set capRuns [list [pincap_run $record $corner $netlist [file join $base pincap] pincap $capSlew [lindex $loads 0] \
+        [input_pins $record]]]
+    set outputs [three_state_pins $record $arcRecord]
+    if {[llength $outputs] > 0} {
+        lappend capRuns [pincap_run $record $corner $netlist [file join $base pincap_output] pincap_output $capSlew 0 $outputs]
+    }
+    ::aged_sense::deck::submit [concat [list [lindex $tableRun 0]] [lmap run $capRuns {lindex $run 0}]]
+    lappend runs [run_entry $tableRun]
     store measured [read_arc_run $tableRun $record]
-    set pincap [read_pincap_run $capRun $record]
+    set pincap [dict create]
+    foreach run $capRuns {
+        lappend runs [run_entry $run]
+        set pincap [dict merge $pincap [read_pincap_run $run $record]]
+    }
 
     for {set pass 1} {$pass <= [limit passes]} {incr pass} {
         set probes [probe_points [slowest $specs $measured $slews $loads] $measured $slews $loads]
@@ -336,9 +429,10 @@ proc ::aged_sense::char::cell {name corner} {
     set tables [dict create]
     foreach spec $specs {
         set key [dict get $spec key]
-        dict set tables $key [dict create \
-            delay [grid_table $measured $key $slews $loads delay] \
-            transition [grid_table $measured $key $slews $loads transition]]
+        dict set tables $key [dict create delay [grid_table $measured $key $slews $loads delay]]
+        if {[dict get $spec type] ne "three_state_disable"} {
+            dict set tables $key transition [grid_table $measured $key $slews $loads transition]
+        }
     }
     set result [dict create cell $name corner $corner netlist $netlist \
         settings [dict create reltol [::aged_sense::deck::setting reltol] step_share [::aged_sense::deck::setting step_share]] \
@@ -368,8 +462,9 @@ proc ::aged_sense::char::converged {move value} {
 # settings and with step share and reltol halved; returns one move per corner point
 
 proc ::aged_sense::char::convergence {name corner} {
-    set record [::aged_sense::cell_record $name]
-    set arcs [dict get [::aged_sense::arc_record $name] arcs]
+    set arcRecord [::aged_sense::arc_record $name]
+    set record [simulation_record $name $arcRecord]
+    set arcs [dict get $arcRecord arcs]
     set netlist [::aged_sense::build_path netlist $corner $name.spice]
     lassign [::aged_sense::kit::cell_axes $name] slews loads
     set rows [list [lindex $slews 0] [lindex $slews end]]
@@ -398,10 +493,57 @@ proc ::aged_sense::char::convergence {name corner} {
             continue
         }
         foreach field {delay transition} {
+            if {![dict exists $a $field]} {
+                continue
+            }
             lappend moves [dict create key [dict get $a key] slew [dict get $a slew] load [dict get $a load] \
                 field $field chosen [dict get $a $field] halved [dict get $b $field] \
                 move [expr {abs([dict get $a $field] - [dict get $b $field])}]]
         }
     }
     return $moves
+}
+
+# Confirmation: one transient per sensitisation at the middle point of the kit's grid;
+# returns the sensitisations that did not confirm, each naming arc, state and edge
+
+proc ::aged_sense::char::confirm {name result} {
+    set record [simulation_record $name $result]
+    set corner tt
+    set netlist [::aged_sense::build_path netlist $corner $name.spice]
+    lassign [::aged_sense::kit::cell_axes $name] slews loads
+    set slew [lindex $slews [expr {[llength $slews] / 2}]]
+    set load [lindex $loads [expr {[llength $loads] / 2}]]
+    set lines {}
+    set ids {}
+    set serial 0
+    foreach spec [table_specs [dict get $result arcs]] {
+        set id p[incr serial]
+        set point [dict merge $spec [dict create id $id slew $slew load $load]]
+        lappend ids $id $point
+        lappend lines {*}[::aged_sense::measure::confirm_point $record $point] ""
+    }
+    set folder [::aged_sense::build_path runs $corner $name confirm]
+    ::aged_sense::deck::prepare $folder [::aged_sense::deck::fill confirm.sp \
+        [::aged_sense::deck::cell_mapping $record $corner $netlist confirm [fixture $record] [list @POINTS@ [join $lines \n]]]]
+    ::aged_sense::deck::submit [list $folder]
+    set values [::aged_sense::measure::read_log [file join $folder run.log]]
+    set unconfirmed {}
+    foreach {id point} $ids {
+        set state [::aged_sense::switch::vector_text [dict get $point side]]
+        if {$state eq ""} {
+            set state "(no side inputs)"
+        }
+        set what "[dict get $point type] arc $name [dict get $point pin] in state $state, [dict get $point input_edge] input to [dict get $point output_edge] output"
+        if {[dict get $point type] eq "three_state_disable"} {
+            if {![dict exists $values h_$id] || ![dict exists $values e_$id]} {
+                lappend unconfirmed "$what: the holding current was not measured in [file join $folder deck.sp]"
+            } elseif {[dict get $values h_$id] == 0 || abs([dict get $values e_$id]) >= [limit confirm_share] * abs([dict get $values h_$id])} {
+                lappend unconfirmed "$what: the holding current went from [dict get $values h_$id] A to [dict get $values e_$id] A"
+            }
+        } elseif {![dict exists $values l_$id] || ![dict exists $values u_$id]} {
+            lappend unconfirmed "$what: the output did not cross 10% and 90% that way in [file join $folder deck.sp]"
+        }
+    }
+    return $unconfirmed
 }

@@ -127,37 +127,47 @@ proc ::aged_sense::define_cell {name args} {
     return $name
 }
 
-# discover_arcs NAME
+# discover_arcs NAMES ?-jobs N?
+#
+# The kit comparison is written before the confirmation runs and never stops the command;
+# a sensitisation that does not confirm does, and no arc file is then written.
 
-proc ::aged_sense::discover_arcs {name} {
-    set record [cell_record $name]
-    set inputs [dict get $record inputs]
-    set outputs [dict get $record outputs]
-    set tables [switch::truth_tables $record]
-    set functions [dict create]
-    set threeState [dict create]
-    foreach output $outputs {
-        set table [dict get $tables $output]
-        dict set functions $output [switch::sop $inputs $table 1 Z]
-        if {"Z" in $table} {
-            dict set threeState $output [switch::sop $inputs $table Z]
+proc ::aged_sense::discover_arcs {names args} {
+    set options [parse_options discover_arcs $args [list -jobs [default_jobs]]]
+    deck::configure [dict get $options -jobs]
+    set results [dict create]
+    set bodies {}
+    foreach name $names {
+        set result [switch::analyse [cell_record $name]]
+        dict set results $name $result
+        set lines [kitdiff $result]
+        write_file [build_path arcs $name.kitdiff] "[join $lines \n]\n"
+        foreach line $lines {
+            puts "kitdiff $name: $line"
+        }
+        lappend bodies $name [list ::aged_sense::char::confirm $name $result]
+    }
+    set failures {}
+    dict for {name outcome} [deck::run_all $bodies] {
+        lassign $outcome status value
+        if {$status ne "ok"} {
+            lappend failures "$name: $value"
+        } elseif {[llength $value] > 0} {
+            lappend failures "$name: [llength $value] sensitisations not confirmed:\n    [join $value "\n    "]"
+        } else {
+            write_dict [build_path arcs $name.tcl] "function and arcs of $name, written by discover_arcs" [dict get $results $name]
         }
     }
-    set arcs [switch::arcs $record $tables $inputs $outputs]
-    set result [dict create cell $name inputs $inputs outputs $outputs \
-        truth [dict filter $tables script {net table} {expr {$net in $outputs}}] \
-        functions $functions three_state $threeState arcs $arcs]
-    write_dict [build_path arcs $name.tcl] "function and arcs of $name, written by discover_arcs" $result
-
-    set lines [kitdiff $result]
-    write_file [build_path arcs $name.kitdiff] "[join $lines \n]\n"
-    foreach line $lines {
-        puts "kitdiff $name: $line"
+    if {[llength $failures] > 0} {
+        error "discover_arcs failed:\n  [join $failures "\n  "]"
     }
-    return $arcs
+    return [dict map {name result} $results {dict get $result arcs}]
 }
 
 # Comparison with the kit's tt Liberty: it records and never stops the flow
+#
+# Lines read "function PIN equal|unequal ...", "three_state PIN equal|unequal ...",
+# "arc both|ours|kit OUTPUT PIN TYPE SENSE" and "when OUTPUT PIN SENSE ours CONDITION kit none".
 
 proc ::aged_sense::kitdiff {result} {
     set name [dict get $result cell]
@@ -167,55 +177,77 @@ proc ::aged_sense::kitdiff {result} {
         return [list "kit: $body"]
     }
     set kitArcs {}
+    set kitWhen {}
     foreach pin [kit::groups $body pin] {
         set pinName [lindex [dict get $pin args] 0]
         set pinBody [dict get $pin body]
         if {[kit::attribute $pinBody direction] ni {output inout}} {
             continue
         }
-        set kitFunction [kit::attribute $pinBody function]
         if {![dict exists $result functions $pinName]} {
             lappend lines "function $pinName unequal: the kit has an output we lack"
             continue
         }
-        set ours [dict get $result functions $pinName]
         set table [dict get $result truth $pinName]
-        set unequal {}
-        set index 0
-        foreach vector [switch::vectors $inputs] {
-            set value [lindex $table $index]
-            incr index
-            if {$value eq "Z"} {
-                continue
-            }
-            if {[catch {switch::evaluate_function $kitFunction $vector} kitValue]} {
-                lappend unequal "kit function unreadable: $kitValue"
-                break
-            }
-            if {$kitValue != $value} {
-                lappend unequal [switch::vector_text $vector]
-            }
-        }
-        if {[llength $unequal] == 0} {
-            lappend lines "function $pinName equal: ours $ours, kit $kitFunction"
-        } else {
-            lappend lines "function $pinName unequal: ours $ours, kit $kitFunction, at [join $unequal " "]"
+        lappend lines [compare_function function $pinName [dict get $result functions $pinName] \
+            [kit::attribute $pinBody function] $inputs [lmap value $table {expr {$value eq "Z" ? "-" : $value}}]]
+        set kitThree [kit::attribute $pinBody three_state]
+        if {$kitThree ne "" || [dict exists $result three_state $pinName]} {
+            set ours [expr {[dict exists $result three_state $pinName] ? [dict get $result three_state $pinName] : "0"}]
+            lappend lines [compare_function three_state $pinName $ours [expr {$kitThree eq "" ? "0" : $kitThree}] \
+                $inputs [lmap value $table {expr {$value eq "Z"}}]]
         }
         foreach timing [kit::groups $pinBody timing] {
             set timingBody [dict get $timing body]
-            lappend kitArcs [list $pinName [kit::attribute $timingBody related_pin] \
+            set arc [list $pinName [kit::attribute $timingBody related_pin] \
                 [kit::attribute $timingBody timing_type combinational] [kit::attribute $timingBody timing_sense]]
+            lappend kitArcs $arc
+            if {[kit::attribute $timingBody when] ne ""} {
+                lappend kitWhen $arc
+            }
         }
     }
     set ourArcs {}
     foreach arc [dict get $result arcs] {
-        lappend ourArcs [list [dict get $arc output] [dict get $arc pin] [dict get $arc type] [dict get $arc sense]]
+        set base [list [dict get $arc output] [dict get $arc pin] [dict get $arc type]]
+        if {[dict get $arc sense] ne "non_unate"} {
+            lappend ourArcs [concat $base [dict get $arc sense]]
+            continue
+        }
+        foreach state [dict get $arc states] {
+            set arcTuple [concat $base [dict get $state sense]]
+            lappend ourArcs $arcTuple
+            if {$arcTuple ni $kitWhen} {
+                lappend lines "when [join [lreplace $arcTuple 2 2] " "] ours [switch::when [dict get $state side]] kit none"
+            }
+        }
     }
     foreach arc [lsort -unique [concat $ourArcs $kitArcs]] {
         set where [expr {$arc in $ourArcs ? ($arc in $kitArcs ? "both" : "ours") : "kit"}]
         lappend lines "arc $where [join $arc " "]"
     }
     return $lines
+}
+
+# One function compared by truth table; expected holds 0, 1 or - (not compared) for each vector
+
+proc ::aged_sense::compare_function {kind pin ours theirs inputs expected} {
+    set unequal {}
+    foreach vector [switch::vectors $inputs] value $expected {
+        if {$value eq "-"} {
+            continue
+        }
+        if {[catch {switch::evaluate_function $theirs $vector} kitValue]} {
+            return "$kind $pin unequal: ours $ours, kit $theirs unreadable: $kitValue"
+        }
+        if {$kitValue != $value} {
+            lappend unequal [switch::vector_text $vector]
+        }
+    }
+    if {[llength $unequal] == 0} {
+        return "$kind $pin equal: ours $ours, kit $theirs"
+    }
+    return "$kind $pin unequal: ours $ours, kit $theirs, at [join $unequal " "]"
 }
 
 # char_cell NAMES -corner CORNER ?-jobs N?

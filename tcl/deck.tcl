@@ -4,10 +4,13 @@ namespace eval ::aged_sense::deck {
     # Chosen by the convergence test at the four grid corners (see doc/method.rst)
     variable settings {
         reltol 1e-3
-        step_share 0.0025
+        step_share 0.02
         start 10e-12
         stop 20e-9
-        settle 0.01
+        settle 0.05
+        disable_window 0.5e-9
+        disable_share 0.1
+        pincap_window 0.5e-9
     }
     variable templates [file join [file dirname [file dirname [file normalize [info script]]]] decks]
     variable queue {}
@@ -47,13 +50,36 @@ proc ::aged_sense::deck::number {value} {
 
 # The parts common to every cell deck: models, supplies, sources and the instance
 
-proc ::aged_sense::deck::cell_mapping {record corner netlist run overrides} {
+# fixture: "" for none, "three_state" for the output pull and holding source of a
+# three-state cell, "output_source" for a source on the output, as pin capacitance needs
+
+proc ::aged_sense::deck::cell_mapping {record corner netlist run fixture overrides} {
     set header [::aged_sense::kit::header_facts]
     set vdd [dict get $header vdd]
+    set output [string tolower [lindex [dict get $record outputs] 0]]
     set sources {}
     foreach pin [dict get $record inputs] {
         set net [string tolower $pin]
         lappend sources "V$net $net 0 PULSE(0 0 [number [setting start]] 1p 1p 1 2)"
+    }
+    set extra {}
+    switch -- $fixture {
+        three_state {
+            lappend extra "Spull $output pullrail pullcontrol 0 rail_switch" \
+                "Vpullrail pullrail 0 PULSE(0 0 0 1p 1p 1 2)" \
+                "Vpullcontrol pullcontrol 0 PULSE(0 0 0 1p 1p 1 2)" \
+                "Shold $output holdnode holdcontrol 0 rail_switch" \
+                "Vhold holdnode 0 [number [expr {$vdd / 2.0}]]" \
+                "Vholdcontrol holdcontrol 0 PULSE(0 0 0 1p 1p 1 2)" \
+                ".model rail_switch sw vt=0.5 vh=0 ron=1 roff=1e12"
+        }
+        output_source {
+            lappend extra "V$output $output 0 PULSE(0 0 [number [setting start]] 1p 1p 1 2)"
+        }
+        "" {}
+        default {
+            error "unknown deck fixture '$fixture'"
+        }
     }
     set pins {}
     foreach port [dict get $record ports] {
@@ -71,16 +97,21 @@ proc ::aged_sense::deck::cell_mapping {record corner netlist run overrides} {
         @NETLIST@ [file normalize $netlist] @TEMP@ [number [dict get $header temperature]] \
         @RELTOL@ [number [setting reltol]] @VDD@ [number $vdd] \
         @SOURCES@ [join $sources \n] @PINS@ [join $pins " "] \
-        @OUTPUT@ [string tolower [lindex [dict get $record outputs] 0]]]
+        @OUTPUT@ $output @FIXTURE@ [join $extra \n]]
     return [concat $mapping $overrides]
 }
 
-# Control lines setting every input: the switching pin ramps, the others sit at their side state
+# Control lines setting every input: the switching pin ramps, the others sit at their side state;
+# the switching pin may be an output driven by its own source
 
 proc ::aged_sense::deck::drive {record pin edge side ramp} {
     set vdd [dict get [::aged_sense::kit::header_facts] vdd]
     set lines {}
-    foreach input [dict get $record inputs] {
+    set pins [dict get $record inputs]
+    if {$pin ni $pins} {
+        lappend pins $pin
+    }
+    foreach input $pins {
         if {$input eq $pin} {
             lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
         } else {

@@ -132,34 +132,71 @@ proc ::aged_sense::liberty::entrywise_max {tables} {
     return $result
 }
 
-# Timing groups of one arc: unate arcs with several states hold the slowest state entry by entry
+# Timing groups of one arc
+#
+# A unate arc is one group whose tables hold, entry by entry, the slowest of its states.
+# A non-unate arc is one group per state, with its when and the sense it has there.
+# A disable arc carries delay tables only.
 
 proc ::aged_sense::liberty::timing_groups {cell arc measured} {
-    set sense [dict get $arc sense]
-    if {$sense eq "non_unate"} {
-        error "$cell: arc from [dict get $arc pin] is non_unate; non-unate arcs are not written in this release"
+    if {[dict get $arc sense] ne "non_unate"} {
+        return [timing_group $cell $arc [dict get $arc states] [dict get $arc sense] "" $measured]
     }
+    set text ""
+    foreach state [dict get $arc states] {
+        append text [timing_group $cell $arc [list $state] [dict get $state sense] \
+            [::aged_sense::switch::when [dict get $state side]] $measured]
+    }
+    return $text
+}
+
+proc ::aged_sense::liberty::timing_group {cell arc states sense when measured} {
     set slews [dict get $measured slews]
     set loads [dict get $measured loads]
     set text [line 3 "timing () \{"]
     append text [line 4 "related_pin : [quote [dict get $arc pin]] ;"]
     append text [line 4 "timing_type : [dict get $arc type] ;"]
     append text [line 4 "timing_sense : $sense ;"]
+    if {$when ne ""} {
+        append text [line 4 "when : [quote $when] ;"]
+    }
+    set fields [expr {[dict get $arc type] eq "three_state_disable" ? {delay} : {delay transition}}]
     foreach edge {rise fall} {
-        set delays {}
-        set transitions {}
-        foreach state [dict get $arc states] {
-            set key [::aged_sense::switch::table_key $arc $state $edge]
-            if {![dict exists $measured tables $key]} {
-                error "$cell: no measured table for [join $key " "]"
+        set found [dict create]
+        foreach state $states {
+            foreach pair [dict get $state edges] {
+                if {[lindex $pair 1] ne $edge} {
+                    continue
+                }
+                set key [::aged_sense::switch::table_key $arc $state $edge]
+                if {![dict exists $measured tables $key]} {
+                    error "$cell: no measured table for [join $key " "]"
+                }
+                foreach field $fields {
+                    dict lappend found $field [dict get $measured tables $key $field]
+                }
             }
-            lappend delays [dict get $measured tables $key delay]
-            lappend transitions [dict get $measured tables $key transition]
         }
-        append text [table 4 cell_$edge $cell $slews $loads [entrywise_max $delays]]
-        append text [table 4 ${edge}_transition $cell $slews $loads [entrywise_max $transitions]]
+        if {[dict size $found] == 0} {
+            continue
+        }
+        append text [table 4 cell_$edge $cell $slews $loads [entrywise_max [dict get $found delay]]]
+        if {[dict exists $found transition]} {
+            append text [table 4 ${edge}_transition $cell $slews $loads [entrywise_max [dict get $found transition]]]
+        }
     }
     append text [line 3 "\}"]
+    return $text
+}
+
+# A pin's capacitance is the larger of its rise and fall values
+
+proc ::aged_sense::liberty::capacitances {depth measured} {
+    set rise [dict get $measured rise]
+    set fall [dict get $measured fall]
+    set text [line $depth "capacitance : [value [expr {max($rise, $fall)}]] ;"]
+    append text [line $depth "rise_capacitance : [value $rise] ;"]
+    append text [line $depth "fall_capacitance : [value $fall] ;"]
     return $text
 }
 
@@ -191,13 +228,9 @@ proc ::aged_sense::liberty::cell {name corner} {
         if {![dict exists $measured pincap $pin]} {
             error "$name: no pin capacitance measured for $pin"
         }
-        set rise [dict get $measured pincap $pin rise]
-        set fall [dict get $measured pincap $pin fall]
         append text [line 2 "pin ([quote $pin]) \{"]
         append text [line 3 "direction : input ;"]
-        append text [line 3 "capacitance : [value [expr {max($rise, $fall)}]] ;"]
-        append text [line 3 "rise_capacitance : [value $rise] ;"]
-        append text [line 3 "fall_capacitance : [value $fall] ;"]
+        append text [capacitances 3 [dict get $measured pincap $pin]]
         append text [line 3 "related_power_pin : [quote $power] ;"]
         append text [line 3 "related_ground_pin : [quote $ground] ;"]
         append text [line 2 "\}"]
@@ -206,6 +239,13 @@ proc ::aged_sense::liberty::cell {name corner} {
         append text [line 2 "pin ([quote $output]) \{"]
         append text [line 3 "direction : output ;"]
         append text [line 3 "function : [quote [dict get $arcs functions $output]] ;"]
+        if {[dict exists $arcs three_state $output]} {
+            if {![dict exists $measured pincap $output]} {
+                error "$name: no capacitance measured for the three-state output $output"
+            }
+            append text [line 3 "three_state : [quote [dict get $arcs three_state $output]] ;"]
+            append text [capacitances 3 [dict get $measured pincap $output]]
+        }
         append text [line 3 "max_capacitance : [value [lindex [dict get $measured loads] end]] ;"]
         append text [line 3 "related_power_pin : [quote $power] ;"]
         append text [line 3 "related_ground_pin : [quote $ground] ;"]

@@ -15,58 +15,164 @@ proc ::aged_sense::measure::crossing {edge fraction} {
     return [::aged_sense::deck::number [expr {$fraction * $vdd}]]
 }
 
+proc ::aged_sense::measure::output_net {record} {
+    return [string tolower [lindex [dict get $record outputs] 0]]
+}
+
+# Time at which a ramp starting at the deck's start crosses the input threshold
+
+proc ::aged_sense::measure::input_crossing_time {edge ramp} {
+    set threshold [dict get [::aged_sense::kit::header_facts] input_threshold_pct_$edge]
+    set fraction [expr {$edge eq "rise" ? $threshold : 1.0 - $threshold}]
+    return [expr {[::aged_sense::deck::setting start] + $ramp * $fraction}]
+}
+
+# Sources, load and, on a three-state cell, the pull and the holding source of one point
+#
+# An enable point starts with the output pulled to the opposite rail, released when the
+# enable input crosses its threshold. A disable point holds the output at half the supply.
+
+proc ::aged_sense::measure::stimulus {record point ramp} {
+    set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    dict with point {}
+    set lines [::aged_sense::deck::drive $record $pin $input_edge $side $ramp]
+    lappend lines "alter cload = [::aged_sense::deck::number [expr {$load * 1e-12}]]"
+    if {![dict get $record three_state]} {
+        return $lines
+    }
+    set pull {0 0 0}
+    set hold {0 0 0}
+    set rail 0
+    if {$type eq "three_state_enable"} {
+        set pull [list 1 0 [input_crossing_time $input_edge $ramp]]
+        set rail [expr {$output_edge eq "rise" ? 0 : $vdd}]
+    } elseif {$type eq "three_state_disable"} {
+        set hold {1 1 0}
+    }
+    lappend lines "alter @vpullrail\[pulse\] = \[ [::aged_sense::deck::number $rail] [::aged_sense::deck::number $rail] 0 1p 1p 1 2 \]"
+    foreach name {pullcontrol holdcontrol} levels [list $pull $hold] {
+        lassign $levels from to at
+        lappend lines "alter @v$name\[pulse\] = \[ $from $to [::aged_sense::deck::number $at] 1p 1p 1 2 \]"
+    }
+    return $lines
+}
+
+# A transient stops once the input ramp has ended and the output is near its final rail;
+# the output of a slow ramp can settle before the input crosses its threshold
+
+proc ::aged_sense::measure::stop_condition {record edge ramp} {
+    set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    set settle [::aged_sense::deck::setting settle]
+    set out [output_net $record]
+    set after "time > [::aged_sense::deck::number [expr {[::aged_sense::deck::setting start] + $ramp}]]"
+    if {$edge eq "rise"} {
+        return "$after when v($out) > [::aged_sense::deck::number [expr {(1.0 - $settle) * $vdd}]]"
+    }
+    return "$after when v($out) < [::aged_sense::deck::number [expr {$settle * $vdd}]]"
+}
+
 # One table point: delay and transition of the output edge for one input edge
 #
-# point: dict with id, pin, side, input_edge, output_edge, slew, load and bound;
-# bound is "ramp" (lightest load of a row), "chain" (the transition just measured
-# in this deck) or the known output transition of the next lighter load.
+# point: dict with id, pin, type, side, input_edge, output_edge, slew, load, bound and first;
+# bound is "ramp", "chain" (the transition just measured in this deck), "row" (the transition
+# of the last lightest load run in this deck) or a known output transition; first marks the
+# lightest load of a row.
 
 proc ::aged_sense::measure::arc_point {record point} {
     set facts [::aged_sense::kit::header_facts]
-    set vdd [dict get $facts vdd]
     set share [::aged_sense::deck::setting step_share]
     dict with point {}
     set ramp [expr {[ramp $slew $input_edge] * 1e-9}]
     set in [string tolower $pin]
-    set out [string tolower [lindex [dict get $record outputs] 0]]
-    set lines [list "* $id: $pin [::aged_sense::switch::vector_text $side] $input_edge to $output_edge, slew $slew, load $load"]
-    lappend lines {*}[::aged_sense::deck::drive $record $pin $input_edge $side $ramp]
-    lappend lines "alter cload = [::aged_sense::deck::number [expr {$load * 1e-12}]]"
+    set out [output_net $record]
+    set lines [list "* $id: $type $pin [::aged_sense::switch::vector_text $side] $input_edge to $output_edge, slew $slew, load $load"]
+    lappend lines {*}[stimulus $record $point $ramp]
+    set trigger "trig v($in) val=[crossing $input_edge [dict get $facts input_threshold_pct_$input_edge]] $input_edge=1"
+
     if {$bound eq "ramp"} {
         lappend lines "set tmax = [::aged_sense::deck::number [expr {$share * $ramp}]]"
+    } elseif {$bound eq "row"} {
+        lappend lines "let cap = [::aged_sense::deck::number [expr {$share * $ramp}]]" "let prior = \$rowmax" \
+            "if prior < cap" "let cap = prior" "end" "set tmax = \$&cap"
     } elseif {$bound ne "chain"} {
         lappend lines "set tmax = [::aged_sense::deck::number [expr {$share * min($ramp, $bound * 1e-9)}]]"
     }
-    set settle [::aged_sense::deck::setting settle]
-    if {$output_edge eq "rise"} {
-        set stop "v($out) > [::aged_sense::deck::number [expr {(1.0 - $settle) * $vdd}]]"
-        set first [dict get $facts slew_lower_threshold_pct_rise]
-        set second [dict get $facts slew_upper_threshold_pct_rise]
-    } else {
-        set stop "v($out) < [::aged_sense::deck::number [expr {$settle * $vdd}]]"
-        set first [dict get $facts slew_upper_threshold_pct_fall]
-        set second [dict get $facts slew_lower_threshold_pct_fall]
-    }
-    set stopTime [expr {[::aged_sense::deck::setting start] + $ramp + [::aged_sense::deck::setting stop]}]
-    lappend lines "delete all" "save v($in) v($out)" "stop when $stop"
-    lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
-    lappend lines "meas tran d_$id trig v($in) val=[crossing $input_edge [dict get $facts input_threshold_pct_$input_edge]] $input_edge=1 targ v($out) val=[crossing $output_edge [dict get $facts output_threshold_pct_$output_edge]] $output_edge=1"
-    lappend lines "meas tran t_$id trig v($out) val=[crossing $output_edge $first] $output_edge=1 targ v($out) val=[crossing $output_edge $second] $output_edge=1"
+    if {$type eq "three_state_disable"} {
 
-    # Step bound for the next, heavier load of the row
-    lappend lines "let bound = [::aged_sense::deck::number $ramp]" "if t_$id < bound" "let bound = t_$id" "end"
-    lappend lines "let step = bound * [::aged_sense::deck::number $share]" "set tmax = \$&step" "destroy all"
+        # Disable: the time until the holding current falls to 10% of its value before the edge;
+        # the current's own 90% to 10% fall time stands for the output transition in the step bound
+        set edgeTime f_$id
+        set stopTime [expr {[::aged_sense::deck::setting start] + $ramp + [::aged_sense::deck::setting disable_window]}]
+        set share [::aged_sense::deck::setting disable_share]
+        lappend lines "delete all" "save v($in) vhold#branch"
+        lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
+        lappend lines "meas tran h_$id find i(vhold) at=[::aged_sense::deck::number [::aged_sense::deck::setting start]]"
+        lappend lines "let target = h_$id * [::aged_sense::deck::number $share]" "let upper = h_$id * [::aged_sense::deck::number [expr {1.0 - $share}]]"
+        lappend lines "meas tran d_$id $trigger targ i(vhold) val=\$&target cross=1"
+        lappend lines "meas tran f_$id trig i(vhold) val=\$&upper cross=1 targ i(vhold) val=\$&target cross=1"
+    } else {
+        if {$output_edge eq "rise"} {
+            set first [dict get $facts slew_lower_threshold_pct_rise]
+            set second [dict get $facts slew_upper_threshold_pct_rise]
+        } else {
+            set first [dict get $facts slew_upper_threshold_pct_fall]
+            set second [dict get $facts slew_lower_threshold_pct_fall]
+        }
+        set edgeTime t_$id
+        set stopTime [expr {[::aged_sense::deck::setting start] + $ramp + [::aged_sense::deck::setting stop]}]
+        lappend lines "delete all" "save v($in) v($out)" "stop when [stop_condition $record $output_edge $ramp]"
+        lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
+        lappend lines "meas tran d_$id $trigger targ v($out) val=[crossing $output_edge [dict get $facts output_threshold_pct_$output_edge]] $output_edge=1"
+        lappend lines "meas tran t_$id trig v($out) val=[crossing $output_edge $first] $output_edge=1 targ v($out) val=[crossing $output_edge $second] $output_edge=1"
+    }
+
+    # Step bounds for the next, heavier load of the row and, from a lightest load, for the next row
+    set share [::aged_sense::deck::setting step_share]
+    lappend lines "let bound = [::aged_sense::deck::number $ramp]" "if $edgeTime < bound" "let bound = $edgeTime" "end"
+    lappend lines "let step = bound * [::aged_sense::deck::number $share]" "set tmax = \$&step"
+    if {[dict exists $point first] && [dict get $point first]} {
+        lappend lines "let rowstep = $edgeTime * [::aged_sense::deck::number $share]" "set rowmax = \$&rowstep"
+    }
+    lappend lines "destroy all"
     return $lines
 }
 
-# One pin capacitance point: the charge a ramped source puts on an input
+# One confirmation: the output crosses 10% and 90% in the predicted direction, or,
+# for a disable arc, the holding current ends below 1% of its value before the edge
+
+proc ::aged_sense::measure::confirm_point {record point} {
+    set share [::aged_sense::deck::setting step_share]
+    dict with point {}
+    set ramp [expr {[ramp $slew $input_edge] * 1e-9}]
+    set in [string tolower $pin]
+    set out [output_net $record]
+    set step [::aged_sense::deck::number [expr {$share * $ramp}]]
+    set lines [list "* $id: confirm $type $pin [::aged_sense::switch::vector_text $side] $input_edge to $output_edge"]
+    lappend lines {*}[stimulus $record $point $ramp]
+    if {$type eq "three_state_disable"} {
+        set stopTime [expr {[::aged_sense::deck::setting start] + $ramp + [::aged_sense::deck::setting disable_window]}]
+        lappend lines "delete all" "save v($in) vhold#branch"
+        lappend lines "tran $step [::aged_sense::deck::number $stopTime] 0 $step"
+        lappend lines "meas tran h_$id find i(vhold) at=[::aged_sense::deck::number [::aged_sense::deck::setting start]]"
+        lappend lines "meas tran e_$id find i(vhold) at=[::aged_sense::deck::number [expr {$stopTime * 0.999}]]" "destroy all"
+        return $lines
+    }
+    set stopTime [expr {[::aged_sense::deck::setting start] + $ramp + [::aged_sense::deck::setting stop]}]
+    lappend lines "delete all" "save v($in) v($out)" "stop when [stop_condition $record $output_edge $ramp]"
+    lappend lines "tran $step [::aged_sense::deck::number $stopTime] 0 $step"
+    lappend lines "meas tran l_$id when v($out)=[crossing $output_edge 0.1] $output_edge=1"
+    lappend lines "meas tran u_$id when v($out)=[crossing $output_edge 0.9] $output_edge=1" "destroy all"
+    return $lines
+}
+
+# One pin capacitance point: the charge a ramped source puts on a pin
 
 proc ::aged_sense::measure::pincap_point {record point} {
     set share [::aged_sense::deck::setting step_share]
     dict with point {}
     set ramp [expr {[ramp $slew $edge] * 1e-9}]
     set net [string tolower $pin]
-    set stopTime [expr {[::aged_sense::deck::setting start] + $ramp + [::aged_sense::deck::setting stop] / 10.0}]
+    set stopTime [expr {[::aged_sense::deck::setting start] + $ramp + [::aged_sense::deck::setting pincap_window]}]
     set lines [list "* $id: $pin [::aged_sense::switch::vector_text $side] $edge"]
     lappend lines {*}[::aged_sense::deck::drive $record $pin $edge $side $ramp]
     lappend lines "alter cload = [::aged_sense::deck::number [expr {$load * 1e-12}]]"

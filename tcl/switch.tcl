@@ -523,16 +523,16 @@ proc ::aged_sense::switch::function_factor {tokens positionVar values text} {
 # Arcs
 #
 # An arc is a dict: pin, output, type, sense, and states; a state holds the side
-# vector and its two sensitisations, each {input_edge output_edge}.
+# vector, its sense and its sensitisations, each {input_edge output_edge}.
+# A three-state output edge names the Liberty table: for a disable arc, rise is 0 to Z
+# and fall is 1 to Z.
 
 proc ::aged_sense::switch::arcs {record tables inputs outputs} {
     set arcs {}
     foreach output $outputs {
         set table [dict get $tables $output]
         foreach pin $inputs {
-            set index [lsearch $inputs $pin]
-            set states {}
-            set pairs {}
+            set found [dict create combinational {} three_state_enable {} three_state_disable {}]
             foreach vector [vectors $inputs] {
                 if {[dict get $vector $pin] != 0} {
                     continue
@@ -540,33 +540,62 @@ proc ::aged_sense::switch::arcs {record tables inputs outputs} {
                 set low [lindex $table [vector_code $inputs $vector]]
                 dict set vector $pin 1
                 set high [lindex $table [vector_code $inputs $vector]]
+                set side [dict remove $vector $pin]
                 if {$low eq $high} {
                     continue
                 }
-                if {"Z" in [list $low $high]} {
-                    error "[dict get $record name]: $pin switches $output into high impedance; three-state arcs are not characterised in this release"
+                if {$low ne "Z" && $high ne "Z"} {
+                    set rising [expr {$high == 1 ? "rise" : "fall"}]
+                    set falling [expr {$high == 1 ? "fall" : "rise"}]
+                    dict lappend found combinational [dict create side $side \
+                        sense [edge_sense rise $rising] edges [list [list rise $rising] [list fall $falling]]]
+                    continue
                 }
-                set side [dict remove $vector $pin]
-                set rising [expr {$high == 1 ? "rise" : "fall"}]
-                set falling [expr {$high == 1 ? "fall" : "rise"}]
-                lappend states [dict create side $side edges [list [list rise $rising] [list fall $falling]]]
-                lappend pairs $rising
+
+                # The data value picks the table and the enable edge alone gives the sense
+                if {$low eq "Z"} {
+                    set value $high
+                    set enableEdge rise
+                } else {
+                    set value $low
+                    set enableEdge fall
+                }
+                set disableEdge [expr {$enableEdge eq "rise" ? "fall" : "rise"}]
+                dict lappend found three_state_enable [dict create side $side \
+                    sense [edge_sense $enableEdge rise] edges [list [list $enableEdge [expr {$value == 1 ? "rise" : "fall"}]]]]
+                dict lappend found three_state_disable [dict create side $side \
+                    sense [edge_sense $disableEdge rise] edges [list [list $disableEdge [expr {$value == 0 ? "rise" : "fall"}]]]]
             }
-            if {[llength $states] == 0} {
-                continue
+            dict for {type states} $found {
+                if {[llength $states] == 0} {
+                    continue
+                }
+                set senses [lsort -unique [lmap state $states {dict get $state sense}]]
+                set sense [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+                if {$sense eq "non_unate" && $type ne "combinational"} {
+                    error "[dict get $record name]: $pin enables $output on both edges; such a three-state arc is not read"
+                }
+                lappend arcs [dict create pin $pin output $output type $type sense $sense states $states]
             }
-            set unique [lsort -unique $pairs]
-            if {$unique eq "rise"} {
-                set sense positive_unate
-            } elseif {$unique eq "fall"} {
-                set sense negative_unate
-            } else {
-                set sense non_unate
-            }
-            lappend arcs [dict create pin $pin output $output type combinational sense $sense states $states]
         }
     }
     return $arcs
+}
+
+# Sense of one input edge and the output edge it causes
+
+proc ::aged_sense::switch::edge_sense {inputEdge outputEdge} {
+    return [expr {$inputEdge eq $outputEdge ? "positive_unate" : "negative_unate"}]
+}
+
+# Liberty when condition of a side state
+
+proc ::aged_sense::switch::when {side} {
+    set literals {}
+    dict for {pin value} $side {
+        lappend literals [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $literals "&"]
 }
 
 proc ::aged_sense::switch::vector_code {inputs vector} {
@@ -577,8 +606,28 @@ proc ::aged_sense::switch::vector_code {inputs vector} {
     return $code
 }
 
-# Key of one measured table: pin, output, side state and output edge
+# Function, three-state condition, truth tables of the outputs and arcs of a cell
+
+proc ::aged_sense::switch::analyse {record} {
+    set inputs [dict get $record inputs]
+    set outputs [dict get $record outputs]
+    set tables [truth_tables $record]
+    set functions [dict create]
+    set threeState [dict create]
+    foreach output $outputs {
+        set table [dict get $tables $output]
+        dict set functions $output [sop $inputs $table 1 Z]
+        if {"Z" in $table} {
+            dict set threeState $output [sop $inputs $table Z]
+        }
+    }
+    return [dict create cell [dict get $record name] inputs $inputs outputs $outputs \
+        truth [dict filter $tables script {net table} {expr {$net in $outputs}}] \
+        functions $functions three_state $threeState arcs [arcs $record $tables $inputs $outputs]]
+}
+
+# Key of one measured table: pin, output, side state, output edge and arc type, never the sense
 
 proc ::aged_sense::switch::table_key {arc state outputEdge} {
-    return [list [dict get $arc pin] [dict get $arc output] [vector_text [dict get $state side]] $outputEdge]
+    return [list [dict get $arc pin] [dict get $arc output] [vector_text [dict get $state side]] $outputEdge [dict get $arc type]]
 }

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set record {name hand inputs {A B} outputs Y}
 
 proc point {key edge slew load delay transition args} {
-    return [dict merge [dict create key $key pin A side {B 0} input_edge rise output_edge $edge \
+    return [dict merge [dict create key $key pin A type combinational side {B 0} input_edge rise output_edge $edge \
         slew $slew load $load delay $delay transition $transition] $args]
 }
 
@@ -59,8 +59,8 @@ test probe-room-worst-first {with room for one point the interval missing most w
 } -result {0.3162 0.3162}
 
 test slowest-both-orders {the slowest table of each edge is the one with the greater mean delay} -body {
-    set slow [dict create key slow output_edge fall]
-    set fast [dict create key fast output_edge fall]
+    set slow [dict create key slow type combinational output_edge fall]
+    set fast [dict create key fast type combinational output_edge fall]
     set measured [dict merge [flat_grid slow 0.3 0.2] [flat_grid fast 0.1 0.2]]
     list [dict get [lindex [aged_sense::char::slowest [list $slow $fast] $measured {0.01 1.0} {0.001 0.1}] 0] key] \
         [dict get [lindex [aged_sense::char::slowest [list $fast $slow] $measured {0.01 1.0} {0.001 0.1}] 0] key]
@@ -118,12 +118,35 @@ test pincap-largest-state {pin capacitance takes the state with the larger charg
     list [format %.4f [dict get $a A rise]] [dict get $a A rise_state] [format %.4f [dict get $b A rise]] [dict get $b A rise_state]
 } -result {0.0020 B=1 0.0020 B=0}
 
-test missing-points-bounds {a new load column takes its step bound from the lighter measured load} -body {
+test missing-points-bounds {a new load column takes its step bound from the lighter measured load, a new row from the faster one} -body {
     set measured [dict create]
     dict set measured k [aged_sense::char::point_key 0.1 0.001] [dict create delay 0.1 transition 0.05]
     dict set measured k [aged_sense::char::point_key 0.1 0.1] [dict create delay 0.2 transition 0.3]
-    set spec [dict create key k]
-    lmap p [aged_sense::char::missing_points $spec $measured {0.1 0.2} {0.001 0.01 0.1}] {list [dict get $p slew] [dict get $p load] [dict get $p bound]}
-} -result {{0.1 0.01 0.05} {0.2 0.001 ramp} {0.2 0.01 chain} {0.2 0.1 chain}}
+    set spec [dict create key k type combinational]
+    lmap p [aged_sense::char::missing_points $spec $measured {0.1 0.2} {0.001 0.01 0.1}] {
+        list [dict get $p slew] [dict get $p load] [dict get $p bound] [dict get $p first]
+    }
+} -result {{0.1 0.01 0.05 0} {0.2 0.001 0.05 1} {0.2 0.01 chain 0} {0.2 0.1 chain 0}}
+
+test missing-points-chains {a first pass chains loads within a row and lightest loads from row to row} -body {
+    set spec [dict create key k type combinational]
+    lmap p [aged_sense::char::missing_points $spec {} {0.1 0.2} {0.001 0.01}] {
+        list [dict get $p slew] [dict get $p load] [dict get $p bound] [dict get $p first]
+    }
+} -result {{0.1 0.001 ramp 1} {0.1 0.01 chain 0} {0.2 0.001 row 1} {0.2 0.01 chain 0}}
+
+test missing-points-disable {disable points take the fall time of the holding current as their edge} -body {
+    set measured [dict create]
+    dict set measured k [aged_sense::char::point_key 0.1 0.001] [dict create delay 0.04 current_fall 0.03]
+    set spec [dict create key k type three_state_disable]
+    lmap p [aged_sense::char::missing_points $spec $measured {0.1 0.2} {0.001 0.01}] {dict get $p bound}
+} -result {0.03 0.03 chain}
+
+test lone-point-bounds {a probe takes the lighter load's transition, or at the lightest load the faster slew's} -body {
+    set transitions {{0.02 0.2} {0.04 0.4}}
+    list [aged_sense::char::lighter_bound {0.1 0.2} {0.001 0.1} $transitions 0.15 0.05] \
+        [aged_sense::char::lighter_bound {0.1 0.2} {0.001 0.1} $transitions 0.15 0.001] \
+        [aged_sense::char::lighter_bound {0.1 0.2} {0.001 0.1} $transitions 0.1 0.001]
+} -result {0.03 0.02 ramp}
 
 cleanupTests

@@ -7,8 +7,8 @@ set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 test convergence-corners {delay and transition move by less than 0.2 ps or 0.5% at every corner of every table} -body {
     foreach cell $flowCells {
         define_cell $cell -netlist cells/$cell.spice -mirror
-        discover_arcs $cell
     }
+    discover_arcs $flowCells -jobs $jobs
     set moves [aged_sense::check_convergence $flowCells -corner tt -jobs $jobs]
     set problems {}
     set count 0
@@ -20,9 +20,9 @@ test convergence-corners {delay and transition move by less than 0.2 ps or 0.5% 
             }
         }
     }
-    # Four corners, two figures, for the 2 inv_8 and 10 a21oi_1 tables
+    # Four corners of 54 tables, two figures each but one for the two disable tables
     list $count $problems
-} -result {96 {}}
+} -result {424 {}}
 
 test convergence-just-past {0.19 ps passes and 0.21 ps fails on a small delay, 0.49% and 0.51% on a large one} -body {
     list [aged_sense::char::converged 0.00019 0.02] [aged_sense::char::converged 0.00021 0.02] \

@@ -7,6 +7,10 @@ foreach cell $flowCells {
     define_cell $cell -netlist cells/$cell.spice -mirror
 }
 
+proc analyse {cell} {
+    return [aged_sense::switch::analyse [aged_sense::cell_record $cell]]
+}
+
 proc arc_of {arcs pin} {
     foreach arc $arcs {
         if {[dict get $arc pin] eq $pin} {
@@ -17,23 +21,22 @@ proc arc_of {arcs pin} {
 }
 
 test a21oi-function {the a21oi_1 function is the sum of its prime implicants} -body {
-    discover_arcs $a21oi
-    dict get [aged_sense::arc_record $a21oi] functions Y
+    dict get [analyse $a21oi] functions Y
 } -result {(!A2&!B1) | (!A1&!B1)}
 
 test a21oi-b1-states {B1 is sensitised in three side states, each negative} -body {
-    set arc [arc_of [discover_arcs $a21oi] B1]
+    set arc [arc_of [dict get [analyse $a21oi] arcs] B1]
     list [dict get $arc sense] [lmap state [dict get $arc states] {aged_sense::switch::vector_text [dict get $state side]}] \
         [lsort -unique [lmap state [dict get $arc states] {dict get $state edges}]]
 } -result {negative_unate {A1=0,A2=0 A1=0,A2=1 A1=1,A2=0} {{{rise fall} {fall rise}}}}
 
 test a21oi-a1-state {A1 is sensitised only with A2 high and B1 low} -body {
-    set arc [arc_of [discover_arcs $a21oi] A1]
+    set arc [arc_of [dict get [analyse $a21oi] arcs] A1]
     lmap state [dict get $arc states] {aged_sense::switch::vector_text [dict get $state side]}
 } -result {A2=1,B1=0}
 
 test inv8-arc {inv_8 has one negative arc with one state} -body {
-    set arcs [discover_arcs sky130_fd_sc_hd__inv_8]
+    set arcs [dict get [analyse sky130_fd_sc_hd__inv_8] arcs]
     list [llength $arcs] [dict get [lindex $arcs 0] sense] [llength [dict get [lindex $arcs 0] states]]
 } -result {1 negative_unate 1}
 
@@ -76,29 +79,74 @@ test cover-dont-care {high impedance vectors are don't cares of the function} -b
     aged_sense::switch::sop {A TE_B} {0 Z 1 Z} 1 Z
 } -result {A}
 
-test kitdiff-flow {both flow cells equal the kit in function and arcs} -body {
+test kitdiff-cells {no cell of the set has an unequal function or lacks a kit arc} -body {
     set lines {}
     foreach cell $flowCells {
-        discover_arcs $cell
-        lappend lines {*}[split [string trim [read_text [file join $::aged_sense::build arcs $cell.kitdiff]]] \n]
+        lappend lines {*}[aged_sense::kitdiff [analyse $cell]]
     }
-    lsearch -all -inline -regexp $lines {^(function \S+ unequal|arc (kit|ours) |kit:)}
+    lsearch -all -inline -regexp $lines {^(function \S+ unequal|three_state \S+ unequal|arc (kit|ours) |kit:)}
 } -result {}
 
 test kitdiff-unequal-function {an unequal function and a missing kit arc are recorded, not raised} -body {
-    set result [aged_sense::read_dict [file join $::aged_sense::build arcs $a21oi.tcl] arcs]
+    set result [analyse $a21oi]
     dict set result truth Y {1 0 1 0 1 0 0 1}
     dict set result arcs [lrange [dict get $result arcs] 0 1]
     aged_sense::kitdiff $result
 } -match glob -result {{function Y unequal: * at A1=1,A2=1,B1=1} {arc both Y A1 combinational negative_unate} {arc both Y A2 combinational negative_unate} {arc kit Y B1 combinational negative_unate}}
 
 test kitdiff-wrong-sense {a wrong sense shows as an arc of ours and a kit arc we lack} -body {
-    set result [aged_sense::read_dict [file join $::aged_sense::build arcs $a21oi.tcl] arcs]
+    set result [analyse $a21oi]
     set arcs [dict get $result arcs]
     lset arcs 0 [dict replace [lindex $arcs 0] sense positive_unate]
     dict set result arcs $arcs
     lsearch -all -inline [aged_sense::kitdiff $result] "arc *A1*"
 } -result {{arc kit Y A1 combinational negative_unate} {arc ours Y A1 combinational positive_unate}}
+
+test ebufn-senses {ebufn_2 TE_B enables on its falling edge and disables on its rising edge, as in the kit} -body {
+    set result [analyse sky130_fd_sc_hd__ebufn_2]
+    lmap arc [dict get $result arcs] {
+        list [dict get $arc pin] [dict get $arc type] [dict get $arc sense] \
+            [lmap state [dict get $arc states] {list [aged_sense::switch::vector_text [dict get $state side]] [dict get $state edges]}]
+    }
+} -result {{A combinational positive_unate {{TE_B=0 {{rise rise} {fall fall}}}}} {TE_B three_state_enable negative_unate {{A=0 {{fall fall}}} {A=1 {{fall rise}}}}} {TE_B three_state_disable positive_unate {{A=0 {{rise rise}}} {A=1 {{rise fall}}}}}}
+
+test ebufn-three-state {the three_state condition of ebufn_2 Z is TE_B} -body {
+    set result [analyse sky130_fd_sc_hd__ebufn_2]
+    list [dict get $result functions Z] [dict get $result three_state Z]
+} -result {A TE_B}
+
+test xnor2-states {each xnor2 input is non-unate with one state of each sense} -body {
+    set result [analyse sky130_fd_sc_hd__xnor2_1]
+    lmap arc [dict get $result arcs] {
+        list [dict get $arc pin] [dict get $arc sense] [lmap state [dict get $arc states] {
+            list [aged_sense::switch::when [dict get $state side]] [dict get $state sense]
+        }]
+    }
+} -result {{A non_unate {{!B negative_unate} {B positive_unate}}} {B non_unate {{!A negative_unate} {A positive_unate}}}}
+
+test mux2i-states {mux2i S is non-unate, A0 and A1 are negative with two states each} -body {
+    set result [analyse sky130_fd_sc_hd__mux2i_1]
+    lmap arc [dict get $result arcs] {
+        list [dict get $arc pin] [dict get $arc sense] [llength [dict get $arc states]]
+    }
+} -result {{A0 negative_unate 2} {A1 negative_unate 2} {S non_unate 2}}
+
+test o211ai-states {o211ai_4 B1 and C1 have three states each} -body {
+    set result [analyse sky130_fd_sc_hd__o211ai_4]
+    lmap arc [dict get $result arcs] {
+        list [dict get $arc pin] [dict get $arc sense] [llength [dict get $arc states]]
+    }
+} -result {{A1 negative_unate 1} {A2 negative_unate 1} {B1 negative_unate 3} {C1 negative_unate 3}}
+
+test kitdiff-when {the kit's xnor2 groups without when are recorded as expected differences} -body {
+    lsearch -all -inline [aged_sense::kitdiff [analyse sky130_fd_sc_hd__xnor2_1]] when*
+} -result {{when Y A negative_unate ours !B kit none} {when Y A positive_unate ours B kit none} {when Y B negative_unate ours !A kit none} {when Y B positive_unate ours A kit none}}
+
+test kitdiff-three-state {an unequal three_state condition is recorded} -body {
+    set result [analyse sky130_fd_sc_hd__ebufn_2]
+    dict set result truth Z {0 Z 1 1}
+    lsearch -all -inline [aged_sense::kitdiff $result] three_state*
+} -result {{three_state Z unequal: ours TE_B, kit (TE_B), at A=1,TE_B=1}}
 
 test discover-needs-record {discover_arcs without define_cell ends with a clear error} -body {
     failure {discover_arcs sky130_fd_sc_hd__nothing}

@@ -1,6 +1,6 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of `sky130_fd_sc_hd__inv_8` and `sky130_fd_sc_hd__a21oi_1` with NLDM delay and transition tables. ECSM waveforms, NBTI-aged corners and the other four cells of the design follow in later releases and stand in `signoff/pending` until then.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of six sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2` and `o211ai_4` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, including non-unate arcs with `when` conditions and three-state enable and disable arcs. ECSM waveforms, NBTI-aged corners and the accuracy benches follow in later releases and stand in `signoff/pending` until then.
 
 ## Commands
 
@@ -8,6 +8,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | --- | --- |
 | `make` | runs `flows/fresh.tcl` and writes `build/lib/tt/aged_sense_tt.lib` |
 | `make test` | runs the tcltest suite (`tests/all.tcl`), then `signoff run signoff/aged-sense.toml`, and fails when either fails |
+| `make mirror` | compares every cell netlist with the kit's, as the planted length fault needs |
 
 `JOBS=N` sets how many ngspice runs go at once (default 2). `.ci/run` installs what the project uses, calls `make test` with an empty HOME and prints `signoff/pending`.
 
@@ -20,7 +21,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | the sky130A kit under `$PDK_ROOT` | device models, the kit netlists that our cells mirror, the tt Liberty header, index points and reference tables, the LEF areas |
 | `signoff` | the sign-off of the written libraries, with OpenSTA and Yosys behind it |
 
-`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints.
+`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN on one item: OpenSTA warns that the ebufn_2 disable groups, which the design writes with delay tables only, lack transition tables. `checks/opensta_read.tcl` stands in for that item and fails on any other warning.
 
 ## Use from tclsh
 
@@ -36,8 +37,8 @@ write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib
 | command | reads | writes |
 | --- | --- | --- |
 | `define_cell NAME -netlist FILE ?-mirror?` | the cell subcircuit, and with `-mirror` the kit netlist of the same cell | `build/cells/NAME.tcl`, `build/cells/NAME.mirror`, `build/netlist/tt/NAME.spice` |
-| `discover_arcs NAME` | the cell record, the kit's tt Liberty | `build/arcs/NAME.tcl`, `build/arcs/NAME.kitdiff` |
+| `discover_arcs NAMES ?-jobs N?` | cell records, the kit's tt Liberty | `build/arcs/NAME.tcl`, `build/arcs/NAME.kitdiff`, a confirmation run under `build/runs/tt/NAME/confirm/` |
 | `char_cell NAMES -corner CORNER ?-jobs N?` | arcs, the corner's netlist, the kit's index points | `build/meas/CORNER/NAME.tcl`, run folders under `build/runs/CORNER/NAME/` |
 | `write_liberty -corner CORNER -out FILE ?-cells NAMES?` | measurements, the kit header and LEF | the library |
 
-`char_cell` takes several cells at once so that their runs share the pool. The design is in `doc/design.rst`, the measurement method in `doc/method.rst` and the measured figures in `doc/results.rst`.
+`discover_arcs` and `char_cell` take several cells at once so that their runs share the pool. The design is in `doc/design.rst`, the measurement method in `doc/method.rst` and the measured figures in `doc/results.rst`.
