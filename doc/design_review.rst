@@ -80,7 +80,7 @@ Each case was read against this release. None could be simulated in the part it 
    * - 3
      - A unate arc merged from several states has no single run behind its waveform, so ECSM and NLDM can disagree.
      - Keep the merged NLDM group without waveforms and write one ``when`` group per state with its own tables and waveform.
-     - Not built yet (ECSM), row ``unbuilt:liberty:ecsm``. In the a21oi_1 tables of the run named in ``doc/results.rst``, the state with the largest B1 delay also had the largest transition at all 140 entries, so its merged NLDM tables are one state's run entry by entry. o211ai_4 is still to be looked at.
+     - Not built yet (ECSM), row ``unbuilt:liberty:ecsm``. In the run named in ``doc/results.rst`` the case holds for mux2i_1 A0 and A1, whose largest delay and largest transition come from different states at every entry. a21oi_1 B1 and o211ai_4 B1 and C1 take both from one state at every entry.
    * - 4
      - The playback bound is taken on driver plus receiver delay, which hides an error in the receiver's own delay, and the held-out bench lets the implied transition drift by 12%.
      - Hold the receiver's delay from its own input to 5% or 2 ps, and the 20% to 80% time of each held-out waveform to the crossings' bound.
