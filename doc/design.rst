@@ -3,7 +3,7 @@ Design
 
 aged-sense turns a cell's transistor netlist into Liberty timing models. Five commands make up a flow, and each is a thin layer over one part of the ``aged_sense`` package in ``tcl/``. Every step writes its result under ``build/`` as a plain Tcl dict, so a later step can be rerun alone and a planted fault can be built without simulating again.
 
-This release builds the fresh ``tt`` corner of the six cells below with NLDM tables. The parts that are not built yet are named at the end, with the rules they must follow.
+This release builds the fresh ``tt`` corner of the six cells below with NLDM tables and ECSM voltage waveforms, proves the waveforms at held-out points and again as written, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
 
 Flow
 ----
@@ -17,10 +17,13 @@ step          command             reads                                        w
                                                                                ``build/runs/tt/CELL/confirm/``
 3             ``char_cell``       arcs, corner netlist, kit index points       ``build/meas/CORNER/CELL.tcl``,
                                                                                ``build/runs/CORNER/CELL/RUN/``
-4             ``write_liberty``   measurements, kit header, kit LEF            ``build/lib/CORNER/aged_sense_CORNER.lib``
+4             held-out bench      measurements, corner netlist                 ``build/checks/CORNER/heldout.tcl``,
+                                                                               ``build/checks/CORNER/excluded.tcl``
+5             ``write_liberty``   measurements, exclusion list, kit header,    ``build/lib/CORNER/aged_sense_CORNER.lib``
+                                  kit LEF
 ============  ==================  ===========================================  =============================================
 
-``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``. ``flows/rewrite.tcl`` reruns steps 2 and 4 on the stored records and measurements. ``set_stress``, the fifth command of the design, comes with the ageing part.
+``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, and also writes the one-cell sample that ``lib/`` holds. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone. ``set_stress``, the fifth command of the design, comes with the ageing part.
 
 Package
 -------
@@ -91,30 +94,62 @@ Runs
 
 The runner keeps at most ``-jobs N`` ngspice processes going, each on one thread. A cell's confirmation and characterisation are coroutines that hand their runs to the pool and wait for them, so several cells given to one ``discover_arcs`` or ``char_cell`` share the pool. A failed ``.measure`` voids the arc, and the error names the arc and the deck. No measurement file is then written for that cell.
 
+ECSM waveforms
+--------------
+
+Every point of a table with an output edge also records the times from the input's 50% crossing to the output's crossings of 10%, 20%, ... 90% of the swing, counted from the starting rail. Each is the last crossing of its level before the output settles, because a fast input can push the output past its 10% point and back through the coupling of the gates. They are written as ``ecsm_waveform`` groups, one per slew and load with ``index_1``, ``index_2`` and ``values``, inside ``rise_transition`` and ``fall_transition``. Each cell has a three-variable ``lu_table_template`` whose ``index_3`` holds the normalized voltages.
+
+A waveform is never merged from several runs. A unate arc with several states is written as one default group, whose NLDM tables hold the slowest state entry by entry and which carries no waveforms, and one group per state with its ``when``, its own tables and its waveforms.
+
+Held-out bench and exclusions
+-----------------------------
+
+``checks/heldout.tcl`` runs after ``char_cell`` on the measured tables. Its points sit at one third, in log space, of the first, middle and last interval of each axis of the kit's grid, nine for each table, and refinement never uses them. One run for each cell simulates every table at these points. Each ECSM crossing, and the 20% to 80% time that the crossings imply, is interpolated bilinearly from the tables and compared with the run. A disable arc has no waveform, so its delay is compared instead. The worst error must be within 5% or 2 ps, whichever is larger.
+
+An arc with a table past that bound goes to ``build/checks/CORNER/excluded.tcl`` with its error, and a cell whose every arc is there is left out whole. ``write_liberty`` fails when the list is missing and leaves out what it names. Each left-out cell needs its row ``aged-sense:liberty:CELL/CORNER/present`` in ``signoff/pending``, and each left-out arc its row ``miss:heldout:CELL/CORNER/PIN-OUTPUT/TYPE``. ``exclusions-listed`` in ``tests/heldout.test`` fails otherwise.
+
+After the library is written, ``checks/ecsm_readback.tcl`` reads the ``ecsm_waveform`` groups back from the file, interpolates them at the held-out points and repeats the comparison with the stored direct runs, so a writer that swaps edges or indices fails CI.
+
 Liberty
 -------
 
 ``write_liberty`` copies the header attributes from the kit's tt Liberty (units, thresholds, ``slew_derate_from_library``, ``nom_*``, ``operating_conditions`` and the ``voltage_map`` of VPWR, VGND, VPB and VNB). Each cell has one ``lu_table_template`` with its final axes, its LEF area, the four ``pg_pin`` groups, and pins with direction, capacitance, related power and ground pins and function. A three-state output has its ``three_state`` condition and the capacitance measured with its driver off. No table value comes from the kit, and the file says in its first lines that it was generated and from which runs.
+
+Other benches
+-------------
+
+================================  ==========================================================================
+bench                             what it does
+================================  ==========================================================================
+``checks/mapping.tcl``            Yosys maps ``tests/cases/mapping.v`` with a library (``abc -liberty``),
+                                  every cell must be the library's, and OpenSTA must report a worst path
+``checks/opensta_read.tcl``       OpenSTA reads a library, and every warning but 1210 on a disable group fails
+``scripts/histograms.py``         kit error histograms and medians of each arc class from signoff's
+                                  ``models/reference.tt.csv``, into ``build/checks/tt/histograms/``
+================================  ==========================================================================
 
 Sign-off
 --------
 
 ``signoff/aged-sense.toml`` includes the locked ``signoff/aged-sense.limits.toml`` and names the cells, their netlists ``build/netlist/{corner}/{cell}.spice`` and the planted faults. ``make test`` runs ``signoff run`` on it after the suite.
 
-==============================  ======================================  ==========================================
-fault                           planted in                              caught by
-==============================  ======================================  ==========================================
+==============================  ========================================  ==============================================
+fault                           planted in                                caught by
+==============================  ========================================  ==============================================
 one pull-down length doubled    ``cells/sky130_fd_sc_hd__a21oi_1.spice``  ``make mirror`` (``define_cell -mirror``)
-wrong sense on one xnor2 arc    sense labelling in ``tcl/switch.tcl``   signoff liberty, after ``flows/rewrite.tcl``
-==============================  ======================================  ==========================================
+wrong sense on one xnor2 arc    sense labelling in ``tcl/switch.tcl``     signoff liberty, after ``flows/rewrite.tcl``
+waveforms of the other edge     the writer, ``tcl/liberty.tcl``           ``make readback``, after ``flows/write.tcl``
+``index_1`` and ``index_2``     the writer, ``tcl/liberty.tcl``           ``make readback``, after ``flows/write.tcl``
+swapped in ``ecsm_waveform``
+==============================  ========================================  ==============================================
+
+signoff also checks that the committed sample ``lib/aged_sense_tt_ebufn_2.lib`` equals the one that the flow writes (``[[rebuilt]]``).
 
 Parts not built yet
 -------------------
 
 Each part below keeps its row in ``signoff/pending`` until it lands.
 
-* ECSM crossing times are measured in the same transients and written as ``ecsm_waveform`` groups. After the library is written, the groups are read back from the file and compared again with the stored direct runs of the held-out points, so a swapped edge or swapped indices fail CI.
-* A unate arc with several states keeps its merged NLDM group as the unconditional default, without waveforms, and gains one ``when`` group per state with that state's delay, transition and waveform. A waveform is never merged from several runs.
-* The held-out bench holds the 20% to 80% time of each waveform to the same bound as its crossings. Playback holds the receiver's own delay, from its input's 50% crossing, to 5% or 2 ps, besides the delay from the driver's input.
+* Playback holds the receiver's own delay, from its input's 50% crossing, to 5% or 2 ps, besides the delay from the driver's input.
 * The threshold sweep of the ageing part compares the measured shift with hand-calculated values at two stress temperatures, and with an input probability of 0.1, not only with the value that the stress model asked for.
 * The 1-year corner has its own signoff configuration and timed-path run in a separate make target, and its library is released only after its own SIGNOFF PASS.

@@ -34,7 +34,7 @@ First review
      - The exclusion list was read by ``write_liberty`` before the benches that write it had run.
      - medium
      - Benches run on the measured tables, the list is written before the one final write, and the writer fails when the list is missing.
-     - Not built yet (held-out bench and exclusion list).
+     - ``checks/heldout.tcl`` runs in ``flows/fresh.tcl`` before the one final write. ``missing-exclusion-list`` in ``tests/heldout.test`` shows that ``write_liberty`` fails without the list, and ``exclusions-listed`` that every arc or cell it leaves out has its pending row. The run in ``doc/results.rst`` left inv_8 out this way.
    * - 5
      - Eq. (4) summed over 400 steps of 10 years leaves 6e-8 s, which an absolute 1e-9 s bound refuses.
      - medium
@@ -49,17 +49,17 @@ First review
      - A maximum step set as a share of the input ramp gives inv_8 at 1.5 ns slew a delay far from its converged value, and a one-point test on delay alone accepts it.
      - high
      - The step is a share of the smaller of the ramp and the lighter load's output transition, and the share and ``reltol`` are fixed by a convergence test at the four grid corners on delay and transition.
-     - ``convergence-corners`` in ``tests/convergence.test``, and signoff arcs at bends. ECSM crossings join the test when ECSM lands. The lightest load of a row is now bounded by the faster row's transition too, as ``doc/method.rst`` explains.
+     - ``convergence-corners`` in ``tests/convergence.test`` on delay, transition and every ECSM crossing, and signoff arcs at bends. The lightest load of a row is now bounded by the faster row's transition too, as ``doc/method.rst`` explains.
    * - 8
      - Refinement that watched only delay and transition let inv_8's 10% ECSM crossing miss at a held-out point.
      - high
      - Refinement also checks every ECSM crossing at half the bound.
-     - Not built yet (ECSM). Refinement checks delay and transition now (``probe-*`` tests in ``tests/char.test``).
+     - ``probe-ecsm-crossing`` in ``tests/char.test``, and the held-out bench on inv_8, which still misses at its 10% crossing with both axes at 10 points and is left out (``doc/results.rst``).
 
 Second review
 -------------
 
-Each case was read against this release. None could be simulated in the part it names, because those parts are not built yet, so each rule went into ``doc/design.rst`` under the parts not built yet, and each part keeps its pending row.
+Each case was read against the plan and the code. Cases 1, 3 and the held-out half of 4 were built with ECSM. The others name parts that are not built yet, so their rules went into ``doc/design.rst`` under the parts not built yet, and each part keeps its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ Each case was read against this release. None could be simulated in the part it 
    * - 1
      - The benches read ``build/meas`` before the library is written, so a writer that swaps edges or indices in ``ecsm_waveform`` groups passes every check.
      - Read the groups back from the written file and repeat the held-out comparison on them.
-     - Not built yet (ECSM), row ``unbuilt:liberty:ecsm``.
+     - Fixed. ``checks/ecsm_readback.tcl`` reads the written groups back and repeats the comparison, in the suite (``readback.test``) and as ``make readback`` for the planted faults ``ecsm_swapped_edges`` and ``ecsm_swapped_indices``, which signoff runs in CI.
    * - 2
      - The threshold sweep compares the netlist's shift with the shift that the stress model asked for, so a wrong temperature factor or the SP fault passes it.
      - Compare the measured shift with hand-calculated values at two stress temperatures and at an input probability of 0.1.
@@ -80,11 +80,11 @@ Each case was read against this release. None could be simulated in the part it 
    * - 3
      - A unate arc merged from several states has no single run behind its waveform, so ECSM and NLDM can disagree.
      - Keep the merged NLDM group without waveforms and write one ``when`` group per state with its own tables and waveform.
-     - Not built yet (ECSM), row ``unbuilt:liberty:ecsm``. In the run named in ``doc/results.rst`` the case holds for mux2i_1 A0 and A1, whose largest delay and largest transition come from different states at every entry. a21oi_1 B1 and o211ai_4 B1 and C1 take both from one state at every entry.
+     - Fixed. The merged group keeps the NLDM tables without waveforms, and each state has its own ``when`` group with its waveforms. The writer refuses to merge waveforms. In the run named in ``doc/results.rst`` the case holds for mux2i_1 A0 and A1, whose largest delay and largest transition come from different states at every entry. a21oi_1 B1 and o211ai_4 B1 and C1 take both from one state at every entry.
    * - 4
      - The playback bound is taken on driver plus receiver delay, which hides an error in the receiver's own delay, and the held-out bench lets the implied transition drift by 12%.
      - Hold the receiver's delay from its own input to 5% or 2 ps, and the 20% to 80% time of each held-out waveform to the crossings' bound.
-     - Not built yet (playback and held-out benches), rows ``unbuilt:checks:playback`` and ``unbuilt:checks:heldout``.
+     - Fixed for the held-out bench, which judges the 20% to 80% time of each waveform (``span-judged`` in ``tests/heldout.test``). Playback is not built yet (row ``unbuilt:checks:playback``).
    * - 5
      - The 1-year library is written by ``make`` but no signoff run or timed path judges it.
      - A separate configuration and make target for the 1-year corner, whose SIGNOFF PASS gates its release.

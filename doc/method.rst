@@ -26,7 +26,7 @@ Within one run these transitions are carried from point to point by the deck's c
 
 The plan bounded the lightest load of every row by its ramp alone. At the slowest slew that step comes from a 2.5 ns ramp while the output switches in well under 100 ps, and the convergence test then needed a share of 0.0025. Bounding it by the faster row's transition lets a share eight times larger pass, which cut the cost of a transient by about the same factor.
 
-The share and ``reltol`` are fixed by the convergence test. It runs every table of every cell along the first and last slew rows, once with the chosen values and once with both halved, and compares delay and transition at the four corners of the kit's grid. Every move must stay below 0.2 ps or 0.5% of the value, whichever is larger. The tables give the worst move of each setting that was tried, from ``tclsh flows/convergence.tcl SHARE RELTOL JOBS``.
+The share and ``reltol`` are fixed by the convergence test. It runs every table of every cell along the first and last slew rows, once with the chosen values and once with both halved, and compares delay, transition and every ECSM crossing at the four corners of the kit's grid. Every move must stay below 0.2 ps or 0.5% of the value, whichever is larger. The tables give the worst move of each setting that was tried, from ``tclsh flows/convergence.tcl SHARE RELTOL JOBS``.
 
 With the lightest load of each row bounded by its ramp, on inv_8 and a21oi_1 (the first two cells):
 
@@ -52,14 +52,26 @@ step share    reltol    worst move (ps)    share of its allowance    where
 0.02          1e-3      0.182              0.33                      ebufn_2 disable, A=1, at 1.5 ns slew and 3.25 fF
 ============  ========  =================  ========================  ==========================================================
 
-The disable arc is the hardest case, because its holding current falls during a slow ramp.
+The disable arc is the hardest case, because its holding current falls during a slow ramp. These runs compared delay and transition only, before the ECSM crossings joined the test. The moves with the crossings are those of the CI run in ``doc/results.rst``.
 
 We chose a step share of 0.02 with ``reltol`` 1e-3. The moves of the chosen values in CI are listed in ``doc/results.rst``.
 
 Grid and refinement
 -------------------
 
-The starting grid is the kit's own index points of the cell, 7 slews from 0.01 ns to 1.5 ns and 7 loads up to the cell's ``max_capacitance``. After the first pass, refinement probes the slowest table of each output edge, the one with the greatest mean delay among the tables that have a transition. Each interval of each axis is simulated at its geometric midpoint along the first, middle and last line of the other axis. Where the bilinear value from the table misses the run by more than 2.5% or 1 ps, whichever is larger, the midpoint is added to that axis, rounded to four significant digits. When more intervals miss than an axis has room for, the intervals with the largest miss relative to their allowance come first. At most two refinement passes run and an axis holds at most 10 points. Every table of the cell is then run at the new points.
+The starting grid is the kit's own index points of the cell, 7 slews from 0.01 ns to 1.5 ns and 7 loads up to the cell's ``max_capacitance``. After the first pass, refinement probes every table that has an output edge, that is every table but those of disable arcs. Each interval of each axis is simulated at its geometric midpoint along the first, middle and last line of the other axis. Where the bilinear value from the table misses the run in its delay, its transition or any ECSM crossing by more than 2.5% or 1 ps, whichever is larger, the midpoint is added to that axis, rounded to four significant digits. When more intervals miss than an axis has room for, the intervals with the largest miss relative to their allowance come first. At most two refinement passes run and an axis holds at most 10 points. Every table of the cell is then run at the new points.
+
+The plan probed only the slowest table of each output edge. In a run of ``make`` with that rule on the sources of this release, the held-out bench left out arcs of four cells (inv_8 A, a21oi_1 B1, xnor2_1 A and B, mux2i_1 A0, A1 and S), because tables other than the slowest bend differently. With every table probed, only inv_8 A missed. Probing every table costs 36 transients a table and pass.
+
+ECSM crossings
+--------------
+
+Each table point records the times from the input's 50% crossing to the output's crossings of 10% to 90% of the swing in steps of 10%, counted from the starting rail. Each crossing is the last one of its level before the transient stops. At a 10 ps ramp into 0.5 fF, the xnor2_1 output with A high first rises past 10% through the coupling of the B gates, falls back and then switches. With the first crossing, the held-out bench found its 10% time 19.7 ps away from the table in the run named above.
+
+Held-out points
+---------------
+
+The held-out points of a cell sit at one third, in log space, of the first, middle and last interval of each axis of the kit's grid, so each table has nine. They are fixed by the kit's grid and never used by refinement. The held-out run takes its step bounds from the measured tables like a probe. At each point the ECSM crossings, and the 20% to 80% time they imply, are interpolated bilinearly from the tables and compared with the run, within 5% or 2 ps, whichever is larger. A disable arc has no waveform, and its delay is compared instead, since signoff does not simulate disable arcs.
 
 Pin capacitance
 ---------------

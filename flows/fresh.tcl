@@ -15,4 +15,9 @@ foreach cell $cells {
 }
 discover_arcs $cells -jobs $jobs
 char_cell $cells -corner tt -jobs $jobs
+
+# The held-out bench writes the exclusion list that the writer needs
+source [file join $root checks heldout.tcl]
+aged_sense::heldout::run $cells tt $jobs
 write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib
+write_liberty -corner tt -out build/lib/sample/aged_sense_tt_ebufn_2.lib -cells sky130_fd_sc_hd__ebufn_2

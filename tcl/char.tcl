@@ -135,6 +135,15 @@ proc ::aged_sense::char::read_arc_run {run record} {
                 error "arc $what is void: transition $transition is not positive in [file join $folder deck.sp]"
             }
             dict set point transition [expr {$transition * $derate * 1e9}]
+            set crossings {}
+            for {set level 1} {$level <= [llength $::aged_sense::measure::ecsm_levels]} {incr level} {
+                if {[catch {
+                    lappend crossings [expr {[::aged_sense::measure::value $values e${level}_$id $folder "ECSM crossing $level of $what"] * 1e9}]
+                } message]} {
+                    error "arc $what is void: $message"
+                }
+            }
+            dict set point crossings $crossings
         }
         lappend results $point
     }
@@ -145,7 +154,7 @@ proc ::aged_sense::char::store {measuredVar results} {
     upvar 1 $measuredVar measured
     foreach point $results {
         dict set measured [dict get $point key] [point_key [dict get $point slew] [dict get $point load]] \
-            [dict filter $point key delay transition current_fall]
+            [dict filter $point key delay transition crossings current_fall]
     }
 }
 
@@ -161,33 +170,42 @@ proc ::aged_sense::char::grid_table {measured key slews loads field} {
     return $rows
 }
 
-# The slowest table for each output edge: the greatest mean delay over the grid
+# Named figures of one measured point: delay, transition and the ECSM crossings ecsm10 to ecsm90
 
-proc ::aged_sense::char::slowest {specs measured slews loads} {
-    set best [dict create]
-    foreach spec $specs {
-        if {[dict get $spec type] eq "three_state_disable"} {
-            continue
-        }
-        set edge [dict get $spec output_edge]
-        set sum 0.0
-        set count 0
-        foreach row [grid_table $measured [dict get $spec key] $slews $loads delay] {
-            foreach value $row {
-                set sum [expr {$sum + $value}]
-                incr count
-            }
-        }
-        set mean [expr {$sum / $count}]
-        if {![dict exists $best $edge] || $mean > [dict get $best $edge mean]} {
-            dict set best $edge [dict create spec $spec mean $mean]
+proc ::aged_sense::char::figures {point} {
+    set result [dict create delay [dict get $point delay]]
+    if {[dict exists $point transition]} {
+        dict set result transition [dict get $point transition]
+    }
+    if {[dict exists $point crossings]} {
+        foreach level $::aged_sense::measure::ecsm_levels value [dict get $point crossings] {
+            dict set result ecsm[expr {round($level * 100)}] $value
         }
     }
-    set chosen {}
-    foreach edge [lsort [dict keys $best]] {
-        lappend chosen [dict get $best $edge spec]
+    return $result
+}
+
+# One figure of a table over the grid, rows by slew
+
+proc ::aged_sense::char::figure_table {measured key slews loads name} {
+    set rows {}
+    foreach slew $slews {
+        set row {}
+        foreach load $loads {
+            lappend row [dict get [figures [dict get $measured $key [point_key $slew $load]]] $name]
+        }
+        lappend rows $row
     }
-    return $chosen
+    return $rows
+}
+
+# The tables that refinement probes: every table with an output edge
+
+proc ::aged_sense::char::probed {specs} {
+    return [lmap spec $specs {
+        if {[dict get $spec type] eq "three_state_disable"} continue
+        set spec
+    }]
 }
 
 # Probe points: each interval's geometric midpoint along the first, middle and last line of the other axis
@@ -253,10 +271,9 @@ proc ::aged_sense::char::judge_probes {results measured slews loads} {
         set key [dict get $point key]
         set excess 0.0
         set entry [dict create key $key slew [dict get $point slew] load [dict get $point load] axis [dict get $point axis]]
-        foreach field {delay transition} {
-            set table [::aged_sense::table::lookup $slews $loads [grid_table $measured $key $slews $loads $field] \
+        dict for {field run} [figures $point] {
+            set table [::aged_sense::table::lookup $slews $loads [figure_table $measured $key $slews $loads $field] \
                 [dict get $point slew] [dict get $point load]]
-            set run [dict get $point $field]
             set allowed [expr {max($share * abs($run), $floor)}]
             set excess [expr {max($excess, abs($table - $run) / $allowed)}]
             dict set entry ${field}_table $table
@@ -403,7 +420,7 @@ proc ::aged_sense::char::cell {name corner} {
     }
 
     for {set pass 1} {$pass <= [limit passes]} {incr pass} {
-        set probes [probe_points [slowest $specs $measured $slews $loads] $measured $slews $loads]
+        set probes [probe_points [probed $specs] $measured $slews $loads]
         set probeRun [arc_run $record $corner $netlist [file join $base probe$pass] probe$pass $probes]
         ::aged_sense::deck::submit [list [lindex $probeRun 0]]
         lappend runs [run_entry $probeRun]
@@ -430,8 +447,11 @@ proc ::aged_sense::char::cell {name corner} {
     foreach spec $specs {
         set key [dict get $spec key]
         dict set tables $key [dict create delay [grid_table $measured $key $slews $loads delay]]
-        if {[dict get $spec type] ne "three_state_disable"} {
+        if {[dict get $spec type] eq "three_state_disable"} {
+            dict set tables $key current_fall [grid_table $measured $key $slews $loads current_fall]
+        } else {
             dict set tables $key transition [grid_table $measured $key $slews $loads transition]
+            dict set tables $key crossings [grid_table $measured $key $slews $loads crossings]
         }
     }
     set result [dict create cell $name corner $corner netlist $netlist \
@@ -492,13 +512,11 @@ proc ::aged_sense::char::convergence {name corner} {
         if {[lsearch -real -exact $corners [dict get $a load]] < 0} {
             continue
         }
-        foreach field {delay transition} {
-            if {![dict exists $a $field]} {
-                continue
-            }
+        set second [figures $b]
+        dict for {field value} [figures $a] {
             lappend moves [dict create key [dict get $a key] slew [dict get $a slew] load [dict get $a load] \
-                field $field chosen [dict get $a $field] halved [dict get $b $field] \
-                move [expr {abs([dict get $a $field] - [dict get $b $field])}]]
+                field $field chosen $value halved [dict get $second $field] \
+                move [expr {abs($value - [dict get $second $field])}]]
         }
     }
     return $moves

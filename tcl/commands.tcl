@@ -291,7 +291,10 @@ proc ::aged_sense::write_liberty {args} {
     if {[llength $names] == 0} {
         error "write_liberty: no cells defined (call define_cell first, or give -cells)"
     }
-    set text [liberty::library [dict get $options -corner] $names]
+    set corner [dict get $options -corner]
+    set excluded [read_dict [build_path checks $corner excluded.tcl] \
+        "exclusion list of corner $corner (run the held-out bench first)"]
+    set text [liberty::library $corner $names $excluded]
     write_file [dict get $options -out] $text
     return [dict get $options -out]
 }

@@ -212,13 +212,18 @@ proc ::aged_sense::kit::liberty_header {} {
 
 proc ::aged_sense::kit::liberty_cell {cell} {
     variable cache
-    if {[dict exists $cache cell:$cell]} {
-        return [dict get $cache cell:$cell]
+    if {![dict exists $cache cell:$cell]} {
+        dict set cache cell:$cell [cell_group [slurp [path liberty]] $cell "kit Liberty"]
     }
-    set text [slurp [path liberty]]
+    return [dict get $cache cell:$cell]
+}
+
+# The parsed body of one cell group of a Liberty text
+
+proc ::aged_sense::kit::cell_group {text cell what} {
     set start [string first "cell (\"$cell\")" $text]
     if {$start < 0} {
-        error "kit Liberty has no cell $cell"
+        error "$what has no cell $cell"
     }
     set open [string first "\{" $text $start]
     set depth 0
@@ -236,11 +241,9 @@ proc ::aged_sense::kit::liberty_cell {cell} {
         }
     }
     if {$end < 0} {
-        error "kit Liberty cell $cell is not closed"
+        error "$what cell $cell is not closed"
     }
-    set body [parse_liberty [string range $text [expr {$open + 1}] [expr {$end - 1}]]]
-    dict set cache cell:$cell $body
-    return $body
+    return [parse_liberty [string range $text [expr {$open + 1}] [expr {$end - 1}]]]
 }
 
 # Index points of the cell's delay tables

@@ -85,6 +85,12 @@ proc ::aged_sense::liberty::template_name {cell} {
     return "aged_sense_delay_$cell"
 }
 
+proc ::aged_sense::liberty::ecsm_template_name {cell} {
+    return "aged_sense_ecsm_$cell"
+}
+
+# The cell's delay template and its ECSM template, whose index_3 holds the normalized voltages
+
 proc ::aged_sense::liberty::template {cell slews loads} {
     set text [line 1 "lu_table_template ([quote [template_name $cell]]) \{"]
     append text [line 2 "variable_1 : input_net_transition ;"]
@@ -92,10 +98,20 @@ proc ::aged_sense::liberty::template {cell slews loads} {
     append text [line 2 "index_1 ([numbers $slews %.8g]) ;"]
     append text [line 2 "index_2 ([numbers $loads %.8g]) ;"]
     append text [line 1 "\}"]
+    append text [line 1 "lu_table_template ([quote [ecsm_template_name $cell]]) \{"]
+    append text [line 2 "variable_1 : input_net_transition ;"]
+    append text [line 2 "variable_2 : total_output_net_capacitance ;"]
+    append text [line 2 "variable_3 : normalized_voltage ;"]
+    append text [line 2 "index_1 ([numbers $slews %.8g]) ;"]
+    append text [line 2 "index_2 ([numbers $loads %.8g]) ;"]
+    append text [line 2 "index_3 ([numbers $::aged_sense::measure::ecsm_levels %.8g]) ;"]
+    append text [line 1 "\}"]
     return $text
 }
 
-proc ::aged_sense::liberty::table {depth kind cell slews loads rows} {
+# A table group; inner is text placed inside it after its values
+
+proc ::aged_sense::liberty::table {depth kind cell slews loads rows {inner ""}} {
     set text [line $depth "$kind ([quote [template_name $cell]]) \{"]
     append text [line [expr {$depth + 1}] "index_1 ([numbers $slews %.8g]) ;"]
     append text [line [expr {$depth + 1}] "index_2 ([numbers $loads %.8g]) ;"]
@@ -104,7 +120,25 @@ proc ::aged_sense::liberty::table {depth kind cell slews loads rows} {
         lappend quoted [numbers $row]
     }
     append text [line [expr {$depth + 1}] "values ([join $quoted ", \\\n[string repeat "    " [expr {$depth + 2}]]"]) ;"]
+    append text $inner
     append text [line $depth "\}"]
+    return $text
+}
+
+# One ecsm_waveform group a slew and load: the crossing times of the ECSM voltage points,
+# from the input's threshold crossing
+
+proc ::aged_sense::liberty::waveforms {depth cell slews loads crossings} {
+    set text ""
+    foreach slew $slews row $crossings {
+        foreach load $loads times $row {
+            append text [line $depth "ecsm_waveform ([quote [ecsm_template_name $cell]]) \{"]
+            append text [line [expr {$depth + 1}] "index_1 ([numbers [list $slew] %.8g]) ;"]
+            append text [line [expr {$depth + 1}] "index_2 ([numbers [list $load] %.8g]) ;"]
+            append text [line [expr {$depth + 1}] "values ([numbers $times]) ;"]
+            append text [line $depth "\}"]
+        }
+    }
     return $text
 }
 
@@ -134,23 +168,41 @@ proc ::aged_sense::liberty::entrywise_max {tables} {
 
 # Timing groups of one arc
 #
-# A unate arc is one group whose tables hold, entry by entry, the slowest of its states.
-# A non-unate arc is one group per state, with its when and the sense it has there.
+# A unate arc with one state per output edge is one group with its waveforms. A unate arc
+# with several states is one default group whose tables hold, entry by entry, the slowest of
+# its states, without waveforms, and one group per state with its when, its own tables and
+# waveforms. A non-unate arc is one group per state, with its when and the sense it has there.
 # A disable arc carries delay tables only.
 
 proc ::aged_sense::liberty::timing_groups {cell arc measured} {
-    if {[dict get $arc sense] ne "non_unate"} {
-        return [timing_group $cell $arc [dict get $arc states] [dict get $arc sense] "" $measured]
+    set states [dict get $arc states]
+    if {[dict get $arc sense] eq "non_unate" || [merged $arc]} {
+        set text ""
+        if {[dict get $arc sense] ne "non_unate"} {
+            append text [timing_group $cell $arc $states [dict get $arc sense] "" $measured 0]
+        }
+        foreach state $states {
+            append text [timing_group $cell $arc [list $state] [dict get $state sense] \
+                [::aged_sense::switch::when [dict get $state side]] $measured 1]
+        }
+        return $text
     }
-    set text ""
-    foreach state [dict get $arc states] {
-        append text [timing_group $cell $arc [list $state] [dict get $state sense] \
-            [::aged_sense::switch::when [dict get $state side]] $measured]
-    }
-    return $text
+    return [timing_group $cell $arc $states [dict get $arc sense] "" $measured 1]
 }
 
-proc ::aged_sense::liberty::timing_group {cell arc states sense when measured} {
+# Whether an arc has more than one state for some output edge
+
+proc ::aged_sense::liberty::merged {arc} {
+    set count [dict create]
+    foreach state [dict get $arc states] {
+        foreach pair [dict get $state edges] {
+            dict incr count [lindex $pair 1]
+        }
+    }
+    return [expr {[llength [lsearch -all -inline -not [dict values $count] 1]] > 0}]
+}
+
+proc ::aged_sense::liberty::timing_group {cell arc states sense when measured withWaveforms} {
     set slews [dict get $measured slews]
     set loads [dict get $measured loads]
     set text [line 3 "timing () \{"]
@@ -160,7 +212,7 @@ proc ::aged_sense::liberty::timing_group {cell arc states sense when measured} {
     if {$when ne ""} {
         append text [line 4 "when : [quote $when] ;"]
     }
-    set fields [expr {[dict get $arc type] eq "three_state_disable" ? {delay} : {delay transition}}]
+    set fields [expr {[dict get $arc type] eq "three_state_disable" ? {delay} : {delay transition crossings}}]
     foreach edge {rise fall} {
         set found [dict create]
         foreach state $states {
@@ -182,7 +234,14 @@ proc ::aged_sense::liberty::timing_group {cell arc states sense when measured} {
         }
         append text [table 4 cell_$edge $cell $slews $loads [entrywise_max [dict get $found delay]]]
         if {[dict exists $found transition]} {
-            append text [table 4 ${edge}_transition $cell $slews $loads [entrywise_max [dict get $found transition]]]
+            set inner ""
+            if {$withWaveforms} {
+                if {[llength [dict get $found crossings]] != 1} {
+                    error "$cell: waveforms of [dict get $arc pin] $edge would merge several states"
+                }
+                set inner [waveforms 5 $cell $slews $loads [lindex [dict get $found crossings] 0]]
+            }
+            append text [table 4 ${edge}_transition $cell $slews $loads [entrywise_max [dict get $found transition]] $inner]
         }
     }
     append text [line 3 "\}"]
@@ -200,7 +259,7 @@ proc ::aged_sense::liberty::capacitances {depth measured} {
     return $text
 }
 
-proc ::aged_sense::liberty::cell {name corner} {
+proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
     set record [::aged_sense::cell_record $name]
     set arcs [::aged_sense::arc_record $name]
     set measured [::aged_sense::read_dict [::aged_sense::build_path meas $corner $name.tcl] \
@@ -250,7 +309,7 @@ proc ::aged_sense::liberty::cell {name corner} {
         append text [line 3 "related_power_pin : [quote $power] ;"]
         append text [line 3 "related_ground_pin : [quote $ground] ;"]
         foreach arc [dict get $arcs arcs] {
-            if {[dict get $arc output] eq $output} {
+            if {[dict get $arc output] eq $output && ![left_out $arc $excluded]} {
                 append text [timing_groups $name $arc $measured]
             }
         }
@@ -260,22 +319,49 @@ proc ::aged_sense::liberty::cell {name corner} {
     return [list $text [dict get $measured runs]]
 }
 
-proc ::aged_sense::liberty::library {corner cells} {
+# Whether an exclusion entry {pin output type ...} names the arc
+
+proc ::aged_sense::liberty::left_out {arc excluded} {
+    foreach entry $excluded {
+        if {[lrange $entry 0 2] eq [list [dict get $arc pin] [dict get $arc output] [dict get $arc type]]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# excluded: cell to its exclusion entries; a cell whose every arc is named is left out whole
+
+proc ::aged_sense::liberty::library {corner cells excluded} {
     set library "aged_sense_$corner"
     set supplies [::aged_sense::kit::supplies]
     set body ""
     set folders {}
+    set written {}
     foreach name $cells {
-        lassign [cell $name $corner] text runs
+        set entries [expr {[dict exists $excluded $name] ? [dict get $excluded $name] : {}}]
+        set kept [lmap arc [dict get [::aged_sense::arc_record $name] arcs] {
+            if {[left_out $arc $entries]} continue
+            set arc
+        }]
+        if {[llength $kept] == 0} {
+            continue
+        }
+        lappend written $name
+        lassign [cell $name $corner $entries] text runs
         append body $text
         foreach run $runs {
             lappend folders [dict get $run folder]
         }
     }
     set text "/* Generated by aged-sense write_liberty; do not edit.\n"
-    append text " * Corner $corner, cells [join $cells " "].\n"
+    if {[llength $written] == 0} {
+        error "every cell of corner $corner is left out by its exclusion list"
+    }
+    append text " * Corner $corner, cells [join $written " "].\n"
     append text " * Every table and capacitance comes from the ngspice runs in [join [lsort -unique [lmap folder $folders {file dirname [file dirname $folder]}]] " "],\n"
     append text " * on the netlists in [::aged_sense::build_path netlist $corner]; header attributes and areas are the kit's.\n"
+    append text " * Written on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from the measurements of those runs.\n"
     append text " */\n"
     append text "library ([quote $library]) \{\n"
     append text [line 1 "technology (cmos) ;"]

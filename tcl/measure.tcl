@@ -1,6 +1,9 @@
 # Measurement lines for the control blocks, and reading them back from the run log
 
-namespace eval ::aged_sense::measure {}
+namespace eval ::aged_sense::measure {
+    # ECSM voltage points, as shares of the swing counted from the starting rail
+    variable ecsm_levels {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
+}
 
 # Full length of a straight ramp whose thresholds-to-thresholds time is the index slew
 
@@ -124,6 +127,12 @@ proc ::aged_sense::measure::arc_point {record point} {
         lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
         lappend lines "meas tran d_$id $trigger targ v($out) val=[crossing $output_edge [dict get $facts output_threshold_pct_$output_edge]] $output_edge=1"
         lappend lines "meas tran t_$id trig v($out) val=[crossing $output_edge $first] $output_edge=1 targ v($out) val=[crossing $output_edge $second] $output_edge=1"
+        # A fast input can push the output past its 10% point and back through the coupling
+        # of the gates, so each ECSM crossing is the last one before the output settles
+        set level 0
+        foreach share [ecsm_voltages $output_edge] {
+            lappend lines "meas tran e[incr level]_$id $trigger targ v($out) val=[crossing $output_edge $share] $output_edge=LAST"
+        }
     }
 
     # Step bounds for the next, heavier load of the row and, from a lightest load, for the next row
@@ -135,6 +144,16 @@ proc ::aged_sense::measure::arc_point {record point} {
     }
     lappend lines "destroy all"
     return $lines
+}
+
+# The ECSM voltage points of an output edge as shares of the supply
+
+proc ::aged_sense::measure::ecsm_voltages {edge} {
+    variable ecsm_levels
+    if {$edge eq "rise"} {
+        return $ecsm_levels
+    }
+    return [lmap level $ecsm_levels {expr {1.0 - $level}}]
 }
 
 # One confirmation: the output crosses 10% and 90% in the predicted direction, or,
@@ -194,7 +213,7 @@ proc ::aged_sense::measure::read_log {file} {
     close $channel
     set values [dict create]
     foreach line [split $text "\n"] {
-        if {[regexp {^([a-z]_p[0-9]+)\s*=\s*(\S+)} $line -> name value]} {
+        if {[regexp {^([a-z][0-9]*_p[0-9]+)\s*=\s*(\S+)} $line -> name value]} {
             # Tcl reads nan and inf as doubles, so those are refused by name
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "$file: measure $name is '$value', not a number"

@@ -8,7 +8,7 @@ cd $root
 set listed {}
 set pending [open signoff/pending r]
 foreach line [split [read $pending] \n] {
-    if {[regexp {^miss:([^:\s]+):(\S+)\s} $line -> file test]} {
+    if {[regexp {^miss:([^:\s]+\.test):(\S+)\s} $line -> file test]} {
         lappend listed $file:$test
     }
 }

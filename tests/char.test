@@ -58,13 +58,24 @@ test probe-room-worst-first {with room for one point the interval missing most w
     list [dict get $first slew] [dict get $second slew]
 } -result {0.3162 0.3162}
 
-test slowest-both-orders {the slowest table of each edge is the one with the greater mean delay} -body {
-    set slow [dict create key slow type combinational output_edge fall]
-    set fast [dict create key fast type combinational output_edge fall]
-    set measured [dict merge [flat_grid slow 0.3 0.2] [flat_grid fast 0.1 0.2]]
-    list [dict get [lindex [aged_sense::char::slowest [list $slow $fast] $measured {0.01 1.0} {0.001 0.1}] 0] key] \
-        [dict get [lindex [aged_sense::char::slowest [list $fast $slow] $measured {0.01 1.0} {0.001 0.1}] 0] key]
-} -result {slow slow}
+test probe-ecsm-crossing {a 10% crossing 2.6% off adds a point though delay and transition agree} -body {
+    set crossings {0.05 0.06 0.07 0.08 0.1 0.12 0.14 0.16 0.2}
+    set measured [dict create]
+    foreach slew {0.01 1.0} {
+        foreach load {0.001 0.1} {
+            dict set measured k [aged_sense::char::point_key $slew $load] [dict create delay 0.1 transition 0.2 crossings $crossings]
+        }
+    }
+    set probe [point k fall 0.1 0.001 0.1 0.2 axis load interval 0 crossings [lreplace $crossings 0 0 [expr {0.05 / 1.026}]]]
+    set near [point k fall 0.1 0.001 0.1 0.2 axis slew interval 0 crossings [lreplace $crossings 0 0 [expr {0.05 / 1.024}]]]
+    lassign [aged_sense::char::judge_probes [list $probe $near] $measured {0.01 1.0} {0.001 0.1}] report additions
+    list [dict get $additions slew] [dict get $additions load]
+} -result {{} 0.01}
+
+test probed-tables {refinement probes every table but those of disable arcs} -body {
+    set specs [list [dict create key a type combinational] [dict create key b type three_state_disable] [dict create key c type three_state_enable]]
+    lmap spec [aged_sense::char::probed $specs] {dict get $spec key}
+} -result {a c}
 
 test merge-both-orders {the merged table takes the larger value entry by entry, whatever the order} -body {
     set p {{1 5} {7 2}}
@@ -76,6 +87,17 @@ test merge-size-mismatch {tables of different sizes are not merged} -body {
     failure {aged_sense::liberty::entrywise_max {{{1 2}} {{1 2 3}}}}
 } -result {tables to merge differ in size}
 
+# Log lines of one full point: delay, transition and nine ECSM crossings 1 ps apart
+proc point_log {id delay transition {skip {}}} {
+    set text "d_$id = $delay targ= 1 trig= 1\nt_$id = $transition targ= 1 trig= 1\n"
+    for {set level 1} {$level <= 9} {incr level} {
+        if {"e$level" ne $skip} {
+            append text "e${level}_$id = [expr {$level * 1e-12}] targ= 1 trig= 1\n"
+        }
+    }
+    return $text
+}
+
 proc fake_run {name log ids} {
     set folder [scratch $name]
     write_text [file join $folder run.log] $log
@@ -84,7 +106,7 @@ proc fake_run {name log ids} {
 
 test failed-measure-voids-arc {a missing measure voids the arc and names the deck} -body {
     set ids [list p1 [point k fall 0.1 0.001 0 0] p2 [point k fall 0.1 0.01 0 0]]
-    set run [fake_run char-void "d_p1 = 1.0e-11 targ= 1 trig= 1\nt_p1 = 2.0e-11 targ= 1 trig= 1\nd_p2 = 1.1e-11 targ= 1 trig= 1\n" $ids]
+    set run [fake_run char-void "[point_log p1 1.0e-11 2.0e-11]d_p2 = 1.1e-11 targ= 1 trig= 1\n" $ids]
     failure {aged_sense::char::read_arc_run $run $record}
 } -match glob -result "arc hand A B=0 fall is void: measure t_p2 (transition of hand A B=0 fall) failed in */char-void/deck.sp"
 
@@ -99,13 +121,23 @@ test missing-log {a run without its log fails} -body {
 } -match glob -result "run log not found: *char-nolog/run.log"
 
 test measure-units {delays come back in ns with the kit's slew derate} -body {
-    set run [fake_run char-units "d_p1 = 1.5e-11\nt_p1 = 4.0e-11\n" [list p1 [point k fall 0.1 0.001 0 0]]]
+    set run [fake_run char-units [point_log p1 1.5e-11 4.0e-11] [list p1 [point k fall 0.1 0.001 0 0]]]
     set result [lindex [aged_sense::char::read_arc_run $run $record] 0]
-    list [format %.4f [dict get $result delay]] [format %.4f [dict get $result transition]]
-} -result {0.0150 0.0400}
+    list [format %.4f [dict get $result delay]] [format %.4f [dict get $result transition]] \
+        [lmap value [dict get $result crossings] {format %.3f $value}]
+} -result {0.0150 0.0400 {0.001 0.002 0.003 0.004 0.005 0.006 0.007 0.008 0.009}}
+
+test missing-crossing-voids-arc {a missing ECSM crossing voids the arc} -body {
+    set run [fake_run char-crossing [point_log p1 1.5e-11 4.0e-11 e5] [list p1 [point k fall 0.1 0.001 0 0]]]
+    failure {aged_sense::char::read_arc_run $run $record}
+} -match glob -result "arc hand A B=0 fall is void: measure e5_p1 (ECSM crossing 5 of hand A B=0 fall) failed in *"
+
+test figures-named {a point's figures are its delay, transition and ECSM crossings by level} -body {
+    dict keys [aged_sense::char::figures [dict create delay 1 transition 2 crossings {1 2 3 4 5 6 7 8 9}]]
+} -result {delay transition ecsm10 ecsm20 ecsm30 ecsm40 ecsm50 ecsm60 ecsm70 ecsm80 ecsm90}
 
 test negative-transition {a transition of zero or less voids the arc} -body {
-    set run [fake_run char-negative "d_p1 = 1.5e-11\nt_p1 = -4.0e-11\n" [list p1 [point k fall 0.1 0.001 0 0]]]
+    set run [fake_run char-negative [point_log p1 1.5e-11 -4.0e-11] [list p1 [point k fall 0.1 0.001 0 0]]]
     failure {aged_sense::char::read_arc_run $run $record}
 } -match glob -result "arc hand A B=0 fall is void: transition -4.0e-11 is not positive in *"
 

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set ::aged_sense::build [scratch convergence]
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 
-test convergence-corners {delay and transition move by less than 0.2 ps or 0.5% at every corner of every table} -body {
+test convergence-corners {delay, transition and every ECSM crossing move by less than 0.2 ps or 0.5% at every corner of every table} -body {
     foreach cell $flowCells {
         define_cell $cell -netlist cells/$cell.spice -mirror
     }
@@ -20,9 +20,9 @@ test convergence-corners {delay and transition move by less than 0.2 ps or 0.5% 
             }
         }
     }
-    # Four corners of 54 tables, two figures each but one for the two disable tables
+    # Four corners of 54 tables: delay, transition and nine ECSM crossings, or a delay alone for the two disable tables
     list $count $problems
-} -result {424 {}}
+} -result {2296 {}}
 
 test convergence-just-past {0.19 ps passes and 0.21 ps fails on a small delay, 0.49% and 0.51% on a large one} -body {
     list [aged_sense::char::converged 0.00019 0.02] [aged_sense::char::converged 0.00021 0.02] \

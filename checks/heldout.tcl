@@ -1,0 +1,203 @@
+# Held-out bench: tables against direct runs at points that refinement never used
+#
+#   tclsh checks/heldout.tcl CORNER ?JOBS?
+
+if {![namespace exists ::aged_sense]} {
+    lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+    package require aged_sense
+}
+
+namespace eval ::aged_sense::heldout {
+    variable limits {
+        share 0.05
+        floor 0.002
+    }
+}
+
+proc ::aged_sense::heldout::limit {name} {
+    variable limits
+    return [dict get $limits $name]
+}
+
+# One third of an interval in log space
+
+proc ::aged_sense::heldout::third {low high} {
+    return [format %.4g [expr {exp(log($low) + (log($high) - log($low)) / 3.0)}]]
+}
+
+# Held-out positions of one axis: in its first, middle and last interval
+
+proc ::aged_sense::heldout::positions {axis} {
+    set last [expr {[llength $axis] - 2}]
+    set positions {}
+    foreach interval [lsort -unique -integer [list 0 [expr {$last / 2}] $last]] {
+        lappend positions [third [lindex $axis $interval] [lindex $axis [expr {$interval + 1}]]]
+    }
+    return $positions
+}
+
+# The figures judged at a held-out point: the ECSM crossings and the 20% to 80% time they
+# imply, or the delay of a disable arc
+
+proc ::aged_sense::heldout::figures {values} {
+    if {![dict exists $values crossings]} {
+        return [dict create delay [dict get $values delay]]
+    }
+    set result [dict create]
+    foreach level $::aged_sense::measure::ecsm_levels value [dict get $values crossings] {
+        dict set result ecsm[expr {round($level * 100)}] $value
+    }
+    dict set result span2080 [expr {[dict get $result ecsm80] - [dict get $result ecsm20]}]
+    return $result
+}
+
+# Interpolated figures of a table at one point
+
+proc ::aged_sense::heldout::interpolated {measured key slew load} {
+    set slews [dict get $measured slews]
+    set loads [dict get $measured loads]
+    set table [dict get $measured tables $key]
+    set values [dict create delay [::aged_sense::table::lookup $slews $loads [dict get $table delay] $slew $load]]
+    if {[dict exists $table crossings]} {
+        set crossings {}
+        for {set level 0} {$level < [llength $::aged_sense::measure::ecsm_levels]} {incr level} {
+            set rows [lmap row [dict get $table crossings] {lmap entry $row {lindex $entry $level}}]
+            lappend crossings [::aged_sense::table::lookup $slews $loads $rows $slew $load]
+        }
+        dict set values crossings $crossings
+    }
+    return $values
+}
+
+# Errors of direct runs against interpolated values; returns one entry a figure, the worst
+# of each table first in its list
+
+proc ::aged_sense::heldout::judge {directs interpolations} {
+    set share [limit share]
+    set floor [limit floor]
+    set entries {}
+    foreach direct $directs interpolation $interpolations {
+        set expected [figures $interpolation]
+        dict for {figure value} [figures $direct] {
+            set table [dict get $expected $figure]
+            set error [expr {abs($table - $value)}]
+            set allowed [expr {max($share * abs($value), $floor)}]
+            lappend entries [dict create key [dict get $direct key] slew [dict get $direct slew] load [dict get $direct load] \
+                figure $figure table $table run $value error $error allowed $allowed ratio [expr {$error / $allowed}]]
+        }
+    }
+    return $entries
+}
+
+# The worst entry of each table, by ratio to its allowance
+
+proc ::aged_sense::heldout::worst {entries} {
+    set worst [dict create]
+    foreach entry $entries {
+        set key [dict get $entry key]
+        if {![dict exists $worst $key] || [dict get $entry ratio] > [dict get $worst $key ratio]} {
+            dict set worst $key $entry
+        }
+    }
+    return $worst
+}
+
+# Bench of one cell inside the pool: a run of every table at the held-out points
+
+proc ::aged_sense::heldout::cell {name corner} {
+    set arcRecord [::aged_sense::arc_record $name]
+    set record [::aged_sense::char::simulation_record $name $arcRecord]
+    set measured [::aged_sense::read_dict [::aged_sense::build_path meas $corner $name.tcl] \
+        "measurements of $name at corner $corner (run char_cell first)"]
+    lassign [::aged_sense::kit::cell_axes $name] kitSlews kitLoads
+    set slews [dict get $measured slews]
+    set loads [dict get $measured loads]
+    set points {}
+    set interpolations {}
+    foreach spec [::aged_sense::char::table_specs [dict get $arcRecord arcs]] {
+        set key [dict get $spec key]
+        set edgeName [expr {[dict get $spec type] eq "three_state_disable" ? "current_fall" : "transition"}]
+        set edges [dict get $measured tables $key $edgeName]
+        foreach slew [positions $kitSlews] {
+            foreach load [positions $kitLoads] {
+                lappend points [dict merge $spec [dict create slew $slew load $load first 0 \
+                    bound [::aged_sense::char::lighter_bound $slews $loads $edges $slew $load]]]
+                lappend interpolations [dict merge [dict create key $key] [interpolated $measured $key $slew $load]]
+            }
+        }
+    }
+    set netlist [::aged_sense::build_path netlist $corner $name.spice]
+    set run [::aged_sense::char::arc_run $record $corner $netlist [::aged_sense::build_path runs $corner $name heldout] heldout $points]
+    ::aged_sense::deck::submit [list [lindex $run 0]]
+    set directs [::aged_sense::char::read_arc_run $run $record]
+    set entries [judge $directs $interpolations]
+    return [dict create directs [lmap direct $directs {dict filter $direct key key slew load delay transition crossings}] \
+        worst [worst $entries]]
+}
+
+# Arcs whose tables miss at a held-out point, each {pin output type figure error}
+
+proc ::aged_sense::heldout::exclusions {worst} {
+    set excluded {}
+    dict for {key entry} $worst {
+        if {[dict get $entry ratio] > 1.0} {
+            lassign $key pin output side edge type
+            lappend excluded [list $pin $output $type [dict get $entry figure] \
+                [format "%.2f ps (%.1f%%) at %s, %s ns, %s pF" [expr {[dict get $entry error] * 1000}] \
+                    [expr {100.0 * [dict get $entry error] / max(abs([dict get $entry run]), 1e-12)}] $side \
+                    [dict get $entry slew] [dict get $entry load]]]
+        }
+    }
+    return $excluded
+}
+
+# The bench over several cells; writes the report and the exclusion list of the corner
+
+proc ::aged_sense::heldout::run {names corner jobs} {
+    ::aged_sense::deck::configure $jobs
+    set bodies {}
+    foreach name $names {
+        lappend bodies $name [list ::aged_sense::heldout::cell $name $corner]
+    }
+    set report [dict create]
+    set excluded [dict create]
+    set failures {}
+    dict for {name outcome} [::aged_sense::deck::run_all $bodies] {
+        lassign $outcome status value
+        if {$status ne "ok"} {
+            lappend failures "$name: $value"
+            continue
+        }
+        dict set report $name $value
+        set misses [exclusions [dict get $value worst]]
+        if {[llength $misses] > 0} {
+            dict set excluded $name $misses
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "held-out bench at corner $corner failed:\n  [join $failures "\n  "]"
+    }
+    ::aged_sense::write_dict [::aged_sense::build_path checks $corner heldout.tcl] \
+        "held-out bench at corner $corner, written by checks/heldout.tcl" $report
+    ::aged_sense::write_dict [::aged_sense::build_path checks $corner excluded.tcl] \
+        "arcs left out at corner $corner for a held-out miss, written by checks/heldout.tcl" $excluded
+    return $excluded
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    cd $root
+    source [file join $root flows cells.tcl]
+    lassign $argv corner jobs
+    if {$corner eq ""} {
+        puts stderr "usage: tclsh checks/heldout.tcl CORNER ?JOBS?"
+        exit 2
+    }
+    if {$jobs eq ""} {
+        set jobs [aged_sense::default_jobs]
+    }
+    set excluded [aged_sense::heldout::run $cells $corner $jobs]
+    dict for {name misses} $excluded {
+        puts "held-out miss, left out: $name $misses"
+    }
+}

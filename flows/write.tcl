@@ -1,0 +1,11 @@
+# Write the tt library again from the stored records, measurements and exclusion list
+#
+#   tclsh flows/write.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require aged_sense
+cd $root
+source [file join $root flows cells.tcl]
+
+write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib -cells $cells

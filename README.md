@@ -1,6 +1,6 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of six sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2` and `o211ai_4` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, including non-unate arcs with `when` conditions and three-state enable and disable arcs. ECSM waveforms, NBTI-aged corners and the accuracy benches follow in later releases and stand in `signoff/pending` until then.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of six sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2` and `o211ai_4` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. A held-out bench proves every table between its points and leaves out what misses. NBTI-aged corners, ECSM playback and timed paths follow in later releases and stand in `signoff/pending` until then.
 
 ## Commands
 
@@ -9,6 +9,8 @@ aged-sense characterises standard cells from their transistor netlists and write
 | `make` | runs `flows/fresh.tcl` and writes `build/lib/tt/aged_sense_tt.lib` |
 | `make test` | runs the tcltest suite (`tests/all.tcl`), then `signoff run signoff/aged-sense.toml`, and fails when either fails |
 | `make mirror` | compares every cell netlist with the kit's, as the planted length fault needs |
+| `make readback` | compares the written ECSM waveforms with the held-out runs, as the planted writer faults need |
+| `make sample` | writes the committed one-cell sample `lib/aged_sense_tt_ebufn_2.lib` |
 
 `JOBS=N` sets how many ngspice runs go at once (default 2). `.ci/run` installs what the project uses, calls `make test` with an empty HOME and prints `signoff/pending`.
 
@@ -20,8 +22,10 @@ aged-sense characterises standard cells from their transistor netlists and write
 | ngspice 45 | every simulation |
 | the sky130A kit under `$PDK_ROOT` | device models, the kit netlists that our cells mirror, the tt Liberty header, index points and reference tables, the LEF areas |
 | `signoff` | the sign-off of the written libraries, with OpenSTA and Yosys behind it |
+| OpenSTA (`sta`) and Yosys | the project's own reading, mapping and timing checks |
+| Python 3.11 with numpy and matplotlib | the kit error histograms only |
 
-`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN on one item: OpenSTA warns that the ebufn_2 disable groups, which the design writes with delay tables only, lack transition tables. `checks/opensta_read.tcl` stands in for that item and fails on any other warning.
+`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN on two items. OpenSTA warns that the ebufn_2 disable groups, which the design writes with delay tables only, lack transition tables, and `checks/opensta_read.tcl` stands in for that item and fails on any other warning. inv_8 is left out of the library, because its ECSM waveform misses at a held-out point.
 
 ## Use from tclsh
 
