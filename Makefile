@@ -4,20 +4,33 @@ JOBS ?= 2
 LIBRARY := build/lib/tt/aged_sense_tt.lib
 SOURCES := $(wildcard tcl/*.tcl decks/*.sp cells/*.spice flows/*.tcl checks/*.tcl)
 
+AGED_10Y := build/lib/tt_nbti_10y/aged_sense_tt_nbti_10y.lib
+AGED_1Y := build/lib/tt_nbti_1y/aged_sense_tt_nbti_1y.lib
 SAMPLE := lib/aged_sense_tt_ebufn_2.lib
 
-.PHONY: all test suite signoff mirror readback sample clean
+.PHONY: all test suite signoff signoff-1y mirror readback vth stress-check sample clean
 
-all: $(LIBRARY)
+all: $(LIBRARY) $(AGED_10Y) $(AGED_1Y)
 
 $(LIBRARY): $(SOURCES)
 	tclsh flows/fresh.tcl $(JOBS)
 
-# signoff goes first, since the suite draws the histograms from its reference CSV
-test: $(LIBRARY)
+$(AGED_10Y): $(LIBRARY)
+	tclsh flows/aged.tcl 10y $(JOBS)
+
+$(AGED_1Y): $(LIBRARY)
+	tclsh flows/aged.tcl 1y $(JOBS)
+
+# CI judges the fresh and 10-year corners; signoff goes first, since the suite draws the
+# histograms from its reference CSV
+test: $(LIBRARY) $(AGED_10Y)
 	signoff run signoff/aged-sense.toml; signoff=$$?; \
 	tclsh tests/all.tcl; suite=$$?; \
 	test $$suite -eq 0 -a $$signoff -eq 0
+
+# The 1-year library is released only after its own SIGNOFF PASS
+signoff-1y: $(AGED_1Y)
+	signoff run signoff/aged-sense.toml -D stamp=1y
 
 suite: $(LIBRARY)
 	tclsh tests/all.tcl
@@ -30,6 +43,12 @@ mirror:
 
 readback:
 	tclsh checks/ecsm_readback.tcl tt $(LIBRARY)
+
+vth:
+	tclsh checks/vth.tcl tt_nbti_10y
+
+stress-check:
+	tclsh tests/all.tcl stress.test
 
 sample: $(LIBRARY)
 	tclsh flows/sample.tcl $(SAMPLE)

@@ -3,7 +3,7 @@ Design
 
 aged-sense turns a cell's transistor netlist into Liberty timing models. Five commands make up a flow, and each is a thin layer over one part of the ``aged_sense`` package in ``tcl/``. Every step writes its result under ``build/`` as a plain Tcl dict, so a later step can be rerun alone and a planted fault can be built without simulating again.
 
-This release builds the fresh ``tt`` corner of the six cells below with NLDM tables and ECSM voltage waveforms, proves the waveforms at held-out points and again as written, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
+This release builds the fresh ``tt`` corner of the six cells below and NBTI-aged corners after 1 and 10 years, with NLDM tables and ECSM voltage waveforms. It proves the waveforms at held-out points and again as written, proves the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
 
 Flow
 ----
@@ -23,9 +23,7 @@ step          command             reads                                        w
                                   kit LEF
 ============  ==================  ===========================================  =============================================
 
-``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, and also writes the one-cell sample that ``lib/`` holds. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone. ``set_stress``, the fifth command of the design, comes with the ageing part.
-
-Package
+``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_nbti_STAMP``, on the fresh axes. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone. Package
 -------
 
 =================  =====================================================================
@@ -37,6 +35,7 @@ file               contents
 ``deck.tcl``       simulator settings, template filling and the run pool
 ``measure.tcl``    ``.measure`` lines of each point and the reader of run logs
 ``char.tcl``       table runs, refinement probes, pin capacitance, confirmation, convergence
+``stress.tcl``     signal probabilities, Eq. (4) time steps, shifts and aged netlists
 ``table.tcl``      the one bilinear lookup
 ``liberty.tcl``    the writer
 ``commands.tcl``   the user commands and the kit comparison
@@ -110,6 +109,32 @@ An arc with a table past that bound goes to ``build/checks/CORNER/excluded.tcl``
 
 After the library is written, ``checks/ecsm_readback.tcl`` reads the ``ecsm_waveform`` groups back from the file, interpolates them at the held-out points and repeats the comparison with the stored direct runs, so a writer that swaps edges or indices fails CI.
 
+Ageing
+------
+
+The shift of every PMOS follows Eq. (1) and (2) of the reference paper (Workload and temperature dependent evaluation of BTI-induced lifetime degradation in digital circuits, Section 1), dVth = A(T) SP^n t^n with A(T) = A_ref exp(-Ea/k (1/T - 1/T_ref)). ``set_stress NAMES -prefactor A_REF`` takes the inputs below, and every report and aged library header says that they are assumed, because the kit has no ageing data.
+
+======================  ===========================================================  ====================================
+option                  meaning                                                      default in ``flows/aged.tcl``
+======================  ===========================================================  ====================================
+``-probability``        probability that each input is high, ``*`` for the rest       0.5 on every input
+``-phases``             a list of such probability lists, taken in turn by interval  none
+``-prefactor``          A_ref in V per s^n at T_ref                                  50 mV after 10 years at SP 0.5, 125 C
+``-tref``               reference temperature of A_ref, C                            25
+``-exponent``           n                                                            0.2
+``-activation``         Ea, eV                                                       0.1
+``-temperature``        stress temperature, C                                        125
+``-lifetime``           years                                                        10
+``-intervals``          N of Eq. (4)                                                 400
+``-stamps``             ``{LABEL INDEX}`` pairs of the libraries to write            the interval nearest 1 year, and N
+======================  ===========================================================  ====================================
+
+SP of a PMOS is the probability that its gate is 0, summed exactly over all input vectors, each weighted by the product of its input probabilities, with internal gate nets from the switch-level evaluation. Time is stepped with Eq. (4) of Section 4 in floating-point seconds, and the last timestamp must equal the lifetime within 1e-9 of it. The shift carries over from one interval to the next through the equivalent stress time, which gives the closed form under constant stress. A device whose SP falls to 0 keeps its shift, since recovery is not modelled. A bad value (a probability outside 0 to 1, n not positive, N below 1, a stamp past N, an input without a probability) ends with an error before anything is written.
+
+For each stamp ``set_stress`` writes ``build/stress/LABEL.tcl`` with the SP and shift of every PMOS, and ``build/netlist/tt_nbti_LABEL/CELL.spice``, in which every PMOS gate is fed through its own DC source of its shift. NMOS devices are untouched. ``checks/vth.tcl`` copies every device of the aged netlists, with its gate source, and of the fresh ones into ``decks/vth.sp``, sweeps the gate at a drain bias of 0.05 V and reads the threshold where the drain current reaches 100 nA times W/L. The aged minus fresh threshold of every PMOS must equal its requested shift within 1 mV or 2%, whichever is larger, and every NMOS must move by less than 1 mV. ``hand-shifts`` in ``tests/vth.test`` compares the measured shifts with hand-calculated ones at 125 C and 85 C with an input probability of 0.1, so that a wrong temperature factor or SP cannot hide behind the value the model asked for.
+
+An aged corner reuses the fresh axes, runs no probes, and has its own held-out bench and exclusion list. CI characterises and signs off the 10-year corner. ``make`` also writes the 1-year corner, and ``make signoff-1y`` runs signoff on it (``-D stamp=1y``), which must pass before that library is released.
+
 Liberty
 -------
 
@@ -131,7 +156,7 @@ bench                             what it does
 Sign-off
 --------
 
-``signoff/aged-sense.toml`` includes the locked ``signoff/aged-sense.limits.toml`` and names the cells, their netlists ``build/netlist/{corner}/{cell}.spice`` and the planted faults. ``make test`` runs ``signoff run`` on it after the suite.
+``signoff/aged-sense.toml`` includes the locked ``signoff/aged-sense.limits.toml`` and names the aged corner (``unlike_kit`` gives the reason it is not compared with the kit), the cells, their netlists ``build/netlist/{corner}/{cell}.spice`` and the planted faults. ``make test`` runs ``signoff run`` on it after the suite.
 
 ==============================  ========================================  ==============================================
 fault                           planted in                                caught by
@@ -141,6 +166,10 @@ wrong sense on one xnor2 arc    sense labelling in ``tcl/switch.tcl``     signof
 waveforms of the other edge     the writer, ``tcl/liberty.tcl``           ``make readback``, after ``flows/write.tcl``
 ``index_1`` and ``index_2``     the writer, ``tcl/liberty.tcl``           ``make readback``, after ``flows/write.tcl``
 swapped in ``ecsm_waveform``
+SP taken as the probability     ``tcl/stress.tcl``                        ``make stress-check`` (hand-calculated SP)
+of high
+the shift applied to every      ``tcl/stress.tcl``                        ``make vth``, after ``flows/aged.tcl netlists``
+NMOS as well
 ==============================  ========================================  ==============================================
 
 signoff also checks that the committed sample ``lib/aged_sense_tt_ebufn_2.lib`` equals the one that the flow writes (``[[rebuilt]]``).
@@ -151,5 +180,4 @@ Parts not built yet
 Each part below keeps its row in ``signoff/pending`` until it lands.
 
 * Playback holds the receiver's own delay, from its input's 50% crossing, to 5% or 2 ps, besides the delay from the driver's input.
-* The threshold sweep of the ageing part compares the measured shift with hand-calculated values at two stress temperatures, and with an input probability of 0.1, not only with the value that the stress model asked for.
-* The 1-year corner has its own signoff configuration and timed-path run in a separate make target, and its library is released only after its own SIGNOFF PASS.
+* Timed paths run for every corner, the 1-year corner included, in the same make target as its sign-off.

@@ -39,7 +39,7 @@ First review
      - Eq. (4) summed over 400 steps of 10 years leaves 6e-8 s, which an absolute 1e-9 s bound refuses.
      - medium
      - The bound is 1e-9 of the lifetime, in floating-point seconds.
-     - Not built yet (ageing).
+     - ``steps-end-400`` in ``tests/stress.test`` finds t_N equal to a 10-year lifetime within 1e-9 of it at N = 400, and ``steps-just-past`` refuses a schedule 1.1e-9 past it and accepts one 0.9e-9 past.
    * - 6
      - The CI budget counted no model loads and 0.1 s a transient.
      - high
@@ -59,7 +59,7 @@ First review
 Second review
 -------------
 
-Each case was read against the plan and the code. Cases 1, 3 and the held-out half of 4 were built with ECSM. The others name parts that are not built yet, so their rules went into ``doc/design.rst`` under the parts not built yet, and each part keeps its pending row.
+Each case was read against the plan and the code. Cases 1, 3 and the held-out half of 4 were built with ECSM, and cases 2 and 5 with ageing. The playback half of case 4 names a part that is not built yet, so its rule went into ``doc/design.rst`` under the parts not built yet, and the part keeps its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ Each case was read against the plan and the code. Cases 1, 3 and the held-out ha
    * - 2
      - The threshold sweep compares the netlist's shift with the shift that the stress model asked for, so a wrong temperature factor or the SP fault passes it.
      - Compare the measured shift with hand-calculated values at two stress temperatures and at an input probability of 0.1.
-     - Not built yet (ageing), row ``unbuilt:ageing:sweep``.
+     - Fixed. ``hand-shifts`` in ``tests/vth.test`` sweeps xnor2_1 aged at 125 C and at 85 C with P(A) = 0.1 and compares the measured shifts of the PMOS gated by A (SP 0.9) and by the internal NAND net (SP 0.05) with values worked out in the test itself. ``prefactor-temperature`` in ``tests/stress.test`` checks the 36.1 mV of the case. The planted SP fault fails ``make stress-check`` on the hand-calculated SP.
    * - 3
      - A unate arc merged from several states has no single run behind its waveform, so ECSM and NLDM can disagree.
      - Keep the merged NLDM group without waveforms and write one ``when`` group per state with its own tables and waveform.
@@ -88,4 +88,4 @@ Each case was read against the plan and the code. Cases 1, 3 and the held-out ha
    * - 5
      - The 1-year library is written by ``make`` but no signoff run or timed path judges it.
      - A separate configuration and make target for the 1-year corner, whose SIGNOFF PASS gates its release.
-     - Not built yet (aged libraries), row ``unbuilt:ageing:libraries``.
+     - Fixed. ``make`` writes the 1-year library, and ``make signoff-1y`` runs ``signoff run signoff/aged-sense.toml -D stamp=1y`` on it, whose SIGNOFF PASS gates its release. CI judges the fresh and 10-year corners only. Its timed paths come with the paths bench, row ``unbuilt:checks:paths``.

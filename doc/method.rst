@@ -78,6 +78,13 @@ Pin capacitance
 
 A ramped source on the pin, at the middle index slew, with the output at the lightest index load, puts a charge on the pin. The capacitance is the magnitude of that charge, integrated over the ramp and 0.5 ns after it, divided by the supply. It is measured rising and falling in every side state, and each edge takes the state with the largest value. The pin's ``capacitance`` is the larger of its rise and fall values. A three-state output is measured the same way from a source on the output, with no load capacitor, in the input states that leave it in high impedance (for ebufn_2, TE_B high).
 
+Ageing
+------
+
+The default prefactor of ``flows/aged.tcl`` is chosen so that a PMOS with SP 0.5, stressed at 125 C for 10 years, shifts by 50 mV with n = 0.2 and Ea = 0.1 eV. With k = 8.617333262e-5 eV/K that is A_ref = 0.05 / (0.5^0.2 (315576000 s)^0.2 exp(-Ea/k (1/398.15 K - 1/298.15 K))) at T_ref = 25 C, which is 4.313e-4 V s^-0.2. A year is 31557600 s. The 1-year stamp is the interval whose timestamp lies nearest one year, interval 126 of 400, at 0.998 years.
+
+The aged corners are characterised at the kit's tt operating conditions (1.8 V, 25 C). Only the PMOS thresholds differ, through the gate sources. The sweep bounds of ``checks/vth.tcl`` are the design's, and an independent check of the method shifts the same devices a second way: ``alter-second-simulation`` in ``tests/vth.test`` runs one a21oi_1 point on the fresh netlist with the ``delvto`` of each PMOS lowered by its shift, and compares the delay with the aged table.
+
 Kit comparison
 --------------
 

@@ -391,7 +391,18 @@ proc ::aged_sense::char::cell {name corner} {
         error "char_cell $name: netlist of corner $corner not found: $netlist"
     }
     set base [::aged_sense::build_path runs $corner $name]
-    lassign [::aged_sense::kit::cell_axes $name] slews loads
+
+    # An aged corner reuses the fresh axes and does not refine again
+    if {$corner eq "tt"} {
+        lassign [::aged_sense::kit::cell_axes $name] slews loads
+        set passes [limit passes]
+    } else {
+        set fresh [::aged_sense::read_dict [::aged_sense::build_path meas tt $name.tcl] \
+            "fresh measurements of $name, whose axes corner $corner reuses (characterise tt first)"]
+        set slews [dict get $fresh slews]
+        set loads [dict get $fresh loads]
+        set passes 0
+    }
     set specs [table_specs $arcs]
     set measured [dict create]
     set runs {}
@@ -419,7 +430,7 @@ proc ::aged_sense::char::cell {name corner} {
         set pincap [dict merge $pincap [read_pincap_run $run $record]]
     }
 
-    for {set pass 1} {$pass <= [limit passes]} {incr pass} {
+    for {set pass 1} {$pass <= $passes} {incr pass} {
         set probes [probe_points [probed $specs] $measured $slews $loads]
         set probeRun [arc_run $record $corner $netlist [file join $base probe$pass] probe$pass $probes]
         ::aged_sense::deck::submit [list [lindex $probeRun 0]]

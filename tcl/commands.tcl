@@ -3,7 +3,7 @@
 namespace eval ::aged_sense {
     variable build build
     variable cells {}
-    namespace export define_cell discover_arcs char_cell write_liberty
+    namespace export define_cell discover_arcs set_stress char_cell write_liberty
 }
 
 proc ::aged_sense::build_path {args} {
@@ -325,4 +325,43 @@ proc ::aged_sense::check_convergence {names args} {
     write_dict [build_path checks $corner convergence.tcl] \
         "convergence moves at the four grid corners, written by check_convergence" $result
     return $result
+}
+
+# set_stress NAMES -prefactor A_REF ?options?
+#
+# Writes, for each stamp, build/stress/LABEL.tcl with the SP and shift of every PMOS and the
+# aged netlists build/netlist/tt_nbti_LABEL/CELL.spice. The kit has no ageing data, so every
+# value given here is an assumption, and the files say so.
+
+proc ::aged_sense::set_stress {names args} {
+    set options [parse_options set_stress $args {
+        -prefactor required -probability {* 0.5} -phases {} -tref 25 -exponent 0.2 -activation 0.1
+        -temperature 125 -lifetime 10 -intervals 400 -stamps {{10y 400}}
+    }]
+    set model [stress::evaluate $names $options]
+    set assumed [dict filter $options key -*]
+    set written {}
+    foreach stamp [dict get $options -stamps] {
+        lassign $stamp label index
+        set time [lindex [dict get $model stamps] [expr {$index - 1}]]
+        set report [dict create assumed $assumed \
+            note "assumed stress inputs: the kit has no ageing data" \
+            interval $index seconds $time years [expr {$time / $stress::year}] prefactor_at_stress [dict get $model a]]
+        dict for {name devices} [dict get $model cells] {
+            dict for {device entry} $devices {
+                dict set report cells $name $device [dict create sp [dict get $entry sp] \
+                    shift [lindex [dict get $entry shifts] [expr {$index - 1}]]]
+            }
+        }
+        set stressFile [build_path stress $label.tcl]
+        write_dict $stressFile "stress at $label, written by set_stress from assumed inputs (the kit has no ageing data)" $report
+        foreach name $names {
+            set record [cell_record $name]
+            set shifts [dict map {device entry} [dict get $report cells $name] {dict get $entry shift}]
+            write_file [build_path netlist tt_nbti_$label $name.spice] \
+                [stress::aged_netlist $record $shifts [dict get $record netlist] $stressFile]
+        }
+        lappend written tt_nbti_$label
+    }
+    return $written
 }

@@ -362,6 +362,15 @@ proc ::aged_sense::liberty::library {corner cells excluded} {
     append text " * Every table and capacitance comes from the ngspice runs in [join [lsort -unique [lmap folder $folders {file dirname [file dirname $folder]}]] " "],\n"
     append text " * on the netlists in [::aged_sense::build_path netlist $corner]; header attributes and areas are the kit's.\n"
     append text " * Written on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from the measurements of those runs.\n"
+    if {[regexp {^tt_nbti_(.+)$} $corner -> label]} {
+        set stress [::aged_sense::read_dict [::aged_sense::build_path stress $label.tcl] "stress file of corner $corner"]
+        set assumed [dict get $stress assumed]
+        append text " * NBTI-aged to [format %.4g [dict get $stress years]] years (interval [dict get $stress interval] of [dict get $assumed -intervals]) by set_stress.\n"
+        append text " * These stress inputs are assumed, because the kit has no ageing data:\n"
+        foreach name {-prefactor -tref -exponent -activation -temperature -lifetime -probability -phases} {
+            append text " *   [string range $name 1 end] [dict get $assumed $name]\n"
+        }
+    }
     append text " */\n"
     append text "library ([quote $library]) \{\n"
     append text [line 1 "technology (cmos) ;"]

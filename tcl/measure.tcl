@@ -224,6 +224,24 @@ proc ::aged_sense::measure::read_log {file} {
     return $values
 }
 
+# Thresholds of a sweep log, keyed by measure name
+
+proc ::aged_sense::measure::read_vth_log {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^(v_d[0-9]+)\s*=\s*(\S+)} $line -> name value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$file: measure $name is '$value', not a number"
+            }
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
 # The value of one measure, or an error naming the deck
 
 proc ::aged_sense::measure::value {values name folder what} {

@@ -19,10 +19,21 @@ set failed 0
 set missed 0
 set problems {}
 set failures {}
-foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+# The files named on the command line, or every test file
+if {[llength $argv] > 0} {
+    set files [lmap name $argv {file join $root tests $name}]
+} else {
+    set files [lsort [glob -directory [file join $root tests] *.test]]
+}
+foreach file $files {
     set name [file tail $file]
     set log [file join $root build tests [file rootname $name].out]
     file mkdir [file dirname $log]
+    if {![file readable $file]} {
+        incr failed
+        lappend problems "$name: no such test file"
+        continue
+    }
     set status [catch {exec [info nameofexecutable] $file >$log 2>@1} message]
     set channel [open $log r]
     set output [read $channel]
@@ -54,6 +65,9 @@ foreach file [lsort [glob -directory [file join $root tests] *.test]] {
     }
 }
 foreach entry $listed {
+    if {[file join $root tests [lindex [split $entry :] 0]] ni $files} {
+        continue
+    }
     if {$entry ni $failures} {
         incr failed
         lappend problems "listed miss $entry passes or is gone: drop its row from signoff/pending"

@@ -86,26 +86,30 @@ test flow-report {the flow's held-out report covers every cell, with a worst ent
     set problems
 } -result {}
 
-test exclusions-listed {every arc or cell the flow left out has its row in signoff/pending} -body {
-    set excluded [aged_sense::read_dict build/checks/tt/excluded.tcl excluded]
+test exclusions-listed {every arc or cell the flow left out, at any corner, has its row in signoff/pending} -body {
     set pending [read_text signoff/pending]
     set missing {}
-    dict for {cell entries} $excluded {
-        set arcs [llength [dict get [aged_sense::arc_record $cell] arcs]]
-        if {[llength $entries] >= $arcs} {
-            if {![regexp -line "^aged-sense:liberty:$cell/tt/present\\s" $pending]} {
-                lappend missing "aged-sense:liberty:$cell/tt/present"
+    set corners {}
+    foreach file [glob build/checks/*/excluded.tcl] {
+        set corner [file tail [file dirname $file]]
+        lappend corners $corner
+        dict for {cell entries} [aged_sense::read_dict $file excluded] {
+            set arcs [llength [dict get [aged_sense::arc_record $cell] arcs]]
+            if {[llength $entries] >= $arcs} {
+                if {![regexp -line "^aged-sense:liberty:$cell/$corner/present\\s" $pending]} {
+                    lappend missing "aged-sense:liberty:$cell/$corner/present"
+                }
+                continue
             }
-            continue
-        }
-        foreach entry $entries {
-            lassign $entry pin output type
-            if {![regexp -line "^miss:heldout:$cell/tt/$pin-$output/$type\\s" $pending]} {
-                lappend missing "miss:heldout:$cell/tt/$pin-$output/$type"
+            foreach entry $entries {
+                lassign $entry pin output type
+                if {![regexp -line "^miss:heldout:$cell/$corner/$pin-$output/$type\\s" $pending]} {
+                    lappend missing "miss:heldout:$cell/$corner/$pin-$output/$type"
+                }
             }
         }
     }
-    set missing
-} -result {}
+    list [expr {"tt" in $corners && "tt_nbti_10y" in $corners}] $missing
+} -result {1 {}}
 
 cleanupTests

@@ -3,8 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root checks opensta_read.tcl]
 
-test flow-library {the flow's library reads with no warning but 1210 on its disable groups} -body {
-    opensta_problems build/lib/tt/aged_sense_tt.lib
+test flow-libraries {the fresh and 10-year libraries read with no warning but 1210 on their disable groups} -body {
+    concat [opensta_problems build/lib/tt/aged_sense_tt.lib] [opensta_problems build/lib/tt_nbti_10y/aged_sense_tt_nbti_10y.lib]
 } -result {}
 
 test disable-delay-only {a disable group with delay tables only passes} -body {

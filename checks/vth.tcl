@@ -1,0 +1,195 @@
+# Threshold sweep: every device of every aged netlist against its fresh twin
+#
+#   tclsh checks/vth.tcl CORNER ?CELL ...?
+#
+# Each device is copied with its gate source, if it has one, and its gate is swept at
+# |Vds| = 0.05 V. The threshold is the gate voltage where |Id| reaches 100 nA times W/L.
+
+if {![namespace exists ::aged_sense]} {
+    lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+    package require aged_sense
+}
+
+namespace eval ::aged_sense::vth {
+    variable settings {
+        drain 0.05
+        current 100e-9
+        step 0.5e-3
+        share 0.02
+        floor 1e-3
+        nmos_limit 1e-3
+    }
+}
+
+proc ::aged_sense::vth::setting {name} {
+    variable settings
+    return [dict get $settings $name]
+}
+
+# Devices of a netlist file with the DC source on each gate, keyed by device name
+
+proc ::aged_sense::vth::devices {file cell} {
+    if {![file readable $file]} {
+        error "netlist not found: $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set devices [dict create]
+    set shifts [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            continue
+        }
+        if {!$inside || [llength $words] == 0 || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            break
+        }
+        set head [string tolower [string index [lindex $words 0] 0]]
+        if {$head eq "v"} {
+            if {[llength $words] != 5 || [string toupper [lindex $words 3]] ne "DC"} {
+                error "$file: cannot read gate source '$line'"
+            }
+            dict set shifts [lindex $words 1] [list [lindex $words 2] [lindex $words 4]]
+        } elseif {$head eq "x"} {
+            dict set devices [lindex $words 0] [::aged_sense::netlist::device_record $words "$file: [lindex $words 0]"]
+        } else {
+            error "$file: cannot read '$line'"
+        }
+    }
+    if {[dict size $devices] == 0} {
+        error "$file: no device of $cell"
+    }
+    dict for {name device} $devices {
+        set gate [dict get $device gate]
+        set shift 0.0
+        if {[dict exists $shifts $gate]} {
+            set shift [::aged_sense::netlist::number [lindex [dict get $shifts $gate] 1]]
+        }
+        dict set devices $name shift $shift
+    }
+    return $devices
+}
+
+# Deck lines of one device on the swept gate, behind its gate source
+
+proc ::aged_sense::vth::device_lines {id device vdd} {
+    set drain [expr {[dict get $device kind] eq "pmos" ? $vdd - [setting drain] : [setting drain]}]
+    set rail [expr {[dict get $device kind] eq "pmos" ? "vpower" : "0"}]
+    return [list \
+        "Vshift_$id g_$id gate DC [format %.6e [dict get $device shift]]" \
+        "Vdrain_$id d_$id 0 DC [::aged_sense::deck::number $drain]" \
+        "X$id d_$id g_$id $rail $rail [dict get $device model] w=[dict get $device w] l=[dict get $device l]"]
+}
+
+# The sweep of a corner's netlists against the fresh ones; returns a row a device
+
+proc ::aged_sense::vth::sweep {corner cells folder} {
+    set facts [::aged_sense::kit::header_facts]
+    set vdd [dict get $facts vdd]
+    set lines {}
+    set measures {}
+    set rows {}
+    set serial 0
+    foreach cell $cells {
+        set fresh [devices [::aged_sense::build_path netlist tt $cell.spice] $cell]
+        set aged [devices [::aged_sense::build_path netlist $corner $cell.spice] $cell]
+        dict for {name device} $fresh {
+            if {![dict exists $aged $name]} {
+                error "$corner netlist of $cell has no device $name"
+            }
+            set pair {}
+            foreach copy [list $device [dict get $aged $name]] {
+                set id d[incr serial]
+                lappend lines {*}[device_lines $id $copy $vdd]
+                set target [expr {[setting current] * [dict get $copy w] / [dict get $copy l]}]
+                set sign [expr {[dict get $copy kind] eq "pmos" ? 1 : -1}]
+                lappend measures "meas dc v_$id when i(vdrain_$id)=[format %.6e [expr {$sign * $target}]] cross=1"
+                lappend pair $id
+            }
+            lappend rows [dict create cell $cell device $name kind [dict get $device kind] \
+                expected [dict get $aged $name shift] fresh_shift [dict get $device shift] ids $pair]
+        }
+    }
+    set text [::aged_sense::deck::fill vth.sp [list @RUN@ vth @CORNER@ $corner \
+        @MODELS@ [::aged_sense::kit::path models] @SECTION@ [::aged_sense::kit::get section] \
+        @TEMP@ [::aged_sense::deck::number [dict get $facts temperature]] \
+        @RELTOL@ [::aged_sense::deck::number [::aged_sense::deck::setting reltol]] \
+        @VDD@ [::aged_sense::deck::number $vdd] @STEP@ [::aged_sense::deck::number [setting step]] \
+        @DEVICES@ [join $lines \n] @MEASURES@ [join $measures \n]]]
+    ::aged_sense::deck::prepare $folder $text
+    global env
+    set env(OMP_NUM_THREADS) 1
+    if {[catch {exec ngspice -b [file join $folder deck.sp] > [file join $folder run.log] 2>@1} message]} {
+        error "ngspice failed in [file join $folder deck.sp]: $message"
+    }
+    set values [::aged_sense::measure::read_vth_log [file join $folder run.log]]
+    set result {}
+    foreach row $rows {
+        lassign [dict get $row ids] freshId agedId
+        foreach id [list $freshId $agedId] {
+            if {![dict exists $values v_$id]} {
+                error "threshold of [dict get $row cell] [dict get $row device] not found in [file join $folder deck.sp]"
+            }
+        }
+        set gates [list [dict get $values v_$freshId] [dict get $values v_$agedId]]
+        # The PMOS threshold magnitude is the supply less the gate voltage, so its move is the
+        # fresh gate voltage less the aged one
+        if {[dict get $row kind] eq "pmos"} {
+            set move [expr {[lindex $gates 0] - [lindex $gates 1]}]
+        } else {
+            set move [expr {[lindex $gates 1] - [lindex $gates 0]}]
+        }
+        lappend result [dict merge [dict remove $row ids] [dict create move $move]]
+    }
+    return $result
+}
+
+# Problems of a sweep: a PMOS off its requested shift by more than 1 mV or 2%, an NMOS that moved
+
+proc ::aged_sense::vth::problems {rows} {
+    set problems {}
+    foreach row $rows {
+        set move [dict get $row move]
+        set label "[dict get $row cell] [dict get $row device]"
+        if {[dict get $row kind] eq "pmos"} {
+            set expected [dict get $row expected]
+            if {abs($move - $expected) > max([setting floor], [setting share] * abs($expected))} {
+                lappend problems [format "%s: threshold moved %.2f mV, %.2f mV requested" $label [expr {$move * 1000}] [expr {$expected * 1000}]]
+            }
+        } elseif {abs($move) >= [setting nmos_limit]} {
+            lappend problems [format "%s: NMOS threshold moved %.2f mV" $label [expr {$move * 1000}]]
+        }
+    }
+    return $problems
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    cd $root
+    source [file join $root flows cells.tcl]
+    set corner [lindex $argv 0]
+    if {$corner eq ""} {
+        puts stderr "usage: tclsh checks/vth.tcl CORNER ?CELL ...?"
+        exit 2
+    }
+    if {[llength $argv] > 1} {
+        set cells [lrange $argv 1 end]
+    }
+    set rows [aged_sense::vth::sweep $corner $cells [aged_sense::build_path runs $corner vth]]
+    aged_sense::write_dict [aged_sense::build_path checks $corner vth.tcl] \
+        "threshold sweep of corner $corner, written by checks/vth.tcl" [dict create rows $rows]
+    set problems [aged_sense::vth::problems $rows]
+    foreach problem $problems {
+        puts "threshold sweep miss: $problem"
+    }
+    if {[llength $problems] > 0} {
+        exit 1
+    }
+    puts "threshold sweep of $corner: [llength $rows] devices, every PMOS within 1 mV or 2% of its shift, every NMOS within 1 mV"
+}

@@ -1,0 +1,56 @@
+# NBTI-aged libraries of the cell set, after the fresh corner
+#
+#   tclsh flows/aged.tcl STAMP ?JOBS?     STAMP is 1y, 10y, or netlists to write the aged netlists alone
+#
+# The kit has no ageing data, so every stress input below is an assumption: the libraries say so.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require aged_sense
+cd $root
+source [file join $root flows cells.tcl]
+source [file join $root checks heldout.tcl]
+
+lassign $argv stamp jobs
+if {$stamp ni {1y 10y netlists}} {
+    puts stderr "usage: tclsh flows/aged.tcl 1y|10y|netlists ?JOBS?"
+    exit 2
+}
+if {$jobs eq ""} {
+    set jobs [aged_sense::default_jobs]
+}
+
+# Assumed stress: SP 0.5 at 125 C gives 50 mV after 10 years, with n 0.2 and Ea 0.1 eV at T_ref 25 C
+set exponent 0.2
+set activation 0.1
+set temperature 125
+set tref 25
+set lifetime 10
+set intervals 400
+set seconds [expr {$lifetime * $aged_sense::stress::year}]
+set atStress [expr {0.05 / (pow(0.5, $exponent) * pow($seconds, $exponent))}]
+set prefactor [expr {$atStress / [aged_sense::stress::prefactor 1.0 $tref $activation $temperature]}]
+
+# The interval whose timestamp lies nearest one year
+set times [aged_sense::stress::timestamps $seconds $intervals]
+set nearest 1
+for {set n 1} {$n <= $intervals} {incr n} {
+    if {abs([lindex $times $n-1] - $aged_sense::stress::year) < abs([lindex $times $nearest-1] - $aged_sense::stress::year)} {
+        set nearest $n
+    }
+}
+
+foreach cell $cells {
+    define_cell $cell -netlist cells/$cell.spice -mirror
+}
+set_stress $cells -prefactor $prefactor -probability {* 0.5} -tref $tref -exponent $exponent \
+    -activation $activation -temperature $temperature -lifetime $lifetime -intervals $intervals \
+    -stamps [list [list 1y $nearest] [list 10y $intervals]]
+if {$stamp eq "netlists"} {
+    exit 0
+}
+
+set corner tt_nbti_$stamp
+char_cell $cells -corner $corner -jobs $jobs
+aged_sense::heldout::run $cells $corner $jobs
+write_liberty -corner $corner -out build/lib/$corner/aged_sense_$corner.lib

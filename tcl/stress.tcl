@@ -1,0 +1,218 @@
+# NBTI stress model: signal probabilities, Eq. (4) time steps and the threshold shift of every PMOS
+#
+# dVth = A(T) SP^n t^n with A(T) = A_ref exp(-Ea/k (1/T - 1/T_ref)), after Eq. (1) and (2) of
+# "Workload and temperature dependent evaluation of BTI-induced lifetime degradation in digital
+# circuits", Section 1; time steps after its Eq. (4), Section 4.
+
+namespace eval ::aged_sense::stress {
+    variable boltzmann 8.617333262e-5
+    variable year 31557600.0
+    variable step_tolerance 1e-9
+}
+
+# SP of every PMOS: the probability that its gate is 0, summed exactly over all input vectors
+
+proc ::aged_sense::stress::signal_probabilities {record probabilities} {
+    set inputs [dict get $record inputs]
+    foreach input $inputs {
+        if {![dict exists $probabilities $input]} {
+            error "no input probability for [dict get $record name] pin $input"
+        }
+    }
+    set components [::aged_sense::switch::components $record]
+    set result [dict create]
+    foreach device [dict get $record devices] {
+        if {[dict get $device kind] eq "pmos"} {
+            dict set result [dict get $device name] 0.0
+        }
+    }
+    foreach vector [::aged_sense::switch::vectors $inputs] {
+        set weight 1.0
+        dict for {pin value} $vector {
+            set p [dict get $probabilities $pin]
+            set weight [expr {$weight * ($value ? $p : 1.0 - $p)}]
+        }
+        set values [::aged_sense::switch::evaluate $record $components $vector]
+        foreach device [dict get $record devices] {
+            if {[dict get $device kind] eq "pmos" && [dict get $values [dict get $device gate]] == 0} {
+                dict set result [dict get $device name] [expr {[dict get $result [dict get $device name]] + $weight}]
+            }
+        }
+    }
+    return $result
+}
+
+# A(T) at a stress temperature in C, from A_ref at T_ref
+
+proc ::aged_sense::stress::prefactor {reference tref activation temperature} {
+    variable boltzmann
+    set t [expr {$temperature + 273.15}]
+    set r [expr {$tref + 273.15}]
+    return [expr {$reference * exp(-$activation / $boltzmann * (1.0 / $t - 1.0 / $r))}]
+}
+
+# Timestamps t_1 .. t_N of Eq. (4) in seconds; t_N must equal the lifetime within 1e-9 of it
+
+proc ::aged_sense::stress::timestamps {lifetime intervals} {
+    variable step_tolerance
+    set lifetime [expr {double($lifetime)}]
+    set t 0.0
+    set stamps {}
+    for {set n 1} {$n <= $intervals} {incr n} {
+        set t [expr {$t + 2.0 * $n * $lifetime / ($intervals * ($intervals + 1.0))}]
+        lappend stamps $t
+    }
+    check_end $stamps $lifetime
+    return $stamps
+}
+
+proc ::aged_sense::stress::check_end {stamps lifetime} {
+    variable step_tolerance
+    set last [lindex $stamps end]
+    if {abs($last - $lifetime) > $step_tolerance * $lifetime} {
+        error [format "the last timestamp %.12g s misses the lifetime %.12g s by more than %g of it" $last $lifetime $step_tolerance]
+    }
+}
+
+# The shift after each interval; the stress of an interval carries over through the equivalent time
+#
+# sps: the SP of the device in each interval. A device with SP 0 keeps its shift, since recovery
+# is not modelled.
+
+proc ::aged_sense::stress::shifts {a exponent stamps sps} {
+    set shift 0.0
+    set previous 0.0
+    set result {}
+    foreach t $stamps sp $sps {
+        set step [expr {$t - $previous}]
+        set previous $t
+        if {$sp > 0} {
+            set rate [expr {$a * pow($sp, $exponent)}]
+            set equivalent [expr {pow($shift / $rate, 1.0 / $exponent)}]
+            set shift [expr {$rate * pow($equivalent + $step, $exponent)}]
+        }
+        lappend result $shift
+    }
+    return $result
+}
+
+# The probability of each input of a cell from a PIN P list, where * stands for every input not named
+
+proc ::aged_sense::stress::cell_probabilities {record given} {
+    if {[catch {dict size $given}]} {
+        error "set_stress: probabilities must be PIN P pairs, not '$given'"
+    }
+    set result [dict create]
+    foreach input [dict get $record inputs] {
+        if {[dict exists $given $input]} {
+            dict set result $input [dict get $given $input]
+        } elseif {[dict exists $given *]} {
+            dict set result $input [dict get $given *]
+        } else {
+            error "set_stress: no probability for input $input of [dict get $record name]"
+        }
+    }
+    dict for {pin p} $given {
+        if {![string is double -strict $p] || $p < 0 || $p > 1} {
+            error "set_stress: the probability of $pin must lie in 0 to 1, not '$p'"
+        }
+    }
+    return $result
+}
+
+# Checks of the stress inputs; every bad value ends with an error before anything is written
+
+proc ::aged_sense::stress::validate {options} {
+    foreach name {-prefactor -tref -exponent -activation -temperature -lifetime} {
+        if {![string is double -strict [dict get $options $name]]} {
+            error "set_stress: $name must be a number, not '[dict get $options $name]'"
+        }
+    }
+    if {[dict get $options -exponent] <= 0} {
+        error "set_stress: -exponent n must be positive, not [dict get $options -exponent]"
+    }
+    if {[dict get $options -prefactor] < 0} {
+        error "set_stress: -prefactor must not be negative, not [dict get $options -prefactor]"
+    }
+    if {[dict get $options -lifetime] <= 0} {
+        error "set_stress: -lifetime must be positive, not [dict get $options -lifetime]"
+    }
+    if {[dict get $options -temperature] <= -273.15 || [dict get $options -tref] <= -273.15} {
+        error "set_stress: temperatures must lie above absolute zero"
+    }
+    set intervals [dict get $options -intervals]
+    if {![string is integer -strict $intervals] || $intervals < 1} {
+        error "set_stress: -intervals N must be a whole number of at least 1, not '$intervals'"
+    }
+    if {[llength [dict get $options -stamps]] == 0} {
+        error "set_stress: -stamps names no interval"
+    }
+    foreach stamp [dict get $options -stamps] {
+        if {[llength $stamp] != 2} {
+            error "set_stress: each stamp is {LABEL INDEX}, not '$stamp'"
+        }
+        lassign $stamp label index
+        if {![regexp {^[A-Za-z0-9]+$} $label]} {
+            error "set_stress: stamp label '$label' must be letters and digits"
+        }
+        if {![string is integer -strict $index] || $index < 1 || $index > $intervals} {
+            error "set_stress: stamp $label at interval '$index' lies outside 1 to $intervals"
+        }
+    }
+}
+
+# The aged netlist: every PMOS gate fed through its own DC source of its shift, so the device
+# sees its gate that much higher and its threshold magnitude that much larger at every bias
+
+proc ::aged_sense::stress::aged_netlist {record shifts source stressFile} {
+    set lines [list "* generated by set_stress from $source and $stressFile; do not edit"]
+    lappend lines ".subckt [dict get $record name] [join [dict get $record ports] " "]"
+    set sources {}
+    foreach device [dict get $record devices] {
+        set name [dict get $device name]
+        set gate [dict get $device gate]
+        if {[dict exists $shifts $name]} {
+            set shifted [string tolower $name]_gate
+            lappend sources "Vshift_[string tolower $name] $shifted $gate DC [format %.6e [dict get $shifts $name]]"
+            set gate $shifted
+        }
+        lappend lines "$name [dict get $device drain] $gate [dict get $device source] [dict get $device bulk] [dict get $device model] w=[dict get $device w] l=[dict get $device l]"
+    }
+    lappend lines {*}$sources ".ends"
+    return "[join $lines \n]\n"
+}
+
+# One run of the model over the cells: SP per interval, shifts at every stamp
+
+proc ::aged_sense::stress::evaluate {names options} {
+    variable year
+    validate $options
+    set exponent [dict get $options -exponent]
+    set a [prefactor [dict get $options -prefactor] [dict get $options -tref] [dict get $options -activation] [dict get $options -temperature]]
+    set lifetime [expr {[dict get $options -lifetime] * $year}]
+    set intervals [dict get $options -intervals]
+    set stamps [timestamps $lifetime $intervals]
+    set phases [dict get $options -phases]
+    if {[llength $phases] == 0} {
+        set phases [list [dict get $options -probability]]
+    }
+    set cells [dict create]
+    foreach name $names {
+        set record [::aged_sense::cell_record $name]
+        set phaseSps {}
+        foreach phase $phases {
+            lappend phaseSps [signal_probabilities $record [cell_probabilities $record $phase]]
+        }
+        set devices [dict create]
+        dict for {device sp} [lindex $phaseSps 0] {
+            set sps {}
+            for {set n 0} {$n < $intervals} {incr n} {
+                lappend sps [dict get [lindex $phaseSps [expr {$n % [llength $phaseSps]}]] $device]
+            }
+            dict set devices $device [dict create sp [lmap entry $phaseSps {dict get $entry $device}] \
+                shifts [shifts $a $exponent $stamps $sps]]
+        }
+        dict set cells $name $devices
+    }
+    return [dict create a $a stamps $stamps cells $cells]
+}

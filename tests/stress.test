@@ -1,0 +1,147 @@
+# The NBTI stress model against hand calculations
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set ::aged_sense::build [scratch stress]
+set xnor sky130_fd_sc_hd__xnor2_1
+define_cell $xnor -netlist cells/$xnor.spice -mirror
+set year 31557600.0
+set tenYears [expr {10 * $year}]
+
+proc near {a b {relative 1e-9}} {
+    return [expr {abs($a - $b) <= $relative * max(abs($a), abs($b), 1e-300)}]
+}
+
+test sp-gated-by-input {the xnor2 PMOS gated by A is on with probability 0.9 when P(A) is 0.1} -body {
+    set sp [aged_sense::stress::signal_probabilities [aged_sense::cell_record $xnor] {A 0.1 B 0.7}]
+    list [format %.6f [dict get $sp Xp_a]] [format %.6f [dict get $sp Xp_nand_a]] [format %.6f [dict get $sp Xp_b]]
+} -result {0.900000 0.900000 0.300000}
+
+test sp-gated-by-nand {the PMOS gated by the internal NAND net is on with probability P(A)P(B)} -body {
+    set sp [aged_sense::stress::signal_probabilities [aged_sense::cell_record $xnor] {A 0.1 B 0.7}]
+    format %.6f [dict get $sp Xp_nand]
+} -result 0.070000
+
+test sp-edges {SP is 0 for an input held high and 1 for an input held low} -body {
+    set high [aged_sense::stress::signal_probabilities [aged_sense::cell_record $xnor] {A 1 B 0.5}]
+    set low [aged_sense::stress::signal_probabilities [aged_sense::cell_record $xnor] {A 0 B 0.5}]
+    list [dict get $high Xp_a] [dict get $low Xp_a]
+} -result {0.0 1.0}
+
+test steps-end-400 {t_N equals a 10-year lifetime for N = 400 within 1e-9 of it} -body {
+    near [lindex [aged_sense::stress::timestamps $tenYears 400] end] $tenYears
+} -result 1
+
+test steps-hand {the first and the last intervals are 2 L / (N(N+1)) and 2 N L / (N(N+1))} -body {
+    set stamps [aged_sense::stress::timestamps $tenYears 400]
+    list [near [lindex $stamps 0] [expr {2.0 * $tenYears / (400 * 401)}]] \
+        [near [expr {[lindex $stamps end] - [lindex $stamps end-1]}] [expr {800.0 * $tenYears / (400 * 401)}] 1e-6]
+} -result {1 1}
+
+test steps-single {a single interval ends at the lifetime} -body {
+    near [lindex [aged_sense::stress::timestamps $tenYears 1] 0] $tenYears
+} -result 1
+
+test steps-just-past {a schedule 1.1e-9 past the lifetime fails and one 0.9e-9 past passes} -body {
+    list [failure {aged_sense::stress::check_end [list [expr {$tenYears * (1 + 1.1e-9)}]] $tenYears}] \
+        [failure {aged_sense::stress::check_end [list [expr {$tenYears * (1 + 0.9e-9)}]] $tenYears}]
+} -match glob -result {{the last timestamp * misses the lifetime * by more than 1e-09 of it} {no error}}
+
+test constant-stress {under constant stress the stepped shift is A SP^n t^n at every stamp} -body {
+    set a 0.004
+    set stamps [aged_sense::stress::timestamps $tenYears 400]
+    set shifts [aged_sense::stress::shifts $a 0.2 $stamps [lrepeat 400 0.7]]
+    set bad 0
+    foreach t $stamps shift $shifts {
+        if {![near $shift [expr {$a * pow(0.7, 0.2) * pow($t, 0.2)}]]} {
+            incr bad
+        }
+    }
+    set bad
+} -result 0
+
+test zero-sp {a device never stressed does not shift, and one stressed keeps its shift when SP falls to 0} -body {
+    set stamps {100.0 200.0 300.0}
+    list [aged_sense::stress::shifts 0.004 0.2 $stamps {0 0 0}] \
+        [expr {[lindex [aged_sense::stress::shifts 0.004 0.2 $stamps {1 0 0}] 0] == [lindex [aged_sense::stress::shifts 0.004 0.2 $stamps {1 0 0}] 2]}]
+} -result {{0.0 0.0 0.0} 1}
+
+test time-zero {at t = 0 the shift is 0} -body {
+    aged_sense::stress::shifts 0.004 0.2 {0.0} {1}
+} -result 0.0
+
+# Phases of SP 0.9 and 0.1 taken in turn, stepped here with the equivalent time written out again
+test phases-second-calculation {changing SP between intervals matches a second calculation} -body {
+    set a 0.004
+    set n 0.2
+    set stamps [aged_sense::stress::timestamps $tenYears 6]
+    set sps {0.9 0.1 0.9 0.1 0.9 0.1}
+    set model [aged_sense::stress::shifts $a $n $stamps $sps]
+    set shift 0.0
+    set last 0.0
+    set hand {}
+    foreach t $stamps sp $sps {
+        set equivalent [expr {pow($shift / ($a * pow($sp, $n)), 5.0)}]
+        set shift [expr {$a * pow($sp, $n) * pow($equivalent + $t - $last, $n)}]
+        set last $t
+        lappend hand $shift
+    }
+    set same 0
+    foreach x $model y $hand {
+        incr same [near $x $y 1e-12]
+    }
+    list $same [expr {[lindex $model end] < $a * pow(0.9, $n) * pow($tenYears, $n)}]
+} -result {6 1}
+
+# A(T) by hand: Ea 0.1 eV and k 8.617333262e-5 eV/K give exp(-1160.45 (1/358.15 - 1/398.15)) = 0.7222
+test prefactor-temperature {a shift tuned to 50 mV at 125 C is 36.1 mV at 85 C} -body {
+    set ratio [expr {[aged_sense::stress::prefactor 1.0 25 0.1 85] / [aged_sense::stress::prefactor 1.0 25 0.1 125]}]
+    format %.1f [expr {50 * $ratio}]
+} -result 36.1
+
+test set-stress-files {set_stress writes the stress file and netlist of every stamp, saying the inputs are assumed} -body {
+    set_stress $xnor -prefactor 0.004 -probability {A 0.1 B 0.5} -stamps {{1y 126} {10y 400}}
+    set report [aged_sense::read_dict [file join $::aged_sense::build stress 10y.tcl] stress]
+    set netlist [read_text [file join $::aged_sense::build netlist tt_nbti_10y $xnor.spice]]
+    list [dict get $report note] [string match "* generated by set_stress from cells/$xnor.spice and *10y.tcl*" $netlist] \
+        [regexp -all {(?n)^Vshift_} $netlist] [format %.6f [dict get $report cells $xnor Xp_a sp]]
+} -result {{assumed stress inputs: the kit has no ageing data} 1 5 0.900000}
+
+proc refused {args} {
+    global xnor
+    set folder [scratch stress-refused]
+    set ::aged_sense::build $folder
+    foreach part {cells} {
+        file mkdir [file join $folder $part]
+        file copy [file join [file dirname $folder] stress $part $xnor.tcl] [file join $folder $part]
+    }
+    set message [failure {set_stress $xnor -prefactor 0.004 {*}$args}]
+    set written [llength [glob -nocomplain -directory $folder -types d stress netlist]]
+    set ::aged_sense::build [file join [file dirname $folder] stress]
+    return [list $message $written]
+}
+
+test bad-probability {a probability outside 0 to 1 is refused and nothing is written} -body {
+    refused -probability {A 1.2 B 0.5}
+} -result {{set_stress: the probability of A must lie in 0 to 1, not '1.2'} 0}
+
+test bad-exponent {n of zero is refused} -body {
+    refused -exponent 0
+} -result {{set_stress: -exponent n must be positive, not 0} 0}
+
+test bad-intervals {N below 1 is refused} -body {
+    refused -intervals 0
+} -result {{set_stress: -intervals N must be a whole number of at least 1, not '0'} 0}
+
+test stamp-past-n {a stamp past N is refused} -body {
+    refused -intervals 10 -stamps {{late 11}}
+} -result {{set_stress: stamp late at interval '11' lies outside 1 to 10} 0}
+
+test missing-input {a cell input without a probability is refused} -body {
+    refused -probability {A 0.5}
+} -result {{set_stress: no probability for input B of sky130_fd_sc_hd__xnor2_1} 0}
+
+test missing-prefactor {set_stress without a prefactor is refused} -body {
+    failure {set_stress $xnor}
+} -result {set_stress: option -prefactor is required}
+
+cleanupTests

@@ -1,16 +1,19 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of six sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2` and `o211ai_4` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. A held-out bench proves every table between its points and leaves out what misses. NBTI-aged corners, ECSM playback and timed paths follow in later releases and stand in `signoff/pending` until then.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of six sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2` and `o211ai_4` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes NBTI-aged libraries after 1 and 10 years from assumed stress inputs (the kit has no ageing data). A held-out bench proves every table between its points and leaves out what misses. ECSM playback and timed paths follow in later releases and stand in `signoff/pending` until then.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | runs `flows/fresh.tcl` and writes `build/lib/tt/aged_sense_tt.lib` |
-| `make test` | runs the tcltest suite (`tests/all.tcl`), then `signoff run signoff/aged-sense.toml`, and fails when either fails |
+| `make` | runs `flows/fresh.tcl` and `flows/aged.tcl`, and writes the libraries `build/lib/CORNER/aged_sense_CORNER.lib` of the corners `tt`, `tt_nbti_1y` and `tt_nbti_10y` |
+| `make test` | builds the `tt` and `tt_nbti_10y` libraries, runs `signoff run signoff/aged-sense.toml` and then the tcltest suite (`tests/all.tcl`), and fails when either fails |
+| `make signoff-1y` | signs off the 1-year library, which is released only after its own SIGNOFF PASS |
 | `make mirror` | compares every cell netlist with the kit's, as the planted length fault needs |
 | `make readback` | compares the written ECSM waveforms with the held-out runs, as the planted writer faults need |
 | `make sample` | writes the committed one-cell sample `lib/aged_sense_tt_ebufn_2.lib` |
+| `make vth` | sweeps every device of the 10-year netlists against its fresh twin |
+| `make stress-check` | runs the hand calculations of the stress model (`tests/stress.test`) |
 
 `JOBS=N` sets how many ngspice runs go at once (default 2). `.ci/run` installs what the project uses, calls `make test` with an empty HOME and prints `signoff/pending`.
 
@@ -25,7 +28,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | OpenSTA (`sta`) and Yosys | the project's own reading, mapping and timing checks |
 | Python 3.11 with numpy and matplotlib | the kit error histograms only |
 
-`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN on two items. OpenSTA warns that the ebufn_2 disable groups, which the design writes with delay tables only, lack transition tables, and `checks/opensta_read.tcl` stands in for that item and fails on any other warning. inv_8 is left out of the library, because its ECSM waveform misses at a held-out point.
+`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN. OpenSTA warns that the ebufn_2 disable groups, which the design writes with delay tables only, lack transition tables, and `checks/opensta_read.tcl` stands in for that item and fails on any other warning. inv_8 is left out of both libraries, and the o211ai_4 C1 arc out of the 10-year one, because their ECSM waveforms miss at held-out points.
 
 ## Use from tclsh
 
@@ -35,14 +38,19 @@ package require aged_sense
 define_cell sky130_fd_sc_hd__a21oi_1 -netlist cells/sky130_fd_sc_hd__a21oi_1.spice -mirror
 discover_arcs sky130_fd_sc_hd__a21oi_1
 char_cell sky130_fd_sc_hd__a21oi_1 -corner tt -jobs 2
+source checks/heldout.tcl
+aged_sense::heldout::run sky130_fd_sc_hd__a21oi_1 tt 2
 write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib
 ```
+
+The held-out bench writes the exclusion list that `write_liberty` needs.
 
 | command | reads | writes |
 | --- | --- | --- |
 | `define_cell NAME -netlist FILE ?-mirror?` | the cell subcircuit, and with `-mirror` the kit netlist of the same cell | `build/cells/NAME.tcl`, `build/cells/NAME.mirror`, `build/netlist/tt/NAME.spice` |
 | `discover_arcs NAMES ?-jobs N?` | cell records, the kit's tt Liberty | `build/arcs/NAME.tcl`, `build/arcs/NAME.kitdiff`, a confirmation run under `build/runs/tt/NAME/confirm/` |
-| `char_cell NAMES -corner CORNER ?-jobs N?` | arcs, the corner's netlist, the kit's index points | `build/meas/CORNER/NAME.tcl`, run folders under `build/runs/CORNER/NAME/` |
-| `write_liberty -corner CORNER -out FILE ?-cells NAMES?` | measurements, the kit header and LEF | the library |
+| `set_stress NAMES -prefactor A_REF ?options?` | cell records, assumed stress inputs | `build/stress/LABEL.tcl`, `build/netlist/tt_nbti_LABEL/NAME.spice` |
+| `char_cell NAMES -corner CORNER ?-jobs N?` | arcs, the corner's netlist, the kit's index points (an aged corner: the fresh axes) | `build/meas/CORNER/NAME.tcl`, run folders under `build/runs/CORNER/NAME/` |
+| `write_liberty -corner CORNER -out FILE ?-cells NAMES?` | measurements, the exclusion list of the held-out bench, the kit header and LEF | the library |
 
 `discover_arcs` and `char_cell` take several cells at once so that their runs share the pool. The design is in `doc/design.rst`, the measurement method in `doc/method.rst` and the measured figures in `doc/results.rst`.
