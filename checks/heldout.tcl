@@ -155,27 +155,14 @@ proc ::aged_sense::heldout::exclusions {worst} {
 
 proc ::aged_sense::heldout::run {names corner jobs} {
     ::aged_sense::deck::configure $jobs
-    set bodies {}
-    foreach name $names {
-        lappend bodies $name [list ::aged_sense::heldout::cell $name $corner]
-    }
-    set report [dict create]
+    set report [::aged_sense::run_cells "held-out bench at corner $corner" $names \
+        [list apply {{corner name} {::aged_sense::heldout::cell $name $corner}} $corner]]
     set excluded [dict create]
-    set failures {}
-    dict for {name outcome} [::aged_sense::deck::run_all $bodies] {
-        lassign $outcome status value
-        if {$status ne "ok"} {
-            lappend failures "$name: $value"
-            continue
-        }
-        dict set report $name $value
+    dict for {name value} $report {
         set misses [exclusions [dict get $value worst]]
         if {[llength $misses] > 0} {
             dict set excluded $name $misses
         }
-    }
-    if {[llength $failures] > 0} {
-        error "held-out bench at corner $corner failed:\n  [join $failures "\n  "]"
     }
     ::aged_sense::write_dict [::aged_sense::build_path checks $corner heldout.tcl] \
         "held-out bench at corner $corner, written by checks/heldout.tcl" $report

@@ -29,12 +29,7 @@ proc ::aged_sense::vth::setting {name} {
 # Devices of a netlist file with the DC source on each gate, keyed by device name
 
 proc ::aged_sense::vth::devices {file cell} {
-    if {![file readable $file]} {
-        error "netlist not found: $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [::aged_sense::read_text $file netlist]
     set devices [dict create]
     set shifts [dict create]
     set inside 0
@@ -128,7 +123,7 @@ proc ::aged_sense::vth::sweep {corner cells folder} {
     if {[catch {exec ngspice -b [file join $folder deck.sp] > [file join $folder run.log] 2>@1} message]} {
         error "ngspice failed in [file join $folder deck.sp]: $message"
     }
-    set values [::aged_sense::measure::read_vth_log [file join $folder run.log]]
+    set values [::aged_sense::measure::read_log [file join $folder run.log] {v_d[0-9]+}]
     set result {}
     foreach row $rows {
         lassign [dict get $row ids] freshId agedId

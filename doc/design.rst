@@ -23,7 +23,9 @@ step          command             reads                                        w
                                   kit LEF
 ============  ==================  ===========================================  =============================================
 
-``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_nbti_STAMP``, on the fresh axes. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone. Package
+``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_nbti_STAMP``, on the fresh axes. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone.
+
+Package
 -------
 
 =================  =====================================================================
@@ -44,16 +46,16 @@ file               contents
 Cells and the mirror
 --------------------
 
-============================  ===============================  =======  =====================================
-cell                          function                         devices  arcs (states)
-============================  ===============================  =======  =====================================
-``sky130_fd_sc_hd__inv_8``    Y = !A                           16       A 1
-``sky130_fd_sc_hd__a21oi_1``  Y = !((A1&A2) | B1)              6        A1 1, A2 1, B1 3
-``sky130_fd_sc_hd__mux2i_1``  Y = !(S ? A1 : A0)               10       A0 2, A1 2, S 2 (non-unate)
-``sky130_fd_sc_hd__xnor2_1``  Y = !(A ^ B)                     10       A 2, B 2 (non-unate)
-``sky130_fd_sc_hd__ebufn_2``  Z = A while TE_B is low          12       A 1, TE_B enable 2, TE_B disable 2
-``sky130_fd_sc_hd__o211ai_4`` Y = !((A1|A2) & B1 & C1)         32       A1 1, A2 1, B1 3, C1 3
-============================  ===============================  =======  =====================================
+=============================  ===============================  =======  =====================================
+cell                           function                         devices  arcs (states)
+=============================  ===============================  =======  =====================================
+``sky130_fd_sc_hd__inv_8``     Y = !A                           16       A 1
+``sky130_fd_sc_hd__a21oi_1``   Y = !((A1&A2) | B1)              6        A1 1, A2 1, B1 3
+``sky130_fd_sc_hd__mux2i_1``   Y = !(S ? A1 : A0)               10       A0 2, A1 2, S 2 (non-unate)
+``sky130_fd_sc_hd__xnor2_1``   Y = !(A ^ B)                     10       A 2, B 2 (non-unate)
+``sky130_fd_sc_hd__ebufn_2``   Z = A while TE_B is low          12       A 1, TE_B enable 2, TE_B disable 2
+``sky130_fd_sc_hd__o211ai_4``  Y = !((A1|A2) & B1 & C1)         32       A1 1, A2 1, B1 3, C1 3
+=============================  ===============================  =======  =====================================
 
 Each netlist in ``cells/`` is written by us from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` instances with the kit's cell name and port order, readable internal nets and no parasitics. Sizes are in um, as the kit's models take them. Each cell keeps the kit's fingers, so every device falls in the same model bin as the kit's. The kit's o211ai_4 has 32 devices, four fingers on each of its eight transistor positions, and ours has the same.
 

@@ -1,38 +1,37 @@
 Results
 =======
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 429cca8, with ``JOBS=2`` on an 8-core machine that ran nothing else of ours at the time. The code of the package, decks and flows at that commit is the code that this page describes. Where a figure comes from another run, that run is named beside it.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit d951964, with ``JOBS=2`` on an 8-core machine that also ran some of our tests at the time. The threshold sweep figures come from ``tclsh checks/vth.tcl tt_nbti_10y`` run on that clone afterwards. Where a figure comes from another run, that run is named beside it. Commits after d951964 change the code only where ``doc/`` and ``git log`` say so, and none of those changes touches a deck, a measurement or a bound.
 
 Sign-off
 --------
 
-``signoff run signoff/aged-sense.toml`` ended SIGNOFF OPEN. Lock, logic, arcs (159 of 159 items), reference and faults (both planted faults caught) passed. Liberty passed 21 of its 22 items. The open item is OpenSTA's Warning 1210 on the ebufn_2 ``three_state_disable`` group, which the design writes with delay tables only, and it stands in ``signoff/pending`` as a ``tool:`` row. ``checks/opensta_read.tcl`` read the same library with no other warning.
+``signoff run signoff/aged-sense.toml`` judged the corners ``tt`` and ``tt_nbti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic, arcs (476 of 476 items), reference and faults (all six planted faults caught) passed. Liberty passed 36 of its 40 items, and the four open items stand in ``signoff/pending``.
+
+================================================  ==============================================================
+open item                                         reason
+================================================  ==============================================================
+``tt/opensta``                                    ``tool:`` OpenSTA's Warning 1210 on the ebufn_2 disable
+                                                  groups, which the design writes with delay tables only
+``tt_nbti_10y/opensta``                           the same
+``sky130_fd_sc_hd__inv_8/tt/present``             inv_8 is left out by the held-out bench
+``sky130_fd_sc_hd__inv_8/tt_nbti_10y/present``    the same
+================================================  ==============================================================
+
+The 10-year library also leaves out the o211ai_4 C1 arc, which signoff notes. ``checks/opensta_read.tcl`` read both libraries with no other warning.
 
 =======================================  =========  =======
 figure                                   value      limit
 =======================================  =========  =======
-``kit_median_error_tt_plain_pct``        11.31      25
+``kit_median_error_tt_plain_pct``        11.87      25
 =======================================  =========  =======
 
-The run of the first two cells alone, at commit 551217a, gave 7.39% for the same figure.
+The reference check compares the fresh corner only. The aged corner carries ``unlike_kit``, because the kit has no ageing data.
 
 Cells and arcs
 --------------
 
-Every cell mirrors the kit netlist with every device within 1%. Every function and three-state condition equals the kit's, and every kit arc has its counterpart.
-
-==============================  ======  ==========  ==================
-cell                            arcs    tables      final grid
-==============================  ======  ==========  ==================
-``sky130_fd_sc_hd__inv_8``      1       2           10 slews, 10 loads
-``sky130_fd_sc_hd__a21oi_1``    3       10          10 slews, 7 loads
-``sky130_fd_sc_hd__mux2i_1``    3       12          7 slews, 7 loads
-``sky130_fd_sc_hd__xnor2_1``    2       8           7 slews, 7 loads
-``sky130_fd_sc_hd__ebufn_2``    3       6           8 slews, 7 loads
-``sky130_fd_sc_hd__o211ai_4``   4       16          10 slews, 9 loads
-==============================  ======  ==========  ==================
-
-These differences from the kit's tt Liberty are expected and stay in ``build/arcs/CELL.kitdiff`` as ``when`` lines. The kit writes the two senses of each non-unate arc without ``when``, and we write one group for each side state with its condition.
+Every cell mirrors the kit netlist with every device within 1%. Every function and three-state condition equals the kit's, and every kit arc has its counterpart. These differences from the kit's tt Liberty are expected and stay in ``build/arcs/CELL.kitdiff`` as ``when`` lines. The kit writes the two senses of each non-unate arc without ``when``, and we write one group for each side state with its condition.
 
 ==============================  ====  ================  ===================
 cell                            pin   sense             our ``when``
@@ -47,15 +46,78 @@ cell                            pin   sense             our ``when``
 
 The kit also writes transition tables of zero for the ebufn_2 disable arcs, and we write none.
 
-Merged states
--------------
+For each unate arc with several states, the run was searched for entries where the state with the largest delay is not the one with the largest transition. a21oi_1 B1 and o211ai_4 B1 and C1 take both from one state at every entry. mux2i_1 A0 and A1 take them from different states at all 100 entries of each edge, so their merged default groups are not any one run's. That is why each state also has its own ``when`` group, which alone carries the waveforms.
 
-For each unate arc with several states, the run was searched for entries where the state with the largest delay is not the state with the largest transition. The merged tables of a21oi_1 B1 (140 entries) and o211ai_4 B1 and C1 (180 entries each) take both from one state at every entry. mux2i_1 A0 and A1 take them from different states at all 49 entries of each edge. At 10 ps and 0.5 fF, A0 rising takes its delay from the state A1=1 and its transition from A1=0. Their merged NLDM tables are therefore not any one run's.
+Held-out bench
+--------------
+
+The worst error of each cell, as a share of its allowance of 5% or 2 ps, is listed below. A share above 1 is a miss.
+
+==============  ========================  ========  ==========  =====  ==============================
+corner          cell                      figure    error       share  where
+==============  ========================  ========  ==========  =====  ==============================
+tt              inv_8                     ecsm10    13.73 ps    1.70   A falling, 0.86 ns, 443 fF
+tt              a21oi_1                   ecsm10    6.21 ps     0.94   B1, A1=A2=0, 0.86 ns, 42.6 fF
+tt              mux2i_1                   ecsm10    6.83 ps     0.81   A0, A1=1, 0.86 ns, 39.7 fF
+tt              xnor2_1                   ecsm10    6.22 ps     0.69   B, A=0, 0.86 ns, 40.2 fF
+tt              ebufn_2                   delay     1.14 ps     0.47   disable 0 to Z, 70 ps, 70.9 fF
+tt              o211ai_4                  ecsm40    1.91 ps     0.90   C1, 0.86 ns, 5.3 fF
+tt_nbti_10y     inv_8                     ecsm10    13.92 ps    1.73   A falling, 0.86 ns, 443 fF
+tt_nbti_10y     a21oi_1                   ecsm10    6.32 ps     0.97   B1, A1=A2=0, 0.86 ns, 42.6 fF
+tt_nbti_10y     mux2i_1                   ecsm10    6.96 ps     0.83   A0, A1=1, 0.86 ns, 39.7 fF
+tt_nbti_10y     xnor2_1                   ecsm10    6.27 ps     0.69   B, A=0, 0.86 ns, 40.2 fF
+tt_nbti_10y     ebufn_2                   delay     1.15 ps     0.47   disable 0 to Z, 70 ps, 7.2 fF
+tt_nbti_10y     o211ai_4                  ecsm40    2.11 ps     1.06   C1, A1=A2=B1=1, 0.86 ns, 5.3 fF
+==============  ========================  ========  ==========  =====  ==============================
+
+By arc class, the worst written arcs at ``tt`` are a21oi_1 B1 for combinational unate arcs (0.94), xnor2_1 B for non-unate arcs (0.69), ebufn_2 TE_B enable at 8.35 ps (0.40) and ebufn_2 TE_B disable (0.47). ``tclsh flows/report.tcl CORNER`` prints these tables.
+
+inv_8 misses at both corners, and its only arc is left out, so the cell is left out. Both of its axes hold the 10 points of the design, so refinement had no room left for the last load interval, from 290 fF to 1035 fF. The o211ai_4 C1 arc misses at the 10-year corner only, which reuses the fresh axes without refining them again. ``checks/ecsm_readback.tcl`` found the written waveforms of both libraries equal to the held-out runs within the same bound.
+
+Refinement
+----------
+
+Every table is probed. Each row lists the probes whose miss was larger than the full accuracy bound of 5% or 2 ps, twice the refinement bound, in the second and last pass, when the axes were already full. The held-out bench, not these probes, judges the tables, and these probes are named here because they are the project's evidence of residual error between grid points.
+
+==========  ===========  ============================  =============================================
+cell        final grid   probes past 5% or 2 ps        examples
+==========  ===========  ============================  =============================================
+inv_8       10 x 10      15 of 108                     ecsm40 8.0% (2.1 ps) at 1.5 ns, 31 fF
+a21oi_1     10 x 10      8 of 540                      B1 ecsm10 5.7% (8.3 ps) at 1.5 ns, 49 fF
+mux2i_1     10 x 10      0 of 648
+xnor2_1     10 x 10      0 of 432
+ebufn_2     9 x 7        0 of 168
+o211ai_4    10 x 10      3 of 864                      C1 ecsm40 7.3% (2.1 ps) at 1.5 ns, 6.3 fF
+==========  ===========  ============================  =============================================
+
+Histograms
+----------
+
+``scripts/histograms.py`` drew the kit error histograms from signoff's ``models/reference.tt.csv`` into ``build/checks/tt/histograms/``. ``hand-count`` in ``tests/histograms.test`` counted the non-unate delay median again from the CSV and found it equal.
+
+====================  ======  =======  =========
+class                 figure  entries  median
+====================  ======  =======  =========
+combinational unate   delay   1926     9.49%
+combinational unate   slew    1926     10.03%
+non-unate             delay   1200     12.17%
+non-unate             slew    1200     8.66%
+enable                delay   126      6.87%
+enable                slew    126      5.76%
+disable               both    0        none
+====================  ======  =======  =========
+
+signoff's reference check does not compare disable arcs, so that class has no entries.
+
+Mapping
+-------
+
+Yosys could not map ``tests/cases/mapping.v`` with either library. ABC's ``&nf`` ends with status B, and its ``map`` cannot match both phases of an AIG node, because the six cells hold no 2-input NAND or NOR and no buffer. The same bench maps and times the design with a hand-written library of an inverter and a NAND. The case stays as the listed miss ``mapping.test:flow-library``.
 
 Three-state arcs
 ----------------
 
-The ebufn_2 disable delays, taken at the lightest load, are listed below. Every row of both tables is flat across load within the convergence bound.
+The ebufn_2 disable delays at the lightest load are listed below. Every row of both tables is flat across load within the convergence bound.
 
 ==============  ===========================  ===========================
 slew (ns)       0 to Z (cell_rise, ps)       1 to Z (cell_fall, ps)
@@ -67,74 +129,65 @@ slew (ns)       0 to Z (cell_rise, ps)       1 to Z (cell_fall, ps)
 1.5             56.1                         -108.6
 ==============  ===========================  ===========================
 
-At slow ramps the pull-up current falls to 10% before TE_B reaches half the supply, so the 1 to Z delay is negative. The kit's own table for that edge falls the same way, to -104 ps at 1.5 ns. Its 0 to Z table rises to 157 ps where ours stays below 77 ps, and signoff does not simulate disable arcs, so only our own tests judge these numbers.
+At slow ramps the pull-up current falls to 10% before TE_B reaches half the supply, so the 1 to Z delay is negative. The kit's own table for that edge falls the same way, to -104 ps at 1.5 ns. Its 0 to Z table rises to 157 ps where ours stays below 77 ps, and signoff does not simulate disable arcs, so our held-out bench (worst 1.14 ps) and tests are their only judges.
 
-The Z capacitance with TE_B high is 3.17 fF rising and 2.95 fF falling, both largest with A high.
+Ageing
+------
 
-Refinement
-----------
+``flows/aged.tcl`` assumed the stress inputs of ``doc/method.rst``. The kit has no ageing data, so these are assumptions, and the stress files and aged library headers say so. With every input at 0.5, each PMOS gated by an input has SP 0.5. The xnor2_1 PMOS gated by the internal NAND net has SP 0.25.
 
-The table lists every probe whose miss was larger than the full accuracy bound of 5% or 2 ps, twice the refinement bound. mux2i_1 and xnor2_1 needed no point, ebufn_2 one slew, and o211ai_4 three slews and two loads, with no probe past the full bound.
+===============  =====  ==============  ===============  ==================
+device           SP     shift at 1y     shift at 10y     swept at 10y
+===============  =====  ==============  ===============  ==================
+xnor2 Xp_a       0.5    31.53 mV        50.00 mV         50.000 mV
+xnor2 Xp_nand    0.25   27.45 mV        43.53 mV         43.527 mV
+===============  =====  ==============  ===============  ==================
 
-=========  ====  =========================  ======================================
-cell       pass  probes past 5% or 2 ps     worst
-=========  ====  =========================  ======================================
-inv_8      1     5 of 72                    delay 25.7% (4.3 ps) at 1.5 ns, 12.0 fF
-inv_8      2     1 of 108                   delay 6.0% (40.9 ps) at 1.5 ns, 548 fF
-a21oi_1    1     1 of 72                    A1 delay 6.3% (4.0 ps) at 988 ps, 0.5 fF
-a21oi_1    2     0 of 90                    none
-=========  ====  =========================  ======================================
+The sweep found all 86 devices of the 10-year netlists as requested: every PMOS within 0.00003 mV of its shift and every NMOS unmoved. ``hand-shifts`` in ``tests/vth.test`` found the shifts at 125 C and 85 C with P(A) = 0.1 equal to the hand values.
 
-The last interval of the inv_8 load axis, from 290 fF to 1035 fF, was one of four intervals that missed in the first pass, with room for three. At 1.5 ns slew and 548 fF its bilinear delay is 639 ps against 680 ps simulated. This entry is written to the library as it is. signoff arcs passed at its own points between grid points, and the held-out bench, which would judge and leave out such an arc, is not built yet (row ``unbuilt:checks:heldout``).
+At 122 ps slew and 4.0 fF, the a21oi_1 A1 arc with a rising output takes 149.7 ps fresh and 161.0 ps after 10 years, 7.5% more, and its transition grows from 106.6 ps to 113.7 ps. The second simulation of ``alter-second-simulation``, which lowers the ``delvto`` of each PMOS of the fresh netlist by its shift instead, gives 161.3 ps, 0.2% from the aged table.
 
 Convergence
 -----------
 
-``tests/convergence.test`` ran every table of the six cells at a step share of 0.02 and ``reltol`` 1e-3 against half of each.
+``tests/convergence.test`` ran every table of the six cells at a step share of 0.02 and ``reltol`` 1e-3 against half of each, on delay, transition and every ECSM crossing. All moves are below the 0.2 ps or 0.5% of the test.
 
 =========  =====  ================  ==============================================================
 cell       moves  worst move (ps)   where
 =========  =====  ================  ==============================================================
-inv_8      16     0.010             A falling transition at 10 ps slew, 0.5 fF
-a21oi_1    80     0.016             A2 falling delay at 1.5 ns slew, 0.5 fF
-mux2i_1    96     0.017             A1 falling delay, A0=0 and S=1, at 1.5 ns slew, 0.5 fF
-xnor2_1    64     0.028             A falling delay, B=0, at 1.5 ns slew, 0.5 fF
-ebufn_2    40     0.182             disable 1 to Z, A=1, at 1.5 ns slew, 3.25 fF
-o211ai_4   128    0.012             C1 falling delay, A1=0, A2=1, B1=1, at 1.5 ns slew, 0.5 fF
+inv_8      88     0.010             A falling transition at 10 ps slew, 0.5 fF
+a21oi_1    440    0.019             A2 falling ecsm40, at 1.5 ns slew, 0.5 fF
+mux2i_1    528    0.019             A1 falling ecsm30, A0=0 and S=1, at 1.5 ns slew, 0.5 fF
+xnor2_1    352    0.032             A falling ecsm40, B=0, at 1.5 ns slew, 0.5 fF
+ebufn_2    184    0.182             disable 1 to Z, A=1, at 1.5 ns slew, 3.25 fF
+o211ai_4   704    0.017             B1 falling ecsm30, at 1.5 ns slew, 0.5 fF
 =========  =====  ================  ==============================================================
-
-All are below the 0.2 ps or 0.5% of the test.
 
 Pin capacitance
 ---------------
 
-The inv_8 A capacitance is checked against gate area times the oxide capacitance of each model bin, 16.29 fF (8 x 0.65 x 0.15 um² at 4.148 nm and 8 x 1.0 x 0.15 um² at 4.23 nm), by ``pincap-hand`` in ``tests/flow.test``, which allows 10%. It passed in this run. The first run of the spine, at commit 551217a, measured 16.45 fF, 1.0% above the hand value.
+The inv_8 A capacitance is 16.44 fF rising and 16.45 fF falling, 0.9% above gate area times the oxide capacitance of each model bin, 16.29 fF (8 x 0.65 x 0.15 um² at 4.148 nm and 8 x 1.0 x 0.15 um² at 4.23 nm). ``pincap-hand`` in ``tests/flow.test`` allows 10%. The ebufn_2 Z capacitance with TE_B high is 3.17 fF rising and 2.95 fF falling, from the run at commit 429cca8.
 
 Budget
 ------
 
-``tclsh flows/budget.tcl`` read the measurement files of the run. It times the model load with one run of the arc deck that holds only an operating point, and takes that load from each run's wall time. Confirmation runs are not counted here.
+``tclsh flows/budget.tcl CORNER`` read the measurement files of the run. It times the model load with one run of the arc deck that holds only an operating point, and takes that load from each run's wall time. Confirmation, held-out and sweep runs are not counted here.
 
-==========================  ====  ==========  ===========  ===========
-cell                        runs  transients  seconds      s/transient
-==========================  ====  ==========  ===========  ===========
-``inv_8``                   5     382         56.0         0.070
-``a21oi_1``                 5     886         54.8         0.029
-``mux2i_1``                 3     684         57.4         0.058
-``xnor2_1``                 3     472         47.1         0.063
-``ebufn_2``                 6     498         73.3         0.077
-``o211ai_4``                5     1678        218.0        0.113
-==========================  ====  ==========  ===========  ===========
+============  ==========================  ====  ==========  ===========  ===========
+corner        cell                        runs  transients  seconds      s/transient
+============  ==========================  ====  ==========  ===========  ===========
+tt            ``inv_8``                   5     382         56.0         0.072
+tt            ``a21oi_1``                 5     1924        83.6         0.029
+tt            ``mux2i_1``                 5     2304        145.9        0.051
+tt            ``xnor2_1``                 5     1528        128.9        0.066
+tt            ``ebufn_2``                 6     702         98.4         0.092
+tt            ``o211ai_4``                5     3104        432.5        0.130
+tt_nbti_10y   ``inv_8``                   2     202         30.5         0.096
+tt_nbti_10y   ``a21oi_1``                 2     1024        47.1         0.035
+tt_nbti_10y   ``mux2i_1``                 2     1224        73.0         0.051
+tt_nbti_10y   ``xnor2_1``                 2     808         61.3         0.062
+tt_nbti_10y   ``ebufn_2``                 3     390         49.4         0.084
+tt_nbti_10y   ``o211ai_4``                2     1664        205.1        0.117
+============  ==========================  ====  ==========  ===========  ===========
 
-The model load took 5.8 s. The six cells need 4600 transients and 27 runs, 507 s of ngspice in all.
-
-=============================================  ===========
-step of the run                                wall time
-=============================================  ===========
-``make JOBS=2`` (six cells, fresh corner)      278 s
-``.ci/run`` with ``JOBS=2``                    606 s
-=============================================  ===========
-
-``make`` was timed on the same clone just before ``.ci/run``, which runs it again. The convergence test of six cells and signoff's fault builds took most of the rest.
-
-A second corner that reuses the axes and skips the probes would take about as long as the first pass, so the six cells at two corners are projected at about 15 minutes of CI on two cores, well below the 40 minutes at which the fixed sample of the design applies.
+The fresh corner needed 9944 transients in 945 s of ngspice, and the aged corner 5312 in 466 s, because it reuses the axes and runs no probes. ``.ci/run`` took 1424 s in all, about 24 minutes on two jobs, so the fixed sample of the design, which applies past 40 minutes, is not used.

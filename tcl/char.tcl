@@ -239,25 +239,27 @@ proc ::aged_sense::char::probe_points {specs measured slews loads} {
 # load, or at the lightest load the transition at the next faster grid slew
 
 proc ::aged_sense::char::lighter_bound {slews loads transitions slew load} {
-    set lighter ""
-    foreach candidate $loads {
-        if {$candidate < $load * (1 - 1e-9)} {
-            set lighter $candidate
-        }
-    }
+    set lighter [below $loads $load]
     if {$lighter ne ""} {
         return [::aged_sense::table::lookup $slews $loads $transitions $slew $lighter]
     }
-    set faster ""
-    foreach candidate $slews {
-        if {$candidate < $slew * (1 - 1e-9)} {
-            set faster $candidate
-        }
-    }
+    set faster [below $slews $slew]
     if {$faster ne ""} {
         return [::aged_sense::table::lookup $slews $loads $transitions $faster $load]
     }
     return ramp
+}
+
+# The greatest point of an axis below a value, or nothing
+
+proc ::aged_sense::char::below {axis value} {
+    set found ""
+    foreach candidate $axis {
+        if {$candidate < $value * (1 - 1e-9)} {
+            set found $candidate
+        }
+    }
+    return $found
 }
 
 # Compare probes with the tables; returns the report and the midpoints to add to each axis
@@ -477,9 +479,7 @@ proc ::aged_sense::char::cell {name corner} {
 
 proc ::aged_sense::char::run_entry {run} {
     lassign $run folder ids
-    set channel [open [file join $folder seconds] r]
-    set seconds [string trim [read $channel]]
-    close $channel
+    set seconds [string trim [::aged_sense::read_text [file join $folder seconds] "wall time of the run"]]
     return [dict create folder $folder points [expr {[llength $ids] / 2}] seconds $seconds]
 }
 

@@ -30,13 +30,20 @@ proc ::aged_sense::write_dict {file comment value} {
     write_file $file $text
 }
 
-proc ::aged_sense::read_dict {file what} {
+# The text of a file, or an error naming what was looked for
+
+proc ::aged_sense::read_text {file what} {
     if {![file readable $file]} {
         error "$what not found: $file"
     }
     set channel [open $file r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc ::aged_sense::read_dict {file what} {
+    set text [read_text $file $what]
     set value [dict create]
     foreach line [split $text "\n"] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
@@ -136,7 +143,6 @@ proc ::aged_sense::discover_arcs {names args} {
     set options [parse_options discover_arcs $args [list -jobs [default_jobs]]]
     deck::configure [dict get $options -jobs]
     set results [dict create]
-    set bodies {}
     foreach name $names {
         set result [switch::analyse [cell_record $name]]
         dict set results $name $result
@@ -145,15 +151,14 @@ proc ::aged_sense::discover_arcs {names args} {
         foreach line $lines {
             puts "kitdiff $name: $line"
         }
-        lappend bodies $name [list ::aged_sense::char::confirm $name $result]
     }
+    set unconfirmed [run_cells discover_arcs $names [list apply {{results name} {
+        ::aged_sense::char::confirm $name [dict get $results $name]
+    }} $results]]
     set failures {}
-    dict for {name outcome} [deck::run_all $bodies] {
-        lassign $outcome status value
-        if {$status ne "ok"} {
-            lappend failures "$name: $value"
-        } elseif {[llength $value] > 0} {
-            lappend failures "$name: [llength $value] sensitisations not confirmed:\n    [join $value "\n    "]"
+    dict for {name misses} $unconfirmed {
+        if {[llength $misses] > 0} {
+            lappend failures "$name: [llength $misses] sensitisations not confirmed:\n    [join $misses "\n    "]"
         } else {
             write_dict [build_path arcs $name.tcl] "function and arcs of $name, written by discover_arcs" [dict get $results $name]
         }
@@ -250,6 +255,29 @@ proc ::aged_sense::compare_function {kind pin ours theirs inputs expected} {
     return "$kind $pin unequal: ours $ours, kit $theirs, at [join $unequal " "]"
 }
 
+# Runs a command for each cell in the pool; returns cell to result, or fails naming every failure
+
+proc ::aged_sense::run_cells {what names command} {
+    set bodies {}
+    foreach name $names {
+        lappend bodies $name [concat $command [list $name]]
+    }
+    set results [dict create]
+    set failures {}
+    dict for {name outcome} [deck::run_all $bodies] {
+        lassign $outcome status value
+        if {$status ne "ok"} {
+            lappend failures "$name: $value"
+        } else {
+            dict set results $name $value
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "$what failed:\n  [join $failures "\n  "]"
+    }
+    return $results
+}
+
 # char_cell NAMES -corner CORNER ?-jobs N?
 #
 # Several cells may be named at once; their runs then share the pool.
@@ -258,20 +286,7 @@ proc ::aged_sense::char_cell {names args} {
     set options [parse_options char_cell $args [list -corner required -jobs [default_jobs]]]
     deck::configure [dict get $options -jobs]
     set corner [dict get $options -corner]
-    set bodies {}
-    foreach name $names {
-        lappend bodies $name [list ::aged_sense::char::cell $name $corner]
-    }
-    set failures {}
-    dict for {name outcome} [deck::run_all $bodies] {
-        lassign $outcome status message
-        if {$status ne "ok"} {
-            lappend failures "$name: $message"
-        }
-    }
-    if {[llength $failures] > 0} {
-        error "char_cell at corner $corner failed:\n  [join $failures "\n  "]"
-    }
+    run_cells "char_cell at corner $corner" $names [list apply {{corner name} {::aged_sense::char::cell $name $corner}} $corner]
     return $names
 }
 
@@ -305,23 +320,7 @@ proc ::aged_sense::check_convergence {names args} {
     set options [parse_options check_convergence $args [list -corner required -jobs [default_jobs]]]
     deck::configure [dict get $options -jobs]
     set corner [dict get $options -corner]
-    set bodies {}
-    foreach name $names {
-        lappend bodies $name [list ::aged_sense::char::convergence $name $corner]
-    }
-    set result [dict create]
-    set failures {}
-    dict for {name outcome} [deck::run_all $bodies] {
-        lassign $outcome status value
-        if {$status ne "ok"} {
-            lappend failures "$name: $value"
-        } else {
-            dict set result $name $value
-        }
-    }
-    if {[llength $failures] > 0} {
-        error "check_convergence failed:\n  [join $failures "\n  "]"
-    }
+    set result [run_cells check_convergence $names [list apply {{corner name} {::aged_sense::char::convergence $name $corner}} $corner]]
     write_dict [build_path checks $corner convergence.tcl] \
         "convergence moves at the four grid corners, written by check_convergence" $result
     return $result

@@ -26,14 +26,7 @@ proc ::aged_sense::deck::setting {name} {
 
 proc ::aged_sense::deck::template {name} {
     variable templates
-    set file [file join $templates $name]
-    if {![file readable $file]} {
-        error "deck template not found: $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [::aged_sense::read_text [file join $templates $name] "deck template"]
 }
 
 proc ::aged_sense::deck::fill {name mapping} {

@@ -202,37 +202,14 @@ proc ::aged_sense::measure::pincap_point {record point} {
     return $lines
 }
 
-# Measured values of a run log, keyed by measure name
+# Measured values of a run log, keyed by measure name; names is the pattern of the names read
 
-proc ::aged_sense::measure::read_log {file} {
-    if {![file readable $file]} {
-        error "run log not found: $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+proc ::aged_sense::measure::read_log {file {names {[a-z][0-9]*_p[0-9]+}}} {
+    set text [::aged_sense::read_text $file "run log"]
     set values [dict create]
     foreach line [split $text "\n"] {
-        if {[regexp {^([a-z][0-9]*_p[0-9]+)\s*=\s*(\S+)} $line -> name value]} {
+        if {[regexp "^($names)\\s*=\\s*(\\S+)" $line -> name value]} {
             # Tcl reads nan and inf as doubles, so those are refused by name
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                error "$file: measure $name is '$value', not a number"
-            }
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
-# Thresholds of a sweep log, keyed by measure name
-
-proc ::aged_sense::measure::read_vth_log {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    set values [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^(v_d[0-9]+)\s*=\s*(\S+)} $line -> name value]} {
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "$file: measure $name is '$value', not a number"
             }

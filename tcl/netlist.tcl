@@ -162,13 +162,7 @@ proc ::aged_sense::netlist::device_record {words where} {
 }
 
 proc ::aged_sense::netlist::read_file {file cell} {
-    if {![file readable $file]} {
-        error "netlist file not found: $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return [read_subckt $text $cell $file]
+    return [read_subckt [::aged_sense::read_text $file "netlist file"] $cell $file]
 }
 
 # Mirror comparison
