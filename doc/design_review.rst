@@ -34,7 +34,7 @@ First review
      - The exclusion list was read by ``write_liberty`` before the benches that write it had run.
      - medium
      - Benches run on the measured tables, the list is written before the one final write, and the writer fails when the list is missing.
-     - ``checks/heldout.tcl`` runs in ``flows/fresh.tcl`` before the one final write. ``missing-exclusion-list`` in ``tests/heldout.test`` shows that ``write_liberty`` fails without the list, and ``exclusions-listed`` that every arc or cell it leaves out has its pending row. The run in ``doc/results.rst`` left inv_8 out this way.
+     - ``checks/heldout.tcl`` runs in ``flows/fresh.tcl`` before the one final write. ``missing-exclusion-list`` in ``tests/heldout.test`` shows that ``write_liberty`` fails without the list, and ``exclusions-listed`` that every arc or cell it leaves out has its pending row. The run named in Results left inv_8 out this way.
    * - 5
      - Eq. (4) summed over 400 steps of 10 years leaves 6e-8 s, which an absolute 1e-9 s bound refuses.
      - medium
@@ -44,22 +44,22 @@ First review
      - The CI budget counted no model loads and 0.1 s a transient.
      - high
      - One run per cell, corner and pass, probes instead of every table, axes capped at 10, measured budget with a fixed-sample fallback.
-     - The measured budget in ``doc/results.rst``, from the CI run named there.
+     - The measured budget in Results, section Budget, from the CI run named there.
    * - 7
      - A maximum step set as a share of the input ramp gives inv_8 at 1.5 ns slew a delay far from its converged value, and a one-point test on delay alone accepts it.
      - high
      - The step is a share of the smaller of the ramp and the lighter load's output transition, and the share and ``reltol`` are fixed by a convergence test at the four grid corners on delay and transition.
-     - ``convergence-corners`` in ``tests/convergence.test`` on delay, transition and every ECSM crossing, and signoff arcs at bends. The lightest load of a row is now bounded by the faster row's transition too, as ``doc/method.rst`` explains.
+     - ``convergence-corners`` in ``tests/convergence.test`` on delay, transition and every ECSM crossing, and signoff arcs at bends. The lightest load of a row is now bounded by the faster row's transition too, as Method, section Time step, explains.
    * - 8
      - Refinement that watched only delay and transition let inv_8's 10% ECSM crossing miss at a held-out point.
      - high
      - Refinement also checks every ECSM crossing at half the bound.
-     - ``probe-ecsm-crossing`` in ``tests/char.test``, and the held-out bench on inv_8, which still misses at its 10% crossing with both axes at 10 points and is left out (``doc/results.rst``).
+     - ``probe-ecsm-crossing`` in ``tests/char.test``, and the held-out bench on inv_8, which still misses at its 10% crossing with both axes at 10 points and is left out (Results, section Held-out bench).
 
 Second review
 -------------
 
-Each case was read against the plan and the code. Cases 1, 3 and the held-out half of 4 were built with ECSM, and cases 2 and 5 with ageing. The playback half of case 4 names a part that is not built yet, so its rule went into ``doc/design.rst`` under the parts not built yet, and the part keeps its pending row.
+Each case was read against the plan and the code. Cases 1, 3 and the held-out half of 4 were built with ECSM, and cases 2 and 5 with ageing. The playback half of case 4 names a part that is not built yet, so its rule went into Design, section Parts not built yet, and the part keeps its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ Each case was read against the plan and the code. Cases 1, 3 and the held-out ha
    * - 3
      - A unate arc merged from several states has no single run behind its waveform, so ECSM and NLDM can disagree.
      - Keep the merged NLDM group without waveforms and write one ``when`` group per state with its own tables and waveform.
-     - Fixed. The merged group keeps the NLDM tables without waveforms, and each state has its own ``when`` group with its waveforms. The writer refuses to merge waveforms. In the run named in ``doc/results.rst`` the case holds for mux2i_1 A0 and A1, whose largest delay and largest transition come from different states at every entry. a21oi_1 B1 and o211ai_4 B1 and C1 take both from one state at every entry.
+     - Fixed. The merged group keeps the NLDM tables without waveforms, and each state has its own ``when`` group with its waveforms. The writer refuses to merge waveforms. In the run named in Results the case holds for mux2i_1 A0 and A1, whose largest delay and largest transition come from different states at every entry. a21oi_1 B1 and o211ai_4 B1 and C1 take both from one state at every entry.
    * - 4
      - The playback bound is taken on driver plus receiver delay, which hides an error in the receiver's own delay, and the held-out bench lets the implied transition drift by 12%.
      - Hold the receiver's delay from its own input to 5% or 2 ps, and the 20% to 80% time of each held-out waveform to the crossings' bound.

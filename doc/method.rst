@@ -52,9 +52,9 @@ step share    reltol    worst move (ps)    share of its allowance    where
 0.02          1e-3      0.182              0.33                      ebufn_2 disable, A=1, at 1.5 ns slew and 3.25 fF
 ============  ========  =================  ========================  ==========================================================
 
-The disable arc is the hardest case, because its holding current falls during a slow ramp. These runs compared delay and transition only, before the ECSM crossings joined the test. The moves with the crossings are those of the CI run in ``doc/results.rst``.
+The disable arc is the hardest case, because its holding current falls during a slow ramp. These runs compared delay and transition only, before the ECSM crossings joined the test. The moves with the crossings are those of the CI run in Results, section Convergence.
 
-We chose a step share of 0.02 with ``reltol`` 1e-3. The moves of the chosen values in CI are listed in ``doc/results.rst``.
+We chose a step share of 0.02 with ``reltol`` 1e-3. The moves of the chosen values in CI are listed in Results, section Convergence.
 
 Grid and refinement
 -------------------

@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit d951964, with ``JOBS=2`` on an 8-core machine that also ran some of our tests at the time. The threshold sweep figures come from ``tclsh checks/vth.tcl tt_nbti_10y`` run on that clone afterwards. Where a figure comes from another run, that run is named beside it. Commits after d951964 change the code only where ``doc/`` and ``git log`` say so, and none of those changes touches a deck, a measurement or a bound.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit d951964, with ``JOBS=2`` on an 8-core machine that also ran some of our tests at the time. The threshold sweep figures come from ``tclsh checks/vth.tcl tt_nbti_10y`` run on that clone afterwards. Where a figure comes from another run, that run is named beside it. Commits after d951964 change the code only as their messages say, and none of those changes touches a deck, a measurement or a bound.
 
 Sign-off
 --------
@@ -134,7 +134,7 @@ At slow ramps the pull-up current falls to 10% before TE_B reaches half the supp
 Ageing
 ------
 
-``flows/aged.tcl`` assumed the stress inputs of ``doc/method.rst``. The kit has no ageing data, so these are assumptions, and the stress files and aged library headers say so. With every input at 0.5, each PMOS gated by an input has SP 0.5. The xnor2_1 PMOS gated by the internal NAND net has SP 0.25.
+``flows/aged.tcl`` assumed the stress inputs given in Method, section Ageing. The kit has no ageing data, so these are assumptions, and the stress files and aged library headers say so. With every input at 0.5, each PMOS gated by an input has SP 0.5. The xnor2_1 PMOS gated by the internal NAND net has SP 0.25.
 
 ===============  =====  ==============  ===============  ==================
 device           SP     shift at 1y     shift at 10y     swept at 10y

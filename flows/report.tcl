@@ -1,4 +1,4 @@
-# Figures of a characterised corner for doc/results.rst: held-out worst errors by cell and arc class
+# Held-out worst errors of a corner by cell and arc class, as the Results page gives them
 #
 #   tclsh flows/report.tcl CORNER
 

@@ -1,7 +1,7 @@
 # Deck templates, simulator settings and the run pool
 
 namespace eval ::aged_sense::deck {
-    # Chosen by the convergence test at the four grid corners (see doc/method.rst)
+    # Chosen by the convergence test at the four grid corners (Method, section Time step)
     variable settings {
         reltol 1e-3
         step_share 0.02

@@ -53,4 +53,4 @@ The held-out bench writes the exclusion list that `write_liberty` needs.
 | `char_cell NAMES -corner CORNER ?-jobs N?` | arcs, the corner's netlist, the kit's index points (an aged corner: the fresh axes) | `build/meas/CORNER/NAME.tcl`, run folders under `build/runs/CORNER/NAME/` |
 | `write_liberty -corner CORNER -out FILE ?-cells NAMES?` | measurements, the exclusion list of the held-out bench, the kit header and LEF | the library |
 
-`discover_arcs` and `char_cell` take several cells at once so that their runs share the pool. The design is in `doc/design.rst`, the measurement method in `doc/method.rst` and the measured figures in `doc/results.rst`.
+`discover_arcs` and `char_cell` take several cells at once so that their runs share the pool. The documents Design, Method, Results and Design review in `doc/` give the design, the measurement method, the measured figures and the review findings with the tests that cover them.
