@@ -3,7 +3,7 @@ Design
 
 aged-sense turns a cell's transistor netlist into Liberty timing models. Five commands make up a flow, and each is a thin layer over one part of the ``aged_sense`` package in ``tcl/``. Every step writes its result under ``build/`` as a plain Tcl dict, so a later step can be rerun alone and a planted fault can be built without simulating again.
 
-This release builds the fresh ``tt`` corner of the six cells below and NBTI-aged corners after 1 and 10 years, with NLDM tables and ECSM voltage waveforms. It proves the waveforms at held-out points and again as written, proves the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
+This release builds the fresh ``tt`` corner of the six cells below and NBTI-aged corners after 1 and 10 years, with NLDM tables and ECSM voltage waveforms. It checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
 
 Flow
 ----
