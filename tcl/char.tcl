@@ -113,37 +113,24 @@ proc ::aged_sense::char::read_arc_run {run record} {
     foreach {id point} $ids {
         set what "[dict get $record name] [dict get $point pin] [::aged_sense::switch::vector_text [dict get $point side]] [dict get $point output_edge]"
         if {[catch {
-            set delay [::aged_sense::measure::value $values d_$id $folder "delay of $what"]
+            dict set point delay [expr {[::aged_sense::measure::value $values d_$id $folder "delay of $what"] * 1e9}]
+            if {[dict get $point type] eq "three_state_disable"} {
+                set fall [::aged_sense::measure::value $values f_$id $folder "holding current fall of $what"]
+                dict set point current_fall [expr {abs($fall) * 1e9}]
+            } else {
+                set transition [::aged_sense::measure::value $values t_$id $folder "transition of $what"]
+                if {$transition <= 0} {
+                    error "transition $transition is not positive in [file join $folder deck.sp]"
+                }
+                dict set point transition [expr {$transition * $derate * 1e9}]
+                set crossings {}
+                for {set level 1} {$level <= [llength $::aged_sense::measure::ecsm_levels]} {incr level} {
+                    lappend crossings [expr {[::aged_sense::measure::value $values e${level}_$id $folder "ECSM crossing $level of $what"] * 1e9}]
+                }
+                dict set point crossings $crossings
+            }
         } message]} {
             error "arc $what is void: $message"
-        }
-        dict set point delay [expr {$delay * 1e9}]
-        if {[dict get $point type] eq "three_state_disable"} {
-            if {[catch {
-                set fall [::aged_sense::measure::value $values f_$id $folder "holding current fall of $what"]
-            } message]} {
-                error "arc $what is void: $message"
-            }
-            dict set point current_fall [expr {abs($fall) * 1e9}]
-        } else {
-            if {[catch {
-                set transition [::aged_sense::measure::value $values t_$id $folder "transition of $what"]
-            } message]} {
-                error "arc $what is void: $message"
-            }
-            if {$transition <= 0} {
-                error "arc $what is void: transition $transition is not positive in [file join $folder deck.sp]"
-            }
-            dict set point transition [expr {$transition * $derate * 1e9}]
-            set crossings {}
-            for {set level 1} {$level <= [llength $::aged_sense::measure::ecsm_levels]} {incr level} {
-                if {[catch {
-                    lappend crossings [expr {[::aged_sense::measure::value $values e${level}_$id $folder "ECSM crossing $level of $what"] * 1e9}]
-                } message]} {
-                    error "arc $what is void: $message"
-                }
-            }
-            dict set point crossings $crossings
         }
         lappend results $point
     }
@@ -269,12 +256,16 @@ proc ::aged_sense::char::judge_probes {results measured slews loads} {
     set floor [limit probe_floor]
     set report {}
     set worst [dict create slew {} load {}]
+    set grids [dict create]
     foreach point $results {
         set key [dict get $point key]
         set excess 0.0
         set entry [dict create key $key slew [dict get $point slew] load [dict get $point load] axis [dict get $point axis]]
         dict for {field run} [figures $point] {
-            set table [::aged_sense::table::lookup $slews $loads [figure_table $measured $key $slews $loads $field] \
+            if {![dict exists $grids $key $field]} {
+                dict set grids $key $field [figure_table $measured $key $slews $loads $field]
+            }
+            set table [::aged_sense::table::lookup $slews $loads [dict get $grids $key $field] \
                 [dict get $point slew] [dict get $point load]]
             set allowed [expr {max($share * abs($run), $floor)}]
             set excess [expr {max($excess, abs($table - $run) / $allowed)}]
