@@ -127,9 +127,8 @@ proc ::aged_sense::heldout::cell {name corner} {
         }
     }
     set netlist [::aged_sense::build_path netlist $corner $name.spice]
-    set run [::aged_sense::char::arc_run $record $corner $netlist [::aged_sense::build_path runs $corner $name heldout] heldout $points]
-    ::aged_sense::deck::submit [list [lindex $run 0]]
-    set directs [::aged_sense::char::read_arc_run $run $record]
+    set runs [::aged_sense::char::arc_runs $record $corner $netlist [::aged_sense::build_path runs $corner $name] heldout $points]
+    set directs [::aged_sense::char::simulate $runs $record]
     set entries [judge $directs $interpolations]
     return [dict create directs [lmap direct $directs {dict filter $direct key key slew load delay transition crossings}] \
         worst [worst $entries]]

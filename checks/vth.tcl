@@ -3,7 +3,7 @@
 #   tclsh checks/vth.tcl CORNER ?CELL ...?
 #
 # Each device is copied with its gate source, if it has one, and its gate is swept at
-# |Vds| = 0.05 V. The threshold is the gate voltage where |Id| reaches 100 nA times W/L.
+# |Vds| = 0.05 V. The threshold is the gate voltage where |Id| reaches 100 nA times W/L a finger.
 
 if {![namespace exists ::aged_sense]} {
     lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
@@ -76,21 +76,20 @@ proc ::aged_sense::vth::devices {file cell} {
 proc ::aged_sense::vth::device_lines {id device vdd} {
     set drain [expr {[dict get $device kind] eq "pmos" ? $vdd - [setting drain] : [setting drain]}]
     set rail [expr {[dict get $device kind] eq "pmos" ? "vpower" : "0"}]
+    set line "X$id d_$id g_$id $rail $rail [dict get $device model] w=[dict get $device w] l=[dict get $device l]"
+    if {[dict get $device m] > 1} {
+        append line " m=[dict get $device m]"
+    }
     return [list \
         "Vshift_$id g_$id gate DC [format %.6e [dict get $device shift]]" \
         "Vdrain_$id d_$id 0 DC [::aged_sense::deck::number $drain]" \
-        "X$id d_$id g_$id $rail $rail [dict get $device model] w=[dict get $device w] l=[dict get $device l]"]
+        $line]
 }
 
-# The sweep of a corner's netlists against the fresh ones; returns a row a device
+# Each device of a corner's netlists with its fresh twin
 
-proc ::aged_sense::vth::sweep {corner cells folder} {
-    set facts [::aged_sense::kit::header_facts]
-    set vdd [dict get $facts vdd]
-    set lines {}
-    set measures {}
-    set rows {}
-    set serial 0
+proc ::aged_sense::vth::pairs {corner cells} {
+    set pairs {}
     foreach cell $cells {
         set fresh [devices [::aged_sense::build_path netlist tt $cell.spice] $cell]
         set aged [devices [::aged_sense::build_path netlist $corner $cell.spice] $cell]
@@ -98,21 +97,46 @@ proc ::aged_sense::vth::sweep {corner cells folder} {
             if {![dict exists $aged $name]} {
                 error "$corner netlist of $cell has no device $name"
             }
-            set pair {}
-            foreach copy [list $device [dict get $aged $name]] {
-                set id d[incr serial]
-                lappend lines {*}[device_lines $id $copy $vdd]
-                set target [expr {[setting current] * [dict get $copy w] / [dict get $copy l]}]
-                set sign [expr {[dict get $copy kind] eq "pmos" ? 1 : -1}]
-                lappend measures "meas dc v_$id when i(vdrain_$id)=[format %.6e [expr {$sign * $target}]] cross=1"
-                lappend pair $id
-            }
-            lappend rows [dict create cell $cell device $name kind [dict get $device kind] \
-                expected [dict get $aged $name shift] fresh_shift [dict get $device shift] ids $pair]
+            lappend pairs [dict create cell $cell device $name kind [dict get $device kind] \
+                expected [dict get $aged $name shift] fresh_shift [dict get $device shift] \
+                fresh $device aged [dict get $aged $name]]
         }
     }
+    return $pairs
+}
+
+# The sweep of a corner's netlists against the fresh ones; returns a row a device
+
+proc ::aged_sense::vth::sweep {corner cells folder} {
+    return [measure [pairs $corner $cells] $corner $folder]
+}
+
+# One deck sweeping both devices of every pair; the threshold is where |Id| reaches the
+# current times W/L of each finger
+
+proc ::aged_sense::vth::measure {pairs corner folder} {
+    set facts [::aged_sense::kit::header_facts]
+    set vdd [dict get $facts vdd]
+    set lines {}
+    set measures {}
+    set models {}
+    set rows {}
+    set serial 0
+    foreach pair $pairs {
+        set ids {}
+        foreach copy [list [dict get $pair fresh] [dict get $pair aged]] {
+            set id d[incr serial]
+            lappend lines {*}[device_lines $id $copy $vdd]
+            lappend models [dict get $copy model]
+            set target [expr {[setting current] * [dict get $copy w] / [dict get $copy l] * [dict get $copy m]}]
+            set sign [expr {[dict get $copy kind] eq "pmos" ? 1 : -1}]
+            lappend measures "meas dc v_$id when i(vdrain_$id)=[format %.6e [expr {$sign * $target}]] cross=1"
+            lappend ids $id
+        }
+        lappend rows [dict merge [dict remove $pair fresh aged] [dict create ids $ids]]
+    }
     set text [::aged_sense::deck::fill vth.sp [list @RUN@ vth @CORNER@ $corner \
-        @MODELS@ [::aged_sense::kit::path models] @SECTION@ [::aged_sense::kit::get section] \
+        @MODELS@ [::aged_sense::deck::model_line $models] \
         @TEMP@ [::aged_sense::deck::number [dict get $facts temperature]] \
         @RELTOL@ [::aged_sense::deck::number [::aged_sense::deck::setting reltol]] \
         @VDD@ [::aged_sense::deck::number $vdd] @STEP@ [::aged_sense::deck::number [setting step]] \

@@ -1,5 +1,5 @@
 * aged-sense confirmation run @RUN@: @CELL@ at corner @CORNER@
-.lib "@MODELS@" @SECTION@
+@MODELS@
 .include "@NETLIST@"
 .temp @TEMP@
 .options reltol=@RELTOL@

@@ -1,5 +1,5 @@
 * aged-sense pin capacitance run @RUN@: @CELL@ at corner @CORNER@
-.lib "@MODELS@" @SECTION@
+@MODELS@
 .include "@NETLIST@"
 .temp @TEMP@
 .options reltol=@RELTOL@

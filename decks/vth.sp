@@ -1,5 +1,5 @@
 * aged-sense threshold sweep @RUN@ at corner @CORNER@
-.lib "@MODELS@" @SECTION@
+@MODELS@
 .temp @TEMP@
 .options reltol=@RELTOL@
 

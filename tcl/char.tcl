@@ -93,6 +93,37 @@ proc ::aged_sense::char::arc_run {record corner netlist folder run points} {
     return [list $folder $ids]
 }
 
+# One run per arc (related pin, output and timing type) holding the points of all its states and
+# edges, so that the runs of one pass spread over the pool; each table's points keep their order,
+# which the step bounds of a deck rely on
+
+proc ::aged_sense::char::arc_runs {record corner netlist base label points} {
+    set byArc [dict create]
+    foreach point $points {
+        dict lappend byArc [arc_name $point] $point
+    }
+    set runs {}
+    dict for {arc arcPoints} $byArc {
+        lappend runs [arc_run $record $corner $netlist [file join $base $label $arc] "$label $arc" $arcPoints]
+    }
+    return $runs
+}
+
+proc ::aged_sense::char::arc_name {spec} {
+    return "[dict get $spec pin]-[lindex [dict get $spec key] 1]-[dict get $spec type]"
+}
+
+# Hand runs to the pool and read their points once every one has ended
+
+proc ::aged_sense::char::simulate {runs record} {
+    ::aged_sense::deck::submit [lmap run $runs {lindex $run 0}]
+    set results {}
+    foreach run $runs {
+        lappend results {*}[read_arc_run $run $record]
+    }
+    return $results
+}
+
 proc ::aged_sense::char::fixture {record} {
     return [expr {[dict get $record three_state] ? "three_state" : ""}]
 }
@@ -118,6 +149,10 @@ proc ::aged_sense::char::read_arc_run {run record} {
                 set fall [::aged_sense::measure::value $values f_$id $folder "holding current fall of $what"]
                 dict set point current_fall [expr {abs($fall) * 1e9}]
             } else {
+                set end [::aged_sense::measure::value $values s_$id $folder "end of the transient of $what"]
+                if {$end >= [::aged_sense::measure::end_time $point] * (1 - 1e-6)} {
+                    error "the transient reached its end time of [format %.4g [expr {$end * 1e9}]] ns before the output settled in [file join $folder deck.sp]"
+                }
                 set transition [::aged_sense::measure::value $values t_$id $folder "transition of $what"]
                 if {$transition <= 0} {
                     error "transition $transition is not positive in [file join $folder deck.sp]"
@@ -406,7 +441,7 @@ proc ::aged_sense::char::cell {name corner} {
     foreach spec $specs {
         lappend points {*}[missing_points $spec $measured $slews $loads]
     }
-    set tableRun [arc_run $record $corner $netlist [file join $base pass1] pass1 $points]
+    set tableRuns [arc_runs $record $corner $netlist $base pass1 $points]
     set capSlew [lindex $slews [expr {[llength $slews] / 2}]]
     set capRuns [list [pincap_run $record $corner $netlist [file join $base pincap] pincap $capSlew [lindex $loads 0] \
         [input_pins $record]]]
@@ -414,9 +449,11 @@ proc ::aged_sense::char::cell {name corner} {
     if {[llength $outputs] > 0} {
         lappend capRuns [pincap_run $record $corner $netlist [file join $base pincap_output] pincap_output $capSlew 0 $outputs]
     }
-    ::aged_sense::deck::submit [concat [list [lindex $tableRun 0]] [lmap run $capRuns {lindex $run 0}]]
-    lappend runs [run_entry $tableRun]
-    store measured [read_arc_run $tableRun $record]
+    ::aged_sense::deck::submit [lmap run [concat $tableRuns $capRuns] {lindex $run 0}]
+    foreach run $tableRuns {
+        lappend runs [run_entry $run]
+        store measured [read_arc_run $run $record]
+    }
     set pincap [dict create]
     foreach run $capRuns {
         lappend runs [run_entry $run]
@@ -425,10 +462,10 @@ proc ::aged_sense::char::cell {name corner} {
 
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set probes [probe_points [probed $specs] $measured $slews $loads]
-        set probeRun [arc_run $record $corner $netlist [file join $base probe$pass] probe$pass $probes]
-        ::aged_sense::deck::submit [list [lindex $probeRun 0]]
-        lappend runs [run_entry $probeRun]
-        lassign [judge_probes [read_arc_run $probeRun $record] $measured $slews $loads] report additions
+        set probeRuns [arc_runs $record $corner $netlist $base probe$pass $probes]
+        set results [simulate $probeRuns $record]
+        lappend runs {*}[lmap run $probeRuns {run_entry $run}]
+        lassign [judge_probes $results $measured $slews $loads] report additions
         lappend refinement [dict create pass $pass probes $report \
             added_slews [dict get $additions slew] added_loads [dict get $additions load]]
         if {[llength [dict get $additions slew]] == 0 && [llength [dict get $additions load]] == 0} {
@@ -440,11 +477,9 @@ proc ::aged_sense::char::cell {name corner} {
         foreach spec $specs {
             lappend points {*}[missing_points $spec $measured $slews $loads]
         }
-        set run pass[expr {$pass + 1}]
-        set tableRun [arc_run $record $corner $netlist [file join $base $run] $run $points]
-        ::aged_sense::deck::submit [list [lindex $tableRun 0]]
-        lappend runs [run_entry $tableRun]
-        store measured [read_arc_run $tableRun $record]
+        set tableRuns [arc_runs $record $corner $netlist $base pass[expr {$pass + 1}] $points]
+        store measured [simulate $tableRuns $record]
+        lappend runs {*}[lmap run $tableRuns {run_entry $run}]
     }
 
     set tables [dict create]
@@ -503,12 +538,16 @@ proc ::aged_sense::char::convergence {name corner} {
             dict set ::aged_sense::deck::settings reltol [expr {[dict get $saved reltol] / 2.0}]
             dict set ::aged_sense::deck::settings step_share [expr {[dict get $saved step_share] / 2.0}]
         }
-        lappend runs [arc_run $record $corner $netlist [file join $base convergence_$label] convergence_$label $points]
+        dict set runs $label [arc_runs $record $corner $netlist $base convergence_$label $points]
         set ::aged_sense::deck::settings $saved
     }
-    ::aged_sense::deck::submit [lmap run $runs {lindex $run 0}]
-    set chosen [read_arc_run [lindex $runs 0] $record]
-    set halved [read_arc_run [lindex $runs 1] $record]
+    ::aged_sense::deck::submit [lmap run [concat {*}[dict values $runs]] {lindex $run 0}]
+    foreach label {chosen halved} {
+        set $label {}
+        foreach run [dict get $runs $label] {
+            lappend $label {*}[read_arc_run $run $record]
+        }
+    }
     set moves {}
     foreach a $chosen b $halved {
         if {[lsearch -real -exact $corners [dict get $a load]] < 0} {

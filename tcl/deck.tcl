@@ -12,6 +12,9 @@ namespace eval ::aged_sense::deck {
         disable_share 0.1
         pincap_window 0.5e-9
     }
+    # "generated" reads the build's model include; "kit" reads the kit's whole section, as the
+    # test that proves the include changes no figure needs
+    variable models generated
     variable templates [file join [file dirname [file dirname [file normalize [info script]]]] decks]
     variable queue {}
     variable running 0
@@ -39,6 +42,23 @@ proc ::aged_sense::deck::fill {name mapping} {
 
 proc ::aged_sense::deck::number {value} {
     return [format %.6g $value]
+}
+
+# The line that loads the device models of a deck
+
+proc ::aged_sense::deck::model_line {devices} {
+    variable models
+    switch -- $models {
+        generated {
+            return ".include \"[file normalize [::aged_sense::models::include $devices]]\""
+        }
+        kit {
+            return ".lib \"[::aged_sense::kit::path models]\" [::aged_sense::kit::get section]"
+        }
+        default {
+            error "unknown model source '$models'"
+        }
+    }
 }
 
 # The parts common to every cell deck: models, supplies, sources and the instance
@@ -86,7 +106,7 @@ proc ::aged_sense::deck::cell_mapping {record corner netlist run fixture overrid
     }
     set mapping [list \
         @RUN@ $run @CELL@ [dict get $record name] @CORNER@ $corner \
-        @MODELS@ [::aged_sense::kit::path models] @SECTION@ [::aged_sense::kit::get section] \
+        @MODELS@ [model_line [lmap device [dict get $record devices] {dict get $device model}]] \
         @NETLIST@ [file normalize $netlist] @TEMP@ [number [dict get $header temperature]] \
         @RELTOL@ [number [setting reltol]] @VDD@ [number $vdd] \
         @SOURCES@ [join $sources \n] @PINS@ [join $pins " "] \

@@ -74,6 +74,18 @@ proc ::aged_sense::measure::stop_condition {record edge ramp} {
     return "$after when v($out) < [::aged_sense::deck::number [expr {$settle * $vdd}]]"
 }
 
+# End time of a table transient, which the output must settle before: it ends on its stop
+# condition otherwise, and a run that reaches this time is void
+
+proc ::aged_sense::measure::end_time {point} {
+    set ramp [expr {[ramp [dict get $point slew] [dict get $point input_edge]] * 1e-9}]
+    set start [::aged_sense::deck::setting start]
+    if {[dict get $point type] eq "three_state_disable"} {
+        return [expr {$start + $ramp + [::aged_sense::deck::setting disable_window]}]
+    }
+    return [expr {$start + $ramp + [::aged_sense::deck::setting stop]}]
+}
+
 # One table point: delay and transition of the output edge for one input edge
 #
 # point: dict with id, pin, type, side, input_edge, output_edge, slew, load, bound and first;
@@ -105,7 +117,7 @@ proc ::aged_sense::measure::arc_point {record point} {
         # Disable: the time until the holding current falls to 10% of its value before the edge;
         # the current's own 90% to 10% fall time stands for the output transition in the step bound
         set edgeTime f_$id
-        set stopTime [expr {[::aged_sense::deck::setting start] + $ramp + [::aged_sense::deck::setting disable_window]}]
+        set stopTime [end_time $point]
         set share [::aged_sense::deck::setting disable_share]
         lappend lines "delete all" "save v($in) vhold#branch"
         lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
@@ -122,9 +134,10 @@ proc ::aged_sense::measure::arc_point {record point} {
             set second [dict get $facts slew_lower_threshold_pct_fall]
         }
         set edgeTime t_$id
-        set stopTime [expr {[::aged_sense::deck::setting start] + $ramp + [::aged_sense::deck::setting stop]}]
+        set stopTime [end_time $point]
         lappend lines "delete all" "save v($in) v($out)" "stop when [stop_condition $record $output_edge $ramp]"
         lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
+        lappend lines "let s_$id = vecmax(time)" "print s_$id"
         lappend lines "meas tran d_$id $trigger targ v($out) val=[crossing $output_edge [dict get $facts output_threshold_pct_$output_edge]] $output_edge=1"
         lappend lines "meas tran t_$id trig v($out) val=[crossing $output_edge $first] $output_edge=1 targ v($out) val=[crossing $output_edge $second] $output_edge=1"
         # A fast input can push the output past its 10% point and back through the coupling

@@ -80,7 +80,11 @@ proc ::aged_sense::netlist::read_subckt {text cell source} {
         if {[string index $head 0] ni {x m}} {
             error "$where: only transistors are read, not '[lindex $words 0]'"
         }
-        lappend devices [device_record $words $where]
+        set device [device_record $words $where]
+        if {[dict get $device m] != 1} {
+            error "$where: m=[dict get $device m] is not read in a cell netlist; write each finger as a device"
+        }
+        lappend devices $device
     }
     if {!$found} {
         error "$source: no subcircuit $cell"
@@ -147,18 +151,21 @@ proc ::aged_sense::netlist::device_record {words where} {
         # The models take sizes in um, so the kit's 650000u is 0.65 um.
         set size($key) $value
     }
+    foreach key {mult nf} {
+        if {[dict exists $parameters $key] && [number [dict get $parameters $key]] != 1} {
+            error "$where: $key=[dict get $parameters $key] is not read; write each finger as a device"
+        }
+    }
     set multiplier 1
-    foreach key {m mult nf} {
-        if {[dict exists $parameters $key]} {
-            set value [number [dict get $parameters $key]]
-            if {$value != 1} {
-                error "$where: $key=[dict get $parameters $key] is not read; write each finger as a device"
-            }
+    if {[dict exists $parameters m]} {
+        set multiplier [dict get $parameters m]
+        if {![string is integer -strict $multiplier] || $multiplier < 1} {
+            error "$where: m=$multiplier is not a whole number of fingers"
         }
     }
     lassign $nodes drain gate source bulk
     return [dict create name [lindex $words 0] model $model kind $kind \
-        drain $drain gate $gate source $source bulk $bulk w $size(w) l $size(l) line $where]
+        drain $drain gate $gate source $source bulk $bulk w $size(w) l $size(l) m $multiplier line $where]
 }
 
 proc ::aged_sense::netlist::read_file {file cell} {
@@ -302,4 +309,51 @@ proc ::aged_sense::netlist::mirror_differences {ours oursSignals kit kitSignals 
         }
     }
     return $differences
+}
+
+# Corner netlists
+#
+# Parallel fingers, devices of one model on the same drain, gate, source and bulk with the same W
+# and L, are written as one device with m=N. In an aged netlist they must also carry the same
+# shift. The merged device keeps the name of its first finger.
+
+proc ::aged_sense::netlist::merge_fingers {devices {shifts {}}} {
+    set merged [dict create]
+    foreach device $devices {
+        set name [dict get $device name]
+        set shift [expr {[dict exists $shifts $name] ? double([dict get $shifts $name]) : ""}]
+        set key [list [dict get $device model] [dict get $device drain] [dict get $device gate] \
+            [dict get $device source] [dict get $device bulk] [dict get $device w] [dict get $device l] $shift]
+        if {[dict exists $merged $key]} {
+            dict set merged $key m [expr {[dict get $merged $key m] + 1}]
+            dict set merged $key fingers [concat [dict get $merged $key fingers] [list $name]]
+        } else {
+            dict set merged $key [dict merge $device [dict create m 1 fingers [list $name]]]
+        }
+    }
+    return [dict values $merged]
+}
+
+# The text of a corner netlist; each shifted device is fed through a DC source of its shift
+# between its gate net and its gate, so it sees its gate that much higher
+
+proc ::aged_sense::netlist::corner_netlist {record comment {shifts {}}} {
+    set lines [list "* $comment" ".subckt [dict get $record name] [join [dict get $record ports] " "]"]
+    set sources {}
+    foreach device [merge_fingers [dict get $record devices] $shifts] {
+        set name [dict get $device name]
+        set gate [dict get $device gate]
+        if {[dict exists $shifts $name]} {
+            set shifted [string tolower $name]_gate
+            lappend sources "Vshift_[string tolower $name] $shifted $gate DC [format %.6e [dict get $shifts $name]]"
+            set gate $shifted
+        }
+        set line "$name [dict get $device drain] $gate [dict get $device source] [dict get $device bulk] [dict get $device model] w=[dict get $device w] l=[dict get $device l]"
+        if {[dict get $device m] > 1} {
+            append line " m=[dict get $device m]"
+        }
+        lappend lines $line
+    }
+    lappend lines {*}$sources ".ends"
+    return "[join $lines \n]\n"
 }

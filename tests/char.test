@@ -87,9 +87,10 @@ test merge-size-mismatch {tables of different sizes are not merged} -body {
     failure {aged_sense::liberty::entrywise_max {{{1 2}} {{1 2 3}}}}
 } -result {tables to merge differ in size}
 
-# Log lines of one full point: delay, transition and nine ECSM crossings 1 ps apart
+# Log lines of one full point: delay, transition, nine ECSM crossings 1 ps apart and a
+# transient that stopped at 1 ns, before its end time
 proc point_log {id delay transition {skip {}}} {
-    set text "d_$id = $delay targ= 1 trig= 1\nt_$id = $transition targ= 1 trig= 1\n"
+    set text "d_$id = $delay targ= 1 trig= 1\nt_$id = $transition targ= 1 trig= 1\ns_$id = 1.000000e-09\n"
     for {set level 1} {$level <= 9} {incr level} {
         if {"e$level" ne $skip} {
             append text "e${level}_$id = [expr {$level * 1e-12}] targ= 1 trig= 1\n"
@@ -106,7 +107,7 @@ proc fake_run {name log ids} {
 
 test failed-measure-voids-arc {a missing measure voids the arc and names the deck} -body {
     set ids [list p1 [point k fall 0.1 0.001 0 0] p2 [point k fall 0.1 0.01 0 0]]
-    set run [fake_run char-void "[point_log p1 1.0e-11 2.0e-11]d_p2 = 1.1e-11 targ= 1 trig= 1\n" $ids]
+    set run [fake_run char-void "[point_log p1 1.0e-11 2.0e-11]d_p2 = 1.1e-11 targ= 1 trig= 1\ns_p2 = 1.0e-09\n" $ids]
     failure {aged_sense::char::read_arc_run $run $record}
 } -match glob -result "arc hand A B=0 fall is void: measure t_p2 (transition of hand A B=0 fall) failed in */char-void/deck.sp"
 
@@ -131,6 +132,13 @@ test missing-crossing-voids-arc {a missing ECSM crossing voids the arc} -body {
     set run [fake_run char-crossing [point_log p1 1.5e-11 4.0e-11 e5] [list p1 [point k fall 0.1 0.001 0 0]]]
     failure {aged_sense::char::read_arc_run $run $record}
 } -match glob -result "arc hand A B=0 fall is void: measure e5_p1 (ECSM crossing 5 of hand A B=0 fall) failed in *"
+
+test end-time-reached {a transient that ran to its end time is void, though every measure was found} -body {
+    set point [point k fall 0.1 0.001 0 0]
+    set end [format %.6e [aged_sense::measure::end_time $point]]
+    set run [fake_run char-end [string map [list "s_p1 = 1.000000e-09" "s_p1 = $end"] [point_log p1 1.5e-11 4.0e-11]] [list p1 $point]]
+    failure {aged_sense::char::read_arc_run $run $record}
+} -match glob -result "arc hand A B=0 fall is void: the transient reached its end time of 20.18 ns before the output settled in *char-end/deck.sp"
 
 test figures-named {a point's figures are its delay, transition and ECSM crossings by level} -body {
     dict keys [aged_sense::char::figures [dict create delay 1 transition 2 crossings {1 2 3 4 5 6 7 8 9}]]

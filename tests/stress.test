@@ -140,6 +140,28 @@ test missing-input {a cell input without a probability is refused} -body {
     refused -probability {A 0.5}
 } -result {{set_stress: no probability for input B of sky130_fd_sc_hd__xnor2_1} 0}
 
+# Just above absolute zero the stress temperature makes A(T) vanish, and the reference
+# temperature makes it overflow, which is refused
+test temperatures-absolute-zero {a stress or reference temperature at or below absolute zero is refused, just above it is taken} -body {
+    set result {}
+    foreach name {-temperature -tref} {
+        foreach value {-273.16 -273.15 -273.14} {
+            lappend result [refused $name $value]
+        }
+    }
+    set result
+} -result {{{set_stress: -temperature must lie above absolute zero, -273.15 C, not -273.16} 0} {{set_stress: -temperature must lie above absolute zero, -273.15 C, not -273.15} 0} {{no error} 2} {{set_stress: -tref must lie above absolute zero, -273.15 C, not -273.16} 0} {{set_stress: -tref must lie above absolute zero, -273.15 C, not -273.15} 0} {{set_stress: A(T) at 125 C from A_ref at -273.14 C is too large to represent} 0}}
+
+test prefactor-zero {a prefactor of zero shifts no device} -body {
+    set ::aged_sense::build [scratch stress-zero]
+    define_cell $xnor -netlist cells/$xnor.spice
+    set_stress $xnor -prefactor 0 -stamps {{zero 400}}
+    set report [aged_sense::read_dict [file join $::aged_sense::build stress zero.tcl] stress]
+    lsort -unique [lmap {device entry} [dict get $report cells $xnor] {dict get $entry shift}]
+} -cleanup {
+    set ::aged_sense::build [file join [file dirname $::aged_sense::build] stress]
+} -result 0.0
+
 test missing-prefactor {set_stress without a prefactor is refused} -body {
     failure {set_stress $xnor}
 } -result {set_stress: option -prefactor is required}

@@ -1,0 +1,168 @@
+# Pending rows that would hide an accuracy check
+
+if {![namespace exists ::aged_sense]} {
+    lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+    package require aged_sense
+}
+
+namespace eval ::aged_sense::pending {
+    variable configuration aged-sense
+    variable guarded {reference arcs}
+    variable benches {heldout playback paths}
+    variable excludable {heldout playback}
+}
+
+# Rows of the pending text, each a dict with its line number and either the parts of its
+# key and its reason or why the line cannot be read
+
+proc ::aged_sense::pending::rows {text} {
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            lappend rows [dict create line $number text $line error "cannot read a key and a reason"]
+            continue
+        }
+        if {![regexp {^([^:]+):([^:]+)(?::(.+))?$} $key -> name check item]} {
+            lappend rows [dict create line $number text $line error "key is not NAME:CHECK or NAME:CHECK:ITEM"]
+            continue
+        }
+        lappend rows [dict create line $number key $key name $name check $check item $item reason $reason]
+    }
+    return $rows
+}
+
+# Whether NAME, a glob allowed, covers signoff's own configuration or one of its variants
+
+proc ::aged_sense::pending::signoff_name {name} {
+    variable configuration
+    return [expr {[string match $name $configuration] || [string match $configuration-* $name]}]
+}
+
+# Whether an item CELL/CORNER/PIN-OUTPUT/TYPE names an arc that an exclusion list leaves out
+
+proc ::aged_sense::pending::left_out {item exclusions} {
+    if {![regexp {^([^/]+)/([^/]+)/([^/-]+)-([^/-]+)/([^/]+)$} $item -> cellPattern cornerPattern pin output type]} {
+        return 0
+    }
+    dict for {corner cells} $exclusions {
+        if {![string match $cornerPattern $corner]} {
+            continue
+        }
+        dict for {cell entries} $cells {
+            if {![string match $cellPattern $cell]} {
+                continue
+            }
+            foreach entry $entries {
+                lassign $entry entryPin entryOutput entryType
+                if {$entryPin eq $pin && $entryOutput eq $output && $entryType eq $type} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
+}
+
+# Reasons that one row is refused
+
+proc ::aged_sense::pending::refusals {row exclusions checksFolder} {
+    variable guarded
+    variable benches
+    variable excludable
+    set name [dict get $row name]
+    set check [dict get $row check]
+    set item [dict get $row item]
+    set refusals {}
+
+    # Accuracy checks of signoff
+    if {[signoff_name $name]} {
+        foreach part $guarded {
+            if {[string match $check $part]} {
+                lappend refusals "covers signoff's $part items, which are accuracy checks"
+            }
+        }
+    }
+
+    # Misses of the benches themselves
+    # The bare row miss:* is let through. It names the category of listed misses and covers
+    # no test case, since tests/all.tcl reads only rows miss:FILE.test:TEST.
+    if {[string match $name miss] && !($check eq "*" && $item eq "")} {
+        foreach bench $benches {
+            if {[string match $check $bench.test]} {
+                lappend refusals "lists a case of tests/$bench.test, the $bench bench's own test file, as a miss"
+            }
+            if {![string match $check $bench]} {
+                continue
+            }
+            if {$bench ni $excludable} {
+                lappend refusals "lists a result of the $bench bench as a miss"
+            } elseif {![left_out $item $exclusions]} {
+                lappend refusals "lists a miss of the $bench bench on an arc that no exclusion list leaves out"
+            }
+        }
+    }
+
+    # Benches that are built
+    if {[string match $name unbuilt] && [string match $check checks]} {
+        set pattern [expr {$item eq "" ? "*" : $item}]
+        foreach script [lsort [glob -nocomplain -types f -directory $checksFolder *.tcl]] {
+            set bench [file rootname [file tail $script]]
+            if {[string match $pattern $bench]} {
+                lappend refusals "calls the bench $bench unbuilt, but $script exists"
+            }
+        }
+    }
+    return $refusals
+}
+
+proc ::aged_sense::pending::problems {text exclusions checksFolder} {
+    set problems {}
+    foreach row [rows $text] {
+        if {[dict exists $row error]} {
+            lappend problems "line [dict get $row line], '[dict get $row text]': [dict get $row error]"
+            continue
+        }
+        foreach refusal [refusals $row $exclusions $checksFolder] {
+            lappend problems "line [dict get $row line], [dict get $row key]: $refusal"
+        }
+    }
+    return $problems
+}
+
+# Exclusion lists of every corner the held-out bench has run
+
+proc ::aged_sense::pending::exclusions {buildFolder} {
+    set exclusions [dict create]
+    foreach file [lsort [glob -nocomplain -types f [file join $buildFolder checks * excluded.tcl]]] {
+        set corner [file tail [file dirname $file]]
+        dict set exclusions $corner [::aged_sense::read_dict $file "exclusion list of corner $corner"]
+    }
+    return $exclusions
+}
+
+proc ::aged_sense::pending::check {file buildFolder checksFolder} {
+    if {![file readable $file]} {
+        return [list "pending list not found: $file"]
+    }
+    return [problems [::aged_sense::read_text $file "pending list"] [exclusions $buildFolder] $checksFolder]
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    cd $root
+    set file [file join signoff pending]
+    set problems [aged_sense::pending::check $file $::aged_sense::build checks]
+    foreach problem $problems {
+        puts "refused: $problem"
+    }
+    if {[llength $problems] > 0} {
+        exit 1
+    }
+    set count [llength [aged_sense::pending::rows [aged_sense::read_text $file "pending list"]]]
+    puts "$file: $count rows, none puts an accuracy check on the pending list"
+}

@@ -1,0 +1,113 @@
+# Pending check: rows that would hide an accuracy check are refused
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root checks pending.tcl]
+
+set excluded [dict create \
+    tt [dict create sky130_fd_sc_hd__inv_8 {{A Y combinational ecsm10 {13.73 ps}}}] \
+    tt_nbti_10y [dict create sky130_fd_sc_hd__o211ai_4 {{C1 Y combinational ecsm40 {2.11 ps}}}]]
+
+# Bench scripts of a tree where the held-out bench is built and playback is not
+set benches [scratch pending-checks]
+write_text [file join $benches heldout.tcl] "# held-out bench\n"
+
+proc refused {lines} {
+    global excluded benches
+    aged_sense::pending::problems [join $lines \n] $excluded $benches
+}
+
+test signoff-arcs {a signoff row on the arcs check is refused} -body {
+    refused {{aged-sense:arcs:sky130_fd_sc_hd__ebufn_2   the disable arcs}}
+} -result {{line 1, aged-sense:arcs:sky130_fd_sc_hd__ebufn_2: covers signoff's arcs items, which are accuracy checks}}
+
+test signoff-liberty {a signoff row on a liberty item passes} -body {
+    refused {{aged-sense:liberty:*/opensta   tool: OpenSTA warns on the disable groups}}
+} -result {}
+
+test reference-tool-reason {a reference row is refused even with a tool: reason} -body {
+    refused {{aged-sense-1y:reference:sky130_fd_sc_hd__inv_8   tool: the kit table is off}}
+} -result {{line 1, aged-sense-1y:reference:sky130_fd_sc_hd__inv_8: covers signoff's reference items, which are accuracy checks}}
+
+test every-check {a row on every check of signoff covers both reference and arcs} -body {
+    refused {{aged-sense:*   not signed off yet}}
+} -result {{line 1, aged-sense:*: covers signoff's reference items, which are accuracy checks} {line 1, aged-sense:*: covers signoff's arcs items, which are accuracy checks}}
+
+test glob-name {a row whose name is a glob over signoff is refused on arcs} -body {
+    refused {{*:arcs:*   every arc}}
+} -result {{line 1, *:arcs:*: covers signoff's arcs items, which are accuracy checks}}
+
+test present {rows that leave a cell out pass, one corner or all} -body {
+    refused {
+        {aged-sense:liberty:sky130_fd_sc_hd__inv_8/tt/present   left out by the held-out bench}
+        {aged-sense:liberty:*/present   left out by the held-out bench}
+    }
+} -result {}
+
+test heldout-excluded {a held-out miss of an arc that the exclusion list leaves out passes} -body {
+    refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_10y/C1-Y/combinational   left out}}
+} -result {}
+
+test heldout-kept {a held-out miss of an arc that the library keeps is refused} -body {
+    refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_10y/B1-Y/combinational   misses}}
+} -result {{line 1, miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_10y/B1-Y/combinational: lists a miss of the heldout bench on an arc that no exclusion list leaves out}}
+
+test heldout-glob-excluded {a glob corner passes when a matching corner leaves the arc out} -body {
+    refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_*/C1-Y/combinational   left out}}
+} -result {}
+
+test heldout-glob-kept {a glob corner is refused when only a corner it does not match leaves the arc out} -body {
+    refused {{miss:heldout:sky130_fd_sc_hd__inv_8/tt_nbti_*/A-Y/combinational   left out}}
+} -result {{line 1, miss:heldout:sky130_fd_sc_hd__inv_8/tt_nbti_*/A-Y/combinational: lists a miss of the heldout bench on an arc that no exclusion list leaves out}}
+
+test heldout-test-case {a case of the held-out bench's own test file as a miss is refused} -body {
+    refused {{miss:heldout.test:flow-report   fails}}
+} -result {{line 1, miss:heldout.test:flow-report: lists a case of tests/heldout.test, the heldout bench's own test file, as a miss}}
+
+test other-test-case {a case of another test file as a miss passes, and so does the category row} -body {
+    refused {
+        {miss:*   a test case that fails, kept as a listed miss}
+        {miss:mapping.test:flow-library   ABC cannot map the design}
+    }
+} -result {}
+
+test paths-miss {a miss of the paths bench is refused} -body {
+    refused {{miss:paths:tt/inverter_chain   off by 12%}}
+} -result {{line 1, miss:paths:tt/inverter_chain: lists a result of the paths bench as a miss}}
+
+test unbuilt-playback {a bench without its script may stand unbuilt, as may a release} -body {
+    refused {
+        {unbuilt:checks:playback   not built yet}
+        {unbuilt:release:pbti   next release}
+    }
+} -result {}
+
+test unbuilt-built {a bench whose script exists may not stand unbuilt} -body {
+    string map [list $benches BENCHES] [refused {{unbuilt:checks:heldout   not built yet}}]
+} -result {{line 1, unbuilt:checks:heldout: calls the bench heldout unbuilt, but BENCHES/heldout.tcl exists}}
+
+test garbled {a key with no reason and a key with no colon are refused, comments and blank lines skipped} -body {
+    refused {
+        {# rows}
+        {}
+        {aged-sense:liberty:*/present}
+        {heldout   left out}
+    }
+} -result {{line 3, 'aged-sense:liberty:*/present': cannot read a key and a reason} {line 4, 'heldout   left out': key is not NAME:CHECK or NAME:CHECK:ITEM}}
+
+test missing-pending {a missing pending file fails} -body {
+    aged_sense::pending::check [file join $cases nothing_here] build $benches
+} -match glob -result {{pending list not found: *nothing_here}}
+
+test exclusions-read {the exclusion list of every corner is read into one dict} -body {
+    set build [scratch pending-build]
+    dict for {corner cells} $excluded {
+        aged_sense::write_dict [file join $build checks $corner excluded.tcl] "arcs left out at corner $corner" $cells
+    }
+    expr {[aged_sense::pending::exclusions $build] eq $excluded}
+} -result 1
+
+test flow-pending {no row of signoff/pending puts an accuracy check on the list, against the flow's exclusions} -body {
+    aged_sense::pending::check signoff/pending build checks
+} -result {}
+
+cleanupTests
