@@ -11,8 +11,9 @@ Flow
 ============  ==================  ===========================================  =============================================
 step          command             reads                                        writes
 ============  ==================  ===========================================  =============================================
-1             ``define_cell``     ``cells/CELL.spice``, kit netlist            ``build/cells/CELL.tcl``, ``.mirror``,
-                                                                               ``build/netlist/tt/CELL.spice``
+1             ``define_cell``     ``cells/CELL.spice``, kit netlist, kit       ``build/cells/CELL.tcl``, ``.mirror``,
+                                  model library                                ``build/netlist/tt/CELL.spice``,
+                                                                               ``build/models/tt.spice``
 2             ``discover_arcs``   cell record, kit tt Liberty                  ``build/arcs/CELL.tcl``, ``.kitdiff``,
                                                                                ``build/runs/tt/CELL/confirm/``
 3             ``char_cell``       arcs, corner netlist, kit index points       ``build/meas/CORNER/CELL.tcl``,
@@ -32,7 +33,8 @@ Package
 file               contents
 =================  =====================================================================
 ``kit.tcl``        kit names and paths, readers for the kit netlist, Liberty and LEF
-``netlist.tcl``    subcircuit reader and the mirror comparison
+``netlist.tcl``    subcircuit reader, the mirror comparison and the corner netlists
+``models.tcl``     the model include cut from the kit's model section
 ``switch.tcl``     channel-connected partition, switch-level evaluation, function, arcs
 ``deck.tcl``       simulator settings, template filling and the run pool
 ``measure.tcl``    ``.measure`` lines of each point and the reader of run logs
@@ -58,6 +60,8 @@ cell                           function                         devices  arcs (s
 =============================  ===============================  =======  =====================================
 
 Each netlist in ``cells/`` is written by us from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` instances with the kit's cell name and port order, readable internal nets and no parasitics. Sizes are in um, as the kit's models take them. Each cell keeps the kit's fingers, so every device falls in the same model bin as the kit's. The kit's o211ai_4 has 32 devices, four fingers on each of its eight transistor positions, and ours has the same.
+
+``define_cell`` writes the corner netlist ``build/netlist/tt/CELL.spice`` from the cell netlist with its parallel fingers merged. Devices of one model on the same drain, gate, source and bulk with the same W and L become one instance with ``m=N``, named after the first finger, so every finger keeps its width and its model bin. The o211ai_4 has 12 instances there instead of 32, and inv_8 has 2 instead of 16. Fingers whose drain and source are swapped are not merged, although they are parallel. signoff simulates these corner netlists, so it judges what we characterised, while ``cells/`` keeps the kit's fingers device by device for the mirror. A cell netlist with ``m`` on a device is refused.
 
 ``define_cell -mirror`` reads the kit netlist of the same cell and groups the devices of both by kind, gate signal and stack position. The gate signal is a port name, or the truth table of the internal net that drives the gate. The stack position is the number of devices between a device and its rail. Parallel devices (same kind, gate, channel nets and length) are merged by adding their widths. Every width and length must agree within 1%. A difference names our device, its value, the kit's device and its value, and the command fails after writing the report. A missing file, a missing subcircuit, an unknown device model and a garbled line each end with an error that names the file and line.
 
@@ -91,9 +95,9 @@ Every sensitisation is confirmed by one transient at the middle point of the kit
 Runs
 ----
 
-``decks/arc.sp``, ``decks/confirm.sp`` and ``decks/pincap.sp`` are ngspice templates with ``@NAME@`` placeholders filled by ``string map``. The cell is instantiated once, every input is a ``PULSE`` source, and the load is one capacitor. A three-state cell's decks also hold a switched pull from the output to a rail and a switched source holding the output at half the supply. Each point of a run changes the sources, the load and the switches with ``alter`` and runs one transient, so the models load once per run. One run holds every table of one cell, corner and pass. It lives in ``build/runs/CORNER/CELL/RUN/`` with its deck, its log and the wall time of its ngspice process.
+``decks/arc.sp``, ``decks/confirm.sp`` and ``decks/pincap.sp`` are ngspice templates with ``@NAME@`` placeholders filled by ``string map``. Each deck includes ``build/models/tt.spice``, which ``define_cell`` cuts from section ``tt`` of the kit's combined model library. It holds the subcircuits of the device models that the cell records of the build use, with the ``.option`` lines of the section and the ``.param`` statements those subcircuits reach, directly or through other parameters, in the kit's order. Its first lines name the generator, the section and every file read. The whole section takes about 4.5 s to load and the include 0.1 s. A device that the section does not define, a file that the section includes and the kit lacks, and a card other than a model, subcircuit, parameter, option or include end the generation with an error naming them. A deck whose cell uses a device model that the include lacks fails with the device named. The cell is instantiated once, every input is a ``PULSE`` source, and the load is one capacitor. A three-state cell's decks also hold a switched pull from the output to a rail and a switched source holding the output at half the supply. Each point of a run changes the sources, the load and the switches with ``alter`` and runs one transient, so the models load once per run. One run holds every state and edge of one arc (related pin, output and timing type) for one corner and pass. It lives in ``build/runs/CORNER/CELL/PASS/PIN-OUTPUT-TYPE/`` with its deck, its log and the wall time of its ngspice process, and pin capacitance has runs of its own beside them.
 
-The runner keeps at most ``-jobs N`` ngspice processes going, each on one thread. A cell's confirmation and characterisation are coroutines that hand their runs to the pool and wait for them, so several cells given to one ``discover_arcs`` or ``char_cell`` share the pool. A failed ``.measure`` voids the arc, and the error names the arc and the deck. No measurement file is then written for that cell.
+The runner keeps at most ``-jobs N`` ngspice processes going, each on one thread. A cell's confirmation and characterisation are coroutines that hand their runs to the pool and wait for them, so several cells given to one ``discover_arcs`` or ``char_cell`` share the pool. A pass hands all of its arc runs over at once, so the arcs of one large cell run side by side instead of one after the other. A failed ``.measure`` voids the arc, and the error names the arc and the deck. No measurement file is then written for that cell.
 
 ECSM waveforms
 --------------
@@ -105,7 +109,7 @@ A waveform is never merged from several runs. A unate arc with several states is
 Held-out bench and exclusions
 -----------------------------
 
-``checks/heldout.tcl`` runs after ``char_cell`` on the measured tables. Its points sit at one third, in log space, of the first, middle and last interval of each axis of the kit's grid, nine for each table, and refinement never uses them. One run for each cell simulates every table at these points. Each ECSM crossing, and the 20% to 80% time that the crossings imply, is interpolated bilinearly from the tables and compared with the run. A disable arc has no waveform, so its delay is compared instead. The worst error must be within 5% or 2 ps, whichever is larger.
+``checks/heldout.tcl`` runs after ``char_cell`` on the measured tables. Its points sit at one third, in log space, of the first, middle and last interval of each axis of the kit's grid, nine for each table, and refinement never uses them. One run for each arc simulates its tables at these points. Each ECSM crossing, and the 20% to 80% time that the crossings imply, is interpolated bilinearly from the tables and compared with the run. A disable arc has no waveform, so its delay is compared instead. The worst error must be within 5% or 2 ps, whichever is larger.
 
 An arc with a table past that bound goes to ``build/checks/CORNER/excluded.tcl`` with its error, and a cell whose every arc is there is left out whole. ``write_liberty`` fails when the list is missing and leaves out what it names. Each left-out cell needs its row ``aged-sense:liberty:CELL/CORNER/present`` in ``signoff/pending``, and each left-out arc its row ``miss:heldout:CELL/CORNER/PIN-OUTPUT/TYPE``. ``exclusions-listed`` in ``tests/heldout.test`` fails otherwise.
 
@@ -133,7 +137,7 @@ option                  meaning                                                 
 
 SP of a PMOS is the probability that its gate is 0, summed exactly over all input vectors, each weighted by the product of its input probabilities, with internal gate nets from the switch-level evaluation. Time is stepped with Eq. (4) of Section 4 in floating-point seconds, and the last timestamp must equal the lifetime within 1e-9 of it. The shift carries over from one interval to the next through the equivalent stress time, which gives the closed form under constant stress. A device whose SP falls to 0 keeps its shift, since recovery is not modelled. A bad value (a probability outside 0 to 1, n not positive, N below 1, a stamp past N, an input without a probability) ends with an error before anything is written.
 
-For each stamp ``set_stress`` writes ``build/stress/LABEL.tcl`` with the SP and shift of every PMOS, and ``build/netlist/tt_nbti_LABEL/CELL.spice``, in which every PMOS gate is fed through its own DC source of its shift. NMOS devices are untouched. ``checks/vth.tcl`` copies every device of the aged netlists, with its gate source, and of the fresh ones into ``decks/vth.sp``, sweeps the gate at a drain bias of 0.05 V and reads the threshold where the drain current reaches 100 nA times W/L. The aged minus fresh threshold of every PMOS must equal its requested shift within 1 mV or 2%, whichever is larger, and every NMOS must move by less than 1 mV. ``hand-shifts`` in ``tests/vth.test`` compares the measured shifts with hand-calculated ones at 125 C and 85 C with an input probability of 0.1, so that a wrong temperature factor or SP cannot hide behind the value the model asked for.
+For each stamp ``set_stress`` writes ``build/stress/LABEL.tcl`` with the SP and shift of every PMOS, and ``build/netlist/tt_nbti_LABEL/CELL.spice``, in which every PMOS gate is fed through its own DC source of its shift. Fingers are merged there only where their shifts agree as well. NMOS devices are untouched. ``checks/vth.tcl`` copies every device of the aged netlists, with its gate source and its ``m``, and of the fresh ones into ``decks/vth.sp``, sweeps the gate at a drain bias of 0.05 V and reads the threshold where the drain current reaches 100 nA times W/L for each finger. The aged minus fresh threshold of every PMOS must equal its requested shift within 1 mV or 2%, whichever is larger, and every NMOS must move by less than 1 mV. ``hand-shifts`` in ``tests/vth.test`` compares the measured shifts with hand-calculated ones at 125 C and 85 C with an input probability of 0.1, so that a wrong temperature factor or SP cannot hide behind the value the model asked for.
 
 An aged corner reuses the fresh axes, runs no probes, and has its own held-out bench and exclusion list. CI characterises and signs off the 10-year corner. ``make`` also writes the 1-year corner, and ``make signoff-1y`` runs signoff on it (``-D stamp=1y``), which must pass before that library is released.
 
@@ -151,6 +155,8 @@ bench                             what it does
 ``checks/mapping.tcl``            Yosys maps ``tests/cases/mapping.v`` with a library (``abc -liberty``),
                                   every cell must be the library's, and OpenSTA must report a worst path
 ``checks/opensta_read.tcl``       OpenSTA reads a library, and every warning but 1210 on a disable group fails
+``checks/pending.tcl``            refuses a row of ``signoff/pending`` that would put an accuracy check on the
+                                  list (below)
 ``scripts/histograms.py``         kit error histograms and medians of each arc class from signoff's
                                   ``models/reference.tt.csv``, into ``build/checks/tt/histograms/``
 ================================  ==========================================================================
@@ -173,6 +179,8 @@ of high
 the shift applied to every      ``tcl/stress.tcl``                        ``make vth``, after ``flows/aged.tcl netlists``
 NMOS as well
 ==============================  ========================================  ==============================================
+
+The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by ``tests/pending.test``, refuses a row under signoff's own name whose check covers ``reference`` or ``arcs`` (``*`` included), whatever its reason, a ``miss:`` row that lists a case of the held-out, playback or path benches or of their test files, and an ``unbuilt:checks:NAME`` row whose bench ``checks/NAME.tcl`` exists. A ``miss:heldout:`` or ``miss:playback:`` row passes only when an exclusion list of a corner it names leaves that arc out, and rows that leave a cell out (``.../present``) pass. The bare ``miss:*`` row names the category and covers no case, since the suite runner reads only rows ``miss:FILE.test:TEST``. A line that cannot be read as a key and a reason is refused too.
 
 signoff also checks that the committed sample ``lib/aged_sense_tt_ebufn_2.lib`` equals the one that the flow writes (``[[rebuilt]]``).
 

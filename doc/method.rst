@@ -3,19 +3,24 @@ Method
 
 This page says how each number in a library is measured. The figures it quotes come from the runs named beside them.
 
+Netlists and models
+-------------------
+
+The decks simulate the corner netlists, in which parallel fingers are one instance with ``m=N``, and load the models from the include that ``define_cell`` cuts from the kit's section ``tt``. Neither changes what is measured. ``tests/equivalence.test`` runs the o211ai_4 C1 tables of one side state and the ebufn_2 enable and disable tables over the kit's grid twice, once with the kit's fingers from ``cells/`` and the whole ``.lib`` section and once as the flow runs them, and every delay, transition, ECSM crossing and holding-current fall time must agree within the convergence bound of 0.2 ps or 0.5%. It does the same for every pin capacitance of both cells within 0.5%, and for the threshold shift of every finger at 10 years, which must equal that of its merged device within the sweep's bound of 1 mV or 2%.
+
 Stimulus and thresholds
 -----------------------
 
 Every input is a straight ramp. Its 20% to 80% time, divided by ``slew_derate_from_library``, is the index slew, so the full ramp lasts slew / 0.6 with the kit's thresholds. This is the kit's ``ramp`` driver waveform and the one that signoff uses. The ramp starts 10 ps into the transient, so the operating point is taken with the inputs at their starting rails. Inputs outside the arc sit at the rails of the side state.
 
-Delay runs from the input's 50% crossing to the output's 50% crossing, and transition is the output's 20% to 80% time multiplied by ``slew_derate_from_library``. All thresholds and the supply come from the kit's tt Liberty header, not from the code. The load is one capacitor on the output. A transient stops once the input ramp has ended and the output is within 5% of its final rail, and at the latest 20 ns after the ramp ends. Both conditions are needed because at a slow ramp and a light load the output can settle before the input crosses its threshold. A measure that finds no crossing voids the arc.
+Delay runs from the input's 50% crossing to the output's 50% crossing, and transition is the output's 20% to 80% time multiplied by ``slew_derate_from_library``. All thresholds and the supply come from the kit's tt Liberty header, not from the code. The load is one capacitor on the output. A transient stops once the input ramp has ended and the output is within 5% of its final rail, and at the latest 20 ns after the ramp ends. Both conditions are needed because at a slow ramp and a light load the output can settle before the input crosses its threshold. A measure that finds no crossing voids the arc. So does a transient that reaches its end time, because its output has not settled and its last crossings may not be the last. Each point prints the time its transient stopped, and the reader compares it with the end time. ``end-after-settling`` in ``tests/transient.test`` runs an a21oi_1 point at the fastest slew and the heaviest load, where the output settles well after the ramp, with its end time set 2 ps after and 2 ps before the moment the design's run settled. The first gives the same delay and the second is void.
 
 Three-state arcs
 ----------------
 
 An enable arc starts with the output held at the opposite rail by a switch of 1 Ohm, which opens when the enable input crosses its threshold. The delay and transition are then measured as above.
 
-A disable arc cannot be measured by a pull to the opposite rail, because the ebufn_2 pull-up is weak. The output is instead held at half the supply by an ideal source behind a 1 Ohm switch. The disable delay runs from the enable input's threshold crossing to the moment the current through that source falls to 10% of its value at the start of the ramp. This measures the driver turning off, so it does not depend on the load, and disable arcs carry delay tables only. At a slow ramp the current can fall to 10% before the input reaches its threshold, so the delay can be negative. The transient runs to 0.5 ns after the ramp ends.
+A disable arc cannot be measured by a pull to the opposite rail, because the ebufn_2 pull-up is weak. The output is instead held at half the supply by an ideal source behind a 1 Ohm switch. The disable delay runs from the enable input's threshold crossing to the moment the current through that source falls to 10% of its value at the start of the ramp. This measures the driver turning off, so it does not depend on the load, and disable arcs carry delay tables only. At a slow ramp the current can fall to 10% before the input reaches its threshold, so the delay can be negative. The transient runs to 0.5 ns after the ramp ends. That window is bounded from below by the latest fall of the holding current after the ramp's end, which is largest at the fastest slew, where the ramp ends before the driver has turned off. A window that ends before the current has fallen to 10% leaves the delay unmeasured and voids the arc, and ``disable-window`` in ``tests/transient.test`` shows this 2 ps short of that moment on ebufn_2 at 10 ps slew, where a window 2 ps past it gives the delay. A longer window only costs transient time and moves no figure, so no test pins its upper end.
 
 Time step
 ---------
@@ -54,7 +59,7 @@ step share    reltol    worst move (ps)    share of its allowance    where
 
 The disable arc is the hardest case, because its holding current falls during a slow ramp. These runs compared delay and transition only, before the ECSM crossings joined the test. The moves with the crossings are those of the CI run in Results, section Convergence.
 
-We chose a step share of 0.02 with ``reltol`` 1e-3. The moves of the chosen values in CI are listed in Results, section Convergence.
+We chose a step share of 0.02 with ``reltol`` 1e-3. The moves of the chosen values in CI are listed in Results, section Convergence. The reference run of the test takes half of each value. A smaller reference share would make the test stricter and no weaker, so nothing pins the factor of a half.
 
 Grid and refinement
 -------------------

@@ -51,6 +51,9 @@ if {$stamp eq "netlists"} {
 }
 
 set corner tt_nbti_$stamp
+set started [clock milliseconds]
 char_cell $cells -corner $corner -jobs $jobs
 aged_sense::heldout::run $cells $corner $jobs
 write_liberty -corner $corner -out build/lib/$corner/aged_sense_$corner.lib
+aged_sense::write_dict [aged_sense::build_path checks $corner flow.tcl] "wall time of flows/aged.tcl $stamp, written by the flow" \
+    [dict create seconds [expr {([clock milliseconds] - $started) / 1000.0}] jobs $jobs]

@@ -8,6 +8,7 @@ package require aged_sense
 cd $root
 
 set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : [aged_sense::default_jobs]}]
+set started [clock milliseconds]
 source [file join $root flows cells.tcl]
 
 foreach cell $cells {
@@ -20,4 +21,6 @@ char_cell $cells -corner tt -jobs $jobs
 source [file join $root checks heldout.tcl]
 aged_sense::heldout::run $cells tt $jobs
 write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib
+aged_sense::write_dict [aged_sense::build_path checks tt flow.tcl] "wall time of flows/fresh.tcl, written by the flow" \
+    [dict create seconds [expr {([clock milliseconds] - $started) / 1000.0}] jobs $jobs]
 write_liberty -corner tt -out build/lib/sample/aged_sense_tt_ebufn_2.lib -cells sky130_fd_sc_hd__ebufn_2

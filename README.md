@@ -47,10 +47,10 @@ The held-out bench writes the exclusion list that `write_liberty` needs.
 
 | command | reads | writes |
 | --- | --- | --- |
-| `define_cell NAME -netlist FILE ?-mirror?` | the cell subcircuit, and with `-mirror` the kit netlist of the same cell | `build/cells/NAME.tcl`, `build/cells/NAME.mirror`, `build/netlist/tt/NAME.spice` |
+| `define_cell NAME -netlist FILE ?-mirror?` | the cell subcircuit, the kit's model library, and with `-mirror` the kit netlist of the same cell | `build/cells/NAME.tcl`, `build/cells/NAME.mirror`, `build/netlist/tt/NAME.spice` with parallel fingers merged, `build/models/tt.spice` with the device models of the defined cells |
 | `discover_arcs NAMES ?-jobs N?` | cell records, the kit's tt Liberty | `build/arcs/NAME.tcl`, `build/arcs/NAME.kitdiff`, a confirmation run under `build/runs/tt/NAME/confirm/` |
 | `set_stress NAMES -prefactor A_REF ?options?` | cell records, assumed stress inputs | `build/stress/LABEL.tcl`, `build/netlist/tt_nbti_LABEL/NAME.spice` |
 | `char_cell NAMES -corner CORNER ?-jobs N?` | arcs, the corner's netlist, the kit's index points (an aged corner: the fresh axes) | `build/meas/CORNER/NAME.tcl`, run folders under `build/runs/CORNER/NAME/` |
 | `write_liberty -corner CORNER -out FILE ?-cells NAMES?` | measurements, the exclusion list of the held-out bench, the kit header and LEF | the library |
 
-`discover_arcs` and `char_cell` take several cells at once so that their runs share the pool. The documents Design, Method, Results and Design review in `doc/` give the design, the measurement method, the measured figures and the review findings with the tests that cover them.
+`discover_arcs` and `char_cell` take several cells at once so that their runs share the pool. Each pass of `char_cell` runs one ngspice process per arc. The documents Design, Method, Results and Design review in `doc/` give the design, the measurement method, the measured figures and the review findings with the tests that cover them.
