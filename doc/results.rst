@@ -1,7 +1,9 @@
 Results
 =======
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit d951964, with ``JOBS=2`` on an 8-core machine that also ran some of our tests at the time. The threshold sweep figures come from ``tclsh checks/vth.tcl tt_nbti_10y`` run on that clone afterwards. Where a figure comes from another run, that run is named beside it. Commits after d951964 change the code only as their messages say, and none of those changes touches a deck, a measurement or a bound.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit d951964, with ``JOBS=2`` on an 8-core machine that also ran some of our tests at the time. The threshold sweep figures come from ``tclsh checks/vth.tcl tt_nbti_10y`` run on that clone afterwards. The sections Netlists and models and Budget come from a later run of ``.ci/run`` on a clean clone of commit 4f6cd50, with ``JOBS=2`` on an 8-core machine with nothing else running, which merges fingers, reads the generated model include and runs one process per arc. Where a figure comes from another run, that run is named beside it.
+
+Commits after d951964 change the code only as their messages say. Those up to 77be762 touch no deck, measurement or bound. The change of 4f6cd50 changes how each run is simulated, and the section Netlists and models shows that its tables equal those of 77be762, so the other sections stand for it too.
 
 Sign-off
 --------
@@ -168,26 +170,53 @@ Pin capacitance
 
 The inv_8 A capacitance is 16.44 fF rising and 16.45 fF falling, 0.9% above gate area times the oxide capacitance of each model bin, 16.29 fF (8 x 0.65 x 0.15 um² at 4.148 nm and 8 x 1.0 x 0.15 um² at 4.23 nm). ``pincap-hand`` in ``tests/flow.test`` allows 10%. The ebufn_2 Z capacitance with TE_B high is 3.17 fF rising and 2.95 fF falling, from the run at commit 429cca8.
 
+Netlists and models
+-------------------
+
+``tclsh flows/fresh.tcl 3`` ran on a clone of 77be762, which simulates the kit's fingers with the whole ``.lib`` section in one process per cell and pass. Its ``build/meas/tt`` was compared value by value with that of the 4f6cd50 run. Both have the same axes for every cell, and all 55,824 delays, transitions, ECSM crossings and holding-current fall times agree to 0.1 fs or closer (o211ai_4 A2 falling, A1=0 and B1=C1=1, ecsm80 0.1090189 ns against 0.1090188 ns). Every pin capacitance is equal, and the held-out bench left out the same arcs. The libraries differ only in the last written digit of five values.
+
+In the suite of the 4f6cd50 run, ``tests/equivalence.test`` ran each way over the kit's grid.
+
+======================================  =======  ============================================================
+what                                    figures  largest difference
+======================================  =======  ============================================================
+o211ai_4 C1, A1=0, A2=B1=1, both edges  1078     none
+ebufn_2 enable and disable, all states  1274     0.01 fs, 0.00003 of the convergence bound
+pin capacitance, both cells             14       none in the six digits of the 76 charges
+threshold shift at 10 years, 44 fingers 44       0.0001 mV
+======================================  =======  ============================================================
+
 Budget
 ------
 
-``tclsh flows/budget.tcl CORNER`` read the measurement files of the run. It times the model load with one run of the arc deck that holds only an operating point, and takes that load from each run's wall time. Confirmation, held-out and sweep runs are not counted here.
+``tclsh flows/budget.tcl CORNER`` read every run folder of the 4f6cd50 run. It times the model load with one run of the arc deck that holds only an operating point, 0.07 s with the generated include, and counts the points of each deck. Confirmation, table, probe, pin capacitance and held-out runs are all counted.
 
-============  ==========================  ====  ==========  ===========  ===========
-corner        cell                        runs  transients  seconds      s/transient
-============  ==========================  ====  ==========  ===========  ===========
-tt            ``inv_8``                   5     382         56.0         0.072
-tt            ``a21oi_1``                 5     1924        83.6         0.029
-tt            ``mux2i_1``                 5     2304        145.9        0.051
-tt            ``xnor2_1``                 5     1528        128.9        0.066
-tt            ``ebufn_2``                 6     702         98.4         0.092
-tt            ``o211ai_4``                5     3104        432.5        0.130
-tt_nbti_10y   ``inv_8``                   2     202         30.5         0.096
-tt_nbti_10y   ``a21oi_1``                 2     1024        47.1         0.035
-tt_nbti_10y   ``mux2i_1``                 2     1224        73.0         0.051
-tt_nbti_10y   ``xnor2_1``                 2     808         61.3         0.062
-tt_nbti_10y   ``ebufn_2``                 3     390         49.4         0.084
-tt_nbti_10y   ``o211ai_4``                2     1664        205.1        0.117
-============  ==========================  ====  ==========  ===========  ===========
+============  ==========================  ====  ==========  ===========  ===========  ==========
+corner        cell                        runs  transients  seconds      s/transient  load share
+============  ==========================  ====  ==========  ===========  ===========  ==========
+tt            ``inv_8``                   7     402         7.2          0.017        7.0%
+tt            ``a21oi_1``                 17    2024        56.6         0.027        2.2%
+tt            ``mux2i_1``                 17    2424        106.4        0.043        1.2%
+tt            ``xnor2_1``                 12    1608        79.0         0.049        1.1%
+tt            ``ebufn_2``                 16    762         41.0         0.052        2.8%
+tt            ``o211ai_4``                22    3264        136.0        0.041        1.2%
+tt_nbti_10y   ``inv_8``                   3     220         2.9          0.012        6.5%
+tt_nbti_10y   ``a21oi_1``                 7     1114        25.2         0.022        1.7%
+tt_nbti_10y   ``mux2i_1``                 7     1332        56.3         0.042        0.8%
+tt_nbti_10y   ``xnor2_1``                 5     880         46.7         0.053        0.7%
+tt_nbti_10y   ``ebufn_2``                 8     444         19.3         0.042        2.6%
+tt_nbti_10y   ``o211ai_4``                9     1808        65.8         0.036        0.8%
+============  ==========================  ====  ==========  ===========  ===========  ==========
 
-The fresh corner needed 9944 transients in 945 s of ngspice, and the aged corner 5312 in 466 s, because it reuses the axes and runs no probes. ``.ci/run`` took 1424 s in all, about 24 minutes on two jobs, so the fixed sample of the design, which applies past 40 minutes, is not used.
+Each flow records its own wall time in ``build/checks/CORNER/flow.tcl``. The budget compares it with the summed ngspice time of the corner.
+
+==============  ==========  ===========  ====  ====================================
+corner          ngspice     flow wall    jobs  wall times jobs over ngspice time
+==============  ==========  ===========  ====  ====================================
+tt              426.1 s     219 s        2     1.03
+tt_nbti_10y     216.1 s     112 s        2     1.04
+==============  ==========  ===========  ====  ====================================
+
+The model load is 1.5% of the ngspice time at ``tt`` and 1.1% at 10 years. The fresh wall time counts ``define_cell``, ``discover_arcs``, ``char_cell``, the held-out bench and the writer, and the aged one ``char_cell``, the held-out bench and the writer. ``.ci/run`` took 539 s in all, 9.0 minutes on two jobs.
+
+The review CI of 77be762 measured 1112 s of ngspice at ``tt`` and 497 s at 10 years, with about 4.5 s of model load in each of its 62 processes, and one job idle for about 180 s of the fresh flow while o211ai_4 ran its passes in turn. The same work now takes 38% and 43% of that ngspice time, in 91 and 39 processes that each load the models in a tenth of a second. Merged fingers cut the o211ai_4 from 32 instances to 12 and the inv_8 from 16 to 2, and the arcs of one cell now share the two jobs. The fixed sample of the design, which applies past 40 minutes, is not used.

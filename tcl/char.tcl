@@ -150,7 +150,8 @@ proc ::aged_sense::char::read_arc_run {run record} {
                 dict set point current_fall [expr {abs($fall) * 1e9}]
             } else {
                 set end [::aged_sense::measure::value $values s_$id $folder "end of the transient of $what"]
-                if {$end >= [::aged_sense::measure::end_time $point] * (1 - 1e-6)} {
+                # The deck writes the end time to six digits, and ngspice prints the stop time to seven
+                if {$end >= [::aged_sense::deck::number [::aged_sense::measure::end_time $point]] * (1 - 1e-6)} {
                     error "the transient reached its end time of [format %.4g [expr {$end * 1e9}]] ns before the output settled in [file join $folder deck.sp]"
                 }
                 set transition [::aged_sense::measure::value $values t_$id $folder "transition of $what"]

@@ -135,7 +135,7 @@ test missing-crossing-voids-arc {a missing ECSM crossing voids the arc} -body {
 
 test end-time-reached {a transient that ran to its end time is void, though every measure was found} -body {
     set point [point k fall 0.1 0.001 0 0]
-    set end [format %.6e [aged_sense::measure::end_time $point]]
+    set end [format %.6e [aged_sense::deck::number [aged_sense::measure::end_time $point]]]
     set run [fake_run char-end [string map [list "s_p1 = 1.000000e-09" "s_p1 = $end"] [point_log p1 1.5e-11 4.0e-11]] [list p1 $point]]
     failure {aged_sense::char::read_arc_run $run $record}
 } -match glob -result "arc hand A B=0 fall is void: the transient reached its end time of 20.18 ns before the output settled in *char-end/deck.sp"
