@@ -8,8 +8,9 @@ if {![namespace exists ::aged_sense]} {
 namespace eval ::aged_sense::pending {
     variable configuration aged-sense
     variable guarded {reference arcs}
-    variable benches {heldout playback paths}
-    variable excludable {heldout playback}
+    variable benches {heldout playback paths grid}
+    variable excludable {heldout playback grid}
+    variable titles {heldout "held-out bench" playback "playback bench" paths "path bench" grid "cell judge of the grid"}
 }
 
 # Rows of the pending text, each a dict with its line number and either the parts of its
@@ -74,6 +75,7 @@ proc ::aged_sense::pending::refusals {row exclusions checksFolder} {
     variable guarded
     variable benches
     variable excludable
+    variable titles
     set name [dict get $row name]
     set check [dict get $row check]
     set item [dict get $row item]
@@ -93,16 +95,17 @@ proc ::aged_sense::pending::refusals {row exclusions checksFolder} {
     # no test case, since tests/all.tcl reads only rows miss:FILE.test:TEST.
     if {[string match $name miss] && !($check eq "*" && $item eq "")} {
         foreach bench $benches {
+            set title [dict get $titles $bench]
             if {[string match $check $bench.test]} {
-                lappend refusals "lists a case of tests/$bench.test, the $bench bench's own test file, as a miss"
+                lappend refusals "lists a case of tests/$bench.test, the own test file of the $title, as a miss"
             }
             if {![string match $check $bench]} {
                 continue
             }
             if {$bench ni $excludable} {
-                lappend refusals "lists a result of the $bench bench as a miss"
+                lappend refusals "lists a result of the $title as a miss"
             } elseif {![left_out $item $exclusions]} {
-                lappend refusals "lists a miss of the $bench bench on an arc that no exclusion list leaves out"
+                lappend refusals "lists a miss of the $title on an arc that no exclusion list leaves out"
             }
         }
     }

@@ -3,7 +3,7 @@ Design
 
 aged-sense turns a cell's transistor netlist into Liberty timing models. Five commands make up a flow, and each is a thin layer over one part of the ``aged_sense`` package in ``tcl/``. Every step writes its result under ``build/`` as a plain Tcl dict, so a later step can be rerun alone and a planted fault can be built without simulating again.
 
-This release builds the fresh ``tt`` corner of the six cells below and NBTI-aged corners after 1 and 10 years, with NLDM tables and ECSM voltage waveforms. It checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
+This release builds the fresh ``tt`` corner of the six cells below and NBTI-aged corners after 1 and 10 years, with NLDM tables and ECSM voltage waveforms on axes that each arc refines for itself. It judges every final grid cell by cell, checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
 
 Flow
 ----
@@ -24,7 +24,7 @@ step          command             reads                                        w
                                   kit LEF
 ============  ==================  ===========================================  =============================================
 
-``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_nbti_STAMP``, on the fresh axes. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone.
+``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_nbti_STAMP``, starting from the fresh axes of each arc. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone.
 
 Package
 -------
@@ -38,7 +38,8 @@ file               contents
 ``switch.tcl``     channel-connected partition, switch-level evaluation, function, arcs
 ``deck.tcl``       simulator settings, template filling and the run pool
 ``measure.tcl``    ``.measure`` lines of each point and the reader of run logs
-``char.tcl``       table runs, refinement probes, pin capacitance, confirmation, convergence
+``grid.tcl``       axes per arc, refinement probes, the points they add and the cell judge
+``char.tcl``       table runs of each arc, pin capacitance, confirmation, convergence
 ``stress.tcl``     signal probabilities, Eq. (4) time steps, shifts and aged netlists
 ``table.tcl``      the one bilinear lookup
 ``liberty.tcl``    the writer
@@ -83,7 +84,7 @@ non-unate                               one ``timing`` group per state, with ``w
 output goes from Z to driven            ``three_state_enable``, cell_rise where the data makes the output 1,
                                         cell_fall where it makes it 0
 output goes from driven to Z            ``three_state_disable``, cell_rise for 0 to Z and cell_fall for 1 to Z,
-                                        delay tables only
+                                        with transition tables of the driver's turn-off
 ======================================  ==========================================================================
 
 A state's sense is positive_unate when a rising input gives a rising output, and negative_unate otherwise. An arc whose states all share one sense has that sense, and non_unate otherwise. A three-state arc takes its sense from the enable edge alone (for ebufn_2, TE_B falling enables Z, so enable is negative_unate and disable positive_unate, as in the kit), while the data value picks the table. The stimulus of each table is the sensitising vector and input edge, and measurements are keyed by pin, output, state, output edge and arc type, never by sense. A wrong sense label therefore changes only what the writer says.
@@ -99,6 +100,25 @@ Runs
 
 The runner keeps at most ``-jobs N`` ngspice processes going, each on one thread. A cell's confirmation and characterisation are coroutines that hand their runs to the pool and wait for them, so several cells given to one ``discover_arcs`` or ``char_cell`` share the pool. A pass hands all of its arc runs over at once, so the arcs of one large cell run side by side instead of one after the other. A failed ``.measure`` voids the arc, and the error names the arc and the deck. No measurement file is then written for that cell.
 
+Grid
+----
+
+Axes belong to an arc, that is its related pin, output and timing type, and its states and edges share them. Each arc refines its own axes, so a point that one arc needs is not simulated for the others, and ``char_cell`` runs the arcs of every cell it is given side by side in the pool, with the pin capacitance as one more part of each cell. ``grid.tcl`` holds the rule below and ``build/meas/CORNER/CELL.tcl`` holds the final axes of each arc, its refinement passes and its cell judge.
+
+An arc starts from the kit's grid of its cell. After a pass, every table of the arc, the disable tables included, is probed at the arithmetic midpoint of each interval of each axis along the first, middle and last line of the other axis. The arithmetic midpoint is where the error of linear interpolation peaks. A probe misses when its delay, its transition or any ECSM crossing is off the bilinear value of the table by more than the refinement bound, 2.5% or 1 ps, whichever is larger. Each interval with a miss adds its midpoint, rounded to four significant digits, and every table of the arc is run at the new points. When a pass wants more points than an axis has room for, the intervals whose worst miss is largest against its allowance come first.
+
+==================================  =====================================================
+limit                               value
+==================================  =====================================================
+refinement passes                   4
+points on an axis, fresh corner     16, a hard cap
+points on an axis, aged corner      the arc's fresh count plus 4, and 20 at most
+==================================  =====================================================
+
+Refinement stops when every probe of a pass lies within the refinement bound, or at a count (four passes, or every missing interval on a full axis). The final grid is then judged cell by cell. For each table, figure and grid cell, the worst miss of the slew-line probes bordering the cell (on its lighter and heavier load line) plus the worst miss of the load-line probes bordering it, each as a share of the full bound of 5% or 2 ps, must stay within 1. A line error seen on one axis adds to one seen on the other at the centre of a grid cell, which is why they are summed. Where refinement stopped within its bound, the last probes serve the judge, and a grid cell without a bordering probe on an axis takes the worst probe of its interval on that axis. Where it stopped at a count, the final grid's midpoints are probed once more along every line of the other axis, so every grid cell has its bordering probes. An arc whose judge passes 1 is left out of the library like a held-out miss.
+
+The cell's ``lu_table_template`` holds the kit's grid, and each table carries the ``index_1`` and ``index_2`` of its arc.
+
 ECSM waveforms
 --------------
 
@@ -109,9 +129,9 @@ A waveform is never merged from several runs. A unate arc with several states is
 Held-out bench and exclusions
 -----------------------------
 
-``checks/heldout.tcl`` runs after ``char_cell`` on the measured tables. Its points sit at one third, in log space, of the first, middle and last interval of each axis of the kit's grid, nine for each table, and refinement never uses them. One run for each arc simulates its tables at these points. Each ECSM crossing, and the 20% to 80% time that the crossings imply, is interpolated bilinearly from the tables and compared with the run. A disable arc has no waveform, so its delay is compared instead. The worst error must be within 5% or 2 ps, whichever is larger.
+``checks/heldout.tcl`` runs after ``char_cell`` on the measured tables. Its points are fixed by the kit's grid and refinement never uses them. Nine of each table sit at one third, in log space, of the first, middle and last interval of each axis, and nine more at the arithmetic centre of the same intervals in both axes at once, where bilinear error peaks. One run for each arc simulates its tables at these points. Each ECSM crossing, and the 20% to 80% time that the crossings imply, is interpolated bilinearly from the tables and compared with the run. A disable arc has no waveform, so its delay and transition are compared instead. The worst error must be within 5% or 2 ps, whichever is larger, and the report keeps the worst of each table at the thirds and at the centres apart.
 
-An arc with a table past that bound goes to ``build/checks/CORNER/excluded.tcl`` with its error, and a cell whose every arc is there is left out whole. ``write_liberty`` fails when the list is missing and leaves out what it names. Each left-out cell needs its row ``aged-sense:liberty:CELL/CORNER/present`` in ``signoff/pending``, and each left-out arc its row ``miss:heldout:CELL/CORNER/PIN-OUTPUT/TYPE``. ``exclusions-listed`` in ``tests/heldout.test`` fails otherwise.
+An arc with a table past that bound, or whose final grid misses the cell judge, goes to ``build/checks/CORNER/excluded.tcl`` with its error and its source, and a cell whose every arc is there is left out whole. ``write_liberty`` fails when the list is missing and leaves out what it names. Each left-out cell needs its row ``aged-sense:liberty:CELL/CORNER/present`` in ``signoff/pending``, and each left-out arc its row ``miss:heldout:CELL/CORNER/PIN-OUTPUT/TYPE`` or ``miss:grid:CELL/CORNER/PIN-OUTPUT/TYPE``. One pending list serves every stamp of the aged corner, so a row that must hold at each of them names the corner ``tt_nbti_*``. ``exclusions-listed`` in ``tests/heldout.test`` fails when an exclusion has no row.
 
 After the library is written, ``checks/ecsm_readback.tcl`` reads the ``ecsm_waveform`` groups back from the file, interpolates them at the held-out points and repeats the comparison with the stored direct runs, so a writer that swaps edges or indices fails CI.
 
@@ -139,7 +159,7 @@ SP of a PMOS is the probability that its gate is 0, summed exactly over all inpu
 
 For each stamp ``set_stress`` writes ``build/stress/LABEL.tcl`` with the SP and shift of every PMOS, and ``build/netlist/tt_nbti_LABEL/CELL.spice``, in which every PMOS gate is fed through its own DC source of its shift. Fingers are merged there only where their shifts agree as well. NMOS devices are untouched. ``checks/vth.tcl`` copies every device of the aged netlists, with its gate source and its ``m``, and of the fresh ones into ``decks/vth.sp``, sweeps the gate at a drain bias of 0.05 V and reads the threshold where the drain current reaches 100 nA times W/L for each finger. The aged minus fresh threshold of every PMOS must equal its requested shift within 1 mV or 2%, whichever is larger, and every NMOS must move by less than 1 mV. ``hand-shifts`` in ``tests/vth.test`` compares the measured shifts with hand-calculated ones at 125 C and 85 C with an input probability of 0.1, so that a wrong temperature factor or SP cannot hide behind the value the model asked for.
 
-An aged corner reuses the fresh axes, runs no probes, and has its own held-out bench and exclusion list. CI characterises and signs off the 10-year corner. ``make`` also writes the 1-year corner, and ``make signoff-1y`` runs signoff on it (``-D stamp=1y``), which must pass before that library is released.
+An aged corner starts from the fresh axes of each arc and refines them under the same rule (section Grid), and has its own held-out bench and exclusion list. CI characterises and signs off the 10-year corner. ``make`` also writes the 1-year corner, and ``make signoff-1y`` runs signoff on it (``-D stamp=1y``), which must pass before that library is released.
 
 Liberty
 -------
@@ -154,7 +174,6 @@ bench                             what it does
 ================================  ==========================================================================
 ``checks/mapping.tcl``            Yosys maps ``tests/cases/mapping.v`` with a library (``abc -liberty``),
                                   every cell must be the library's, and OpenSTA must report a worst path
-``checks/opensta_read.tcl``       OpenSTA reads a library, and every warning but 1210 on a disable group fails
 ``checks/pending.tcl``            refuses a row of ``signoff/pending`` that would put an accuracy check on the
                                   list (below)
 ``scripts/histograms.py``         kit error histograms and medians of each arc class from signoff's

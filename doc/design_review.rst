@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any code was written, and the second review of the plan added five cases later. This table names, for each finding, the case that failed, its severity, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
+The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), and the changed plan for the next releases was reviewed in a second round (findings 9 to 13). Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
 
 First review
 ------------
@@ -56,8 +56,8 @@ First review
      - Refinement also checks every ECSM crossing at half the bound.
      - ``probe-ecsm-crossing`` in ``tests/char.test``, and the held-out bench on inv_8, which still misses at its 10% crossing with both axes at 10 points and is left out (Results, section Held-out bench).
 
-Second review
--------------
+Cases read against the first release
+------------------------------------
 
 Each case was read against the plan and the code. Cases 1, 3 and the held-out half of 4 were built with ECSM, and cases 2 and 5 with ageing. The playback half of case 4 names a part that is not built yet, so its rule went into Design, section Parts not built yet, and the part keeps its pending row.
 
@@ -89,3 +89,45 @@ Each case was read against the plan and the code. Cases 1, 3 and the held-out ha
      - The 1-year library is written by ``make`` but no signoff run or timed path judges it.
      - A separate configuration and make target for the 1-year corner, whose SIGNOFF PASS gates its release.
      - Fixed. ``make`` writes the 1-year library, and ``make signoff-1y`` runs ``signoff run signoff/aged-sense.toml -D stamp=1y`` on it, whose SIGNOFF PASS gates its release. CI judges the fresh and 10-year corners only. Its timed paths come with the paths bench, row ``unbuilt:checks:paths``.
+
+Second round
+------------
+
+The second round reviewed the changed plan: axes per arc that grow to a hard cap, aged refinement, disable transitions, three added cells, playback on the receiver's own delay, paths on one mapped netlist, and PBTI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 9
+     - The changed refinement projects CI at 40 to 64 minutes on 2 jobs, and the old fallback sample cannot be mapped or chained.
+     - high
+     - A hard cap of 16 points per axis with the worst intervals first, and a fixed sample that keeps the mapping cells. Merged fingers, a generated model include and runs per arc cut the cost first.
+     - ``axis-cap`` in ``tests/grid.test`` stops an axis at 16 with the worst interval when a pass wants 18. The CI time in Results, section Budget, stays under 40 minutes, so the sample is not used. ``tests/equivalence.test`` shows that the three cost measures move no figure.
+   * - 10
+     - With PBTI, the sweep reads the expected shift from the aged netlist's own gate source, so a wrong NMOS shift passes.
+     - high
+     - The expected shift comes from the stress file, signed by device kind.
+     - Not built yet: PBTI is the next release (row ``unbuilt:release:pbti``).
+   * - 11
+     - Final probes on three lines judged at the full bound pass a grid whose cell centres miss, because slew and load errors add there.
+     - high
+     - Probes at arithmetic midpoints, each grid cell judged by the sum of its bordering slew-line and load-line misses, and held-out points at interval centres too.
+     - ``judge-sum`` and ``judge-bordering`` in ``tests/grid.test`` (5.1% summed excludes and 4.9% keeps, with unequal line misses in both orders), ``positions-centre`` and ``flow-report`` in ``tests/heldout.test``, and the judge and centre shares of every arc in Results, section Grid.
+   * - 12
+     - An arc left out at one corner lets OpenSTA time a shorter worst path with no warning, and a cell left out at one corner stops the chain.
+     - medium
+     - One mapping with the cells that every judged corner writes whole, and a path bench that fails on an instance input without an arc.
+     - Not built yet: mapping with the added cells and the path bench come with the next issues (rows ``miss:mapping.test:flow-library`` and ``unbuilt:checks:paths``).
+   * - 13
+     - An aged corner starting from fresh axes that already hold 16 points cannot refine.
+     - medium
+     - Aged axes may hold 4 points per axis more than the fresh ones, 20 at most.
+     - ``aged-cap`` in ``tests/grid.test``, and the aged held-out bench on o211ai_4 C1 in Results, section Grid.
+
+The second round also found that a disable transition checked against an output decaying through a pull resistor compares a load-dependent decay with a load-independent current. ``disable-second-simulation`` in ``tests/threestate.test`` measures the same holding current a second way instead, as the voltage across a series resistor.

@@ -20,7 +20,9 @@ Three-state arcs
 
 An enable arc starts with the output held at the opposite rail by a switch of 1 Ohm, which opens when the enable input crosses its threshold. The delay and transition are then measured as above.
 
-A disable arc cannot be measured by a pull to the opposite rail, because the ebufn_2 pull-up is weak. The output is instead held at half the supply by an ideal source behind a 1 Ohm switch. The disable delay runs from the enable input's threshold crossing to the moment the current through that source falls to 10% of its value at the start of the ramp. This measures the driver turning off, so it does not depend on the load, and disable arcs carry delay tables only. At a slow ramp the current can fall to 10% before the input reaches its threshold, so the delay can be negative. The transient runs to 0.5 ns after the ramp ends. That window is bounded from below by the latest fall of the holding current after the ramp's end, which is largest at the fastest slew, where the ramp ends before the driver has turned off. A window that ends before the current has fallen to 10% leaves the delay unmeasured and voids the arc, and ``disable-window`` in ``tests/transient.test`` shows this 2 ps short of that moment on ebufn_2 at 10 ps slew, where a window 2 ps past it gives the delay. A longer window only costs transient time and moves no figure, so no test pins its upper end.
+A disable arc cannot be measured by a pull to the opposite rail, because the ebufn_2 pull-up is weak. The output is instead held at half the supply by an ideal source behind a 1 Ohm switch. The disable delay runs from the enable input's threshold crossing to the moment the current through that source falls to 10% of its value at the start of the ramp. The disable transition is the fall time of the same current between 80% and 20% of that value, the kit's slew thresholds, multiplied by ``slew_derate_from_library``, which is the time the driver takes to turn off. Both measure the driver, so they do not depend on the load. OpenSTA expects transition tables in every timing group, and gives Warning 1210 without them. At a slow ramp the current can fall to 10% before the input reaches its threshold, so the delay can be negative.
+
+The 10% and 20% levels are taken at their last crossing. In the ebufn_2 1 to Z arc the current levels off close to 10% for about 8 ps once the enable ramp has ended, so its 10% time, first or last, moves by about 4.6 ps between two slews 2 ps apart (about 33 ps, at the lightest load). No table can follow such a step, and the cell judge finds it (Results, section Grid). ``disable-second-simulation`` in ``tests/threestate.test`` measures one disable delay and transition of each edge a second way, on the kit's fingers with the whole model section, as the voltage across a 10 Ohm resistor in series with the holding source. At 53 ps slew and the lightest load, the two ways agreed within 0.11 ps in the suite run named in Results, while the 0 to Z and 1 to Z delays differ by 16 ps and their transitions by 18 ps, so a swapped edge or a factor of 2 fails. The transient runs to 0.5 ns after the ramp ends. That window is bounded from below by the latest fall of the holding current after the ramp's end, which is largest at the fastest slew, where the ramp ends before the driver has turned off. A window that ends before the current has fallen to 10% leaves the delay unmeasured and voids the arc, and ``disable-window`` in ``tests/transient.test`` shows this 2 ps short of that moment on ebufn_2 at 10 ps slew, where a window 2 ps past it gives the delay. A longer window only costs transient time and moves no figure, so no test pins its upper end.
 
 Time step
 ---------
@@ -64,9 +66,11 @@ We chose a step share of 0.02 with ``reltol`` 1e-3. The moves of the chosen valu
 Grid and refinement
 -------------------
 
-The starting grid is the kit's own index points of the cell, 7 slews from 0.01 ns to 1.5 ns and 7 loads up to the cell's ``max_capacitance``. After the first pass, refinement probes every table that has an output edge, that is every table but those of disable arcs. Each interval of each axis is simulated at its geometric midpoint along the first, middle and last line of the other axis. Where the bilinear value from the table misses the run in its delay, its transition or any ECSM crossing by more than 2.5% or 1 ps, whichever is larger, the midpoint is added to that axis, rounded to four significant digits. When more intervals miss than an axis has room for, the intervals with the largest miss relative to their allowance come first. At most two refinement passes run and an axis holds at most 10 points. Every table of the cell is then run at the new points.
+Each arc starts from the kit's own index points of the cell, 7 slews from 0.01 ns to 1.5 ns and 7 loads up to the cell's ``max_capacitance``, and refines its own axes by the rule of Design, section Grid. The probes of a pass sit at the arithmetic midpoint of each interval along the first, middle and last line of the other axis. On the widest load interval of inv_8, from 290 fF to 1035 fF, the geometric midpoint sees about 0.9 of the peak error of a smooth table and a point one third of the way in, in log space, about 0.65, because STA interpolates linearly in the index.
 
-The plan probed only the slowest table of each output edge. In a run of ``make`` with that rule on the sources of this release, the held-out bench left out arcs of four cells (inv_8 A, a21oi_1 B1, xnor2_1 A and B, mux2i_1 A0, A1 and S), because tables other than the slowest bend differently. With every table probed, only inv_8 A missed. Probing every table costs 36 transients a table and pass.
+A probe takes its step bound from the table like any lone point (section Time step). The judge of a grid stopped at a count probes every line of the other axis, which costs about 2 n^2 points a table on an n by n grid against 6 n for a pass, so it runs once and only for such arcs.
+
+The plan probed only the slowest table of each output edge. In a run of ``make`` with that rule, the held-out bench left out arcs of four cells, because tables other than the slowest bend differently. The first release then probed every table but the disable ones, on shared axes of at most 10 points and with the aged corner on the fresh axes, and left out inv_8 at both corners and o211ai_4 C1 at 10 years.
 
 ECSM crossings
 --------------
@@ -76,7 +80,7 @@ Each table point records the times from the input's 50% crossing to the output's
 Held-out points
 ---------------
 
-The held-out points of a cell sit at one third, in log space, of the first, middle and last interval of each axis of the kit's grid, so each table has nine. They are fixed by the kit's grid and never used by refinement. The held-out run takes its step bounds from the measured tables like a probe. At each point the ECSM crossings, and the 20% to 80% time they imply, are interpolated bilinearly from the tables and compared with the run, within 5% or 2 ps, whichever is larger. A disable arc has no waveform, and its delay is compared instead, since signoff does not simulate disable arcs.
+The held-out points of a cell sit at one third, in log space, of the first, middle and last interval of each axis of the kit's grid, and at the arithmetic centre of the same intervals in both axes at once, so each table has eighteen. They are fixed by the kit's grid and never used by refinement. The held-out run takes its step bounds from the measured tables like a probe. At each point the ECSM crossings, and the 20% to 80% time they imply, are interpolated bilinearly from the tables and compared with the run, within 5% or 2 ps, whichever is larger. A disable arc has no waveform, and its delay and transition are compared instead, since signoff does not simulate disable arcs.
 
 Pin capacitance
 ---------------

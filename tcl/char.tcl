@@ -2,10 +2,6 @@
 
 namespace eval ::aged_sense::char {
     variable limits {
-        passes 2
-        axis_points 10
-        probe_share 0.025
-        probe_floor 0.001
         convergence_share 0.005
         convergence_floor 0.0002
         confirm_share 0.01
@@ -154,11 +150,13 @@ proc ::aged_sense::char::read_arc_run {run record} {
                 if {$end >= [::aged_sense::deck::number [::aged_sense::measure::end_time $point]] * (1 - 1e-6)} {
                     error "the transient reached its end time of [format %.4g [expr {$end * 1e9}]] ns before the output settled in [file join $folder deck.sp]"
                 }
-                set transition [::aged_sense::measure::value $values t_$id $folder "transition of $what"]
-                if {$transition <= 0} {
-                    error "transition $transition is not positive in [file join $folder deck.sp]"
-                }
-                dict set point transition [expr {$transition * $derate * 1e9}]
+            }
+            set transition [::aged_sense::measure::value $values t_$id $folder "transition of $what"]
+            if {$transition <= 0} {
+                error "transition $transition is not positive in [file join $folder deck.sp]"
+            }
+            dict set point transition [expr {$transition * $derate * 1e9}]
+            if {[dict get $point type] ne "three_state_disable"} {
                 set crossings {}
                 for {set level 1} {$level <= [llength $::aged_sense::measure::ecsm_levels]} {incr level} {
                     lappend crossings [expr {[::aged_sense::measure::value $values e${level}_$id $folder "ECSM crossing $level of $what"] * 1e9}]
@@ -222,42 +220,6 @@ proc ::aged_sense::char::figure_table {measured key slews loads name} {
     return $rows
 }
 
-# The tables that refinement probes: every table with an output edge
-
-proc ::aged_sense::char::probed {specs} {
-    return [lmap spec $specs {
-        if {[dict get $spec type] eq "three_state_disable"} continue
-        set spec
-    }]
-}
-
-# Probe points: each interval's geometric midpoint along the first, middle and last line of the other axis
-
-proc ::aged_sense::char::probe_points {specs measured slews loads} {
-    set points {}
-    set lines1 [lsort -unique -real [list [lindex $loads 0] [lindex $loads [expr {[llength $loads] / 2}]] [lindex $loads end]]]
-    set lines2 [lsort -unique -real [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end]]]
-    foreach spec $specs {
-        set key [dict get $spec key]
-        set transitions [grid_table $measured $key $slews $loads transition]
-        for {set k 0} {$k < [llength $slews] - 1} {incr k} {
-            set slew [expr {sqrt([lindex $slews $k] * [lindex $slews [expr {$k + 1}]])}]
-            foreach load $lines1 {
-                lappend points [dict merge $spec [dict create slew $slew load $load axis slew interval $k \
-                    bound [lighter_bound $slews $loads $transitions $slew $load]]]
-            }
-        }
-        for {set k 0} {$k < [llength $loads] - 1} {incr k} {
-            set load [expr {sqrt([lindex $loads $k] * [lindex $loads [expr {$k + 1}]])}]
-            foreach slew $lines2 {
-                lappend points [dict merge $spec [dict create slew $slew load $load axis load interval $k \
-                    bound [lighter_bound $slews $loads $transitions $slew $load]]]
-            }
-        }
-    }
-    return $points
-}
-
 # A lone point takes its step bound from the table: the transition at the next lighter grid
 # load, or at the lightest load the transition at the next faster grid slew
 
@@ -283,55 +245,6 @@ proc ::aged_sense::char::below {axis value} {
         }
     }
     return $found
-}
-
-# Compare probes with the tables; returns the report and the midpoints to add to each axis
-
-proc ::aged_sense::char::judge_probes {results measured slews loads} {
-    set share [limit probe_share]
-    set floor [limit probe_floor]
-    set report {}
-    set worst [dict create slew {} load {}]
-    set grids [dict create]
-    foreach point $results {
-        set key [dict get $point key]
-        set excess 0.0
-        set entry [dict create key $key slew [dict get $point slew] load [dict get $point load] axis [dict get $point axis]]
-        dict for {field run} [figures $point] {
-            if {![dict exists $grids $key $field]} {
-                dict set grids $key $field [figure_table $measured $key $slews $loads $field]
-            }
-            set table [::aged_sense::table::lookup $slews $loads [dict get $grids $key $field] \
-                [dict get $point slew] [dict get $point load]]
-            set allowed [expr {max($share * abs($run), $floor)}]
-            set excess [expr {max($excess, abs($table - $run) / $allowed)}]
-            dict set entry ${field}_table $table
-            dict set entry ${field}_run $run
-        }
-        dict set entry excess $excess
-        lappend report $entry
-        if {$excess > 1.0} {
-            set axis [dict get $point axis]
-            set interval [dict get $point interval]
-            if {![dict exists $worst $axis $interval] || [dict get $worst $axis $interval] < $excess} {
-                dict set worst $axis $interval $excess
-            }
-        }
-    }
-    set additions [dict create]
-    foreach axis {slew load} values [list $slews $loads] {
-        set room [expr {[limit axis_points] - [llength $values]}]
-        set ranked [lsort -stride 2 -index 1 -real -decreasing [dict get $worst $axis]]
-        set added {}
-        foreach {interval excess} $ranked {
-            if {[llength $added] >= $room} {
-                break
-            }
-            lappend added [format %.4g [expr {sqrt([lindex $values $interval] * [lindex $values [expr {$interval + 1}]])}]]
-        }
-        dict set additions $axis $added
-    }
-    return [list $report $additions]
 }
 
 # Pin capacitance: charge over swing, rising and falling, in every side state; a three-state
@@ -409,76 +322,105 @@ proc ::aged_sense::char::read_pincap_run {run record} {
     return $result
 }
 
-# The whole characterisation of one cell; runs inside a coroutine of the pool
+# The parts of a cell's characterisation that run side by side: its pin capacitance and each arc
 
-proc ::aged_sense::char::cell {name corner} {
-    set arcRecord [::aged_sense::arc_record $name]
-    set record [simulation_record $name $arcRecord]
-    set arcs [dict get $arcRecord arcs]
+proc ::aged_sense::char::parts {name} {
+    set parts [list pincap]
+    foreach spec [table_specs [dict get [::aged_sense::arc_record $name] arcs]] {
+        if {[arc_name $spec] ni $parts} {
+            lappend parts [arc_name $spec]
+        }
+    }
+    return $parts
+}
+
+proc ::aged_sense::char::corner_netlist {name corner} {
     set netlist [::aged_sense::build_path netlist $corner $name.spice]
     if {![file readable $netlist]} {
         error "char_cell $name: netlist of corner $corner not found: $netlist"
     }
+    return $netlist
+}
+
+# Pin capacitance of the inputs and of a three-state output, at the kit's middle slew and
+# lightest load; runs inside a coroutine of the pool
+
+proc ::aged_sense::char::pincap {name corner} {
+    set arcRecord [::aged_sense::arc_record $name]
+    set record [simulation_record $name $arcRecord]
+    set netlist [corner_netlist $name $corner]
     set base [::aged_sense::build_path runs $corner $name]
-
-    # An aged corner reuses the fresh axes and does not refine again
-    if {$corner eq "tt"} {
-        lassign [::aged_sense::kit::cell_axes $name] slews loads
-        set passes [limit passes]
-    } else {
-        set fresh [::aged_sense::read_dict [::aged_sense::build_path meas tt $name.tcl] \
-            "fresh measurements of $name, whose axes corner $corner reuses (characterise tt first)"]
-        set slews [dict get $fresh slews]
-        set loads [dict get $fresh loads]
-        set passes 0
-    }
-    set specs [table_specs $arcs]
-    set measured [dict create]
-    set runs {}
-    set refinement {}
-
-    # First pass, with the pin capacitance beside it
-    set points {}
-    foreach spec $specs {
-        lappend points {*}[missing_points $spec $measured $slews $loads]
-    }
-    set tableRuns [arc_runs $record $corner $netlist $base pass1 $points]
-    set capSlew [lindex $slews [expr {[llength $slews] / 2}]]
-    set capRuns [list [pincap_run $record $corner $netlist [file join $base pincap] pincap $capSlew [lindex $loads 0] \
+    lassign [::aged_sense::kit::cell_axes $name] slews loads
+    set slew [lindex $slews [expr {[llength $slews] / 2}]]
+    set runs [list [pincap_run $record $corner $netlist [file join $base pincap] pincap $slew [lindex $loads 0] \
         [input_pins $record]]]
     set outputs [three_state_pins $record $arcRecord]
     if {[llength $outputs] > 0} {
-        lappend capRuns [pincap_run $record $corner $netlist [file join $base pincap_output] pincap_output $capSlew 0 $outputs]
+        lappend runs [pincap_run $record $corner $netlist [file join $base pincap_output] pincap_output $slew 0 $outputs]
     }
-    ::aged_sense::deck::submit [lmap run [concat $tableRuns $capRuns] {lindex $run 0}]
-    foreach run $tableRuns {
-        lappend runs [run_entry $run]
-        store measured [read_arc_run $run $record]
-    }
+    ::aged_sense::deck::submit [lmap run $runs {lindex $run 0}]
     set pincap [dict create]
-    foreach run $capRuns {
-        lappend runs [run_entry $run]
+    foreach run $runs {
         set pincap [dict merge $pincap [read_pincap_run $run $record]]
     }
+    return [dict create pincap $pincap runs [lmap run $runs {run_entry $run}]]
+}
 
-    for {set pass 1} {$pass <= $passes} {incr pass} {
-        set probes [probe_points [probed $specs] $measured $slews $loads]
-        set probeRuns [arc_runs $record $corner $netlist $base probe$pass $probes]
-        set results [simulate $probeRuns $record]
+# One arc on its own axes: a first pass on the starting grid, then passes of probes and the
+# midpoints they add, until every probe lies within the refinement bound or a count is reached;
+# a grid left at a count is probed once more for the cell judge. Runs inside a coroutine.
+
+proc ::aged_sense::char::arc {name corner arc} {
+    set arcRecord [::aged_sense::arc_record $name]
+    set record [simulation_record $name $arcRecord]
+    set netlist [corner_netlist $name $corner]
+    set base [::aged_sense::build_path runs $corner $name]
+    set specs [lmap spec [table_specs [dict get $arcRecord arcs]] {
+        if {[arc_name $spec] ne $arc} continue
+        set spec
+    }]
+    lassign [::aged_sense::grid::start $name $corner $arc] slews loads slewCap loadCap
+    set measured [dict create]
+    set runs {}
+    set passes {}
+
+    set pass 1
+    set tableRuns [arc_runs $record $corner $netlist $base pass1 [missing $specs $measured $slews $loads]]
+    store measured [simulate $tableRuns $record]
+    lappend runs {*}[lmap run $tableRuns {run_entry $run}]
+    while 1 {
+        set lines [expr {$pass > [::aged_sense::grid::limit passes] ? "every" : "three"}]
+        set probeRuns [arc_runs $record $corner $netlist $base probe$pass \
+            [::aged_sense::grid::probe_points $specs $measured $slews $loads $lines]]
+        set entries [::aged_sense::grid::errors [simulate $probeRuns $record] $measured $slews $loads]
         lappend runs {*}[lmap run $probeRuns {run_entry $run}]
-        lassign [judge_probes $results $measured $slews $loads] report additions
-        lappend refinement [dict create pass $pass probes $report \
-            added_slews [dict get $additions slew] added_loads [dict get $additions load]]
-        if {[llength [dict get $additions slew]] == 0 && [llength [dict get $additions load]] == 0} {
+        if {$lines eq "every"} {
+            set stop "count of passes"
             break
         }
-        set slews [lsort -real [concat $slews [dict get $additions slew]]]
-        set loads [lsort -real [concat $loads [dict get $additions load]]]
-        set points {}
-        foreach spec $specs {
-            lappend points {*}[missing_points $spec $measured $slews $loads]
+        set refined [::aged_sense::grid::refine $entries $slews $loads [list $slewCap $loadCap]]
+        set added [concat [dict get $refined slew] [dict get $refined load]]
+        lappend passes [dict create pass $pass probes [llength $entries] worst [dict get $refined worst] \
+            added_slews [dict get $refined slew] added_loads [dict get $refined load]]
+        if {[::aged_sense::grid::settled $entries]} {
+            set stop "within the refinement bound"
+            break
         }
-        set tableRuns [arc_runs $record $corner $netlist $base pass[expr {$pass + 1}] $points]
+
+        # At the cap the grid stays, and its midpoints are probed along every line for the judge
+        if {[llength $added] == 0} {
+            incr pass
+            set probeRuns [arc_runs $record $corner $netlist $base probe$pass \
+                [::aged_sense::grid::probe_points $specs $measured $slews $loads every]]
+            set entries [::aged_sense::grid::errors [simulate $probeRuns $record] $measured $slews $loads]
+            lappend runs {*}[lmap run $probeRuns {run_entry $run}]
+            set stop "count of points"
+            break
+        }
+        set slews [lsort -real [concat $slews [dict get $refined slew]]]
+        set loads [lsort -real [concat $loads [dict get $refined load]]]
+        incr pass
+        set tableRuns [arc_runs $record $corner $netlist $base pass$pass [missing $specs $measured $slews $loads]]
         store measured [simulate $tableRuns $record]
         lappend runs {*}[lmap run $tableRuns {run_entry $run}]
     }
@@ -486,20 +428,59 @@ proc ::aged_sense::char::cell {name corner} {
     set tables [dict create]
     foreach spec $specs {
         set key [dict get $spec key]
-        dict set tables $key [dict create delay [grid_table $measured $key $slews $loads delay]]
+        dict set tables $key [dict create delay [grid_table $measured $key $slews $loads delay] \
+            transition [grid_table $measured $key $slews $loads transition]]
         if {[dict get $spec type] eq "three_state_disable"} {
             dict set tables $key current_fall [grid_table $measured $key $slews $loads current_fall]
         } else {
-            dict set tables $key transition [grid_table $measured $key $slews $loads transition]
             dict set tables $key crossings [grid_table $measured $key $slews $loads crossings]
         }
     }
-    set result [dict create cell $name corner $corner netlist $netlist \
+    return [dict create slews $slews loads $loads tables $tables passes $passes stop $stop \
+        judge [::aged_sense::grid::judge $entries $slews $loads] runs $runs]
+}
+
+proc ::aged_sense::char::missing {specs measured slews loads} {
+    set points {}
+    foreach spec $specs {
+        lappend points {*}[missing_points $spec $measured $slews $loads]
+    }
+    return $points
+}
+
+# The measurement file of a cell from the results of its parts
+
+proc ::aged_sense::char::assemble {name corner parts} {
+    set axes [dict create]
+    set tables [dict create]
+    set refinement [dict create]
+    set runs [dict get $parts pincap runs]
+    dict for {part result} $parts {
+        if {$part eq "pincap"} {
+            continue
+        }
+        dict set axes $part [dict create slews [dict get $result slews] loads [dict get $result loads]]
+        set tables [dict merge $tables [dict get $result tables]]
+        dict set refinement $part [dict filter $result key passes stop judge]
+        lappend runs {*}[dict get $result runs]
+    }
+    set result [dict create cell $name corner $corner netlist [::aged_sense::build_path netlist $corner $name.spice] \
         settings [dict create reltol [::aged_sense::deck::setting reltol] step_share [::aged_sense::deck::setting step_share]] \
-        slews $slews loads $loads tables $tables pincap $pincap refinement $refinement runs $runs]
+        axes $axes tables $tables pincap [dict get $parts pincap pincap] refinement $refinement runs $runs]
     ::aged_sense::write_dict [::aged_sense::build_path meas $corner $name.tcl] \
-        "measured tables of $name at corner $corner, written by char_cell from the runs under $base" $result
+        "measured tables of $name at corner $corner, written by char_cell from the runs under [::aged_sense::build_path runs $corner $name]" $result
     return $name
+}
+
+# The axes of the arc of a measured table
+
+proc ::aged_sense::char::table_axes {measured key} {
+    lassign $key pin output side edge type
+    set arc "$pin-$output-$type"
+    if {![dict exists $measured axes $arc]} {
+        error "measurements of [dict get $measured cell] hold no axes for arc $arc"
+    }
+    return [list [dict get $measured axes $arc slews] [dict get $measured axes $arc loads]]
 }
 
 # A run's folder, its number of transients and the wall time of its ngspice process

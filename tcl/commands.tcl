@@ -298,7 +298,36 @@ proc ::aged_sense::char_cell {names args} {
     set options [parse_options char_cell $args [list -corner required -jobs [default_jobs]]]
     deck::configure [dict get $options -jobs]
     set corner [dict get $options -corner]
-    run_cells "char_cell at corner $corner" $names [list apply {{corner name} {::aged_sense::char::cell $name $corner}} $corner]
+
+    # Every arc of every cell refines on its own, so all share the pool
+    set bodies {}
+    foreach name $names {
+        foreach part [char::parts $name] {
+            set command [expr {$part eq "pincap" ? [list char::pincap $name $corner] : [list char::arc $name $corner $part]}]
+            lappend bodies [list $name $part] [list namespace eval ::aged_sense $command]
+        }
+    }
+    set results [dict create]
+    set failures {}
+    dict for {entry outcome} [deck::run_all $bodies] {
+        lassign $entry name part
+        lassign $outcome status value
+        if {$status ne "ok"} {
+            lappend failures "$name $part: $value"
+        } else {
+            dict set results $name $part $value
+        }
+    }
+
+    # A cell with a failed part writes no measurement file
+    foreach name $names {
+        if {[llength [lsearch -all -glob $failures "$name *"]] == 0} {
+            char::assemble $name $corner [dict get $results $name]
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "char_cell at corner $corner failed:\n  [join $failures "\n  "]"
+    }
     return $names
 }
 

@@ -114,8 +114,9 @@ proc ::aged_sense::measure::arc_point {record point} {
     }
     if {$type eq "three_state_disable"} {
 
-        # Disable: the time until the holding current falls to 10% of its value before the edge;
-        # the current's own 90% to 10% fall time stands for the output transition in the step bound
+        # Disable: the time until the holding current falls to 10% of its value before the edge, and
+        # its fall time between the kit's slew thresholds as the transition; the 90% to 10% fall
+        # time stands for the output transition in the step bound
         set edgeTime f_$id
         set stopTime [end_time $point]
         set share [::aged_sense::deck::setting disable_share]
@@ -123,8 +124,13 @@ proc ::aged_sense::measure::arc_point {record point} {
         lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
         lappend lines "meas tran h_$id find i(vhold) at=[::aged_sense::deck::number [::aged_sense::deck::setting start]]"
         lappend lines "let target = h_$id * [::aged_sense::deck::number $share]" "let upper = h_$id * [::aged_sense::deck::number [expr {1.0 - $share}]]"
-        lappend lines "meas tran d_$id $trigger targ i(vhold) val=\$&target cross=1"
-        lappend lines "meas tran f_$id trig i(vhold) val=\$&upper cross=1 targ i(vhold) val=\$&target cross=1"
+        # The ebufn_2 current can level off near 10% before its last fall, so the lower levels are
+        # taken at their last crossing; the first one jumps by several ps as the slew moves
+        lappend lines "meas tran d_$id $trigger targ i(vhold) val=\$&target cross=LAST"
+        lappend lines "meas tran f_$id trig i(vhold) val=\$&upper cross=1 targ i(vhold) val=\$&target cross=LAST"
+        lappend lines "let high = h_$id * [::aged_sense::deck::number [dict get $facts slew_upper_threshold_pct_fall]]" \
+            "let low = h_$id * [::aged_sense::deck::number [dict get $facts slew_lower_threshold_pct_fall]]"
+        lappend lines "meas tran t_$id trig i(vhold) val=\$&high cross=1 targ i(vhold) val=\$&low cross=LAST"
     } else {
         if {$output_edge eq "rise"} {
             set first [dict get $facts slew_lower_threshold_pct_rise]

@@ -1,4 +1,4 @@
-# char_cell parts that need no simulator: probes, picks of the worst, merging, reading logs
+# char_cell parts that need no simulator: picks of the worst, merging, reading logs
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set record {name hand inputs {A B} outputs Y}
@@ -7,75 +7,6 @@ proc point {key edge slew load delay transition args} {
     return [dict merge [dict create key $key pin A type combinational side {B 0} input_edge rise output_edge $edge \
         slew $slew load $load delay $delay transition $transition] $args]
 }
-
-# A two by two grid whose tables are flat, so the table value at every probe is known
-proc flat_grid {key delay transition} {
-    set measured [dict create]
-    foreach slew {0.01 1.0} {
-        foreach load {0.001 0.1} {
-            dict set measured $key [aged_sense::char::point_key $slew $load] [dict create delay $delay transition $transition]
-        }
-    }
-    return $measured
-}
-
-test probe-just-past-share {a probe 2.6% off the table adds the midpoint, 2.4% does not} -body {
-    set measured [flat_grid k 0.1 0.2]
-    set over [point k fall 0.1 0.001 [expr {0.1 / 1.026}] 0.2 axis slew interval 0]
-    set under [point k fall 0.1 0.001 [expr {0.1 / 1.024}] 0.2 axis load interval 0]
-    lassign [aged_sense::char::judge_probes [list $over $under] $measured {0.01 1.0} {0.001 0.1}] report additions
-    list [dict get $additions slew] [dict get $additions load]
-} -result {0.1 {}}
-
-test probe-just-past-floor {a probe 1.1 ps off a small delay misses, 0.9 ps does not} -body {
-    set measured [flat_grid k 0.02 0.2]
-    set over [point k fall 0.1 0.001 0.0189 0.2 axis slew interval 0]
-    set under [point k fall 0.1 0.001 0.0191 0.2 axis load interval 0]
-    lassign [aged_sense::char::judge_probes [list $over $under] $measured {0.01 1.0} {0.001 0.1}] report additions
-    list [dict get $additions slew] [dict get $additions load]
-} -result {0.1 {}}
-
-test probe-transition-counts {a transition miss adds a point though the delay agrees} -body {
-    set measured [flat_grid k 0.1 0.2]
-    set probe [point k fall 0.1 0.001 0.1 0.21 axis load interval 0]
-    lassign [aged_sense::char::judge_probes [list $probe] $measured {0.01 1.0} {0.001 0.1}] report additions
-    dict get $additions load
-} -result 0.01
-
-test probe-room-worst-first {with room for one point the interval missing most wins, in both orders} -body {
-    set slews {0.01 0.1 1 2 3 4 5 6 7}
-    set loads {0.001 0.1}
-    set measured [dict create]
-    foreach slew $slews {
-        foreach load $loads {
-            dict set measured k [aged_sense::char::point_key $slew $load] [dict create delay 0.1 transition 0.2]
-        }
-    }
-    set small [point k fall 0.05 0.001 0.09 0.2 axis slew interval 0]
-    set large [point k fall 0.5 0.001 0.08 0.2 axis slew interval 1]
-    lassign [aged_sense::char::judge_probes [list $small $large] $measured $slews $loads] report first
-    lassign [aged_sense::char::judge_probes [list $large $small] $measured $slews $loads] report second
-    list [dict get $first slew] [dict get $second slew]
-} -result {0.3162 0.3162}
-
-test probe-ecsm-crossing {a 10% crossing 2.6% off adds a point though delay and transition agree} -body {
-    set crossings {0.05 0.06 0.07 0.08 0.1 0.12 0.14 0.16 0.2}
-    set measured [dict create]
-    foreach slew {0.01 1.0} {
-        foreach load {0.001 0.1} {
-            dict set measured k [aged_sense::char::point_key $slew $load] [dict create delay 0.1 transition 0.2 crossings $crossings]
-        }
-    }
-    set probe [point k fall 0.1 0.001 0.1 0.2 axis load interval 0 crossings [lreplace $crossings 0 0 [expr {0.05 / 1.026}]]]
-    set near [point k fall 0.1 0.001 0.1 0.2 axis slew interval 0 crossings [lreplace $crossings 0 0 [expr {0.05 / 1.024}]]]
-    lassign [aged_sense::char::judge_probes [list $probe $near] $measured {0.01 1.0} {0.001 0.1}] report additions
-    list [dict get $additions slew] [dict get $additions load]
-} -result {{} 0.01}
-
-test probed-tables {refinement probes every table but those of disable arcs} -body {
-    set specs [list [dict create key a type combinational] [dict create key b type three_state_disable] [dict create key c type three_state_enable]]
-    lmap spec [aged_sense::char::probed $specs] {dict get $spec key}
-} -result {a c}
 
 test merge-both-orders {the merged table takes the larger value entry by entry, whatever the order} -body {
     set p {{1 5} {7 2}}

@@ -125,7 +125,7 @@ test o211ai-table {the o211ai_4 C1 tables of one state agree both ways within 0.
 test ebufn-three-state {the ebufn_2 enable and disable tables agree both ways within 0.2 ps or 0.5%} -body {
     set moves [moves [tables_both_ways $ebufn three_state]]
     list [llength $moves] [expr {[dict get [worst $moves] share] <= 1.0}]
-} -result {1274 1}
+} -result {1372 1}
 
 test pin-capacitance {every pin capacitance of both cells agrees both ways within 0.5%} -body {
     set problems {}

@@ -11,6 +11,10 @@ test positions-third {held-out points sit at one third of the first, middle and 
     aged_sense::heldout::positions {0.01 0.1 1 10}
 } -result {0.02154 0.2154 2.154}
 
+test positions-centre {the second held-out points sit at the arithmetic centre of the same intervals} -body {
+    aged_sense::heldout::positions {0.01 0.1 1 10} centre
+} -result {0.055 0.55 5.5}
+
 test bound-just-past-share {5.1% off misses and 4.9% off passes, both ways} -body {
     set directs [list [direct a 0.1] [direct b 0.1] [direct c 0.1] [direct d 0.1]]
     set tables [list [direct a 0.1051] [direct b 0.1049] [direct c 0.0949] [direct d 0.0951]]
@@ -46,7 +50,7 @@ test exclusions-named {a table past the bound names its arc with the error, one 
         {A Y B=0 fall combinational} [dict create figure ecsm50 error 0.004 run 0.05 ratio 1.6 slew 0.1 load 0.01] \
         {B Y A=0 fall combinational} [dict create figure ecsm50 error 0.001 run 0.05 ratio 0.4 slew 0.1 load 0.01]]
     aged_sense::heldout::exclusions $worst
-} -result {{A Y combinational ecsm50 {4.00 ps (8.0%) at B=0, 0.1 ns, 0.01 pF}}}
+} -result {{A Y combinational ecsm50 {4.00 ps (8.0%) at B=0, 0.1 ns, 0.01 pF} heldout}}
 
 test missing-exclusion-list {write_liberty fails when the exclusion list is missing} -body {
     set ::aged_sense::build [scratch heldout-missing]
@@ -67,7 +71,7 @@ test garbled-measurements {a garbled measurement file stops the bench} -body {
     set result
 } -match glob -result "*measurements of sky130_fd_sc_hd__inv_8 at corner tt * cannot read line*"
 
-test flow-report {the flow's held-out report covers every cell, with a worst entry for every table} -body {
+test flow-report {the flow's held-out report covers every cell, with a worst entry for every table at the thirds and at the centres} -body {
     set report [aged_sense::read_dict build/checks/tt/heldout.tcl heldout]
     set problems {}
     foreach cell $flowCells {
@@ -79,15 +83,26 @@ test flow-report {the flow's held-out report covers every cell, with a worst ent
         if {[dict size [dict get $report $cell worst]] != $tables} {
             lappend problems "$cell: [dict size [dict get $report $cell worst]] tables judged of $tables"
         }
-        if {[llength [dict get $report $cell directs]] != 9 * $tables} {
+        if {[llength [dict get $report $cell directs]] != 18 * $tables} {
             lappend problems "$cell: [llength [dict get $report $cell directs]] direct runs for $tables tables"
+        }
+        foreach place {third centre} {
+            if {[dict size [dict get $report $cell places $place]] != $tables} {
+                lappend problems "$cell: [dict size [dict get $report $cell places $place]] tables judged at the $place points of $tables"
+            }
         }
     }
     set problems
 } -result {}
 
+# A row may name the corners by a pattern such as tt_nbti_*, since one list serves every stamp
 test exclusions-listed {every arc or cell the flow left out, at any corner, has its row in signoff/pending} -body {
-    set pending [read_text signoff/pending]
+    set keys {}
+    foreach line [split [read_text signoff/pending] \n] {
+        if {[regexp {^(\S+)\s} $line -> key]} {
+            lappend keys $key
+        }
+    }
     set missing {}
     set corners {}
     foreach file [glob build/checks/*/excluded.tcl] {
@@ -96,20 +111,28 @@ test exclusions-listed {every arc or cell the flow left out, at any corner, has 
         dict for {cell entries} [aged_sense::read_dict $file excluded] {
             set arcs [llength [dict get [aged_sense::arc_record $cell] arcs]]
             if {[llength $entries] >= $arcs} {
-                if {![regexp -line "^aged-sense:liberty:$cell/$corner/present\\s" $pending]} {
-                    lappend missing "aged-sense:liberty:$cell/$corner/present"
-                }
-                continue
+                set wanted [list aged-sense:liberty:$cell/$corner/present]
+            } else {
+                set wanted [lmap entry $entries {
+                    lassign $entry pin output type figure text source
+                    set key miss:$source:$cell/$corner/$pin-$output/$type
+                }]
             }
-            foreach entry $entries {
-                lassign $entry pin output type
-                if {![regexp -line "^miss:heldout:$cell/$corner/$pin-$output/$type\\s" $pending]} {
-                    lappend missing "miss:heldout:$cell/$corner/$pin-$output/$type"
+            foreach key $wanted {
+                if {[llength [lmap row $keys {if {![string match $row $key]} continue; set row}]] == 0} {
+                    lappend missing $key
                 }
             }
         }
     }
     list [expr {"tt" in $corners && "tt_nbti_10y" in $corners}] $missing
 } -result {1 {}}
+
+test grid-exclusions {an arc whose final grid misses the cell judge is left out with its share, one within it is kept} -body {
+    set judges [dict create \
+        A-Y-combinational [dict create share 1.05 key {A Y B=0 fall combinational} field ecsm10 slew_interval 3 load_interval 4] \
+        B-Y-combinational [dict create share 0.95 key {B Y A=0 fall combinational} field delay slew_interval 1 load_interval 2]]
+    aged_sense::heldout::grid_exclusions $judges
+} -result {{A Y combinational ecsm10 {1.05 of the bound summed over slew interval 3 and load interval 4 with B=0} grid}}
 
 cleanupTests

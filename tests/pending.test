@@ -49,7 +49,7 @@ test heldout-excluded {a held-out miss of an arc that the exclusion list leaves 
 
 test heldout-kept {a held-out miss of an arc that the library keeps is refused} -body {
     refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_10y/B1-Y/combinational   misses}}
-} -result {{line 1, miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_10y/B1-Y/combinational: lists a miss of the heldout bench on an arc that no exclusion list leaves out}}
+} -result {{line 1, miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_10y/B1-Y/combinational: lists a miss of the held-out bench on an arc that no exclusion list leaves out}}
 
 test heldout-glob-excluded {a glob corner passes when a matching corner leaves the arc out} -body {
     refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_*/C1-Y/combinational   left out}}
@@ -57,11 +57,18 @@ test heldout-glob-excluded {a glob corner passes when a matching corner leaves t
 
 test heldout-glob-kept {a glob corner is refused when only a corner it does not match leaves the arc out} -body {
     refused {{miss:heldout:sky130_fd_sc_hd__inv_8/tt_nbti_*/A-Y/combinational   left out}}
-} -result {{line 1, miss:heldout:sky130_fd_sc_hd__inv_8/tt_nbti_*/A-Y/combinational: lists a miss of the heldout bench on an arc that no exclusion list leaves out}}
+} -result {{line 1, miss:heldout:sky130_fd_sc_hd__inv_8/tt_nbti_*/A-Y/combinational: lists a miss of the held-out bench on an arc that no exclusion list leaves out}}
+
+test grid-excluded {a grid miss of an arc that the exclusion list leaves out passes, one of a kept arc is refused} -body {
+    refused {
+        {miss:grid:sky130_fd_sc_hd__inv_8/tt/A-Y/combinational   left out by the cell judge}
+        {miss:grid:sky130_fd_sc_hd__inv_8/tt_nbti_10y/A-Y/combinational   left out by the cell judge}
+    }
+} -result {{line 2, miss:grid:sky130_fd_sc_hd__inv_8/tt_nbti_10y/A-Y/combinational: lists a miss of the cell judge of the grid on an arc that no exclusion list leaves out}}
 
 test heldout-test-case {a case of the held-out bench's own test file as a miss is refused} -body {
     refused {{miss:heldout.test:flow-report   fails}}
-} -result {{line 1, miss:heldout.test:flow-report: lists a case of tests/heldout.test, the heldout bench's own test file, as a miss}}
+} -result {{line 1, miss:heldout.test:flow-report: lists a case of tests/heldout.test, the own test file of the held-out bench, as a miss}}
 
 test other-test-case {a case of another test file as a miss passes, and so does the category row} -body {
     refused {
@@ -72,7 +79,7 @@ test other-test-case {a case of another test file as a miss passes, and so does 
 
 test paths-miss {a miss of the paths bench is refused} -body {
     refused {{miss:paths:tt/inverter_chain   off by 12%}}
-} -result {{line 1, miss:paths:tt/inverter_chain: lists a result of the paths bench as a miss}}
+} -result {{line 1, miss:paths:tt/inverter_chain: lists a result of the path bench as a miss}}
 
 test unbuilt-playback {a bench without its script may stand unbuilt, as may a release} -body {
     refused {

@@ -57,8 +57,9 @@ test alter-second-simulation {an aged delay agrees within 2% with a run that shi
     set stress [aged_sense::read_dict build/stress/10y.tcl stress]
     set key {A1 Y A2=1,B1=0 rise combinational}
     set spec [lsearch -inline -index 1 [lmap s [aged_sense::char::table_specs [dict get $arcRecord arcs]] {list $s [dict get $s key]}] $key]
-    set slew [lindex [dict get $measured slews] 3]
-    set load [lindex [dict get $measured loads] 3]
+    lassign [aged_sense::char::table_axes $measured $key] slews loads
+    set slew [lindex $slews 3]
+    set load [lindex $loads 3]
     set point [dict merge [lindex $spec 0] [dict create slew $slew load $load bound ramp first 1]]
     set folder [scratch vth-alter]
     set run [aged_sense::char::arc_run $record tt build/netlist/tt/$a21oi.spice $folder alter [list $point]]

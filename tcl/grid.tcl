@@ -1,0 +1,218 @@
+# Axes per arc: refinement probes, the midpoints they add and the cell judge of the final grid
+
+namespace eval ::aged_sense::grid {
+    variable limits {
+        passes 4
+        axis_points 16
+        aged_extra 4
+        aged_points 20
+        probe_share 0.025
+        probe_floor 0.001
+        judge_share 0.05
+        judge_floor 0.002
+    }
+}
+
+proc ::aged_sense::grid::limit {name} {
+    variable limits
+    return [dict get $limits $name]
+}
+
+# Starting axes of an arc with the largest count each may reach: the kit's grid at the fresh
+# corner, and at an aged corner the arc's fresh axes with room for a few more points
+
+proc ::aged_sense::grid::start {name corner arc} {
+    if {$corner eq "tt"} {
+        lassign [::aged_sense::kit::cell_axes $name] slews loads
+        set cap [limit axis_points]
+        return [list $slews $loads $cap $cap]
+    }
+    set fresh [::aged_sense::read_dict [::aged_sense::build_path meas tt $name.tcl] \
+        "fresh measurements of $name, whose axes corner $corner starts from (characterise tt first)"]
+    if {![dict exists $fresh axes $arc]} {
+        error "fresh measurements of $name hold no axes for arc $arc"
+    }
+    set slews [dict get $fresh axes $arc slews]
+    set loads [dict get $fresh axes $arc loads]
+    return [list $slews $loads [aged_cap [llength $slews]] [aged_cap [llength $loads]]]
+}
+
+proc ::aged_sense::grid::aged_cap {count} {
+    return [expr {min($count + [limit aged_extra], [limit aged_points])}]
+}
+
+# The transition that bounds the step of a lone point: a disable arc's holding current fall time
+# stands in for the output edge it does not have
+
+proc ::aged_sense::grid::edge_field {spec} {
+    return [expr {[dict get $spec type] eq "three_state_disable" ? "current_fall" : "transition"}]
+}
+
+# Probe points: each interval's arithmetic midpoint along the first, middle and last line of the
+# other axis, or along every line of it for the final judge
+
+proc ::aged_sense::grid::probe_points {specs measured slews loads {lines three}} {
+    set points {}
+    if {$lines eq "every"} {
+        set loadLines $loads
+        set slewLines $slews
+    } else {
+        set loadLines [lsort -unique -real [list [lindex $loads 0] [lindex $loads [expr {[llength $loads] / 2}]] [lindex $loads end]]]
+        set slewLines [lsort -unique -real [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end]]]
+    }
+    foreach spec $specs {
+        set edges [::aged_sense::char::grid_table $measured [dict get $spec key] $slews $loads [edge_field $spec]]
+        for {set k 0} {$k < [llength $slews] - 1} {incr k} {
+            set slew [midpoint $slews $k]
+            foreach load $loadLines {
+                lappend points [dict merge $spec [dict create slew $slew load $load axis slew interval $k \
+                    bound [::aged_sense::char::lighter_bound $slews $loads $edges $slew $load]]]
+            }
+        }
+        for {set k 0} {$k < [llength $loads] - 1} {incr k} {
+            set load [midpoint $loads $k]
+            foreach slew $slewLines {
+                lappend points [dict merge $spec [dict create slew $slew load $load axis load interval $k \
+                    bound [::aged_sense::char::lighter_bound $slews $loads $edges $slew $load]]]
+            }
+        }
+    }
+    return $points
+}
+
+proc ::aged_sense::grid::midpoint {axis interval} {
+    return [expr {([lindex $axis $interval] + [lindex $axis [expr {$interval + 1}]]) / 2.0}]
+}
+
+# Errors of probes against the tables, one entry a probe and figure
+
+proc ::aged_sense::grid::errors {results measured slews loads} {
+    set grids [dict create]
+    set entries {}
+    foreach point $results {
+        set key [dict get $point key]
+        dict for {field run} [::aged_sense::char::figures $point] {
+            if {![dict exists $grids $key $field]} {
+                dict set grids $key $field [::aged_sense::char::figure_table $measured $key $slews $loads $field]
+            }
+            set table [::aged_sense::table::lookup $slews $loads [dict get $grids $key $field] \
+                [dict get $point slew] [dict get $point load]]
+            lappend entries [dict create key $key field $field slew [dict get $point slew] load [dict get $point load] \
+                axis [dict get $point axis] interval [dict get $point interval] table $table run $run \
+                error [expr {abs($table - $run)}]]
+        }
+    }
+    return $entries
+}
+
+# An error as a share of its allowance, the larger of a share of the run and a floor
+
+proc ::aged_sense::grid::share {entry share floor} {
+    return [expr {[dict get $entry error] / max($share * abs([dict get $entry run]), $floor)}]
+}
+
+# Midpoints to add where probes miss the refinement bound: per axis the intervals whose worst
+# miss is largest against its allowance come first, as many as the axis has room for; returns
+# {slew ADDED load ADDED worst ENTRY} with the worst entry of the pass and its share
+#
+# caps: the largest point count of the slew and the load axis
+
+proc ::aged_sense::grid::refine {entries slews loads caps} {
+    set worstShare 0.0
+    set worst {}
+    set intervals [dict create slew {} load {}]
+    foreach entry $entries {
+        set value [share $entry [limit probe_share] [limit probe_floor]]
+        if {$worst eq "" || $value > $worstShare} {
+            set worstShare $value
+            set worst [dict merge $entry [dict create share $value]]
+        }
+        if {$value <= 1.0} {
+            continue
+        }
+        set axis [dict get $entry axis]
+        set interval [dict get $entry interval]
+        if {![dict exists $intervals $axis $interval] || [dict get $intervals $axis $interval] < $value} {
+            dict set intervals $axis $interval $value
+        }
+    }
+    set result [dict create worst $worst]
+    foreach axis {slew load} values [list $slews $loads] cap $caps {
+        set room [expr {$cap - [llength $values]}]
+        set added {}
+        foreach {interval value} [lsort -stride 2 -index 1 -real -decreasing [dict get $intervals $axis]] {
+            if {[llength $added] >= $room} {
+                break
+            }
+            lappend added [format %.4g [midpoint $values $interval]]
+        }
+        dict set result $axis $added
+    }
+    return $result
+}
+
+# Whether every probe lies within the refinement bound
+
+proc ::aged_sense::grid::settled {entries} {
+    foreach entry $entries {
+        if {[share $entry [limit probe_share] [limit probe_floor]] > 1.0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The cell judge of a final grid: for each table and figure and each grid cell, the worst share
+# of the slew-line probes bordering the cell (on its lighter and heavier load) plus the worst of
+# its bordering load-line probes, against the full bound. A cell without a bordering probe on
+# an axis takes the worst of every probe of its interval there. Returns the worst grid cell with
+# both parts; a sum above 1 misses.
+
+proc ::aged_sense::grid::judge {entries slews loads} {
+    if {[llength $entries] == 0} {
+        error "cell judge: no probe to judge"
+    }
+    set shares [dict create]
+    foreach entry $entries {
+        set value [share $entry [limit judge_share] [limit judge_floor]]
+        set table [list [dict get $entry key] [dict get $entry field]]
+        set axis [dict get $entry axis]
+        set line [expr {$axis eq "slew" ? [dict get $entry load] : [dict get $entry slew]}]
+        foreach index [list [list $axis [dict get $entry interval] [format %.6g $line]] [list $axis [dict get $entry interval] *]] {
+            if {![dict exists $shares $table $index] || [dict get $shares $table $index share] < $value} {
+                dict set shares $table $index [dict merge $entry [dict create share $value]]
+            }
+        }
+    }
+    set worst [dict create share 0.0]
+    dict for {table lines} $shares {
+        for {set i 0} {$i < [llength $slews] - 1} {incr i} {
+            for {set j 0} {$j < [llength $loads] - 1} {incr j} {
+                set parts {}
+                foreach axis {slew load} interval [list $i $j] edges [list [lrange $loads $j $j+1] [lrange $slews $i $i+1]] {
+                    set found {}
+                    foreach edge $edges {
+                        set index [list $axis $interval [format %.6g $edge]]
+                        if {[dict exists $lines $index] && ($found eq "" || [dict get $lines $index share] > [dict get $found share])} {
+                            set found [dict get $lines $index]
+                        }
+                    }
+                    if {$found eq "" && [dict exists $lines [list $axis $interval *]]} {
+                        set found [dict get $lines [list $axis $interval *]]
+                    }
+                    if {$found eq ""} {
+                        error "cell judge: [join $table " "] has no $axis-line probe in interval $interval"
+                    }
+                    lappend parts $found
+                }
+                lassign $parts slewLine loadLine
+                set sum [expr {[dict get $slewLine share] + [dict get $loadLine share]}]
+                if {$sum > [dict get $worst share]} {
+                    set worst [dict create share $sum key [lindex $table 0] field [lindex $table 1] \
+                        slew_interval $i load_interval $j slew_line $slewLine load_line $loadLine]
+                }
+            }
+        }
+    }
+    return $worst
+}

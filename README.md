@@ -1,6 +1,6 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of six sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2` and `o211ai_4` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes NBTI-aged libraries after 1 and 10 years from assumed stress inputs (the kit has no ageing data). A held-out bench checks every table at nine points between its grid points and leaves out what misses. ECSM playback and timed paths follow in later releases and stand in `signoff/pending` until then.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of six sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2` and `o211ai_4` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes NBTI-aged libraries after 1 and 10 years from assumed stress inputs (the kit has no ageing data). Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. ECSM playback and timed paths follow in later releases and stand in `signoff/pending` until then.
 
 ## Commands
 
@@ -14,6 +14,8 @@ aged-sense characterises standard cells from their transistor netlists and write
 | `make sample` | writes the committed one-cell sample `lib/aged_sense_tt_ebufn_2.lib` |
 | `make vth` | sweeps every device of the 10-year netlists against its fresh twin |
 | `make stress-check` | runs the hand calculations of the stress model (`tests/stress.test`) |
+| `tclsh flows/report.tcl CORNER` | prints each arc's final axes, its cell judge and its worst held-out shares |
+| `tclsh flows/budget.tcl CORNER` | prints the runs, transients and ngspice time of each cell, and the flow's wall time |
 
 `JOBS=N` sets how many ngspice runs go at once (default 2). `.ci/run` installs what the project uses, calls `make test` with an empty HOME and prints `signoff/pending`.
 
@@ -28,7 +30,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | OpenSTA (`sta`) and Yosys | the project's own reading, mapping and timing checks |
 | Python 3.11 with numpy and matplotlib | the kit error histograms only |
 
-`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN. OpenSTA warns that the ebufn_2 disable groups, which the design writes with delay tables only, lack transition tables, and `checks/opensta_read.tcl` stands in for that item and fails on any other warning. inv_8 is left out of both libraries, and the o211ai_4 C1 arc out of the 10-year one, because their ECSM waveforms miss at held-out points.
+`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN on parts that are not built yet, the mapping miss and the arcs and cells left out, each listed with its measured error. CI characterises every cell at `tt` and `tt_nbti_10y`.
 
 ## Use from tclsh
 
