@@ -1,34 +1,28 @@
 Results
 =======
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit d951964, with ``JOBS=2`` on an 8-core machine that also ran some of our tests at the time. The threshold sweep figures come from ``tclsh checks/vth.tcl tt_nbti_10y`` run on that clone afterwards. The sections Netlists and models and Budget come from a later run of ``.ci/run`` on a clean clone of commit 4f6cd50, with ``JOBS=2`` on an 8-core machine with nothing else running, which merges fingers, reads the generated model include and runs one process per arc. Where a figure comes from another run, that run is named beside it.
-
-Commits after d951964 change the code only as their messages say. Those up to 77be762 touch no deck, measurement or bound. The change of 4f6cd50 changes how each run is simulated, and the section Netlists and models shows that its tables equal those of 77be762, so the other sections stand for it too.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit d1ddc4a, with ``JOBS=2`` on an 8-core machine with nothing else running, unless a section names another run. That commit characterises each arc on its own axes under the cell judge, writes disable transitions and holds the held-out points at thirds and at centres. The 1-year figures come from ``make signoff-1y`` run afterwards on that clone. The section Netlists and models comes from a run of ``.ci/run`` on a clean clone of commit 4f6cd50, and the sections Ageing, Convergence and Pin capacitance from one on commit d951964, as each says. Measurements at a grid point do not depend on the axes around it, so those figures stand for d1ddc4a where their points are still grid points.
 
 Sign-off
 --------
 
-``signoff run signoff/aged-sense.toml`` judged the corners ``tt`` and ``tt_nbti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic, arcs (476 of 476 items), reference and faults (all six planted faults caught) passed. Liberty passed 36 of its 40 items, and the four open items stand in ``signoff/pending``.
+``signoff run signoff/aged-sense.toml`` judged the corners ``tt`` and ``tt_nbti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic (11 of 11 items), arcs (517 of 517 items), reference and faults (all six planted faults caught) passed. Liberty passed 41 of its 42 items. OpenSTA read both libraries with no warning, since the disable groups now carry transition tables, so the ``tool:`` row of the first release and its stand-in are gone. The one open item stands in ``signoff/pending``.
 
 ================================================  ==============================================================
 open item                                         reason
 ================================================  ==============================================================
-``tt/opensta``                                    ``tool:`` OpenSTA's Warning 1210 on the ebufn_2 disable
-                                                  groups, which the design writes with delay tables only
-``tt_nbti_10y/opensta``                           the same
-``sky130_fd_sc_hd__inv_8/tt/present``             inv_8 is left out by the held-out bench
-``sky130_fd_sc_hd__inv_8/tt_nbti_10y/present``    the same
+``sky130_fd_sc_hd__inv_8/tt/present``             inv_8 is left out at ``tt`` by the cell judge (section Grid)
 ================================================  ==============================================================
 
-The 10-year library also leaves out the o211ai_4 C1 arc, which signoff notes. ``checks/opensta_read.tcl`` read both libraries with no other warning.
+signoff notes the ebufn_2 disable arc, which both libraries leave out (section Grid). ``make signoff-1y`` judged ``tt`` and ``tt_nbti_1y`` with the same items and ended SIGNOFF OPEN on the same item.
 
 =======================================  =========  =======
 figure                                   value      limit
 =======================================  =========  =======
-``kit_median_error_tt_plain_pct``        11.87      25
+``kit_median_error_tt_plain_pct``        11.11      25
 =======================================  =========  =======
 
-The reference check compares the fresh corner only. The aged corner carries ``unlike_kit``, because the kit has no ageing data.
+The reference check compares the fresh corner only. The aged corners carry ``unlike_kit``, because the kit has no ageing data.
 
 Cells and arcs
 --------------
@@ -46,51 +40,88 @@ cell                            pin   sense             our ``when``
 ``sky130_fd_sc_hd__mux2i_1``    S     positive_unate    ``A0&!A1``
 ==============================  ====  ================  ===================
 
-The kit also writes transition tables of zero for the ebufn_2 disable arcs, and we write none.
+The kit writes transition tables of zero for the ebufn_2 disable arcs, and we write the turn-off time of the driver (section Three-state arcs).
 
 For each unate arc with several states, the run was searched for entries where the state with the largest delay is not the one with the largest transition. a21oi_1 B1 and o211ai_4 B1 and C1 take both from one state at every entry. mux2i_1 A0 and A1 take them from different states at all 100 entries of each edge, so their merged default groups are not any one run's. That is why each state also has its own ``when`` group, which alone carries the waveforms.
 
-Held-out bench
---------------
+Grid
+----
 
-The worst error of each cell, as a share of its allowance of 5% or 2 ps, is listed below. A share above 1 is a miss.
+``tclsh flows/report.tcl CORNER`` printed each arc's final axes (slews by loads), why its refinement stopped, its cell judge and its worst held-out shares at the thirds and at the centres, each as a share of the full bound of 5% or 2 ps. A share above 1 is a miss, and a missed arc is left out. At ``tt``:
 
-==============  ========================  ========  ==========  =====  ==============================
-corner          cell                      figure    error       share  where
-==============  ========================  ========  ==========  =====  ==============================
-tt              inv_8                     ecsm10    13.73 ps    1.70   A falling, 0.86 ns, 443 fF
-tt              a21oi_1                   ecsm10    6.21 ps     0.94   B1, A1=A2=0, 0.86 ns, 42.6 fF
-tt              mux2i_1                   ecsm10    6.83 ps     0.81   A0, A1=1, 0.86 ns, 39.7 fF
-tt              xnor2_1                   ecsm10    6.22 ps     0.69   B, A=0, 0.86 ns, 40.2 fF
-tt              ebufn_2                   delay     1.14 ps     0.47   disable 0 to Z, 70 ps, 70.9 fF
-tt              o211ai_4                  ecsm40    1.91 ps     0.90   C1, 0.86 ns, 5.3 fF
-tt_nbti_10y     inv_8                     ecsm10    13.92 ps    1.73   A falling, 0.86 ns, 443 fF
-tt_nbti_10y     a21oi_1                   ecsm10    6.32 ps     0.97   B1, A1=A2=0, 0.86 ns, 42.6 fF
-tt_nbti_10y     mux2i_1                   ecsm10    6.96 ps     0.83   A0, A1=1, 0.86 ns, 39.7 fF
-tt_nbti_10y     xnor2_1                   ecsm10    6.27 ps     0.69   B, A=0, 0.86 ns, 40.2 fF
-tt_nbti_10y     ebufn_2                   delay     1.15 ps     0.47   disable 0 to Z, 70 ps, 7.2 fF
-tt_nbti_10y     o211ai_4                  ecsm40    2.11 ps     1.06   C1, A1=A2=B1=1, 0.86 ns, 5.3 fF
-==============  ========================  ========  ==========  =====  ==============================
+==========  ==============================  ======  ===========================  =====  =====  ======
+cell        arc                             axes    stop                         judge  third  centre
+==========  ==============================  ======  ===========================  =====  =====  ======
+inv_8       A-Y-combinational               13x16   count of points              1.15   0.22   0.26
+a21oi_1     A1-Y-combinational              12x12   within the refinement bound  0.86   0.28   0.14
+a21oi_1     A2-Y-combinational              11x11   within the refinement bound  0.85   0.39   0.46
+a21oi_1     B1-Y-combinational              13x15   within the refinement bound  0.84   0.31   0.43
+mux2i_1     A0-Y-combinational              12x14   within the refinement bound  0.73   0.30   0.26
+mux2i_1     A1-Y-combinational              12x14   within the refinement bound  0.72   0.30   0.27
+mux2i_1     S-Y-combinational               11x11   within the refinement bound  0.83   0.39   0.46
+xnor2_1     A-Y-combinational               11x11   within the refinement bound  0.82   0.42   0.45
+xnor2_1     B-Y-combinational               12x13   within the refinement bound  0.88   0.27   0.31
+ebufn_2     A-Z-combinational               9x7     within the refinement bound  0.50   0.28   0.25
+ebufn_2     TE_B-Z-three_state_disable      14x7    count of passes              1.08   0.34   0.09
+ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound  0.66   0.46   0.37
+o211ai_4    A1-Y-combinational              11x10   within the refinement bound  0.80   0.35   0.39
+o211ai_4    A2-Y-combinational              11x13   within the refinement bound  0.87   0.39   0.42
+o211ai_4    B1-Y-combinational              12x13   within the refinement bound  0.81   0.37   0.07
+o211ai_4    C1-Y-combinational              12x14   within the refinement bound  0.73   0.48   0.18
+==========  ==============================  ======  ===========================  =====  =====  ======
 
-By arc class, the worst written arcs at ``tt`` are a21oi_1 B1 for combinational unate arcs (0.94), xnor2_1 B for non-unate arcs (0.69), ebufn_2 TE_B enable at 8.35 ps (0.40) and ebufn_2 TE_B disable (0.47). ``tclsh flows/report.tcl CORNER`` prints these tables.
+At ``tt_nbti_10y``:
 
-inv_8 misses at both corners, and its only arc is left out, so the cell is left out. Both of its axes hold the 10 points of the design, so refinement had no room left for the last load interval, from 290 fF to 1035 fF. The o211ai_4 C1 arc misses at the 10-year corner only, which reuses the fresh axes without refining them again. ``checks/ecsm_readback.tcl`` found the written waveforms of both libraries equal to the held-out runs within the same bound.
+==========  ==============================  ======  ===========================  =====  =====  ======
+cell        arc                             axes    stop                         judge  third  centre
+==========  ==============================  ======  ===========================  =====  =====  ======
+inv_8       A-Y-combinational               13x20   within the refinement bound  0.82   0.19   0.26
+a21oi_1     A1-Y-combinational              12x12   within the refinement bound  0.96   0.32   0.15
+a21oi_1     A2-Y-combinational              11x11   within the refinement bound  0.93   0.39   0.46
+a21oi_1     B1-Y-combinational              13x16   within the refinement bound  0.88   0.32   0.18
+mux2i_1     A0-Y-combinational              12x15   within the refinement bound  0.73   0.27   0.28
+mux2i_1     A1-Y-combinational              12x15   within the refinement bound  0.73   0.27   0.28
+mux2i_1     S-Y-combinational               11x11   within the refinement bound  0.91   0.38   0.46
+xnor2_1     A-Y-combinational               11x11   within the refinement bound  0.89   0.38   0.45
+xnor2_1     B-Y-combinational               12x14   within the refinement bound  0.95   0.27   0.33
+ebufn_2     A-Z-combinational               9x7     within the refinement bound  0.53   0.29   0.24
+ebufn_2     TE_B-Z-three_state_disable      18x7    count of passes              1.60   0.40   0.11
+ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound  0.58   0.40   0.33
+o211ai_4    A1-Y-combinational              11x10   within the refinement bound  0.86   0.33   0.39
+o211ai_4    A2-Y-combinational              11x13   within the refinement bound  0.92   0.39   0.39
+o211ai_4    B1-Y-combinational              12x14   within the refinement bound  0.79   0.23   0.07
+o211ai_4    C1-Y-combinational              12x15   within the refinement bound  0.77   0.48   0.19
+==========  ==============================  ======  ===========================  =====  =====  ======
 
-Refinement
-----------
+At ``tt_nbti_1y``, from the run of ``make signoff-1y``:
 
-Every table is probed. Each row lists the probes whose miss was larger than the full accuracy bound of 5% or 2 ps, twice the refinement bound, in the second and last pass, when the axes were already full. The held-out bench, not these probes, judges the tables, and these probes are named here because they are the project's evidence of residual error between grid points.
+==========  ==============================  ======  ===========================  =====  =====  ======
+cell        arc                             axes    stop                         judge  third  centre
+==========  ==============================  ======  ===========================  =====  =====  ======
+inv_8       A-Y-combinational               13x20   within the refinement bound  0.81   0.19   0.25
+a21oi_1     A1-Y-combinational              12x12   within the refinement bound  0.93   0.31   0.15
+a21oi_1     A2-Y-combinational              11x11   within the refinement bound  0.90   0.39   0.46
+a21oi_1     B1-Y-combinational              13x16   within the refinement bound  0.87   0.32   0.18
+mux2i_1     A0-Y-combinational              12x14   within the refinement bound  0.75   0.31   0.27
+mux2i_1     A1-Y-combinational              12x14   within the refinement bound  0.75   0.31   0.27
+mux2i_1     S-Y-combinational               11x11   within the refinement bound  0.89   0.39   0.46
+xnor2_1     A-Y-combinational               11x11   within the refinement bound  0.87   0.39   0.45
+xnor2_1     B-Y-combinational               12x14   within the refinement bound  0.93   0.27   0.32
+ebufn_2     A-Z-combinational               9x7     within the refinement bound  0.54   0.28   0.24
+ebufn_2     TE_B-Z-three_state_disable      18x7    count of passes              1.27   0.37   0.11
+ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound  0.59   0.42   0.34
+o211ai_4    A1-Y-combinational              11x10   within the refinement bound  0.84   0.32   0.39
+o211ai_4    A2-Y-combinational              11x13   within the refinement bound  0.91   0.40   0.39
+o211ai_4    B1-Y-combinational              12x14   within the refinement bound  0.75   0.23   0.07
+o211ai_4    C1-Y-combinational              12x15   within the refinement bound  0.73   0.48   0.18
+==========  ==============================  ======  ===========================  =====  =====  ======
 
-==========  ===========  ============================  =============================================
-cell        final grid   probes past 5% or 2 ps        examples
-==========  ===========  ============================  =============================================
-inv_8       10 x 10      15 of 108                     ecsm40 8.0% (2.1 ps) at 1.5 ns, 31 fF
-a21oi_1     10 x 10      8 of 540                      B1 ecsm10 5.7% (8.3 ps) at 1.5 ns, 49 fF
-mux2i_1     10 x 10      0 of 648
-xnor2_1     10 x 10      0 of 432
-ebufn_2     9 x 7        0 of 168
-o211ai_4    10 x 10      3 of 864                      C1 ecsm40 7.3% (2.1 ps) at 1.5 ns, 6.3 fF
-==========  ===========  ============================  =============================================
+inv_8 and the o211ai_4 C1 arc, which the first release left out at 10 years, are written at both aged corners.
+
+Two arcs miss the cell judge, and both stand in ``signoff/pending`` with their errors.
+
+* inv_8 at ``tt``: its load axis reached the hard cap of 16 points after three passes while the ecsm10 table still missed on the 1.5 ns slew line between 81 and 133 fF. The judge sums 1.49 ps on that load line and 0.81 ps on the slew line at 133 fF, against 2 ps, at the grid cell between 1.075 and 1.5 ns. The held-out points, which sit elsewhere, see at most 0.26. The aged corner may hold 20 loads and settles there at 0.82.
+* ebufn_2 TE_B disable at every corner: its 1 to Z delay steps by 4.6 ps between 32.5 and 34.3 ps slew at ``tt`` (Method, section Three-state arcs), so after four passes the midpoint of the narrowest interval is still 2.15 ps off the table. After 1 and 10 years the step lies near 37 ps slew and misses the judge at 1.27 and 1.60 of the bound (3.10 ps at 10 years).
 
 Histograms
 ----------
@@ -100,11 +131,11 @@ Histograms
 ====================  ======  =======  =========
 class                 figure  entries  median
 ====================  ======  =======  =========
-combinational unate   delay   1926     9.49%
-combinational unate   slew    1926     10.03%
-non-unate             delay   1200     12.17%
-non-unate             slew    1200     8.66%
-enable                delay   126      6.87%
+combinational unate   delay   2872     8.35%
+combinational unate   slew    2872     9.14%
+non-unate             delay   1592     11.17%
+non-unate             slew    1592     7.79%
+enable                delay   126      6.86%
 enable                slew    126      5.76%
 disable               both    0        none
 ====================  ======  =======  =========
@@ -119,19 +150,20 @@ Yosys could not map ``tests/cases/mapping.v`` with either library. ABC's ``&nf``
 Three-state arcs
 ----------------
 
-The ebufn_2 disable delays at the lightest load are listed below. Every row of both tables is flat across load within the convergence bound.
+The ebufn_2 disable delays and transitions at the lightest load are listed below, from the measured tables, although the library leaves the arc out. Every row of both tables is flat across load within the convergence bound.
 
-==============  ===========================  ===========================
-slew (ns)       0 to Z (cell_rise, ps)       1 to Z (cell_fall, ps)
-==============  ===========================  ===========================
-0.01            29.6                         34.4
-0.1225          56.8                         18.4
-0.2823          69.2                         1.9
-0.6507          76.7                         -31.8
-1.5             56.1                         -108.6
-==============  ===========================  ===========================
+==============  ==================  ==================  ==================  ==================
+slew (ns)       0 to Z delay (ps)   0 to Z trans (ps)   1 to Z delay (ps)   1 to Z trans (ps)
+==============  ==================  ==================  ==================  ==================
+0.01            29.6                8.2                 34.4                15.1
+0.0531          44.6                11.4                28.7                29.5
+0.1225          56.8                17.3                18.4                53.8
+0.2823          69.2                28.7                1.9                 115.6
+0.6507          76.7                49.0                -31.8               259.8
+1.5             56.1                85.1                -108.6              592.3
+==============  ==================  ==================  ==================  ==================
 
-At slow ramps the pull-up current falls to 10% before TE_B reaches half the supply, so the 1 to Z delay is negative. The kit's own table for that edge falls the same way, to -104 ps at 1.5 ns. Its 0 to Z table rises to 157 ps where ours stays below 77 ps, and signoff does not simulate disable arcs, so our held-out bench (worst 1.14 ps) and tests are their only judges.
+At slow ramps the pull-up current falls to 10% before TE_B reaches half the supply, so the 1 to Z delay is negative. The kit's own table for that edge falls the same way, to -104 ps at 1.5 ns. Its 0 to Z table rises to 157 ps where ours stays below 77 ps. signoff does not simulate disable arcs, so the held-out bench, the cell judge and ``disable-second-simulation`` are their judges. At 53 ps slew the second simulation gave 44.67 ps and 11.37 ps for 0 to Z and 28.79 ps and 29.46 ps for 1 to Z, within 0.11 ps of the tables.
 
 Ageing
 ------
@@ -145,14 +177,14 @@ xnor2 Xp_a       0.5    31.53 mV        50.00 mV         50.000 mV
 xnor2 Xp_nand    0.25   27.45 mV        43.53 mV         43.527 mV
 ===============  =====  ==============  ===============  ==================
 
-The sweep found all 86 devices of the 10-year netlists as requested: every PMOS within 0.00003 mV of its shift and every NMOS unmoved. ``hand-shifts`` in ``tests/vth.test`` found the shifts at 125 C and 85 C with P(A) = 0.1 equal to the hand values.
+In the d951964 run the sweep found all 86 devices of the 10-year netlists as requested, every PMOS within 0.00003 mV of its shift and every NMOS unmoved. In the d1ddc4a run ``flow-10y`` swept the 48 devices of the merged netlists within the same bounds. ``hand-shifts`` in ``tests/vth.test`` found the shifts at 125 C and 85 C with P(A) = 0.1 equal to the hand values.
 
-At 122 ps slew and 4.0 fF, the a21oi_1 A1 arc with a rising output takes 149.7 ps fresh and 161.0 ps after 10 years, 7.5% more, and its transition grows from 106.6 ps to 113.7 ps. The second simulation of ``alter-second-simulation``, which lowers the ``delvto`` of each PMOS of the fresh netlist by its shift instead, gives 161.3 ps, 0.2% from the aged table.
+In the d951964 run, at 122 ps slew and 4.0 fF, the a21oi_1 A1 arc with a rising output takes 149.7 ps fresh and 161.0 ps after 10 years, 7.5% more, and its transition grows from 106.6 ps to 113.7 ps. The second simulation of ``alter-second-simulation``, which lowers the ``delvto`` of each PMOS of the fresh netlist by its shift instead, gives 161.3 ps, 0.2% from the aged table.
 
 Convergence
 -----------
 
-``tests/convergence.test`` ran every table of the six cells at a step share of 0.02 and ``reltol`` 1e-3 against half of each, on delay, transition and every ECSM crossing. All moves are below the 0.2 ps or 0.5% of the test.
+``tests/convergence.test`` ran every table of the six cells at a step share of 0.02 and ``reltol`` 1e-3 against half of each, on delay, transition and every ECSM crossing, at the four corners of the kit's grid. All moves were below the 0.2 ps or 0.5% of the test in the d951964 run, listed below, and all 2304 moves were again in the d1ddc4a run, which adds the disable transitions.
 
 =========  =====  ================  ==============================================================
 cell       moves  worst move (ps)   where
@@ -168,7 +200,7 @@ o211ai_4   704    0.017             B1 falling ecsm30, at 1.5 ns slew, 0.5 fF
 Pin capacitance
 ---------------
 
-The inv_8 A capacitance is 16.44 fF rising and 16.45 fF falling, 0.9% above gate area times the oxide capacitance of each model bin, 16.29 fF (8 x 0.65 x 0.15 um² at 4.148 nm and 8 x 1.0 x 0.15 um² at 4.23 nm). ``pincap-hand`` in ``tests/flow.test`` allows 10%. The ebufn_2 Z capacitance with TE_B high is 3.17 fF rising and 2.95 fF falling, from the run at commit 429cca8.
+In the d951964 run, the inv_8 A capacitance is 16.44 fF rising and 16.45 fF falling, 0.9% above gate area times the oxide capacitance of each model bin, 16.29 fF (8 x 0.65 x 0.15 um² at 4.148 nm and 8 x 1.0 x 0.15 um² at 4.23 nm). ``pincap-hand`` in ``tests/flow.test`` allows 10%. The ebufn_2 Z capacitance with TE_B high is 3.17 fF rising and 2.95 fF falling, from the run at commit 429cca8.
 
 Netlists and models
 -------------------
@@ -186,37 +218,39 @@ pin capacitance, both cells             14       none in the six digits of the 7
 threshold shift at 10 years, 44 fingers 44       0.0001 mV
 ======================================  =======  ============================================================
 
+In the d1ddc4a run the same test compared 1372 ebufn_2 figures, the disable transitions included, and the largest differences were unchanged.
+
 Budget
 ------
 
-``tclsh flows/budget.tcl CORNER`` read every run folder of the 4f6cd50 run. It times the model load with one run of the arc deck that holds only an operating point, 0.07 s with the generated include, and counts the points of each deck. Confirmation, table, probe, pin capacitance and held-out runs are all counted.
+``tclsh flows/budget.tcl CORNER`` read every run folder of the d1ddc4a run. It times the model load with one run of the arc deck that holds only an operating point, 0.07 s, and counts the points of each deck. Confirmation, table, probe, pin capacitance and held-out runs are all counted.
 
 ============  ==========================  ====  ==========  ===========  ===========  ==========
 corner        cell                        runs  transients  seconds      s/transient  load share
 ============  ==========================  ====  ==========  ===========  ===========  ==========
-tt            ``inv_8``                   7     402         7.2          0.017        7.0%
-tt            ``a21oi_1``                 17    2024        56.6         0.027        2.2%
-tt            ``mux2i_1``                 17    2424        106.4        0.043        1.2%
-tt            ``xnor2_1``                 12    1608        79.0         0.049        1.1%
-tt            ``ebufn_2``                 16    762         41.0         0.052        2.8%
-tt            ``o211ai_4``                22    3264        136.0        0.041        1.2%
-tt_nbti_10y   ``inv_8``                   3     220         2.9          0.012        6.5%
-tt_nbti_10y   ``a21oi_1``                 7     1114        25.2         0.022        1.7%
-tt_nbti_10y   ``mux2i_1``                 7     1332        56.3         0.042        0.8%
-tt_nbti_10y   ``xnor2_1``                 5     880         46.7         0.053        0.7%
-tt_nbti_10y   ``ebufn_2``                 8     444         19.3         0.042        2.6%
-tt_nbti_10y   ``o211ai_4``                9     1808        65.8         0.036        0.8%
+tt            ``inv_8``                   10    1590        23.2         0.014        3.0%
+tt            ``a21oi_1``                 23    3606        103.9        0.028        1.5%
+tt            ``mux2i_1``                 23    4060        192.6        0.047        0.8%
+tt            ``xnor2_1``                 16    2552        142.4        0.055        0.8%
+tt            ``ebufn_2``                 24    1614        85.6         0.052        1.9%
+tt            ``o211ai_4``                30    5428        256.1        0.047        0.8%
+tt_nbti_10y   ``inv_8``                   6     906         12.4         0.013        2.3%
+tt_nbti_10y   ``a21oi_1``                 12    3188        85.7         0.027        0.7%
+tt_nbti_10y   ``mux2i_1``                 14    3580        159.7        0.044        0.4%
+tt_nbti_10y   ``xnor2_1``                 9     2112        121.4        0.057        0.4%
+tt_nbti_10y   ``ebufn_2``                 19    1738        104.8        0.060        0.9%
+tt_nbti_10y   ``o211ai_4``                17    4920        235.0        0.048        0.3%
 ============  ==========================  ====  ==========  ===========  ===========  ==========
 
-Each flow records its own wall time in ``build/checks/CORNER/flow.tcl``. The budget compares it with the summed ngspice time of the corner.
+Each flow records its own wall time in ``build/checks/CORNER/flow.tcl``, and the budget compares it with the summed ngspice time of the corner. The fresh wall time counts ``define_cell``, ``discover_arcs``, ``char_cell``, the held-out bench and the writer, and the aged one ``char_cell``, the held-out bench and the writer.
 
 ==============  ==========  ===========  ====  ====================================
 corner          ngspice     flow wall    jobs  wall times jobs over ngspice time
 ==============  ==========  ===========  ====  ====================================
-tt              426.1 s     219 s        2     1.03
-tt_nbti_10y     216.1 s     112 s        2     1.04
+tt              803.8 s     413 s        2     1.03
+tt_nbti_10y     719.1 s     376 s        2     1.05
 ==============  ==========  ===========  ====  ====================================
 
-The model load is 1.5% of the ngspice time at ``tt`` and 1.1% at 10 years. The fresh wall time counts ``define_cell``, ``discover_arcs``, ``char_cell``, the held-out bench and the writer, and the aged one ``char_cell``, the held-out bench and the writer. ``.ci/run`` took 539 s in all, 9.0 minutes on two jobs.
+``.ci/run`` took 1014 s in all, 16.9 minutes on two jobs, against 539 s in the 4f6cd50 run with shared axes of at most 10 points and no aged refinement. The aged corner now refines, so it costs nearly as much as the fresh one.
 
-The review CI of 77be762 measured 1112 s of ngspice at ``tt`` and 497 s at 10 years, with about 4.5 s of model load in each of its 62 processes, and one job idle for about 180 s of the fresh flow while o211ai_4 ran its passes in turn. The same work now takes 38% and 43% of that ngspice time, in 91 and 39 processes that each load the models in a tenth of a second. Merged fingers cut the o211ai_4 from 32 instances to 12 and the inv_8 from 16 to 2, and the arcs of one cell now share the two jobs. The fixed sample of the design, which applies past 40 minutes, is not used.
+The next two issues add nand2_1, nor2_1 and buf_2, and the playback and path benches. The three cells have 4, 4 and 6 devices and five arcs between them, against 6 devices and three arcs for a21oi_1, so we project about 130 s of ngspice a corner for them, 2 minutes of wall time on two jobs for both corners and their convergence runs, and a few minutes more for playback runs of three held-out points a cell and one path deck a corner. That gives about 23 minutes, below the 40 minutes past which the design's fixed sample applies, so CI characterises every cell at both corners.

@@ -455,10 +455,8 @@ proc ::aged_sense::char::assemble {name corner parts} {
     set tables [dict create]
     set refinement [dict create]
     set runs [dict get $parts pincap runs]
-    dict for {part result} $parts {
-        if {$part eq "pincap"} {
-            continue
-        }
+    foreach part [lrange [parts $name] 1 end] {
+        set result [dict get $parts $part]
         dict set axes $part [dict create slews [dict get $result slews] loads [dict get $result loads]]
         set tables [dict merge $tables [dict get $result tables]]
         dict set refinement $part [dict filter $result key passes stop judge]
