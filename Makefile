@@ -28,9 +28,12 @@ test: $(LIBRARY) $(AGED_10Y)
 	tclsh tests/all.tcl; suite=$$?; \
 	test $$suite -eq 0 -a $$signoff -eq 0
 
-# The 1-year library is released only after its own SIGNOFF PASS
-signoff-1y: $(AGED_1Y)
+# The 1-year library is released only after its own SIGNOFF PASS; both designs are mapped once
+# and timed with the fresh and both aged libraries
+signoff-1y: $(AGED_1Y) $(AGED_10Y)
 	signoff run signoff/aged-sense.toml -D stamp=1y
+	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_nbti_10y tt_nbti_1y
+	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_nbti_10y tt_nbti_1y
 
 suite: $(LIBRARY)
 	tclsh tests/all.tcl

@@ -1,50 +1,152 @@
-# Mapping bench: Yosys maps a small design with a library, and OpenSTA times the result
+# Mapping bench: one mapping with the cells every judged corner writes whole, timed at each corner
 #
-#   tclsh checks/mapping.tcl LIBRARY ?DESIGN?
+#   tclsh checks/mapping.tcl DESIGN CORNER ?CORNER ...?
 
-proc mapping_run {library design folder} {
-    if {![file readable $library]} {
-        error "library not found: $library"
+if {![namespace exists ::aged_sense]} {
+    lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+    package require aged_sense
+}
+
+namespace eval ::aged_sense::mapping {}
+
+proc ::aged_sense::mapping::library_path {corner} {
+    return [::aged_sense::build_path lib $corner aged_sense_$corner.lib]
+}
+
+# The cells of a library, each with its pins (name to direction) and its arcs {related_pin timing_type}
+
+proc ::aged_sense::mapping::library_cells {library} {
+    set text [::aged_sense::read_text $library library]
+    set cells [dict create]
+    foreach {whole name} [regexp -all -inline {\n\s*cell \("([^"]+)"\)} $text] {
+        set body [::aged_sense::kit::cell_group $text $name $library]
+        set pins [dict create]
+        set arcs {}
+        foreach pin [::aged_sense::kit::groups $body pin] {
+            set pinBody [dict get $pin body]
+            dict set pins [lindex [dict get $pin args] 0] [::aged_sense::kit::attribute $pinBody direction]
+            foreach timing [::aged_sense::kit::groups $pinBody timing] {
+                set timingBody [dict get $timing body]
+                lappend arcs [list [::aged_sense::kit::attribute $timingBody related_pin] \
+                    [::aged_sense::kit::attribute $timingBody timing_type combinational]]
+            }
+        }
+        dict set cells $name [dict create pins $pins arcs [lsort -unique $arcs]]
     }
+    if {[dict size $cells] == 0} {
+        error "$library holds no cell"
+    }
+    return $cells
+}
+
+# Cells that some judged corner does not write whole: missing from its library, or with an arc
+# that its exclusion list leaves out
+
+proc ::aged_sense::mapping::dont_use {cells corners} {
+    set result {}
+    foreach corner $corners {
+        set written [library_cells [library_path $corner]]
+        set excluded [::aged_sense::read_dict [::aged_sense::build_path checks $corner excluded.tcl] \
+            "exclusion list of corner $corner"]
+        foreach cell $cells {
+            if {![dict exists $written $cell] || [dict exists $excluded $cell]} {
+                lappend result $cell
+            }
+        }
+    }
+    return [lsort -unique $result]
+}
+
+# Instances of a mapped netlist, each {instance cell {PIN NET ...}}
+
+proc ::aged_sense::mapping::instances {netlist} {
+    set found {}
+    foreach {whole cell instance connections} [regexp -all -inline {\n\s*([A-Za-z_][A-Za-z0-9_$]*)\s+([^\s(]+)\s*\(((?:\s*\.[A-Za-z_][A-Za-z0-9_]*\([^)]*\)\s*,?)+)\s*\);} $netlist] {
+        if {$cell eq "module"} {
+            continue
+        }
+        set pins {}
+        foreach {match pin net} [regexp -all -inline {\.([A-Za-z_][A-Za-z0-9_]*)\(([^)]*)\)} $connections] {
+            lappend pins $pin [string trim $net]
+        }
+        lappend found [list $instance $cell $pins]
+    }
+    return $found
+}
+
+# An instance whose cell the library lacks, or whose cell lacks an arc of its arc record there,
+# cannot be timed at that corner
+
+proc ::aged_sense::mapping::missing_arcs {instances library} {
+    set cells [library_cells $library]
+    set problems {}
+    foreach entry $instances {
+        lassign $entry instance cell pins
+        if {![dict exists $cells $cell]} {
+            lappend problems "instance $instance: $library has no cell $cell"
+            continue
+        }
+        set written [dict get $cells $cell arcs]
+        foreach arc [dict get [::aged_sense::arc_record $cell] arcs] {
+            if {[list [dict get $arc pin] [dict get $arc type]] ni $written} {
+                lappend problems "instance $instance ($cell): $library has no [dict get $arc type] arc from [dict get $arc pin]"
+            }
+        }
+        dict for {pin net} $pins {
+            if {[dict exists $cells $cell pins $pin] && [dict get $cells $cell pins $pin] eq "input"
+                && [lsearch -index 0 -exact $written $pin] < 0} {
+                lappend problems "instance $instance ($cell): input $pin has no arc in $library"
+            }
+        }
+    }
+    return $problems
+}
+
+# Map a design with one library, leaving out the named cells; returns the mapped netlist's path
+
+proc ::aged_sense::mapping::map {design library dontUse folder} {
     if {![file readable $design]} {
         error "design not found: $design"
+    }
+    if {![file readable $library]} {
+        error "library not found: $library"
     }
     file mkdir $folder
     set top [file rootname [file tail $design]]
     set mapped [file join $folder $top.mapped.v]
     set library [file normalize $library]
+    set abc "abc -liberty $library"
+    foreach cell $dontUse {
+        append abc " -dont_use $cell"
+    }
 
     # abc hangs where TERM is unset or dumb and TMPDIR is long, so both are set for the run
-    set script [list "read_verilog [file normalize $design]" "synth -top $top" \
-        "abc -liberty $library" "opt_clean" "stat -liberty $library" "write_verilog -noattr $mapped"]
-    set status [catch {exec env TERM=xterm TMPDIR=/tmp yosys -q -p [join $script "; "] -l [file join $folder yosys.log] 2>@1} output]
-    if {$status} {
-        error "yosys failed on $library: $output"
+    set script [list "read_verilog [file normalize $design]" "synth -top $top" $abc "opt_clean" \
+        "stat -liberty $library" "write_verilog -noattr $mapped"]
+    if {[catch {exec env TERM=xterm TMPDIR=/tmp yosys -q -p [join $script "; "] -l [file join $folder yosys.log] 2>@1} output]} {
+        error "yosys failed on $design with $library: $output"
     }
-    set channel [open $mapped r]
-    set netlist [read $channel]
-    close $channel
-    set cells [regexp -all -inline -line {^[ \t]*([A-Za-z_][A-Za-z0-9_$]*)[ \t]+[^ \t(]+[ \t]*\($} $netlist]
-    set names {}
-    foreach {whole name} $cells {
-        if {$name ne "module"} {
-            lappend names $name
-        }
-    }
-    set channel [open $library r]
-    set known [lmap {whole name} [regexp -all -inline {cell \("([^"]+)"\)} [read $channel]] {set name}]
-    close $channel
-    set unmapped [lmap name $names {expr {$name in $known ? [continue] : $name}}]
-    if {[llength $names] == 0} {
+    set instances [instances [::aged_sense::read_text $mapped "mapped netlist"]]
+    if {[llength $instances] == 0} {
         error "the mapped netlist of $design holds no cell"
     }
+    set known [dict keys [library_cells $library]]
+    set unmapped [lsort -unique [lmap entry $instances {
+        if {[lindex $entry 1] in $known && [lindex $entry 1] ni $dontUse} continue
+        lindex $entry 1
+    }]]
     if {[llength $unmapped] > 0} {
-        error "cells left unmapped with $library: [lsort -unique $unmapped]"
+        error "cells of $design not mapped to the usable cells of $library: $unmapped"
     }
+    return $mapped
+}
 
+# The worst path of a mapped netlist with one library, in ns
+
+proc ::aged_sense::mapping::worst_path {mapped top library folder} {
     set sta [file join $folder sta.tcl]
     set channel [open $sta w]
-    puts $channel [join [list "read_liberty $library" "read_verilog $mapped" "link_design $top" \
+    puts $channel [join [list "read_liberty [file normalize $library]" "read_verilog [file normalize $mapped]" "link_design $top" \
         "create_clock -name virtual -period 10" \
         "set_input_delay 0 -clock virtual \[all_inputs\]" "set_output_delay 0 -clock virtual \[all_outputs\]" \
         "set_input_transition 0.1 \[all_inputs\]" "set_load 0.01 \[all_outputs\]" \
@@ -55,26 +157,59 @@ proc mapping_run {library design folder} {
     puts $channel $report
     close $channel
     if {$status || [regexp -line {^(Error|Warning)} $report]} {
-        error "OpenSTA did not time the mapped design cleanly: $report"
+        error "OpenSTA did not time $mapped cleanly with $library: $report"
     }
     if {![regexp {(-?[0-9.]+)\s+data arrival time} $report -> arrival] || $arrival <= 0} {
-        error "OpenSTA reported no worst path: $report"
+        error "OpenSTA reported no worst path of $mapped with $library: $report"
     }
-    return [dict create cells [llength $names] kinds [lsort -unique $names] arrival $arrival]
+    return $arrival
+}
+
+# Map a design once with the fresh library, leaving out every cell that some corner does not
+# write whole, and time that one netlist at every corner
+
+proc ::aged_sense::mapping::run {design corners cells folder} {
+    if {[llength $corners] == 0} {
+        error "mapping needs at least one corner"
+    }
+    set dontUse [dont_use $cells $corners]
+    set mapped [map $design [library_path [lindex $corners 0]] $dontUse $folder]
+    set instances [instances [::aged_sense::read_text $mapped "mapped netlist"]]
+    set top [file rootname [file tail $design]]
+    set result [dict create dont_use $dontUse instances [llength $instances] \
+        kinds [lsort -unique [lmap entry $instances {lindex $entry 1}]]]
+    foreach corner $corners {
+        set library [library_path $corner]
+        set problems [missing_arcs $instances $library]
+        if {[llength $problems] > 0} {
+            error "the mapped netlist of $design cannot be timed at corner $corner:\n  [join $problems "\n  "]"
+        }
+        set cornerFolder [file join $folder $corner]
+        file mkdir $cornerFolder
+        dict set result arrival $corner [worst_path $mapped $top $library $cornerFolder]
+    }
+    return $result
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    cd [file dirname [file dirname [file normalize [info script]]]]
-    if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh checks/mapping.tcl LIBRARY ?DESIGN?"
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    cd $root
+    source [file join $root flows cells.tcl]
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh checks/mapping.tcl DESIGN CORNER ?CORNER ...?"
         exit 2
     }
-    set library [lindex $argv 0]
-    set design [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tests/cases/mapping.v"}]
-    set folder [file join build checks mapping [file rootname [file tail $library]]]
-    if {[catch {mapping_run $library $design $folder} result]} {
+    set design [lindex $argv 0]
+    set corners [lrange $argv 1 end]
+    set name [file rootname [file tail $design]]
+    if {[catch {aged_sense::mapping::run $design $corners $cells [aged_sense::build_path checks mapping $name]} result]} {
         puts "mapping failed: $result"
         exit 1
     }
-    puts "mapped [file tail $design] with [dict get $result cells] cells of [join [dict get $result kinds] " "]; worst path arrives at [dict get $result arrival] ns"
+    aged_sense::write_dict [aged_sense::build_path checks mapping $name.tcl] \
+        "mapping of $design at [join $corners " "], written by checks/mapping.tcl" $result
+    puts "mapped $name with [dict get $result instances] cells of [join [dict get $result kinds] " "]"
+    dict for {corner arrival} [dict get $result arrival] {
+        puts "  $corner: worst path arrives at $arrival ns"
+    }
 }

@@ -3,7 +3,7 @@ Design
 
 aged-sense turns a cell's transistor netlist into Liberty timing models. Five commands make up a flow, and each is a thin layer over one part of the ``aged_sense`` package in ``tcl/``. Every step writes its result under ``build/`` as a plain Tcl dict, so a later step can be rerun alone and a planted fault can be built without simulating again.
 
-This release builds the fresh ``tt`` corner of the six cells below and NBTI-aged corners after 1 and 10 years, with NLDM tables and ECSM voltage waveforms on axes that each arc refines for itself. It judges every final grid cell by cell, checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
+This release builds the fresh ``tt`` corner of the nine cells below and NBTI-aged corners after 1 and 10 years, with NLDM tables and ECSM voltage waveforms on axes that each arc refines for itself. It judges every final grid cell by cell, checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
 
 Flow
 ----
@@ -58,7 +58,12 @@ cell                           function                         devices  arcs (s
 ``sky130_fd_sc_hd__xnor2_1``   Y = !(A ^ B)                     10       A 2, B 2 (non-unate)
 ``sky130_fd_sc_hd__ebufn_2``   Z = A while TE_B is low          12       A 1, TE_B enable 2, TE_B disable 2
 ``sky130_fd_sc_hd__o211ai_4``  Y = !((A1|A2) & B1 & C1)         32       A1 1, A2 1, B1 3, C1 3
+``sky130_fd_sc_hd__nand2_1``   Y = !(A&B)                       4        A 1, B 1
+``sky130_fd_sc_hd__nor2_1``    Y = !(A|B)                       4        A 1, B 1
+``sky130_fd_sc_hd__buf_2``     X = A, two stages                6        A 1
 =============================  ===============================  =======  =====================================
+
+ABC, behind Yosys, cannot map a design with the first six cells alone, because it needs a two-input NAND or NOR to match both phases of an AND node. nand2_1 and nor2_1 close that gap, and buf_2 gives the timed paths a buffer. Its first stage drives the internal net ``a_bar``, which the switch-level analysis evaluates like any other gate net.
 
 Each netlist in ``cells/`` is written by us from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` instances with the kit's cell name and port order, readable internal nets and no parasitics. Sizes are in um, as the kit's models take them. Each cell keeps the kit's fingers, so every device falls in the same model bin as the kit's. The kit's o211ai_4 has 32 devices, four fingers on each of its eight transistor positions, and ours has the same.
 
@@ -172,8 +177,8 @@ Other benches
 ================================  ==========================================================================
 bench                             what it does
 ================================  ==========================================================================
-``checks/mapping.tcl``            Yosys maps ``tests/cases/mapping.v`` with a library (``abc -liberty``),
-                                  every cell must be the library's, and OpenSTA must report a worst path
+``checks/mapping.tcl``            Yosys maps a design once (below), and OpenSTA reports the worst path of that
+                                  netlist with each corner's library
 ``checks/pending.tcl``            refuses a row of ``signoff/pending`` that would put an accuracy check on the
                                   list (below)
 ``scripts/histograms.py``         kit error histograms and medians of each arc class from signoff's
@@ -198,6 +203,8 @@ of high
 the shift applied to every      ``tcl/stress.tcl``                        ``make vth``, after ``flows/aged.tcl netlists``
 NMOS as well
 ==============================  ========================================  ==============================================
+
+``checks/mapping.tcl DESIGN CORNER ...`` maps a design once with ``abc -liberty`` on the first corner's library, passing ``-dont_use`` for every cell that some corner does not write whole, that is a cell missing from its library or one with an arc on its exclusion list. Every instance of the mapped netlist must be one of our usable cells. Before OpenSTA times the netlist at a corner, every instance must find every arc of its arc record in that corner's library, so a cell with a left-out arc fails the report instead of timing a shorter path. CI maps ``tests/cases/mapping.v`` and ``tests/cases/compare_add.v`` (a 2-bit adder and compare) at ``tt`` and ``tt_nbti_10y`` in ``tests/mapping.test``, and ``make signoff-1y`` maps them again with the 1-year library as a third corner.
 
 The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by ``tests/pending.test``, refuses a row under signoff's own name whose check covers ``reference`` or ``arcs`` (``*`` included), whatever its reason, a ``miss:`` row that lists a case of the held-out, playback or path benches or of their test files, and an ``unbuilt:checks:NAME`` row whose bench ``checks/NAME.tcl`` exists. A ``miss:heldout:`` or ``miss:playback:`` row passes only when an exclusion list of a corner it names leaves that arc out, and rows that leave a cell out (``.../present``) pass. The bare ``miss:*`` row names the category and covers no case, since the suite runner reads only rows ``miss:FILE.test:TEST``. A line that cannot be read as a key and a reason is refused too.
 

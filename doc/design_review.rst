@@ -123,7 +123,7 @@ The second round reviewed the changed plan: axes per arc that grow to a hard cap
      - An arc left out at one corner lets OpenSTA time a shorter worst path with no warning, and a cell left out at one corner stops the chain.
      - medium
      - One mapping with the cells that every judged corner writes whole, and a path bench that fails on an instance input without an arc.
-     - Not built yet: mapping with the added cells and the path bench come with the next issues (rows ``miss:mapping.test:flow-library`` and ``unbuilt:checks:paths``).
+     - The mapping half is built: ``dont-use`` and ``dont-use-honoured`` in ``tests/mapping.test`` keep a cell that a corner does not write whole out of the one mapping, and ``left-out-arc`` fails the path report of a netlist whose library lacks an arc of one of its cells. The mapping itself stays a listed miss while inv_8, the only inverter, is left out at ``tt`` (rows ``miss:mapping.test:flow-library`` and ``miss:mapping.test:second-design``). The path bench is not built yet (row ``unbuilt:checks:paths``).
    * - 13
      - An aged corner starting from fresh axes that already hold 16 points cannot refine.
      - medium

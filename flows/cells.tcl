@@ -6,4 +6,7 @@ set cells {
     sky130_fd_sc_hd__xnor2_1
     sky130_fd_sc_hd__ebufn_2
     sky130_fd_sc_hd__o211ai_4
+    sky130_fd_sc_hd__nand2_1
+    sky130_fd_sc_hd__nor2_1
+    sky130_fd_sc_hd__buf_2
 }

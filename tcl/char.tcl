@@ -105,8 +105,11 @@ proc ::aged_sense::char::arc_runs {record corner netlist base label points} {
     return $runs
 }
 
+# The name of an arc, from an arc record or from a table's spec or point
+
 proc ::aged_sense::char::arc_name {spec} {
-    return "[dict get $spec pin]-[lindex [dict get $spec key] 1]-[dict get $spec type]"
+    set output [expr {[dict exists $spec output] ? [dict get $spec output] : [lindex [dict get $spec key] 1]}]
+    return "[dict get $spec pin]-$output-[dict get $spec type]"
 }
 
 # Hand runs to the pool and read their points once every one has ended

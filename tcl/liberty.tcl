@@ -81,8 +81,32 @@ proc ::aged_sense::liberty::header {pins} {
     return $text
 }
 
-proc ::aged_sense::liberty::template_name {cell} {
-    return "aged_sense_delay_$cell"
+proc ::aged_sense::liberty::template_name {cell {arc ""}} {
+    if {$arc eq ""} {
+        return "aged_sense_delay_$cell"
+    }
+    return "aged_sense_delay_${cell}_[string map {- _} $arc]"
+}
+
+# The delay template of an arc: the cell's, which holds the kit's grid, or one of the arc's own
+# axes, since ABC refuses a table whose index has another length than its template's
+
+proc ::aged_sense::liberty::arc_template {cell arc slews loads} {
+    lassign [::aged_sense::kit::cell_axes $cell] kitSlews kitLoads
+    if {[numbers $slews %.8g] eq [numbers $kitSlews %.8g] && [numbers $loads %.8g] eq [numbers $kitLoads %.8g]} {
+        return [template_name $cell]
+    }
+    return [template_name $cell $arc]
+}
+
+proc ::aged_sense::liberty::delay_template {name slews loads} {
+    set text [line 1 "lu_table_template ([quote $name]) \{"]
+    append text [line 2 "variable_1 : input_net_transition ;"]
+    append text [line 2 "variable_2 : total_output_net_capacitance ;"]
+    append text [line 2 "index_1 ([numbers $slews %.8g]) ;"]
+    append text [line 2 "index_2 ([numbers $loads %.8g]) ;"]
+    append text [line 1 "\}"]
+    return $text
 }
 
 proc ::aged_sense::liberty::ecsm_template_name {cell} {
@@ -92,12 +116,7 @@ proc ::aged_sense::liberty::ecsm_template_name {cell} {
 # The cell's delay template and its ECSM template, whose index_3 holds the normalized voltages
 
 proc ::aged_sense::liberty::template {cell slews loads} {
-    set text [line 1 "lu_table_template ([quote [template_name $cell]]) \{"]
-    append text [line 2 "variable_1 : input_net_transition ;"]
-    append text [line 2 "variable_2 : total_output_net_capacitance ;"]
-    append text [line 2 "index_1 ([numbers $slews %.8g]) ;"]
-    append text [line 2 "index_2 ([numbers $loads %.8g]) ;"]
-    append text [line 1 "\}"]
+    set text [delay_template [template_name $cell] $slews $loads]
     append text [line 1 "lu_table_template ([quote [ecsm_template_name $cell]]) \{"]
     append text [line 2 "variable_1 : input_net_transition ;"]
     append text [line 2 "variable_2 : total_output_net_capacitance ;"]
@@ -111,8 +130,8 @@ proc ::aged_sense::liberty::template {cell slews loads} {
 
 # A table group; inner is text placed inside it after its values
 
-proc ::aged_sense::liberty::table {depth kind cell slews loads rows {inner ""}} {
-    set text [line $depth "$kind ([quote [template_name $cell]]) \{"]
+proc ::aged_sense::liberty::table {depth kind template slews loads rows {inner ""}} {
+    set text [line $depth "$kind ([quote $template]) \{"]
     append text [line [expr {$depth + 1}] "index_1 ([numbers $slews %.8g]) ;"]
     append text [line [expr {$depth + 1}] "index_2 ([numbers $loads %.8g]) ;"]
     set quoted {}
@@ -205,6 +224,7 @@ proc ::aged_sense::liberty::merged {arc} {
 
 proc ::aged_sense::liberty::timing_group {cell arc states sense when measured withWaveforms} {
     lassign [::aged_sense::char::table_axes $measured [list [dict get $arc pin] [dict get $arc output] {} {} [dict get $arc type]]] slews loads
+    set template [arc_template $cell [::aged_sense::char::arc_name $arc] $slews $loads]
     set text [line 3 "timing () \{"]
     append text [line 4 "related_pin : [quote [dict get $arc pin]] ;"]
     append text [line 4 "timing_type : [dict get $arc type] ;"]
@@ -232,7 +252,7 @@ proc ::aged_sense::liberty::timing_group {cell arc states sense when measured wi
         if {[dict size $found] == 0} {
             continue
         }
-        append text [table 4 cell_$edge $cell $slews $loads [entrywise_max [dict get $found delay]]]
+        append text [table 4 cell_$edge $template $slews $loads [entrywise_max [dict get $found delay]]]
         if {[dict exists $found transition]} {
             set inner ""
             if {$withWaveforms && [dict exists $found crossings]} {
@@ -241,7 +261,7 @@ proc ::aged_sense::liberty::timing_group {cell arc states sense when measured wi
                 }
                 set inner [waveforms 5 $cell $slews $loads [lindex [dict get $found crossings] 0]]
             }
-            append text [table 4 ${edge}_transition $cell $slews $loads [entrywise_max [dict get $found transition]] $inner]
+            append text [table 4 ${edge}_transition $template $slews $loads [entrywise_max [dict get $found transition]] $inner]
         }
     }
     append text [line 3 "\}"]
@@ -271,6 +291,16 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
 
     lassign [::aged_sense::kit::cell_axes $name] kitSlews kitLoads
     set text [template $name $kitSlews $kitLoads]
+    foreach arc [dict get $arcs arcs] {
+        if {[left_out $arc $excluded]} {
+            continue
+        }
+        set arcName [::aged_sense::char::arc_name $arc]
+        lassign [::aged_sense::char::table_axes $measured [list [dict get $arc pin] [dict get $arc output] {} {} [dict get $arc type]]] slews loads
+        if {[arc_template $name $arcName $slews $loads] ne [template_name $name]} {
+            append text [delay_template [template_name $name $arcName] $slews $loads]
+        }
+    }
     append text [line 1 "cell ([quote $name]) \{"]
     append text [line 2 "area : [format %.4f [::aged_sense::kit::cell_area $name]] ;"]
     foreach {pin type bias} [list $ground primary_ground $pwell  $pwell pwell ""  $nwell nwell ""  $power primary_power $nwell] {

@@ -1,24 +1,79 @@
-# Mapping bench: Yosys maps tests/cases/mapping.v with each library, and OpenSTA times it
+# Mapping bench: one mapping with the cells every judged corner writes whole, timed at each corner
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root checks mapping.tcl]
+set corners {tt tt_nbti_10y}
 
-test flow-library {Yosys maps the design with the flow's library and OpenSTA reports its worst path} -body {
-    set result [mapping_run build/lib/tt/aged_sense_tt.lib $cases/mapping.v [scratch mapping-flow]]
-    expr {[dict get $result arrival] > 0}
+test flow-library {Yosys maps the design once with the flow's cells and OpenSTA reports its worst path at both corners} -body {
+    set result [aged_sense::mapping::run $cases/mapping.v $corners $flowCells [scratch mapping-flow]]
+    puts "mapping.v: [dict get $result instances] cells of [dict get $result kinds], worst paths [dict get $result arrival]"
+    list [expr {[llength [lmap kind [dict get $result kinds] {if {$kind ni $flowCells} continue; set kind}]] == [llength [dict get $result kinds]]}] \
+        [lmap corner $corners {expr {[dict get $result arrival $corner] > 0}}]
+} -result {1 {1 1}}
+
+test second-design {a 2-bit adder and compare maps to at least five of our cell kinds and times at both corners} -body {
+    set result [aged_sense::mapping::run $cases/compare_add.v $corners $flowCells [scratch mapping-compare]]
+    puts "compare_add.v: [dict get $result instances] cells of [dict get $result kinds], worst paths [dict get $result arrival]"
+    list [expr {[llength [dict get $result kinds]] >= 5}] [lmap corner $corners {expr {[dict get $result arrival $corner] > 0}}]
+} -result {1 {1 1}}
+
+test dont-use {a cell missing from a corner's library or with a left-out arc there is kept from the mapping} -body {
+    set expected {}
+    foreach corner $corners {
+        set written [aged_sense::mapping::library_cells [aged_sense::mapping::library_path $corner]]
+        set excluded [aged_sense::read_dict build/checks/$corner/excluded.tcl excluded]
+        foreach cell $flowCells {
+            if {![dict exists $written $cell] || [dict exists $excluded $cell]} {
+                lappend expected $cell
+            }
+        }
+    }
+    expr {[aged_sense::mapping::dont_use $flowCells $corners] eq [lsort -unique $expected]}
 } -result 1
 
-test complete-library {with an inverter and a NAND the same bench maps and times the design} -body {
-    set result [mapping_run $cases/nand_inverter.lib $cases/mapping.v [scratch mapping-nand]]
-    list [dict get $result kinds] [expr {[dict get $result arrival] > 0}]
-} -result {{case_inv case_nand2} 1}
+# The 10-year library writes inv_8, which ABC needs as its inverter
+test dont-use-honoured {Yosys maps without the cells it is told not to use} -body {
+    set avoided {sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nor2_1}
+    set mapped [aged_sense::mapping::map $cases/compare_add.v [aged_sense::mapping::library_path tt_nbti_10y] $avoided [scratch mapping-avoid]]
+    set kinds [lsort -unique [lmap entry [aged_sense::mapping::instances [read_text $mapped]] {lindex $entry 1}]]
+    list [expr {[llength $kinds] > 0}] [lmap cell $avoided {expr {$cell in $kinds}}]
+} -result {1 {0 0}}
 
-test missing-library {a missing library fails} -body {
-    failure {mapping_run $cases/nothing_here.lib $cases/mapping.v [scratch mapping-missing]}
-} -match glob -result {library not found: *nothing_here.lib}
+# The fresh library with the timing groups of the a21oi_1 B1 arc cut out
+proc cut_library {folder} {
+    set text [read_text [aged_sense::mapping::library_path tt]]
+    set start [string first "cell (\"sky130_fd_sc_hd__a21oi_1\")" $text]
+    while {[set at [string first "related_pin : \"B1\"" $text $start]] >= 0 && $at < [string first "cell (" $text $start+10]} {
+        set open [string last "timing () \{" $text $at]
+        set depth 0
+        foreach match [regexp -all -indices -inline -start $open {[{}]} $text] {
+            set index [lindex $match 0]
+            incr depth [expr {[string index $text $index] eq "\{" ? 1 : -1}]
+            if {$depth == 0} {
+                break
+            }
+        }
+        set text [string replace $text $open $index ""]
+    }
+    return [write_text [file join $folder cut.lib] $text]
+}
+
+test left-out-arc {a mapped netlist holding a cell whose library lacks one of its arcs fails the path report} -body {
+    set folder [scratch mapping-cut]
+    set netlist "module one (a, b, c, y);\n  input a, b, c;\n  output y;\n  sky130_fd_sc_hd__a21oi_1 u1 (\n    .A1(a),\n    .A2(b),\n    .B1(c),\n    .Y(y)\n  );\nendmodule\n"
+    aged_sense::mapping::missing_arcs [aged_sense::mapping::instances $netlist] [cut_library $folder]
+} -match glob -result {{instance u1 (sky130_fd_sc_hd__a21oi_1): */cut.lib has no combinational arc from B1} {instance u1 (sky130_fd_sc_hd__a21oi_1): input B1 has no arc in */cut.lib}}
+
+test instances-read {the instances of a mapped netlist are read with their pins and nets} -body {
+    aged_sense::mapping::instances "module m (a, y);\n  sky130_fd_sc_hd__buf_2 _3_ (\n    .A(a\[0\]),\n    .X(_1_)\n  );\n  sky130_fd_sc_hd__nor2_1 _4_ (\n    .A(_1_),\n    .B(b),\n    .Y(y)\n  );\nendmodule\n"
+} -result {{_3_ sky130_fd_sc_hd__buf_2 {A {a[0]} X _1_}} {_4_ sky130_fd_sc_hd__nor2_1 {A _1_ B b Y y}}}
+
+test missing-library {a corner without its library fails} -body {
+    failure {aged_sense::mapping::run $cases/mapping.v {nokit} $flowCells [scratch mapping-missing]}
+} -match glob -result {library not found: *nokit*}
 
 test missing-design {a missing design fails} -body {
-    failure {mapping_run $cases/nand_inverter.lib $cases/nothing_here.v [scratch mapping-missing]}
+    failure {aged_sense::mapping::map $cases/nothing_here.v [aged_sense::mapping::library_path tt] {} [scratch mapping-missing]}
 } -match glob -result {design not found: *nothing_here.v}
 
 cleanupTests

@@ -27,6 +27,14 @@ test mirror-length-minus-0p8 {a length 0.8% under the kit's passes} -body {
     define_cell $a21oi -netlist $cases/a21oi_length_minus_0p8.spice -mirror
 } -result $a21oi
 
+test mirror-nand2-plus-1p2 {a nand2_1 pull-up 1.2% wider than the kit's is refused} -body {
+    failure {define_cell sky130_fd_sc_hd__nand2_1 -netlist $cases/nand2_width_plus_1p2.spice -mirror}
+} -match glob -result "*Xp_b: pmos gated by B at stack position 0 w = 1.012 um, kit X1 w = 1 um (1.20% off*"
+
+test mirror-nand2-minus-0p8 {a nand2_1 pull-down 0.8% narrower than the kit's passes} -body {
+    define_cell sky130_fd_sc_hd__nand2_1 -netlist $cases/nand2_width_minus_0p8.spice -mirror
+} -result sky130_fd_sc_hd__nand2_1
+
 test mirror-stack-order {devices swapped in their stack are reported by position} -body {
     failure {define_cell $a21oi -netlist $cases/a21oi_swapped_stack.spice -mirror}
 } -match glob -result "*nmos gated by A1 at stack position 0 has no kit counterpart*"

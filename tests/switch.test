@@ -35,6 +35,18 @@ test a21oi-a1-state {A1 is sensitised only with A2 high and B1 low} -body {
     lmap state [dict get $arc states] {aged_sense::switch::vector_text [dict get $state side]}
 } -result {A2=1,B1=0}
 
+test buf2-internal-net {the buf_2 internal net is found as the inverse of A, the function is X = A and the arc positive_unate} -body {
+    set record [aged_sense::cell_record sky130_fd_sc_hd__buf_2]
+    set result [analyse sky130_fd_sc_hd__buf_2]
+    set arcs [dict get $result arcs]
+    list [dict get [aged_sense::switch::gate_signals $record] a_bar] [dict get $result functions X] \
+        [llength $arcs] [dict get [lindex $arcs 0] sense] [dict get [lindex $arcs 0] pin]
+} -result {f(10) A 1 positive_unate A}
+
+test buf2-undriven-output {a buf_2 netlist without its output stage, X never driven, is refused} -body {
+    failure {define_cell sky130_fd_sc_hd__buf_2 -netlist $cases/buf2_no_output.spice}
+} -result {sky130_fd_sc_hd__buf_2: port X is connected to no device}
+
 test inv8-arc {inv_8 has one negative arc with one state} -body {
     set arcs [dict get [analyse sky130_fd_sc_hd__inv_8] arcs]
     list [llength $arcs] [dict get [lindex $arcs 0] sense] [llength [dict get [lindex $arcs 0] states]]

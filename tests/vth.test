@@ -9,11 +9,11 @@ proc row {kind expected move} {
     return [dict create cell hand device X kind $kind expected $expected move $move]
 }
 
-# The six cells' 86 fingers are 48 devices once merged
+# The nine cells' 100 fingers are 60 devices once merged
 test flow-10y {every device of the 10-year netlists moves as requested, every NMOS by less than 1 mV} -body {
     set rows [aged_sense::vth::sweep tt_nbti_10y $flowCells [scratch vth-flow]]
     list [llength $rows] [aged_sense::vth::problems $rows]
-} -result {48 {}}
+} -result {60 {}}
 
 test bounds-just-past {1.1 mV or 2.1% off fails, 0.9 mV or 1.9% passes; an NMOS 1 mV off fails} -body {
     set rows [list [row pmos 0.010 0.0111] [row pmos 0.010 0.0109] [row pmos 0.100 0.0979] [row pmos 0.100 0.0981] \

@@ -1,0 +1,5 @@
+* buf_2 case written for the tests: the output stage is missing, so X is never driven
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+Xp_in a_bar A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+Xn_in a_bar A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
