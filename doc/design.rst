@@ -122,7 +122,7 @@ points on an axis, aged corner      the arc's fresh count plus 4, and 20 at most
 
 Refinement stops when every probe of a pass lies within the refinement bound, or at a count (four passes, or every missing interval on a full axis). The final grid is then judged cell by cell. For each table, figure and grid cell, the worst miss of the slew-line probes bordering the cell (on its lighter and heavier load line) plus the worst miss of the load-line probes bordering it, each as a share of the full bound of 5% or 2 ps, must stay within 1. A line error seen on one axis adds to one seen on the other at the centre of a grid cell, which is why they are summed. Where refinement stopped within its bound, the last probes serve the judge, and a grid cell without a bordering probe on an axis takes the worst probe of its interval on that axis. Where it stopped at a count, the final grid's midpoints are probed once more along every line of the other axis, so every grid cell has its bordering probes. An arc whose judge passes 1 is left out of the library like a held-out miss.
 
-The cell's ``lu_table_template`` holds the kit's grid, and each table carries the ``index_1`` and ``index_2`` of its arc.
+The cell's ``lu_table_template`` holds the kit's grid, and each table carries the ``index_1`` and ``index_2`` of its arc. An arc whose axes differ from the kit's grid also gets a template of its own axes, which its tables name, because ABC refuses a table whose index has another length than its template's (an assertion in its Liberty reader, seen when Yosys first mapped with the refined library).
 
 ECSM waveforms
 --------------

@@ -1,12 +1,12 @@
 Results
 =======
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit d1ddc4a, with ``JOBS=2`` on an 8-core machine with nothing else running, unless a section names another run. That commit characterises each arc on its own axes under the cell judge, writes disable transitions and holds the held-out points at thirds and at centres. The 1-year figures come from ``make signoff-1y`` run afterwards on that clone. The section Netlists and models comes from a run of ``.ci/run`` on a clean clone of commit 4f6cd50, and the sections Ageing, Convergence and Pin capacitance from one on commit d951964, as each says. Measurements at a grid point do not depend on the axes around it, so those figures stand for d1ddc4a where their points are still grid points.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 97f1663, with ``JOBS=2`` on an 8-core machine that ran one other CI clone during its first minutes, unless a section names another run. That commit characterises the nine cells, each arc on its own axes under the cell judge, with disable transitions and held-out points at thirds and at centres. The 1-year figures come from ``make signoff-1y`` run afterwards on that clone. The section Netlists and models comes from a run of ``.ci/run`` on a clean clone of commit 4f6cd50, and the sections Ageing, Convergence and Pin capacitance from one on commit d951964, as each says. Measurements at a grid point do not depend on the axes around it, so those figures stand for 97f1663 where their points are still grid points.
 
 Sign-off
 --------
 
-``signoff run signoff/aged-sense.toml`` judged the corners ``tt`` and ``tt_nbti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic (11 of 11 items), arcs (517 of 517 items), reference and faults (all six planted faults caught) passed. Liberty passed 41 of its 42 items. OpenSTA read both libraries with no warning, since the disable groups now carry transition tables, so the ``tool:`` row of the first release and its stand-in are gone. The one open item stands in ``signoff/pending``.
+``signoff run signoff/aged-sense.toml`` judged the nine cells at ``tt`` and ``tt_nbti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic (17 of 17 items), arcs (607 of 607 items), reference and faults (all six planted faults caught) passed. Liberty passed 59 of its 60 items. OpenSTA read both libraries with no warning, since the disable groups now carry transition tables, so the ``tool:`` row of the first release and its stand-in are gone. The one open item stands in ``signoff/pending``.
 
 ================================================  ==============================================================
 open item                                         reason
@@ -14,12 +14,12 @@ open item                                         reason
 ``sky130_fd_sc_hd__inv_8/tt/present``             inv_8 is left out at ``tt`` by the cell judge (section Grid)
 ================================================  ==============================================================
 
-signoff notes the ebufn_2 disable arc, which both libraries leave out (section Grid). ``make signoff-1y`` judged ``tt`` and ``tt_nbti_1y`` with the same items and ended SIGNOFF OPEN on the same item.
+signoff notes the ebufn_2 disable arc, which both libraries leave out (section Grid). ``make signoff-1y`` judged ``tt`` and ``tt_nbti_1y`` with the same items (arcs 607 of 607) and ended SIGNOFF OPEN on the same item, and the target then failed at its mapping step for the reason given in section Mapping.
 
 =======================================  =========  =======
 figure                                   value      limit
 =======================================  =========  =======
-``kit_median_error_tt_plain_pct``        11.11      25
+``kit_median_error_tt_plain_pct``        10.52      25
 =======================================  =========  =======
 
 The reference check compares the fresh corner only. The aged corners carry ``unlike_kit``, because the kit has no ageing data.
@@ -68,6 +68,11 @@ o211ai_4    A1-Y-combinational              11x10   within the refinement bound 
 o211ai_4    A2-Y-combinational              11x13   within the refinement bound  0.87   0.39   0.42
 o211ai_4    B1-Y-combinational              12x13   within the refinement bound  0.81   0.37   0.07
 o211ai_4    C1-Y-combinational              12x14   within the refinement bound  0.73   0.48   0.18
+nand2_1     A-Y-combinational               12x16   count of points              0.81   0.31   0.18
+nand2_1     B-Y-combinational               11x15   within the refinement bound  0.89   0.37   0.45
+nor2_1      A-Y-combinational               12x13   within the refinement bound  0.80   0.29   0.17
+nor2_1      B-Y-combinational               13x16   within the refinement bound  0.83   0.31   0.18
+buf_2       A-X-combinational               9x7     within the refinement bound  0.63   0.38   0.40
 ==========  ==============================  ======  ===========================  =====  =====  ======
 
 At ``tt_nbti_10y``:
@@ -91,6 +96,11 @@ o211ai_4    A1-Y-combinational              11x10   within the refinement bound 
 o211ai_4    A2-Y-combinational              11x13   within the refinement bound  0.92   0.39   0.39
 o211ai_4    B1-Y-combinational              12x14   within the refinement bound  0.79   0.23   0.07
 o211ai_4    C1-Y-combinational              12x15   within the refinement bound  0.77   0.48   0.19
+nand2_1     A-Y-combinational               12x17   within the refinement bound  0.82   0.31   0.18
+nand2_1     B-Y-combinational               11x16   within the refinement bound  0.93   0.37   0.46
+nor2_1      A-Y-combinational               12x14   within the refinement bound  0.83   0.29   0.20
+nor2_1      B-Y-combinational               13x16   within the refinement bound  0.87   0.32   0.18
+buf_2       A-X-combinational               9x7     within the refinement bound  0.59   0.39   0.38
 ==========  ==============================  ======  ===========================  =====  =====  ======
 
 At ``tt_nbti_1y``, from the run of ``make signoff-1y``:
@@ -114,9 +124,13 @@ o211ai_4    A1-Y-combinational              11x10   within the refinement bound 
 o211ai_4    A2-Y-combinational              11x13   within the refinement bound  0.91   0.40   0.39
 o211ai_4    B1-Y-combinational              12x14   within the refinement bound  0.75   0.23   0.07
 o211ai_4    C1-Y-combinational              12x15   within the refinement bound  0.73   0.48   0.18
+nand2_1     A-Y-combinational               12x17   within the refinement bound  0.78   0.31   0.18
+nand2_1     B-Y-combinational               11x16   within the refinement bound  0.91   0.37   0.46
+nor2_1      A-Y-combinational               12x14   within the refinement bound  0.81   0.29   0.18
+nor2_1      B-Y-combinational               13x16   within the refinement bound  0.86   0.31   0.18
+buf_2       A-X-combinational               9x7     within the refinement bound  0.60   0.39   0.39
 ==========  ==============================  ======  ===========================  =====  =====  ======
-
-inv_8 and the o211ai_4 C1 arc, which the first release left out at 10 years, are written at both aged corners.
+inv_8 and the o211ai_4 C1 arc, which the first release left out at 10 years, are written at both aged corners. The nand2_1 A arc shows a count stop that passes: its load axis reached 16 points, and the probes of every line then judged it at 0.81.
 
 Two arcs miss the cell judge, and both stand in ``signoff/pending`` with their errors.
 
@@ -131,8 +145,8 @@ Histograms
 ====================  ======  =======  =========
 class                 figure  entries  median
 ====================  ======  =======  =========
-combinational unate   delay   2872     8.35%
-combinational unate   slew    2872     9.14%
+combinational unate   delay   4440     8.63%
+combinational unate   slew    4440     8.10%
 non-unate             delay   1592     11.17%
 non-unate             slew    1592     7.79%
 enable                delay   126      6.86%
@@ -145,7 +159,16 @@ signoff's reference check does not compare disable arcs, so that class has no en
 Mapping
 -------
 
-Yosys could not map ``tests/cases/mapping.v`` with either library. ABC's ``&nf`` ends with status B, and its ``map`` cannot match both phases of an AIG node, because the six cells hold no 2-input NAND or NOR and no buffer. The same bench maps and times the design with a hand-written library of an inverter and a NAND. The case stays as the listed miss ``mapping.test:flow-library``.
+Yosys could not map ``tests/cases/mapping.v`` or ``tests/cases/compare_add.v`` with the cells that both judged corners write whole. inv_8 is left out at ``tt`` and the ebufn_2 disable arc at both corners, so both cells are ``dont_use``, and without an inverter ABC's ``&nf`` ends with status B. Both cases stay as the listed misses ``mapping.test:flow-library`` and ``mapping.test:second-design``.
+
+The 10-year library writes inv_8. ``tclsh checks/mapping.tcl DESIGN tt_nbti_10y``, run afterwards on the 97f1663 clone, mapped with it alone (ebufn_2 ``dont_use``), and OpenSTA timed the result at an input slew of 0.1 ns and an output load of 10 fF.
+
+====================  =====  ===================================================  ================
+design                cells  kinds                                                worst path (ns)
+====================  =====  ===================================================  ================
+``mapping.v``         13     inv_8, nand2_1, nor2_1                               0.6356
+``compare_add.v``     19     a21oi_1, inv_8, nand2_1, nor2_1, xnor2_1             0.4790
+====================  =====  ===================================================  ================
 
 Three-state arcs
 ----------------
@@ -177,14 +200,14 @@ xnor2 Xp_a       0.5    31.53 mV        50.00 mV         50.000 mV
 xnor2 Xp_nand    0.25   27.45 mV        43.53 mV         43.527 mV
 ===============  =====  ==============  ===============  ==================
 
-In the d951964 run the sweep found all 86 devices of the 10-year netlists as requested, every PMOS within 0.00003 mV of its shift and every NMOS unmoved. In the d1ddc4a run ``flow-10y`` swept the 48 devices of the merged netlists within the same bounds. ``hand-shifts`` in ``tests/vth.test`` found the shifts at 125 C and 85 C with P(A) = 0.1 equal to the hand values.
+In the d951964 run the sweep found all 86 devices of the 10-year netlists as requested, every PMOS within 0.00003 mV of its shift and every NMOS unmoved. In the 97f1663 run ``flow-10y`` swept the 60 devices of the nine merged netlists within the same bounds. ``hand-shifts`` in ``tests/vth.test`` found the shifts at 125 C and 85 C with P(A) = 0.1 equal to the hand values.
 
 In the d951964 run, at 122 ps slew and 4.0 fF, the a21oi_1 A1 arc with a rising output takes 149.7 ps fresh and 161.0 ps after 10 years, 7.5% more, and its transition grows from 106.6 ps to 113.7 ps. The second simulation of ``alter-second-simulation``, which lowers the ``delvto`` of each PMOS of the fresh netlist by its shift instead, gives 161.3 ps, 0.2% from the aged table.
 
 Convergence
 -----------
 
-``tests/convergence.test`` ran every table of the six cells at a step share of 0.02 and ``reltol`` 1e-3 against half of each, on delay, transition and every ECSM crossing, at the four corners of the kit's grid. All moves were below the 0.2 ps or 0.5% of the test in the d951964 run, listed below, and all 2304 moves were again in the d1ddc4a run, which adds the disable transitions.
+``tests/convergence.test`` ran every table of the cells at a step share of 0.02 and ``reltol`` 1e-3 against half of each, on delay, transition and every ECSM crossing, at the four corners of the kit's grid. All moves of the six cells were below the 0.2 ps or 0.5% of the test in the d951964 run, listed below, and all 2744 moves of the nine cells were again in the 97f1663 run, which adds the disable transitions.
 
 =========  =====  ================  ==============================================================
 cell       moves  worst move (ps)   where
@@ -218,39 +241,45 @@ pin capacitance, both cells             14       none in the six digits of the 7
 threshold shift at 10 years, 44 fingers 44       0.0001 mV
 ======================================  =======  ============================================================
 
-In the d1ddc4a run the same test compared 1372 ebufn_2 figures, the disable transitions included, and the largest differences were unchanged.
+In the 97f1663 run the same test compared 1372 ebufn_2 figures, the disable transitions included, and the largest differences were unchanged.
 
 Budget
 ------
 
-``tclsh flows/budget.tcl CORNER`` read every run folder of the d1ddc4a run. It times the model load with one run of the arc deck that holds only an operating point, 0.07 s, and counts the points of each deck. Confirmation, table, probe, pin capacitance and held-out runs are all counted.
+``tclsh flows/budget.tcl CORNER`` read every run folder of the 97f1663 run and counted the points of each deck. Confirmation, table, probe, pin capacitance and held-out runs are all counted. It also times the model load with one run of the arc deck that holds only an operating point, which took 0.06 to 0.09 s in repeated budget runs, 1% to 2% of the ngspice time of a corner.
 
-============  ==========================  ====  ==========  ===========  ===========  ==========
-corner        cell                        runs  transients  seconds      s/transient  load share
-============  ==========================  ====  ==========  ===========  ===========  ==========
-tt            ``inv_8``                   10    1590        23.2         0.014        3.0%
-tt            ``a21oi_1``                 23    3606        103.9        0.028        1.5%
-tt            ``mux2i_1``                 23    4060        192.6        0.047        0.8%
-tt            ``xnor2_1``                 16    2552        142.4        0.055        0.8%
-tt            ``ebufn_2``                 24    1614        85.6         0.052        1.9%
-tt            ``o211ai_4``                30    5428        256.1        0.047        0.8%
-tt_nbti_10y   ``inv_8``                   6     906         12.4         0.013        2.3%
-tt_nbti_10y   ``a21oi_1``                 12    3188        85.7         0.027        0.7%
-tt_nbti_10y   ``mux2i_1``                 14    3580        159.7        0.044        0.4%
-tt_nbti_10y   ``xnor2_1``                 9     2112        121.4        0.057        0.4%
-tt_nbti_10y   ``ebufn_2``                 19    1738        104.8        0.060        0.9%
-tt_nbti_10y   ``o211ai_4``                17    4920        235.0        0.048        0.3%
-============  ==========================  ====  ==========  ===========  ===========  ==========
+============  ==========================  ====  ==========  ===========  ===========
+corner        cell                        runs  transients  seconds      s/transient
+============  ==========================  ====  ==========  ===========  ===========
+tt            ``inv_8``                   10    1590        20.4         0.012
+tt            ``a21oi_1``                 23    3606        107.6        0.029
+tt            ``mux2i_1``                 23    4060        195.3        0.048
+tt            ``xnor2_1``                 16    2552        141.3        0.055
+tt            ``ebufn_2``                 24    1614        82.1         0.050
+tt            ``o211ai_4``                30    5428        238.3        0.044
+tt            ``nand2_1``                 17    2212        45.6         0.020
+tt            ``nor2_1``                  16    1508        32.5         0.021
+tt            ``buf_2``                   7     322         12.0         0.036
+tt_nbti_10y   ``inv_8``                   6     906         11.0         0.012
+tt_nbti_10y   ``a21oi_1``                 12    3188        77.1         0.024
+tt_nbti_10y   ``mux2i_1``                 14    3580        138.7        0.038
+tt_nbti_10y   ``xnor2_1``                 9     2112        107.5        0.051
+tt_nbti_10y   ``ebufn_2``                 19    1738        104.4        0.059
+tt_nbti_10y   ``o211ai_4``                17    4920        196.4        0.040
+tt_nbti_10y   ``nand2_1``                 11    1452        31.7         0.021
+tt_nbti_10y   ``nor2_1``                  9     1276        24.5         0.019
+tt_nbti_10y   ``buf_2``                   4     248         9.4          0.037
+============  ==========================  ====  ==========  ===========  ===========
 
 Each flow records its own wall time in ``build/checks/CORNER/flow.tcl``, and the budget compares it with the summed ngspice time of the corner. The fresh wall time counts ``define_cell``, ``discover_arcs``, ``char_cell``, the held-out bench and the writer, and the aged one ``char_cell``, the held-out bench and the writer.
 
 ==============  ==========  ===========  ====  ====================================
 corner          ngspice     flow wall    jobs  wall times jobs over ngspice time
 ==============  ==========  ===========  ====  ====================================
-tt              803.8 s     413 s        2     1.03
-tt_nbti_10y     719.1 s     376 s        2     1.05
+tt              875.2 s     450 s        2     1.03
+tt_nbti_10y     700.7 s     369 s        2     1.05
 ==============  ==========  ===========  ====  ====================================
 
-``.ci/run`` took 1014 s in all, 16.9 minutes on two jobs, against 539 s in the 4f6cd50 run with shared axes of at most 10 points and no aged refinement. The aged corner now refines, so it costs nearly as much as the fresh one.
+``.ci/run`` took 1046 s in all, 17.4 minutes on two jobs. The run of d1ddc4a, with six cells, took 1014 s with the same refinement, and the 4f6cd50 run, with shared axes of at most 10 points and no aged refinement, 539 s. The three added cells cost about 90 s of ngspice at ``tt`` and 66 s at 10 years.
 
-The next two issues add nand2_1, nor2_1 and buf_2, and the playback and path benches. The three cells have 4, 4 and 6 devices and five arcs between them, against 6 devices and three arcs for a21oi_1, so we project about 130 s of ngspice a corner for them, 2 minutes of wall time on two jobs for both corners and their convergence runs, and a few minutes more for playback runs of three held-out points a cell and one path deck a corner. That gives about 23 minutes, below the 40 minutes past which the design's fixed sample applies, so CI characterises every cell at both corners.
+The next issue adds the playback and path benches, a few playback runs of three held-out points for each cell and one path deck for each design and corner, which we project at a few minutes. That keeps CI near 20 minutes, below the 40 minutes past which the design's fixed sample applies, so CI characterises every cell at both corners.
