@@ -24,7 +24,7 @@ step          command             reads                                        w
                                   kit LEF
 ============  ==================  ===========================================  =============================================
 
-``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_nbti_STAMP``, starting from the fresh axes of each arc. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone.
+``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, with the playback bench after the held-out bench, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_nbti_STAMP``, starting from the fresh axes of each arc. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone.
 
 Package
 -------
@@ -138,6 +138,13 @@ Held-out bench and exclusions
 
 An arc with a table past that bound, or whose final grid misses the cell judge, goes to ``build/checks/CORNER/excluded.tcl`` with its error and its source, and a cell whose every arc is there is left out whole. ``write_liberty`` fails when the list is missing and leaves out what it names. Each left-out cell needs its row ``aged-sense:liberty:CELL/CORNER/present`` in ``signoff/pending``, and each left-out arc its row ``miss:heldout:CELL/CORNER/PIN-OUTPUT/TYPE`` or ``miss:grid:CELL/CORNER/PIN-OUTPUT/TYPE``. One pending list serves every stamp of the aged corner, so a row that must hold at each of them names the corner ``tt_nbti_*``. ``exclusions-listed`` in ``tests/heldout.test`` fails when an exclusion has no row.
 
+Playback bench
+--------------
+
+``checks/playback.tcl`` runs after the held-out bench, on the measured tables, and adds its misses to the same exclusion list with the source ``playback``. Each cell written at the corner drives once, through its first combinational table of an arc that the corner writes, at three held-out points: the slew and the capacitor at one third of the first, middle and last interval of the kit's axes, taken in pairs. The receiver is nand2_1 input A with B high, loaded by its middle index load.
+
+At each point the driver's ECSM crossings are looked up at the capacitor plus the receiver's measured input capacitance for that edge. They become a PWL source on the receiver's input, timed from the threshold crossing of a virtual driver input and joined to the rails before the first crossing and after the last by the slope of the nearest segment. The same deck also holds the driver's transistors with the same input ramp, side state and capacitor, driving the same receiver. Two delays must each agree within 5% or 2 ps, whichever is larger: the receiver's output from the driver input's threshold crossing, and the receiver's own delay from its input's 50% crossing, which a long driver delay cannot hide. One run a point holds both circuits, and a cell's three runs go to the pool together.
+
 After the library is written, ``checks/ecsm_readback.tcl`` reads the ``ecsm_waveform`` groups back from the file, interpolates them at the held-out points and repeats the comparison with the stored direct runs, so a writer that swaps edges or indices fails CI.
 
 Ageing
@@ -215,5 +222,4 @@ Parts not built yet
 
 Each part below keeps its row in ``signoff/pending`` until it lands.
 
-* Playback holds the receiver's own delay, from its input's 50% crossing, to 5% or 2 ps, besides the delay from the driver's input.
 * Timed paths run for every corner, the 1-year corner included, in the same make target as its sign-off.

@@ -84,7 +84,7 @@ Each case was read against the plan and the code. Cases 1, 3 and the held-out ha
    * - 4
      - The playback bound is taken on driver plus receiver delay, which hides an error in the receiver's own delay, and the held-out bench lets the implied transition drift by 12%.
      - Hold the receiver's delay from its own input to 5% or 2 ps, and the 20% to 80% time of each held-out waveform to the crossings' bound.
-     - Fixed for the held-out bench, which judges the 20% to 80% time of each waveform (``span-judged`` in ``tests/heldout.test``). Playback is not built yet (row ``unbuilt:checks:playback``).
+     - Fixed. The held-out bench judges the 20% to 80% time of each waveform (``span-judged`` in ``tests/heldout.test``), and ``checks/playback.tcl`` holds the receiver's own delay, from its input's 50% crossing, to 5% or 2 ps beside the delay from the driver's input (``bound-just-past`` and ``flow-playback`` in ``tests/playback.test``).
    * - 5
      - The 1-year library is written by ``make`` but no signoff run or timed path judges it.
      - A separate configuration and make target for the 1-year corner, whose SIGNOFF PASS gates its release.

@@ -10,6 +10,7 @@ package require aged_sense
 cd $root
 source [file join $root flows cells.tcl]
 source [file join $root checks heldout.tcl]
+source [file join $root checks playback.tcl]
 
 lassign $argv stamp jobs
 if {$stamp ni {1y 10y netlists}} {
@@ -54,6 +55,7 @@ set corner tt_nbti_$stamp
 set started [clock milliseconds]
 char_cell $cells -corner $corner -jobs $jobs
 aged_sense::heldout::run $cells $corner $jobs
+aged_sense::playback::run $cells $corner $jobs
 write_liberty -corner $corner -out build/lib/$corner/aged_sense_$corner.lib
 aged_sense::write_dict [aged_sense::build_path checks $corner flow.tcl] "wall time of flows/aged.tcl $stamp, written by the flow" \
     [dict create seconds [expr {([clock milliseconds] - $started) / 1000.0}] jobs $jobs]

@@ -19,7 +19,9 @@ char_cell $cells -corner tt -jobs $jobs
 
 # The held-out bench writes the exclusion list that the writer needs
 source [file join $root checks heldout.tcl]
+source [file join $root checks playback.tcl]
 aged_sense::heldout::run $cells tt $jobs
+aged_sense::playback::run $cells tt $jobs
 write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib
 aged_sense::write_dict [aged_sense::build_path checks tt flow.tcl] "wall time of flows/fresh.tcl, written by the flow" \
     [dict create seconds [expr {([clock milliseconds] - $started) / 1000.0}] jobs $jobs]

@@ -1,6 +1,6 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of nine sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1` and `buf_2` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes NBTI-aged libraries after 1 and 10 years from assumed stress inputs (the kit has no ageing data). Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. ECSM playback and timed paths follow in later releases and stand in `signoff/pending` until then.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of nine sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1` and `buf_2` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes NBTI-aged libraries after 1 and 10 years from assumed stress inputs (the kit has no ageing data). Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. Timed paths follow in a later release and stand in `signoff/pending` until then.
 
 ## Commands
 
