@@ -58,10 +58,9 @@ proc ::aged_sense::playback::pwl {inputCrossing times levels from to} {
 proc ::aged_sense::playback::instance {name record nets} {
     set pins {}
     foreach port [dict get $record ports] {
-        if {$port eq [::aged_sense::kit::get power] || $port eq [::aged_sense::kit::get nwell]} {
-            lappend pins vpower
-        } elseif {$port eq [::aged_sense::kit::get ground] || $port eq [::aged_sense::kit::get pwell]} {
-            lappend pins vground
+        set rail [::aged_sense::deck::rail $port]
+        if {$rail ne ""} {
+            lappend pins $rail
         } elseif {[dict exists $nets $port]} {
             lappend pins [dict get $nets $port]
         } else {

@@ -61,6 +61,18 @@ proc ::aged_sense::deck::model_line {devices} {
     }
 }
 
+# The deck's rail of a supply or well port, or nothing for a signal port
+
+proc ::aged_sense::deck::rail {port} {
+    if {$port eq [::aged_sense::kit::get power] || $port eq [::aged_sense::kit::get nwell]} {
+        return vpower
+    }
+    if {$port eq [::aged_sense::kit::get ground] || $port eq [::aged_sense::kit::get pwell]} {
+        return vground
+    }
+    return ""
+}
+
 # The parts common to every cell deck: models, supplies, sources and the instance
 
 # fixture: "" for none, "three_state" for the output pull and holding source of a
@@ -96,13 +108,8 @@ proc ::aged_sense::deck::cell_mapping {record corner netlist run fixture overrid
     }
     set pins {}
     foreach port [dict get $record ports] {
-        if {$port eq [::aged_sense::kit::get power] || $port eq [::aged_sense::kit::get nwell]} {
-            lappend pins vpower
-        } elseif {$port eq [::aged_sense::kit::get ground] || $port eq [::aged_sense::kit::get pwell]} {
-            lappend pins vground
-        } else {
-            lappend pins [string tolower $port]
-        }
+        set rail [rail $port]
+        lappend pins [expr {$rail ne "" ? $rail : [string tolower $port]}]
     }
     set mapping [list \
         @RUN@ $run @CELL@ [dict get $record name] @CORNER@ $corner \
