@@ -391,41 +391,39 @@ proc ::aged_sense::char::arc {name corner arc} {
     set tableRuns [arc_runs $record $corner $netlist $base pass1 [missing $specs $measured $slews $loads]]
     store measured [simulate $tableRuns $record]
     lappend runs {*}[lmap run $tableRuns {run_entry $run}]
+    # A grid left at a count keeps its points, and its midpoints are probed along every line
+    # for the judge
+    set final ""
     while 1 {
-        set lines [expr {$pass > [::aged_sense::grid::limit passes] ? "every" : "three"}]
+        set lines [expr {$final eq "" ? "three" : "every"}]
         set probeRuns [arc_runs $record $corner $netlist $base probe$pass \
             [::aged_sense::grid::probe_points $specs $measured $slews $loads $lines]]
         set entries [::aged_sense::grid::errors [simulate $probeRuns $record] $measured $slews $loads]
         lappend runs {*}[lmap run $probeRuns {run_entry $run}]
-        if {$lines eq "every"} {
-            set stop "count of passes"
+        if {$final ne ""} {
+            set stop $final
             break
         }
         set refined [::aged_sense::grid::refine $entries $slews $loads [list $slewCap $loadCap]]
-        set added [concat [dict get $refined slew] [dict get $refined load]]
         lappend passes [dict create pass $pass probes [llength $entries] worst [dict get $refined worst] \
             added_slews [dict get $refined slew] added_loads [dict get $refined load]]
         if {[::aged_sense::grid::settled $entries]} {
             set stop "within the refinement bound"
             break
         }
-
-        # At the cap the grid stays, and its midpoints are probed along every line for the judge
-        if {[llength $added] == 0} {
-            incr pass
-            set probeRuns [arc_runs $record $corner $netlist $base probe$pass \
-                [::aged_sense::grid::probe_points $specs $measured $slews $loads every]]
-            set entries [::aged_sense::grid::errors [simulate $probeRuns $record] $measured $slews $loads]
-            lappend runs {*}[lmap run $probeRuns {run_entry $run}]
-            set stop "count of points"
-            break
+        incr pass
+        if {[llength [concat [dict get $refined slew] [dict get $refined load]]] == 0} {
+            set final "count of points"
+            continue
         }
         set slews [lsort -real [concat $slews [dict get $refined slew]]]
         set loads [lsort -real [concat $loads [dict get $refined load]]]
-        incr pass
         set tableRuns [arc_runs $record $corner $netlist $base pass$pass [missing $specs $measured $slews $loads]]
         store measured [simulate $tableRuns $record]
         lappend runs {*}[lmap run $tableRuns {run_entry $run}]
+        if {$pass > [::aged_sense::grid::limit passes]} {
+            set final "count of passes"
+        }
     }
 
     set tables [dict create]
