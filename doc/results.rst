@@ -137,6 +137,36 @@ Two arcs miss the cell judge, and both stand in ``signoff/pending`` with their e
 * inv_8 at ``tt``: its load axis reached the hard cap of 16 points after three passes while the ecsm10 table still missed on the 1.5 ns slew line between 81 and 133 fF. The judge sums 1.49 ps on that load line and 0.81 ps on the slew line at 133 fF, against 2 ps, at the grid cell between 1.075 and 1.5 ns. The held-out points, which sit elsewhere, see at most 0.26. The aged corner may hold 20 loads and settles there at 0.82.
 * ebufn_2 TE_B disable at every corner: its 1 to Z delay steps by 4.6 ps between 32.5 and 34.3 ps slew at ``tt`` (Method, section Three-state arcs), so after four passes the midpoint of the narrowest interval is still 2.15 ps off the table. After 1 and 10 years the step lies near 37 ps slew and misses the judge at 1.27 and 1.60 of the bound (3.10 ps at 10 years).
 
+Playback
+--------
+
+In a run of ``.ci/run`` on a clean clone of commit 065a8b8, which adds the playback bench to the code of 97f1663, every cell written at a corner drove the nand2_1 receiver at three held-out points. Each entry gives the worst share of the allowance of 5% or 2 ps with its error and the slew where it fell, for the delay from the driver's input and for the receiver's own delay. No delay missed, so the bench left nothing out.
+
+============  ============  ==============================  ===============================
+corner        cell          worst driver-input delay        worst receiver delay
+============  ============  ==============================  ===============================
+tt            inv_8         not written                     
+tt            a21oi_1       0.07 (0.45 ps at 0.01321 ns)    0.47 (2.64 ps at 0.07019 ns)
+tt            mux2i_1       0.06 (0.42 ps at 0.01321 ns)    0.47 (2.65 ps at 0.07019 ns)
+tt            xnor2_1       0.05 (1.69 ps at 0.8596 ns)     0.45 (2.53 ps at 0.07019 ns)
+tt            ebufn_2       0.31 (3.04 ps at 0.01321 ns)    0.33 (1.78 ps at 0.07019 ns)
+tt            o211ai_4      0.25 (2.16 ps at 0.07019 ns)    0.51 (2.56 ps at 0.01321 ns)
+tt            nand2_1       0.14 (0.89 ps at 0.01321 ns)    0.46 (2.66 ps at 0.07019 ns)
+tt            nor2_1        0.07 (0.41 ps at 0.01321 ns)    0.27 (1.23 ps at 0.01321 ns)
+tt            buf_2         0.06 (0.61 ps at 0.07019 ns)    0.11 (0.46 ps at 0.07019 ns)
+tt_nbti_10y   inv_8         0.17 (1.09 ps at 0.07019 ns)    0.25 (1.19 ps at 0.07019 ns)
+tt_nbti_10y   a21oi_1       0.06 (0.58 ps at 0.07019 ns)    0.51 (3.04 ps at 0.07019 ns)
+tt_nbti_10y   mux2i_1       0.06 (0.57 ps at 0.07019 ns)    0.51 (3.05 ps at 0.07019 ns)
+tt_nbti_10y   xnor2_1       0.07 (0.64 ps at 0.07019 ns)    0.49 (2.93 ps at 0.07019 ns)
+tt_nbti_10y   ebufn_2       0.32 (3.33 ps at 0.01321 ns)    0.38 (1.81 ps at 0.01321 ns)
+tt_nbti_10y   o211ai_4      0.27 (2.50 ps at 0.07019 ns)    0.53 (2.86 ps at 0.01321 ns)
+tt_nbti_10y   nand2_1       0.10 (0.65 ps at 0.01321 ns)    0.50 (3.08 ps at 0.07019 ns)
+tt_nbti_10y   nor2_1        0.06 (2.23 ps at 0.8596 ns)     0.28 (1.39 ps at 0.01321 ns)
+tt_nbti_10y   buf_2         0.06 (0.41 ps at 0.01321 ns)    0.09 (0.90 ps at 0.8596 ns)
+============  ============  ==============================  ===============================
+
+The receiver's own delay is the harder figure everywhere, as the review expected, because the driver's delay hides part of an error in the total. inv_8 is not written at ``tt``, so it drives nothing there.
+
 Histograms
 ----------
 
