@@ -308,12 +308,14 @@ proc ::aged_sense::char_cell {names args} {
         }
     }
     set results [dict create]
+    set failed [dict create]
     set failures {}
     dict for {entry outcome} [deck::run_all $bodies] {
         lassign $entry name part
         lassign $outcome status value
         if {$status ne "ok"} {
             lappend failures "$name $part: $value"
+            dict set failed $name 1
         } else {
             dict set results $name $part $value
         }
@@ -321,7 +323,7 @@ proc ::aged_sense::char_cell {names args} {
 
     # A cell with a failed part writes no measurement file
     foreach name $names {
-        if {[llength [lsearch -all -glob $failures "$name *"]] == 0} {
+        if {![dict exists $failed $name]} {
             char::assemble $name $corner [dict get $results $name]
         }
     }

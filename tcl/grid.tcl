@@ -118,13 +118,11 @@ proc ::aged_sense::grid::share {entry share floor} {
 # caps: the largest point count of the slew and the load axis
 
 proc ::aged_sense::grid::refine {entries slews loads caps} {
-    set worstShare 0.0
     set worst {}
     set intervals [dict create slew {} load {}]
     foreach entry $entries {
         set value [share $entry [limit probe_share] [limit probe_floor]]
-        if {$worst eq "" || $value > $worstShare} {
-            set worstShare $value
+        if {$worst eq "" || $value > [dict get $worst share]} {
             set worst [dict merge $entry [dict create share $value]]
         }
         if {$value <= 1.0} {
