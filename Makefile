@@ -8,7 +8,7 @@ AGED_10Y := build/lib/tt_nbti_10y/aged_sense_tt_nbti_10y.lib
 AGED_1Y := build/lib/tt_nbti_1y/aged_sense_tt_nbti_1y.lib
 SAMPLE := lib/aged_sense_tt_ebufn_2.lib
 
-.PHONY: all test suite signoff signoff-1y mirror readback vth stress-check sample clean
+.PHONY: all test suite signoff signoff-1y paths mirror readback vth stress-check sample clean
 
 all: $(LIBRARY) $(AGED_10Y) $(AGED_1Y)
 
@@ -22,16 +22,18 @@ $(AGED_1Y): $(LIBRARY)
 	tclsh flows/aged.tcl 1y $(JOBS)
 
 # CI judges the fresh and 10-year corners; signoff goes first, since the suite draws the
-# histograms from its reference CSV
+# histograms from its reference CSV, and the path bench before the suite, which reads its reports
 test: $(LIBRARY) $(AGED_10Y)
 	signoff run signoff/aged-sense.toml; signoff=$$?; \
+	tclsh checks/paths.tcl tt tt_nbti_10y; paths=$$?; \
 	tclsh tests/all.tcl; suite=$$?; \
-	test $$suite -eq 0 -a $$signoff -eq 0
+	test $$suite -eq 0 -a $$signoff -eq 0 -a $$paths -eq 0
 
-# The 1-year library is released only after its own SIGNOFF PASS; both designs are mapped once
-# and timed with the fresh and both aged libraries
+# The 1-year library is released only after its own SIGNOFF PASS; the chain is timed at every
+# corner, and both designs are mapped once and timed with the fresh and both aged libraries
 signoff-1y: $(AGED_1Y) $(AGED_10Y)
 	signoff run signoff/aged-sense.toml -D stamp=1y
+	tclsh checks/paths.tcl tt tt_nbti_10y tt_nbti_1y
 	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_nbti_10y tt_nbti_1y
 	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_nbti_10y tt_nbti_1y
 
@@ -40,6 +42,9 @@ suite: $(LIBRARY)
 
 signoff: $(LIBRARY)
 	signoff run signoff/aged-sense.toml
+
+paths: $(LIBRARY) $(AGED_10Y)
+	tclsh checks/paths.tcl tt tt_nbti_10y
 
 mirror:
 	tclsh tests/mirror.tcl

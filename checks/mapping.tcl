@@ -8,6 +8,9 @@ if {![namespace exists ::aged_sense]} {
 }
 
 namespace eval ::aged_sense::mapping {}
+if {![namespace exists ::aged_sense::paths]} {
+    source [file join [file dirname [file normalize [info script]]] paths.tcl]
+}
 
 proc ::aged_sense::mapping::library_path {corner} {
     return [::aged_sense::build_path lib $corner aged_sense_$corner.lib]
@@ -166,7 +169,8 @@ proc ::aged_sense::mapping::worst_path {mapped top library folder} {
 }
 
 # Map a design once with the fresh library, leaving out every cell that some corner does not
-# write whole, and time that one netlist at every corner
+# write whole, and time that one netlist at every corner, by OpenSTA and on its worst true path
+# also from transistors
 
 proc ::aged_sense::mapping::run {design corners cells folder} {
     if {[llength $corners] == 0} {
@@ -188,6 +192,8 @@ proc ::aged_sense::mapping::run {design corners cells folder} {
         file mkdir $cornerFolder
         dict set result arrival $corner [worst_path $mapped $top $library $cornerFolder]
     }
+    dict set result paths [::aged_sense::run_cells "path bench on $design" $corners \
+        [list apply {{mapped folder corner} {::aged_sense::paths::mapped $mapped $corner [file join $folder $corner paths]}} $mapped $folder]]
     return $result
 }
 
@@ -202,6 +208,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     set design [lindex $argv 0]
     set corners [lrange $argv 1 end]
     set name [file rootname [file tail $design]]
+    aged_sense::deck::configure [aged_sense::default_jobs]
     if {[catch {aged_sense::mapping::run $design $corners $cells [aged_sense::build_path checks mapping $name]} result]} {
         puts "mapping failed: $result"
         exit 1
@@ -209,7 +216,17 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     aged_sense::write_dict [aged_sense::build_path checks mapping $name.tcl] \
         "mapping of $design at [join $corners " "], written by checks/mapping.tcl" $result
     puts "mapped $name with [dict get $result instances] cells of [join [dict get $result kinds] " "]"
+    set misses 0
     dict for {corner arrival} [dict get $result arrival] {
         puts "  $corner: worst path arrives at $arrival ns"
+        set entry [dict get $result paths $corner]
+        aged_sense::paths::print $corner [dict merge {missing {}} $entry]
+        if {[dict get [aged_sense::paths::worst [dict values [dict get $entry edges]]] ratio] > 1.0} {
+            incr misses
+        }
+    }
+    if {$misses > 0} {
+        puts "mapping: the worst true path of $name misses 10% at $misses corners"
+        exit 1
     }
 }

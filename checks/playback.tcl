@@ -53,23 +53,6 @@ proc ::aged_sense::playback::pwl {inputCrossing times levels from to} {
     return $points
 }
 
-# An instance line with its ports mapped to nets; supplies go to the deck's rails
-
-proc ::aged_sense::playback::instance {name record nets} {
-    set pins {}
-    foreach port [dict get $record ports] {
-        set rail [::aged_sense::deck::rail $port]
-        if {$rail ne ""} {
-            lappend pins $rail
-        } elseif {[dict exists $nets $port]} {
-            lappend pins [dict get $nets $port]
-        } else {
-            error "[dict get $record name]: port $port has no net in the playback deck"
-        }
-    }
-    return "$name [join $pins " "] [dict get $record name]"
-}
-
 # Side inputs at their rails, each from a source of its own
 
 proc ::aged_sense::playback::side_sources {prefix side} {
@@ -141,7 +124,7 @@ proc ::aged_sense::playback::point_deck {driver spec receiverRecord measured rec
     lassign [side_sources play_side [dict get $receiver side]] sideLines sideNets
     lappend lines {*}$sideLines
     lappend lines "Vplay play_in 0 PWL([join [lmap point $points {format "%.6e %.6e" {*}$point}] " "])"
-    lappend lines [instance Xplay_receiver $receiverRecord [dict merge $sideNets [dict create $receiverPin play_in $receiverOutput play_out]]]
+    lappend lines [::aged_sense::deck::instance Xplay_receiver $receiverRecord [dict merge $sideNets [dict create $receiverPin play_in $receiverOutput play_out]]]
     lappend lines "Cplay_out play_out 0 [::aged_sense::deck::number [expr {$receiverLoad * 1e-12}]]"
 
     # Transistor circuit: the driver's own input ramp, side state, capacitor and the same receiver
@@ -151,11 +134,11 @@ proc ::aged_sense::playback::point_deck {driver spec receiverRecord measured rec
     lassign [side_sources cell_side [dict get $spec side]] sideLines driverNets
     lappend lines {*}$sideLines
     lappend lines "Vcell_in cell_in 0 PWL(0 $inFrom [::aged_sense::deck::number $start] $inFrom [::aged_sense::deck::number [expr {$start + $ramp}]] $inTo)"
-    lappend lines [instance Xcell_driver $driver [dict merge $driverNets [dict create $driverPin cell_in $driverOutput cell_mid]]]
+    lappend lines [::aged_sense::deck::instance Xcell_driver $driver [dict merge $driverNets [dict create $driverPin cell_in $driverOutput cell_mid]]]
     lappend lines "Ccell_mid cell_mid 0 [::aged_sense::deck::number [expr {$load * 1e-12}]]"
     lassign [side_sources cell_receiver_side [dict get $receiver side]] sideLines receiverNets
     lappend lines {*}$sideLines
-    lappend lines [instance Xcell_receiver $receiverRecord [dict merge $receiverNets [dict create $receiverPin cell_mid $receiverOutput cell_out]]]
+    lappend lines [::aged_sense::deck::instance Xcell_receiver $receiverRecord [dict merge $receiverNets [dict create $receiverPin cell_mid $receiverOutput cell_out]]]
     lappend lines "Ccell_out cell_out 0 [::aged_sense::deck::number [expr {$receiverLoad * 1e-12}]]"
 
     # Delays from the driver input's threshold crossing and from the receiver input's 50% crossing

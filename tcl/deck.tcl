@@ -73,6 +73,23 @@ proc ::aged_sense::deck::rail {port} {
     return ""
 }
 
+# An instance line with its ports mapped to nets; supplies go to the deck's rails
+
+proc ::aged_sense::deck::instance {name record nets} {
+    set pins {}
+    foreach port [dict get $record ports] {
+        set rail [rail $port]
+        if {$rail ne ""} {
+            lappend pins $rail
+        } elseif {[dict exists $nets $port]} {
+            lappend pins [dict get $nets $port]
+        } else {
+            error "[dict get $record name]: port $port has no net in the deck"
+        }
+    }
+    return "$name [join $pins " "] [dict get $record name]"
+}
+
 # The parts common to every cell deck: models, supplies, sources and the instance
 
 # fixture: "" for none, "three_state" for the output pull and holding source of a

@@ -41,3 +41,22 @@ proc failure {script} {
     }
     return "no error"
 }
+
+# The fresh library with the timing groups of the a21oi_1 B1 arc cut out
+proc cut_library {folder} {
+    set text [read_text [aged_sense::mapping::library_path tt]]
+    set start [string first "cell (\"sky130_fd_sc_hd__a21oi_1\")" $text]
+    while {[set at [string first "related_pin : \"B1\"" $text $start]] >= 0 && $at < [string first "cell (" $text $start+10]} {
+        set open [string last "timing () \{" $text $at]
+        set depth 0
+        foreach match [regexp -all -indices -inline -start $open {[{}]} $text] {
+            set index [lindex $match 0]
+            incr depth [expr {[string index $text $index] eq "\{" ? 1 : -1}]
+            if {$depth == 0} {
+                break
+            }
+        }
+        set text [string replace $text $open $index ""]
+    }
+    return [write_text [file join $folder cut.lib] $text]
+}

@@ -39,25 +39,6 @@ test dont-use-honoured {Yosys maps without the cells it is told not to use} -bod
     list [expr {[llength $kinds] > 0}] [lmap cell $avoided {expr {$cell in $kinds}}]
 } -result {1 {0 0}}
 
-# The fresh library with the timing groups of the a21oi_1 B1 arc cut out
-proc cut_library {folder} {
-    set text [read_text [aged_sense::mapping::library_path tt]]
-    set start [string first "cell (\"sky130_fd_sc_hd__a21oi_1\")" $text]
-    while {[set at [string first "related_pin : \"B1\"" $text $start]] >= 0 && $at < [string first "cell (" $text $start+10]} {
-        set open [string last "timing () \{" $text $at]
-        set depth 0
-        foreach match [regexp -all -indices -inline -start $open {[{}]} $text] {
-            set index [lindex $match 0]
-            incr depth [expr {[string index $text $index] eq "\{" ? 1 : -1}]
-            if {$depth == 0} {
-                break
-            }
-        }
-        set text [string replace $text $open $index ""]
-    }
-    return [write_text [file join $folder cut.lib] $text]
-}
-
 test left-out-arc {a mapped netlist holding a cell whose library lacks one of its arcs fails the path report} -body {
     set folder [scratch mapping-cut]
     set netlist "module one (a, b, c, y);\n  input a, b, c;\n  output y;\n  sky130_fd_sc_hd__a21oi_1 u1 (\n    .A1(a),\n    .A2(b),\n    .B1(c),\n    .Y(y)\n  );\nendmodule\n"

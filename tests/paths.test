@@ -1,0 +1,170 @@
+# Path bench: path reports, the 10% bound, the chain at each corner and a mapped worst path
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root checks paths.tcl]
+set corners {tt tt_nbti_10y}
+
+proc chain_report {corner edge} {
+    read_text build/checks/$corner/paths/chain/$edge.sta.log
+}
+
+# The Delay column of every instance output line, summed here apart from read_path
+test hand-sum {a path delay equals the hand sum of the cell delays that OpenSTA reports for it} -body {
+    set report [chain_report tt rise]
+    set sum 0.0
+    set count 0
+    foreach line [split $report \n] {
+        if {[regexp {^\s+[0-9.]+\s+[0-9.]+\s+([0-9.]+)\s+[0-9.]+\s+[v^]\s+u[0-9]+/[A-Z]} $line -> delay]} {
+            set sum [expr {$sum + $delay}]
+            incr count
+        }
+    }
+    set path [aged_sense::paths::read_path $report]
+    list $count [llength [dict get $path stages]] [expr {abs($sum - [dict get $path arrival]) < 5e-5}] \
+        [expr {abs([tcl::mathop::+ {*}[lmap stage [dict get $path stages] {dict get $stage delay}]] - $sum) < 5e-5}]
+} -result {8 8 1 1}
+
+test read-path-edges {the chain report at tt, without inv_8, starts and ends on the input's edge after six inversions} -body {
+    lmap edge {rise fall} {
+        set path [aged_sense::paths::read_path [chain_report tt $edge]]
+        list [dict get $path start] [dict get $path start_edge] [dict get $path end] [dict get $path edge]
+    }
+} -result {{in rise out rise} {in fall out fall}}
+
+test read-path-garbled {a report with no arrival, or one that ends inside an instance, fails} -body {
+    set report [chain_report tt rise]
+    list [failure {aged_sense::paths::read_path [regsub {data arrival time} $report {}]}] \
+        [failure {aged_sense::paths::read_path [regsub -line {^.* out \(out\)$} $report {}]}]
+} -match glob -result {{OpenSTA reported no path: *} {the path does not run from a port to a port: in to u8/Z}}
+
+test bound-just-past {a path 10.1% off fails and 9.9% passes, fast and slow} -body {
+    lmap sta {1.101 1.099 0.899 0.901} {
+        expr {[dict get [aged_sense::paths::judge $sta 1.0] ratio] > 1.0}
+    }
+} -result {1 0 1 0}
+
+test worst-both-orders {the worst path is the one furthest past its bound, in either order} -body {
+    set small [aged_sense::paths::judge 1.02 1.0]
+    set large [aged_sense::paths::judge 0.95 1.0]
+    list [dict get [aged_sense::paths::worst [list $small $large]] sta] [dict get [aged_sense::paths::worst [list $large $small]] sta]
+} -result {0.95 0.95}
+
+test bypass-last {a kind taken out at the end leaves its input net driving the output port} -body {
+    set design [aged_sense::paths::bypass [aged_sense::paths::read_design $cases/chain.v] sky130_fd_sc_hd__inv_8]
+    set last [lindex [dict get $design instances] end]
+    list [llength [dict get $design instances]] [lindex $last 0] [dict get [lindex $last 2] Z]
+} -result {8 u8 out}
+
+test bypass-first {a kind taken out at the start feeds the input port to the next stage} -body {
+    set design [aged_sense::paths::bypass [aged_sense::paths::read_design $cases/chain.v] {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__nand2_1}]
+    set first [lindex [dict get $design instances] 0]
+    list [lindex $first 0] [dict get [lindex $first 2] A]
+} -result {u3 in}
+
+test missing-kind-row {a kind missing at a corner with no pending row fails; with its row it is named} -body {
+    set saved $aged_sense::paths::pending
+    set aged_sense::paths::pending [write_text [file join [scratch paths-pending] pending] "miss:*   listed misses\n"]
+    set result [list [failure {aged_sense::paths::chain tt}]]
+    set aged_sense::paths::pending $saved
+    lappend result [aged_sense::paths::pending_row sky130_fd_sc_hd__inv_8 tt] [aged_sense::paths::pending_row sky130_fd_sc_hd__buf_2 tt]
+} -result {{corner tt does not write sky130_fd_sc_hd__inv_8, and no pending row names it} aged-sense:liberty:sky130_fd_sc_hd__inv_8/tt/present {}}
+
+test unarced-input {an instance input with no arc in the library fails, and so does a cell the library lacks} -body {
+    set folder [scratch paths-cut]
+    set design [aged_sense::paths::read_design [write_text [file join $folder one.v] \
+        "module one (a, b, c, y);\n  input a, b, c;\n  output y;\n  wire n;\n  sky130_fd_sc_hd__a21oi_1 u1 (.A1(a), .A2(b), .B1(c), .Y(n));\n  sky130_fd_sc_hd__inv_8 u2 (.A(n), .Y(y));\nendmodule\n"]]
+    aged_sense::paths::unarced_inputs $design [cut_library $folder]
+} -match glob -result {{instance u1 (sky130_fd_sc_hd__a21oi_1): input B1 has no arc in */cut.lib} {instance u2: */cut.lib has no cell sky130_fd_sc_hd__inv_8}}
+
+test missing-library {a corner without its library fails} -body {
+    failure {aged_sense::paths::chain nokit}
+} -match glob -result {library not found: *nokit*}
+
+test missing-netlist {a deck at a corner without its netlists fails} -body {
+    set design [aged_sense::paths::bypass [aged_sense::paths::read_design $cases/chain.v] sky130_fd_sc_hd__inv_8]
+    set path [aged_sense::paths::read_path [chain_report tt rise]]
+    failure {aged_sense::paths::deck $design $path $aged_sense::paths::stimulus {} nokit path}
+} -match glob -result {netlist of corner nokit not found: *nokit*}
+
+test missing-design {a missing chain or mapped netlist fails} -body {
+    failure {aged_sense::paths::read_design $cases/nothing_here.v}
+} -match glob -result {netlist not found: *nothing_here.v}
+
+test assign-constant {an output assigned a constant cannot be timed and is refused} -body {
+    set folder [scratch paths-assign]
+    set design [aged_sense::paths::read_design [write_text [file join $folder joined.v] \
+        "module joined (a, y, z);\n  input a;\n  output y, z;\n  wire n;\n  sky130_fd_sc_hd__inv_8 u1 (.A(a), .Y(n));\n  assign y = n;\n  assign z = 1'b0;\nendmodule\n"]]
+    dict get [lindex [dict get $design instances] 0] 2
+} -returnCodes error -match glob -result {*cannot time through 'assign z = 1'b0'}
+
+test assign-net {an assign of a net to an output port renames the net at the driving pin} -body {
+    set folder [scratch paths-assign]
+    set design [aged_sense::paths::read_design [write_text [file join $folder joined.v] \
+        "module joined (a, y);\n  input a;\n  output \[1:0\] y;\n  wire n;\n  sky130_fd_sc_hd__inv_8 u1 (.A(a), .Y(n));\n  sky130_fd_sc_hd__inv_8 u2 (.A(a), .Y(y\[0\]));\n  assign y\[1\] = n;\nendmodule\n"]]
+    list [dict get $design outputs] [lmap entry [dict get $design instances] {dict get [lindex $entry 2] Y}]
+} -result {{{y[1]} {y[0]}} {{y[1]} {y[0]}}}
+
+# y = nor(nand(a, b), nor(a, c)): the levels b = 1 and c = 0 come first in the count and let a
+# rising a make both inputs of u3 fall, while b = 1 and c = 1 hold u3's B low
+proc reconverging {folder} {
+    aged_sense::paths::read_design [write_text [file join $folder reconverging.v] \
+        "module reconverging (a, b, c, y);\n  input a, b, c;\n  output y;\n  wire n, m;\n  sky130_fd_sc_hd__nand2_1 u1 (.A(a), .B(b), .Y(n));\n  sky130_fd_sc_hd__nor2_1 u2 (.A(a), .B(c), .Y(m));\n  sky130_fd_sc_hd__nor2_1 u3 (.A(n), .B(m), .Y(y));\nendmodule\n"]
+}
+
+proc path_through {stages} {
+    dict create start a start_edge rise end y stages [lmap {instance from to edge} $stages {
+        dict create instance $instance cell [lindex [lsearch -inline -index 0 [dict get $::design instances] $instance] 1] from $from to $to edge $edge
+    }]
+}
+
+test sensitising-hand {levels worked out by hand: b = 1 and c = 1 for a through u1, taken before the earlier levels that switch a side input} -body {
+    set design [reconverging [scratch paths-hand]]
+    aged_sense::paths::sensitising $design [path_through {u1 A Y fall u3 A Y rise}]
+} -result {{b 1 c 1} {}}
+
+test sensitising-reconverging {a path whose side input must switch with it is found, and the side net named} -body {
+    set design [reconverging [scratch paths-hand]]
+    aged_sense::paths::sensitising $design [path_through {u2 A Y fall u3 B Y rise}]
+} -result {{b 1 c 0} n}
+
+test sensitising-false {a path that no levels sensitise fails} -body {
+    set design [reconverging [scratch paths-hand]]
+    failure {aged_sense::paths::sensitising $design [path_through {u1 A Y fall u3 A Y fall}]}
+} -result {no levels of the other inputs of reconverging sensitise its path from a to y}
+
+test evaluate-undriven {a net that no input or cell drives cannot be evaluated} -body {
+    set design [reconverging [scratch paths-hand]]
+    failure {aged_sense::paths::evaluate $design {a 1 b 1}}
+} -result {nets of reconverging cannot be evaluated: instances u2 u3 have inputs that no input or cell drives}
+
+# The 10-year library writes inv_8, which ABC needs, so the mechanism is shown on its own mapping
+test mapped-worst-path {the worst true path of the adder mapped with the 10-year library agrees within 10% on both edges} -body {
+    set folder [scratch paths-mapped]
+    set mapped [aged_sense::mapping::map $cases/compare_add.v [aged_sense::mapping::library_path tt_nbti_10y] {} $folder]
+    aged_sense::deck::configure 2
+    set result [dict get [aged_sense::run_cells "mapped path" tt_nbti_10y \
+        [list apply {{mapped folder corner} {aged_sense::paths::mapped $mapped $corner [file join $folder $corner]}} $mapped $folder]] tt_nbti_10y]
+    aged_sense::paths::print tt_nbti_10y [dict merge {missing {}} $result]
+    list [dict get $result false] [lmap edge {rise fall} {expr {[dict get $result edges $edge ratio] <= 1.0}}]
+} -result {1 {1 1}}
+
+test flow-chain {every kind of the chain is timed or named with its row, within 10% on both edges at both corners} -body {
+    set problems {}
+    set kinds [lsort -unique [lmap entry [dict get [aged_sense::paths::read_design $cases/chain.v] instances] {lindex $entry 1}]]
+    foreach corner $corners {
+        set report [aged_sense::read_dict build/checks/$corner/paths.tcl "path report of $corner"]
+        foreach edge {rise fall} {
+            set entry [dict get $report edges $edge]
+            set timed [lmap stage [dict get $entry stages] {dict get $stage cell}]
+            if {[lsort [concat $timed [dict keys [dict get $report missing]]]] ne $kinds} {
+                lappend problems "$corner $edge: the chain holds [lsort $timed]"
+            }
+            if {[dict get $entry ratio] > 1.0} {
+                lappend problems "$corner $edge: [format %+.2f%% [expr {[dict get $entry error] * 100}]]"
+            }
+        }
+    }
+    set problems
+} -result {}
+
+cleanupTests

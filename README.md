@@ -1,14 +1,15 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of nine sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1` and `buf_2` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes NBTI-aged libraries after 1 and 10 years from assumed stress inputs (the kit has no ageing data). Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. Timed paths follow in a later release and stand in `signoff/pending` until then.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of nine sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1` and `buf_2` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes NBTI-aged libraries after 1 and 10 years from assumed stress inputs (the kit has no ageing data). Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `make` | runs `flows/fresh.tcl` and `flows/aged.tcl`, and writes the libraries `build/lib/CORNER/aged_sense_CORNER.lib` of the corners `tt`, `tt_nbti_1y` and `tt_nbti_10y` |
-| `make test` | builds the `tt` and `tt_nbti_10y` libraries, runs `signoff run signoff/aged-sense.toml` and then the tcltest suite (`tests/all.tcl`), and fails when either fails |
-| `make signoff-1y` | signs off the 1-year library, which is released only after its own SIGNOFF PASS, and maps both test designs with the fresh, 10-year and 1-year libraries |
+| `make test` | builds the `tt` and `tt_nbti_10y` libraries, runs `signoff run signoff/aged-sense.toml`, the path bench (`checks/paths.tcl`) and the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
+| `make signoff-1y` | signs off the 1-year library, which is released only after its own SIGNOFF PASS, times the chain at all three corners, and maps both test designs with the fresh, 10-year and 1-year libraries |
+| `make paths` | times the chain at `tt` and `tt_nbti_10y` |
 | `make mirror` | compares every cell netlist with the kit's, as the planted length fault needs |
 | `make readback` | compares the written ECSM waveforms with the held-out runs, as the planted writer faults need |
 | `make sample` | writes the committed one-cell sample `lib/aged_sense_tt_ebufn_2.lib` |
