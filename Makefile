@@ -4,11 +4,11 @@ JOBS ?= 2
 LIBRARY := build/lib/tt/aged_sense_tt.lib
 SOURCES := $(wildcard tcl/*.tcl decks/*.sp cells/*.spice flows/*.tcl checks/*.tcl)
 
-AGED_10Y := build/lib/tt_nbti_10y/aged_sense_tt_nbti_10y.lib
-AGED_1Y := build/lib/tt_nbti_1y/aged_sense_tt_nbti_1y.lib
+AGED_10Y := build/lib/tt_bti_10y/aged_sense_tt_bti_10y.lib
+AGED_1Y := build/lib/tt_bti_1y/aged_sense_tt_bti_1y.lib
 SAMPLE := lib/aged_sense_tt_ebufn_2.lib
 
-.PHONY: all test suite signoff signoff-1y paths mirror readback vth stress-check sample clean
+.PHONY: all test suite signoff signoff-1y paths study mirror readback vth stress-check sample clean
 
 all: $(LIBRARY) $(AGED_10Y) $(AGED_1Y)
 
@@ -25,7 +25,7 @@ $(AGED_1Y): $(LIBRARY)
 # histograms from its reference CSV, and the path bench before the suite, which reads its reports
 test: $(LIBRARY) $(AGED_10Y)
 	signoff run signoff/aged-sense.toml; signoff=$$?; \
-	tclsh checks/paths.tcl tt tt_nbti_10y; paths=$$?; \
+	tclsh checks/paths.tcl tt tt_bti_10y; paths=$$?; \
 	tclsh tests/all.tcl; suite=$$?; \
 	test $$suite -eq 0 -a $$signoff -eq 0 -a $$paths -eq 0
 
@@ -33,9 +33,9 @@ test: $(LIBRARY) $(AGED_10Y)
 # corner, and both designs are mapped once and timed with the fresh and both aged libraries
 signoff-1y: $(AGED_1Y) $(AGED_10Y)
 	signoff run signoff/aged-sense.toml -D stamp=1y
-	tclsh checks/paths.tcl tt tt_nbti_10y tt_nbti_1y
-	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_nbti_10y tt_nbti_1y
-	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_nbti_10y tt_nbti_1y
+	tclsh checks/paths.tcl tt tt_bti_10y tt_bti_1y
+	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_bti_10y tt_bti_1y
+	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y tt_bti_1y
 
 suite: $(LIBRARY)
 	tclsh tests/all.tcl
@@ -44,7 +44,10 @@ signoff: $(LIBRARY)
 	signoff run signoff/aged-sense.toml
 
 paths: $(LIBRARY) $(AGED_10Y)
-	tclsh checks/paths.tcl tt tt_nbti_10y
+	tclsh checks/paths.tcl tt tt_bti_10y
+
+study: $(LIBRARY) $(AGED_10Y)
+	tclsh flows/study.tcl $(JOBS)
 
 mirror:
 	tclsh tests/mirror.tcl
@@ -53,7 +56,7 @@ readback:
 	tclsh checks/ecsm_readback.tcl tt $(LIBRARY)
 
 vth:
-	tclsh checks/vth.tcl tt_nbti_10y
+	tclsh checks/vth.tcl tt_bti_10y
 
 stress-check:
 	tclsh tests/all.tcl stress.test

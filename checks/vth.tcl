@@ -1,4 +1,4 @@
-# Threshold sweep: every device of every aged netlist against its fresh twin
+# Threshold sweep: every device of every aged netlist against its fresh twin and its requested shift
 #
 #   tclsh checks/vth.tcl CORNER ?CELL ...?
 #
@@ -17,7 +17,6 @@ namespace eval ::aged_sense::vth {
         step 0.5e-3
         share 0.02
         floor 1e-3
-        nmos_limit 1e-3
     }
 }
 
@@ -86,19 +85,47 @@ proc ::aged_sense::vth::device_lines {id device vdd} {
         $line]
 }
 
-# Each device of a corner's netlists with its fresh twin
+# The requested shift of every device at a corner, from its stress file and never from the aged
+# netlist's gate sources, so that a netlist writer cannot be compared with itself. Both kinds are
+# listed as the threshold magnitude they gain; a device the file does not list is not shifted.
+
+proc ::aged_sense::vth::requested {corner} {
+    if {![regexp {^tt_n?bti_(.+)$} $corner -> label]} {
+        error "corner $corner is no aged corner"
+    }
+    set file [::aged_sense::build_path stress $label.tcl]
+    set stress [::aged_sense::read_dict $file "stress file of corner $corner"]
+    if {![dict exists $stress corner] || [dict get $stress corner] ne $corner} {
+        error "stress file $file was not written for corner $corner"
+    }
+    return [dict get $stress cells]
+}
+
+# Each device of a corner's netlists with its fresh twin and its requested shift
 
 proc ::aged_sense::vth::pairs {corner cells} {
+    set requested [requested $corner]
     set pairs {}
     foreach cell $cells {
         set fresh [devices [::aged_sense::build_path netlist tt $cell.spice] $cell]
         set aged [devices [::aged_sense::build_path netlist $corner $cell.spice] $cell]
+        if {![dict exists $requested $cell]} {
+            error "the stress file of corner $corner lists no device of $cell"
+        }
         dict for {name device} $fresh {
             if {![dict exists $aged $name]} {
                 error "$corner netlist of $cell has no device $name"
             }
+            set expected 0.0
+            if {[dict exists $requested $cell $name]} {
+                set entry [dict get $requested $cell $name]
+                if {[dict get $entry kind] ne [dict get $device kind]} {
+                    error "the stress file of corner $corner lists $cell $name as [dict get $entry kind], the netlist as [dict get $device kind]"
+                }
+                set expected [dict get $entry shift]
+            }
             lappend pairs [dict create cell $cell device $name kind [dict get $device kind] \
-                expected [dict get $aged $name shift] fresh_shift [dict get $device shift] \
+                expected $expected fresh_shift [dict get $device shift] \
                 fresh $device aged [dict get $aged $name]]
         }
     }
@@ -169,23 +196,32 @@ proc ::aged_sense::vth::measure {pairs corner folder} {
     return $result
 }
 
-# Problems of a sweep: a PMOS off its requested shift by more than 1 mV or 2%, an NMOS that moved
+# Problems of a sweep: a device whose threshold magnitude moved off its requested shift by more
+# than 1 mV or 2% of it, whichever is larger
 
 proc ::aged_sense::vth::problems {rows} {
     set problems {}
     foreach row $rows {
         set move [dict get $row move]
-        set label "[dict get $row cell] [dict get $row device]"
-        if {[dict get $row kind] eq "pmos"} {
-            set expected [dict get $row expected]
-            if {abs($move - $expected) > max([setting floor], [setting share] * abs($expected))} {
-                lappend problems [format "%s: threshold moved %.2f mV, %.2f mV requested" $label [expr {$move * 1000}] [expr {$expected * 1000}]]
-            }
-        } elseif {abs($move) >= [setting nmos_limit]} {
-            lappend problems [format "%s: NMOS threshold moved %.2f mV" $label [expr {$move * 1000}]]
+        set expected [dict get $row expected]
+        if {abs($move - $expected) > max([setting floor], [setting share] * abs($expected))} {
+            lappend problems [format "%s %s: %s threshold moved %.2f mV, %.2f mV requested" [dict get $row cell] [dict get $row device] \
+                [string toupper [dict get $row kind]] [expr {$move * 1000}] [expr {$expected * 1000}]]
         }
     }
     return $problems
+}
+
+# The largest requested shift of each kind over the rows of a sweep, and its measured move
+
+proc ::aged_sense::vth::largest {rows kind} {
+    set largest {}
+    foreach row $rows {
+        if {[dict get $row kind] eq $kind && ($largest eq "" || [dict get $row expected] > [dict get $largest expected])} {
+            set largest $row
+        }
+    }
+    return $largest
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
@@ -210,5 +246,12 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     if {[llength $problems] > 0} {
         exit 1
     }
-    puts "threshold sweep of $corner: [llength $rows] devices, every PMOS within 1 mV or 2% of its shift, every NMOS within 1 mV"
+    puts "threshold sweep of $corner: [llength $rows] devices, each within 1 mV or 2% of its requested shift"
+    foreach kind {pmos nmos} {
+        set row [aged_sense::vth::largest $rows $kind]
+        if {$row ne ""} {
+            puts [format "  largest %s shift: %s %s, %.2f mV requested, %.2f mV measured" [string toupper $kind] \
+                [dict get $row cell] [dict get $row device] [expr {[dict get $row expected] * 1000}] [expr {[dict get $row move] * 1000}]]
+        }
+    }
 }

@@ -3,7 +3,7 @@ Design
 
 aged-sense turns a cell's transistor netlist into Liberty timing models. Five commands make up a flow, and each is a thin layer over one part of the ``aged_sense`` package in ``tcl/``. Every step writes its result under ``build/`` as a plain Tcl dict, so a later step can be rerun alone and a planted fault can be built without simulating again.
 
-This release builds the fresh ``tt`` corner of the nine cells below and NBTI-aged corners after 1 and 10 years, with NLDM tables and ECSM voltage waveforms on axes that each arc refines for itself. It judges every final grid cell by cell, checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
+This release builds the fresh ``tt`` corner of the nine cells below and corners aged by NBTI and PBTI after 1 and 10 years, with NLDM tables and ECSM voltage waveforms on axes that each arc refines for itself. It judges every final grid cell by cell, checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
 
 Flow
 ----
@@ -24,7 +24,7 @@ step          command             reads                                        w
                                   kit LEF
 ============  ==================  ===========================================  =============================================
 
-``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, with the playback bench after the held-out bench, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_nbti_STAMP``, starting from the fresh axes of each arc. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone.
+``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, with the playback bench after the held-out bench, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_bti_STAMP``, starting from the fresh axes of each arc. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone.
 
 Package
 -------
@@ -136,7 +136,7 @@ Held-out bench and exclusions
 
 ``checks/heldout.tcl`` runs after ``char_cell`` on the measured tables. Its points are fixed by the kit's grid and refinement never uses them. Nine of each table sit at one third, in log space, of the first, middle and last interval of each axis, and nine more at the arithmetic centre of the same intervals in both axes at once, where bilinear error peaks. One run for each arc simulates its tables at these points. Each ECSM crossing, and the 20% to 80% time that the crossings imply, is interpolated bilinearly from the tables and compared with the run. A disable arc has no waveform, so its delay and transition are compared instead. The worst error must be within 5% or 2 ps, whichever is larger, and the report keeps the worst of each table at the thirds and at the centres apart.
 
-An arc with a table past that bound, or whose final grid misses the cell judge, goes to ``build/checks/CORNER/excluded.tcl`` with its error and its source, and a cell whose every arc is there is left out whole. ``write_liberty`` fails when the list is missing and leaves out what it names. Each left-out cell needs its row ``aged-sense:liberty:CELL/CORNER/present`` in ``signoff/pending``, and each left-out arc its row ``miss:heldout:CELL/CORNER/PIN-OUTPUT/TYPE`` or ``miss:grid:CELL/CORNER/PIN-OUTPUT/TYPE``. One pending list serves every stamp of the aged corner, so a row that must hold at each of them names the corner ``tt_nbti_*``. ``exclusions-listed`` in ``tests/heldout.test`` fails when an exclusion has no row.
+An arc with a table past that bound, or whose final grid misses the cell judge, goes to ``build/checks/CORNER/excluded.tcl`` with its error and its source, and a cell whose every arc is there is left out whole. ``write_liberty`` fails when the list is missing and leaves out what it names. Each left-out cell needs its row ``aged-sense:liberty:CELL/CORNER/present`` in ``signoff/pending``, and each left-out arc its row ``miss:heldout:CELL/CORNER/PIN-OUTPUT/TYPE`` or ``miss:grid:CELL/CORNER/PIN-OUTPUT/TYPE``. One pending list serves every stamp of the aged corner, so a row that must hold at each of them names the corner ``tt_bti_*``. ``exclusions-listed`` in ``tests/heldout.test`` fails when an exclusion has no row.
 
 Playback bench
 --------------
@@ -145,12 +145,33 @@ Playback bench
 
 At each point the driver's ECSM crossings are looked up at the capacitor plus the receiver's measured input capacitance for that edge. They become a PWL source on the receiver's input, timed from the threshold crossing of a virtual driver input and joined to the rails before the first crossing and after the last by the slope of the nearest segment. The same deck also holds the driver's transistors with the same input ramp, side state and capacitor, driving the same receiver. Two delays must each agree within 5% or 2 ps, whichever is larger: the receiver's output from the driver input's threshold crossing, and the receiver's own delay from its input's 50% crossing, which a long driver delay cannot hide. One run a point holds both circuits, and a cell's three runs go to the pool together.
 
+Path bench
+----------
+
+``checks/paths.tcl`` times whole paths twice, once in OpenSTA from the written library and once in ngspice from the corner's transistor netlists (``decks/path.sp``), and the two path delays must agree within 10% on both input edges. It runs on the written libraries as a gate, at ``tt`` and ``tt_nbti_10y`` in ``make test`` and at all three corners in ``make signoff-1y``.
+
+The chain in ``tests/cases/chain.v`` holds every cell kind, one stage each, with side inputs tied to the constants that sensitise it. A kind that a corner does not write is taken out of the chain there, its input net joined to its output net, and the results name it with its pending row. A kind missing without a row fails the bench, and so does an instance input with no arc in the corner's library. The netlist that is timed is written to ``build/checks/CORNER/paths/chain/chain.v``.
+
+=====================  ===========================================================
+setting                value
+=====================  ===========================================================
+input slew             80 ps, on every input port
+output load            8 fF, on every output port
+bound                  10% of the ngspice path delay, on each input edge
+=====================  ===========================================================
+
+OpenSTA is given the slew with ``set_input_transition`` and the load with ``set_load``, and ``report_checks -unconstrained`` reports the path from the input port on each edge with the slew and capacitance of every pin. The deck holds the whole netlist with the same input ramp, constants tied to the rails and the same capacitor on every output. It measures the 50% crossing and the 20% and 80% crossings of every net on the path, each on the edge that OpenSTA gives it, so a net that switches the other way fails its measure. The results give each stage's delay and slew from both tools. The maximum step is 2% of the smallest slew on the path, and the stop time allows twice OpenSTA's path delay.
+
+The mapping bench times the worst true path of each mapped design with the same procedure. OpenSTA's longest paths are taken in order of arrival, and a path is true when some levels of the other inputs let the start input switch every net of the path on the edge OpenSTA gives it, evaluated with the functions that ``discover_arcs`` found. Levels that hold every side input of the path still are preferred, counting up; a reconverging path may need a side input that switches with it, and that net is named. OpenSTA then times the path under those levels with ``set_case_analysis``, and ngspice holds the other inputs at them. OpenSTA's worst path can be false, because it times every arc whatever the side inputs do, so the number of false paths skipped is reported.
+
+OpenSTA adds a driver pin's own ``capacitance`` to its net, and ebufn_2's Z carries 3.17 fF with its driver off, while our tables take the index as the external capacitor, as signoff's arcs check runs them. So OpenSTA looks ebufn_2's tables up 3.17 fF heavier than the circuit is. The chain shows the cost on its ebufn_2 stage, and ``tests/pin_capacitance.test`` times a one-stage ebufn_2 path at the lightest index load, which misses 10% and is a listed miss with its error. With the capacitor raised by the Z capacitance, ngspice agrees with OpenSTA's delay on that path within 1%, which shows that the double count is the whole error. That case is not one of the bench's gated paths, so it has a test file of its own, and the pending check lets its row through.
+
 After the library is written, ``checks/ecsm_readback.tcl`` reads the ``ecsm_waveform`` groups back from the file, interpolates them at the held-out points and repeats the comparison with the stored direct runs, so a writer that swaps edges or indices fails CI.
 
 Ageing
 ------
 
-The shift of every PMOS follows Eq. (1) and (2) of the reference paper (Workload and temperature dependent evaluation of BTI-induced lifetime degradation in digital circuits, Section 1), dVth = A(T) SP^n t^n with A(T) = A_ref exp(-Ea/k (1/T - 1/T_ref)). ``set_stress NAMES -prefactor A_REF`` takes the inputs below, and every report and aged library header says that they are assumed, because the kit has no ageing data.
+The shift of every PMOS (NBTI) follows Eq. (1) and (2) of the reference paper (Workload and temperature dependent evaluation of BTI-induced lifetime degradation in digital circuits, Section 1), dVth = A(T) SP^n t^n with A(T) = A_ref exp(-Ea/k (1/T - 1/T_ref)). Every NMOS (PBTI) follows the same law with coefficients of its own, dVth_n = A_n(T) SP_n^m t^m. ``set_stress NAMES -prefactor A_REF -pbti {A_N_REF M EA_N}`` takes the inputs below, and every report and aged library header says that both coefficient sets are assumed, because the kit has no ageing data.
 
 ======================  ===========================================================  ====================================
 option                  meaning                                                      default in ``flows/aged.tcl``
@@ -158,20 +179,24 @@ option                  meaning                                                 
 ``-probability``        probability that each input is high, ``*`` for the rest       0.5 on every input
 ``-phases``             a list of such probability lists, taken in turn by interval  none
 ``-prefactor``          A_ref in V per s^n at T_ref                                  50 mV after 10 years at SP 0.5, 125 C
-``-tref``               reference temperature of A_ref, C                            25
+``-tref``               reference temperature of both prefactors, C                  25
 ``-exponent``           n                                                            0.2
 ``-activation``         Ea, eV                                                       0.1
+``-pbti``               A_n,ref, m and Ea_n; without it no NMOS moves                20 mV after 10 years at SP_n 0.5,
+                                                                                     125 C, with m 0.2 and Ea_n 0.1 eV
 ``-temperature``        stress temperature, C                                        125
 ``-lifetime``           years                                                        10
 ``-intervals``          N of Eq. (4)                                                 400
 ``-stamps``             ``{LABEL INDEX}`` pairs of the libraries to write            the interval nearest 1 year, and N
 ======================  ===========================================================  ====================================
 
-SP of a PMOS is the probability that its gate is 0, summed exactly over all input vectors, each weighted by the product of its input probabilities, with internal gate nets from the switch-level evaluation. Time is stepped with Eq. (4) of Section 4 in floating-point seconds, and the last timestamp must equal the lifetime within 1e-9 of it. The shift carries over from one interval to the next through the equivalent stress time, which gives the closed form under constant stress. A device whose SP falls to 0 keeps its shift, since recovery is not modelled. A bad value (a probability outside 0 to 1, n not positive, N below 1, a stamp past N, an input without a probability) ends with an error before anything is written.
+SP of a PMOS is the probability that its gate is 0, and SP_n of an NMOS the probability that its gate is 1. Both are summed exactly over all input vectors, each weighted by the product of its input probabilities, with internal gate nets from the switch-level evaluation. Time is stepped with Eq. (4) of Section 4 in floating-point seconds, and the last timestamp must equal the lifetime within 1e-9 of it. The shift of each device carries over from one interval to the next through its equivalent stress time, which gives the closed form under constant stress. A device whose SP falls to 0 keeps its shift, since recovery is not modelled. A bad value (a probability outside 0 to 1, n or m not positive, a negative prefactor, N below 1, a stamp past N, an input without a probability) ends with an error before anything is written.
 
-For each stamp ``set_stress`` writes ``build/stress/LABEL.tcl`` with the SP and shift of every PMOS, and ``build/netlist/tt_nbti_LABEL/CELL.spice``, in which every PMOS gate is fed through its own DC source of its shift. Fingers are merged there only where their shifts agree as well. NMOS devices are untouched. ``checks/vth.tcl`` copies every device of the aged netlists, with its gate source and its ``m``, and of the fresh ones into ``decks/vth.sp``, sweeps the gate at a drain bias of 0.05 V and reads the threshold where the drain current reaches 100 nA times W/L for each finger. The aged minus fresh threshold of every PMOS must equal its requested shift within 1 mV or 2%, whichever is larger, and every NMOS must move by less than 1 mV. ``hand-shifts`` in ``tests/vth.test`` compares the measured shifts with hand-calculated ones at 125 C and 85 C with an input probability of 0.1, so that a wrong temperature factor or SP cannot hide behind the value the model asked for.
+For each stamp ``set_stress`` writes ``build/stress/LABEL.tcl`` with the corner, the kind, SP and shift of every shifted device, and the aged netlists of the corner. With ``-pbti`` the corner is ``tt_bti_LABEL`` and both kinds shift, and without it the corner is ``tt_nbti_LABEL`` and no NMOS is touched. Every shifted device's gate is fed through its own DC source, of plus its shift for a PMOS and minus its shift for an NMOS, so that either device is weakened. Fingers are merged there only where their shifts agree as well. The default flow writes ``tt_bti_1y`` and ``tt_bti_10y``.
 
-An aged corner starts from the fresh axes of each arc and refines them under the same rule (section Grid), and has its own held-out bench and exclusion list. CI characterises and signs off the 10-year corner. ``make`` also writes the 1-year corner, and ``make signoff-1y`` runs signoff on it (``-D stamp=1y``), which must pass before that library is released.
+``checks/vth.tcl`` copies every device of the aged netlists, with its gate source and its ``m``, and of the fresh ones into ``decks/vth.sp``, sweeps the gate at a drain bias of 0.05 V and reads the threshold where the drain current reaches 100 nA times W/L for each finger. The threshold magnitude of every device must move by its requested shift within 1 mV or 2%, whichever is larger, and a device the stress file does not list must stay within 1 mV. The requested shift is read from the stress file, never from the aged netlist's gate source, since a netlist writer that puts a wrong value there would otherwise be compared with itself (``hand-edited-source`` in ``tests/vth.test``). ``hand-shifts`` compares the measured shifts of two PMOS and two NMOS of xnor2_1 with hand-calculated ones at 125 C and 85 C with an input probability of 0.1, so that a wrong temperature factor, SP or SP_n cannot hide behind the value the model asked for.
+
+An aged corner starts from the fresh axes of each arc and refines them under the same rule (section Grid), and has its own held-out, playback and path benches and its own exclusion list. CI characterises and signs off the 10-year corner. ``make`` also writes the 1-year corner, and ``make signoff-1y`` runs signoff on it (``-D stamp=1y``), which must pass before that library is released. ``make study`` characterises the cells once more under ``build/study`` with the PMOS shift alone, from the NBTI inputs of the flow's stress file, and compares every table of the fresh corner at its grid points with both aged corners (``flows/study.tcl``).
 
 Liberty
 -------
@@ -185,7 +210,8 @@ Other benches
 bench                             what it does
 ================================  ==========================================================================
 ``checks/mapping.tcl``            Yosys maps a design once (below), and OpenSTA reports the worst path of that
-                                  netlist with each corner's library
+                                  netlist with each corner's library, whose worst true path the path bench
+                                  then times
 ``checks/pending.tcl``            refuses a row of ``signoff/pending`` that would put an accuracy check on the
                                   list (below)
 ``scripts/histograms.py``         kit error histograms and medians of each arc class from signoff's
@@ -207,11 +233,13 @@ waveforms of the other edge     the writer, ``tcl/liberty.tcl``           ``make
 swapped in ``ecsm_waveform``
 SP taken as the probability     ``tcl/stress.tcl``                        ``make stress-check`` (hand-calculated SP)
 of high
-the shift applied to every      ``tcl/stress.tcl``                        ``make vth``, after ``flows/aged.tcl netlists``
-NMOS as well
+SP_n taken as the probability   ``tcl/stress.tcl``                        ``make stress-check`` (hand-calculated PBTI
+of low                                                                    shift)
+the largest PMOS shift applied  ``tcl/stress.tcl``                        ``make vth``, after ``flows/aged.tcl netlists``
+to every NMOS
 ==============================  ========================================  ==============================================
 
-``checks/mapping.tcl DESIGN CORNER ...`` maps a design once with ``abc -liberty`` on the first corner's library, passing ``-dont_use`` for every cell that some corner does not write whole, that is a cell missing from its library or one with an arc on its exclusion list. Every instance of the mapped netlist must be one of our usable cells. Before OpenSTA times the netlist at a corner, every instance must find every arc of its arc record in that corner's library, so a cell with a left-out arc fails the report instead of timing a shorter path. CI maps ``tests/cases/mapping.v`` and ``tests/cases/compare_add.v`` (a 2-bit adder and compare) at ``tt`` and ``tt_nbti_10y`` in ``tests/mapping.test``, and ``make signoff-1y`` maps them again with the 1-year library as a third corner.
+``checks/mapping.tcl DESIGN CORNER ...`` maps a design once with ``abc -liberty`` on the first corner's library, passing ``-dont_use`` for every cell that some corner does not write whole, that is a cell missing from its library or one with an arc on its exclusion list. Every instance of the mapped netlist must be one of our usable cells. Before OpenSTA times the netlist at a corner, every instance must find every arc of its arc record in that corner's library, so a cell with a left-out arc fails the report instead of timing a shorter path. The worst true path is then timed at every corner as section Path bench describes. CI maps ``tests/cases/mapping.v`` and ``tests/cases/compare_add.v`` (a 2-bit adder and compare) at ``tt`` and ``tt_nbti_10y`` in ``tests/mapping.test``, and ``make signoff-1y`` maps them again with the 1-year library as a third corner.
 
 The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by ``tests/pending.test``, refuses a row under signoff's own name whose check covers ``reference`` or ``arcs`` (``*`` included), whatever its reason, a ``miss:`` row that lists a case of the held-out, playback or path benches or of their test files, and an ``unbuilt:checks:NAME`` row whose bench ``checks/NAME.tcl`` exists. A ``miss:heldout:`` or ``miss:playback:`` row passes only when an exclusion list of a corner it names leaves that arc out, and rows that leave a cell out (``.../present``) pass. The bare ``miss:*`` row names the category and covers no case, since the suite runner reads only rows ``miss:FILE.test:TEST``. A line that cannot be read as a key and a reason is refused too.
 
@@ -222,4 +250,6 @@ Parts not built yet
 
 Each part below keeps its row in ``signoff/pending`` until it lands.
 
-* Timed paths run for every corner, the 1-year corner included, in the same make target as its sign-off.
+* The die-temperature loop (``unbuilt:release:thermal-loop``).
+* The SG13G2 twins of the cell set (``unbuilt:release:sg13g2``).
+

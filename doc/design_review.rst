@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), and the changed plan for the next releases was reviewed in a second round (findings 9 to 13). Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
+The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), and one finding of the third round (20) bears on the path bench. Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
 
 First review
 ------------
@@ -59,7 +59,7 @@ First review
 Cases read against the first release
 ------------------------------------
 
-Each case was read against the plan and the code. Cases 1, 3 and the held-out half of 4 were built with ECSM, and cases 2 and 5 with ageing. The playback half of case 4 names a part that is not built yet, so its rule went into Design, section Parts not built yet, and the part keeps its pending row.
+Each case was read against the plan and the code. Cases 1, 3 and the held-out half of 4 were built with ECSM, and cases 2 and 5 with ageing. The playback half of case 4 came with the playback bench, and the timed paths of case 5 with the path bench.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ Each case was read against the plan and the code. Cases 1, 3 and the held-out ha
    * - 5
      - The 1-year library is written by ``make`` but no signoff run or timed path judges it.
      - A separate configuration and make target for the 1-year corner, whose SIGNOFF PASS gates its release.
-     - Fixed. ``make`` writes the 1-year library, and ``make signoff-1y`` runs ``signoff run signoff/aged-sense.toml -D stamp=1y`` on it, whose SIGNOFF PASS gates its release. CI judges the fresh and 10-year corners only. Its timed paths come with the paths bench, row ``unbuilt:checks:paths``.
+     - Fixed. ``make`` writes the 1-year library, and ``make signoff-1y`` runs ``signoff run signoff/aged-sense.toml -D stamp=1y`` on it, whose SIGNOFF PASS gates its release. CI judges the fresh and 10-year corners only. ``make signoff-1y`` also times the chain of ``checks/paths.tcl`` at all three corners and maps both designs with the 1-year library as a third corner.
 
 Second round
 ------------
@@ -113,7 +113,7 @@ The second round reviewed the changed plan: axes per arc that grow to a hard cap
      - With PBTI, the sweep reads the expected shift from the aged netlist's own gate source, so a wrong NMOS shift passes.
      - high
      - The expected shift comes from the stress file, signed by device kind.
-     - Not built yet: PBTI is the next release (row ``unbuilt:release:pbti``).
+     - ``checks/vth.tcl`` reads each requested shift from ``build/stress/LABEL.tcl`` with the sign of its device kind. ``hand-edited-source`` in ``tests/vth.test`` edits one NMOS source of an aged xnor2_1 netlist and the sweep fails it. In CI, signoff runs the planted faults ``sp_n_probability_low`` (caught by ``pbti-hand-shift`` in ``tests/stress.test``) and ``shift_on_nmos`` (caught by ``make vth``, where each NMOS is held to its own PBTI shift).
    * - 11
      - Final probes on three lines judged at the full bound pass a grid whose cell centres miss, because slew and load errors add there.
      - high
@@ -123,7 +123,7 @@ The second round reviewed the changed plan: axes per arc that grow to a hard cap
      - An arc left out at one corner lets OpenSTA time a shorter worst path with no warning, and a cell left out at one corner stops the chain.
      - medium
      - One mapping with the cells that every judged corner writes whole, and a path bench that fails on an instance input without an arc.
-     - The mapping half is built: ``dont-use`` and ``dont-use-honoured`` in ``tests/mapping.test`` keep a cell that a corner does not write whole out of the one mapping, and ``left-out-arc`` fails the path report of a netlist whose library lacks an arc of one of its cells. The mapping itself stays a listed miss while inv_8, the only inverter, is left out at ``tt`` (rows ``miss:mapping.test:flow-library`` and ``miss:mapping.test:second-design``). The path bench is not built yet (row ``unbuilt:checks:paths``).
+     - The mapping half is built: ``dont-use`` and ``dont-use-honoured`` in ``tests/mapping.test`` keep a cell that a corner does not write whole out of the one mapping, and ``left-out-arc`` fails the path report of a netlist whose library lacks an arc of one of its cells. The mapping itself stays a listed miss while inv_8, the only inverter, is left out at ``tt`` (rows ``miss:mapping.test:flow-library`` and ``miss:mapping.test:second-design``), so the worst paths of the mapped designs are not timed in CI. The path bench takes inv_8 out of the chain at ``tt`` and names its row, and ``unarced-input`` and ``missing-kind-row`` in ``tests/paths.test`` fail an input without an arc and a missing kind without a row. ``mapped-worst-path`` times the worst true path of the adder mapped with the 10-year library.
    * - 13
      - An aged corner starting from fresh axes that already hold 16 points cannot refine.
      - medium
@@ -131,3 +131,23 @@ The second round reviewed the changed plan: axes per arc that grow to a hard cap
      - ``aged-cap`` in ``tests/grid.test``, and the aged held-out bench on o211ai_4 C1 in Results, section Grid.
 
 The second round also found that a disable transition checked against an output decaying through a pull resistor compares a load-dependent decay with a load-independent current. ``disable-second-simulation`` in ``tests/threestate.test`` measures the same holding current a second way instead, as the voltage across a series resistor.
+
+Third round
+-----------
+
+The third round reviewed power, the die-temperature loop and the SG13G2 twins. Its finding 20 bears on this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - OpenSTA adds ebufn_2's own Z capacitance to the net and times a one-stage path at the lightest load 15.3% slow on one edge, while the tables were run with the capacitor equal to the index.
+     - medium
+     - None to the tables. The path bench measures and reports the double count, and the one-stage path is a written case listed as a miss with its error.
+     - ``ebufn-one-stage`` in ``tests/pin_capacitance.test``, a listed miss at 24.0% on the rising edge (Results, section Path bench), and ``ebufn-one-stage-counted``, which adds the Z capacitance to the capacitor and agrees with OpenSTA within 1%.

@@ -1,4 +1,4 @@
-# NBTI-aged libraries of the cell set, after the fresh corner
+# NBTI- and PBTI-aged libraries of the cell set, after the fresh corner
 #
 #   tclsh flows/aged.tcl STAMP ?JOBS?     STAMP is 1y, 10y, or netlists to write the aged netlists alone
 #
@@ -21,7 +21,7 @@ if {$jobs eq ""} {
     set jobs [aged_sense::default_jobs]
 }
 
-# Assumed stress: SP 0.5 at 125 C gives 50 mV after 10 years, with n 0.2 and Ea 0.1 eV at T_ref 25 C
+# Assumed NBTI: SP 0.5 at 125 C gives 50 mV after 10 years, with n 0.2 and Ea 0.1 eV at T_ref 25 C
 set exponent 0.2
 set activation 0.1
 set temperature 125
@@ -31,6 +31,12 @@ set intervals 400
 set seconds [expr {$lifetime * $aged_sense::stress::year}]
 set atStress [expr {0.05 / (pow(0.5, $exponent) * pow($seconds, $exponent))}]
 set prefactor [expr {$atStress / [aged_sense::stress::prefactor 1.0 $tref $activation $temperature]}]
+
+# Assumed PBTI: SP_n 0.5 at 125 C gives 20 mV after 10 years, with m 0.2 and Ea_n 0.1 eV
+set pbtiExponent 0.2
+set pbtiActivation 0.1
+set pbtiAtStress [expr {0.02 / (pow(0.5, $pbtiExponent) * pow($seconds, $pbtiExponent))}]
+set pbtiPrefactor [expr {$pbtiAtStress / [aged_sense::stress::prefactor 1.0 $tref $pbtiActivation $temperature]}]
 
 # The interval whose timestamp lies nearest one year
 set times [aged_sense::stress::timestamps $seconds $intervals]
@@ -44,14 +50,15 @@ for {set n 1} {$n <= $intervals} {incr n} {
 foreach cell $cells {
     define_cell $cell -netlist cells/$cell.spice -mirror
 }
-set_stress $cells -prefactor $prefactor -probability {* 0.5} -tref $tref -exponent $exponent \
+set_stress $cells -prefactor $prefactor -pbti [list $pbtiPrefactor $pbtiExponent $pbtiActivation] \
+    -probability {* 0.5} -tref $tref -exponent $exponent \
     -activation $activation -temperature $temperature -lifetime $lifetime -intervals $intervals \
     -stamps [list [list 1y $nearest] [list 10y $intervals]]
 if {$stamp eq "netlists"} {
     exit 0
 }
 
-set corner tt_nbti_$stamp
+set corner tt_bti_$stamp
 set started [clock milliseconds]
 char_cell $cells -corner $corner -jobs $jobs
 aged_sense::heldout::run $cells $corner $jobs

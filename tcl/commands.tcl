@@ -369,29 +369,33 @@ proc ::aged_sense::check_convergence {names args} {
     return $result
 }
 
-# set_stress NAMES -prefactor A_REF ?options?
+# set_stress NAMES -prefactor A_REF ?-pbti {PREFACTOR EXPONENT ACTIVATION}? ?options?
 #
-# Writes, for each stamp, build/stress/LABEL.tcl with the SP and shift of every PMOS and the
-# aged netlists build/netlist/tt_nbti_LABEL/CELL.spice. The kit has no ageing data, so every
-# value given here is an assumption, and the files say so.
+# Writes, for each stamp, build/stress/LABEL.tcl with the SP and shift of every shifted device
+# and the aged netlists build/netlist/CORNER/CELL.spice, where CORNER is tt_bti_LABEL with PBTI
+# and tt_nbti_LABEL without. The kit has no ageing data, so every value given here is an
+# assumption, and the files say so.
 
 proc ::aged_sense::set_stress {names args} {
     set options [parse_options set_stress $args {
-        -prefactor required -probability {* 0.5} -phases {} -tref 25 -exponent 0.2 -activation 0.1
+        -prefactor required -pbti {} -probability {* 0.5} -phases {} -tref 25 -exponent 0.2 -activation 0.1
         -temperature 125 -lifetime 10 -intervals 400 -stamps {{10y 400}}
     }]
     set model [stress::evaluate $names $options]
     set assumed [dict filter $options key -*]
+    set note [expr {[llength [dict get $options -pbti]] > 0
+        ? "assumed stress inputs, both the NBTI and the PBTI coefficients: the kit has no ageing data"
+        : "assumed stress inputs: the kit has no ageing data"}]
     set written {}
     foreach stamp [dict get $options -stamps] {
         lassign $stamp label index
+        set corner [stress::corner $label [dict get $options -pbti]]
         set time [lindex [dict get $model stamps] [expr {$index - 1}]]
-        set report [dict create assumed $assumed \
-            note "assumed stress inputs: the kit has no ageing data" \
+        set report [dict create corner $corner assumed $assumed note $note \
             interval $index seconds $time years [expr {$time / $stress::year}] prefactor_at_stress [dict get $model a]]
         dict for {name devices} [dict get $model cells] {
             dict for {device entry} $devices {
-                dict set report cells $name $device [dict create sp [dict get $entry sp] \
+                dict set report cells $name $device [dict create kind [dict get $entry kind] sp [dict get $entry sp] \
                     shift [lindex [dict get $entry shifts] [expr {$index - 1}]]]
             }
         }
@@ -399,11 +403,13 @@ proc ::aged_sense::set_stress {names args} {
         write_dict $stressFile "stress at $label, written by set_stress from assumed inputs (the kit has no ageing data)" $report
         foreach name $names {
             set record [cell_record $name]
-            set shifts [dict map {device entry} [dict get $report cells $name] {dict get $entry shift}]
-            write_file [build_path netlist tt_nbti_$label $name.spice] \
-                [stress::aged_netlist $record $shifts [dict get $record netlist] $stressFile]
+            set sources [dict map {device entry} [dict get $report cells $name] {
+                expr {[dict get $entry kind] eq "nmos" ? -[dict get $entry shift] : [dict get $entry shift]}
+            }]
+            write_file [build_path netlist $corner $name.spice] \
+                [stress::aged_netlist $record $sources [dict get $record netlist] $stressFile]
         }
-        lappend written tt_nbti_$label
+        lappend written $corner
     }
     return $written
 }

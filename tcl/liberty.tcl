@@ -388,13 +388,30 @@ proc ::aged_sense::liberty::library {corner cells excluded} {
     append text " * Every table and capacitance comes from the ngspice runs under [::aged_sense::build_path runs $corner],\n"
     append text " * on the netlists in [::aged_sense::build_path netlist $corner]; header attributes and areas are the kit's.\n"
     append text " * Written on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from the measurements of those runs.\n"
-    if {[regexp {^tt_nbti_(.+)$} $corner -> label]} {
+    if {[regexp {^tt_(n?bti)_(.+)$} $corner -> kind label]} {
         set stress [::aged_sense::read_dict [::aged_sense::build_path stress $label.tcl] "stress file of corner $corner"]
+        if {![dict exists $stress corner] || [dict get $stress corner] ne $corner} {
+            error "stress file [::aged_sense::build_path stress $label.tcl] was not written for corner $corner"
+        }
         set assumed [dict get $stress assumed]
-        append text " * NBTI-aged to [format %.4g [dict get $stress years]] years (interval [dict get $stress interval] of [dict get $assumed -intervals]) by set_stress.\n"
-        append text " * These stress inputs are assumed, because the kit has no ageing data:\n"
-        foreach name {-prefactor -tref -exponent -activation -temperature -lifetime -probability -phases} {
+        set names {-prefactor -tref -exponent -activation -temperature -lifetime -probability -phases}
+        if {$kind eq "bti"} {
+            append text " * NBTI- and PBTI-aged to [format %.4g [dict get $stress years]] years (interval [dict get $stress interval] of [dict get $assumed -intervals]) by set_stress.\n"
+            append text " * These stress inputs, both the NBTI and the PBTI coefficient sets, are assumed, because the kit has no ageing data:\n"
+            lappend names -pbti
+        } else {
+            append text " * NBTI-aged to [format %.4g [dict get $stress years]] years (interval [dict get $stress interval] of [dict get $assumed -intervals]) by set_stress.\n"
+            append text " * These stress inputs are assumed, because the kit has no ageing data:\n"
+        }
+        foreach name $names {
             append text " *   [string range $name 1 end] [dict get $assumed $name]\n"
+        }
+        foreach kind {pmos nmos} {
+            set largest [::aged_sense::stress::largest [dict get $stress cells] $kind]
+            if {$largest ne ""} {
+                lassign $largest cell device shift
+                append text [format " * Largest %s shift %.2f mV, %s of %s.\n" [string toupper $kind] [expr {$shift * 1000}] $device $cell]
+            }
         }
     }
     append text " */\n"

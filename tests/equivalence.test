@@ -159,9 +159,9 @@ test pin-capacitance {every pin capacitance of both cells agrees both ways withi
     list $count $problems
 } -result {14 {}}
 
-test threshold-sweep {every finger's threshold shift at 10 years equals its merged device's within 1 mV or 2%} -body {
-    set_stress [list $o211ai $ebufn] -prefactor 0.00075 -stamps {{10y 400}}
-    set merged [aged_sense::vth::sweep tt_nbti_10y [list $o211ai $ebufn] [aged_sense::build_path runs tt_nbti_10y vth_merged]]
+test threshold-sweep {every finger's threshold shift at 10 years equals its merged device's within 1 mV or 2%, for both kinds} -body {
+    set_stress [list $o211ai $ebufn] -prefactor 0.00075 -pbti {0.0003 0.2 0.1} -stamps {{10y 400}}
+    set merged [aged_sense::vth::sweep tt_bti_10y [list $o211ai $ebufn] [aged_sense::build_path runs tt_bti_10y vth_merged]]
     set stress [aged_sense::read_dict [aged_sense::build_path stress 10y.tcl] stress]
     set pairs {}
     set groups [dict create]
@@ -175,11 +175,12 @@ test threshold-sweep {every finger's threshold shift at 10 years equals its merg
         foreach device [dict get [aged_sense::cell_record $cell] devices] {
             set name [dict get $device name]
             set shift [expr {[dict exists $shifts $name] ? [dict get $shifts $name] : 0.0}]
+            set source [expr {[dict get $device kind] eq "nmos" ? -$shift : $shift}]
             lappend pairs [dict create cell $cell device $name kind [dict get $device kind] expected $shift fresh_shift 0.0 \
-                fresh [dict merge $device {shift 0.0}] aged [dict merge $device [dict create shift $shift]]]
+                fresh [dict merge $device {shift 0.0}] aged [dict merge $device [dict create shift $source]]]
         }
     }
-    set kit [prepare kit {aged_sense::vth::measure $pairs tt_nbti_10y [aged_sense::build_path runs tt_nbti_10y vth_kit]}]
+    set kit [prepare kit {aged_sense::vth::measure $pairs tt_bti_10y [aged_sense::build_path runs tt_bti_10y vth_kit]}]
     set problems {}
     set largest 0.0
     foreach row $kit {

@@ -95,7 +95,7 @@ test flow-report {the flow's held-out report covers every cell, with a worst ent
     set problems
 } -result {}
 
-# A row may name the corners by a pattern such as tt_nbti_*, since one list serves every stamp
+# A row may name the corners by a pattern such as tt_bti_*, since one list serves every stamp
 test exclusions-listed {every arc or cell the flow left out, at any corner, has its row in signoff/pending} -body {
     set keys {}
     foreach line [split [read_text signoff/pending] \n] {
@@ -125,7 +125,7 @@ test exclusions-listed {every arc or cell the flow left out, at any corner, has 
             }
         }
     }
-    list [expr {"tt" in $corners && "tt_nbti_10y" in $corners}] $missing
+    list [expr {"tt" in $corners && "tt_bti_10y" in $corners}] $missing
 } -result {1 {}}
 
 test grid-exclusions {an arc whose final grid misses the cell judge is left out with its share, one within it is kept} -body {

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root checks mapping.tcl]
-set corners {tt tt_nbti_10y}
+set corners {tt tt_bti_10y}
 
 test flow-library {Yosys maps the design once with the flow's cells and OpenSTA reports its worst path at both corners} -body {
     set result [aged_sense::mapping::run $cases/mapping.v $corners $flowCells [scratch mapping-flow]]
@@ -34,7 +34,7 @@ test dont-use {a cell missing from a corner's library or with a left-out arc the
 # The 10-year library writes inv_8, which ABC needs as its inverter
 test dont-use-honoured {Yosys maps without the cells it is told not to use} -body {
     set avoided {sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nor2_1}
-    set mapped [aged_sense::mapping::map $cases/compare_add.v [aged_sense::mapping::library_path tt_nbti_10y] $avoided [scratch mapping-avoid]]
+    set mapped [aged_sense::mapping::map $cases/compare_add.v [aged_sense::mapping::library_path tt_bti_10y] $avoided [scratch mapping-avoid]]
     set kinds [lsort -unique [lmap entry [aged_sense::mapping::instances [read_text $mapped]] {lindex $entry 1}]]
     list [expr {[llength $kinds] > 0}] [lmap cell $avoided {expr {$cell in $kinds}}]
 } -result {1 {0 0}}

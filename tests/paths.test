@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root checks paths.tcl]
-set corners {tt tt_nbti_10y}
+set corners {tt tt_bti_10y}
 
 proc chain_report {corner edge} {
     read_text build/checks/$corner/paths/chain/$edge.sta.log
@@ -140,11 +140,11 @@ test evaluate-undriven {a net that no input or cell drives cannot be evaluated} 
 # The 10-year library writes inv_8, which ABC needs, so the mechanism is shown on its own mapping
 test mapped-worst-path {the worst true path of the adder mapped with the 10-year library agrees within 10% on both edges} -body {
     set folder [scratch paths-mapped]
-    set mapped [aged_sense::mapping::map $cases/compare_add.v [aged_sense::mapping::library_path tt_nbti_10y] {} $folder]
+    set mapped [aged_sense::mapping::map $cases/compare_add.v [aged_sense::mapping::library_path tt_bti_10y] {} $folder]
     aged_sense::deck::configure 2
-    set result [dict get [aged_sense::run_cells "mapped path" tt_nbti_10y \
-        [list apply {{mapped folder corner} {aged_sense::paths::mapped $mapped $corner [file join $folder $corner]}} $mapped $folder]] tt_nbti_10y]
-    aged_sense::paths::print tt_nbti_10y [dict merge {missing {}} $result]
+    set result [dict get [aged_sense::run_cells "mapped path" tt_bti_10y \
+        [list apply {{mapped folder corner} {aged_sense::paths::mapped $mapped $corner [file join $folder $corner]}} $mapped $folder]] tt_bti_10y]
+    aged_sense::paths::print tt_bti_10y [dict merge {missing {}} $result]
     list [dict get $result false] [lmap edge {rise fall} {expr {[dict get $result edges $edge ratio] <= 1.0}}]
 } -result {1 {1 1}}
 

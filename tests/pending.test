@@ -5,7 +5,7 @@ source [file join $root checks pending.tcl]
 
 set excluded [dict create \
     tt [dict create sky130_fd_sc_hd__inv_8 {{A Y combinational ecsm10 {13.73 ps}}}] \
-    tt_nbti_10y [dict create sky130_fd_sc_hd__o211ai_4 {{C1 Y combinational ecsm40 {2.11 ps}}}]]
+    tt_bti_10y [dict create sky130_fd_sc_hd__o211ai_4 {{C1 Y combinational ecsm40 {2.11 ps}}}]]
 
 # Bench scripts of a tree where the held-out bench is built and playback is not
 set benches [scratch pending-checks]
@@ -44,27 +44,27 @@ test present {rows that leave a cell out pass, one corner or all} -body {
 } -result {}
 
 test heldout-excluded {a held-out miss of an arc that the exclusion list leaves out passes} -body {
-    refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_10y/C1-Y/combinational   left out}}
+    refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_bti_10y/C1-Y/combinational   left out}}
 } -result {}
 
 test heldout-kept {a held-out miss of an arc that the library keeps is refused} -body {
-    refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_10y/B1-Y/combinational   misses}}
-} -result {{line 1, miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_10y/B1-Y/combinational: lists a miss of the held-out bench on an arc that no exclusion list leaves out}}
+    refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_bti_10y/B1-Y/combinational   misses}}
+} -result {{line 1, miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_bti_10y/B1-Y/combinational: lists a miss of the held-out bench on an arc that no exclusion list leaves out}}
 
 test heldout-glob-excluded {a glob corner passes when a matching corner leaves the arc out} -body {
-    refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_nbti_*/C1-Y/combinational   left out}}
+    refused {{miss:heldout:sky130_fd_sc_hd__o211ai_4/tt_bti_*/C1-Y/combinational   left out}}
 } -result {}
 
 test heldout-glob-kept {a glob corner is refused when only a corner it does not match leaves the arc out} -body {
-    refused {{miss:heldout:sky130_fd_sc_hd__inv_8/tt_nbti_*/A-Y/combinational   left out}}
-} -result {{line 1, miss:heldout:sky130_fd_sc_hd__inv_8/tt_nbti_*/A-Y/combinational: lists a miss of the held-out bench on an arc that no exclusion list leaves out}}
+    refused {{miss:heldout:sky130_fd_sc_hd__inv_8/tt_bti_*/A-Y/combinational   left out}}
+} -result {{line 1, miss:heldout:sky130_fd_sc_hd__inv_8/tt_bti_*/A-Y/combinational: lists a miss of the held-out bench on an arc that no exclusion list leaves out}}
 
 test grid-excluded {a grid miss of an arc that the exclusion list leaves out passes, one of a kept arc is refused} -body {
     refused {
         {miss:grid:sky130_fd_sc_hd__inv_8/tt/A-Y/combinational   left out by the cell judge}
-        {miss:grid:sky130_fd_sc_hd__inv_8/tt_nbti_10y/A-Y/combinational   left out by the cell judge}
+        {miss:grid:sky130_fd_sc_hd__inv_8/tt_bti_10y/A-Y/combinational   left out by the cell judge}
     }
-} -result {{line 2, miss:grid:sky130_fd_sc_hd__inv_8/tt_nbti_10y/A-Y/combinational: lists a miss of the cell judge of the grid on an arc that no exclusion list leaves out}}
+} -result {{line 2, miss:grid:sky130_fd_sc_hd__inv_8/tt_bti_10y/A-Y/combinational: lists a miss of the cell judge of the grid on an arc that no exclusion list leaves out}}
 
 test heldout-test-case {a case of the held-out bench's own test file as a miss is refused} -body {
     refused {{miss:heldout.test:flow-report   fails}}

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root checks paths.tcl]
-set corners {tt tt_nbti_10y}
+set corners {tt tt_bti_10y}
 set design $cases/ebufn_one_stage.v
 
 # The lightest load index of the A to Z tables, and the Z capacitance, from a corner's library

@@ -72,7 +72,7 @@ test no-waveform {a table without ECSM waveform cannot be played back} -body {
 # One cell drives at a time, at three held-out points; a cell left out whole at a corner drives nothing
 test flow-playback {every cell written at both corners drove at three points, each miss is left out and listed} -body {
     set problems {}
-    foreach corner {tt tt_nbti_10y} {
+    foreach corner {tt tt_bti_10y} {
         set report [aged_sense::read_dict build/checks/$corner/playback.tcl playback]
         set excluded [aged_sense::read_dict build/checks/$corner/excluded.tcl excluded]
         foreach cell $flowCells {

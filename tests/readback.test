@@ -5,7 +5,7 @@ source [file join $root checks ecsm_readback.tcl]
 
 test flow-library-waveforms {the written waveforms of the fresh and 10-year libraries agree with every held-out run} -body {
     concat [aged_sense::readback::problems tt build/lib/tt/aged_sense_tt.lib] \
-        [aged_sense::readback::problems tt_nbti_10y build/lib/tt_nbti_10y/aged_sense_tt_nbti_10y.lib]
+        [aged_sense::readback::problems tt_bti_10y build/lib/tt_bti_10y/aged_sense_tt_bti_10y.lib]
 } -result {}
 
 test missing-library {a missing library fails} -body {

@@ -1,4 +1,4 @@
-# The NBTI stress model against hand calculations
+# The BTI stress model against hand calculations
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set ::aged_sense::build [scratch stress]
@@ -26,6 +26,17 @@ test sp-edges {SP is 0 for an input held high and 1 for an input held low} -body
     set low [aged_sense::stress::signal_probabilities [aged_sense::cell_record $xnor] {A 0 B 0.5}]
     list [dict get $high Xp_a] [dict get $low Xp_a]
 } -result {0.0 1.0}
+
+test sp-nmos-gated-by-input {the xnor2 NMOS gated by A has its gate high with probability 0.1 when P(A) is 0.1} -body {
+    set sp [aged_sense::stress::signal_probabilities [aged_sense::cell_record $xnor] {A 0.1 B 0.7}]
+    list [format %.6f [dict get $sp Xn_a]] [format %.6f [dict get $sp Xn_nand_a]] [format %.6f [dict get $sp Xn_b]]
+} -result {0.100000 0.100000 0.700000}
+
+# The internal NAND net is high unless both inputs are: 1 - 0.1 x 0.7 = 0.93
+test sp-nmos-gated-by-nand {the NMOS gated by the internal NAND net has its gate high with probability 1 - P(A)P(B)} -body {
+    set sp [aged_sense::stress::signal_probabilities [aged_sense::cell_record $xnor] {A 0.1 B 0.7}]
+    format %.6f [dict get $sp Xn_nand]
+} -result 0.930000
 
 test steps-end-400 {t_N equals a 10-year lifetime for N = 400 within 1e-9 of it} -body {
     near [lindex [aged_sense::stress::timestamps $tenYears 400] end] $tenYears
@@ -106,6 +117,44 @@ test set-stress-files {set_stress writes the stress file and netlist of every st
         [regexp -all {(?n)^Vshift_} $netlist] [format %.6f [dict get $report cells $xnor Xp_a sp]]
 } -result {{assumed stress inputs: the kit has no ageing data} 1 5 0.900000}
 
+# Hand values at 125 C with T_ref 25 C and Ea_n 0.1 eV: A_n(T) = 0.0003 exp(-1160.45 (1/398.15 -
+# 1/298.15)) = 0.0003 x 2.6580, times SP_n^0.2 t^0.2 over ten years
+test pbti-hand-shift {with -pbti the NMOS shifts equal hand values at SP_n 0.1 and 0.95, and their sources are negative} -body {
+    set_stress $xnor -prefactor 0.004 -pbti {0.0003 0.2 0.1} -probability {A 0.1 B 0.5} -stamps {{aged 400}}
+    set report [aged_sense::read_dict [file join $::aged_sense::build stress aged.tcl] stress]
+    set factor [expr {0.0003 * exp(-0.1 / 8.617333262e-5 * (1.0 / 398.15 - 1.0 / 298.15)) * pow($tenYears, 0.2)}]
+    set netlist [read_text [file join $::aged_sense::build netlist tt_bti_aged $xnor.spice]]
+    regexp {(?n)^Vshift_xn_a xn_a_gate A DC (\S+)$} $netlist -> source
+    list [dict get $report corner] [dict get $report cells $xnor Xn_a kind] \
+        [near [dict get $report cells $xnor Xn_a shift] [expr {$factor * pow(0.1, 0.2)}] 1e-9] \
+        [near [dict get $report cells $xnor Xn_nand shift] [expr {$factor * pow(0.95, 0.2)}] 1e-9] \
+        [near $source [expr {-$factor * pow(0.1, 0.2)}] 1e-6] [regexp -all {(?n)^Vshift_} $netlist]
+} -result {tt_bti_aged nmos 1 1 1 10}
+
+test nbti-alone {without -pbti no NMOS is listed or shifted, and the corner is tt_nbti_LABEL} -body {
+    set_stress $xnor -prefactor 0.004 -probability {A 0.1 B 0.5} -stamps {{alone 400}}
+    set report [aged_sense::read_dict [file join $::aged_sense::build stress alone.tcl] stress]
+    set netlist [read_text [file join $::aged_sense::build netlist tt_nbti_alone $xnor.spice]]
+    list [dict get $report corner] [lsort -unique [lmap {device entry} [dict get $report cells $xnor] {dict get $entry kind}]] \
+        [regexp -all {(?n)^Vshift_xn} $netlist]
+} -result {tt_nbti_alone pmos 0}
+
+proc shifts_of {pairs} {
+    set devices [dict create]
+    foreach {device kind shift} $pairs {
+        dict set devices $device [dict create kind $kind sp 0.5 shift $shift]
+    }
+    return $devices
+}
+
+test largest-both-orders {the largest shift of a kind is picked from unequal values in either order} -body {
+    set first [dict create one [shifts_of {Xp0 pmos 0.040 Xn0 nmos 0.012}] two [shifts_of {Xp1 pmos 0.050 Xn1 nmos 0.018}]]
+    set second [dict create two [shifts_of {Xn1 nmos 0.018 Xp1 pmos 0.050}] one [shifts_of {Xn0 nmos 0.012 Xp0 pmos 0.040}]]
+    list [aged_sense::stress::largest $first pmos] [aged_sense::stress::largest $second pmos] \
+        [aged_sense::stress::largest $first nmos] [aged_sense::stress::largest $second nmos] \
+        [aged_sense::stress::largest [dict create one [shifts_of {Xp0 pmos 0.040}]] nmos]
+} -result {{two Xp1 0.050} {two Xp1 0.050} {two Xn1 0.018} {two Xn1 0.018} {}}
+
 proc refused {args} {
     global xnor
     set folder [scratch stress-refused]
@@ -123,6 +172,11 @@ proc refused {args} {
 test bad-probability {a probability outside 0 to 1 is refused and nothing is written} -body {
     refused -probability {A 1.2 B 0.5}
 } -result {{set_stress: the probability of A must lie in 0 to 1, not '1.2'} 0}
+
+test bad-pbti {a negative PBTI prefactor, a PBTI exponent of 0, a missing coefficient and, with PBTI, a probability of 1.1 are refused} -body {
+    list [refused -pbti {-0.0003 0.2 0.1}] [refused -pbti {0.0003 0 0.1}] [refused -pbti {0.0003 0.2}] \
+        [refused -pbti {0.0003 0.2 0.1} -probability {A 1.1 B 0.5}]
+} -result {{{set_stress: the PBTI prefactor must not be negative, not -0.0003} 0} {{set_stress: the PBTI exponent m must be positive, not 0} 0} {{set_stress: -pbti takes {PREFACTOR EXPONENT ACTIVATION}, not '0.0003 0.2'} 0} {{set_stress: the probability of A must lie in 0 to 1, not '1.1'} 0}}
 
 test bad-exponent {n of zero is refused} -body {
     refused -exponent 0
