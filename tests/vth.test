@@ -12,6 +12,18 @@ proc row {kind expected move} {
 # The nine cells' 100 fingers are 60 devices once merged
 test flow-10y {every PMOS and NMOS of the 10-year netlists moves by its requested shift} -body {
     set rows [aged_sense::vth::sweep tt_bti_10y $flowCells [scratch vth-flow]]
+    foreach kind {pmos nmos} {
+        set worst 0.0
+        foreach row $rows {
+            if {[dict get $row kind] eq $kind} {
+                set worst [expr {max($worst, abs([dict get $row move] - [dict get $row expected]))}]
+            }
+        }
+        set largest [aged_sense::vth::largest $rows $kind]
+        puts [format "%s: %d devices, largest requested %.2f mV (measured %.2f mV), worst difference %.3f mV" $kind \
+            [llength [lmap entry $rows {if {[dict get $entry kind] ne $kind} continue; set entry}]] \
+            [expr {[dict get $largest expected] * 1000}] [expr {[dict get $largest move] * 1000}] [expr {$worst * 1000}]]
+    }
     list [llength $rows] [aged_sense::vth::problems $rows] \
         [lmap kind {pmos nmos} {expr {[dict get [aged_sense::vth::largest $rows $kind] expected] > 0.01}}]
 } -result {60 {} {1 1}}
@@ -79,7 +91,7 @@ test hand-edited-source {an aged netlist whose NMOS gate source was edited by ha
 # Hand values: dVth = A_ref exp(-Ea/k (1/T - 1/T_ref)) SP^n t^n with T_ref 25 C, Ea 0.1 eV, n 0.2
 # and t ten years; A_ref 0.00075 for SP 0.9 (Xp_a, P(A) = 0.1) and SP 0.05 (Xp_nand, P(A)P(B)),
 # and A_ref 0.0003 for SP_n 0.1 (Xn_a, P(A)) and SP_n 0.95 (Xn_nand, 1 - P(A)P(B)); Xp_a moves
-# about 98 mV at 125 C and 71 mV at 85 C, Xn_a about 30 mV and 22 mV
+# about 98 mV at 125 C and 71 mV at 85 C, Xn_a about 25 mV and 18 mV
 test hand-shifts {the measured shifts of both kinds equal hand-calculated ones at 125 C and 85 C with P(A) = 0.1} -body {
     set ::aged_sense::build [scratch vth-hand]
     define_cell $xnor -netlist cells/$xnor.spice -mirror
@@ -92,6 +104,7 @@ test hand-shifts {the measured shifts of both kinds equal hand-calculated ones a
             set hand [expr {$prefactor * exp(-0.1 / 8.617333262e-5 * (1.0 / ($celsius + 273.15) - 1.0 / 298.15)) \
                 * pow($sp, 0.2) * pow(10 * 31557600.0, 0.2)}]
             set move [dict get [lsearch -inline -index 3 $rows $device] move]
+            puts [format "%s at %s C: %.2f mV measured, %.2f mV by hand" $device $celsius [expr {$move * 1000}] [expr {$hand * 1000}]]
             lappend result [expr {abs($move - $hand) <= max(0.001, 0.02 * $hand)}]
         }
     }
