@@ -221,7 +221,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         puts "  $corner: worst path arrives at $arrival ns"
         set entry [dict get $result paths $corner]
         aged_sense::paths::print $corner [dict merge {missing {}} $entry]
-        if {[dict get [aged_sense::paths::worst [dict values [dict get $entry edges]]] ratio] > 1.0} {
+        if {[dict get [aged_sense::worst_entry [dict values [dict get $entry edges]]] ratio] > 1.0} {
             incr misses
         }
     }

@@ -176,6 +176,14 @@ proc ::aged_sense::paths::write_design {design file comment} {
     return $file
 }
 
+proc ::aged_sense::paths::corner_library {corner} {
+    set library [::aged_sense::mapping::library_path $corner]
+    if {![file readable $library]} {
+        error "library not found: $library"
+    }
+    return $library
+}
+
 # An instance input with no timing arc in the library, or a cell the library lacks, cannot be timed
 
 proc ::aged_sense::paths::unarced_inputs {design library} {
@@ -384,16 +392,6 @@ proc ::aged_sense::paths::judge {sta simulated} {
     return [dict create sta $sta simulated $simulated error $error ratio [expr {abs($error) / [limit share]}]]
 }
 
-proc ::aged_sense::paths::worst {entries} {
-    set worst {}
-    foreach entry $entries {
-        if {$worst eq "" || [dict get $entry ratio] > [dict get $worst ratio]} {
-            set worst $entry
-        }
-    }
-    return $worst
-}
-
 # Both edges of one path through a netlist, inside the pool; through: instance pins the path must
 # pass, held: levels of the other inputs
 
@@ -531,10 +529,7 @@ proc ::aged_sense::paths::mapped {netlist corner folder {stimulus ""}} {
     if {$stimulus eq ""} {
         set stimulus $::aged_sense::paths::stimulus
     }
-    set library [::aged_sense::mapping::library_path $corner]
-    if {![file readable $library]} {
-        error "library not found: $library"
-    }
+    set library [corner_library $corner]
     set design [read_design $netlist]
     set problems [unarced_inputs $design $library]
     if {[llength $problems] > 0} {
@@ -586,10 +581,7 @@ proc ::aged_sense::paths::chain {corner {file ""} {stimulus ""}} {
     if {$stimulus eq ""} {
         set stimulus $::aged_sense::paths::stimulus
     }
-    set library [::aged_sense::mapping::library_path $corner]
-    if {![file readable $library]} {
-        error "library not found: $library"
-    }
+    set library [corner_library $corner]
     set design [read_design $file]
     set written [dict keys [::aged_sense::mapping::library_cells $library]]
     set missing [dict create]
@@ -659,7 +651,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     set misses 0
     dict for {corner result} $report {
         aged_sense::paths::print $corner $result
-        if {[dict get [aged_sense::paths::worst [dict values [dict get $result edges]]] ratio] > 1.0} {
+        if {[dict get [aged_sense::worst_entry [dict values [dict get $result edges]]] ratio] > 1.0} {
             incr misses
         }
     }

@@ -187,18 +187,6 @@ proc ::aged_sense::playback::judge {values} {
     return $entries
 }
 
-# The worst of several entries by ratio to its allowance
-
-proc ::aged_sense::playback::worst {entries} {
-    set worst {}
-    foreach entry $entries {
-        if {$worst eq "" || [dict get $entry ratio] > [dict get $worst ratio]} {
-            set worst $entry
-        }
-    }
-    return $worst
-}
-
 # One cell as a driver at three held-out points inside the pool; returns its entries
 
 proc ::aged_sense::playback::cell {name corner excluded} {
@@ -247,7 +235,7 @@ proc ::aged_sense::playback::run {names corner jobs} {
     set report [::aged_sense::run_cells "playback bench at corner $corner" $names \
         [list apply {{corner excluded name} {::aged_sense::playback::cell $name $corner $excluded}} $corner $excluded]]
     dict for {name entries} $report {
-        set entry [worst $entries]
+        set entry [::aged_sense::worst_entry $entries]
         if {$entry eq "" || [dict get $entry ratio] <= 1.0} {
             continue
         }
@@ -277,7 +265,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         set jobs [aged_sense::default_jobs]
     }
     dict for {name entries} [aged_sense::playback::run $cells $corner $jobs] {
-        set entry [aged_sense::playback::worst $entries]
+        set entry [aged_sense::worst_entry $entries]
         if {$entry ne ""} {
             puts [format "%s: worst %s delay %.2f of its allowance" $name [dict get $entry delay] [dict get $entry ratio]]
         }

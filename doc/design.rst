@@ -148,7 +148,7 @@ At each point the driver's ECSM crossings are looked up at the capacitor plus th
 Path bench
 ----------
 
-``checks/paths.tcl`` times whole paths twice, once in OpenSTA from the written library and once in ngspice from the corner's transistor netlists (``decks/path.sp``), and the two path delays must agree within 10% on both input edges. It runs on the written libraries as a gate, at ``tt`` and ``tt_nbti_10y`` in ``make test`` and at all three corners in ``make signoff-1y``.
+``checks/paths.tcl`` times whole paths twice, once in OpenSTA from the written library and once in ngspice from the corner's transistor netlists (``decks/path.sp``), and the two path delays must agree within 10% on both input edges. It runs on the written libraries as a gate, at ``tt`` and ``tt_bti_10y`` in ``make test`` and at all three corners in ``make signoff-1y``.
 
 The chain in ``tests/cases/chain.v`` holds every cell kind, one stage each, with side inputs tied to the constants that sensitise it. A kind that a corner does not write is taken out of the chain there, its input net joined to its output net, and the results name it with its pending row. A kind missing without a row fails the bench, and so does an instance input with no arc in the corner's library. The netlist that is timed is written to ``build/checks/CORNER/paths/chain/chain.v``.
 
@@ -239,7 +239,7 @@ the largest PMOS shift applied  ``tcl/stress.tcl``                        ``make
 to every NMOS
 ==============================  ========================================  ==============================================
 
-``checks/mapping.tcl DESIGN CORNER ...`` maps a design once with ``abc -liberty`` on the first corner's library, passing ``-dont_use`` for every cell that some corner does not write whole, that is a cell missing from its library or one with an arc on its exclusion list. Every instance of the mapped netlist must be one of our usable cells. Before OpenSTA times the netlist at a corner, every instance must find every arc of its arc record in that corner's library, so a cell with a left-out arc fails the report instead of timing a shorter path. The worst true path is then timed at every corner as section Path bench describes. CI maps ``tests/cases/mapping.v`` and ``tests/cases/compare_add.v`` (a 2-bit adder and compare) at ``tt`` and ``tt_nbti_10y`` in ``tests/mapping.test``, and ``make signoff-1y`` maps them again with the 1-year library as a third corner.
+``checks/mapping.tcl DESIGN CORNER ...`` maps a design once with ``abc -liberty`` on the first corner's library, passing ``-dont_use`` for every cell that some corner does not write whole, that is a cell missing from its library or one with an arc on its exclusion list. Every instance of the mapped netlist must be one of our usable cells. Before OpenSTA times the netlist at a corner, every instance must find every arc of its arc record in that corner's library, so a cell with a left-out arc fails the report instead of timing a shorter path. The worst true path is then timed at every corner as section Path bench describes. CI maps ``tests/cases/mapping.v`` and ``tests/cases/compare_add.v`` (a 2-bit adder and compare) at ``tt`` and ``tt_bti_10y`` in ``tests/mapping.test``, and ``make signoff-1y`` maps them again with the 1-year library as a third corner.
 
 The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by ``tests/pending.test``, refuses a row under signoff's own name whose check covers ``reference`` or ``arcs`` (``*`` included), whatever its reason, a ``miss:`` row that lists a case of the held-out, playback or path benches or of their test files, and an ``unbuilt:checks:NAME`` row whose bench ``checks/NAME.tcl`` exists. A ``miss:heldout:`` or ``miss:playback:`` row passes only when an exclusion list of a corner it names leaves that arc out, and rows that leave a cell out (``.../present``) pass. The bare ``miss:*`` row names the category and covers no case, since the suite runner reads only rows ``miss:FILE.test:TEST``. A line that cannot be read as a key and a reason is refused too.
 

@@ -92,7 +92,9 @@ Ageing
 
 The default prefactor of ``flows/aged.tcl`` is chosen so that a PMOS with SP 0.5, stressed at 125 C for 10 years, shifts by 50 mV with n = 0.2 and Ea = 0.1 eV. With k = 8.617333262e-5 eV/K that is A_ref = 0.05 / (0.5^0.2 (315576000 s)^0.2 exp(-Ea/k (1/398.15 K - 1/298.15 K))) at T_ref = 25 C, which is 4.313e-4 V s^-0.2. A year is 31557600 s. The 1-year stamp is the interval whose timestamp lies nearest one year, interval 126 of 400, at 0.998 years.
 
-The aged corners are characterised at the kit's tt operating conditions (1.8 V, 25 C). Only the PMOS thresholds differ, through the gate sources. The sweep bounds of ``checks/vth.tcl`` are the design's, and an independent check of the method shifts the same devices a second way: ``alter-second-simulation`` in ``tests/vth.test`` runs one a21oi_1 point on the fresh netlist with the ``delvto`` of each PMOS lowered by its shift, and compares the delay with the aged table.
+The default PBTI prefactor is chosen the same way, so that an NMOS with SP_n 0.5 shifts by 20 mV after 10 years at 125 C with m = 0.2 and Ea_n = 0.1 eV, which gives A_n,ref = 0.0001725 V s^-0.2 at the same T_ref.
+
+The aged corners are characterised at the kit's tt operating conditions (1.8 V, 25 C). Only the thresholds differ, through the gate sources. The sweep bounds of ``checks/vth.tcl`` are the design's, and an independent check of the method shifts the same devices a second way: ``alter-second-simulation`` in ``tests/vth.test`` runs a21oi_1 A1 with a rising and with a falling output on the fresh netlist, with the ``delvto`` of each PMOS lowered by its shift and that of each NMOS raised by its own, and compares each delay with the aged table.
 
 Kit comparison
 --------------

@@ -1,12 +1,12 @@
 Results
 =======
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 97f1663, with ``JOBS=2`` on an 8-core machine that ran one other CI clone during its first minutes, unless a section names another run. That commit characterises the nine cells, each arc on its own axes under the cell judge, with disable transitions and held-out points at thirds and at centres. The 1-year figures come from ``make signoff-1y`` run afterwards on that clone. The section Netlists and models comes from a run of ``.ci/run`` on a clean clone of commit 4f6cd50, and the sections Ageing, Convergence and Pin capacitance from one on commit d951964, as each says. Measurements at a grid point do not depend on the axes around it, so those figures stand for 97f1663 where their points are still grid points.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 97f1663, with ``JOBS=2`` on an 8-core machine that ran one other CI clone during its first minutes, unless a section names another run. That commit characterises the nine cells, each arc on its own axes under the cell judge, with disable transitions and held-out points at thirds and at centres, and ages them by NBTI alone (corner ``tt_nbti_10y``). The sections Sign-off, Playback, Path bench and PBTI come from a run of ``.ci/run`` on a clean clone of commit b9aafc8, which ages by both shifts (corner ``tt_bti_10y``), and from ``make study`` and ``make signoff-1y`` run afterwards on that clone, as each says. The section Netlists and models comes from a run of ``.ci/run`` on a clean clone of commit 4f6cd50, and the sections Ageing, Convergence and Pin capacitance from one on commit d951964. Measurements at a grid point do not depend on the axes around it, so those figures stand for 97f1663 where their points are still grid points, and the fresh figures of 97f1663 stand for b9aafc8, whose fresh flow is unchanged.
 
 Sign-off
 --------
 
-``signoff run signoff/aged-sense.toml`` judged the nine cells at ``tt`` and ``tt_nbti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic (17 of 17 items), arcs (607 of 607 items), reference and faults (all six planted faults caught) passed. Liberty passed 59 of its 60 items. OpenSTA read both libraries with no warning, since the disable groups now carry transition tables, so the ``tool:`` row of the first release and its stand-in are gone. The one open item stands in ``signoff/pending``.
+In the b9aafc8 run ``signoff run signoff/aged-sense.toml`` judged the nine cells at ``tt`` and ``tt_bti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic (17 of 17 items), arcs (607 of 607 items), reference and faults (all seven planted faults caught, the PBTI fault included) passed. Liberty passed 59 of its 60 items, and OpenSTA read both libraries with no warning. The one open item stands in ``signoff/pending``.
 
 ================================================  ==============================================================
 open item                                         reason
@@ -14,7 +14,7 @@ open item                                         reason
 ``sky130_fd_sc_hd__inv_8/tt/present``             inv_8 is left out at ``tt`` by the cell judge (section Grid)
 ================================================  ==============================================================
 
-signoff notes the ebufn_2 disable arc, which both libraries leave out (section Grid). ``make signoff-1y`` judged ``tt`` and ``tt_nbti_1y`` with the same items (arcs 607 of 607) and ended SIGNOFF OPEN on the same item, and the target then failed at its mapping step for the reason given in section Mapping.
+signoff notes the ebufn_2 disable arc, which both libraries leave out (section Grid). ``make signoff-1y``, run afterwards on the b9aafc8 clone, judged ``tt`` and ``tt_bti_1y`` with the same items (arcs 607 of 607, faults 7 of 7) and ended SIGNOFF OPEN on the same item. The target then timed the chain at all three corners within 10% (section Path bench) and failed at its mapping step for the reason given in section Mapping.
 
 =======================================  =========  =======
 figure                                   value      limit
@@ -140,7 +140,7 @@ Two arcs miss the cell judge, and both stand in ``signoff/pending`` with their e
 Playback
 --------
 
-In a run of ``.ci/run`` on a clean clone of commit 065a8b8, which adds the playback bench to the code of 97f1663, every cell written at a corner drove the nand2_1 receiver at three held-out points. Each entry gives the worst share of the allowance of 5% or 2 ps with its error and the slew where it fell, for the delay from the driver's input and for the receiver's own delay. No delay missed, so the bench left nothing out.
+In the b9aafc8 run every cell written at a corner drove the nand2_1 receiver at three held-out points. Each entry gives the worst share of the allowance of 5% or 2 ps with its error and the slew where it fell, for the delay from the driver's input and for the receiver's own delay. No delay missed, so the bench left nothing out. The ``tt`` figures equal those of the 065a8b8 run, which first ran the bench.
 
 ============  ============  ==============================  ===============================
 corner        cell          worst driver-input delay        worst receiver delay
@@ -154,18 +154,65 @@ tt            o211ai_4      0.25 (2.16 ps at 0.07019 ns)    0.51 (2.56 ps at 0.0
 tt            nand2_1       0.14 (0.89 ps at 0.01321 ns)    0.46 (2.66 ps at 0.07019 ns)
 tt            nor2_1        0.07 (0.41 ps at 0.01321 ns)    0.27 (1.23 ps at 0.01321 ns)
 tt            buf_2         0.06 (0.61 ps at 0.07019 ns)    0.11 (0.46 ps at 0.07019 ns)
-tt_nbti_10y   inv_8         0.17 (1.09 ps at 0.07019 ns)    0.25 (1.19 ps at 0.07019 ns)
-tt_nbti_10y   a21oi_1       0.06 (0.58 ps at 0.07019 ns)    0.51 (3.04 ps at 0.07019 ns)
-tt_nbti_10y   mux2i_1       0.06 (0.57 ps at 0.07019 ns)    0.51 (3.05 ps at 0.07019 ns)
-tt_nbti_10y   xnor2_1       0.07 (0.64 ps at 0.07019 ns)    0.49 (2.93 ps at 0.07019 ns)
-tt_nbti_10y   ebufn_2       0.32 (3.33 ps at 0.01321 ns)    0.38 (1.81 ps at 0.01321 ns)
-tt_nbti_10y   o211ai_4      0.27 (2.50 ps at 0.07019 ns)    0.53 (2.86 ps at 0.01321 ns)
-tt_nbti_10y   nand2_1       0.10 (0.65 ps at 0.01321 ns)    0.50 (3.08 ps at 0.07019 ns)
-tt_nbti_10y   nor2_1        0.06 (2.23 ps at 0.8596 ns)     0.28 (1.39 ps at 0.01321 ns)
-tt_nbti_10y   buf_2         0.06 (0.41 ps at 0.01321 ns)    0.09 (0.90 ps at 0.8596 ns)
+tt_bti_10y    inv_8         0.17 (1.08 ps at 0.07019 ns)    0.24 (1.17 ps at 0.07019 ns)
+tt_bti_10y    a21oi_1       0.05 (0.52 ps at 0.07019 ns)    0.51 (3.04 ps at 0.07019 ns)
+tt_bti_10y    mux2i_1       0.05 (0.51 ps at 0.07019 ns)    0.51 (3.04 ps at 0.07019 ns)
+tt_bti_10y    xnor2_1       0.06 (2.47 ps at 0.8596 ns)     0.49 (2.95 ps at 0.07019 ns)
+tt_bti_10y    ebufn_2       0.31 (3.27 ps at 0.01321 ns)    0.36 (1.77 ps at 0.01321 ns)
+tt_bti_10y    o211ai_4      0.27 (2.50 ps at 0.07019 ns)    0.54 (2.87 ps at 0.01321 ns)
+tt_bti_10y    nand2_1       0.11 (0.71 ps at 0.01321 ns)    0.50 (3.08 ps at 0.07019 ns)
+tt_bti_10y    nor2_1        0.06 (2.15 ps at 0.8596 ns)     0.28 (1.37 ps at 0.01321 ns)
+tt_bti_10y    buf_2         0.05 (0.36 ps at 0.01321 ns)    0.10 (0.43 ps at 0.07019 ns)
 ============  ============  ==============================  ===============================
 
 The receiver's own delay is the harder figure everywhere, as the review expected, because the driver's delay hides part of an error in the total. inv_8 is not written at ``tt``, so it drives nothing there.
+
+Path bench
+----------
+
+The figures of this section come from a run of ``.ci/run`` on a clean clone of commit b9aafc8, which adds PBTI to the path bench of c52a33c, with ``JOBS=2`` beside one other CI clone. The chain of ``tests/cases/chain.v`` was timed at an input slew of 80 ps and an output load of 8 fF. inv_8 is not written at ``tt``, so the bench took it out of the chain there and named its row ``aged-sense:liberty:sky130_fd_sc_hd__inv_8/tt/present``. Every other kind is in the chain at both corners.
+
+============  ======  ================  ================  ========
+corner        input   OpenSTA (ns)      ngspice (ns)      error
+============  ======  ================  ================  ========
+tt            rise    0.7233            0.6986            +3.53%
+tt            fall    0.7306            0.7302            +0.04%
+tt_bti_10y    rise    0.8703            0.8434            +3.19%
+tt_bti_10y    fall    0.8527            0.8409            +1.40%
+tt_bti_1y     rise    0.8512            0.8253            +3.14%
+tt_bti_1y     fall    0.8344            0.8227            +1.42%
+============  ======  ================  ================  ========
+
+The 1-year rows come from ``make signoff-1y`` run afterwards on the same clone, which timed the chain at all three corners. Each stage's delay and output slew at ``tt_bti_10y`` with a rising input are given below, OpenSTA first. The bench prints the same for every path, corner and edge.
+
+======================  ==============  ================  ================
+stage                   output          delay (ps)        slew (ps)
+======================  ==============  ================  ================
+buf_2 A to X            rise            86.3 / 85.7       22.1 / 20.1
+nand2_1 A to Y          fall            29.2 / 28.2       21.6 / 21.5
+nor2_1 A to Y           rise            80.3 / 81.6       67.8 / 62.6
+a21oi_1 A1 to Y         fall            63.0 / 63.0       43.4 / 48.1
+xnor2_1 A to Y          rise            113.1 / 114.7     86.7 / 80.9
+mux2i_1 A0 to Y         fall            94.8 / 88.8       75.0 / 75.6
+o211ai_4 A1 to Y        rise            117.4 / 122.6     66.6 / 69.2
+ebufn_2 A to Z          rise            252.7 / 223.3     243.8 / 225.9
+inv_8 A to Y            fall            33.5 / 35.3       38.0 / 41.1
+======================  ==============  ================  ================
+
+The ebufn_2 stage is the slowest against ngspice on every path, 13% on this edge and 17% at ``tt``, where it drives the 8 fF output. OpenSTA adds Z's own 3.17 fF to its net (Design, section Path bench), and the other stages take some of it back, so each path stays within 4%.
+
+The one-stage ebufn_2 path of ``tests/pin_capacitance.test``, at the lightest index load of 3.2537 fF and 80 ps slew, shows the double count alone. It misses 10% on the rising edge and is the listed miss ``pin_capacitance.test:ebufn-one-stage``.
+
+============  ======  ================  ================  ========  ===============================
+corner        input   OpenSTA (ns)      ngspice (ns)      error     ngspice at 3.2537 + 3.17 fF
+============  ======  ================  ================  ========  ===============================
+tt            rise    0.1350            0.1089            +23.99%   0.1358 (-0.62%)
+tt            fall    0.1398            0.1281            +9.06%    0.1405 (-0.55%)
+tt_bti_10y    rise    0.1424            0.1147            +24.19%   0.1432 (-0.53%)
+tt_bti_10y    fall    0.1465            0.1348            +8.63%    0.1472 (-0.53%)
+============  ======  ================  ================  ========  ===============================
+
+No design could be mapped with the cells that both corners write whole (section Mapping), so no worst path of a mapped design was timed in CI. ``mapped-worst-path`` in ``tests/paths.test`` mapped ``compare_add.v`` with the 10-year library alone and timed its worst true path at ``tt_bti_10y``. OpenSTA's worst path, 0.4518 ns from ``a[0]`` to ``sum[2]``, is false, because no levels of the other inputs let it switch. The next, from ``a[0]`` through an xnor2_1, two nand2_1 and an xnor2_1 to ``sum[1]``, is true with b[0] = 0, b[1] = 1, a[1] = 0 and c = 1 (levels printed by a rerun of the test's steps on the same clone), and took 0.3305 ns in OpenSTA against 0.3086 ns in ngspice with a rising input (+7.09%) and 0.4377 ns against 0.4360 ns with a falling one (+0.40%). On the rising edge OpenSTA gives the first xnor2_1 output a slew of 131.5 ps where ngspice shows 48.1 ps, and the next nand2_1 is 17.5 ps slower in OpenSTA than in ngspice for that reason. This is the slew merging that the issue describes: OpenSTA 3.1 takes the worst slew over every arc into the pin, including the state that the held inputs exclude. The path still agrees within 10%, so the library is unchanged.
 
 Histograms
 ----------
@@ -191,7 +238,7 @@ Mapping
 
 Yosys could not map ``tests/cases/mapping.v`` or ``tests/cases/compare_add.v`` with the cells that both judged corners write whole. inv_8 is left out at ``tt`` and the ebufn_2 disable arc at both corners, so both cells are ``dont_use``, and without an inverter ABC's ``&nf`` ends with status B. Both cases stay as the listed misses ``mapping.test:flow-library`` and ``mapping.test:second-design``.
 
-The 10-year library writes inv_8. ``tclsh checks/mapping.tcl DESIGN tt_nbti_10y``, run afterwards on the 97f1663 clone, mapped with it alone (ebufn_2 ``dont_use``), and OpenSTA timed the result at an input slew of 0.1 ns and an output load of 10 fF.
+The mapping bench now also times each design's worst true path from transistors (Design, section Path bench), which has not run in CI for this reason. The 10-year library writes inv_8. ``tclsh checks/mapping.tcl DESIGN tt_nbti_10y``, run afterwards on the 97f1663 clone, mapped with it alone (ebufn_2 ``dont_use``), and OpenSTA timed the result at an input slew of 0.1 ns and an output load of 10 fF.
 
 ====================  =====  ===================================================  ================
 design                cells  kinds                                                worst path (ns)
@@ -233,6 +280,50 @@ xnor2 Xp_nand    0.25   27.45 mV        43.53 mV         43.527 mV
 In the d951964 run the sweep found all 86 devices of the 10-year netlists as requested, every PMOS within 0.00003 mV of its shift and every NMOS unmoved. In the 97f1663 run ``flow-10y`` swept the 60 devices of the nine merged netlists within the same bounds. ``hand-shifts`` in ``tests/vth.test`` found the shifts at 125 C and 85 C with P(A) = 0.1 equal to the hand values.
 
 In the d951964 run, at 122 ps slew and 4.0 fF, the a21oi_1 A1 arc with a rising output takes 149.7 ps fresh and 161.0 ps after 10 years, 7.5% more, and its transition grows from 106.6 ps to 113.7 ps. The second simulation of ``alter-second-simulation``, which lowers the ``delvto`` of each PMOS of the fresh netlist by its shift instead, gives 161.3 ps, 0.2% from the aged table.
+
+PBTI
+----
+
+In the b9aafc8 run ``flows/aged.tcl`` shifted every NMOS as well, with the assumed PBTI inputs of Method, section Ageing. With every input at 0.5, each NMOS gated by an input has SP_n 0.5. The xnor2_1 NMOS gated by the internal NAND net has SP_n 0.75, since that net is high unless both inputs are.
+
+===============  ======  =====  ==============  ===============
+device           kind    SP     shift at 1y     shift at 10y
+===============  ======  =====  ==============  ===============
+xnor2 Xp_a       PMOS    0.5    31.53 mV        50.00 mV
+xnor2 Xp_nand    PMOS    0.25   27.45 mV        43.53 mV
+xnor2 Xn_a       NMOS    0.5    12.61 mV        20.00 mV
+xnor2 Xn_nand    NMOS    0.75   13.68 mV        21.69 mV
+===============  ======  =====  ==============  ===============
+
+``make vth`` and ``tests/vth.test`` at commit 25f1380, which only adds prints to that test, were run on the b9aafc8 clone after its CI. The sweep found all 60 devices of the nine 10-year netlists at their requested shifts, the 28 PMOS and the 32 NMOS each within 0.001 mV. The largest shifts are 50.00 mV (inv_8 Xp0) and 21.69 mV (xnor2_1 Xn_nand), measured as requested. ``hand-shifts`` aged xnor2_1 with P(A) = 0.1 and P(B) = 0.5, A_ref 0.00075 and A_n,ref 0.0003, and swept it.
+
+=============  ======  ==============================  ==============================
+device         SP      125 C, measured and by hand     85 C, measured and by hand
+=============  ======  ==============================  ==============================
+Xp_a           0.9     97.79 mV, 97.79 mV              70.62 mV, 70.62 mV
+Xp_nand        0.05    54.86 mV, 54.86 mV              39.61 mV, 39.61 mV
+Xn_a           0.1     25.21 mV, 25.21 mV              18.20 mV, 18.20 mV
+Xn_nand        0.95    39.54 mV, 39.54 mV              28.55 mV, 28.55 mV
+=============  ======  ==============================  ==============================
+
+``alter-second-simulation`` in the b9aafc8 run shifted the ``delvto`` of every a21oi_1 device on the fresh netlist, at the fourth slew and load of the A1 arc. The rising output took 153.4 ps against 152.8 ps in the 10-year table, and the falling output, which PBTI slows, 74.2 ps against 73.9 ps, both within 0.4%.
+
+``make study`` on the same clone characterised the nine cells at 10 years once more with the PMOS shift alone, from the NBTI inputs of the flow's stress file, and compared every table of the fresh corner at its grid points with both aged corners. The medians are over all grid points of the class and edge, and the worst is the largest change in magnitude. The measured tables of left-out arcs are included.
+
+====================================  ======  ======  ==============================  ==============================
+arc class                             output  points  NBTI alone: median, worst       both shifts: median, worst
+====================================  ======  ======  ==============================  ==============================
+combinational negative_unate          fall    4074    -0.46 ps (-0.28%), -18.74 ps    +6.12 ps (+3.38%), +40.59 ps
+combinational negative_unate          rise    4074    +27.15 ps (+8.00%), +157.31 ps  +26.34 ps (+7.95%), +157.25 ps
+combinational positive_unate          fall    524     +11.74 ps (+4.87%), +58.15 ps   +15.02 ps (+5.92%), +68.63 ps
+combinational positive_unate          rise    524     +6.31 ps (+4.01%), +95.60 ps    +16.82 ps (+7.36%), +111.13 ps
+three_state_disable positive_unate    fall    98      -0.90 ps (-3.75%), -58.65 ps    -0.88 ps (-3.66%), -58.65 ps
+three_state_disable positive_unate    rise    98      -0.09 ps (-0.22%), -9.71 ps     +1.39 ps (+2.84%), +12.36 ps
+three_state_enable negative_unate     fall    63      +12.53 ps (+4.98%), +53.67 ps   +14.93 ps (+5.96%), +59.17 ps
+three_state_enable negative_unate     rise    63      +32.62 ps (+8.40%), +131.24 ps  +32.63 ps (+8.40%), +131.25 ps
+====================================  ======  ======  ==============================  ==============================
+
+The run bears out the expectation for inverting arcs. With NBTI alone a falling output of a negative_unate arc does not slow, since its NMOS pull-down is untouched and its input comes from a source, and PBTI moves its median from -0.28% to +3.38%, while the rising output hardly changes. Positive_unate arcs (buf_2, ebufn_2 A and the xnor2_1 and mux2i_1 states) have an inverting first stage, so NBTI already slows their falling output through the first stage's rise, and PBTI slows both edges further, the rising output most (median +4.01% to +7.36%), through the first stage's fall. The three-state enable arcs gain about one point on the falling output with PBTI and nothing on the rising output. The worst disable changes, -58.65 ps on the 1 to Z edge, lie on the step of that delay near 35 ps slew (section Grid), which moves with ageing.
 
 Convergence
 -----------
@@ -312,4 +403,4 @@ tt_nbti_10y     700.7 s     369 s        2     1.05
 
 ``.ci/run`` took 1046 s in all, 17.4 minutes on two jobs. The run of d1ddc4a, with six cells, took 1014 s with the same refinement, and the 4f6cd50 run, with shared axes of at most 10 points and no aged refinement, 539 s. The three added cells cost about 90 s of ngspice at ``tt`` and 66 s at 10 years.
 
-The next issue adds the playback and path benches, a few playback runs of three held-out points for each cell and one path deck for each design and corner, which we project at a few minutes. That keeps CI near 20 minutes, below the 40 minutes past which the design's fixed sample applies, so CI characterises every cell at both corners.
+The b9aafc8 run, with the playback and path benches and both shifts at 10 years, took 1279 s, 21.3 minutes on two jobs, while another CI clone ran beside it for its first 6 minutes. Its fresh flow took 528 s and its aged flow 429 s of wall time, and the path bench about 9 s for both corners. That is below the 40 minutes past which the design's fixed sample applies, so CI characterises every cell at both corners.

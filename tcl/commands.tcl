@@ -267,6 +267,18 @@ proc ::aged_sense::compare_function {kind pin ours theirs inputs expected} {
     return "$kind $pin unequal: ours $ours, kit $theirs, at [join $unequal " "]"
 }
 
+# The entry of a bench furthest past its allowance, by its ratio to it
+
+proc ::aged_sense::worst_entry {entries} {
+    set worst {}
+    foreach entry $entries {
+        if {$worst eq "" || [dict get $entry ratio] > [dict get $worst ratio]} {
+            set worst $entry
+        }
+    }
+    return $worst
+}
+
 # Runs a command for each cell in the pool; returns cell to result, or fails naming every failure
 
 proc ::aged_sense::run_cells {what names command} {

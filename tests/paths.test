@@ -46,7 +46,7 @@ test bound-just-past {a path 10.1% off fails and 9.9% passes, fast and slow} -bo
 test worst-both-orders {the worst path is the one furthest past its bound, in either order} -body {
     set small [aged_sense::paths::judge 1.02 1.0]
     set large [aged_sense::paths::judge 0.95 1.0]
-    list [dict get [aged_sense::paths::worst [list $small $large]] sta] [dict get [aged_sense::paths::worst [list $large $small]] sta]
+    list [dict get [aged_sense::worst_entry [list $small $large]] sta] [dict get [aged_sense::worst_entry [list $large $small]] sta]
 } -result {0.95 0.95}
 
 test bypass-last {a kind taken out at the end leaves its input net driving the output port} -body {

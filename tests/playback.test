@@ -42,7 +42,7 @@ test bound-floor {2.1 ps off a 20 ps receiver delay fails, 1.9 ps passes} -body 
 test worst-both-orders {the worst entry is the one furthest past its allowance, in either order} -body {
     set small [dict create delay total ratio 0.4]
     set large [dict create delay own ratio 1.3]
-    list [dict get [aged_sense::playback::worst [list $small $large]] delay] [dict get [aged_sense::playback::worst [list $large $small]] delay]
+    list [dict get [aged_sense::worst_entry [list $small $large]] delay] [dict get [aged_sense::worst_entry [list $large $small]] delay]
 } -result {own own}
 
 test missing-measurements {a driver without its measurements fails with a clear error} -body {
@@ -84,7 +84,7 @@ test flow-playback {every cell written at both corners drove at three points, ea
             if {[llength $entries] != 6} {
                 lappend problems "$corner $cell: [llength $entries] delays"
             }
-            set worst [aged_sense::playback::worst $entries]
+            set worst [aged_sense::worst_entry $entries]
             if {[dict get $worst ratio] > 1.0 && [lsearch -exact [lmap entry [dict get $excluded $cell] {lindex $entry 5}] playback] < 0} {
                 lappend problems "$corner $cell: a playback miss that is not left out"
             }
