@@ -520,6 +520,14 @@ proc ::aged_sense::paths::sensitising {design path} {
     return $switching
 }
 
+# Paths latest first
+
+proc ::aged_sense::paths::by_arrival {paths} {
+    return [lsort -decreasing -command {apply {{a b} {
+        expr {[dict get $a arrival] < [dict get $b arrival] ? -1 : [dict get $a arrival] > [dict get $b arrival]}
+    }}} $paths]
+}
+
 # The worst path of a mapped netlist at one corner that some levels of the other inputs sensitise,
 # timed on both edges under the first such levels. OpenSTA's worst paths may be false, since it
 # times every arc whatever the side inputs do, so its paths are taken in order of arrival.
@@ -549,9 +557,9 @@ proc ::aged_sense::paths::mapped {netlist corner folder {stimulus ""}} {
     if {[llength $paths] == 0} {
         error "OpenSTA reported no path of [dict get $design top] at corner $corner"
     }
-    set order [lsort -real -decreasing -stride 2 -index 1 [concat {*}[lmap path $paths {list $path [dict get $path arrival]}]]]
+    set order [by_arrival $paths]
     set false 0
-    foreach {path arrival} $order {
+    foreach path $order {
         if {![catch {sensitising $design $path} found]} {
             break
         }
@@ -567,7 +575,7 @@ proc ::aged_sense::paths::mapped {netlist corner folder {stimulus ""}} {
     lassign $found held switching
     set through [lmap stage [dict get $path stages] {format %s/%s [dict get $stage instance] [dict get $stage to]}]
     set edges [time_path $design $netlist $library $corner $stimulus [dict get $path start] [dict get $path end] $through $held $folder]
-    return [dict create held $held switching $switching false $false worst [lindex $order 1] edges $edges]
+    return [dict create held $held switching $switching false $false worst [dict get [lindex $order 0] arrival] edges $edges]
 }
 
 # A chain at one corner: kinds the corner does not write are taken out and named with their

@@ -10,6 +10,39 @@ lappend auto_path [file join $root tcl]
 package require aged_sense
 cd $root
 source [file join $root flows cells.tcl]
+namespace eval ::aged_sense::study {}
+
+proc ::aged_sense::study::median {values} {
+    if {[llength $values] == 0} {
+        error "no values to take a median of"
+    }
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count % 2} {
+        return [lindex $sorted [expr {$count / 2}]]
+    }
+    return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
+}
+
+# The median change in ps and in %, and the change of largest magnitude with where it lies, of
+# entries {PS PERCENT CELL KEY POINT}
+
+proc ::aged_sense::study::summary {entries} {
+    set worst {}
+    foreach entry $entries {
+        if {$worst eq "" || abs([lindex $entry 0]) > abs([lindex $worst 0])} {
+            set worst $entry
+        }
+    }
+    return [dict create median_ps [median [lmap entry $entries {lindex $entry 0}]] \
+        median_percent [median [lmap entry $entries {lindex $entry 1}]] \
+        worst_ps [lindex $worst 0] worst_at [lrange $worst 2 end]]
+}
+
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
 set jobs [lindex $argv 0]
 if {$jobs eq ""} {
     set jobs [aged_sense::default_jobs]
@@ -38,15 +71,6 @@ if {$jobs ne "compare"} {
     set_stress $cells {*}$options -stamps [list [list 10y [dict get $stress interval]]]
     char_cell $cells -corner tt_nbti_10y -jobs $jobs
     set aged_sense::build build
-}
-
-proc median {values} {
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    if {$count % 2} {
-        return [lindex $sorted [expr {$count / 2}]]
-    }
-    return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
 }
 
 # Every fresh grid point of every table, grouped by arc class and output edge
@@ -90,11 +114,7 @@ puts [format "%-36s %-5s %6s  %-26s %-26s" class edge points "NBTI alone: median
 foreach group [lsort -unique [lmap key [dict keys $changes] {lrange $key 0 1}]] {
     set line [format "%-36s %-5s %6d" [lindex $group 0] [lindex $group 1] [llength [dict get $changes [concat $group nbti]]]]
     foreach shifts {nbti bti} {
-        set entries [dict get $changes [concat $group $shifts]]
-        set worst [lindex [lsort -real -decreasing -index 0 [lmap entry $entries {lreplace $entry 0 0 [expr {abs([lindex $entry 0])}] [lindex $entry 0]}]] 0]
-        set entry [dict create median_ps [median [lmap entry $entries {lindex $entry 0}]] \
-            median_percent [median [lmap entry $entries {lindex $entry 1}]] \
-            worst_ps [lindex $worst 1] worst_at [lrange $worst 3 end]]
+        set entry [aged_sense::study::summary [dict get $changes [concat $group $shifts]]]
         dict set summary $group $shifts $entry
         append line [format "  %+6.2f ps %+6.2f%% %+7.2f ps" [dict get $entry median_ps] [dict get $entry median_percent] [dict get $entry worst_ps]]
     }

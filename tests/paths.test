@@ -49,6 +49,12 @@ test worst-both-orders {the worst path is the one furthest past its bound, in ei
     list [dict get [aged_sense::worst_entry [list $small $large]] sta] [dict get [aged_sense::worst_entry [list $large $small]] sta]
 } -result {0.95 0.95}
 
+test by-arrival-both-orders {paths are taken latest first from unequal arrivals in either order} -body {
+    set paths [list [dict create name early arrival 0.30] [dict create name late arrival 0.45] [dict create name middle arrival 0.4]]
+    list [lmap path [aged_sense::paths::by_arrival $paths] {dict get $path name}] \
+        [lmap path [aged_sense::paths::by_arrival [lreverse $paths]] {dict get $path name}]
+} -result {{late middle early} {late middle early}}
+
 test bypass-last {a kind taken out at the end leaves its input net driving the output port} -body {
     set design [aged_sense::paths::bypass [aged_sense::paths::read_design $cases/chain.v] sky130_fd_sc_hd__inv_8]
     set last [lindex [dict get $design instances] end]
