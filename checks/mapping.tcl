@@ -77,6 +77,21 @@ proc ::aged_sense::mapping::instances {netlist} {
     return $found
 }
 
+# Inputs of an instance that no timing group of its cell names as related pin; cells: the
+# library's cells as library_cells reads them, holding the instance's cell
+
+proc ::aged_sense::mapping::inputs_without_arcs {entry cells library} {
+    lassign $entry instance cell pins
+    set related [lsort -unique [lmap arc [dict get $cells $cell arcs] {lindex $arc 0}]]
+    set problems {}
+    dict for {pin net} $pins {
+        if {[dict exists $cells $cell pins $pin] && [dict get $cells $cell pins $pin] eq "input" && $pin ni $related} {
+            lappend problems "instance $instance ($cell): input $pin has no arc in $library"
+        }
+    }
+    return $problems
+}
+
 # An instance whose cell the library lacks, or whose cell lacks an arc of its arc record there,
 # cannot be timed at that corner
 
@@ -95,12 +110,7 @@ proc ::aged_sense::mapping::missing_arcs {instances library} {
                 lappend problems "instance $instance ($cell): $library has no [dict get $arc type] arc from [dict get $arc pin]"
             }
         }
-        dict for {pin net} $pins {
-            if {[dict exists $cells $cell pins $pin] && [dict get $cells $cell pins $pin] eq "input"
-                && [lsearch -index 0 -exact $written $pin] < 0} {
-                lappend problems "instance $instance ($cell): input $pin has no arc in $library"
-            }
-        }
+        lappend problems {*}[inputs_without_arcs $entry $cells $library]
     }
     return $problems
 }

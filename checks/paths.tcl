@@ -195,12 +195,7 @@ proc ::aged_sense::paths::unarced_inputs {design library} {
             lappend problems "instance $instance: $library has no cell $cell"
             continue
         }
-        set related [lsort -unique [lmap arc [dict get $cells $cell arcs] {lindex $arc 0}]]
-        dict for {pin net} $pins {
-            if {[dict exists $cells $cell pins $pin] && [dict get $cells $cell pins $pin] eq "input" && $pin ni $related} {
-                lappend problems "instance $instance ($cell): input $pin has no arc in $library"
-            }
-        }
+        lappend problems {*}[::aged_sense::mapping::inputs_without_arcs $entry $cells $library]
     }
     return $problems
 }

@@ -90,15 +90,7 @@ proc ::aged_sense::vth::device_lines {id device vdd} {
 # listed as the threshold magnitude they gain; a device the file does not list is not shifted.
 
 proc ::aged_sense::vth::requested {corner} {
-    if {![regexp {^tt_n?bti_(.+)$} $corner -> label]} {
-        error "corner $corner is no aged corner"
-    }
-    set file [::aged_sense::build_path stress $label.tcl]
-    set stress [::aged_sense::read_dict $file "stress file of corner $corner"]
-    if {![dict exists $stress corner] || [dict get $stress corner] ne $corner} {
-        error "stress file $file was not written for corner $corner"
-    }
-    return [dict get $stress cells]
+    return [dict get [::aged_sense::stress::read_file $corner] cells]
 }
 
 # Each device of a corner's netlists with its fresh twin and its requested shift

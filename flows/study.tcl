@@ -50,10 +50,7 @@ if {$jobs eq ""} {
 set study [file join $root build study]
 
 # NBTI alone, with the inputs of the both-shifts corner
-set stress [aged_sense::read_dict build/stress/10y.tcl "stress file of the 10-year corner (run flows/aged.tcl 10y first)"]
-if {[dict get $stress corner] ne "tt_bti_10y"} {
-    error "build/stress/10y.tcl was written for [dict get $stress corner], not tt_bti_10y"
-}
+set stress [aged_sense::stress::read_file tt_bti_10y]
 set assumed [dict get $stress assumed]
 
 # "compare" reads the study's measurements again without characterising

@@ -388,21 +388,16 @@ proc ::aged_sense::liberty::library {corner cells excluded} {
     append text " * Every table and capacitance comes from the ngspice runs under [::aged_sense::build_path runs $corner],\n"
     append text " * on the netlists in [::aged_sense::build_path netlist $corner]; header attributes and areas are the kit's.\n"
     append text " * Written on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from the measurements of those runs.\n"
-    if {[regexp {^tt_(n?bti)_(.+)$} $corner -> kind label]} {
-        set stress [::aged_sense::read_dict [::aged_sense::build_path stress $label.tcl] "stress file of corner $corner"]
-        if {![dict exists $stress corner] || [dict get $stress corner] ne $corner} {
-            error "stress file [::aged_sense::build_path stress $label.tcl] was not written for corner $corner"
-        }
+    if {[regexp {^tt_(n?bti)_} $corner -> kind]} {
+        set stress [::aged_sense::stress::read_file $corner]
         set assumed [dict get $stress assumed]
         set names {-prefactor -tref -exponent -activation -temperature -lifetime -probability -phases}
+        lassign [expr {$kind eq "bti" ? {"NBTI- and PBTI-aged" ", both the NBTI and the PBTI coefficient sets,"} : {"NBTI-aged" ""}}] aged sets
         if {$kind eq "bti"} {
-            append text " * NBTI- and PBTI-aged to [format %.4g [dict get $stress years]] years (interval [dict get $stress interval] of [dict get $assumed -intervals]) by set_stress.\n"
-            append text " * These stress inputs, both the NBTI and the PBTI coefficient sets, are assumed, because the kit has no ageing data:\n"
             lappend names -pbti
-        } else {
-            append text " * NBTI-aged to [format %.4g [dict get $stress years]] years (interval [dict get $stress interval] of [dict get $assumed -intervals]) by set_stress.\n"
-            append text " * These stress inputs are assumed, because the kit has no ageing data:\n"
         }
+        append text " * $aged to [format %.4g [dict get $stress years]] years (interval [dict get $stress interval] of [dict get $assumed -intervals]) by set_stress.\n"
+        append text " * These stress inputs$sets are assumed, because the kit has no ageing data:\n"
         foreach name $names {
             append text " *   [string range $name 1 end] [dict get $assumed $name]\n"
         }

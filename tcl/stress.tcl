@@ -219,6 +219,21 @@ proc ::aged_sense::stress::largest {cells kind} {
     return $largest
 }
 
+# The stress file of an aged corner, refused when another corner wrote it, since an NBTI-alone
+# run and a both-shifts run share the file of their label
+
+proc ::aged_sense::stress::read_file {corner} {
+    if {![regexp {^tt_n?bti_(.+)$} $corner -> label]} {
+        error "corner $corner is no aged corner"
+    }
+    set file [::aged_sense::build_path stress $label.tcl]
+    set stress [::aged_sense::read_dict $file "stress file of corner $corner"]
+    if {![dict exists $stress corner] || [dict get $stress corner] ne $corner} {
+        error "stress file $file was not written for corner $corner"
+    }
+    return $stress
+}
+
 # The corner of a stamp: both shifts, or the PMOS shift alone
 
 proc ::aged_sense::stress::corner {label pbti} {
