@@ -8,7 +8,7 @@ AGED_10Y := build/lib/tt_bti_10y/aged_sense_tt_bti_10y.lib
 AGED_1Y := build/lib/tt_bti_1y/aged_sense_tt_bti_1y.lib
 SAMPLE := lib/aged_sense_tt_ebufn_2.lib
 
-.PHONY: all test suite signoff signoff-1y paths study mirror readback vth stress-check sample clean
+.PHONY: all test suite signoff signoff-1y paths mapping study mirror readback vth stress-check sample clean
 
 all: $(LIBRARY) $(AGED_10Y) $(AGED_1Y)
 
@@ -22,12 +22,15 @@ $(AGED_1Y): $(LIBRARY)
 	tclsh flows/aged.tcl 1y $(JOBS)
 
 # CI judges the fresh and 10-year corners; signoff goes first, since the suite draws the
-# histograms from its reference CSV, and the path bench before the suite, which reads its reports
+# histograms from its reference CSV, and the path and mapping benches before the suite, which
+# reads their reports
 test: $(LIBRARY) $(AGED_10Y)
 	signoff run signoff/aged-sense.toml; signoff=$$?; \
 	tclsh checks/paths.tcl tt tt_bti_10y; paths=$$?; \
+	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_bti_10y; mapping=$$?; \
+	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y; second=$$?; \
 	tclsh tests/all.tcl; suite=$$?; \
-	test $$suite -eq 0 -a $$signoff -eq 0 -a $$paths -eq 0
+	test $$suite -eq 0 -a $$signoff -eq 0 -a $$paths -eq 0 -a $$mapping -eq 0 -a $$second -eq 0
 
 # The 1-year library is released only after its own SIGNOFF PASS; the chain is timed at every
 # corner, and both designs are mapped once and timed with the fresh and both aged libraries
@@ -45,6 +48,10 @@ signoff: $(LIBRARY)
 
 paths: $(LIBRARY) $(AGED_10Y)
 	tclsh checks/paths.tcl tt tt_bti_10y
+
+mapping: $(LIBRARY) $(AGED_10Y)
+	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_bti_10y
+	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y
 
 study: $(LIBRARY) $(AGED_10Y)
 	tclsh flows/study.tcl $(JOBS)

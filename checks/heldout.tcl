@@ -128,7 +128,7 @@ proc ::aged_sense::heldout::cell {name corner} {
     foreach spec [::aged_sense::char::table_specs [dict get $arcRecord arcs]] {
         set key [dict get $spec key]
         lassign [::aged_sense::char::table_axes $measured $key] slews loads
-        set edges [dict get $measured tables $key [::aged_sense::grid::edge_field $spec]]
+        set edges [dict get $measured tables $key transition]
         foreach place {third centre} {
             foreach slew [positions $kitSlews $place] {
                 foreach load [positions $kitLoads $place] {

@@ -8,9 +8,12 @@ if {![namespace exists ::aged_sense]} {
 namespace eval ::aged_sense::pending {
     variable configuration aged-sense
     variable guarded {reference arcs}
-    variable benches {heldout playback paths grid}
+    variable benches {heldout playback paths mapping grid}
     variable excludable {heldout playback grid}
-    variable titles {heldout "held-out bench" playback "playback bench" paths "path bench" grid "cell judge of the grid"}
+    variable titles {
+        heldout "held-out bench" playback "playback bench" paths "path bench" mapping "mapping bench"
+        grid "cell judge of the grid"
+    }
 }
 
 # Rows of the pending text, each a dict with its line number and either the parts of its

@@ -3,7 +3,7 @@ Design
 
 aged-sense turns a cell's transistor netlist into Liberty timing models. Five commands make up a flow, and each is a thin layer over one part of the ``aged_sense`` package in ``tcl/``. Every step writes its result under ``build/`` as a plain Tcl dict, so a later step can be rerun alone and a planted fault can be built without simulating again.
 
-This release builds the fresh ``tt`` corner of the nine cells below and corners aged by NBTI and PBTI after 1 and 10 years, with NLDM tables and ECSM voltage waveforms on axes that each arc refines for itself. It judges every final grid cell by cell, checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
+This release builds the fresh ``tt`` corner of the ten cells below and corners aged by NBTI and PBTI after 1 and 10 years, with NLDM tables and ECSM voltage waveforms on axes that each arc refines for itself. It judges every final grid cell by cell, checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
 
 Flow
 ----
@@ -61,9 +61,10 @@ cell                           function                         devices  arcs (s
 ``sky130_fd_sc_hd__nand2_1``   Y = !(A&B)                       4        A 1, B 1
 ``sky130_fd_sc_hd__nor2_1``    Y = !(A|B)                       4        A 1, B 1
 ``sky130_fd_sc_hd__buf_2``     X = A, two stages                6        A 1
+``sky130_fd_sc_hd__inv_1``     Y = !A                           2        A 1
 =============================  ===============================  =======  =====================================
 
-ABC, behind Yosys, cannot map a design with the first six cells alone, because it needs a two-input NAND or NOR to match both phases of an AND node. nand2_1 and nor2_1 close that gap, and buf_2 gives the timed paths a buffer. Its first stage drives the internal net ``a_bar``, which the switch-level analysis evaluates like any other gate net.
+ABC, behind Yosys, cannot map a design with the first six cells alone, because it needs a two-input NAND or NOR to match both phases of an AND node. nand2_1 and nor2_1 close that gap, and buf_2 gives the timed paths a buffer. Its first stage drives the internal net ``a_bar``, which the switch-level analysis evaluates like any other gate net. ABC also needs an inverter. While inv_8 was the only one, inv_8 left out at one corner stopped every mapping (status B), so inv_1 is a second inverter.
 
 Each netlist in ``cells/`` is written by us from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` instances with the kit's cell name and port order, readable internal nets and no parasitics. Sizes are in um, as the kit's models take them. Each cell keeps the kit's fingers, so every device falls in the same model bin as the kit's. The kit's o211ai_4 has 32 devices, four fingers on each of its eight transistor positions, and ours has the same.
 
@@ -103,24 +104,26 @@ Runs
 
 ``decks/arc.sp``, ``decks/confirm.sp`` and ``decks/pincap.sp`` are ngspice templates with ``@NAME@`` placeholders filled by ``string map``. Each deck includes ``build/models/tt.spice``, which ``define_cell`` cuts from section ``tt`` of the kit's combined model library. It holds the subcircuits of the device models that the cell records of the build use, with the ``.option`` lines of the section and the ``.param`` statements those subcircuits reach, directly or through other parameters, in the kit's order. Its first lines name the generator, the section and every file read. The whole section takes about 4.5 s to load and the include 0.1 s. A device that the section does not define, a file that the section includes and the kit lacks, and a card other than a model, subcircuit, parameter, option or include end the generation with an error naming them. A deck whose cell uses a device model that the include lacks fails with the device named. The cell is instantiated once, every input is a ``PULSE`` source, and the load is one capacitor. A three-state cell's decks also hold a switched pull from the output to a rail and a switched source holding the output at half the supply. Each point of a run changes the sources, the load and the switches with ``alter`` and runs one transient, so the models load once per run. One run holds every state and edge of one arc (related pin, output and timing type) for one corner and pass. It lives in ``build/runs/CORNER/CELL/PASS/PIN-OUTPUT-TYPE/`` with its deck, its log and the wall time of its ngspice process, and pin capacitance has runs of its own beside them.
 
-The runner keeps at most ``-jobs N`` ngspice processes going, each on one thread. A cell's confirmation and characterisation are coroutines that hand their runs to the pool and wait for them, so several cells given to one ``discover_arcs`` or ``char_cell`` share the pool. A pass hands all of its arc runs over at once, so the arcs of one large cell run side by side instead of one after the other. A failed ``.measure`` voids the arc, and the error names the arc and the deck. No measurement file is then written for that cell.
+The runner keeps at most ``-jobs N`` ngspice processes going, each on one thread. A cell's confirmation and characterisation are coroutines that hand their runs to the pool and wait for them, so several cells given to one ``discover_arcs`` or ``char_cell`` share the pool. A pass hands all of its arc runs over at once, so the arcs of one large cell run side by side instead of one after the other. A failed ``.measure`` voids the arc, and the error names the arc and the deck. So does any ngspice warning in the run log, such as a singular matrix at a floating node, except the refused breakpoint of a transient that has already stopped on its condition. No measurement file is then written for that cell.
+
+The pool prints one line for each run that ends, with the corner, cell, arc and pass of its folder and the count of runs ended out of the runs handed over so far, so a slow run can be told from a hung one. The flows end each corner with its summed ngspice time and its wall time. The test suite turns these lines off.
 
 Grid
 ----
 
 Axes belong to an arc, that is its related pin, output and timing type, and its states and edges share them. Each arc refines its own axes, so a point that one arc needs is not simulated for the others, and ``char_cell`` runs the arcs of every cell it is given side by side in the pool, with the pin capacitance as one more part of each cell. ``grid.tcl`` holds the rule below and ``build/meas/CORNER/CELL.tcl`` holds the final axes of each arc, its refinement passes and its cell judge.
 
-An arc starts from the kit's grid of its cell. After a pass, every table of the arc, the disable tables included, is probed at the arithmetic midpoint of each interval of each axis along the first, middle and last line of the other axis. The arithmetic midpoint is where the error of linear interpolation peaks. A probe misses when its delay, its transition or any ECSM crossing is off the bilinear value of the table by more than the refinement bound, 2.5% or 1 ps, whichever is larger. Each interval with a miss adds its midpoint, rounded to four significant digits, and every table of the arc is run at the new points. When a pass wants more points than an axis has room for, the intervals whose worst miss is largest against its allowance come first.
+An arc starts from the kit's grid of its cell. After a pass, every table of the arc, the disable tables included, is probed at the arithmetic midpoint of each interval of each axis along the first, middle and last line of the other axis. The arithmetic midpoint is where the error of linear interpolation peaks. A probe misses when its delay, its transition or any ECSM crossing is off the bilinear value of the table by more than the refinement bound, 2.5% or 1 ps, whichever is larger. Each interval with a miss adds its midpoint, rounded to four significant digits, and every table of the arc is run at the new points. When a pass wants more points than an axis has room for, the intervals whose worst miss is largest against its allowance come first. A miss that finds its axis full splits instead the intervals of the other axis that border the grid cells of its line (the probe's load line for a slew-line probe, and the other way round), ranked with that axis's own misses and within its cap. This lowers the other half of the cell judge's sum where the full axis cannot move.
 
 ==================================  =====================================================
 limit                               value
 ==================================  =====================================================
 refinement passes                   4
-points on an axis, fresh corner     16, a hard cap
-points on an axis, aged corner      the arc's fresh count plus 4, and 20 at most
+points on an axis, fresh corner     20, a hard cap
+points on an axis, aged corner      the arc's fresh count plus 4, and 24 at most
 ==================================  =====================================================
 
-Refinement stops when every probe of a pass lies within the refinement bound, or at a count (four passes, or every missing interval on a full axis). The final grid is then judged cell by cell. For each table, figure and grid cell, the worst miss of the slew-line probes bordering the cell (on its lighter and heavier load line) plus the worst miss of the load-line probes bordering it, each as a share of the full bound of 5% or 2 ps, must stay within 1. A line error seen on one axis adds to one seen on the other at the centre of a grid cell, which is why they are summed. Where refinement stopped within its bound, the last probes serve the judge, and a grid cell without a bordering probe on an axis takes the worst probe of its interval on that axis. Where it stopped at a count, the final grid's midpoints are probed once more along every line of the other axis, so every grid cell has its bordering probes. An arc whose judge passes 1 is left out of the library like a held-out miss.
+Refinement stops when every probe of a pass lies within the refinement bound, or at a count (four passes, or both axes full). The final grid is then judged cell by cell. For each table, figure and grid cell, the worst miss of the slew-line probes bordering the cell (on its lighter and heavier load line) plus the worst miss of the load-line probes bordering it, each as a share of the full bound of 5% or 2 ps, must stay within 1. A line error seen on one axis adds to one seen on the other at the centre of a grid cell, which is why they are summed. Where refinement stopped within its bound, the last probes serve the judge, and a grid cell without a bordering probe on an axis takes the worst probe of its interval on that axis. Where it stopped at a count, the final grid's midpoints are probed once more along every line of the other axis, so every grid cell has its bordering probes. An arc whose judge passes 1 is left out of the library like a held-out miss.
 
 The cell's ``lu_table_template`` holds the kit's grid, and each table carries the ``index_1`` and ``index_2`` of its arc. An arc whose axes differ from the kit's grid also gets a template of its own axes, which its tables name, because ABC refuses a table whose index has another length than its template's (an assertion in its Liberty reader, seen when Yosys first mapped with the refined library).
 
@@ -214,8 +217,13 @@ bench                             what it does
                                   then times
 ``checks/pending.tcl``            refuses a row of ``signoff/pending`` that would put an accuracy check on the
                                   list (below)
+``checks/disable_kit.tcl``        the disable delays of the fresh corner against the kit's tables at the kit's
+                                  grid points, in the columns of signoff's reference CSV, since signoff's
+                                  reference leaves disable arcs out (the kit's disable transitions are zero
+                                  and are not compared)
 ``scripts/histograms.py``         kit error histograms and medians of each arc class from signoff's
-                                  ``models/reference.tt.csv``, into ``build/checks/tt/histograms/``
+                                  ``models/reference.tt.csv`` and the disable rows, into
+                                  ``build/checks/tt/histograms/``
 ================================  ==========================================================================
 
 Sign-off
@@ -239,9 +247,9 @@ the largest PMOS shift applied  ``tcl/stress.tcl``                        ``make
 to every NMOS
 ==============================  ========================================  ==============================================
 
-``checks/mapping.tcl DESIGN CORNER ...`` maps a design once with ``abc -liberty`` on the first corner's library, passing ``-dont_use`` for every cell that some corner does not write whole, that is a cell missing from its library or one with an arc on its exclusion list. Every instance of the mapped netlist must be one of our usable cells. Before OpenSTA times the netlist at a corner, every instance must find every arc of its arc record in that corner's library, so a cell with a left-out arc fails the report instead of timing a shorter path. The worst true path is then timed at every corner as section Path bench describes. CI maps ``tests/cases/mapping.v`` and ``tests/cases/compare_add.v`` (a 2-bit adder and compare) at ``tt`` and ``tt_bti_10y`` in ``tests/mapping.test``, and ``make signoff-1y`` maps them again with the 1-year library as a third corner.
+``checks/mapping.tcl DESIGN CORNER ...`` maps a design once with ``abc -liberty`` on the first corner's library, passing ``-dont_use`` for every cell that some corner does not write whole, that is a cell missing from its library or one with an arc on its exclusion list. Every instance of the mapped netlist must be one of our usable cells. Before OpenSTA times the netlist at a corner, every instance must find every arc of its arc record in that corner's library, so a cell with a left-out arc fails the report instead of timing a shorter path. The worst true path is then timed at every corner as section Path bench describes, and a path that misses 10% at any corner fails the bench. ``make test`` maps ``tests/cases/mapping.v`` and ``tests/cases/compare_add.v`` (a 2-bit adder and compare) at ``tt`` and ``tt_bti_10y`` as gates before the suite, whose ``tests/mapping.test`` reads their reports, and ``make signoff-1y`` maps them again with the 1-year library as a third corner. With inv_1 beside inv_8, both designs map where either inverter is left out.
 
-The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by ``tests/pending.test``, refuses a row under signoff's own name whose check covers ``reference`` or ``arcs`` (``*`` included), whatever its reason, a ``miss:`` row that lists a case of the held-out, playback or path benches or of their test files, and an ``unbuilt:checks:NAME`` row whose bench ``checks/NAME.tcl`` exists. A ``miss:heldout:`` or ``miss:playback:`` row passes only when an exclusion list of a corner it names leaves that arc out, and rows that leave a cell out (``.../present``) pass. The bare ``miss:*`` row names the category and covers no case, since the suite runner reads only rows ``miss:FILE.test:TEST``. A line that cannot be read as a key and a reason is refused too.
+The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by ``tests/pending.test``, refuses a row under signoff's own name whose check covers ``reference`` or ``arcs`` (``*`` included), whatever its reason, a ``miss:`` row that lists a case of the held-out, playback, path or mapping benches or of their test files, and an ``unbuilt:checks:NAME`` row whose bench ``checks/NAME.tcl`` exists. A ``miss:heldout:`` or ``miss:playback:`` row passes only when an exclusion list of a corner it names leaves that arc out, and rows that leave a cell out (``.../present``) pass. The bare ``miss:*`` row names the category and covers no case, since the suite runner reads only rows ``miss:FILE.test:TEST``. A line that cannot be read as a key and a reason is refused too.
 
 signoff also checks that the committed sample ``lib/aged_sense_tt_ebufn_2.lib`` equals the one that the flow writes (``[[rebuilt]]``).
 

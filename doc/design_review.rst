@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), and one finding of the third round (20) bears on the path bench. Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
+The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), one finding of the third round (20) bears on the path bench, and a fourth round reviewed the three-state load, the disable level and the grid cap (findings 21 to 25). Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
 
 First review
 ------------
@@ -18,8 +18,8 @@ First review
    * - 1
      - The ebufn_2 disable arc measured with a 10 kOhm pull to the opposite rail never crosses its 10% threshold, because Z already sits at 1.03 V (driven high) before the edge, so every disable table is void.
      - high
-     - Disable delay is the time for the current into a half-supply holding source to fall to 10% of its value before the edge. It does not depend on the load, and disable arcs carry delay tables only.
-     - ``disable-two-loads`` in ``tests/threestate.test`` characterises the disable arcs at the middle index slew and the lightest and heaviest index loads, and finds equal, positive delays. ``ebufn-disable-loads`` in ``tests/flow.test`` finds every row of the written disable tables flat across load. signoff arcs does not simulate disable arcs (its note says so), so these tests are the only judges of the measurement.
+     - Disable delay is the time for the current into a half-supply holding source to fall to a share of its value before the edge, 20% since finding 25. It does not depend on the load. Disable arcs now carry transition tables too, of the same current.
+     - ``disable-two-loads`` in ``tests/threestate.test`` characterises the disable arcs at the second index slew and the lightest and heaviest index loads, and finds equal, positive delays. ``ebufn-disable-loads`` in ``tests/flow.test`` finds every row of the written disable tables flat across load. signoff arcs does not simulate disable arcs (its note says so), so these tests are the only judges of the measurement.
    * - 2
      - The edge-pair sense rule labels the ebufn_2 TE_B arcs non_unate, against the kit's negative_unate and positive_unate.
      - high
@@ -108,7 +108,7 @@ The second round reviewed the changed plan: axes per arc that grow to a hard cap
      - The changed refinement projects CI at 40 to 64 minutes on 2 jobs, and the old fallback sample cannot be mapped or chained.
      - high
      - A hard cap of 16 points per axis with the worst intervals first, and a fixed sample that keeps the mapping cells. Merged fingers, a generated model include and runs per arc cut the cost first.
-     - ``axis-cap`` in ``tests/grid.test`` stops an axis at 16 with the worst interval when a pass wants 18. The CI time in Results, section Budget, stays under 40 minutes, so the sample is not used. ``tests/equivalence.test`` shows that the three cost measures move no figure.
+     - The cap is 20 since finding 24's round. ``axis-cap`` in ``tests/grid.test`` stops an axis at 20 with the worst interval when a pass wants 22. The CI time in Results, section Budget, stays under 40 minutes, so the sample is not used. ``tests/equivalence.test`` shows that the three cost measures move no figure.
    * - 10
      - With PBTI, the sweep reads the expected shift from the aged netlist's own gate source, so a wrong NMOS shift passes.
      - high
@@ -123,11 +123,11 @@ The second round reviewed the changed plan: axes per arc that grow to a hard cap
      - An arc left out at one corner lets OpenSTA time a shorter worst path with no warning, and a cell left out at one corner stops the chain.
      - medium
      - One mapping with the cells that every judged corner writes whole, and a path bench that fails on an instance input without an arc.
-     - The mapping half is built: ``dont-use`` and ``dont-use-honoured`` in ``tests/mapping.test`` keep a cell that a corner does not write whole out of the one mapping, and ``left-out-arc`` fails the path report of a netlist whose library lacks an arc of one of its cells. The mapping itself stays a listed miss while inv_8, the only inverter, is left out at ``tt`` (rows ``miss:mapping.test:flow-library`` and ``miss:mapping.test:second-design``), so the worst paths of the mapped designs are not timed in CI. The path bench takes inv_8 out of the chain at ``tt`` and names its row, and ``unarced-input`` and ``missing-kind-row`` in ``tests/paths.test`` fail an input without an arc and a missing kind without a row. ``mapped-worst-path`` times the worst true path of the adder mapped with the 10-year library.
+     - ``dont-use`` and ``dont-use-honoured`` in ``tests/mapping.test`` keep a cell that a corner does not write whole out of the one mapping, and ``left-out-arc`` fails the path report of a netlist whose library lacks an arc of one of its cells. ``make test`` maps both test designs once and times their worst true paths at ``tt`` and ``tt_bti_10y`` as gates (finding 24). ``unarced-input`` and ``missing-kind-row`` in ``tests/paths.test`` fail an input without an arc and a missing kind without a row.
    * - 13
      - An aged corner starting from fresh axes that already hold 16 points cannot refine.
      - medium
-     - Aged axes may hold 4 points per axis more than the fresh ones, 20 at most.
+     - Aged axes may hold 4 points per axis more than the fresh ones, 24 at most since the cap became 20.
      - ``aged-cap`` in ``tests/grid.test``, and the aged held-out bench on o211ai_4 C1 in Results, section Grid.
 
 The second round also found that a disable transition checked against an output decaying through a pull resistor compares a load-dependent decay with a load-independent current. ``disable-second-simulation`` in ``tests/threestate.test`` measures the same holding current a second way instead, as the voltage across a series resistor.
@@ -151,3 +151,47 @@ The third round reviewed power, the die-temperature loop and the SG13G2 twins. I
      - medium
      - None to the tables. The path bench measures and reports the double count, and the one-stage path is a written case listed as a miss with its error.
      - ``ebufn-one-stage`` in ``tests/pin_capacitance.test``, a listed miss at 24.0% on the rising edge (Results, section Path bench), and ``ebufn-one-stage-counted``, which adds the Z capacitance to the capacitor and agrees with OpenSTA within 1%.
+
+Fourth round
+------------
+
+The fourth round reviewed the three-state load, the disable level and the grid cap, after the grid repair left inv_8 out at ``tt`` with its load axis at 16 points and the ebufn_2 disable arc out at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 21
+     - A ``[[cell]]`` bench for ebufn_2 makes signoff's whole arcs check N/A for the cell, pin capacitances included, and its stand-in rows can stand on the pending list.
+     - high
+     - No bench route. The index stays the external capacitor, and a one-stage path of every cell at its lightest index load runs before the final write. A cell that misses 10% there is left out and listed with its error.
+     - Not built yet. It comes with the one-stage cases of the path bench, and until then the one-stage ebufn_2 case keeps its row.
+   * - 22
+     - Under the kit's convention the playback bench would look a three-state driver up 3.17 fF light and leave ebufn_2 out for a bench error.
+     - high
+     - Gone with finding 21. Playback keeps the external capacitor plus the receiver's capacitance.
+     - The playback bench as it stands, which looks every driver up at the capacitor plus the receiver's capacitance (Design, section Playback bench). It comes with finding 21 in the review's order.
+   * - 23
+     - OpenSTA adds the rise and fall capacitance per edge, so one subtracted value is wrong on one edge.
+     - high
+     - Gone with finding 21 for the tables. The SG13G2 kit comparison of three-state tables carries the kit's offset and is reported apart.
+     - Not built yet. The tables keep signoff's convention, and the SG13G2 twins keep their row ``unbuilt:release:sg13g2``.
+   * - 24
+     - inv_8 is the set's only inverter, so inv_8 left out at one corner stops every mapping, and the two mapping rows passed the pending check.
+     - medium
+     - ``sky130_fd_sc_hd__inv_1`` joins the set, and the pending check refuses rows of the mapping bench's timed paths.
+     - The mapping of both designs in ``make test`` at ``tt`` and ``tt_bti_10y``, and at the 1-year corner in ``make signoff-1y``, each a gate. ``mapping-path`` in ``tests/pending.test`` refuses a row of the mapping bench and keeps a left-out cell's row. ``mirror-inv1-plus-1p2`` in ``tests/netlist.test`` refuses an inv_1 netlist with one width 1.2% off.
+   * - 25
+     - A disable delay at the current's 50% level is continuous but far from the kit at slow ramps.
+     - medium
+     - The delay ends at the library's lower slew threshold, 20% of the current, above the plateau near 10%.
+     - ``disable-last-crossing`` and ``disable-second-simulation`` in ``tests/threestate.test``, the cell judge on the disable tables and the kit histogram of the disable class (Results, sections Grid, Three-state arcs and Histograms).
+
+The round also raised the axis cap to 20, and where a pass wants points on a full axis, the other axis's bordering intervals are split instead. ``axis-cap``, ``full-axis-splits-other`` and ``aged-cap`` in ``tests/grid.test`` cover the caps and the split.
+
+The review also planted eight one-line faults drawn at random in ``tcl/``, ``decks/`` and ``cells/``. Four survived CI. Two of them only moved leading white space in the written Liberty, which no reader sees, so no check pins them. The other two changed behaviour that no test saw. A disable edge computed as ``rise`` for both senses of the enable left the libraries as they were, because ebufn_2 enables on a falling edge. ``einvp-senses`` in ``tests/switch.test`` now analyses the kit's einvp_1, enabled by TE high, from a netlist written for the tests, and expects the disable arc on the falling edge with the kit's senses. A load capacitor hung from a floating node in the confirmation deck made ngspice warn of a singular matrix and moved the crossings, while every arc still confirmed. Every run log with an ngspice warning is now void, as a failed measure is, and ``floating-node-voids`` in ``tests/char.test`` runs a deck with a floating node and one without it.

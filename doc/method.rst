@@ -6,7 +6,7 @@ This page says how each number in a library is measured. The figures it quotes c
 Netlists and models
 -------------------
 
-The decks simulate the corner netlists, in which parallel fingers are one instance with ``m=N``, and load the models from the include that ``define_cell`` cuts from the kit's section ``tt``. Neither changes what is measured. ``tests/equivalence.test`` runs the o211ai_4 C1 tables of one side state and the ebufn_2 enable and disable tables over the kit's grid twice, once with the kit's fingers from ``cells/`` and the whole ``.lib`` section and once as the flow runs them, and every delay, transition, ECSM crossing and holding-current fall time must agree within the convergence bound of 0.2 ps or 0.5%. It does the same for every pin capacitance of both cells within 0.5%, and for the threshold shift of every finger at 10 years, which must equal that of its merged device within the sweep's bound of 1 mV or 2%.
+The decks simulate the corner netlists, in which parallel fingers are one instance with ``m=N``, and load the models from the include that ``define_cell`` cuts from the kit's section ``tt``. Neither changes what is measured. ``tests/equivalence.test`` runs the o211ai_4 C1 tables of one side state and the ebufn_2 enable and disable tables over the kit's grid twice, once with the kit's fingers from ``cells/`` and the whole ``.lib`` section and once as the flow runs them, and every delay, transition and ECSM crossing must agree within the convergence bound of 0.2 ps or 0.5%. It does the same for every pin capacitance of both cells within 0.5%, and for the threshold shift of every finger at 10 years, which must equal that of its merged device within the sweep's bound of 1 mV or 2%.
 
 Stimulus and thresholds
 -----------------------
@@ -20,14 +20,16 @@ Three-state arcs
 
 An enable arc starts with the output held at the opposite rail by a switch of 1 Ohm, which opens when the enable input crosses its threshold. The delay and transition are then measured as above.
 
-A disable arc cannot be measured by a pull to the opposite rail, because the ebufn_2 pull-up is weak. The output is instead held at half the supply by an ideal source behind a 1 Ohm switch. The disable delay runs from the enable input's threshold crossing to the moment the current through that source falls to 10% of its value at the start of the ramp. The disable transition is the fall time of the same current between 80% and 20% of that value, the kit's slew thresholds, multiplied by ``slew_derate_from_library``, which is the time the driver takes to turn off. Both measure the driver, so they do not depend on the load. OpenSTA expects transition tables in every timing group, and gives Warning 1210 without them. At a slow ramp the current can fall to 10% before the input reaches its threshold, so the delay can be negative.
+A disable arc cannot be measured by a pull to the opposite rail, because the ebufn_2 pull-up is weak. The output is instead held at half the supply by an ideal source behind a 1 Ohm switch. The disable delay runs from the enable input's threshold crossing to the moment the current through that source falls to 20% of its value at the start of the ramp. That is the library's lower slew threshold, where the turn-off transition ends. The disable transition is the fall time of the same current between 80% and 20% of that value, the kit's slew thresholds, multiplied by ``slew_derate_from_library``, which is the time the driver takes to turn off. Both measure the driver, so they do not depend on the load. OpenSTA expects transition tables in every timing group, and gives Warning 1210 without them. At a slow ramp the current can fall to 20% before the input reaches its threshold, so the delay can be negative.
 
-The 10% and 20% levels are taken at their last crossing. In the ebufn_2 1 to Z arc the current levels off close to 10% for about 8 ps once the enable ramp has ended, so its 10% time, first or last, moves by about 4.6 ps between two slews 2 ps apart (about 33 ps, at the lightest load). No table can follow such a step, and the cell judge finds it (Results, section Grid). ``disable-second-simulation`` in ``tests/threestate.test`` measures one disable delay and transition of each edge a second way, on the kit's fingers with the whole model section, as the voltage across a 10 Ohm resistor in series with the holding source. At 53 ps slew and the lightest load, the two ways agreed within 0.11 ps in the suite run named in Results, while the 0 to Z and 1 to Z delays differ by 16 ps and their transitions by 18 ps, so a swapped edge or a factor of 2 fails. The transient runs to 0.5 ns after the ramp ends. That window is bounded from below by the latest fall of the holding current after the ramp's end, which is largest at the fastest slew, where the ramp ends before the driver has turned off. A window that ends before the current has fallen to 10% leaves the delay unmeasured and voids the arc, and ``disable-window`` in ``tests/transient.test`` shows this 2 ps short of that moment on ebufn_2 at 10 ps slew, where a window 2 ps past it gives the delay. A longer window only costs transient time and moves no figure, so no test pins its upper end.
+The 20% level is taken at its last crossing. A 10% level was used first. In the ebufn_2 1 to Z arc the current levels off close to 10% for about 8 ps once the enable ramp has ended, so the 10% time moved by about 4.6 ps between two slews 2 ps apart (about 33 ps, at the lightest load), and no table can follow such a step. A 50% level is continuous too, but it ends the 1 to Z delay far earlier than the kit does at slow ramps. The 20% level lies above the plateau and moves smoothly with the slew. ``disable-last-crossing`` in ``tests/threestate.test`` runs the disable measures on a made-up holding current that crosses its 20% level three times, and the delay ends at the last crossing (173.33 ps, where the first gives 87.06 ps and the 10% level 206.67 ps).
+
+``disable-second-simulation`` in ``tests/threestate.test`` measures one disable delay and transition of each edge a second way, on the kit's fingers with the whole model section, as the voltage across a 10 Ohm resistor in series with the holding source, with the same 20% level. At 53 ps slew and the lightest load the 0 to Z and 1 to Z delays differ by 26 ps and their transitions by 18 ps, so a swapped edge or a factor of 2 fails (Results, section Three-state arcs, gives the run). The transient runs to 0.5 ns after the ramp ends. That window is bounded from below by the latest fall of the holding current after the ramp's end, which is largest at the fastest slew, where the ramp ends before the driver has turned off. A window that ends before the current has fallen to its last level leaves the measures unmeasured and voids the arc, and ``disable-window`` in ``tests/transient.test`` shows this 2 ps short of that moment on ebufn_2 at 10 ps slew, where a window 2 ps past it gives the delay. A longer window only costs transient time and moves no figure, so no test pins its upper end.
 
 Time step
 ---------
 
-The maximum step of a point is a fixed share of the smaller of its input ramp and the output transition of the next lighter load in the same slew row. For the lightest load of a row, which has no lighter neighbour, the output transition of the same load in the next faster row takes its place. Only the lightest load of the fastest row is bounded by its ramp alone. A disable arc has no output edge, so the 90% to 10% fall time of its holding current stands in for the output transition.
+The maximum step of a point is a fixed share of the smaller of its input ramp and the output transition of the next lighter load in the same slew row. For the lightest load of a row, which has no lighter neighbour, the output transition of the same load in the next faster row takes its place. Only the lightest load of the fastest row is bounded by its ramp alone. A disable arc has no output edge, so its transition, the 80% to 20% fall time of its holding current, stands in for the output transition. A 90% to 10% fall time stood in before the disable delay moved to the 20% level. It needed the transient to reach the 10% level as well, and it was dropped.
 
 Within one run these transitions are carried from point to point by the deck's control block. A point whose neighbour was measured in an earlier pass, and a refinement probe, take the transition from the measured table.
 

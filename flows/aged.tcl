@@ -64,5 +64,7 @@ char_cell $cells -corner $corner -jobs $jobs
 aged_sense::heldout::run $cells $corner $jobs
 aged_sense::playback::run $cells $corner $jobs
 write_liberty -corner $corner -out build/lib/$corner/aged_sense_$corner.lib
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 aged_sense::write_dict [aged_sense::build_path checks $corner flow.tcl] "wall time of flows/aged.tcl $stamp, written by the flow" \
-    [dict create seconds [expr {([clock milliseconds] - $started) / 1000.0}] jobs $jobs]
+    [dict create seconds $seconds jobs $jobs]
+puts [format "corner %s: %.1f s of ngspice, %.1f s wall time at %d jobs" $corner [aged_sense::deck::spent $corner] $seconds $jobs]

@@ -9,4 +9,5 @@ set cells {
     sky130_fd_sc_hd__nand2_1
     sky130_fd_sc_hd__nor2_1
     sky130_fd_sc_hd__buf_2
+    sky130_fd_sc_hd__inv_1
 }

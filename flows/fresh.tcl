@@ -23,6 +23,8 @@ source [file join $root checks playback.tcl]
 aged_sense::heldout::run $cells tt $jobs
 aged_sense::playback::run $cells tt $jobs
 write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 aged_sense::write_dict [aged_sense::build_path checks tt flow.tcl] "wall time of flows/fresh.tcl, written by the flow" \
-    [dict create seconds [expr {([clock milliseconds] - $started) / 1000.0}] jobs $jobs]
+    [dict create seconds $seconds jobs $jobs]
+puts [format "corner tt: %.1f s of ngspice, %.1f s wall time at %d jobs" [aged_sense::deck::spent tt] $seconds $jobs]
 write_liberty -corner tt -out build/lib/sample/aged_sense_tt_ebufn_2.lib -cells sky130_fd_sc_hd__ebufn_2

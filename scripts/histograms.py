@@ -1,4 +1,4 @@
-"""Kit error histograms of each arc class, from signoff's reference CSV."""
+"""Kit error histograms of each arc class, from signoff's reference CSV and our disable rows."""
 
 import csv
 import os
@@ -60,12 +60,15 @@ def errors_by_class(rows):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 scripts/histograms.py REFERENCE_CSV OUT_FOLDER", file=sys.stderr)
+    if len(argv) < 3:
+        print("usage: python3 scripts/histograms.py REFERENCE_CSV [CSV ...] OUT_FOLDER", file=sys.stderr)
         return 2
-    source, folder = argv[1], argv[2]
+    sources, folder = argv[1:-1], argv[-1]
+    source = ", ".join(sources)
+    rows = []
     try:
-        rows = read_rows(source)
+        for path in sources:
+            rows.extend(read_rows(path))
     except (OSError, ValueError) as problem:
         print(f"histograms: {problem}", file=sys.stderr)
         return 1

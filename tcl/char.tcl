@@ -38,12 +38,12 @@ proc ::aged_sense::char::point_key {slew load} {
 #
 # Each point carries the bound of its step: the output transition of the next lighter load in
 # its row or, for the lightest load, of the same load in the next faster row, where one is known.
-# A disable arc has no output edge, so the fall time of its holding current stands in.
-# "chain" and "row" take that transition from the point just run in the deck, "ramp" means none.
+# A disable arc has no output edge, and its transition, the fall time of its holding current,
+# stands in. "chain" and "row" take that transition from the point just run in the deck, "ramp"
+# means none.
 
 proc ::aged_sense::char::missing_points {spec measured slews loads} {
     set key [dict get $spec key]
-    set edgeTime [expr {[dict get $spec type] eq "three_state_disable" ? "current_fall" : "transition"}]
     set points {}
     set faster ""
     foreach slew $slews {
@@ -52,7 +52,7 @@ proc ::aged_sense::char::missing_points {spec measured slews loads} {
         foreach load $loads {
             set here [point_key $slew $load]
             if {[dict exists $measured $key $here]} {
-                set previous [dict get $measured $key $here $edgeTime]
+                set previous [dict get $measured $key $here transition]
             } else {
                 if {$previous eq ""} {
                     set bound ramp
@@ -144,10 +144,7 @@ proc ::aged_sense::char::read_arc_run {run record} {
         set what "[dict get $record name] [dict get $point pin] [::aged_sense::switch::vector_text [dict get $point side]] [dict get $point output_edge]"
         if {[catch {
             dict set point delay [expr {[::aged_sense::measure::value $values d_$id $folder "delay of $what"] * 1e9}]
-            if {[dict get $point type] eq "three_state_disable"} {
-                set fall [::aged_sense::measure::value $values f_$id $folder "holding current fall of $what"]
-                dict set point current_fall [expr {abs($fall) * 1e9}]
-            } else {
+            if {[dict get $point type] ne "three_state_disable"} {
                 set end [::aged_sense::measure::value $values s_$id $folder "end of the transient of $what"]
                 # The deck writes the end time to six digits, and ngspice prints the stop time to seven
                 if {$end >= [::aged_sense::deck::number [::aged_sense::measure::end_time $point]] * (1 - 1e-6)} {
@@ -178,7 +175,7 @@ proc ::aged_sense::char::store {measuredVar results} {
     upvar 1 $measuredVar measured
     foreach point $results {
         dict set measured [dict get $point key] [point_key [dict get $point slew] [dict get $point load]] \
-            [dict filter $point key delay transition crossings current_fall]
+            [dict filter $point key delay transition crossings]
     }
 }
 
@@ -406,7 +403,7 @@ proc ::aged_sense::char::arc {name corner arc} {
         }
         set refined [::aged_sense::grid::refine $entries $slews $loads [list $slewCap $loadCap]]
         lappend passes [dict create pass $pass probes [llength $entries] worst [dict get $refined worst] \
-            added_slews [dict get $refined slew] added_loads [dict get $refined load]]
+            added_slews [dict get $refined slew] added_loads [dict get $refined load] split [dict get $refined split]]
         if {[::aged_sense::grid::settled $entries]} {
             set stop "within the refinement bound"
             break
@@ -431,9 +428,7 @@ proc ::aged_sense::char::arc {name corner arc} {
         set key [dict get $spec key]
         dict set tables $key [dict create delay [grid_table $measured $key $slews $loads delay] \
             transition [grid_table $measured $key $slews $loads transition]]
-        if {[dict get $spec type] eq "three_state_disable"} {
-            dict set tables $key current_fall [grid_table $measured $key $slews $loads current_fall]
-        } else {
+        if {[dict get $spec type] ne "three_state_disable"} {
             dict set tables $key crossings [grid_table $measured $key $slews $loads crossings]
         }
     }

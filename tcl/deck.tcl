@@ -9,7 +9,6 @@ namespace eval ::aged_sense::deck {
         stop 20e-9
         settle 0.05
         disable_window 0.5e-9
-        disable_share 0.1
         pincap_window 0.5e-9
     }
     # "generated" reads the build's model include; "kit" reads the kit's whole section, as the
@@ -20,6 +19,11 @@ namespace eval ::aged_sense::deck {
     variable running 0
     variable jobs 1
     variable wake 0
+    # One line per finished run when set; the test suite clears it
+    variable progress 1
+    variable known 0
+    variable done 0
+    variable spent {}
 }
 
 proc ::aged_sense::deck::setting {name} {
@@ -190,6 +194,7 @@ proc ::aged_sense::deck::submit {folders} {
         error "deck::submit runs inside a coroutine"
     }
     set batch [dict create caller $caller left [llength $folders] failed {}]
+    incr ::aged_sense::deck::known [llength $folders]
     set id [incr ::aged_sense::deck::batches]
     set ::aged_sense::deck::batch($id) $batch
     foreach folder $folders {
@@ -233,11 +238,13 @@ proc ::aged_sense::deck::collect {pipe log id folder} {
     fconfigure $pipe -blocking 1
     set status [catch {close $pipe} message]
     close $log
+    set wall [expr {([clock milliseconds] - $::aged_sense::deck::began($folder)) / 1000.0}]
     set seconds [open [file join $folder seconds] w]
-    puts $seconds [expr {([clock milliseconds] - $::aged_sense::deck::began($folder)) / 1000.0}]
+    puts $seconds $wall
     close $seconds
     unset ::aged_sense::deck::began($folder)
     incr running -1
+    finished $folder $wall
     upvar #0 ::aged_sense::deck::batch($id) batch
     if {$status} {
         dict lappend batch failed "$folder ($message)"
@@ -251,6 +258,39 @@ proc ::aged_sense::deck::collect {pipe log id folder} {
     }
     start
     incr wake
+}
+
+# Count a finished run against its corner and print its progress line: corner, cell, arc and
+# pass of a run under the runs folder, the folder of any other
+
+proc ::aged_sense::deck::finished {folder seconds} {
+    variable progress
+    variable known
+    variable done
+    variable spent
+    incr done
+    set parts [file split $folder]
+    set base [file split [::aged_sense::build_path runs]]
+    set corner ""
+    set what $folder
+    if {[lrange $parts 0 [llength $base]-1] eq $base && [llength $parts] > [llength $base] + 2} {
+        lassign [lrange $parts [llength $base] end] corner cell pass arc
+        set what [join [lsearch -all -inline -not -exact [list $corner $cell $arc $pass] ""] " "]
+    }
+    if {$corner ne ""} {
+        dict set spent $corner [expr {([dict exists $spent $corner] ? [dict get $spent $corner] : 0.0) + $seconds}]
+    }
+    if {$progress} {
+        puts "$what: run $done of $known"
+        flush stdout
+    }
+}
+
+# ngspice seconds of the finished runs of a corner
+
+proc ::aged_sense::deck::spent {corner} {
+    variable spent
+    return [expr {[dict exists $spent $corner] ? [dict get $spent $corner] : 0.0}]
 }
 
 # Runs each body as a coroutine and waits until all have ended; returns name to {ok|error message errorinfo}

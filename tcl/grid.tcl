@@ -3,9 +3,9 @@
 namespace eval ::aged_sense::grid {
     variable limits {
         passes 4
-        axis_points 16
+        axis_points 20
         aged_extra 4
-        aged_points 20
+        aged_points 24
         probe_share 0.025
         probe_floor 0.001
         judge_share 0.05
@@ -41,13 +41,6 @@ proc ::aged_sense::grid::aged_cap {count} {
     return [expr {min($count + [limit aged_extra], [limit aged_points])}]
 }
 
-# The transition that bounds the step of a lone point: a disable arc's holding current fall time
-# stands in for the output edge it does not have
-
-proc ::aged_sense::grid::edge_field {spec} {
-    return [expr {[dict get $spec type] eq "three_state_disable" ? "current_fall" : "transition"}]
-}
-
 # Probe points: each interval's arithmetic midpoint along the first, middle and last line of the
 # other axis, or along every line of it for the final judge
 
@@ -61,7 +54,7 @@ proc ::aged_sense::grid::probe_points {specs measured slews loads {lines three}}
         set slewLines [lsort -unique -real [list [lindex $slews 0] [lindex $slews [expr {[llength $slews] / 2}]] [lindex $slews end]]]
     }
     foreach spec $specs {
-        set edges [::aged_sense::char::grid_table $measured [dict get $spec key] $slews $loads [edge_field $spec]]
+        set edges [::aged_sense::char::grid_table $measured [dict get $spec key] $slews $loads transition]
         for {set k 0} {$k < [llength $slews] - 1} {incr k} {
             set slew [midpoint $slews $k]
             foreach load $loadLines {
@@ -112,14 +105,20 @@ proc ::aged_sense::grid::share {entry share floor} {
 }
 
 # Midpoints to add where probes miss the refinement bound: per axis the intervals whose worst
-# miss is largest against its allowance come first, as many as the axis has room for; returns
-# {slew ADDED load ADDED worst ENTRY} with the worst entry of the pass and its share
+# miss is largest against its allowance come first, as many as the axis has room for. A miss
+# that finds its axis full splits instead the intervals of the other axis that border its line,
+# ranked with that axis's own misses and within its room. Returns {slew ADDED load ADDED worst
+# ENTRY split AXIS} with the worst entry of the pass and its share, and the axis of the splits
+# that stood in for a full one.
 #
 # caps: the largest point count of the slew and the load axis
 
 proc ::aged_sense::grid::refine {entries slews loads caps} {
+    set axes [dict create slew $slews load $loads]
+    set other [dict create slew load load slew]
     set worst {}
-    set intervals [dict create slew {} load {}]
+    set wanted [dict create slew {} load {}]
+    set crossing [dict create]
     foreach entry $entries {
         set value [share $entry [limit probe_share] [limit probe_floor]]
         if {$worst eq "" || $value > [dict get $worst share]} {
@@ -130,23 +129,76 @@ proc ::aged_sense::grid::refine {entries slews loads caps} {
         }
         set axis [dict get $entry axis]
         set interval [dict get $entry interval]
-        if {![dict exists $intervals $axis $interval] || [dict get $intervals $axis $interval] < $value} {
-            dict set intervals $axis $interval $value
+        keep_largest wanted $axis $interval $value
+
+        # The other axis's intervals that border the grid cells of this probe's line
+        set otherAxis [dict get $other $axis]
+        foreach bordering [bordering [dict get $axes $otherAxis] [dict get $entry $otherAxis]] {
+            keep_largest crossing [list $axis $interval] $bordering $value
         }
     }
-    set result [dict create worst $worst]
-    foreach axis {slew load} values [list $slews $loads] cap $caps {
-        set room [expr {$cap - [llength $values]}]
-        set added {}
-        foreach {interval value} [lsort -stride 2 -index 1 -real -decreasing [dict get $intervals $axis]] {
-            if {[llength $added] >= $room} {
+
+    set result [dict create worst $worst split {}]
+    set left [dict create]
+    set overflow [dict create slew {} load {}]
+    foreach axis {slew load} cap $caps {
+        set room [expr {$cap - [llength [dict get $axes $axis]]}]
+        set chosen {}
+        foreach {interval value} [lsort -stride 2 -index 1 -real -decreasing [dict get $wanted $axis]] {
+            if {[llength $chosen] < $room} {
+                lappend chosen $interval
+            } else {
+                if {![dict exists $crossing [list $axis $interval]]} {
+                    continue
+                }
+                dict for {bordering share} [dict get $crossing [list $axis $interval]] {
+                    keep_largest overflow [dict get $other $axis] $bordering $share
+                }
+            }
+        }
+        dict set result $axis $chosen
+        dict set left $axis [expr {$room - [llength $chosen]}]
+    }
+    foreach axis {slew load} {
+        set chosen [dict get $result $axis]
+        set split {}
+        foreach {interval value} [lsort -stride 2 -index 1 -real -decreasing [dict get $overflow $axis]] {
+            if {[llength $split] >= [dict get $left $axis]} {
                 break
             }
-            lappend added [format %.4g [midpoint $values $interval]]
+            if {$interval ni $chosen} {
+                lappend split $interval
+            }
         }
-        dict set result $axis $added
+        if {[llength $split] > 0} {
+            dict lappend result split $axis
+        }
+        dict set result $axis [lmap interval [lsort -integer [concat $chosen $split]] {
+            format %.4g [midpoint [dict get $axes $axis] $interval]
+        }]
     }
     return $result
+}
+
+# Keep the largest share of a nested entry
+
+proc ::aged_sense::grid::keep_largest {variable key interval value} {
+    upvar 1 $variable found
+    if {![dict exists $found $key $interval] || [dict get $found $key $interval] < $value} {
+        dict set found $key $interval $value
+    }
+}
+
+# Intervals of an axis that have a value as an end or hold it
+
+proc ::aged_sense::grid::bordering {axis value} {
+    set found {}
+    for {set k 0} {$k < [llength $axis] - 1} {incr k} {
+        if {$value >= [lindex $axis $k] * (1 - 1e-9) && $value <= [lindex $axis $k+1] * (1 + 1e-9)} {
+            lappend found $k
+        }
+    }
+    return $found
 }
 
 # Whether every probe lies within the refinement bound

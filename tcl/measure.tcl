@@ -3,6 +3,9 @@
 namespace eval ::aged_sense::measure {
     # ECSM voltage points, as shares of the swing counted from the starting rail
     variable ecsm_levels {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}
+    # Warnings that leave a run as it was: a table transient that ends on its stop condition
+    # has its later breakpoint refused
+    variable harmless {{command 'stop' would set breakpoint in the past}}
 }
 
 # Full length of a straight ramp whose thresholds-to-thresholds time is the index slew
@@ -114,23 +117,11 @@ proc ::aged_sense::measure::arc_point {record point} {
     }
     if {$type eq "three_state_disable"} {
 
-        # Disable: the time until the holding current falls to 10% of its value before the edge, and
-        # its fall time between the kit's slew thresholds as the transition; the 90% to 10% fall
-        # time stands for the output transition in the step bound
-        set edgeTime f_$id
+        set edgeTime t_$id
         set stopTime [end_time $point]
-        set share [::aged_sense::deck::setting disable_share]
         lappend lines "delete all" "save v($in) vhold#branch"
         lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
-        lappend lines "meas tran h_$id find i(vhold) at=[::aged_sense::deck::number [::aged_sense::deck::setting start]]"
-        lappend lines "let target = h_$id * [::aged_sense::deck::number $share]" "let upper = h_$id * [::aged_sense::deck::number [expr {1.0 - $share}]]"
-        # The ebufn_2 current can level off near 10% before its last fall, so the lower levels are
-        # taken at their last crossing; the first one jumps by several ps as the slew moves
-        lappend lines "meas tran d_$id $trigger targ i(vhold) val=\$&target cross=LAST"
-        lappend lines "meas tran f_$id trig i(vhold) val=\$&upper cross=1 targ i(vhold) val=\$&target cross=LAST"
-        lappend lines "let high = h_$id * [::aged_sense::deck::number [dict get $facts slew_upper_threshold_pct_fall]]" \
-            "let low = h_$id * [::aged_sense::deck::number [dict get $facts slew_lower_threshold_pct_fall]]"
-        lappend lines "meas tran t_$id trig i(vhold) val=\$&high cross=1 targ i(vhold) val=\$&low cross=LAST"
+        lappend lines {*}[disable_measures $id $trigger vhold]
     } else {
         if {$output_edge eq "rise"} {
             set first [dict get $facts slew_lower_threshold_pct_rise]
@@ -162,6 +153,24 @@ proc ::aged_sense::measure::arc_point {record point} {
         lappend lines "let rowstep = $edgeTime * [::aged_sense::deck::number $share]" "set rowmax = \$&rowstep"
     }
     lappend lines "destroy all"
+    return $lines
+}
+
+# Disable measures on the current through a holding source: the delay from the input's
+# threshold to the current's fall to the lower slew threshold, and the fall time between the
+# slew thresholds as the transition
+#
+# The ebufn_2 current levels off near 10% for a few ps after the enable ramp ends, so the lower
+# level is taken at its last crossing; a first crossing jumps by several ps as the slew moves.
+
+proc ::aged_sense::measure::disable_measures {id trigger source} {
+    set facts [::aged_sense::kit::header_facts]
+    set current i($source)
+    set lines [list "meas tran h_$id find $current at=[::aged_sense::deck::number [::aged_sense::deck::setting start]]"]
+    lappend lines "let high = h_$id * [::aged_sense::deck::number [dict get $facts slew_upper_threshold_pct_fall]]" \
+        "let low = h_$id * [::aged_sense::deck::number [dict get $facts slew_lower_threshold_pct_fall]]"
+    lappend lines "meas tran d_$id $trigger targ $current val=\$&low cross=LAST"
+    lappend lines "meas tran t_$id trig $current val=\$&high cross=1 targ $current val=\$&low cross=LAST"
     return $lines
 }
 
@@ -221,12 +230,16 @@ proc ::aged_sense::measure::pincap_point {record point} {
     return $lines
 }
 
-# Measured values of a run log, keyed by measure name; names is the pattern of the names read
+# Measured values of a run log, keyed by measure name; names is the pattern of the names read.
+# Any ngspice warning but a harmless one voids the run, as a failed measure does.
 
 proc ::aged_sense::measure::read_log {file {names {[a-z][0-9]*_p[0-9]+}}} {
     set text [::aged_sense::read_text $file "run log"]
     set values [dict create]
     foreach line [split $text "\n"] {
+        if {[regexp {^Warning:\s*(.*?)\s*$} $line -> warning] && ![harmless $warning]} {
+            error "$file: ngspice warned '$warning', so the run is void"
+        }
         if {[regexp "^($names)\\s*=\\s*(\\S+)" $line -> name value]} {
             # Tcl reads nan and inf as doubles, so those are refused by name
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
@@ -236,6 +249,16 @@ proc ::aged_sense::measure::read_log {file {names {[a-z][0-9]*_p[0-9]+}}} {
         }
     }
     return $values
+}
+
+proc ::aged_sense::measure::harmless {warning} {
+    variable harmless
+    foreach known $harmless {
+        if {[string first $known $warning] >= 0} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # The value of one measure, or an error naming the deck

@@ -52,6 +52,29 @@ test missing-log {a run without its log fails} -body {
     failure {aged_sense::char::read_arc_run [list $folder {}] $record}
 } -match glob -result "run log not found: *char-nolog/run.log"
 
+# The same deck runs with the floating capacitor and without it, so only the warning differs
+test floating-node-voids {a run whose log holds ngspice's singular matrix warning is void, and the same deck without the floating node is read} -body {
+    set deck [read_text $cases/floating_load.sp]
+    set result {}
+    foreach {name text} [list floating $deck grounded [regsub -line {^Cfloat .*$} $deck {}]] {
+        set folder [scratch char-$name]
+        write_text [file join $folder deck.sp] $text
+        exec ngspice -b [file join $folder deck.sp] > [file join $folder run.log] 2>@1
+        if {[catch {aged_sense::measure::read_log [file join $folder run.log]} values]} {
+            lappend result [regsub {^.*/run.log: } $values {}]
+        } else {
+            lappend result [expr {[dict get $values d_p1] > 0}]
+        }
+    }
+    set result
+} -result {{ngspice warned 'singular matrix:  check node floating', so the run is void} 1}
+
+test harmless-warning {the refused breakpoint of a stopped transient leaves its run as it was} -body {
+    set folder [scratch char-harmless]
+    write_text [file join $folder run.log] "Warning: command 'stop' would set breakpoint in the past, ignored!\nd_p1 = 1.5e-11 targ= 1 trig= 1\n"
+    aged_sense::measure::read_log [file join $folder run.log]
+} -result {d_p1 1.5e-11}
+
 test measure-units {delays come back in ns with the kit's slew derate} -body {
     set run [fake_run char-units [point_log p1 1.5e-11 4.0e-11] [list p1 [point k fall 0.1 0.001 0 0]]]
     set result [lindex [aged_sense::char::read_arc_run $run $record] 0]
@@ -106,9 +129,9 @@ test missing-points-chains {a first pass chains loads within a row and lightest 
     }
 } -result {{0.1 0.001 ramp 1} {0.1 0.01 chain 0} {0.2 0.001 row 1} {0.2 0.01 chain 0}}
 
-test missing-points-disable {disable points take the fall time of the holding current as their edge} -body {
+test missing-points-disable {disable points take the transition of the holding current as their edge} -body {
     set measured [dict create]
-    dict set measured k [aged_sense::char::point_key 0.1 0.001] [dict create delay 0.04 current_fall 0.03]
+    dict set measured k [aged_sense::char::point_key 0.1 0.001] [dict create delay 0.04 transition 0.03]
     set spec [dict create key k type three_state_disable]
     lmap p [aged_sense::char::missing_points $spec $measured {0.1 0.2} {0.001 0.01}] {dict get $p bound}
 } -result {0.03 0.03 chain}

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require aged_sense
+set aged_sense::deck::progress 0
 cd $root
 set cases [file join $root tests cases]
 source [file join $root flows cells.tcl]
@@ -42,21 +43,35 @@ proc failure {script} {
     return "no error"
 }
 
+# The index of the brace that closes the group opening at or after an index
+proc group_end {text open} {
+    set depth 0
+    foreach match [regexp -all -indices -inline -start $open {[{}]} $text] {
+        set index [lindex $match 0]
+        incr depth [expr {[string index $text $index] eq "\{" ? 1 : -1}]
+        if {$depth == 0} {
+            return $index
+        }
+    }
+    error "the group at $open does not close"
+}
+
 # The fresh library with the timing groups of the a21oi_1 B1 arc cut out
 proc cut_library {folder} {
     set text [read_text [aged_sense::mapping::library_path tt]]
     set start [string first "cell (\"sky130_fd_sc_hd__a21oi_1\")" $text]
     while {[set at [string first "related_pin : \"B1\"" $text $start]] >= 0 && $at < [string first "cell (" $text $start+10]} {
         set open [string last "timing () \{" $text $at]
-        set depth 0
-        foreach match [regexp -all -indices -inline -start $open {[{}]} $text] {
-            set index [lindex $match 0]
-            incr depth [expr {[string index $text $index] eq "\{" ? 1 : -1}]
-            if {$depth == 0} {
-                break
-            }
-        }
-        set text [string replace $text $open $index ""]
+        set text [string replace $text $open [group_end $text $open] ""]
     }
     return [write_text [file join $folder cut.lib] $text]
+}
+
+# A library text without one cell's group
+proc drop_cell {text cell} {
+    set open [string first "cell (\"$cell\")" $text]
+    if {$open < 0} {
+        error "no cell $cell to drop"
+    }
+    return [string replace $text $open [group_end $text $open] ""]
 }

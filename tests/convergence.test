@@ -20,9 +20,9 @@ test convergence-corners {delay, transition and every ECSM crossing move by less
             }
         }
     }
-    # Four corners of 64 tables: delay, transition and nine ECSM crossings, or delay and transition for the two disable tables
+    # Four corners of 66 tables: delay, transition and nine ECSM crossings, or delay and transition for the two disable tables
     list $count $problems
-} -result {2744 {}}
+} -result {2832 {}}
 
 test convergence-just-past {0.19 ps passes and 0.21 ps fails on a small delay, 0.49% and 0.51% on a large one} -body {
     list [aged_sense::char::converged 0.00019 0.02] [aged_sense::char::converged 0.00021 0.02] \

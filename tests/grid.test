@@ -48,14 +48,14 @@ test probe-ecsm-crossing {a 10% crossing 2.6% off adds a point though delay and 
 } -result {{} 0.0505}
 
 test disable-bend {a disable table whose transition bends gets a point} -body {
-    set measured [flat_grid k 0.05 0.1 {0.01 1.0} {0.001 0.1} {current_fall 0.12}]
+    set measured [flat_grid k 0.05 0.1]
     set probe [dict merge [point k rise 0.505 0.001 0.05 0.103 axis slew interval 0] {type three_state_disable}]
     added [list $probe] $measured
 } -result {0.505 {}}
 
 test every-table-probed {every table is probed, the disable tables included, at arithmetic midpoints on three lines} -body {
     set specs [list [dict create key a type combinational] [dict create key b type three_state_disable] [dict create key c type three_state_enable]]
-    set measured [dict merge [flat_grid a 0.1 0.2] [flat_grid b 0.1 0.2 {0.01 1.0} {0.001 0.1} {current_fall 0.1}] [flat_grid c 0.1 0.2]]
+    set measured [dict merge [flat_grid a 0.1 0.2] [flat_grid b 0.1 0.2] [flat_grid c 0.1 0.2]]
     set points [aged_sense::grid::probe_points $specs $measured {0.01 1.0} {0.001 0.1}]
     list [lsort -unique [lmap p $points {dict get $p key}]] [lsort -unique -real [lmap p $points {
         if {[dict get $p axis] ne "slew"} continue
@@ -90,9 +90,10 @@ test probe-room-worst-first {with room for one point the interval missing most w
     list [two_misses small] [two_misses large]
 } -result {0.55 0.55}
 
-# Fifteen slews and three missing intervals: only the worst fits under the cap of 16
+# Nineteen slews and three missing intervals on the lightest load: only the worst fits under
+# the cap of 20, and the two that find the axis full split the load interval their line borders
 proc three_misses {order} {
-    set slews {0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.1 0.2 0.3 0.4 0.5 0.6}
+    set slews {0.01 0.02 0.03 0.04 0.05 0.06 0.07 0.08 0.09 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
     set measured [flat_grid k 0.1 0.2 $slews]
     set probes [list [point k fall 0.015 0.001 0.097 0.2 axis slew interval 0] \
         [point k fall 0.15 0.001 0.09 0.2 axis slew interval 9] \
@@ -100,24 +101,42 @@ proc three_misses {order} {
     if {$order eq "reversed"} {
         set probes [lreverse $probes]
     }
-    lindex [added $probes $measured $slews {0.001 0.1}] 0
+    added $probes $measured $slews {0.001 0.1} {20 20}
 }
 
-test axis-cap {an axis of 15 points that a pass would take to 18 stops at 16 with the worst interval, in both orders} -body {
+test axis-cap {an axis of 19 points that a pass would take to 22 stops at 20 with the worst interval, in both orders} -body {
     list [three_misses given] [three_misses reversed] [aged_sense::grid::limit axis_points]
-} -result {0.15 0.15 16}
+} -result {{0.15 0.0505} {0.15 0.0505} 20}
 
-test aged-cap {an aged axis may hold 4 points more than its fresh axis, and 20 at most} -body {
-    set slews {0.01 0.1 1 2 3 4 5 6 7 8 9 10 11 12 13 14}
+# A full slew axis and two slew-line misses, the larger on the heaviest load, which borders load
+# interval 2 alone, the smaller on the lightest, which borders load interval 0 alone
+proc full_axis {order loadCap} {
+    set slews {0.01 0.1 1}
+    set loads {0.001 0.01 0.1 1}
+    set measured [flat_grid k 0.1 0.2 $slews $loads]
+    set probes [list [point k fall 0.055 0.001 0.097 0.2 axis slew interval 0] \
+        [point k fall 0.55 1 0.08 0.2 axis slew interval 1]]
+    if {$order eq "reversed"} {
+        set probes [lreverse $probes]
+    }
+    set refined [aged_sense::grid::refine [aged_sense::grid::errors $probes $measured $slews $loads] $slews $loads [list 3 $loadCap]]
+    list [dict get $refined slew] [dict get $refined load] [dict get $refined split]
+}
+
+test full-axis-splits-other {misses on a full axis split the other axis's bordering intervals, worst first and not past that axis's cap} -body {
+    list [full_axis given 6] [full_axis given 5] [full_axis reversed 5] [full_axis given 4]
+} -result {{{} {0.0055 0.55} load} {{} 0.55 load} {{} 0.55 load} {{} {} {}}}
+
+test aged-cap {an aged axis may hold 4 points more than its fresh axis, and 24 at most} -body {
+    set slews {0.01 0.1 1 2 3 4 5 6 7}
     set measured [flat_grid k 0.1 0.2 $slews]
     set probes {}
     for {set k 0} {$k < 6} {incr k} {
         lappend probes [point k fall [aged_sense::grid::midpoint $slews $k] 0.001 [expr {0.09 + 0.001 * $k}] 0.2 axis slew interval $k]
     }
-    set cap [aged_sense::grid::aged_cap [llength $slews]]
-    list [aged_sense::grid::aged_cap 7] [aged_sense::grid::aged_cap 17] $cap \
-        [llength [lindex [added $probes $measured $slews {0.001 0.1} [list $cap 16]] 0]]
-} -result {11 20 20 4}
+    set cap [aged_sense::grid::aged_cap 7]
+    list [aged_sense::grid::aged_cap 20] $cap [llength [lindex [added $probes $measured $slews {0.001 0.1} [list $cap 2]] 0]]
+} -result {24 11 2}
 
 # A judge entry of one table on a value of 1 ns, where 5% is the allowance: a slew-line probe lies
 # on a load line, a load-line probe on a slew line

@@ -1,7 +1,9 @@
 # Kit error histograms from signoff's reference CSV, with one median counted by hand
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root checks disable_kit.tcl]
 set csv build/signoff/aged-sense/models/reference.tt.csv
+set disable build/checks/tt/histograms/disable.csv
 set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
 
 proc histograms {source folder} {
@@ -19,11 +21,47 @@ proc medians {folder} {
     return $result
 }
 
-test flow-medians {every class of signoff's CSV gets its histogram and median} -body {
-    lassign [histograms $csv build/checks/tt/histograms] status output
+proc histograms_of {sources folder} {
+    global python
+    set status [catch {exec $python scripts/histograms.py {*}$sources $folder 2>@1} output]
+    return [list $status $output]
+}
+
+test flow-medians {every class of signoff's CSV and of our disable rows gets its histogram and median} -body {
+    aged_sense::disablekit::write $disable $flowCells
+    lassign [histograms_of [list $csv $disable] build/checks/tt/histograms] status output
     set medians [medians build/checks/tt/histograms]
-    list $status [dict size $medians] [file exists build/checks/tt/histograms/combinational_unate_delay.png]
-} -result {0 8 1}
+    list $status [dict size $medians] [file exists build/checks/tt/histograms/combinational_unate_delay.png] \
+        [dict get $medians "disable delay"] [file exists build/checks/tt/histograms/disable_delay.png]
+} -result {0 8 1 {98 *} 1} -match glob
+
+# The kit's 1 to Z delay at its third slew and second load, read here from the kit's text, and ours
+# from the measured table at the same grid point
+test disable-row-hand {one disable row holds the kit's value and ours at its grid point} -body {
+    set rows [aged_sense::disablekit::rows sky130_fd_sc_hd__ebufn_2]
+    set row [lsearch -inline -index 4 [lsearch -all -inline -index 3 $rows cell_fall] {2 1}]
+    set text [read_text [aged_sense::kit::path liberty]]
+    set cell [string range $text [string first {cell ("sky130_fd_sc_hd__ebufn_2")} $text] end]
+    set at [string first {timing_type : "three_state_disable"} $cell]
+    set timing [string range $cell [string last "timing ()" $cell $at] $at]
+    set open [string first "values(" $timing [string first "cell_fall (" $timing]]
+    set values [string range $timing $open+7 [string first ");" $timing $open]-1]
+    set kit [expr {[lindex [split [string trim [lindex [regexp -all -inline {"[^"]*"} $values] 2] \"] ,] 1] * 1000}]
+    set measured [aged_sense::read_dict build/meas/tt/sky130_fd_sc_hd__ebufn_2.tcl measured]
+    lassign [aged_sense::kit::cell_axes sky130_fd_sc_hd__ebufn_2] slews loads
+    set key {TE_B Z A=1 fall three_state_disable}
+    lassign [aged_sense::char::table_axes $measured $key] ourSlews ourLoads
+    set own [expr {[lindex [dict get $measured tables $key delay] [lsearch -real $ourSlews [lindex $slews 2]] [lsearch -real $ourLoads [lindex $loads 1]]] * 1000}]
+    list [expr {abs([lindex $row 6] - $kit) < 1e-3}] [expr {abs([lindex $row 5] - $own) < 1e-3}] [lrange $row 0 3]
+} -result {1 1 {sky130_fd_sc_hd__ebufn_2 TE_B-Z three_state_disable cell_fall}}
+
+test disable-missing-measurements {disable rows of a cell without measurements fail} -body {
+    set saved $aged_sense::build
+    set aged_sense::build [scratch histograms-empty]
+    set result [failure {aged_sense::disablekit::rows sky130_fd_sc_hd__ebufn_2}]
+    set aged_sense::build $saved
+    set result
+} -match glob -result {measurements of sky130_fd_sc_hd__ebufn_2 at corner tt not found: *}
 
 # The non-unate delay median counted again here: rows whose arc has a when and no group without
 test hand-count {the non-unate delay median equals a count made here from the CSV} -body {

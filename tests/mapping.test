@@ -4,18 +4,52 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root checks mapping.tcl]
 set corners {tt tt_bti_10y}
 
-test flow-library {Yosys maps the design once with the flow's cells and OpenSTA reports its worst path at both corners} -body {
-    set result [aged_sense::mapping::run $cases/mapping.v $corners $flowCells [scratch mapping-flow]]
-    puts "mapping.v: [dict get $result instances] cells of [dict get $result kinds], worst paths [dict get $result arrival]"
-    list [expr {[llength [lmap kind [dict get $result kinds] {if {$kind ni $flowCells} continue; set kind}]] == [llength [dict get $result kinds]]}] \
-        [lmap corner $corners {expr {[dict get $result arrival $corner] > 0}}]
-} -result {1 {1 1}}
+# The mapping bench runs before the suite in make test, and its reports are read here
+proc mapping_report {name} {
+    aged_sense::read_dict build/checks/mapping/$name.tcl "mapping report of $name (run checks/mapping.tcl first)"
+}
 
-test second-design {a 2-bit adder and compare maps to at least five of our cell kinds and times at both corners} -body {
-    set result [aged_sense::mapping::run $cases/compare_add.v $corners $flowCells [scratch mapping-compare]]
+# Kinds outside the flow's cells, corners without a worst path, and edges of the worst true path
+# past 10%
+proc report_problems {result} {
+    global corners flowCells
+    set problems [lmap kind [dict get $result kinds] {if {$kind in $flowCells} continue; set kind}]
+    foreach corner $corners {
+        if {![dict exists $result arrival $corner] || [dict get $result arrival $corner] <= 0} {
+            lappend problems "$corner: no worst path"
+            continue
+        }
+        foreach edge {rise fall} {
+            set entry [dict get $result paths $corner edges $edge]
+            if {[dict get $entry ratio] > 1.0} {
+                lappend problems [format "%s %s: %+.2f%%" $corner $edge [expr {[dict get $entry error] * 100}]]
+            }
+        }
+    }
+    return $problems
+}
+
+test flow-library {the design was mapped once with the flow's cells, and its worst true path times within 10% on both edges at both corners} -body {
+    set result [mapping_report mapping]
+    puts "mapping.v: [dict get $result instances] cells of [dict get $result kinds], worst paths [dict get $result arrival]"
+    report_problems $result
+} -result {}
+
+test second-design {a 2-bit adder and compare maps to at least five of our cell kinds, and its worst true path times within 10% at both corners} -body {
+    set result [mapping_report compare_add]
     puts "compare_add.v: [dict get $result instances] cells of [dict get $result kinds], worst paths [dict get $result arrival]"
-    list [expr {[llength [dict get $result kinds]] >= 5}] [lmap corner $corners {expr {[dict get $result arrival $corner] > 0}}]
-} -result {1 {1 1}}
+    list [expr {[llength [dict get $result kinds]] >= 5}] [report_problems $result]
+} -result {1 {}}
+
+test report-problems {a path 10.1% off, a kind outside the flow's cells and a corner without a path are each reported} -body {
+    set edges [dict create rise [dict create ratio 1.01 error 0.101] fall [dict create ratio 0.99 error -0.099]]
+    report_problems [dict create kinds [list sky130_fd_sc_hd__inv_1 nokit_cell] arrival {tt 0.5} \
+        paths [dict create tt [dict create edges $edges]]]
+} -result {nokit_cell {tt rise: +10.10%} {tt_bti_10y: no worst path}}
+
+test missing-report {a design the bench did not report fails} -body {
+    failure {mapping_report nothing_here}
+} -match glob -result {mapping report of nothing_here (run checks/mapping.tcl first) not found: *nothing_here.tcl}
 
 test dont-use {a cell missing from a corner's library or with a left-out arc there is kept from the mapping} -body {
     set expected {}
@@ -31,10 +65,9 @@ test dont-use {a cell missing from a corner's library or with a left-out arc the
     expr {[aged_sense::mapping::dont_use $flowCells $corners] eq [lsort -unique $expected]}
 } -result 1
 
-# The 10-year library writes inv_8, which ABC needs as its inverter
 test dont-use-honoured {Yosys maps without the cells it is told not to use} -body {
     set avoided {sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nor2_1}
-    set mapped [aged_sense::mapping::map $cases/compare_add.v [aged_sense::mapping::library_path tt_bti_10y] $avoided [scratch mapping-avoid]]
+    set mapped [aged_sense::mapping::map $cases/compare_add.v [aged_sense::mapping::library_path tt] $avoided [scratch mapping-avoid]]
     set kinds [lsort -unique [lmap entry [aged_sense::mapping::instances [read_text $mapped]] {lindex $entry 1}]]
     list [expr {[llength $kinds] > 0}] [lmap cell $avoided {expr {$cell in $kinds}}]
 } -result {1 {0 0}}

@@ -35,6 +35,10 @@ test mirror-nand2-minus-0p8 {a nand2_1 pull-down 0.8% narrower than the kit's pa
     define_cell sky130_fd_sc_hd__nand2_1 -netlist $cases/nand2_width_minus_0p8.spice -mirror
 } -result sky130_fd_sc_hd__nand2_1
 
+test mirror-inv1-plus-1p2 {an inv_1 pull-down 1.2% wider than the kit's is refused} -body {
+    failure {define_cell sky130_fd_sc_hd__inv_1 -netlist $cases/inv1_width_plus_1p2.spice -mirror}
+} -match glob -result "*Xn: nmos gated by A at stack position 0 w = 0.6578 um, kit X0 w = 0.65 um (1.20% off*"
+
 test mirror-stack-order {devices swapped in their stack are reported by position} -body {
     failure {define_cell $a21oi -netlist $cases/a21oi_swapped_stack.spice -mirror}
 } -match glob -result "*nmos gated by A1 at stack position 0 has no kit counterpart*"

@@ -22,9 +22,9 @@ test hand-sum {a path delay equals the hand sum of the cell delays that OpenSTA 
     set path [aged_sense::paths::read_path $report]
     list $count [llength [dict get $path stages]] [expr {abs($sum - [dict get $path arrival]) < 5e-5}] \
         [expr {abs([tcl::mathop::+ {*}[lmap stage [dict get $path stages] {dict get $stage delay}]] - $sum) < 5e-5}]
-} -result {8 8 1 1}
+} -result {10 10 1 1}
 
-test read-path-edges {the chain report at tt, without inv_8, starts and ends on the input's edge after six inversions} -body {
+test read-path-edges {the chain report at tt starts and ends on the input's edge after eight inversions} -body {
     lmap edge {rise fall} {
         set path [aged_sense::paths::read_path [chain_report tt $edge]]
         list [dict get $path start] [dict get $path start_edge] [dict get $path end] [dict get $path edge]
@@ -35,7 +35,7 @@ test read-path-garbled {a report with no arrival, or one that ends inside an ins
     set report [chain_report tt rise]
     list [failure {aged_sense::paths::read_path [regsub {data arrival time} $report {}]}] \
         [failure {aged_sense::paths::read_path [regsub -line {^.* out \(out\)$} $report {}]}]
-} -match glob -result {{OpenSTA reported no path: *} {the path does not run from a port to a port: in to u8/Z}}
+} -match glob -result {{OpenSTA reported no path: *} {the path does not run from a port to a port: in to u10/Y}}
 
 test bound-just-past {a path 10.1% off fails and 9.9% passes, fast and slow} -body {
     lmap sta {1.101 1.099 0.899 0.901} {
@@ -56,10 +56,10 @@ test by-arrival-both-orders {paths are taken latest first from unequal arrivals 
 } -result {{late middle early} {late middle early}}
 
 test bypass-last {a kind taken out at the end leaves its input net driving the output port} -body {
-    set design [aged_sense::paths::bypass [aged_sense::paths::read_design $cases/chain.v] sky130_fd_sc_hd__inv_8]
+    set design [aged_sense::paths::bypass [aged_sense::paths::read_design $cases/chain.v] sky130_fd_sc_hd__inv_1]
     set last [lindex [dict get $design instances] end]
-    list [llength [dict get $design instances]] [lindex $last 0] [dict get [lindex $last 2] Z]
-} -result {8 u8 out}
+    list [llength [dict get $design instances]] [lindex $last 0] [dict get [lindex $last 2] Y]
+} -result {9 u9 out}
 
 test bypass-first {a kind taken out at the start feeds the input port to the next stage} -body {
     set design [aged_sense::paths::bypass [aged_sense::paths::read_design $cases/chain.v] {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__nand2_1}]
@@ -67,27 +67,41 @@ test bypass-first {a kind taken out at the start feeds the input port to the nex
     list [lindex $first 0] [dict get [lindex $first 2] A]
 } -result {u3 in}
 
+# A scratch build whose tt library is the flow's without inv_8, and a pending list with and
+# without that cell's row
 test missing-kind-row {a kind missing at a corner with no pending row fails; with its row it is named} -body {
-    set saved $aged_sense::paths::pending
-    set aged_sense::paths::pending [write_text [file join [scratch paths-pending] pending] "miss:*   listed misses\n"]
-    set result [list [failure {aged_sense::paths::chain tt}]]
-    set aged_sense::paths::pending $saved
-    lappend result [aged_sense::paths::pending_row sky130_fd_sc_hd__inv_8 tt] [aged_sense::paths::pending_row sky130_fd_sc_hd__buf_2 tt]
-} -result {{corner tt does not write sky130_fd_sc_hd__inv_8, and no pending row names it} aged-sense:liberty:sky130_fd_sc_hd__inv_8/tt/present {}}
+    set folder [scratch paths-pending]
+    write_text [file join $folder lib tt aged_sense_tt.lib] [drop_cell [read_text [aged_sense::mapping::library_path tt]] sky130_fd_sc_hd__inv_8]
+    foreach part {cells arcs models} {
+        file copy [aged_sense::build_path $part] [file join $folder $part]
+    }
+    set savedBuild $aged_sense::build
+    set savedPending $aged_sense::paths::pending
+    set aged_sense::build $folder
+    set result {}
+    foreach rows [list "miss:*   listed misses\n" "aged-sense:liberty:sky130_fd_sc_hd__inv_8/tt/present   left out\n"] {
+        set aged_sense::paths::pending [write_text [file join $folder pending] $rows]
+        lappend result [failure {aged_sense::paths::chain tt}] [aged_sense::paths::pending_row sky130_fd_sc_hd__inv_8 tt]
+    }
+    set aged_sense::build $savedBuild
+    set aged_sense::paths::pending $savedPending
+    set result
+} -match glob -result {{corner tt does not write sky130_fd_sc_hd__inv_8, and no pending row names it} {} {netlist of corner tt not found: *} aged-sense:liberty:sky130_fd_sc_hd__inv_8/tt/present}
 
 test unarced-input {an instance input with no arc in the library fails, and so does a cell the library lacks} -body {
     set folder [scratch paths-cut]
     set design [aged_sense::paths::read_design [write_text [file join $folder one.v] \
         "module one (a, b, c, y);\n  input a, b, c;\n  output y;\n  wire n;\n  sky130_fd_sc_hd__a21oi_1 u1 (.A1(a), .A2(b), .B1(c), .Y(n));\n  sky130_fd_sc_hd__inv_8 u2 (.A(n), .Y(y));\nendmodule\n"]]
-    aged_sense::paths::unarced_inputs $design [cut_library $folder]
-} -match glob -result {{instance u1 (sky130_fd_sc_hd__a21oi_1): input B1 has no arc in */cut.lib} {instance u2: */cut.lib has no cell sky130_fd_sc_hd__inv_8}}
+    set library [write_text [file join $folder dropped.lib] [drop_cell [read_text [cut_library $folder]] sky130_fd_sc_hd__inv_8]]
+    aged_sense::paths::unarced_inputs $design $library
+} -match glob -result {{instance u1 (sky130_fd_sc_hd__a21oi_1): input B1 has no arc in */dropped.lib} {instance u2: */dropped.lib has no cell sky130_fd_sc_hd__inv_8}}
 
 test missing-library {a corner without its library fails} -body {
     failure {aged_sense::paths::chain nokit}
 } -match glob -result {library not found: *nokit*}
 
 test missing-netlist {a deck at a corner without its netlists fails} -body {
-    set design [aged_sense::paths::bypass [aged_sense::paths::read_design $cases/chain.v] sky130_fd_sc_hd__inv_8]
+    set design [aged_sense::paths::read_design $cases/chain.v]
     set path [aged_sense::paths::read_path [chain_report tt rise]]
     failure {aged_sense::paths::deck $design $path $aged_sense::paths::stimulus {} nokit path}
 } -match glob -result {netlist of corner nokit not found: *nokit*}
@@ -142,17 +156,6 @@ test evaluate-undriven {a net that no input or cell drives cannot be evaluated} 
     set design [reconverging [scratch paths-hand]]
     failure {aged_sense::paths::evaluate $design {a 1 b 1}}
 } -result {nets of reconverging cannot be evaluated: instances u2 u3 have inputs that no input or cell drives}
-
-# The 10-year library writes inv_8, which ABC needs, so the mechanism is shown on its own mapping
-test mapped-worst-path {the worst true path of the adder mapped with the 10-year library agrees within 10% on both edges} -body {
-    set folder [scratch paths-mapped]
-    set mapped [aged_sense::mapping::map $cases/compare_add.v [aged_sense::mapping::library_path tt_bti_10y] {} $folder]
-    aged_sense::deck::configure 2
-    set result [dict get [aged_sense::run_cells "mapped path" tt_bti_10y \
-        [list apply {{mapped folder corner} {aged_sense::paths::mapped $mapped $corner [file join $folder $corner]}} $mapped $folder]] tt_bti_10y]
-    aged_sense::paths::print tt_bti_10y [dict merge {missing {}} $result]
-    list [dict get $result false] [lmap edge {rise fall} {expr {[dict get $result edges $edge ratio] <= 1.0}}]
-} -result {1 {1 1}}
 
 test flow-chain {every kind of the chain is timed or named with its row, within 10% on both edges at both corners} -body {
     set problems {}

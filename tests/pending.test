@@ -73,9 +73,17 @@ test heldout-test-case {a case of the held-out bench's own test file as a miss i
 test other-test-case {a case of another test file as a miss passes, and so does the category row} -body {
     refused {
         {miss:*   a test case that fails, kept as a listed miss}
-        {miss:mapping.test:flow-library   ABC cannot map the design}
+        {miss:flow.test:no-kit-values   two values equal the kit's}
     }
 } -result {}
+
+test mapping-path {a miss of the mapping bench's timed paths is refused, a left-out cell's row is kept} -body {
+    refused {
+        {miss:mapping.test:flow-library   ABC cannot map the design}
+        {miss:mapping:compare_add/tt   the worst true path misses 10%}
+        {aged-sense:liberty:sky130_fd_sc_hd__inv_8/tt/present   left out by the cell judge}
+    }
+} -result {{line 1, miss:mapping.test:flow-library: lists a case of tests/mapping.test, the own test file of the mapping bench, as a miss} {line 2, miss:mapping:compare_add/tt: lists a result of the mapping bench as a miss}}
 
 test paths-miss {a miss of the paths bench is refused} -body {
     refused {{miss:paths:tt/inverter_chain   off by 12%}}

@@ -122,6 +122,17 @@ test ebufn-senses {ebufn_2 TE_B enables on its falling edge and disables on its 
     }
 } -result {{A combinational positive_unate {{TE_B=0 {{rise rise} {fall fall}}}}} {TE_B three_state_enable negative_unate {{A=0 {{fall fall}}} {A=1 {{fall rise}}}}} {TE_B three_state_disable positive_unate {{A=0 {{rise rise}}} {A=1 {{rise fall}}}}}}
 
+# einvp_1 is not in the set; it is the one kit cell here whose enable is active high
+test einvp-senses {einvp_1 TE enables on its rising edge and disables on its falling edge, with both output edges and the kit's senses} -body {
+    define_cell sky130_fd_sc_hd__einvp_1 -netlist $cases/einvp_1.spice -mirror
+    set result [analyse sky130_fd_sc_hd__einvp_1]
+    list [dict get $result functions Z] [dict get $result three_state Z] [lmap arc [dict get $result arcs] {
+        if {[dict get $arc pin] ne "TE"} continue
+        list [dict get $arc type] [dict get $arc sense] \
+            [lmap state [dict get $arc states] {list [aged_sense::switch::vector_text [dict get $state side]] [dict get $state edges]}]
+    }] [lsearch -all -inline [aged_sense::kitdiff $result] "arc *TE*"]
+} -result {!A !TE {{three_state_enable positive_unate {{A=0 {{rise rise}}} {A=1 {{rise fall}}}}} {three_state_disable negative_unate {{A=0 {{fall fall}}} {A=1 {{fall rise}}}}}} {{arc both Z TE three_state_disable negative_unate} {arc both Z TE three_state_enable positive_unate}}}
+
 test ebufn-three-state {the three_state condition of ebufn_2 Z is TE_B} -body {
     set result [analyse sky130_fd_sc_hd__ebufn_2]
     list [dict get $result functions Z] [dict get $result three_state Z]

@@ -8,7 +8,9 @@ set ebufn sky130_fd_sc_hd__ebufn_2
 define_cell $ebufn -netlist cells/$ebufn.spice -mirror
 discover_arcs $ebufn -jobs $jobs
 
-# The middle index slew at the lightest and heaviest index loads of the kit
+# The second index slew at the lightest and heaviest index loads of the kit. The delay ends at the
+# current's 20% level, which a slower ramp can reach before the input crosses its threshold
+# (1 to Z at the middle slew of 122 ps: -1.85 ps), so positive delays are asked of a fast ramp.
 proc disable_delays {} {
     global ebufn
     set arcRecord [aged_sense::arc_record $ebufn]
@@ -18,7 +20,7 @@ proc disable_delays {} {
     foreach spec [aged_sense::char::table_specs [dict get $arcRecord arcs]] {
         if {[dict get $spec type] eq "three_state_disable"} {
             foreach load [list [lindex $loads 0] [lindex $loads end]] {
-                lappend points [dict merge $spec [dict create slew [lindex $slews 3] load $load bound ramp first 1]]
+                lappend points [dict merge $spec [dict create slew [lindex $slews 1] load $load bound ramp first 1]]
             }
         }
     }
@@ -44,7 +46,7 @@ test disable-two-loads {the disable delay is positive and equal at the lightest 
 
 # The second simulation measures the same holding current as the voltage across a 10 Ohm resistor
 # in series with the holding source, on the kit's fingers and the whole model section, with the
-# enable input as a PWL ramp and its own step; delay to the last crossing of 10% and the 80% to 20%
+# enable input as a PWL ramp and its own step; delay to the last crossing of 20% and the 80% to 20%
 # fall time, as the design defines them
 proc second_simulation {side slew load} {
     global ebufn
@@ -61,9 +63,9 @@ proc second_simulation {side slew load} {
         "Rsense z sense 10" "Vhold sense 0 [expr {$vdd / 2.0}]" \
         ".control" "set num_threads=1" "tran 0.05p $end 0 0.05p" "let drop = v(z) - v(sense)" \
         "meas tran h find drop at=$start" \
-        "let target = h * 0.1" "let high = h * [dict get $facts slew_upper_threshold_pct_fall]" \
+        "let high = h * [dict get $facts slew_upper_threshold_pct_fall]" \
         "let low = h * [dict get $facts slew_lower_threshold_pct_fall]" \
-        "meas tran second_delay trig v(te_b) val=[expr {$vdd * [dict get $facts input_threshold_pct_rise]}] rise=1 targ drop val=\$&target cross=LAST" \
+        "meas tran second_delay trig v(te_b) val=[expr {$vdd * [dict get $facts input_threshold_pct_rise]}] rise=1 targ drop val=\$&low cross=LAST" \
         "meas tran second_fall trig drop val=\$&high cross=1 targ drop val=\$&low cross=LAST" \
         ".endc" ".end"] \n]
     set folder [aged_sense::build_path runs tt $ebufn second_[dict get $side A]]
@@ -107,6 +109,21 @@ test disable-second-simulation {one disable delay and transition of each edge ag
     }
     set result
 } -result {{rise delay 1} {rise transition 1} {fall delay 1} {fall transition 1}}
+
+# A holding current of 100 uA falls to 15 uA, rises to 30 uA and falls to 0: its 80% level is
+# crossed at 111.76 ps, its 20% level at 147.06, 166.67 and 233.33 ps and its 10% level once at
+# 266.67 ps, and the input crosses its threshold at 60 ps
+test disable-last-crossing {the disable delay ends at the last crossing of the current's 20% level} -body {
+    set folder [scratch disable-crossings]
+    set trigger "trig v(te_b) val=[aged_sense::measure::crossing rise [dict get [aged_sense::kit::header_facts] input_threshold_pct_rise]] rise=1"
+    write_text [file join $folder deck.sp] [join [list "* holding current with two falls" \
+        "Vte te_b 0 PWL(0 0 10p 0 110p 1.8)" "Isource 0 held PWL(0 100u 100p 100u 150p 15u 200p 30u 300p 0)" "Vhold held 0 0" \
+        ".control" "set num_threads=1" "tran 0.05p 400p 0 0.05p" {*}[aged_sense::measure::disable_measures p1 $trigger vhold] \
+        ".endc" ".end"] \n]\n
+    exec ngspice -b [file join $folder deck.sp] > [file join $folder run.log] 2>@1
+    set values [aged_sense::measure::read_log [file join $folder run.log]]
+    lmap name {d_p1 t_p1} {format %.2f [expr {[dict get $values $name] * 1e12}]}
+} -result {173.33 121.57}
 
 test disable-sense-table {disable rises for 0 to Z and falls for 1 to Z, enable by the data value} -body {
     lmap spec [aged_sense::char::table_specs [dict get [aged_sense::arc_record $ebufn] arcs]] {

@@ -56,7 +56,7 @@ test end-after-settling {a table transient ending 2 ps after its output settles 
         [lindex $early 0] [string match "*before the output settled*" [lindex $early 1]]
 } -result {ok ok 1 error 1}
 
-# The holding current of a disable run falls to 10% at the input's 50% crossing plus the delay;
+# The holding current of a disable run falls to 20% at the input's 50% crossing plus the delay;
 # a window ending 2 ps after that time must yield the delay, one ending 2 ps before must void it
 test disable-window {a disable window 2 ps past the current's fall yields the delay, 2 ps short is void} -body {
     set point [first_point $ebufn three_state_disable 0]

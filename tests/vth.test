@@ -26,7 +26,7 @@ test flow-10y {every PMOS and NMOS of the 10-year netlists moves by its requeste
     }
     list [llength $rows] [aged_sense::vth::problems $rows] \
         [lmap kind {pmos nmos} {expr {[dict get [aged_sense::vth::largest $rows $kind] expected] > 0.01}}]
-} -result {60 {} {1 1}}
+} -result {62 {} {1 1}}
 
 test bounds-just-past {1.1 mV or 2.1% off fails, 0.9 mV or 1.9% passes, for either kind and either side} -body {
     lmap kind {pmos nmos} {

@@ -2,7 +2,7 @@
 module chain (in, out);
     input in;
     output out;
-    wire n1, n2, n3, n4, n5, n6, n7, n8;
+    wire n1, n2, n3, n4, n5, n6, n7, n8, n9;
     sky130_fd_sc_hd__buf_2 u1 (.A(in), .X(n1));
     sky130_fd_sc_hd__nand2_1 u2 (.A(n1), .B(1'b1), .Y(n2));
     sky130_fd_sc_hd__nor2_1 u3 (.A(n2), .B(1'b0), .Y(n3));
@@ -11,5 +11,6 @@ module chain (in, out);
     sky130_fd_sc_hd__mux2i_1 u6 (.A0(n5), .A1(1'b0), .S(1'b0), .Y(n6));
     sky130_fd_sc_hd__o211ai_4 u7 (.A1(n6), .A2(1'b0), .B1(1'b1), .C1(1'b1), .Y(n7));
     sky130_fd_sc_hd__ebufn_2 u8 (.A(n7), .TE_B(1'b0), .Z(n8));
-    sky130_fd_sc_hd__inv_8 u9 (.A(n8), .Y(out));
+    sky130_fd_sc_hd__inv_8 u9 (.A(n8), .Y(n9));
+    sky130_fd_sc_hd__inv_1 u10 (.A(n9), .Y(out));
 endmodule

@@ -1,15 +1,16 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of nine sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1` and `buf_2` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data). Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data). Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `make` | runs `flows/fresh.tcl` and `flows/aged.tcl`, and writes the libraries `build/lib/CORNER/aged_sense_CORNER.lib` of the corners `tt`, `tt_bti_1y` and `tt_bti_10y` |
-| `make test` | builds the `tt` and `tt_bti_10y` libraries, runs `signoff run signoff/aged-sense.toml`, the path bench (`checks/paths.tcl`) and the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
+| `make test` | builds the `tt` and `tt_bti_10y` libraries, runs `signoff run signoff/aged-sense.toml`, the path bench (`checks/paths.tcl`), the mapping bench on both test designs (`checks/mapping.tcl`) and the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
 | `make signoff-1y` | signs off the 1-year library, which is released only after its own SIGNOFF PASS, times the chain at all three corners, and maps both test designs with the fresh, 10-year and 1-year libraries |
 | `make paths` | times the chain at `tt` and `tt_bti_10y` |
+| `make mapping` | maps both test designs once and times their worst true paths at `tt` and `tt_bti_10y` |
 | `make study` | characterises the cells at 10 years with NBTI alone under `build/study` and compares the delay change with that of both shifts (`flows/study.tcl`) |
 | `make mirror` | compares every cell netlist with the kit's, as the planted length fault needs |
 | `make readback` | compares the written ECSM waveforms with the held-out runs, as the planted writer faults need |
@@ -32,7 +33,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | OpenSTA (`sta`) and Yosys | the project's own reading, mapping and timing checks |
 | Python 3.11 with numpy and matplotlib | the kit error histograms only |
 
-`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN on parts that are not built yet, the mapping miss and the arcs and cells left out, each listed with its measured error. CI characterises every cell at `tt` and `tt_bti_10y`.
+`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN on parts that are not built yet and on the arcs and cells left out, each listed with its measured error. CI characterises every cell at `tt` and `tt_bti_10y`.
 
 ## Use from tclsh
 
