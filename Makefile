@@ -6,9 +6,10 @@ SOURCES := $(wildcard tcl/*.tcl decks/*.sp cells/*.spice flows/*.tcl checks/*.tc
 
 AGED_10Y := build/lib/tt_bti_10y/aged_sense_tt_bti_10y.lib
 AGED_1Y := build/lib/tt_bti_1y/aged_sense_tt_bti_1y.lib
-SAMPLE := lib/aged_sense_tt_ebufn_2.lib
+SAMPLE := lib/aged_sense_tt_xnor2_1.lib
+SAMPLE_BUILT := build/lib/sample/aged_sense_tt_xnor2_1.lib
 
-.PHONY: all test suite signoff signoff-1y paths mapping study mirror readback vth stress-check sample clean
+.PHONY: all test suite signoff signoff-1y paths mapping study mirror readback readback-sample vth stress-check sample clean
 
 all: $(LIBRARY) $(AGED_10Y) $(AGED_1Y)
 
@@ -61,6 +62,9 @@ mirror:
 
 readback:
 	tclsh checks/ecsm_readback.tcl tt $(LIBRARY)
+
+readback-sample:
+	tclsh checks/ecsm_readback.tcl tt $(SAMPLE_BUILT) sky130_fd_sc_hd__xnor2_1
 
 vth:
 	tclsh checks/vth.tcl tt_bti_10y

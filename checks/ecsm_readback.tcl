@@ -103,9 +103,10 @@ proc ::aged_sense::readback::interpolate {found slew load} {
     return [dict create crossings $crossings]
 }
 
-# Problems of a written library against the held-out runs of its corner
+# Problems of a written library against the held-out runs of its corner; with cells given, only
+# those are compared, and each must be in the library
 
-proc ::aged_sense::readback::problems {corner library} {
+proc ::aged_sense::readback::problems {corner library {cells ""}} {
     if {![file readable $library]} {
         return [list "library not found: $library"]
     }
@@ -116,9 +117,17 @@ proc ::aged_sense::readback::problems {corner library} {
     set excluded [::aged_sense::read_dict [::aged_sense::build_path checks $corner excluded.tcl] "exclusion list of corner $corner"]
     set problems {}
     set compared 0
+    if {$cells ne ""} {
+        foreach cell $cells {
+            if {![dict exists $report $cell]} {
+                lappend problems "the held-out report of corner $corner has no cell $cell"
+            }
+        }
+        set report [dict filter $report script {cell result} {expr {$cell in $cells}}]
+    }
     dict for {cell result} $report {
         if {[catch {::aged_sense::kit::cell_group $text $cell $library} body]} {
-            if {![dict exists $excluded $cell]} {
+            if {$cells ne "" || ![dict exists $excluded $cell]} {
                 lappend problems $body
             }
             continue
@@ -169,12 +178,12 @@ proc ::aged_sense::readback::problems {corner library} {
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
     cd [file dirname [file dirname [file normalize [info script]]]]
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh checks/ecsm_readback.tcl CORNER LIBRARY"
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh checks/ecsm_readback.tcl CORNER LIBRARY ?CELL ...?"
         exit 2
     }
+    set problems [aged_sense::readback::problems [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]]
     lassign $argv corner library
-    set problems [aged_sense::readback::problems $corner $library]
     foreach problem $problems {
         puts "ECSM read-back miss: $problem"
     }

@@ -8,6 +8,9 @@ if {![namespace exists ::aged_sense]} {
 }
 
 namespace eval ::aged_sense::mapping {}
+if {![namespace exists ::aged_sense::verilog]} {
+    source [file join [file dirname [file normalize [info script]]] verilog.tcl]
+}
 if {![namespace exists ::aged_sense::paths]} {
     source [file join [file dirname [file normalize [info script]]] paths.tcl]
 }
@@ -58,23 +61,6 @@ proc ::aged_sense::mapping::dont_use {cells corners} {
         }
     }
     return [lsort -unique $result]
-}
-
-# Instances of a mapped netlist, each {instance cell {PIN NET ...}}
-
-proc ::aged_sense::mapping::instances {netlist} {
-    set found {}
-    foreach {whole cell instance connections} [regexp -all -inline {\n\s*([A-Za-z_][A-Za-z0-9_$]*)\s+([^\s(]+)\s*\(((?:\s*\.[A-Za-z_][A-Za-z0-9_]*\([^)]*\)\s*,?)+)\s*\);} $netlist] {
-        if {$cell eq "module"} {
-            continue
-        }
-        set pins {}
-        foreach {match pin net} [regexp -all -inline {\.([A-Za-z_][A-Za-z0-9_]*)\(([^)]*)\)} $connections] {
-            lappend pins $pin [string trim $net]
-        }
-        lappend found [list $instance $cell $pins]
-    }
-    return $found
 }
 
 # Inputs of an instance that no timing group of its cell names as related pin; cells: the
@@ -139,7 +125,7 @@ proc ::aged_sense::mapping::map {design library dontUse folder} {
     if {[catch {exec env TERM=xterm TMPDIR=/tmp yosys -q -p [join $script "; "] -l [file join $folder yosys.log] 2>@1} output]} {
         error "yosys failed on $design with $library: $output"
     }
-    set instances [instances [::aged_sense::read_text $mapped "mapped netlist"]]
+    set instances [::aged_sense::verilog::instances [::aged_sense::read_text $mapped "mapped netlist"]]
     if {[llength $instances] == 0} {
         error "the mapped netlist of $design holds no cell"
     }
@@ -188,7 +174,7 @@ proc ::aged_sense::mapping::run {design corners cells folder} {
     }
     set dontUse [dont_use $cells $corners]
     set mapped [map $design [library_path [lindex $corners 0]] $dontUse $folder]
-    set instances [instances [::aged_sense::read_text $mapped "mapped netlist"]]
+    set instances [::aged_sense::verilog::instances [::aged_sense::read_text $mapped "mapped netlist"]]
     set top [file rootname [file tail $design]]
     set result [dict create dont_use $dontUse instances [llength $instances] \
         kinds [lsort -unique [lmap entry $instances {lindex $entry 1}]]]

@@ -20,6 +20,9 @@ namespace eval ::aged_sense::paths {
     variable pending [file join [file dirname [file dirname [file normalize [info script]]]] signoff pending]
 }
 
+if {![namespace exists ::aged_sense::verilog]} {
+    source [file join [file dirname [file normalize [info script]]] verilog.tcl]
+}
 # mapping.tcl sources this file in turn, which finds the namespace above and goes on
 if {![namespace exists ::aged_sense::mapping]} {
     source [file join [file dirname [file normalize [info script]]] mapping.tcl]
@@ -28,65 +31,6 @@ if {![namespace exists ::aged_sense::mapping]} {
 proc ::aged_sense::paths::limit {name} {
     variable limits
     return [dict get $limits $name]
-}
-
-# Ports of one direction, vectors written out bit by bit
-
-proc ::aged_sense::paths::ports {text direction} {
-    set names {}
-    foreach {whole msb lsb list} [regexp -all -inline "\\m$direction\\s+(?:\\\[(\\d+):(\\d+)\\\]\\s*)?(\[^;\]+);" $text] {
-        foreach name [split $list ,] {
-            set name [string trim $name]
-            if {$name eq ""} {
-                continue
-            }
-            if {$msb eq ""} {
-                lappend names $name
-                continue
-            }
-            set step [expr {$msb >= $lsb ? -1 : 1}]
-            for {set bit $msb} {1} {incr bit $step} {
-                lappend names "$name\[$bit\]"
-                if {$bit == $lsb} {
-                    break
-                }
-            }
-        }
-    }
-    return $names
-}
-
-proc ::aged_sense::paths::constant {net} {
-    return [expr {$net in {1'b0 1'b1}}]
-}
-
-# A structural netlist: top, inputs, outputs and instances, with assigned nets joined
-
-proc ::aged_sense::paths::read_design {file} {
-    set text [::aged_sense::read_text $file "netlist"]
-    if {![regexp {\mmodule\s+([A-Za-z_][A-Za-z0-9_]*)} $text -> top]} {
-        error "$file holds no module"
-    }
-    set inputs [ports $text input]
-    set outputs [ports $text output]
-    set instances [::aged_sense::mapping::instances $text]
-    if {[llength $inputs] == 0 || [llength $outputs] == 0 || [llength $instances] == 0} {
-        error "$file: module $top needs inputs, outputs and instances"
-    }
-
-    # An assign joins its two nets; the port keeps its name
-    set joins [dict create]
-    foreach {whole left right} [regexp -all -inline {\massign\s+([^=;]+?)\s*=\s*([^;]+?)\s*;} $text] {
-        if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*(\[\d+\])?$} $right] || [constant $left]} {
-            error "$file: cannot time through 'assign $left = $right'"
-        }
-        dict set joins $right $left
-    }
-    set instances [lmap entry $instances {
-        lassign $entry instance cell pins
-        list $instance $cell [dict map {pin net} $pins {expr {[dict exists $joins $net] ? [dict get $joins $net] : $net}}]
-    }]
-    return [dict create top $top inputs $inputs outputs $outputs instances $instances]
 }
 
 # Direction of a pin from the cell record
@@ -128,7 +72,7 @@ proc ::aged_sense::paths::bypass {design missing} {
             set net [joined $joins $net]
             if {[direction $cell $pin] eq "output"} {
                 set output $net
-            } elseif {![constant $net]} {
+            } elseif {![::aged_sense::verilog::constant $net]} {
                 lappend inputs $net
             }
         }
@@ -150,30 +94,6 @@ proc ::aged_sense::paths::bypass {design missing} {
         list $instance $cell [dict map {pin net} $pins {joined $joins $net}]
     }]
     return [dict replace $design instances $kept]
-}
-
-proc ::aged_sense::paths::write_design {design file comment} {
-    set nets {}
-    foreach entry [dict get $design instances] {
-        foreach net [dict values [lindex $entry 2]] {
-            if {![constant $net] && $net ni [dict get $design inputs] && $net ni [dict get $design outputs]} {
-                lappend nets $net
-            }
-        }
-    }
-    set lines [list "// $comment" "module [dict get $design top] ([join [concat [dict get $design inputs] [dict get $design outputs]] ", "]);"]
-    lappend lines "    input [join [dict get $design inputs] ", "];" "    output [join [dict get $design outputs] ", "];"
-    if {[llength $nets] > 0} {
-        lappend lines "    wire [join [lsort -unique $nets] ", "];"
-    }
-    foreach entry [dict get $design instances] {
-        lassign $entry instance cell pins
-        set connections [lmap {pin net} $pins {format ".%s(%s)" $pin $net}]
-        lappend lines "    $cell $instance ([join $connections ", "]);"
-    }
-    lappend lines endmodule
-    ::aged_sense::write_file $file [join $lines \n]\n
-    return $file
 }
 
 proc ::aged_sense::paths::corner_library {corner} {
@@ -533,7 +453,7 @@ proc ::aged_sense::paths::mapped {netlist corner folder {stimulus ""}} {
         set stimulus $::aged_sense::paths::stimulus
     }
     set library [corner_library $corner]
-    set design [read_design $netlist]
+    set design [::aged_sense::verilog::read_design $netlist]
     set problems [unarced_inputs $design $library]
     if {[llength $problems] > 0} {
         error "[dict get $design top] cannot be timed at corner $corner:\n  [join $problems "\n  "]"
@@ -585,7 +505,7 @@ proc ::aged_sense::paths::chain {corner {file ""} {stimulus ""}} {
         set stimulus $::aged_sense::paths::stimulus
     }
     set library [corner_library $corner]
-    set design [read_design $file]
+    set design [::aged_sense::verilog::read_design $file]
     set written [dict keys [::aged_sense::mapping::library_cells $library]]
     set missing [dict create]
     foreach entry [dict get $design instances] {
@@ -606,7 +526,7 @@ proc ::aged_sense::paths::chain {corner {file ""} {stimulus ""}} {
     }
     set folder [::aged_sense::build_path checks $corner paths [dict get $design top]]
     file mkdir $folder
-    set netlist [write_design $design [file join $folder [dict get $design top].v] \
+    set netlist [::aged_sense::verilog::write_design $design [file join $folder [dict get $design top].v] \
         "[file tail $file] at corner $corner, written by checks/paths.tcl"]
     set edges [time_path $design $netlist $library $corner $stimulus [lindex [dict get $design inputs] 0] \
         [lindex [dict get $design outputs] 0] {} {} $folder]

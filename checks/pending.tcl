@@ -8,11 +8,11 @@ if {![namespace exists ::aged_sense]} {
 namespace eval ::aged_sense::pending {
     variable configuration aged-sense
     variable guarded {reference arcs}
-    variable benches {heldout playback paths mapping grid}
+    variable benches {heldout playback paths onestage mapping grid}
     variable excludable {heldout playback grid}
     variable titles {
-        heldout "held-out bench" playback "playback bench" paths "path bench" mapping "mapping bench"
-        grid "cell judge of the grid"
+        heldout "held-out bench" playback "playback bench" paths "path bench"
+        onestage "one-stage cases of the path bench" mapping "mapping bench" grid "cell judge of the grid"
     }
 }
 

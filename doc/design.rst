@@ -20,11 +20,13 @@ step          command             reads                                        w
                                                                                ``build/runs/CORNER/CELL/RUN/``
 4             held-out bench      measurements, corner netlist                 ``build/checks/CORNER/heldout.tcl``,
                                                                                ``build/checks/CORNER/excluded.tcl``
-5             ``write_liberty``   measurements, exclusion list, kit header,    ``build/lib/CORNER/aged_sense_CORNER.lib``
+5             one-stage cases     measurements, exclusion list, corner         ``build/checks/CORNER/onestage.tcl``,
+                                  netlist                                      ``build/checks/CORNER/excluded.tcl``
+6             ``write_liberty``   measurements, exclusion list, kit header,    ``build/lib/CORNER/aged_sense_CORNER.lib``
                                   kit LEF
 ============  ==================  ===========================================  =============================================
 
-``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, with the playback bench after the held-out bench, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_bti_STAMP``, starting from the fresh axes of each arc. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone.
+``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, with the playback bench after the held-out bench and the one-stage cases of the path bench after both, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_bti_STAMP``, starting from the fresh axes of each arc. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone.
 
 Package
 -------
@@ -167,7 +169,14 @@ OpenSTA is given the slew with ``set_input_transition`` and the load with ``set_
 
 The mapping bench times the worst true path of each mapped design with the same procedure. OpenSTA's longest paths are taken in order of arrival, and a path is true when some levels of the other inputs let the start input switch every net of the path on the edge OpenSTA gives it, evaluated with the functions that ``discover_arcs`` found. Levels that hold every side input of the path still are preferred, counting up; a reconverging path may need a side input that switches with it, and that net is named. OpenSTA then times the path under those levels with ``set_case_analysis``, and ngspice holds the other inputs at them. OpenSTA's worst path can be false, because it times every arc whatever the side inputs do, so the number of false paths skipped is reported.
 
-OpenSTA adds a driver pin's own ``capacitance`` to its net, and ebufn_2's Z carries 3.17 fF with its driver off, while our tables take the index as the external capacitor, as signoff's arcs check runs them. So OpenSTA looks ebufn_2's tables up 3.17 fF heavier than the circuit is. The chain shows the cost on its ebufn_2 stage, and ``tests/pin_capacitance.test`` times a one-stage ebufn_2 path at the lightest index load, which misses 10% and is a listed miss with its error. With the capacitor raised by the Z capacitance, ngspice agrees with OpenSTA's delay on that path within 1%, which shows that the double count is the whole error. That case is not one of the bench's gated paths, so it has a test file of its own, and the pending check lets its row through.
+``checks/verilog.tcl`` reads the structural Verilog that both benches time (ports, instances and assigns of one module) and writes the netlists they hand to OpenSTA.
+
+One-stage cases
+~~~~~~~~~~~~~~~
+
+A three-state output has a load that the two tools count differently. OpenSTA adds the Liberty capacitance of every pin on a net to its load, the driver's own pin included, and per edge, from ``rise_capacitance`` and ``fall_capacitance``. ebufn_2's Z must carry a capacitance, measured with its driver off, of 3.17 fF rising and 2.95 fF falling. signoff's arcs check simulates a table's index as the external capacitor alone, and so do our decks, the held-out bench and the playback bench. The kit takes the other view. Its ebufn_2 timing tables start at 3.2537 fF, which is the 0.5 fF of its power tables plus its own Z capacitance of 2.754 fF. So OpenSTA looks our ebufn_2 tables up 3.17 fF heavier than the circuit is, and at the lightest index load of 3.2537 fF and 80 ps slew a one-stage path timed 24.0% slow on the rising edge (Results, section One-stage cases, gives the run). Tables on the kit's convention would match OpenSTA, but signoff's arcs check would then find every enabled Z table about 26 ps fast at the lightest index. An arcs item is an accuracy check that may not stand on the pending list, and signoff's one route for a cell it cannot judge, a ``[[cell]]`` bench, drops the cell's whole arcs check, pin capacitances included. The tables therefore keep signoff's convention, and the path bench decides which cells are written.
+
+``checks/onestage.tcl`` runs after the playback bench and before the final write, at every corner that the flow writes. It writes the measured cells that the exclusion list keeps into a library of their own (``build/checks/CORNER/onestage/measured.lib``), and times each cell's stage of the chain alone, between an input and an output port with the chain's constants on its side inputs. The stage sees the chain's input slew of 80 ps and the cell's lightest index load, on both edges, in OpenSTA from that library and in ngspice from the corner's netlist, with the same procedure as the chain. Its runs lie in ``build/runs/CORNER/CELL/onestage/``. A cell whose worse edge misses 10% is left out whole. Every arc of it goes to the exclusion list with the source ``onestage`` and the error, and it needs its row ``aged-sense:liberty:CELL/CORNER/present``. A case that cannot be timed, because a report or a measure is missing, stops the flow, and the exclusion list stays as the benches before left it, so the cell is neither kept nor dropped. Today only ebufn_2 is left out this way, at every corner. It keeps its arcs, tables, disable transitions, Z capacitance, held-out and playback results, so it can come back when one convention serves both tools. ``ebufn-one-stage-counted`` in ``tests/onestage.test`` adds the Z capacitance to the capacitor in ngspice and agrees with OpenSTA within 1%, which shows that the double count is the whole error.
 
 After the library is written, ``checks/ecsm_readback.tcl`` reads the ``ecsm_waveform`` groups back from the file, interpolates them at the held-out points and repeats the comparison with the stored direct runs, so a writer that swaps edges or indices fails CI.
 
@@ -229,15 +238,17 @@ bench                             what it does
 Sign-off
 --------
 
-``signoff/aged-sense.toml`` includes the locked ``signoff/aged-sense.limits.toml`` and names the aged corner (``unlike_kit`` gives the reason it is not compared with the kit), the cells, their netlists ``build/netlist/{corner}/{cell}.spice`` and the planted faults. ``make test`` runs ``signoff run`` on it after the suite.
+``signoff/aged-sense.toml`` includes the locked ``signoff/aged-sense.limits.toml`` and names the aged corner (``unlike_kit`` gives the reason it is not compared with the kit), the cells, their netlists ``build/netlist/{corner}/{cell}.spice`` and the planted faults. ``make test`` runs ``signoff run`` on it before the benches and the suite.
 
 ==============================  ========================================  ==============================================
 fault                           planted in                                caught by
 ==============================  ========================================  ==============================================
 one pull-down length doubled    ``cells/sky130_fd_sc_hd__a21oi_1.spice``  ``make mirror`` (``define_cell -mirror``)
 wrong sense on one xnor2 arc    sense labelling in ``tcl/switch.tcl``     signoff liberty, after ``flows/rewrite.tcl``
-waveforms of the other edge     the writer, ``tcl/liberty.tcl``           ``make readback``, after ``flows/write.tcl``
-``index_1`` and ``index_2``     the writer, ``tcl/liberty.tcl``           ``make readback``, after ``flows/write.tcl``
+waveforms of the other edge     the writer, ``tcl/liberty.tcl``           ``make readback-sample``, after
+                                                                          ``flows/sample.tcl``
+``index_1`` and ``index_2``     the writer, ``tcl/liberty.tcl``           ``make readback-sample``, after
+                                                                          ``flows/sample.tcl``
 swapped in ``ecsm_waveform``
 SP taken as the probability     ``tcl/stress.tcl``                        ``make stress-check`` (hand-calculated SP)
 of high
@@ -249,9 +260,9 @@ to every NMOS
 
 ``checks/mapping.tcl DESIGN CORNER ...`` maps a design once with ``abc -liberty`` on the first corner's library, passing ``-dont_use`` for every cell that some corner does not write whole, that is a cell missing from its library or one with an arc on its exclusion list. Every instance of the mapped netlist must be one of our usable cells. Before OpenSTA times the netlist at a corner, every instance must find every arc of its arc record in that corner's library, so a cell with a left-out arc fails the report instead of timing a shorter path. The worst true path is then timed at every corner as section Path bench describes, and a path that misses 10% at any corner fails the bench. ``make test`` maps ``tests/cases/mapping.v`` and ``tests/cases/compare_add.v`` (a 2-bit adder and compare) at ``tt`` and ``tt_bti_10y`` as gates before the suite, whose ``tests/mapping.test`` reads their reports, and ``make signoff-1y`` maps them again with the 1-year library as a third corner. With inv_1 beside inv_8, both designs map where either inverter is left out.
 
-The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by ``tests/pending.test``, refuses a row under signoff's own name whose check covers ``reference`` or ``arcs`` (``*`` included), whatever its reason, a ``miss:`` row that lists a case of the held-out, playback, path or mapping benches or of their test files, and an ``unbuilt:checks:NAME`` row whose bench ``checks/NAME.tcl`` exists. A ``miss:heldout:`` or ``miss:playback:`` row passes only when an exclusion list of a corner it names leaves that arc out, and rows that leave a cell out (``.../present``) pass. The bare ``miss:*`` row names the category and covers no case, since the suite runner reads only rows ``miss:FILE.test:TEST``. A line that cannot be read as a key and a reason is refused too.
+The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by ``tests/pending.test``, refuses a row under signoff's own name whose check covers ``reference`` or ``arcs`` (``*`` included), whatever its reason, a ``miss:`` row that lists a case of the held-out, playback, path or mapping benches, of the one-stage cases or of their test files, and an ``unbuilt:checks:NAME`` row whose bench ``checks/NAME.tcl`` exists. A ``miss:heldout:`` or ``miss:playback:`` row passes only when an exclusion list of a corner it names leaves that arc out, and rows that leave a cell out (``.../present``) pass. The bare ``miss:*`` row names the category and covers no case, since the suite runner reads only rows ``miss:FILE.test:TEST``. A line that cannot be read as a key and a reason is refused too.
 
-signoff also checks that the committed sample ``lib/aged_sense_tt_ebufn_2.lib`` equals the one that the flow writes (``[[rebuilt]]``).
+signoff also checks that the committed sample ``lib/aged_sense_tt_xnor2_1.lib`` equals the one that the flow writes (``[[rebuilt]]``). xnor2_1 has a ``when`` group for each state of its non-unate arcs, each with its own waveforms.
 
 Parts not built yet
 -------------------

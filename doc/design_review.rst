@@ -149,8 +149,8 @@ The third round reviewed power, the die-temperature loop and the SG13G2 twins. I
    * - 20
      - OpenSTA adds ebufn_2's own Z capacitance to the net and times a one-stage path at the lightest load 15.3% slow on one edge, while the tables were run with the capacitor equal to the index.
      - medium
-     - None to the tables. The path bench measures and reports the double count, and the one-stage path is a written case listed as a miss with its error.
-     - ``ebufn-one-stage`` in ``tests/pin_capacitance.test``, a listed miss at 24.0% on the rising edge (Results, section Path bench), and ``ebufn-one-stage-counted``, which adds the Z capacitance to the capacitor and agrees with OpenSTA within 1%.
+     - None to the tables. The fourth round (finding 21) made the one-stage path a case that decides which cells are written.
+     - The one-stage cases of the path bench, which leave ebufn_2 out at every corner with its error (Results, section One-stage cases), and ``ebufn-one-stage-counted`` in ``tests/onestage.test``, which adds the Z capacitance to the capacitor and agrees with OpenSTA within 1%.
 
 Fourth round
 ------------
@@ -170,17 +170,17 @@ The fourth round reviewed the three-state load, the disable level and the grid c
      - A ``[[cell]]`` bench for ebufn_2 makes signoff's whole arcs check N/A for the cell, pin capacitances included, and its stand-in rows can stand on the pending list.
      - high
      - No bench route. The index stays the external capacitor, and a one-stage path of every cell at its lightest index load runs before the final write. A cell that misses 10% there is left out and listed with its error.
-     - Not built yet. It comes with the one-stage cases of the path bench, and until then the one-stage ebufn_2 case keeps its row.
+     - ``checks/onestage.tcl`` runs before the final write at every corner, and ``flow-cases`` in ``tests/onestage.test`` finds ebufn_2 left out at ``tt`` and ``tt_bti_10y`` with its row and every other cell within 10%. ``bound-just-past``, ``worse-edge``, ``failed-case`` and ``unarced-case`` cover the verdict, and ``onestage-miss`` in ``tests/pending.test`` refuses a ``miss:`` row of a one-stage case. signoff's arcs check judges every written cell's tables and pin capacitances in full.
    * - 22
      - Under the kit's convention the playback bench would look a three-state driver up 3.17 fF light and leave ebufn_2 out for a bench error.
      - high
      - Gone with finding 21. Playback keeps the external capacitor plus the receiver's capacitance.
-     - The playback bench as it stands, which looks every driver up at the capacitor plus the receiver's capacitance (Design, section Playback bench). It comes with finding 21 in the review's order.
+     - The playback bench, which looks every driver up at the capacitor plus the receiver's capacitance (Design, section Playback bench), and keeps ebufn_2 as a driver at every corner (Results, section Playback).
    * - 23
      - OpenSTA adds the rise and fall capacitance per edge, so one subtracted value is wrong on one edge.
      - high
      - Gone with finding 21 for the tables. The SG13G2 kit comparison of three-state tables carries the kit's offset and is reported apart.
-     - Not built yet. The tables keep signoff's convention, and the SG13G2 twins keep their row ``unbuilt:release:sg13g2``.
+     - The tables keep signoff's convention, so no subtracted value enters them, and Design, section One-stage cases, gives OpenSTA's per-edge count. The SG13G2 kit comparison is not built yet, and the twins keep their row ``unbuilt:release:sg13g2``.
    * - 24
      - inv_8 is the set's only inverter, so inv_8 left out at one corner stops every mapping, and the two mapping rows passed the pending check.
      - medium

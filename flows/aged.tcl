@@ -11,6 +11,7 @@ cd $root
 source [file join $root flows cells.tcl]
 source [file join $root checks heldout.tcl]
 source [file join $root checks playback.tcl]
+source [file join $root checks onestage.tcl]
 
 lassign $argv stamp jobs
 if {$stamp ni {1y 10y netlists}} {
@@ -63,6 +64,7 @@ set started [clock milliseconds]
 char_cell $cells -corner $corner -jobs $jobs
 aged_sense::heldout::run $cells $corner $jobs
 aged_sense::playback::run $cells $corner $jobs
+aged_sense::onestage::print $corner [aged_sense::onestage::run $cells $corner $jobs]
 write_liberty -corner $corner -out build/lib/$corner/aged_sense_$corner.lib
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 aged_sense::write_dict [aged_sense::build_path checks $corner flow.tcl] "wall time of flows/aged.tcl $stamp, written by the flow" \

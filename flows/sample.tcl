@@ -7,4 +7,4 @@ lappend auto_path [file join $root tcl]
 package require aged_sense
 cd $root
 
-write_liberty -corner tt -out [lindex $argv 0] -cells sky130_fd_sc_hd__ebufn_2
+write_liberty -corner tt -out [lindex $argv 0] -cells sky130_fd_sc_hd__xnor2_1

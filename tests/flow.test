@@ -226,8 +226,10 @@ test ebufn-output-capacitance {Z carries a capacitance measured with the driver 
 # Groups with a when: six of the non-unate xnor2 and mux2i S states, and thirteen states of the
 # merged unate arcs (a21oi B1 3, mux2i A0 2 and A1 2, o211ai B1 3 and C1 3); the three-state
 # groups are those of the ebufn_2 arcs that the corner writes
-test written-groups {the library holds the senses, whens and three-state groups of the design} -body {
-    set text [read_text $library]
+# ebufn_2 is left out of the final library by its one-stage case, so the groups are read from the
+# library of the measured cells that the same writer wrote before the final one
+test written-groups {the writer gives the senses, whens and three-state groups of the design} -body {
+    set text [read_text build/checks/tt/onestage/measured.lib]
     set groups {}
     foreach {whole type sense when} [regexp -all -inline {timing_type : (\S+) ;\s+timing_sense : (\S+) ;\s+(?:when : "([^"]*)" ;)?} $text] {
         lappend groups [list $type $sense $when]
@@ -236,14 +238,7 @@ test written-groups {the library holds the senses, whens and three-state groups 
     foreach group $groups {
         incr whens [expr {[lindex $group 2] ne ""}]
     }
-    set excluded [aged_sense::read_dict build/checks/tt/excluded.tcl excluded]
-    set expected {}
-    foreach {type sense} {three_state_enable negative_unate three_state_disable positive_unate} {
-        if {![dict exists $excluded sky130_fd_sc_hd__ebufn_2]
-            || [list TE_B Z $type] ni [lmap entry [dict get $excluded sky130_fd_sc_hd__ebufn_2] {lrange $entry 0 2}]} {
-            lappend expected [list $type $sense {}]
-        }
-    }
+    set expected {{three_state_enable negative_unate {}} {three_state_disable positive_unate {}}}
     list $whens [expr {[lsearch -inline -all $groups {three_state_*}] eq $expected}] [regexp {three_state : "TE_B" ;} $text]
 } -result {19 1 1}
 

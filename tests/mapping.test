@@ -68,18 +68,18 @@ test dont-use {a cell missing from a corner's library or with a left-out arc the
 test dont-use-honoured {Yosys maps without the cells it is told not to use} -body {
     set avoided {sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__nor2_1}
     set mapped [aged_sense::mapping::map $cases/compare_add.v [aged_sense::mapping::library_path tt] $avoided [scratch mapping-avoid]]
-    set kinds [lsort -unique [lmap entry [aged_sense::mapping::instances [read_text $mapped]] {lindex $entry 1}]]
+    set kinds [lsort -unique [lmap entry [aged_sense::verilog::instances [read_text $mapped]] {lindex $entry 1}]]
     list [expr {[llength $kinds] > 0}] [lmap cell $avoided {expr {$cell in $kinds}}]
 } -result {1 {0 0}}
 
 test left-out-arc {a mapped netlist holding a cell whose library lacks one of its arcs fails the path report} -body {
     set folder [scratch mapping-cut]
     set netlist "module one (a, b, c, y);\n  input a, b, c;\n  output y;\n  sky130_fd_sc_hd__a21oi_1 u1 (\n    .A1(a),\n    .A2(b),\n    .B1(c),\n    .Y(y)\n  );\nendmodule\n"
-    aged_sense::mapping::missing_arcs [aged_sense::mapping::instances $netlist] [cut_library $folder]
+    aged_sense::mapping::missing_arcs [aged_sense::verilog::instances $netlist] [cut_library $folder]
 } -match glob -result {{instance u1 (sky130_fd_sc_hd__a21oi_1): */cut.lib has no combinational arc from B1} {instance u1 (sky130_fd_sc_hd__a21oi_1): input B1 has no arc in */cut.lib}}
 
 test instances-read {the instances of a mapped netlist are read with their pins and nets} -body {
-    aged_sense::mapping::instances "module m (a, y);\n  sky130_fd_sc_hd__buf_2 _3_ (\n    .A(a\[0\]),\n    .X(_1_)\n  );\n  sky130_fd_sc_hd__nor2_1 _4_ (\n    .A(_1_),\n    .B(b),\n    .Y(y)\n  );\nendmodule\n"
+    aged_sense::verilog::instances "module m (a, y);\n  sky130_fd_sc_hd__buf_2 _3_ (\n    .A(a\[0\]),\n    .X(_1_)\n  );\n  sky130_fd_sc_hd__nor2_1 _4_ (\n    .A(_1_),\n    .B(b),\n    .Y(y)\n  );\nendmodule\n"
 } -result {{_3_ sky130_fd_sc_hd__buf_2 {A {a[0]} X _1_}} {_4_ sky130_fd_sc_hd__nor2_1 {A _1_ B b Y y}}}
 
 test missing-library {a corner without its library fails} -body {

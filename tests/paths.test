@@ -22,7 +22,7 @@ test hand-sum {a path delay equals the hand sum of the cell delays that OpenSTA 
     set path [aged_sense::paths::read_path $report]
     list $count [llength [dict get $path stages]] [expr {abs($sum - [dict get $path arrival]) < 5e-5}] \
         [expr {abs([tcl::mathop::+ {*}[lmap stage [dict get $path stages] {dict get $stage delay}]] - $sum) < 5e-5}]
-} -result {10 10 1 1}
+} -result {9 9 1 1}
 
 test read-path-edges {the chain report at tt starts and ends on the input's edge after eight inversions} -body {
     lmap edge {rise fall} {
@@ -56,13 +56,13 @@ test by-arrival-both-orders {paths are taken latest first from unequal arrivals 
 } -result {{late middle early} {late middle early}}
 
 test bypass-last {a kind taken out at the end leaves its input net driving the output port} -body {
-    set design [aged_sense::paths::bypass [aged_sense::paths::read_design $cases/chain.v] sky130_fd_sc_hd__inv_1]
+    set design [aged_sense::paths::bypass [aged_sense::verilog::read_design $cases/chain.v] sky130_fd_sc_hd__inv_1]
     set last [lindex [dict get $design instances] end]
     list [llength [dict get $design instances]] [lindex $last 0] [dict get [lindex $last 2] Y]
 } -result {9 u9 out}
 
 test bypass-first {a kind taken out at the start feeds the input port to the next stage} -body {
-    set design [aged_sense::paths::bypass [aged_sense::paths::read_design $cases/chain.v] {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__nand2_1}]
+    set design [aged_sense::paths::bypass [aged_sense::verilog::read_design $cases/chain.v] {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__nand2_1}]
     set first [lindex [dict get $design instances] 0]
     list [lindex $first 0] [dict get [lindex $first 2] A]
 } -result {u3 in}
@@ -79,7 +79,8 @@ test missing-kind-row {a kind missing at a corner with no pending row fails; wit
     set savedPending $aged_sense::paths::pending
     set aged_sense::build $folder
     set result {}
-    foreach rows [list "miss:*   listed misses\n" "aged-sense:liberty:sky130_fd_sc_hd__inv_8/tt/present   left out\n"] {
+    set ebufn "aged-sense:liberty:sky130_fd_sc_hd__ebufn_2/*/present   left out\n"
+    foreach rows [list $ebufn "${ebufn}aged-sense:liberty:sky130_fd_sc_hd__inv_8/tt/present   left out\n"] {
         set aged_sense::paths::pending [write_text [file join $folder pending] $rows]
         lappend result [failure {aged_sense::paths::chain tt}] [aged_sense::paths::pending_row sky130_fd_sc_hd__inv_8 tt]
     }
@@ -90,7 +91,7 @@ test missing-kind-row {a kind missing at a corner with no pending row fails; wit
 
 test unarced-input {an instance input with no arc in the library fails, and so does a cell the library lacks} -body {
     set folder [scratch paths-cut]
-    set design [aged_sense::paths::read_design [write_text [file join $folder one.v] \
+    set design [aged_sense::verilog::read_design [write_text [file join $folder one.v] \
         "module one (a, b, c, y);\n  input a, b, c;\n  output y;\n  wire n;\n  sky130_fd_sc_hd__a21oi_1 u1 (.A1(a), .A2(b), .B1(c), .Y(n));\n  sky130_fd_sc_hd__inv_8 u2 (.A(n), .Y(y));\nendmodule\n"]]
     set library [write_text [file join $folder dropped.lib] [drop_cell [read_text [cut_library $folder]] sky130_fd_sc_hd__inv_8]]
     aged_sense::paths::unarced_inputs $design $library
@@ -101,25 +102,25 @@ test missing-library {a corner without its library fails} -body {
 } -match glob -result {library not found: *nokit*}
 
 test missing-netlist {a deck at a corner without its netlists fails} -body {
-    set design [aged_sense::paths::read_design $cases/chain.v]
+    set design [aged_sense::verilog::read_design $cases/chain.v]
     set path [aged_sense::paths::read_path [chain_report tt rise]]
     failure {aged_sense::paths::deck $design $path $aged_sense::paths::stimulus {} nokit path}
 } -match glob -result {netlist of corner nokit not found: *nokit*}
 
 test missing-design {a missing chain or mapped netlist fails} -body {
-    failure {aged_sense::paths::read_design $cases/nothing_here.v}
+    failure {aged_sense::verilog::read_design $cases/nothing_here.v}
 } -match glob -result {netlist not found: *nothing_here.v}
 
 test assign-constant {an output assigned a constant cannot be timed and is refused} -body {
     set folder [scratch paths-assign]
-    set design [aged_sense::paths::read_design [write_text [file join $folder joined.v] \
+    set design [aged_sense::verilog::read_design [write_text [file join $folder joined.v] \
         "module joined (a, y, z);\n  input a;\n  output y, z;\n  wire n;\n  sky130_fd_sc_hd__inv_8 u1 (.A(a), .Y(n));\n  assign y = n;\n  assign z = 1'b0;\nendmodule\n"]]
     dict get [lindex [dict get $design instances] 0] 2
 } -returnCodes error -match glob -result {*cannot time through 'assign z = 1'b0'}
 
 test assign-net {an assign of a net to an output port renames the net at the driving pin} -body {
     set folder [scratch paths-assign]
-    set design [aged_sense::paths::read_design [write_text [file join $folder joined.v] \
+    set design [aged_sense::verilog::read_design [write_text [file join $folder joined.v] \
         "module joined (a, y);\n  input a;\n  output \[1:0\] y;\n  wire n;\n  sky130_fd_sc_hd__inv_8 u1 (.A(a), .Y(n));\n  sky130_fd_sc_hd__inv_8 u2 (.A(a), .Y(y\[0\]));\n  assign y\[1\] = n;\nendmodule\n"]]
     list [dict get $design outputs] [lmap entry [dict get $design instances] {dict get [lindex $entry 2] Y}]
 } -result {{{y[1]} {y[0]}} {{y[1]} {y[0]}}}
@@ -127,7 +128,7 @@ test assign-net {an assign of a net to an output port renames the net at the dri
 # y = nor(nand(a, b), nor(a, c)): the levels b = 1 and c = 0 come first in the count and let a
 # rising a make both inputs of u3 fall, while b = 1 and c = 1 hold u3's B low
 proc reconverging {folder} {
-    aged_sense::paths::read_design [write_text [file join $folder reconverging.v] \
+    aged_sense::verilog::read_design [write_text [file join $folder reconverging.v] \
         "module reconverging (a, b, c, y);\n  input a, b, c;\n  output y;\n  wire n, m;\n  sky130_fd_sc_hd__nand2_1 u1 (.A(a), .B(b), .Y(n));\n  sky130_fd_sc_hd__nor2_1 u2 (.A(a), .B(c), .Y(m));\n  sky130_fd_sc_hd__nor2_1 u3 (.A(n), .B(m), .Y(y));\nendmodule\n"]
 }
 
@@ -159,7 +160,7 @@ test evaluate-undriven {a net that no input or cell drives cannot be evaluated} 
 
 test flow-chain {every kind of the chain is timed or named with its row, within 10% on both edges at both corners} -body {
     set problems {}
-    set kinds [lsort -unique [lmap entry [dict get [aged_sense::paths::read_design $cases/chain.v] instances] {lindex $entry 1}]]
+    set kinds [lsort -unique [lmap entry [dict get [aged_sense::verilog::read_design $cases/chain.v] instances] {lindex $entry 1}]]
     foreach corner $corners {
         set report [aged_sense::read_dict build/checks/$corner/paths.tcl "path report of $corner"]
         foreach edge {rise fall} {

@@ -85,6 +85,14 @@ test mapping-path {a miss of the mapping bench's timed paths is refused, a left-
     }
 } -result {{line 1, miss:mapping.test:flow-library: lists a case of tests/mapping.test, the own test file of the mapping bench, as a miss} {line 2, miss:mapping:compare_add/tt: lists a result of the mapping bench as a miss}}
 
+test onestage-miss {a miss of a one-stage case, or of a case of its test file, is refused, and the left-out cell's row kept} -body {
+    refused {
+        {miss:onestage:sky130_fd_sc_hd__ebufn_2/tt   +24.0% on the rising edge}
+        {miss:onestage.test:ebufn-one-stage-counted   fails}
+        {aged-sense:liberty:sky130_fd_sc_hd__ebufn_2/*/present   left out by its one-stage case}
+    }
+} -result {{line 1, miss:onestage:sky130_fd_sc_hd__ebufn_2/tt: lists a result of the one-stage cases of the path bench as a miss} {line 2, miss:onestage.test:ebufn-one-stage-counted: lists a case of tests/onestage.test, the own test file of the one-stage cases of the path bench, as a miss}}
+
 test paths-miss {a miss of the paths bench is refused} -body {
     refused {{miss:paths:tt/inverter_chain   off by 12%}}
 } -result {{line 1, miss:paths:tt/inverter_chain: lists a result of the path bench as a miss}}

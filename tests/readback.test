@@ -8,6 +8,12 @@ test flow-library-waveforms {the written waveforms of the fresh and 10-year libr
         [aged_sense::readback::problems tt_bti_10y build/lib/tt_bti_10y/aged_sense_tt_bti_10y.lib]
 } -result {}
 
+test sample-waveforms {the sample's waveforms agree with the held-out runs, and a cell that the sample lacks fails} -body {
+    set sample build/lib/sample/aged_sense_tt_xnor2_1.lib
+    list [aged_sense::readback::problems tt $sample sky130_fd_sc_hd__xnor2_1] \
+        [aged_sense::readback::problems tt $sample {sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__inv_1}]
+} -match glob -result {{} {{*has no cell sky130_fd_sc_hd__inv_1}}}
+
 test missing-library {a missing library fails} -body {
     aged_sense::readback::problems tt $cases/nothing_here.lib
 } -match glob -result {{library not found: *nothing_here.lib}}

@@ -1,6 +1,6 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data). Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables and ECSM voltage waveforms, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data). Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and a cell that misses 10% there is left out (today ebufn_2, whose own Z capacitance OpenSTA adds to the load). The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
 
 ## Commands
 
@@ -13,8 +13,9 @@ aged-sense characterises standard cells from their transistor netlists and write
 | `make mapping` | maps both test designs once and times their worst true paths at `tt` and `tt_bti_10y` |
 | `make study` | characterises the cells at 10 years with NBTI alone under `build/study` and compares the delay change with that of both shifts (`flows/study.tcl`) |
 | `make mirror` | compares every cell netlist with the kit's, as the planted length fault needs |
-| `make readback` | compares the written ECSM waveforms with the held-out runs, as the planted writer faults need |
-| `make sample` | writes the committed one-cell sample `lib/aged_sense_tt_ebufn_2.lib` |
+| `make readback` | compares the written ECSM waveforms of the `tt` library with the held-out runs |
+| `make readback-sample` | does the same on the one-cell sample that the flow writes, as the planted writer faults need |
+| `make sample` | writes the committed one-cell sample `lib/aged_sense_tt_xnor2_1.lib` |
 | `make vth` | sweeps every device of the 10-year netlists against its fresh twin |
 | `make stress-check` | runs the hand calculations of the stress model (`tests/stress.test`) |
 | `tclsh flows/report.tcl CORNER` | prints each arc's final axes, its cell judge and its worst held-out shares |
