@@ -72,6 +72,12 @@ proc ::aged_sense::pending::left_out {item exclusions} {
     return 0
 }
 
+# Whether an arcs item CELL/CORNER/KIND/... names one that signoff compares only roughly
+
+proc ::aged_sense::pending::rough_item {item} {
+    return [regexp {^[^/*]+/[^/]+/(leakage|energy|capacitance)/} $item]
+}
+
 # Reasons that one row is refused
 
 proc ::aged_sense::pending::refusals {row exclusions checksFolder} {
@@ -84,10 +90,11 @@ proc ::aged_sense::pending::refusals {row exclusions checksFolder} {
     set item [dict get $row item]
     set refusals {}
 
-    # Accuracy checks of signoff
+    # Accuracy checks of signoff; of its arcs items only a leakage, energy or capacitance item,
+    # which signoff compares roughly, may stand open, and only for a fault of signoff itself
     if {[signoff_name $name]} {
         foreach part $guarded {
-            if {[string match $check $part]} {
+            if {[string match $check $part] && !($part eq "arcs" && [rough_item $item] && [string match "tool:*" [dict get $row reason]])} {
                 lappend refusals "covers signoff's $part items, which are accuracy checks"
             }
         }

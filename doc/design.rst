@@ -213,7 +213,35 @@ An aged corner starts from the fresh axes of each arc and refines them under the
 Liberty
 -------
 
-``write_liberty`` copies the header attributes from the kit's tt Liberty (units, thresholds, ``slew_derate_from_library``, ``nom_*``, ``operating_conditions`` and the ``voltage_map`` of VPWR, VGND, VPB and VNB). Each cell has one ``lu_table_template`` with its final axes, its LEF area, the four ``pg_pin`` groups, and pins with direction, capacitance, related power and ground pins and function. A three-state output has its ``three_state`` condition and the capacitance measured with its driver off. No table value comes from the kit, and the file says in its first lines that it was generated and from which runs.
+``write_liberty`` copies the header attributes from the kit's tt Liberty (units, thresholds, ``slew_derate_from_library``, ``nom_*``, ``operating_conditions`` and the ``voltage_map`` of VPWR, VGND, VPB and VNB). Each cell has one ``lu_table_template`` with its final axes, its LEF area, its leakage groups (section Power), the four ``pg_pin`` groups, and pins with direction, capacitance, related power and ground pins, function and internal power. A three-state output has its ``three_state`` condition and the capacitance measured with its driver off. No table value comes from the kit, and the file says in its first lines that it was generated and from which runs.
+
+Power
+-----
+
+Every characterised cell has power groups from its own runs at every corner, ebufn_2 included, and they are written for the cells that are written. ``char_cell`` runs them as one more part of each cell (``char::power`` in ``tcl/char.tcl``, the deck lines in ``tcl/power.tcl``).
+
+==============================  ===============================================================================
+Liberty group                   measured as
+==============================  ===============================================================================
+``leakage_power`` with          VPWR current times VDD at an operating point of each input vector, all of a
+``when``, and                   cell's vectors in one run (``build/runs/CORNER/CELL/leakage/``). A vector that
+``cell_leakage_power``          leaves a three-state output floating is measured with the output held at 0 V and
+                                at VDD by the deck's switched pull, and the mean of the two is written. The
+                                cell's value is the mean over its vectors.
+``internal_power`` under the    the energy drawn from VPWR over the table transient, less the leakage over the
+output, one group per arc and   same window, less the charge that the load took from VPWR when the output rises,
+state, ``rise_power`` and       all on the arc's axes. A state gets a ``when`` where its arc has several.
+``fall_power``
+``internal_power`` of an input  the same energy, less leakage, for an edge that leaves every output as it was,
+pin, on slew                    at the kit's slews and lightest load, entry by entry the largest over the side
+                                states that hold the outputs (``build/runs/CORNER/CELL/inputs/``). A pin that
+                                every side state sensitises (inv_8 A, xnor2_1 A and B, buf_2 A, ebufn_2 TE_B)
+                                has no such group, as in the kit.
+==============================  ===============================================================================
+
+A combinational arc's energy comes from the same transients that give its delays, so power adds no table run. Each table point also integrates the branch current of VPWR from the start of the deck to the end of its transient and takes the output's rise over that window. The transient ends once the output is within 5% of its rail, so the charge the load took is C_load VDD times that rise rather than C_load VDD^2, which it equals once the output has settled. A three-state arc is the exception. Its decks hold or pull the output with a source that the driver feeds, which would add 10 fJ to 0.24 pJ to an energy of a few fJ (``disable-energy-held`` in ``tests/power.test`` measures the difference). Each three-state arc therefore has one more run on its final grid (``build/runs/CORNER/CELL/energy/ARC/``), with only C_load on the output. An enable point holds the output at its starting rail by the pull, which opens 5 ps before the ramp starts while the driver is still off, and a disable point starts from the rail that the driver holds.
+
+Energies are written in the kit's capacitance unit times its voltage unit squared (pJ), and leakage in its ``leakage_power_unit``. The templates are ``power_lut_template`` groups on the axes of the arc's delay template, and on the kit's slews for the input pins. The convergence test covers the energy of every combinational table at the four grid corners within 0.5% or 1 fJ. ``checks/power_kit.tcl`` gives the median error of our leakage and of our internal energy per arc class against the kit's tt tables as figures. The kit splits the load's C VDD^2 between its rise and fall tables, so only their sum is compared.
 
 Other benches
 -------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), one finding of the third round (20) bears on the path bench, and a fourth round reviewed the three-state load, the disable level and the grid cap (findings 21 to 25). Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
+The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), a third round reviewed power and the parts after it (findings 14 to 20), and a fourth round reviewed the three-state load, the disable level and the grid cap (findings 21 to 25). Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
 
 First review
 ------------
@@ -135,7 +135,7 @@ The second round also found that a disable transition checked against an output 
 Third round
 -----------
 
-The third round reviewed power, the die-temperature loop and the SG13G2 twins. Its finding 20 bears on this release.
+The third round reviewed power, the die-temperature loop and the SG13G2 twins. Findings 15, 17 and 18 bear on the power groups and finding 20 on the path bench. Findings 14 and 19 belong to the SG13G2 twins and finding 16 to the die-temperature loop, which are not built yet and keep their rows ``unbuilt:release:sg13g2`` and ``unbuilt:release:thermal-loop``.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +146,21 @@ The third round reviewed power, the die-temperature loop and the SG13G2 twins. I
      - severity
      - fix
      - covered by
+   * - 15
+     - ebufn_2 energies integrated in the decks that hold its output take in the current that the driver feeds into the holding source, 10 fJ to 0.24 pJ beside an internal energy of a few fJ.
+     - high
+     - Three-state energies come from runs of their own with only C_load on the output, which starts at its rail.
+     - ``disable-energy-held`` in ``tests/power.test`` runs one ebufn_2 1 to Z point both ways and finds the written energy equal to the run with only the load, and the held deck's energy more than 10 fJ and twice the energy away from it.
+   * - 17
+     - A leakage check against the VGND current of the same operating point is Kirchhoff's law, and a Z-state leakage depends on an unstated output bias.
+     - medium
+     - A Z-state vector is measured with the output held at each rail and the mean is written. One written value is read back with its ``when`` and compared with an independent deck.
+     - ``leakage-readback`` in ``tests/power.test`` compares inv_8's written leakage with A high with the off-currents of its eight PMOS fingers in the threshold sweep's deck, and ``leakage-vectors`` lists ebufn_2's Z-state vectors at both rails. signoff's arcs check compares three leakage states of every written cell.
+   * - 18
+     - An input pin that every side state sensitises has no state for its internal power, and the largest of nothing stops the writer.
+     - low
+     - No input-pin group for such a pin, as in the kit.
+     - ``holding-states`` and ``inv8-no-input-group`` in ``tests/power.test``.
    * - 20
      - OpenSTA adds ebufn_2's own Z capacitance to the net and times a one-stage path at the lightest load 15.3% slow on one edge, while the tables were run with the capacitor equal to the index.
      - medium

@@ -89,6 +89,15 @@ Pin capacitance
 
 A ramped source on the pin, at the middle index slew, with the output at the lightest index load, puts a charge on the pin. The capacitance is the magnitude of that charge, integrated over the ramp and 0.5 ns after it, divided by the supply. It is measured rising and falling in every side state, and each edge takes the state with the largest value. The pin's ``capacitance`` is the larger of its rise and fall values. A three-state output is measured the same way from a source on the output, with no load capacitor, in the input states that leave it in high impedance (for ebufn_2, TE_B high).
 
+Power
+-----
+
+Leakage is the current of VPWR times the supply at an operating point of each input vector, with every input held at its rail. The VPB well shares the VPWR rail in the decks, so its junction current is part of it. The operating points run at a gmin of 1e-15 S. At ngspice's default of 1e-12 S the conductance that ngspice puts across every junction carried more current than the devices (mux2i_1 with every input low after 10 years: 5.6 pA against 0.19 pA), and signoff's leakage item missed by a factor of 30 on that state. A vector that leaves a three-state output floating is measured twice, with the output held at 0 V and at VDD through the deck's pull switch, and the written value is the mean. A floating output settles at a level that no design holds (ebufn_2 with A low floats at 0.45 V).
+
+The internal energy of a table point is E = -VDD Q - P_leak T - C_load VDD dV, in which Q is the integral of the VPWR branch current from the start of the deck to the end of the transient, T that window, P_leak the mean leakage of the vectors before and after the edge, and dV the output's rise over the window when the output rises (zero otherwise). The transient ends when the output is within 5% of its rail, so C_load VDD dV is the charge that the load took from VPWR in that window. Subtracting C_load VDD^2 there instead would take off 5% of the load's charge too much, about 0.17 pJ at inv_8's heaviest load. ``energy-hand`` in ``tests/power.test`` adds C_load VDD^2 to inv_8's rising energy at the fastest slew and heaviest load, where the internal part is small, and finds the hand value within 5%, and finds the falling energy within 5% of none, so a factor of 2 in the load term or a load term on the wrong edge fails. ``leakage-readback`` reads inv_8's leakage with A high back from the written library with its ``when`` and compares it with the off-currents of the eight PMOS fingers in the threshold sweep's deck, where a swapped state (A low) is 42% lower.
+
+An input pin's energy is taken the same way with no load term, for an edge in a side state that leaves every output as it was, over the ramp and 0.5 ns after it. Three-state arcs have runs of their own (Design, section Power). The step of those runs is the share of the smaller of the ramp and the arc's transition at the point, as a probe takes it.
+
 Ageing
 ------
 

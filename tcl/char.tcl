@@ -163,6 +163,11 @@ proc ::aged_sense::char::read_arc_run {run record} {
                 }
                 dict set point crossings $crossings
             }
+            if {[dict get $point type] eq "combinational"} {
+                dict set point charge [::aged_sense::measure::value $values q_$id $folder "charge drawn from VPWR by $what"]
+                dict set point swing [::aged_sense::measure::value $values w_$id $folder "output swing of $what"]
+                dict set point window $end
+            }
         } message]} {
             error "arc $what is void: $message"
         }
@@ -175,7 +180,7 @@ proc ::aged_sense::char::store {measuredVar results} {
     upvar 1 $measuredVar measured
     foreach point $results {
         dict set measured [dict get $point key] [point_key [dict get $point slew] [dict get $point load]] \
-            [dict filter $point key delay transition crossings]
+            [dict filter $point key delay transition crossings charge swing window]
     }
 }
 
@@ -322,10 +327,11 @@ proc ::aged_sense::char::read_pincap_run {run record} {
     return $result
 }
 
-# The parts of a cell's characterisation that run side by side: its pin capacitance and each arc
+# The parts of a cell's characterisation that run side by side: its pin capacitance, its leakage
+# and input-pin energies, and each arc
 
 proc ::aged_sense::char::parts {name} {
-    set parts [list pincap]
+    set parts [list pincap power]
     foreach spec [table_specs [dict get [::aged_sense::arc_record $name] arcs]] {
         if {[arc_name $spec] ni $parts} {
             lappend parts [arc_name $spec]
@@ -364,6 +370,97 @@ proc ::aged_sense::char::pincap {name corner} {
         set pincap [dict merge $pincap [read_pincap_run $run $record]]
     }
     return [dict create pincap $pincap runs [lmap run $runs {run_entry $run}]]
+}
+
+# Leakage of every input vector and the energy of every input pin in the side states that hold
+# the outputs, at the kit's slews and lightest load; runs inside a coroutine of the pool
+
+proc ::aged_sense::char::power {name corner} {
+    set arcRecord [::aged_sense::arc_record $name]
+    set record [simulation_record $name $arcRecord]
+    set netlist [corner_netlist $name $corner]
+    set base [::aged_sense::build_path runs $corner $name]
+    lassign [::aged_sense::kit::cell_axes $name] slews loads
+
+    # Leakage points, a Z vector at both rails
+    set lines [list [::aged_sense::power::leakage_option]]
+    set leakageIds {}
+    set serial 0
+    foreach entry [::aged_sense::power::leakage_vectors $arcRecord] {
+        lassign $entry vector rail
+        set id p[incr serial]
+        lappend leakageIds $id [::aged_sense::switch::vector_text $vector]
+        lappend lines {*}[::aged_sense::power::leakage_point $record $id $vector $rail] ""
+    }
+    set leakageFolder [file join $base leakage]
+    ::aged_sense::deck::prepare $leakageFolder [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record \
+        $corner $netlist leakage [fixture $record] [list @POINTS@ [join $lines \n]]]]
+
+    # Input-pin points
+    set lines {}
+    set inputIds {}
+    set serial 0
+    foreach pin [dict get $arcRecord inputs] {
+        foreach side [::aged_sense::power::holding_states $arcRecord $pin] {
+            foreach edge {rise fall} {
+                foreach slew $slews {
+                    set id p[incr serial]
+                    set point [dict create id $id pin $pin side $side edge $edge slew $slew load [lindex $loads 0]]
+                    lappend inputIds $id $point
+                    lappend lines {*}[::aged_sense::power::input_point $record $point] ""
+                }
+            }
+        }
+    }
+    set folders [list $leakageFolder]
+    if {[llength $inputIds] > 0} {
+        set inputFolder [file join $base inputs]
+        ::aged_sense::deck::prepare $inputFolder [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record \
+            $corner $netlist inputs [fixture $record] [list @POINTS@ [join $lines \n]]]]
+        lappend folders $inputFolder
+    }
+    ::aged_sense::deck::submit $folders
+
+    # Leakage in W, a Z vector the mean of its two rails
+    set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    set values [::aged_sense::measure::read_log [file join $leakageFolder run.log]]
+    set sums [dict create]
+    foreach {id vector} $leakageIds {
+        set current [::aged_sense::measure::value $values l_$id $leakageFolder "VPWR current of $name at $vector"]
+        dict lappend sums $vector [expr {-$current * $vdd}]
+    }
+    set leakage [dict map {vector powers} $sums {expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}}]
+
+    # Input-pin energies in pJ, entry by entry the largest over the holding states
+    set inputs [dict create]
+    if {[llength $inputIds] > 0} {
+        set values [::aged_sense::measure::read_log [file join $inputFolder run.log]]
+        set found [dict create]
+        foreach {id point} $inputIds {
+            dict with point {}
+            set what "$name $pin [::aged_sense::switch::vector_text $side] $edge at $slew ns"
+            set charge [::aged_sense::measure::value $values q_$id $inputFolder "charge drawn from VPWR by $what"]
+            set window [::aged_sense::measure::value $values s_$id $inputFolder "end of the transient of $what"]
+            set leak [::aged_sense::power::edge_leakage $leakage [dict get $arcRecord inputs] $side $pin $edge]
+            dict lappend found $pin $edge [::aged_sense::switch::vector_text $side] \
+                [::aged_sense::power::internal_energy $charge $window $leak 0 0 0]
+        }
+        dict for {pin entries} $found {
+            foreach edge {rise fall} {
+                set rows {}
+                foreach {entryEdge state energy} $entries {
+                    if {$entryEdge eq $edge} {
+                        dict lappend rows $state $energy
+                    }
+                }
+                dict set inputs $pin $edge [lindex [::aged_sense::liberty::entrywise_max [list {*}[lmap row [dict values $rows] {list $row}]]] 0]
+                dict set inputs $pin ${edge}_states [dict keys $rows]
+            }
+        }
+    }
+    return [dict create leakage $leakage inputs $inputs slews $slews runs [lmap folder $folders {
+        run_entry [list $folder [expr {$folder eq $leakageFolder ? $leakageIds : $inputIds}]]
+    }]]
 }
 
 # One arc on its own axes: a first pass on the starting grid, then passes of probes and the
@@ -423,6 +520,16 @@ proc ::aged_sense::char::arc {name corner arc} {
         }
     }
 
+    # A three-state arc's energy comes from runs of its own on the final grid
+    set supplied $measured
+    if {[dict get [lindex $specs 0] type] ne "combinational"} {
+        set run [energy_run $record $corner $netlist [file join $base energy $arc] "energy $arc" $specs $measured $slews $loads]
+        ::aged_sense::deck::submit [list [lindex $run 0]]
+        set supplied [dict create]
+        store supplied [::aged_sense::power::read_energies $run "energy of [dict get $record name] $arc"]
+        lappend runs [run_entry $run]
+    }
+
     set tables [dict create]
     foreach spec $specs {
         set key [dict get $spec key]
@@ -431,9 +538,37 @@ proc ::aged_sense::char::arc {name corner arc} {
         if {[dict get $spec type] ne "three_state_disable"} {
             dict set tables $key crossings [grid_table $measured $key $slews $loads crossings]
         }
+        foreach field {charge swing window} {
+            dict set tables $key $field [grid_table $supplied $key $slews $loads $field]
+        }
     }
     return [dict create slews $slews loads $loads tables $tables passes $passes stop $stop \
         judge [::aged_sense::grid::judge $entries $slews $loads] runs $runs]
+}
+
+# The energy run of a three-state arc: every table at every grid point, each point's step bound
+# by the arc's transition there
+
+proc ::aged_sense::char::energy_run {record corner netlist folder run specs measured slews loads} {
+    set lines {}
+    set ids {}
+    set serial 0
+    foreach spec $specs {
+        set key [dict get $spec key]
+        foreach slew $slews {
+            foreach load $loads {
+                set id p[incr serial]
+                set point [dict merge $spec [dict create id $id slew $slew load $load \
+                    bound [dict get $measured $key [point_key $slew $load] transition]]]
+                lappend ids $id $point
+                lappend lines {*}[::aged_sense::power::three_state_point $record $point] ""
+            }
+        }
+    }
+    set text [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record $corner $netlist $run \
+        three_state [list @POINTS@ [join $lines \n]]]]
+    ::aged_sense::deck::prepare $folder $text
+    return [list $folder $ids]
 }
 
 proc ::aged_sense::char::missing {specs measured slews loads} {
@@ -450,20 +585,47 @@ proc ::aged_sense::char::assemble {name corner parts} {
     set axes [dict create]
     set tables [dict create]
     set refinement [dict create]
-    set runs [dict get $parts pincap runs]
-    foreach part [lrange [parts $name] 1 end] {
+    set runs [concat [dict get $parts pincap runs] [dict get $parts power runs]]
+    set leakage [dict get $parts power leakage]
+    set arcRecord [::aged_sense::arc_record $name]
+    set inputs [dict get $arcRecord inputs]
+    foreach part [lrange [parts $name] 2 end] {
         set result [dict get $parts $part]
         dict set axes $part [dict create slews [dict get $result slews] loads [dict get $result loads]]
+        foreach spec [table_specs [dict get $arcRecord arcs]] {
+            if {[arc_name $spec] eq $part} {
+                dict set result tables [dict get $spec key] [energy_table [dict get $result tables [dict get $spec key]] \
+                    $spec $inputs $leakage [dict get $result loads]]
+            }
+        }
         set tables [dict merge $tables [dict get $result tables]]
         dict set refinement $part [dict filter $result key passes stop judge]
         lappend runs {*}[dict get $result runs]
     }
     set result [dict create cell $name corner $corner netlist [::aged_sense::build_path netlist $corner $name.spice] \
         settings [dict create reltol [::aged_sense::deck::setting reltol] step_share [::aged_sense::deck::setting step_share]] \
-        axes $axes tables $tables pincap [dict get $parts pincap pincap] refinement $refinement runs $runs]
+        axes $axes tables $tables pincap [dict get $parts pincap pincap] \
+        power [dict create leakage $leakage inputs [dict get $parts power inputs] slews [dict get $parts power slews]] \
+        refinement $refinement runs $runs]
     ::aged_sense::write_dict [::aged_sense::build_path meas $corner $name.tcl] \
         "measured tables of $name at corner $corner, written by char_cell from the runs under [::aged_sense::build_path runs $corner $name]" $result
     return $name
+}
+
+# A table's internal energy in pJ from its charge, swing and window grids, which it then drops
+
+proc ::aged_sense::char::energy_table {table spec inputs leakage loads} {
+    set leak [::aged_sense::power::edge_leakage $leakage $inputs [dict get $spec side] [dict get $spec pin] [dict get $spec input_edge]]
+    set rising [expr {[dict get $spec output_edge] eq "rise"}]
+    set energy {}
+    foreach charges [dict get $table charge] swings [dict get $table swing] windows [dict get $table window] {
+        set row {}
+        foreach charge $charges swing $swings window $windows load $loads {
+            lappend row [::aged_sense::power::internal_energy $charge $window $leak $load $swing $rising]
+        }
+        lappend energy $row
+    }
+    return [dict merge [dict remove $table charge swing window] [dict create energy $energy]]
 }
 
 # The axes of the arc of a measured table
@@ -487,8 +649,17 @@ proc ::aged_sense::char::run_entry {run} {
 
 # A move of the halved settings is small enough below 0.2 ps or 0.5% of the value, whichever is larger
 
-proc ::aged_sense::char::converged {move value} {
-    return [expr {abs($move) < max([limit convergence_floor], [limit convergence_share] * abs($value))}]
+proc ::aged_sense::char::converged {move value {field delay}} {
+    set floor [expr {$field eq "energy" ? $::aged_sense::power::convergence_floor : [limit convergence_floor]}]
+    return [expr {abs($move) < max($floor, [limit convergence_share] * abs($value))}]
+}
+
+# The energy drawn from VPWR by a combinational point less its load term, in pJ; the leakage over
+# the window is left in, since it moves with neither setting
+
+proc ::aged_sense::char::point_energy {point} {
+    return [::aged_sense::power::internal_energy [dict get $point charge] [dict get $point window] 0.0 \
+        [dict get $point load] [dict get $point swing] [expr {[dict get $point output_edge] eq "rise"}]]
 }
 
 # Convergence test: every table's rows at the first and last slew, run with the
@@ -529,8 +700,13 @@ proc ::aged_sense::char::convergence {name corner} {
         if {[lsearch -real -exact $corners [dict get $a load]] < 0} {
             continue
         }
+        set first [figures $a]
         set second [figures $b]
-        dict for {field value} [figures $a] {
+        if {[dict exists $a charge]} {
+            dict set first energy [point_energy $a]
+            dict set second energy [point_energy $b]
+        }
+        dict for {field value} $first {
             lappend moves [dict create key [dict get $a key] slew [dict get $a slew] load [dict get $a load] \
                 field $field chosen $value halved [dict get $second $field] \
                 move [expr {abs($value - [dict get $second $field])}]]

@@ -315,7 +315,7 @@ proc ::aged_sense::char_cell {names args} {
     set bodies {}
     foreach name $names {
         foreach part [char::parts $name] {
-            set command [expr {$part eq "pincap" ? [list char::pincap $name $corner] : [list char::arc $name $corner $part]}]
+            set command [expr {$part in {pincap power} ? [list char::$part $name $corner] : [list char::arc $name $corner $part]}]
             lappend bodies [list $name $part] [list namespace eval ::aged_sense $command]
         }
     }

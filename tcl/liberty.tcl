@@ -56,6 +56,9 @@ proc ::aged_sense::liberty::header {pins} {
     if {[::aged_sense::kit::attribute $kit time_unit] ne "1ns"} {
         error "kit time_unit is not 1ns; tables are written in ns"
     }
+    if {[::aged_sense::kit::attribute $kit voltage_unit] ne "1V"} {
+        error "kit voltage_unit is not 1V; energies are written in pF times V squared"
+    }
     append text [line 1 "capacitive_load_unit ([lindex $unit 0], [quote [lindex $unit 1]]) ;"]
     set maps [dict create]
     foreach entry [::aged_sense::kit::complex $kit voltage_map] {
@@ -125,6 +128,97 @@ proc ::aged_sense::liberty::template {cell slews loads} {
     append text [line 2 "index_2 ([numbers $loads %.8g]) ;"]
     append text [line 2 "index_3 ([numbers $::aged_sense::measure::ecsm_levels %.8g]) ;"]
     append text [line 1 "\}"]
+    return $text
+}
+
+# Leakage in the kit's leakage_power_unit, from W
+
+proc ::aged_sense::liberty::leakage_value {watts} {
+    set unit [::aged_sense::kit::attribute [::aged_sense::kit::liberty_header] leakage_power_unit]
+    set scales {W 1 mW 1e-3 uW 1e-6 nW 1e-9 pW 1e-12}
+    if {![regexp {^([0-9.]+)([munp]?W)$} $unit -> number prefix] || ![dict exists $scales $prefix]} {
+        error "kit leakage_power_unit '$unit' is not read"
+    }
+    return [format %.10f [expr {$watts / ($number * [dict get $scales $prefix])}]]
+}
+
+proc ::aged_sense::liberty::power_template_name {cell {arc ""}} {
+    return [string map {delay power} [template_name $cell $arc]]
+}
+
+# The energy template of an arc, on the same axes as its delay template
+
+proc ::aged_sense::liberty::power_template {name slews loads} {
+    set text [line 1 "power_lut_template ([quote $name]) \{"]
+    append text [line 2 "variable_1 : input_transition_time ;"]
+    if {$loads ne ""} {
+        append text [line 2 "variable_2 : total_output_net_capacitance ;"]
+    }
+    append text [line 2 "index_1 ([numbers $slews %.8g]) ;"]
+    if {$loads ne ""} {
+        append text [line 2 "index_2 ([numbers $loads %.8g]) ;"]
+    }
+    append text [line 1 "\}"]
+    return $text
+}
+
+# Leakage groups of every input vector, with their when, and the cell's mean
+
+proc ::aged_sense::liberty::leakage_groups {depth leakage} {
+    set text ""
+    dict for {vector watts} $leakage {
+        set side [dict create]
+        foreach literal [split $vector ,] {
+            lassign [split $literal =] pin level
+            dict set side $pin $level
+        }
+        append text [line $depth "leakage_power () \{"]
+        append text [line [expr {$depth + 1}] "when : [quote [::aged_sense::switch::when $side]] ;"]
+        append text [line [expr {$depth + 1}] "value : [leakage_value $watts] ;"]
+        append text [line $depth "\}"]
+    }
+    append text [line $depth "cell_leakage_power : [leakage_value [dict get [::aged_sense::power::summary $leakage] mean]] ;"]
+    return $text
+}
+
+# The internal_power group of an input pin on slew alone
+
+proc ::aged_sense::liberty::input_power {depth cell slews energies} {
+    set text [line $depth "internal_power () \{"]
+    foreach edge {rise fall} {
+        append text [line [expr {$depth + 1}] "${edge}_power ([quote [power_template_name $cell inputs]]) \{"]
+        append text [line [expr {$depth + 2}] "index_1 ([numbers $slews %.8g]) ;"]
+        append text [line [expr {$depth + 2}] "values ([numbers [dict get $energies $edge]]) ;"]
+        append text [line [expr {$depth + 1}] "\}"]
+    }
+    append text [line $depth "\}"]
+    return $text
+}
+
+# The internal_power groups of an arc under its output pin: one for each state, with its when
+# where the arc has several
+
+proc ::aged_sense::liberty::arc_power {cell arc measured} {
+    lassign [::aged_sense::char::table_axes $measured [list [dict get $arc pin] [dict get $arc output] {} {} [dict get $arc type]]] slews loads
+    set template [string map {delay power} [arc_template $cell [::aged_sense::char::arc_name $arc] $slews $loads]]
+    set states [dict get $arc states]
+    set text ""
+    foreach state $states {
+        append text [line 3 "internal_power () \{"]
+        append text [line 4 "related_pin : [quote [dict get $arc pin]] ;"]
+        if {[llength $states] > 1} {
+            append text [line 4 "when : [quote [::aged_sense::switch::when [dict get $state side]]] ;"]
+        }
+        foreach pair [dict get $state edges] {
+            set edge [lindex $pair 1]
+            set key [::aged_sense::switch::table_key $arc $state $edge]
+            if {![dict exists $measured tables $key energy]} {
+                error "$cell: no measured energy for [join $key " "]"
+            }
+            append text [table 4 ${edge}_power $template $slews $loads [dict get $measured tables $key energy]]
+        }
+        append text [line 3 "\}"]
+    }
     return $text
 }
 
@@ -284,13 +378,21 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
     set arcs [::aged_sense::arc_record $name]
     set measured [::aged_sense::read_dict [::aged_sense::build_path meas $corner $name.tcl] \
         "measurements of $name at corner $corner (run char_cell first)"]
-    set power [::aged_sense::kit::get power]
+    set supply [::aged_sense::kit::get power]
     set ground [::aged_sense::kit::get ground]
     set nwell [::aged_sense::kit::get nwell]
     set pwell [::aged_sense::kit::get pwell]
 
+    if {![dict exists $measured power]} {
+        error "measurements of $name at corner $corner hold no power"
+    }
+    set power [dict get $measured power]
     lassign [::aged_sense::kit::cell_axes $name] kitSlews kitLoads
     set text [template $name $kitSlews $kitLoads]
+    append text [power_template [power_template_name $name] $kitSlews $kitLoads]
+    if {[dict size [dict get $power inputs]] > 0} {
+        append text [power_template [power_template_name $name inputs] [dict get $power slews] {}]
+    }
     foreach arc [dict get $arcs arcs] {
         if {[left_out $arc $excluded]} {
             continue
@@ -299,11 +401,13 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
         lassign [::aged_sense::char::table_axes $measured [list [dict get $arc pin] [dict get $arc output] {} {} [dict get $arc type]]] slews loads
         if {[arc_template $name $arcName $slews $loads] ne [template_name $name]} {
             append text [delay_template [template_name $name $arcName] $slews $loads]
+            append text [power_template [power_template_name $name $arcName] $slews $loads]
         }
     }
     append text [line 1 "cell ([quote $name]) \{"]
     append text [line 2 "area : [format %.4f [::aged_sense::kit::cell_area $name]] ;"]
-    foreach {pin type bias} [list $ground primary_ground $pwell  $pwell pwell ""  $nwell nwell ""  $power primary_power $nwell] {
+    append text [leakage_groups 2 [dict get $power leakage]]
+    foreach {pin type bias} [list $ground primary_ground $pwell  $pwell pwell ""  $nwell nwell ""  $supply primary_power $nwell] {
         append text [line 2 "pg_pin ([quote $pin]) \{"]
         append text [line 3 "pg_type : $type ;"]
         append text [line 3 "voltage_name : [quote $pin] ;"]
@@ -321,7 +425,10 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
         append text [line 2 "pin ([quote $pin]) \{"]
         append text [line 3 "direction : input ;"]
         append text [capacitances 3 [dict get $measured pincap $pin]]
-        append text [line 3 "related_power_pin : [quote $power] ;"]
+        if {[dict exists $power inputs $pin]} {
+            append text [input_power 3 $name [dict get $power slews] [dict get $power inputs $pin]]
+        }
+        append text [line 3 "related_power_pin : [quote $supply] ;"]
         append text [line 3 "related_ground_pin : [quote $ground] ;"]
         append text [line 2 "\}"]
     }
@@ -337,11 +444,16 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
             append text [capacitances 3 [dict get $measured pincap $output]]
         }
         append text [line 3 "max_capacitance : [value [lindex $kitLoads end]] ;"]
-        append text [line 3 "related_power_pin : [quote $power] ;"]
+        append text [line 3 "related_power_pin : [quote $supply] ;"]
         append text [line 3 "related_ground_pin : [quote $ground] ;"]
         foreach arc [dict get $arcs arcs] {
             if {[dict get $arc output] eq $output && ![left_out $arc $excluded]} {
                 append text [timing_groups $name $arc $measured]
+            }
+        }
+        foreach arc [dict get $arcs arcs] {
+            if {[dict get $arc output] eq $output && ![left_out $arc $excluded]} {
+                append text [arc_power $name $arc $measured]
             }
         }
         append text [line 2 "\}"]

@@ -132,7 +132,10 @@ proc ::aged_sense::measure::arc_point {record point} {
         }
         set edgeTime t_$id
         set stopTime [end_time $point]
-        lappend lines "delete all" "save v($in) v($out)" "stop when [stop_condition $record $output_edge $ramp]"
+        # The energy of a combinational arc comes from the same transient; a three-state arc's
+        # decks hold its output by a source that the driver feeds, so its energy has runs of its own
+        set energy [expr {$type eq "combinational"}]
+        lappend lines "delete all" "save v($in) v($out)[expr {$energy ? " vpower#branch" : ""}]" "stop when [stop_condition $record $output_edge $ramp]"
         lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
         lappend lines "let s_$id = vecmax(time)" "print s_$id"
         lappend lines "meas tran d_$id $trigger targ v($out) val=[crossing $output_edge [dict get $facts output_threshold_pct_$output_edge]] $output_edge=1"
@@ -142,6 +145,9 @@ proc ::aged_sense::measure::arc_point {record point} {
         set level 0
         foreach share [ecsm_voltages $output_edge] {
             lappend lines "meas tran e[incr level]_$id $trigger targ v($out) val=[crossing $output_edge $share] $output_edge=LAST"
+        }
+        if {$energy} {
+            lappend lines {*}[::aged_sense::power::energy_measures $id $out]
         }
     }
 

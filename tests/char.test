@@ -18,8 +18,8 @@ test merge-size-mismatch {tables of different sizes are not merged} -body {
     failure {aged_sense::liberty::entrywise_max {{{1 2}} {{1 2 3}}}}
 } -result {tables to merge differ in size}
 
-# Log lines of one full point: delay, transition, nine ECSM crossings 1 ps apart and a
-# transient that stopped at 1 ns, before its end time
+# Log lines of one full point: delay, transition, nine ECSM crossings 1 ps apart, a transient that
+# stopped at 1 ns, before its end time, and 2 fC drawn from VPWR while the output fell
 proc point_log {id delay transition {skip {}}} {
     set text "d_$id = $delay targ= 1 trig= 1\nt_$id = $transition targ= 1 trig= 1\ns_$id = 1.000000e-09\n"
     for {set level 1} {$level <= 9} {incr level} {
@@ -27,6 +27,7 @@ proc point_log {id delay transition {skip {}}} {
             append text "e${level}_$id = [expr {$level * 1e-12}] targ= 1 trig= 1\n"
         }
     }
+    append text "q_$id = -2.0e-15 from= 0 to= 1e-09\nw_$id = -1.8\n"
     return $text
 }
 
@@ -79,8 +80,9 @@ test measure-units {delays come back in ns with the kit's slew derate} -body {
     set run [fake_run char-units [point_log p1 1.5e-11 4.0e-11] [list p1 [point k fall 0.1 0.001 0 0]]]
     set result [lindex [aged_sense::char::read_arc_run $run $record] 0]
     list [format %.4f [dict get $result delay]] [format %.4f [dict get $result transition]] \
-        [lmap value [dict get $result crossings] {format %.3f $value}]
-} -result {0.0150 0.0400 {0.001 0.002 0.003 0.004 0.005 0.006 0.007 0.008 0.009}}
+        [lmap value [dict get $result crossings] {format %.3f $value}] \
+        [dict get $result charge] [dict get $result swing] [dict get $result window]
+} -result {0.0150 0.0400 {0.001 0.002 0.003 0.004 0.005 0.006 0.007 0.008 0.009} -2.0e-15 -1.8 1.000000e-09}
 
 test missing-crossing-voids-arc {a missing ECSM crossing voids the arc} -body {
     set run [fake_run char-crossing [point_log p1 1.5e-11 4.0e-11 e5] [list p1 [point k fall 0.1 0.001 0 0]]]

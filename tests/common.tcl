@@ -56,12 +56,12 @@ proc group_end {text open} {
     error "the group at $open does not close"
 }
 
-# The fresh library with the timing groups of the a21oi_1 B1 arc cut out
+# The fresh library with the timing and internal power groups of the a21oi_1 B1 arc cut out
 proc cut_library {folder} {
     set text [read_text [aged_sense::mapping::library_path tt]]
     set start [string first "cell (\"sky130_fd_sc_hd__a21oi_1\")" $text]
     while {[set at [string first "related_pin : \"B1\"" $text $start]] >= 0 && $at < [string first "cell (" $text $start+10]} {
-        set open [string last "timing () \{" $text $at]
+        set open [expr {max([string last "timing () \{" $text $at], [string last "internal_power () \{" $text $at])}]
         set text [string replace $text $open [group_end $text $open] ""]
     }
     return [write_text [file join $folder cut.lib] $text]

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set ::aged_sense::build [scratch convergence]
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 
-test convergence-corners {delay, transition and every ECSM crossing move by less than 0.2 ps or 0.5% at every corner of every table} -body {
+test convergence-corners {delay, transition, every ECSM crossing and the energy move by less than 0.2 ps, 1 fJ or 0.5% at every corner of every table} -body {
     foreach cell $flowCells {
         define_cell $cell -netlist cells/$cell.spice -mirror
     }
@@ -15,18 +15,24 @@ test convergence-corners {delay, transition and every ECSM crossing move by less
     dict for {cell list} $moves {
         foreach move $list {
             incr count
-            if {![aged_sense::char::converged [dict get $move move] [dict get $move halved]]} {
+            if {![aged_sense::char::converged [dict get $move move] [dict get $move halved] [dict get $move field]]} {
                 lappend problems "$cell $move"
             }
         }
     }
-    # Four corners of 66 tables: delay, transition and nine ECSM crossings, or delay and transition for the two disable tables
+    # Four corners of 66 tables: delay, transition and nine ECSM crossings, the energy of the 62
+    # combinational ones, and delay and transition for the two disable tables
     list $count $problems
-} -result {2832 {}}
+} -result {3080 {}}
 
 test convergence-just-past {0.19 ps passes and 0.21 ps fails on a small delay, 0.49% and 0.51% on a large one} -body {
     list [aged_sense::char::converged 0.00019 0.02] [aged_sense::char::converged 0.00021 0.02] \
         [aged_sense::char::converged -0.00021 0.02] [aged_sense::char::converged 0.0049 1.0] [aged_sense::char::converged 0.0051 1.0]
 } -result {1 0 0 1 0}
+
+test convergence-energy-just-past {0.9 fJ passes and 1.1 fJ fails on a small energy, 0.49% and 0.51% on a large one} -body {
+    list [aged_sense::char::converged 0.0009 0.004 energy] [aged_sense::char::converged 0.0011 0.004 energy] \
+        [aged_sense::char::converged 0.0049 1.0 energy] [aged_sense::char::converged 0.0051 1.0 energy]
+} -result {1 0 1 0}
 
 cleanupTests

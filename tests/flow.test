@@ -224,10 +224,9 @@ test ebufn-output-capacitance {Z carries a capacitance measured with the driver 
 } -result {1 1 1}
 
 # Groups with a when: six of the non-unate xnor2 and mux2i S states, and thirteen states of the
-# merged unate arcs (a21oi B1 3, mux2i A0 2 and A1 2, o211ai B1 3 and C1 3); the three-state
-# groups are those of the ebufn_2 arcs that the corner writes
-# ebufn_2 is left out of the final library by its one-stage case, so the groups are read from the
-# library of the measured cells that the same writer wrote before the final one
+# merged unate arcs (a21oi B1 3, mux2i A0 2 and A1 2, o211ai B1 3 and C1 3). ebufn_2 is left out
+# of the final library by its one-stage case, so the groups are read from the library of the
+# measured cells that the same writer wrote before the final one.
 test written-groups {the writer gives the senses, whens and three-state groups of the design} -body {
     set text [read_text build/checks/tt/onestage/measured.lib]
     set groups {}

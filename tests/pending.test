@@ -20,6 +20,15 @@ test signoff-arcs {a signoff row on the arcs check is refused} -body {
     refused {{aged-sense:arcs:sky130_fd_sc_hd__ebufn_2   the disable arcs}}
 } -result {{line 1, aged-sense:arcs:sky130_fd_sc_hd__ebufn_2: covers signoff's arcs items, which are accuracy checks}}
 
+test signoff-leakage-tool {a tool: row on one cell's leakage items passes, without tool: or on a delay item or every cell it is refused} -body {
+    refused {
+        {aged-sense:arcs:sky130_fd_sc_hd__mux2i_1/tt_bti_10y/leakage/*   tool: the figure depends on the states beside it}
+        {aged-sense:arcs:sky130_fd_sc_hd__mux2i_1/tt_bti_10y/leakage/*   the leakage misses}
+        {aged-sense:arcs:sky130_fd_sc_hd__mux2i_1/tt_bti_10y/cell_rise/*   tool: the delay misses}
+        {aged-sense:arcs:*/tt_bti_10y/leakage/*   tool: every cell}
+    }
+} -result {{line 2, aged-sense:arcs:sky130_fd_sc_hd__mux2i_1/tt_bti_10y/leakage/*: covers signoff's arcs items, which are accuracy checks} {line 3, aged-sense:arcs:sky130_fd_sc_hd__mux2i_1/tt_bti_10y/cell_rise/*: covers signoff's arcs items, which are accuracy checks} {line 4, aged-sense:arcs:*/tt_bti_10y/leakage/*: covers signoff's arcs items, which are accuracy checks}}
+
 test signoff-liberty {a signoff row on a liberty item passes} -body {
     refused {{aged-sense:liberty:*/opensta   tool: OpenSTA warns on the disable groups}}
 } -result {}
