@@ -219,14 +219,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root
     source [file join $root flows cells.tcl]
-    lassign $argv corner jobs
-    if {$corner eq ""} {
-        puts stderr "usage: tclsh checks/heldout.tcl CORNER ?JOBS?"
-        exit 2
-    }
-    if {$jobs eq ""} {
-        set jobs [aged_sense::default_jobs]
-    }
+    lassign [aged_sense::corner_arguments checks/heldout.tcl $argv] corner jobs
     set excluded [aged_sense::heldout::run $cells $corner $jobs]
     dict for {name misses} $excluded {
         puts "held-out miss, left out: $name $misses"

@@ -127,13 +127,6 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root
     source [file join $root flows cells.tcl]
-    lassign $argv corner jobs
-    if {$corner eq ""} {
-        puts stderr "usage: tclsh checks/onestage.tcl CORNER ?JOBS?"
-        exit 2
-    }
-    if {$jobs eq ""} {
-        set jobs [aged_sense::default_jobs]
-    }
+    lassign [aged_sense::corner_arguments checks/onestage.tcl $argv] corner jobs
     aged_sense::onestage::print $corner [aged_sense::onestage::run $cells $corner $jobs]
 }

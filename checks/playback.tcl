@@ -256,14 +256,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root
     source [file join $root flows cells.tcl]
-    lassign $argv corner jobs
-    if {$corner eq ""} {
-        puts stderr "usage: tclsh checks/playback.tcl CORNER ?JOBS?"
-        exit 2
-    }
-    if {$jobs eq ""} {
-        set jobs [aged_sense::default_jobs]
-    }
+    lassign [aged_sense::corner_arguments checks/playback.tcl $argv] corner jobs
     dict for {name entries} [aged_sense::playback::run $cells $corner $jobs] {
         set entry [aged_sense::worst_entry $entries]
         if {$entry ne ""} {

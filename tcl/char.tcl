@@ -83,10 +83,15 @@ proc ::aged_sense::char::arc_run {record corner netlist folder run points} {
         lappend ids $id $point
         lappend lines {*}[::aged_sense::measure::arc_point $record $point] ""
     }
-    set text [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record $corner $netlist $run \
-        [fixture $record] [list @POINTS@ [join $lines \n]]]]
-    ::aged_sense::deck::prepare $folder $text
+    prepare_points $record $corner $netlist $folder $run [fixture $record] $lines
     return [list $folder $ids]
+}
+
+# The folder of an arc.sp run holding the given control lines
+
+proc ::aged_sense::char::prepare_points {record corner netlist folder run fixture lines} {
+    return [::aged_sense::deck::prepare $folder [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record \
+        $corner $netlist $run $fixture [list @POINTS@ [join $lines \n]]]]]
 }
 
 # One run per arc (related pin, output and timing type) holding the points of all its states and
@@ -387,14 +392,12 @@ proc ::aged_sense::char::power {name corner} {
     set leakageIds {}
     set serial 0
     foreach entry [::aged_sense::power::leakage_vectors $arcRecord] {
-        lassign $entry vector rail
+        lassign $entry vector rail level
         set id p[incr serial]
         lappend leakageIds $id [::aged_sense::switch::vector_text $vector]
-        lappend lines {*}[::aged_sense::power::leakage_point $record $id $vector $rail] ""
+        lappend lines {*}[::aged_sense::power::leakage_point $record $id $vector $rail $level] ""
     }
-    set leakageFolder [file join $base leakage]
-    ::aged_sense::deck::prepare $leakageFolder [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record \
-        $corner $netlist leakage [fixture $record] [list @POINTS@ [join $lines \n]]]]
+    set leakageFolder [prepare_points $record $corner $netlist [file join $base leakage] leakage [fixture $record] $lines]
 
     # Input-pin points
     set lines {}
@@ -414,9 +417,7 @@ proc ::aged_sense::char::power {name corner} {
     }
     set folders [list $leakageFolder]
     if {[llength $inputIds] > 0} {
-        set inputFolder [file join $base inputs]
-        ::aged_sense::deck::prepare $inputFolder [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record \
-            $corner $netlist inputs [fixture $record] [list @POINTS@ [join $lines \n]]]]
+        set inputFolder [prepare_points $record $corner $netlist [file join $base inputs] inputs [fixture $record] $lines]
         lappend folders $inputFolder
     }
     ::aged_sense::deck::submit $folders
@@ -565,9 +566,7 @@ proc ::aged_sense::char::energy_run {record corner netlist folder run specs meas
             }
         }
     }
-    set text [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record $corner $netlist $run \
-        three_state [list @POINTS@ [join $lines \n]]]]
-    ::aged_sense::deck::prepare $folder $text
+    prepare_points $record $corner $netlist $folder $run three_state $lines
     return [list $folder $ids]
 }
 

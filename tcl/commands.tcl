@@ -345,6 +345,20 @@ proc ::aged_sense::char_cell {names args} {
     return $names
 }
 
+# CORNER ?JOBS? from the command line of a bench script, or its usage and exit status 2
+
+proc ::aged_sense::corner_arguments {script arguments} {
+    lassign $arguments corner jobs
+    if {$corner eq "" || [llength $arguments] > 2} {
+        puts stderr "usage: tclsh $script CORNER ?JOBS?"
+        exit 2
+    }
+    if {$jobs eq ""} {
+        set jobs [default_jobs]
+    }
+    return [list $corner $jobs]
+}
+
 proc ::aged_sense::default_jobs {} {
     if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
         return 1

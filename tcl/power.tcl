@@ -9,24 +9,20 @@ namespace eval ::aged_sense::power {
     variable leakage_gmin 1e-15
 }
 
-# Input vectors of a cell's leakage points, each {vector rail}: a vector that leaves an output in
-# high impedance is measured twice, with the output held at 0 V and at the supply
+# Input vectors of a cell's leakage points, each {vector rail level}: a vector that leaves an
+# output in high impedance is measured twice, with the output held at 0 V and at the supply, and
+# another carries the level its first output is driven to
 
 proc ::aged_sense::power::leakage_vectors {arcRecord} {
-    set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    set vdd [expr {double([dict get [::aged_sense::kit::header_facts] vdd])}]
     set points {}
     set index 0
     foreach vector [::aged_sense::switch::vectors [dict get $arcRecord inputs]] {
-        set floating 0
-        dict for {output table} [dict get $arcRecord truth] {
-            if {[lindex $table $index] eq "Z"} {
-                set floating 1
-            }
-        }
-        if {$floating} {
-            lappend points [list $vector 0] [list $vector $vdd]
+        set values [lmap table [dict values [dict get $arcRecord truth]] {lindex $table $index}]
+        if {"Z" in $values} {
+            lappend points [list $vector 0 ""] [list $vector $vdd ""]
         } else {
-            lappend points [list $vector ""]
+            lappend points [list $vector "" [expr {[lindex $values 0] ? $vdd : 0}]]
         }
         incr index
     }
@@ -60,15 +56,26 @@ proc ::aged_sense::power::leakage_option {} {
 }
 
 # One leakage point: the inputs held at a vector, an operating point, and the current of VPWR
+#
+# A three-state deck's pull and holding source stay joined to the output through their open
+# switches, whose 1e12 Ohm would carry pA from a driven output, as much as its leakage. Both
+# therefore sit at the output's own level: the rail it is held at, or the level it is driven to.
 
-proc ::aged_sense::power::leakage_point {record id vector rail} {
+proc ::aged_sense::power::leakage_point {record id vector rail {level ""}} {
     set vdd [dict get [::aged_sense::kit::header_facts] vdd]
     set lines [list "* $id: leakage [::aged_sense::switch::vector_text $vector][expr {$rail eq "" ? "" : ", output held at $rail V"}]"]
-    dict for {pin level} $vector {
-        set value [::aged_sense::deck::number [expr {$level ? $vdd : 0}]]
+    dict for {pin high} $vector {
+        set value [::aged_sense::deck::number [expr {$high ? $vdd : 0}]]
         lappend lines "alter @v[string tolower $pin]\[pulse\] = \[ $value $value 0 1p 1p 1 2 \]"
     }
-    lappend lines {*}[pull $record $rail]
+    if {[dict get $record three_state]} {
+        set at [::aged_sense::deck::number [expr {$rail ne "" ? $rail : $level}]]
+        set on [expr {$rail ne ""}]
+        lappend lines "alter @vpullrail\[pulse\] = \[ $at $at 0 1p 1p 1 2 \]" "alter @vpullcontrol\[pulse\] = \[ $on $on 0 1p 1p 1 2 \]" \
+            "alter @vholdcontrol\[pulse\] = \[ 0 0 0 1p 1p 1 2 \]" "alter vhold = $at"
+    } elseif {$rail ne ""} {
+        error "[dict get $record name] has no three-state output to hold"
+    }
     lappend lines "op" "let l_$id = vpower#branch" "print l_$id" "destroy all"
     return $lines
 }

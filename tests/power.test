@@ -41,9 +41,17 @@ test summary-empty {a cell without leakage has no summary} -body {
 
 test leakage-vectors {a vector that leaves Z floating is measured at both rails} -body {
     lmap entry [aged_sense::power::leakage_vectors [aged_sense::arc_record $ebufn]] {
-        list [aged_sense::switch::vector_text [lindex $entry 0]] [lindex $entry 1]
+        list [aged_sense::switch::vector_text [lindex $entry 0]] [lindex $entry 1] [lindex $entry 2]
     }
-} -result [list {A=0,TE_B=0 {}} {A=0,TE_B=1 0} [list A=0,TE_B=1 $vdd] {A=1,TE_B=0 {}} {A=1,TE_B=1 0} [list A=1,TE_B=1 $vdd]]
+} -result {{A=0,TE_B=0 {} 0} {A=0,TE_B=1 0 {}} {A=0,TE_B=1 1.8 {}} {A=1,TE_B=0 {} 1.8} {A=1,TE_B=1 0 {}} {A=1,TE_B=1 1.8 {}}}
+
+test leakage-three-state-level {a driven three-state output has the open pull and holding source at its own level, a floating one at the rail that holds it} -body {
+    set record [aged_sense::char::simulation_record $ebufn [aged_sense::arc_record $ebufn]]
+    lmap entry [aged_sense::power::leakage_vectors [aged_sense::arc_record $ebufn]] {
+        lassign $entry vector rail level
+        lsearch -all -inline -regexp [aged_sense::power::leakage_point $record p1 $vector $rail $level] {vhold|pullrail|pullcontrol}
+    }
+} -result {{{alter @vpullrail[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter @vpullcontrol[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter @vholdcontrol[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter vhold = 0}} {{alter @vpullrail[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter @vpullcontrol[pulse] = [ 1 1 0 1p 1p 1 2 ]} {alter @vholdcontrol[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter vhold = 0}} {{alter @vpullrail[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]} {alter @vpullcontrol[pulse] = [ 1 1 0 1p 1p 1 2 ]} {alter @vholdcontrol[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter vhold = 1.8}} {{alter @vpullrail[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]} {alter @vpullcontrol[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter @vholdcontrol[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter vhold = 1.8}} {{alter @vpullrail[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter @vpullcontrol[pulse] = [ 1 1 0 1p 1p 1 2 ]} {alter @vholdcontrol[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter vhold = 0}} {{alter @vpullrail[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]} {alter @vpullcontrol[pulse] = [ 1 1 0 1p 1p 1 2 ]} {alter @vholdcontrol[pulse] = [ 0 0 0 1p 1p 1 2 ]} {alter vhold = 1.8}}}
 
 test holding-states {inv_8 A, xnor2_1 A and B, buf_2 A and ebufn_2 TE_B have no holding state, nand2_1 A holds with B low} -body {
     lmap {cell pin} [list $inv8 A sky130_fd_sc_hd__xnor2_1 A sky130_fd_sc_hd__xnor2_1 B sky130_fd_sc_hd__buf_2 A $ebufn TE_B \
