@@ -9,7 +9,7 @@ AGED_1Y := build/lib/tt_bti_1y/aged_sense_tt_bti_1y.lib
 SAMPLE := lib/aged_sense_tt_xnor2_1.lib
 SAMPLE_BUILT := build/lib/sample/aged_sense_tt_xnor2_1.lib
 
-.PHONY: all test suite signoff signoff-1y paths mapping study mirror readback readback-sample vth stress-check sample clean
+.PHONY: all test suite signoff signoff-1y paths mapping study thermal mirror readback readback-sample vth stress-check sample clean
 
 all: $(LIBRARY) $(AGED_10Y) $(AGED_1Y)
 
@@ -56,6 +56,11 @@ mapping: $(LIBRARY) $(AGED_10Y)
 
 study: $(LIBRARY) $(AGED_10Y)
 	tclsh flows/study.tcl $(JOBS)
+
+# The loop of the 10-year corner at two ambient temperatures, and its plot
+thermal: $(AGED_10Y)
+	tclsh flows/thermal.tcl 45 85
+	python3 scripts/thermal_plot.py build/thermal/loop.png "Ta 45 C" build/thermal/45/loop.csv "Ta 85 C" build/thermal/85/loop.csv
 
 mirror:
 	tclsh tests/mirror.tcl

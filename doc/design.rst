@@ -210,6 +210,19 @@ For each stamp ``set_stress`` writes ``build/stress/LABEL.tcl`` with the corner,
 
 An aged corner starts from the fresh axes of each arc and refines them under the same rule (section Grid), and has its own held-out, playback and path benches and its own exclusion list. CI characterises and signs off the 10-year corner. ``make`` also writes the 1-year corner, and ``make signoff-1y`` runs signoff on it (``-D stamp=1y``), which must pass before that library is released. ``make study`` characterises the cells once more under ``build/study`` with the PMOS shift alone, from the NBTI inputs of the flow's stress file, and compares every table of the fresh corner at its grid points with both aged corners (``flows/study.tcl``).
 
+Die-temperature loop
+--------------------
+
+Eq. (3) of the reference paper (Section 3) sets the die temperature from the die's power, T = Ta + P Rthermal, and P depends on T and on the shifts through the leakage. ``set_stress`` takes the die with ``-ambient TA -rthermal RTH -population {CELL COUNT ...} -toggles {PIN RATE ...}`` and then ignores ``-temperature``. Without ``-ambient`` the stress temperature stays the fixed ``-temperature``. ``tcl/thermal.tcl`` holds the loop.
+
+At interval n the die temperature is the lowest root of Ta + P(T) Rthermal - T, with P computed from the shifts of the interval before. One ngspice run evaluates the leakage of the population at 16 temperatures from Ta to 150 C, the upper limit of the models' use here. Each cell of the population has one instance with its current gate sources, and one more with its output held where a vector leaves it floating. Every input vector sets the instance's inputs and sweeps the temperature (``dc temp``), at the leakage gmin of section Power. The static power at each temperature is each cell's leakage weighted by the probability of each vector and its count. The dynamic power is each input's toggle rate times its energy per toggle, from the fresh measurements at the kit's middle slew and middle load (section Power), and it does not depend on T. ln P is interpolated linearly in T between the 16 points, and the root is found by bisection inside the first interval where Ta + P Rthermal - T changes sign. A second run at the root and 0.5 K below and above it must give the same root within 0.01 K. No sign change up to 150 C means thermal runaway or a die beyond the models' range, and ``set_stress`` ends with an error that names the interval and the temperatures. Every device's shift of the interval then uses A(T_n) of its own law, and the equivalent-time carry-over works as before with A taken at T_n. The runs of the loop lie in ``build/runs/thermal/``, each overwriting the last.
+
+The stress file gives the loop's inputs, its hottest interval, and T with the static and dynamic power at every timestamp. Every aged library header states the ambient temperature, the thermal resistance, the population and the toggle rates as assumed inputs, with the hottest interval's temperature.
+
+The default flow's die is stated in ``flows/die.tcl``. Its population is ``tests/cases/compare_add.v`` as ``checks/mapping.tcl`` maps it with the fresh library, each cell scaled by 50000, every input toggling 5e7 times a second with probability 0.5 of being high, at 45 C ambient behind 40 K/W. That die draws about 1 W, almost all of it dynamic, so it runs about 40 K above the ambient. ``make thermal`` runs the loop again at 45 C and 85 C ambient into ``build/thermal/`` and draws both with ``scripts/thermal_plot.py``.
+
+The energies come from the fresh measurements, because they move little with T and the shifts. ``dynamic-second-simulation`` in ``tests/thermal.test`` measures the size of that approximation. It toggles each kind of the die's cells through a fixed pseudo-random sequence of its inputs, 2 ns apart at the middle slew into the middle load, first on the fresh netlists and then on the 10-year ones, and compares the die's dynamic power from that energy per toggle with the loop's.
+
 Liberty
 -------
 
@@ -297,6 +310,5 @@ Parts not built yet
 
 Each part below keeps its row in ``signoff/pending`` until it lands.
 
-* The die-temperature loop (``unbuilt:release:thermal-loop``).
 * The SG13G2 twins of the cell set (``unbuilt:release:sg13g2``).
 

@@ -135,7 +135,7 @@ The second round also found that a disable transition checked against an output 
 Third round
 -----------
 
-The third round reviewed power, the die-temperature loop and the SG13G2 twins. Findings 15, 17 and 18 bear on the power groups and finding 20 on the path bench. Findings 14 and 19 belong to the SG13G2 twins and finding 16 to the die-temperature loop, which are not built yet and keep their rows ``unbuilt:release:sg13g2`` and ``unbuilt:release:thermal-loop``.
+The third round reviewed power, the die-temperature loop and the SG13G2 twins. Findings 15, 17 and 18 bear on the power groups, finding 16 on the die-temperature loop and finding 20 on the path bench. Findings 14 and 19 belong to the SG13G2 twins, which are not built yet and keep their row ``unbuilt:release:sg13g2``.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +151,11 @@ The third round reviewed power, the die-temperature loop and the SG13G2 twins. F
      - high
      - Three-state energies come from runs of their own with only C_load on the output, which starts at its rail.
      - ``disable-energy-held`` in ``tests/power.test`` runs one ebufn_2 1 to Z point both ways and finds the written energy equal to the run with only the load, and the held deck's energy more than 10 fJ and twice the energy away from it.
+   * - 16
+     - The loop by repeated substitution needs 26 iterations at a loop gain of 0.82 (Ta 85 C), so a count of 20 refuses a stable die, cannot tell a slow approach from runaway, and drives a runaway case to 1000 C, where ngspice stops on a BSIM4 parameter check.
+     - medium
+     - Leakage at 16 temperatures up to 150 C in one run per interval, the lowest root of the fixed-point equation by bisection, a confirming run at three temperatures, and the runaway error where no root exists.
+     - ``loop-gain-0p82`` (settles at 107.14 C), ``runaway-just-past`` (1% past the limit, the error and its text), ``fixed-point-hand``, ``rthermal-zero`` and ``confirm-bound`` in ``tests/thermal.test``, and ``flow-loop``, which reads the 400 intervals of the default flow's 10-year stress file.
    * - 17
      - A leakage check against the VGND current of the same operating point is Kirchhoff's law, and a Z-state leakage depends on an unstated output bias.
      - medium

@@ -98,6 +98,15 @@ The internal energy of a table point is E = -VDD Q - P_leak T - C_load VDD dV, i
 
 An input pin's energy is taken the same way with no load term, for an edge in a side state that leaves every output as it was, over the ramp and 0.5 ns after it. Three-state arcs have runs of their own (Design, section Power). The step of those runs is the share of the smaller of the ramp and the arc's transition at the point, as a probe takes it.
 
+Die-temperature loop
+--------------------
+
+The loop's temperatures are 16 points evenly spaced from Ta to 150 C. The static power at each is the sum over the population of count times each vector's probability times that vector's leakage, a floating output counted half at each rail. An input's energy per toggle is the mean of its two edges, over the side states weighted by their probabilities. In a state that the input sensitises it is the arc's internal energy at the kit's middle slew and middle load, plus C VDD^2 of that load when the output rises (an enable arc included, a disable arc not). In a state that holds the outputs it is the input pin's energy at the middle slew, and zero for a pin without one. The dynamic power is the sum over the population of count times each input's toggle rate times that energy.
+
+The root is bisected to 1e-4 K inside the first interval where Ta + P Rthermal - T falls to zero or below, and Ta itself is the root when Rthermal P(Ta) is zero. The confirming run takes the root and the temperatures 0.5 K below and above it, and its root must lie within 0.01 K of the first.
+
+In the default flow each interval costs two short ngspice runs of about 0.3 s, so the 400 intervals of one ``set_stress`` take about 4 minutes on one core. The loop runs once for each of ``flows/aged.tcl 10y``, ``1y`` and ``netlists``.
+
 Ageing
 ------
 

@@ -9,6 +9,7 @@ lappend auto_path [file join $root tcl]
 package require aged_sense
 cd $root
 source [file join $root flows cells.tcl]
+source [file join $root flows die.tcl]
 source [file join $root checks heldout.tcl]
 source [file join $root checks playback.tcl]
 source [file join $root checks onestage.tcl]
@@ -22,7 +23,8 @@ if {$jobs eq ""} {
     set jobs [aged_sense::default_jobs]
 }
 
-# Assumed NBTI: SP 0.5 at 125 C gives 50 mV after 10 years, with n 0.2 and Ea 0.1 eV at T_ref 25 C
+# Assumed NBTI: SP 0.5 at 125 C would give 50 mV after 10 years, with n 0.2 and Ea 0.1 eV at T_ref
+# 25 C; the stress temperature of each interval then comes from the die-temperature loop
 set exponent 0.2
 set activation 0.1
 set temperature 125
@@ -33,7 +35,7 @@ set seconds [expr {$lifetime * $aged_sense::stress::year}]
 set atStress [expr {0.05 / (pow(0.5, $exponent) * pow($seconds, $exponent))}]
 set prefactor [expr {$atStress / [aged_sense::stress::prefactor 1.0 $tref $activation $temperature]}]
 
-# Assumed PBTI: SP_n 0.5 at 125 C gives 20 mV after 10 years, with m 0.2 and Ea_n 0.1 eV
+# Assumed PBTI: SP_n 0.5 at 125 C would give 20 mV after 10 years, with m 0.2 and Ea_n 0.1 eV
 set pbtiExponent 0.2
 set pbtiActivation 0.1
 set pbtiAtStress [expr {0.02 / (pow(0.5, $pbtiExponent) * pow($seconds, $pbtiExponent))}]
@@ -51,10 +53,14 @@ for {set n 1} {$n <= $intervals} {incr n} {
 foreach cell $cells {
     define_cell $cell -netlist cells/$cell.spice -mirror
 }
+
+# The stress temperature of each interval comes from the die-temperature loop of the assumed die
 set_stress $cells -prefactor $prefactor -pbti [list $pbtiPrefactor $pbtiExponent $pbtiActivation] \
     -probability {* 0.5} -tref $tref -exponent $exponent \
     -activation $activation -temperature $temperature -lifetime $lifetime -intervals $intervals \
-    -stamps [list [list 1y $nearest] [list 10y $intervals]]
+    -stamps [list [list 1y $nearest] [list 10y $intervals]] \
+    -ambient [dict get $die ambient] -rthermal [dict get $die rthermal] -population [die_population $die] \
+    -toggles [dict get $die toggles]
 if {$stamp eq "netlists"} {
     exit 0
 }

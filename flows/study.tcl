@@ -62,8 +62,11 @@ if {$jobs ne "compare"} {
     }
     set aged_sense::build $study
     set options {}
-    foreach name {-prefactor -probability -phases -tref -exponent -activation -temperature -lifetime -intervals} {
-        lappend options $name [dict get $assumed $name]
+    foreach name {-prefactor -probability -phases -tref -exponent -activation -temperature -lifetime -intervals
+            -ambient -rthermal -population -toggles} {
+        if {[dict exists $assumed $name]} {
+            lappend options $name [dict get $assumed $name]
+        }
     }
     set_stress $cells {*}$options -stamps [list [list 10y [dict get $stress interval]]]
     char_cell $cells -corner tt_nbti_10y -jobs $jobs

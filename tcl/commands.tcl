@@ -406,6 +406,7 @@ proc ::aged_sense::set_stress {names args} {
     set options [parse_options set_stress $args {
         -prefactor required -pbti {} -probability {* 0.5} -phases {} -tref 25 -exponent 0.2 -activation 0.1
         -temperature 125 -lifetime 10 -intervals 400 -stamps {{10y 400}}
+        -ambient {} -rthermal {} -population {} -toggles {}
     }]
     set model [stress::evaluate $names $options]
     set assumed [dict filter $options key -*]
@@ -418,7 +419,11 @@ proc ::aged_sense::set_stress {names args} {
         set corner [stress::corner $label [dict get $options -pbti]]
         set time [lindex [dict get $model stamps] [expr {$index - 1}]]
         set report [dict create corner $corner assumed $assumed note $note \
-            interval $index seconds $time years [expr {$time / $stress::year}] prefactor_at_stress [dict get $model a]]
+            interval $index seconds $time years [expr {$time / $stress::year}] \
+            prefactor_at_stress [dict map {kind values} [dict get $model a] {lindex $values [expr {$index - 1}]}]]
+        if {[llength [dict get $model loop]] > 0} {
+            dict set report loop [::aged_sense::thermal::summary $options [dict get $model loop]]
+        }
         dict for {name devices} [dict get $model cells] {
             dict for {device entry} $devices {
                 dict set report cells $name $device [dict create kind [dict get $entry kind] sp [dict get $entry sp] \

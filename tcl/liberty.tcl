@@ -508,10 +508,18 @@ proc ::aged_sense::liberty::library {corner cells excluded} {
         if {$kind eq "bti"} {
             lappend names -pbti
         }
+        if {[dict exists $stress loop]} {
+            set names [lsearch -all -inline -not -exact $names -temperature]
+            lappend names -ambient -rthermal -population -toggles
+        }
         append text " * $aged to [format %.4g [dict get $stress years]] years (interval [dict get $stress interval] of [dict get $assumed -intervals]) by set_stress.\n"
         append text " * These stress inputs$sets are assumed, because the kit has no ageing data:\n"
         foreach name $names {
             append text " *   [string range $name 1 end] [dict get $assumed $name]\n"
+        }
+        if {[dict exists $stress loop]} {
+            lassign [dict get $stress loop hottest] hottest temperature
+            append text [format " * The stress temperature of each interval is the die temperature of Eq. (3), T = Ta + P Rthermal, of the\n *   population above at its toggle rates; the hottest interval, %d, is at %.2f C.\n" $hottest $temperature]
         }
         foreach kind {pmos nmos} {
             set largest [::aged_sense::stress::largest [dict get $stress cells] $kind]

@@ -93,16 +93,22 @@ proc ::aged_sense::stress::shifts {a exponent stamps sps} {
     set previous 0.0
     set result {}
     foreach t $stamps sp $sps {
-        set step [expr {$t - $previous}]
+        set shift [step $shift $a $exponent $sp [expr {$t - $previous}]]
         set previous $t
-        set rate [expr {$sp > 0 ? $a * pow($sp, $exponent) : 0.0}]
-        if {$rate > 0} {
-            set equivalent [expr {pow($shift / $rate, 1.0 / $exponent)}]
-            set shift [expr {$rate * pow($equivalent + $step, $exponent)}]
-        }
         lappend result $shift
     }
     return $result
+}
+
+# The shift after one interval of length dt under A and SP, from the shift before it
+
+proc ::aged_sense::stress::step {shift a exponent sp dt} {
+    set rate [expr {$sp > 0 ? $a * pow($sp, $exponent) : 0.0}]
+    if {$rate <= 0} {
+        return $shift
+    }
+    set equivalent [expr {pow($shift / $rate, 1.0 / $exponent)}]
+    return [expr {$rate * pow($equivalent + $dt, $exponent)}]
 }
 
 # The probability of each input of a cell from a PIN P list, where * stands for every input not named
@@ -241,18 +247,19 @@ proc ::aged_sense::stress::corner {label pbti} {
 }
 
 # One run of the model over the cells: SP per interval, shifts at every stamp; an NMOS is listed
-# only when PBTI is asked for
+# only when PBTI is asked for. With -ambient, each interval's temperature comes from the
+# die-temperature loop, and the cells of its population are aged with the others.
 
 proc ::aged_sense::stress::evaluate {names options} {
     variable year
     validate $options
-    set laws [dict create pmos [list [prefactor [dict get $options -prefactor] [dict get $options -tref] \
-        [dict get $options -activation] [dict get $options -temperature]] [dict get $options -exponent]]]
+    set laws [dict create pmos [list [dict get $options -prefactor] [dict get $options -activation] [dict get $options -exponent]]]
     set pbti [dict get $options -pbti]
     if {[llength $pbti] > 0} {
         lassign $pbti prefactor exponent activation
-        dict set laws nmos [list [prefactor $prefactor [dict get $options -tref] $activation [dict get $options -temperature]] $exponent]
+        dict set laws nmos [list $prefactor $activation $exponent]
     }
+    set tref [dict get $options -tref]
     set lifetime [expr {[dict get $options -lifetime] * $year}]
     set intervals [dict get $options -intervals]
     set stamps [timestamps $lifetime $intervals]
@@ -260,29 +267,55 @@ proc ::aged_sense::stress::evaluate {names options} {
     if {[llength $phases] == 0} {
         set phases [list [dict get $options -probability]]
     }
-    set cells [dict create]
-    foreach name $names {
+    set loop [expr {[dict get $options -ambient] ne ""}]
+    set population [expr {$loop ? [::aged_sense::thermal::population $options] : {}}]
+    set aged [lsort -unique [concat $names [dict keys $population]]]
+
+    # Each device's SP in every phase and in every interval
+    set devices [dict create]
+    set probabilities [dict create]
+    foreach name $aged {
         set record [::aged_sense::cell_record $name]
+        dict set probabilities $name [cell_probabilities $record [lindex $phases 0]]
         set phaseSps {}
         foreach phase $phases {
             lappend phaseSps [signal_probabilities $record [cell_probabilities $record $phase]]
         }
-        set devices [dict create]
         foreach device [dict get $record devices] {
             set kind [dict get $device kind]
             if {![dict exists $laws $kind]} {
                 continue
             }
-            lassign [dict get $laws $kind] a exponent
             set device [dict get $device name]
             set sps {}
             for {set n 0} {$n < $intervals} {incr n} {
                 lappend sps [dict get [lindex $phaseSps [expr {$n % [llength $phaseSps]}]] $device]
             }
-            dict set devices $device [dict create kind $kind sp [lmap entry $phaseSps {dict get $entry $device}] \
-                shifts [shifts $a $exponent $stamps $sps]]
+            dict set devices $name $device [dict create kind $kind sp [lmap entry $phaseSps {dict get $entry $device}] sps $sps]
         }
-        dict set cells $name $devices
     }
-    return [dict create a [dict map {kind law} $laws {lindex $law 0}] stamps $stamps cells $cells]
+
+    # Shifts at a fixed stress temperature, or interval by interval from the loop
+    set records {}
+    if {!$loop} {
+        set temperatures [lrepeat $intervals [dict get $options -temperature]]
+        dict for {name cellDevices} $devices {
+            dict for {device entry} $cellDevices {
+                lassign [dict get $laws [dict get $entry kind]] reference activation exponent
+                set a [prefactor $reference $tref $activation [dict get $options -temperature]]
+                dict set devices $name $device shifts [shifts $a $exponent $stamps [dict get $entry sps]]
+            }
+        }
+    } else {
+        lassign [::aged_sense::thermal::loop $devices $laws $tref $stamps $population $probabilities $options] devices temperatures records
+    }
+    set cells [dict create]
+    foreach name $names {
+        dict set cells $name [dict map {device entry} [dict get $devices $name] {dict remove $entry sps}]
+    }
+    set a [dict map {kind law} $laws {
+        lassign $law reference activation exponent
+        lmap temperature $temperatures {prefactor $reference $tref $activation $temperature}
+    }]
+    return [dict create a $a temperatures $temperatures stamps $stamps cells $cells loop $records]
 }

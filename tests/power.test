@@ -155,10 +155,10 @@ test disable-energy-held {the disable energy with only the load is the written o
     list [aged_sense::char::converged [expr {$written - $free}] $free energy] [expr {abs($held - $free) > max(0.01, 2.0 * abs($free))}]
 } -result {1 1}
 
-# signoff solves its sampled leakage states of a cell in one operating point, and for mux2i_1 after
-# 10 years, whose pull_down_a1 floats between two off NMOS with S and A1 low, one state's figure
-# then depends on the states beside it (the tool: row in signoff/pending). Each of the states it
-# sampled runs alone here, in ngspice's HSPICE compatibility mode as signoff runs it.
+# signoff solves its sampled leakage states of a cell in one operating point. With mux2i_1 after 10
+# years at a fixed 125 C, whose pull_down_a1 floats between two off NMOS when S and A1 are low, one
+# state's figure then depended on the states beside it, and three items missed. Each of the states
+# it sampled runs alone here, in ngspice's HSPICE compatibility mode as signoff runs it.
 test mux2i-leakage-alone {the written mux2i_1 leakage after 10 years agrees within 1.35 with each sampled state run alone} -body {
     set cell sky130_fd_sc_hd__mux2i_1
     set corner tt_bti_10y

@@ -1,6 +1,6 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, ECSM voltage waveforms, leakage per input vector and internal energy per arc and input pin, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data). Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and a cell that misses 10% there is left out (today ebufn_2, whose own Z capacitance OpenSTA adds to the load). The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, ECSM voltage waveforms, leakage per input vector and internal energy per arc and input pin, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data), with the stress temperature of every interval set by the die-temperature loop of an assumed die. Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and a cell that misses 10% there is left out (today ebufn_2, whose own Z capacitance OpenSTA adds to the load). The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
 
 ## Commands
 
@@ -11,6 +11,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | `make signoff-1y` | signs off the 1-year library, which is released only after its own SIGNOFF PASS, times the chain at all three corners, and maps both test designs with the fresh, 10-year and 1-year libraries |
 | `make paths` | times the chain at `tt` and `tt_bti_10y` |
 | `make mapping` | maps both test designs once and times their worst true paths at `tt` and `tt_bti_10y` |
+| `make thermal` | runs the die-temperature loop of the 10-year corner at 45 C and 85 C ambient and plots the die temperature and power against time (`build/thermal/loop.png`) |
 | `make study` | characterises the cells at 10 years with NBTI alone under `build/study` and compares the delay change with that of both shifts (`flows/study.tcl`) |
 | `make mirror` | compares every cell netlist with the kit's, as the planted length fault needs |
 | `make readback` | compares the written ECSM waveforms of the `tt` library with the held-out runs |
@@ -56,7 +57,7 @@ The held-out bench writes the exclusion list that `write_liberty` needs.
 | --- | --- | --- |
 | `define_cell NAME -netlist FILE ?-mirror?` | the cell subcircuit, the kit's model library, and with `-mirror` the kit netlist of the same cell | `build/cells/NAME.tcl`, `build/cells/NAME.mirror`, `build/netlist/tt/NAME.spice` with parallel fingers merged, `build/models/tt.spice` with the device models of the defined cells |
 | `discover_arcs NAMES ?-jobs N?` | cell records, the kit's tt Liberty | `build/arcs/NAME.tcl`, `build/arcs/NAME.kitdiff`, a confirmation run under `build/runs/tt/NAME/confirm/` |
-| `set_stress NAMES -prefactor A_REF ?-pbti {A_N_REF M EA_N}? ?options?` | cell records, assumed stress inputs | `build/stress/LABEL.tcl`, `build/netlist/CORNER/NAME.spice` with CORNER `tt_bti_LABEL` under `-pbti` and `tt_nbti_LABEL` without |
+| `set_stress NAMES -prefactor A_REF ?-pbti {A_N_REF M EA_N}? ?-ambient TA -rthermal RTH -population {CELL COUNT ...} -toggles {PIN RATE ...}? ?options?` | cell records, assumed stress inputs, and with `-ambient` the fresh measurements of the population | `build/stress/LABEL.tcl`, `build/netlist/CORNER/NAME.spice` with CORNER `tt_bti_LABEL` under `-pbti` and `tt_nbti_LABEL` without |
 | `char_cell NAMES -corner CORNER ?-jobs N?` | arcs, the corner's netlist, the kit's index points (an aged corner: the fresh axes) | `build/meas/CORNER/NAME.tcl` with the tables, energies and leakage, run folders under `build/runs/CORNER/NAME/` |
 | `write_liberty -corner CORNER -out FILE ?-cells NAMES?` | measurements, the exclusion list of the held-out bench, the kit header and LEF | the library |
 
