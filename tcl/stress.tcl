@@ -111,12 +111,9 @@ proc ::aged_sense::stress::step {shift a exponent sp dt} {
     return [expr {$rate * pow($equivalent + $dt, $exponent)}]
 }
 
-# The probability of each input of a cell from a PIN P list, where * stands for every input not named
+# A value for each input of a cell from a PIN VALUE list, where * stands for every input not named
 
-proc ::aged_sense::stress::cell_probabilities {record given} {
-    if {[catch {dict size $given}]} {
-        error "set_stress: probabilities must be PIN P pairs, not '$given'"
-    }
+proc ::aged_sense::stress::per_input {record given what} {
     set result [dict create]
     foreach input [dict get $record inputs] {
         if {[dict exists $given $input]} {
@@ -124,9 +121,19 @@ proc ::aged_sense::stress::cell_probabilities {record given} {
         } elseif {[dict exists $given *]} {
             dict set result $input [dict get $given *]
         } else {
-            error "set_stress: no probability for input $input of [dict get $record name]"
+            error "set_stress: no $what for input $input of [dict get $record name]"
         }
     }
+    return $result
+}
+
+# The probability of each input of a cell from a PIN P list
+
+proc ::aged_sense::stress::cell_probabilities {record given} {
+    if {[catch {dict size $given}]} {
+        error "set_stress: probabilities must be PIN P pairs, not '$given'"
+    }
+    set result [per_input $record $given probability]
     dict for {pin p} $given {
         if {![string is double -strict $p] || $p < 0 || $p > 1} {
             error "set_stress: the probability of $pin must lie in 0 to 1, not '$p'"

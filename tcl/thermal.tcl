@@ -343,17 +343,7 @@ proc ::aged_sense::thermal::population {options} {
 # The toggle rate of each input of a cell from PIN RATE pairs, where * stands for the rest
 
 proc ::aged_sense::thermal::cell_toggles {cell toggles} {
-    set result [dict create]
-    foreach input [dict get [::aged_sense::cell_record $cell] inputs] {
-        if {[dict exists $toggles $input]} {
-            dict set result $input [dict get $toggles $input]
-        } elseif {[dict exists $toggles *]} {
-            dict set result $input [dict get $toggles *]
-        } else {
-            error "set_stress: no toggle rate for input $input of $cell"
-        }
-    }
-    return $result
+    return [::aged_sense::stress::per_input [::aged_sense::cell_record $cell] $toggles "toggle rate"]
 }
 
 # The gate source of each shifted device of a cell, signed so that either kind is weakened

@@ -11,6 +11,12 @@ proc exponential {ambient p0 theta} {
     list $temps [lmap t $temps {expr {$p0 * exp(($t - $ambient) / $theta)}}]
 }
 
+# ln P is linear in T: halfway through the last interval of {1 2 8} W the power is 4 W, and
+# halfway through the first 2^0.5 W
+test power-between-points {the power between points, off the grid in the first and the last interval} -body {
+    lmap t {5 15 20} {format %.5f [aged_sense::thermal::power_at {0 10 20} {1 2 8} $t]}
+} -result {1.41421 4.00000 8.00000}
+
 test rthermal-zero {a thermal resistance of 0 keeps the die at the ambient temperature} -body {
     lassign [exponential 45 2.0 26] temps powers
     aged_sense::thermal::root 45 0 $temps $powers 1
@@ -65,6 +71,11 @@ test population-garbled {a count below 1 and a negative toggle rate are refused}
     list [failure {aged_sense::thermal::population {-ambient 45 -rthermal 40 -population {sky130_fd_sc_hd__inv_1 0} -toggles {* 5e7}}}] \
         [failure {aged_sense::thermal::population {-ambient 45 -rthermal 40 -population {sky130_fd_sc_hd__inv_1 1} -toggles {* -1}}}]
 } -result {{set_stress: the count of sky130_fd_sc_hd__inv_1 in -population must be a whole number of at least 1, not '0'} {set_stress: the toggle rate of * must be a number of at least 0, not '-1'}}
+
+test toggles-per-input {an input without a toggle rate and no * fails with its name, * covers the rest} -body {
+    list [failure {aged_sense::thermal::cell_toggles sky130_fd_sc_hd__nand2_1 {B 5e7}}] \
+        [aged_sense::thermal::cell_toggles sky130_fd_sc_hd__nand2_1 {B 2e7 * 5e7}]
+} -result {{set_stress: no toggle rate for input A of sky130_fd_sc_hd__nand2_1} {A 5e7 B 2e7}}
 
 # The energy per toggle of each kind of the die as a second simulation finds it: the cell with the
 # middle index load, its inputs toggled one at a time in a fixed pseudo-random order, 2 ns apart,
