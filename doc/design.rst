@@ -200,6 +200,12 @@ option                  meaning                                                 
 ``-lifetime``           years                                                        10
 ``-intervals``          N of Eq. (4)                                                 400
 ``-stamps``             ``{LABEL INDEX}`` pairs of the libraries to write            the interval nearest 1 year, and N
+``-ambient``            ambient temperature of the die-temperature loop, C, which    45
+                        takes the place of ``-temperature``
+``-rthermal``           thermal resistance of the die, K/W                           40
+``-population``         ``{CELL COUNT ...}`` of the die                              ``compare_add.v`` mapped, each cell
+                                                                                     scaled by 50000
+``-toggles``            ``{PIN RATE ...}`` in toggles a second, ``*`` for the rest   5e7 on every input
 ======================  ===========================================================  ====================================
 
 SP of a PMOS is the probability that its gate is 0, and SP_n of an NMOS the probability that its gate is 1. Both are summed exactly over all input vectors, each weighted by the product of its input probabilities, with internal gate nets from the switch-level evaluation. Time is stepped with Eq. (4) of Section 4 in floating-point seconds, and the last timestamp must equal the lifetime within 1e-9 of it. The shift of each device carries over from one interval to the next through its equivalent stress time, which gives the closed form under constant stress. A device whose SP falls to 0 keeps its shift, since recovery is not modelled. A bad value (a probability outside 0 to 1, n or m not positive, a negative prefactor, N below 1, a stamp past N, an input without a probability) ends with an error before anything is written.

@@ -1,33 +1,37 @@
 Results
 =======
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 97f1663, with ``JOBS=2`` on an 8-core machine that ran one other CI clone during its first minutes, unless a section names another run. That commit characterises the nine cells, each arc on its own axes under the cell judge, with disable transitions and held-out points at thirds and at centres, and ages them by NBTI alone (corner ``tt_nbti_10y``). The sections Sign-off, Playback, Path bench and PBTI come from a run of ``.ci/run`` on a clean clone of commit b9aafc8, which ages by both shifts (corner ``tt_bti_10y``), and from ``make study`` and ``make signoff-1y`` run afterwards on that clone, as each says. The section Netlists and models comes from a run of ``.ci/run`` on a clean clone of commit 4f6cd50, and the sections Ageing, Convergence and Pin capacitance from one on commit d951964. Measurements at a grid point do not depend on the axes around it, so those figures stand for 97f1663 where their points are still grid points, and the fresh figures of 97f1663 stand for b9aafc8, whose fresh flow is unchanged.
+The figures below come from one run of ``.ci/run`` on a clean clone of commit 750412a, with ``JOBS=2`` on an 8-core machine that ran other work beside it (the 750412a run), unless a section names another run. That commit characterises the ten cells at ``tt`` and ``tt_bti_10y`` with the grid cap of 20 points, the disable delay at the holding current's 20% level, the one-stage cases of the path bench and the power groups, and takes the aged corners' stress temperature from the die-temperature loop. The 1-year figures come from the four steps of ``make signoff-1y`` (signoff with ``-D stamp=1y``, the chain at the three corners and both mappings at the three corners), run on the working tree after ``make all`` with ``JOBS=5`` (the 1-year run). That tree's loop took each interval's temperature from the confirming run, where 750412a takes the table's root, which the confirming run holds within 0.01 K. The sections Ageing, PBTI, Convergence, Pin capacitance and Netlists and models keep the earlier runs they name, where their figures still stand.
 
 Sign-off
 --------
 
-In the b9aafc8 run ``signoff run signoff/aged-sense.toml`` judged the nine cells at ``tt`` and ``tt_bti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic (17 of 17 items), arcs (607 of 607 items), reference and faults (all seven planted faults caught, the PBTI fault included) passed. Liberty passed 59 of its 60 items, and OpenSTA read both libraries with no warning. The one open item stands in ``signoff/pending``.
+In the 750412a run ``signoff run signoff/aged-sense.toml`` judged the ten cells at ``tt`` and ``tt_bti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic (18 of 18 items), reference, arcs (703 of 703 items, the leakage, energy and capacitance items among them) and faults (all seven planted faults caught) passed. Liberty passed 62 of its 64 items, and OpenSTA read both libraries with no warning. The two open items stand in ``signoff/pending``.
 
 ================================================  ==============================================================
 open item                                         reason
 ================================================  ==============================================================
-``sky130_fd_sc_hd__inv_8/tt/present``             inv_8 is left out at ``tt`` by the cell judge (section Grid)
+``sky130_fd_sc_hd__ebufn_2/tt/present``           ebufn_2 is left out by its one-stage case (section One-stage
+                                                  cases)
+``sky130_fd_sc_hd__ebufn_2/tt_bti_10y/present``   the same at 10 years
 ================================================  ==============================================================
 
-signoff notes the ebufn_2 disable arc, which both libraries leave out (section Grid). ``make signoff-1y``, run afterwards on the b9aafc8 clone, judged ``tt`` and ``tt_bti_1y`` with the same items (arcs 607 of 607, faults 7 of 7) and ended SIGNOFF OPEN on the same item. The target then timed the chain at all three corners within 10% (section Path bench) and failed at its mapping step for the reason given in section Mapping.
+The 1-year run ended SIGNOFF OPEN on the same items at ``tt_bti_1y``, with arcs 706 of 706 and faults 7 of 7. It then timed the chain and both mapped designs within 10% at all three corners (sections Path bench and Mapping).
 
 =======================================  =========  =======
 figure                                   value      limit
 =======================================  =========  =======
-``kit_median_error_tt_plain_pct``        10.52      25
+``kit_median_error_tt_plain_pct``        10.55      25
 =======================================  =========  =======
 
 The reference check compares the fresh corner only. The aged corners carry ``unlike_kit``, because the kit has no ageing data.
 
+Before the loop, in the run of ``.ci/run`` on a clean clone of commit c055072 (10-year stress at a fixed 125 C), signoff's arcs check found three leakage items of mux2i_1 at ``tt_bti_10y`` missing, and they stood open under a ``tool:`` row. signoff solves the three states it samples for a cell in one operating point, and in that corner the node pull_down_a1 floats between two off NMOS when S and A1 are low. With every input low it gave 10.09 pW at its configured gmin and 117.1 pW at 1e-15 S beside A0&A1&S and A0&!A1&S. Its own deck, cut down by hand to that state alone and run again here, gave 337.9 pW and 0.338 pW. Our 0.338 pW agreed with the state alone. ``mux2i-leakage-alone`` in ``tests/power.test`` runs each of those states alone in signoff's compatibility mode and compares them with the written values. With the loop's lower stress, all 703 arcs items pass, so no row stands for it.
+
 Cells and arcs
 --------------
 
-Every cell mirrors the kit netlist with every device within 1%. Every function and three-state condition equals the kit's, and every kit arc has its counterpart. These differences from the kit's tt Liberty are expected and stay in ``build/arcs/CELL.kitdiff`` as ``when`` lines. The kit writes the two senses of each non-unate arc without ``when``, and we write one group for each side state with its condition.
+Every cell mirrors the kit netlist with every device within 1%, inv_1 included. Every function and three-state condition equals the kit's, and every kit arc has its counterpart. These differences from the kit's tt Liberty are expected and stay in ``build/arcs/CELL.kitdiff`` as ``when`` lines. The kit writes the two senses of each non-unate arc without ``when``, and we write one group for each side state with its condition.
 
 ==============================  ====  ================  ===================
 cell                            pin   sense             our ``when``
@@ -42,233 +46,318 @@ cell                            pin   sense             our ``when``
 
 The kit writes transition tables of zero for the ebufn_2 disable arcs, and we write the turn-off time of the driver (section Three-state arcs).
 
-For each unate arc with several states, the run was searched for entries where the state with the largest delay is not the one with the largest transition. a21oi_1 B1 and o211ai_4 B1 and C1 take both from one state at every entry. mux2i_1 A0 and A1 take them from different states at all 100 entries of each edge, so their merged default groups are not any one run's. That is why each state also has its own ``when`` group, which alone carries the waveforms.
-
 Grid
 ----
 
-``tclsh flows/report.tcl CORNER`` printed each arc's final axes (slews by loads), why its refinement stopped, its cell judge and its worst held-out shares at the thirds and at the centres, each as a share of the full bound of 5% or 2 ps. A share above 1 is a miss, and a missed arc is left out. At ``tt``:
+``tclsh flows/report.tcl CORNER`` printed each arc's final axes (slews by loads), why its refinement stopped, its cell judge, its worst held-out shares at the thirds and at the centres, each as a share of the full bound of 5% or 2 ps, and whether the library writes it. A share above 1 is a miss. At ``tt``:
 
-==========  ==============================  ======  ===========================  =====  =====  ======
-cell        arc                             axes    stop                         judge  third  centre
-==========  ==============================  ======  ===========================  =====  =====  ======
-inv_8       A-Y-combinational               13x16   count of points              1.15   0.22   0.26
-a21oi_1     A1-Y-combinational              12x12   within the refinement bound  0.86   0.28   0.14
-a21oi_1     A2-Y-combinational              11x11   within the refinement bound  0.85   0.39   0.46
-a21oi_1     B1-Y-combinational              13x15   within the refinement bound  0.84   0.31   0.43
-mux2i_1     A0-Y-combinational              12x14   within the refinement bound  0.73   0.30   0.26
-mux2i_1     A1-Y-combinational              12x14   within the refinement bound  0.72   0.30   0.27
-mux2i_1     S-Y-combinational               11x11   within the refinement bound  0.83   0.39   0.46
-xnor2_1     A-Y-combinational               11x11   within the refinement bound  0.82   0.42   0.45
-xnor2_1     B-Y-combinational               12x13   within the refinement bound  0.88   0.27   0.31
-ebufn_2     A-Z-combinational               9x7     within the refinement bound  0.50   0.28   0.25
-ebufn_2     TE_B-Z-three_state_disable      14x7    count of passes              1.08   0.34   0.09
-ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound  0.66   0.46   0.37
-o211ai_4    A1-Y-combinational              11x10   within the refinement bound  0.80   0.35   0.39
-o211ai_4    A2-Y-combinational              11x13   within the refinement bound  0.87   0.39   0.42
-o211ai_4    B1-Y-combinational              12x13   within the refinement bound  0.81   0.37   0.07
-o211ai_4    C1-Y-combinational              12x14   within the refinement bound  0.73   0.48   0.18
-nand2_1     A-Y-combinational               12x16   count of points              0.81   0.31   0.18
-nand2_1     B-Y-combinational               11x15   within the refinement bound  0.89   0.37   0.45
-nor2_1      A-Y-combinational               12x13   within the refinement bound  0.80   0.29   0.17
-nor2_1      B-Y-combinational               13x16   within the refinement bound  0.83   0.31   0.18
-buf_2       A-X-combinational               9x7     within the refinement bound  0.63   0.38   0.40
-==========  ==============================  ======  ===========================  =====  =====  ======
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+cell        arc                             axes    stop                           judge  third  centre  written
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+inv_8       A-Y-combinational               13x20   within the refinement bound    0.77   0.22   0.26    yes
+a21oi_1     A1-Y-combinational              12x12   within the refinement bound    0.86   0.28   0.14    yes
+a21oi_1     A2-Y-combinational              11x11   within the refinement bound    0.85   0.39   0.46    yes
+a21oi_1     B1-Y-combinational              13x15   within the refinement bound    0.84   0.31   0.43    yes
+mux2i_1     A0-Y-combinational              12x14   within the refinement bound    0.73   0.30   0.26    yes
+mux2i_1     A1-Y-combinational              12x14   within the refinement bound    0.72   0.30   0.27    yes
+mux2i_1     S-Y-combinational               11x11   within the refinement bound    0.83   0.39   0.46    yes
+xnor2_1     A-Y-combinational               11x11   within the refinement bound    0.82   0.42   0.45    yes
+xnor2_1     B-Y-combinational               12x13   within the refinement bound    0.88   0.27   0.31    yes
+ebufn_2     A-Z-combinational               9x7     within the refinement bound    0.50   0.28   0.25    no
+ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound    0.66   0.46   0.37    no
+ebufn_2     TE_B-Z-three_state_disable      10x7    within the refinement bound    0.39   0.39   0.36    no
+o211ai_4    A1-Y-combinational              11x10   within the refinement bound    0.80   0.35   0.39    yes
+o211ai_4    A2-Y-combinational              11x13   within the refinement bound    0.87   0.39   0.42    yes
+o211ai_4    B1-Y-combinational              12x13   within the refinement bound    0.81   0.37   0.07    yes
+o211ai_4    C1-Y-combinational              12x14   within the refinement bound    0.73   0.48   0.18    yes
+nand2_1     A-Y-combinational               12x17   within the refinement bound    0.71   0.31   0.18    yes
+nand2_1     B-Y-combinational               11x15   within the refinement bound    0.89   0.37   0.45    yes
+nor2_1      A-Y-combinational               12x13   within the refinement bound    0.80   0.29   0.17    yes
+nor2_1      B-Y-combinational               13x16   within the refinement bound    0.83   0.31   0.18    yes
+buf_2       A-X-combinational               9x7     within the refinement bound    0.63   0.38   0.40    yes
+inv_1       A-Y-combinational               12x18   within the refinement bound    0.78   0.35   0.17    yes
+==========  ==============================  ======  =============================  =====  =====  ======  =======
 
-At ``tt_nbti_10y``:
+At ``tt_bti_10y``:
 
-==========  ==============================  ======  ===========================  =====  =====  ======
-cell        arc                             axes    stop                         judge  third  centre
-==========  ==============================  ======  ===========================  =====  =====  ======
-inv_8       A-Y-combinational               13x20   within the refinement bound  0.82   0.19   0.26
-a21oi_1     A1-Y-combinational              12x12   within the refinement bound  0.96   0.32   0.15
-a21oi_1     A2-Y-combinational              11x11   within the refinement bound  0.93   0.39   0.46
-a21oi_1     B1-Y-combinational              13x16   within the refinement bound  0.88   0.32   0.18
-mux2i_1     A0-Y-combinational              12x15   within the refinement bound  0.73   0.27   0.28
-mux2i_1     A1-Y-combinational              12x15   within the refinement bound  0.73   0.27   0.28
-mux2i_1     S-Y-combinational               11x11   within the refinement bound  0.91   0.38   0.46
-xnor2_1     A-Y-combinational               11x11   within the refinement bound  0.89   0.38   0.45
-xnor2_1     B-Y-combinational               12x14   within the refinement bound  0.95   0.27   0.33
-ebufn_2     A-Z-combinational               9x7     within the refinement bound  0.53   0.29   0.24
-ebufn_2     TE_B-Z-three_state_disable      18x7    count of passes              1.60   0.40   0.11
-ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound  0.58   0.40   0.33
-o211ai_4    A1-Y-combinational              11x10   within the refinement bound  0.86   0.33   0.39
-o211ai_4    A2-Y-combinational              11x13   within the refinement bound  0.92   0.39   0.39
-o211ai_4    B1-Y-combinational              12x14   within the refinement bound  0.79   0.23   0.07
-o211ai_4    C1-Y-combinational              12x15   within the refinement bound  0.77   0.48   0.19
-nand2_1     A-Y-combinational               12x17   within the refinement bound  0.82   0.31   0.18
-nand2_1     B-Y-combinational               11x16   within the refinement bound  0.93   0.37   0.46
-nor2_1      A-Y-combinational               12x14   within the refinement bound  0.83   0.29   0.20
-nor2_1      B-Y-combinational               13x16   within the refinement bound  0.87   0.32   0.18
-buf_2       A-X-combinational               9x7     within the refinement bound  0.59   0.39   0.38
-==========  ==============================  ======  ===========================  =====  =====  ======
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+cell        arc                             axes    stop                           judge  third  centre  written
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+inv_8       A-Y-combinational               13x20   within the refinement bound    0.83   0.19   0.26    yes
+a21oi_1     A1-Y-combinational              12x12   within the refinement bound    0.82   0.25   0.12    yes
+a21oi_1     A2-Y-combinational              11x11   within the refinement bound    0.84   0.38   0.46    yes
+a21oi_1     B1-Y-combinational              13x16   within the refinement bound    0.81   0.29   0.18    yes
+mux2i_1     A0-Y-combinational              12x15   within the refinement bound    0.70   0.25   0.28    yes
+mux2i_1     A1-Y-combinational              12x15   within the refinement bound    0.70   0.25   0.28    yes
+mux2i_1     S-Y-combinational               11x11   within the refinement bound    0.81   0.38   0.45    yes
+xnor2_1     A-Y-combinational               11x11   within the refinement bound    0.77   0.39   0.44    yes
+xnor2_1     B-Y-combinational               12x13   within the refinement bound    0.85   0.27   0.29    yes
+ebufn_2     A-Z-combinational               9x7     within the refinement bound    0.52   0.27   0.23    no
+ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound    0.59   0.41   0.34    no
+ebufn_2     TE_B-Z-three_state_disable      10x7    within the refinement bound    0.38   0.38   0.36    no
+o211ai_4    A1-Y-combinational              11x10   within the refinement bound    0.79   0.31   0.37    yes
+o211ai_4    A2-Y-combinational              11x13   within the refinement bound    0.88   0.40   0.39    yes
+o211ai_4    B1-Y-combinational              12x13   within the refinement bound    0.84   0.35   0.06    yes
+o211ai_4    C1-Y-combinational              12x14   within the refinement bound    0.71   0.52   0.18    yes
+nand2_1     A-Y-combinational               12x17   within the refinement bound    0.71   0.30   0.17    yes
+nand2_1     B-Y-combinational               11x16   within the refinement bound    0.88   0.36   0.45    yes
+nor2_1      A-Y-combinational               12x14   within the refinement bound    0.77   0.27   0.16    yes
+nor2_1      B-Y-combinational               13x16   within the refinement bound    0.81   0.29   0.18    yes
+buf_2       A-X-combinational               9x7     within the refinement bound    0.57   0.37   0.37    yes
+inv_1       A-Y-combinational               12x18   within the refinement bound    0.79   0.33   0.17    yes
+==========  ==============================  ======  =============================  =====  =====  ======  =======
 
-At ``tt_nbti_1y``, from the run of ``make signoff-1y``:
+At ``tt_bti_1y``, from the 1-year run:
 
-==========  ==============================  ======  ===========================  =====  =====  ======
-cell        arc                             axes    stop                         judge  third  centre
-==========  ==============================  ======  ===========================  =====  =====  ======
-inv_8       A-Y-combinational               13x20   within the refinement bound  0.81   0.19   0.25
-a21oi_1     A1-Y-combinational              12x12   within the refinement bound  0.93   0.31   0.15
-a21oi_1     A2-Y-combinational              11x11   within the refinement bound  0.90   0.39   0.46
-a21oi_1     B1-Y-combinational              13x16   within the refinement bound  0.87   0.32   0.18
-mux2i_1     A0-Y-combinational              12x14   within the refinement bound  0.75   0.31   0.27
-mux2i_1     A1-Y-combinational              12x14   within the refinement bound  0.75   0.31   0.27
-mux2i_1     S-Y-combinational               11x11   within the refinement bound  0.89   0.39   0.46
-xnor2_1     A-Y-combinational               11x11   within the refinement bound  0.87   0.39   0.45
-xnor2_1     B-Y-combinational               12x14   within the refinement bound  0.93   0.27   0.32
-ebufn_2     A-Z-combinational               9x7     within the refinement bound  0.54   0.28   0.24
-ebufn_2     TE_B-Z-three_state_disable      18x7    count of passes              1.27   0.37   0.11
-ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound  0.59   0.42   0.34
-o211ai_4    A1-Y-combinational              11x10   within the refinement bound  0.84   0.32   0.39
-o211ai_4    A2-Y-combinational              11x13   within the refinement bound  0.91   0.40   0.39
-o211ai_4    B1-Y-combinational              12x14   within the refinement bound  0.75   0.23   0.07
-o211ai_4    C1-Y-combinational              12x15   within the refinement bound  0.73   0.48   0.18
-nand2_1     A-Y-combinational               12x17   within the refinement bound  0.78   0.31   0.18
-nand2_1     B-Y-combinational               11x16   within the refinement bound  0.91   0.37   0.46
-nor2_1      A-Y-combinational               12x14   within the refinement bound  0.81   0.29   0.18
-nor2_1      B-Y-combinational               13x16   within the refinement bound  0.86   0.31   0.18
-buf_2       A-X-combinational               9x7     within the refinement bound  0.60   0.39   0.39
-==========  ==============================  ======  ===========================  =====  =====  ======
-inv_8 and the o211ai_4 C1 arc, which the first release left out at 10 years, are written at both aged corners. The nand2_1 A arc shows a count stop that passes: its load axis reached 16 points, and the probes of every line then judged it at 0.81.
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+cell        arc                             axes    stop                           judge  third  centre  written
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+inv_8       A-Y-combinational               13x20   within the refinement bound    0.81   0.19   0.25    yes
+a21oi_1     A1-Y-combinational              12x12   within the refinement bound    0.84   0.26   0.12    yes
+a21oi_1     A2-Y-combinational              11x11   within the refinement bound    0.84   0.39   0.46    yes
+a21oi_1     B1-Y-combinational              13x16   within the refinement bound    0.82   0.30   0.18    yes
+mux2i_1     A0-Y-combinational              12x14   within the refinement bound    0.75   0.31   0.28    yes
+mux2i_1     A1-Y-combinational              12x14   within the refinement bound    0.75   0.31   0.28    yes
+mux2i_1     S-Y-combinational               11x11   within the refinement bound    0.80   0.38   0.46    yes
+xnor2_1     A-Y-combinational               11x11   within the refinement bound    0.78   0.41   0.45    yes
+xnor2_1     B-Y-combinational               12x13   within the refinement bound    0.86   0.27   0.32    yes
+ebufn_2     A-Z-combinational               9x7     within the refinement bound    0.53   0.27   0.24    no
+ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound    0.60   0.43   0.35    no
+ebufn_2     TE_B-Z-three_state_disable      10x7    within the refinement bound    0.39   0.39   0.36    no
+o211ai_4    A1-Y-combinational              11x10   within the refinement bound    0.79   0.32   0.37    yes
+o211ai_4    A2-Y-combinational              11x13   within the refinement bound    0.88   0.41   0.40    yes
+o211ai_4    B1-Y-combinational              12x13   within the refinement bound    0.83   0.36   0.06    yes
+o211ai_4    C1-Y-combinational              12x14   within the refinement bound    0.72   0.50   0.18    yes
+nand2_1     A-Y-combinational               12x17   within the refinement bound    0.70   0.31   0.18    yes
+nand2_1     B-Y-combinational               11x16   within the refinement bound    0.87   0.36   0.45    yes
+nor2_1      A-Y-combinational               12x14   within the refinement bound    0.77   0.28   0.16    yes
+nor2_1      B-Y-combinational               13x16   within the refinement bound    0.82   0.30   0.18    yes
+buf_2       A-X-combinational               9x7     within the refinement bound    0.59   0.38   0.38    yes
+inv_1       A-Y-combinational               12x18   within the refinement bound    0.79   0.34   0.17    yes
+==========  ==============================  ======  =============================  =====  =====  ======  =======
 
-Two arcs miss the cell judge, and both stand in ``signoff/pending`` with their errors.
-
-* inv_8 at ``tt``: its load axis reached the hard cap of 16 points after three passes while the ecsm10 table still missed on the 1.5 ns slew line between 81 and 133 fF. The judge sums 1.49 ps on that load line and 0.81 ps on the slew line at 133 fF, against 2 ps, at the grid cell between 1.075 and 1.5 ns. The held-out points, which sit elsewhere, see at most 0.26. The aged corner may hold 20 loads and settles there at 0.82.
-* ebufn_2 TE_B disable at every corner: its 1 to Z delay steps by 4.6 ps between 32.5 and 34.3 ps slew at ``tt`` (Method, section Three-state arcs), so after four passes the midpoint of the narrowest interval is still 2.15 ps off the table. After 1 and 10 years the step lies near 37 ps slew and misses the judge at 1.27 and 1.60 of the bound (3.10 ps at 10 years).
+Every arc stopped within the refinement bound at every corner, so no arc is left out by the cell judge. inv_8 at ``tt`` ends with 20 loads, the new cap, and its judge is 0.77, where the review's run of 22e9fdc found 1.15 at the cap of 16. The ebufn_2 disable arc, which ended its delay at the 10% level before, refines like the others with its delay at the 20% level (section Three-state arcs). ebufn_2 is characterised and judged in full at every corner, and it is not written, because its one-stage case misses (section One-stage cases).
 
 Playback
 --------
 
-In the b9aafc8 run every cell written at a corner drove the nand2_1 receiver at three held-out points. Each entry gives the worst share of the allowance of 5% or 2 ps with its error and the slew where it fell, for the delay from the driver's input and for the receiver's own delay. No delay missed, so the bench left nothing out. The ``tt`` figures equal those of the 065a8b8 run, which first ran the bench.
+Every characterised cell drove the nand2_1 receiver at three held-out points at each corner, ebufn_2 included. Each entry gives the worst share of the allowance of 5% or 2 ps with its error and the slew where it fell, for the delay from the driver's input and for the receiver's own delay. No delay missed, so the bench left nothing out.
 
-============  ============  ==============================  ===============================
-corner        cell          worst driver-input delay        worst receiver delay
-============  ============  ==============================  ===============================
-tt            inv_8         not written                     
-tt            a21oi_1       0.07 (0.45 ps at 0.01321 ns)    0.47 (2.64 ps at 0.07019 ns)
-tt            mux2i_1       0.06 (0.42 ps at 0.01321 ns)    0.47 (2.65 ps at 0.07019 ns)
-tt            xnor2_1       0.05 (1.69 ps at 0.8596 ns)     0.45 (2.53 ps at 0.07019 ns)
-tt            ebufn_2       0.31 (3.04 ps at 0.01321 ns)    0.33 (1.78 ps at 0.07019 ns)
-tt            o211ai_4      0.25 (2.16 ps at 0.07019 ns)    0.51 (2.56 ps at 0.01321 ns)
-tt            nand2_1       0.14 (0.89 ps at 0.01321 ns)    0.46 (2.66 ps at 0.07019 ns)
-tt            nor2_1        0.07 (0.41 ps at 0.01321 ns)    0.27 (1.23 ps at 0.01321 ns)
-tt            buf_2         0.06 (0.61 ps at 0.07019 ns)    0.11 (0.46 ps at 0.07019 ns)
-tt_bti_10y    inv_8         0.17 (1.08 ps at 0.07019 ns)    0.24 (1.17 ps at 0.07019 ns)
-tt_bti_10y    a21oi_1       0.05 (0.52 ps at 0.07019 ns)    0.51 (3.04 ps at 0.07019 ns)
-tt_bti_10y    mux2i_1       0.05 (0.51 ps at 0.07019 ns)    0.51 (3.04 ps at 0.07019 ns)
-tt_bti_10y    xnor2_1       0.06 (2.47 ps at 0.8596 ns)     0.49 (2.95 ps at 0.07019 ns)
-tt_bti_10y    ebufn_2       0.31 (3.27 ps at 0.01321 ns)    0.36 (1.77 ps at 0.01321 ns)
-tt_bti_10y    o211ai_4      0.27 (2.50 ps at 0.07019 ns)    0.54 (2.87 ps at 0.01321 ns)
-tt_bti_10y    nand2_1       0.11 (0.71 ps at 0.01321 ns)    0.50 (3.08 ps at 0.07019 ns)
-tt_bti_10y    nor2_1        0.06 (2.15 ps at 0.8596 ns)     0.28 (1.37 ps at 0.01321 ns)
-tt_bti_10y    buf_2         0.05 (0.36 ps at 0.01321 ns)    0.10 (0.43 ps at 0.07019 ns)
-============  ============  ==============================  ===============================
+============  ==========  ==============================  ==============================
+corner        cell        worst driver-input delay        worst receiver delay
+============  ==========  ==============================  ==============================
+tt            inv_8       0.17 (0.98 ps at 0.07019 ns)    0.24 (1.08 ps at 0.07019 ns)
+tt            a21oi_1     0.07 (0.45 ps at 0.01321 ns)    0.47 (2.64 ps at 0.07019 ns)
+tt            mux2i_1     0.06 (0.42 ps at 0.01321 ns)    0.47 (2.65 ps at 0.07019 ns)
+tt            xnor2_1     0.05 (1.69 ps at 0.8596 ns)     0.45 (2.53 ps at 0.07019 ns)
+tt            ebufn_2     0.31 (3.04 ps at 0.01321 ns)    0.33 (1.78 ps at 0.07019 ns)
+tt            o211ai_4    0.25 (2.16 ps at 0.07019 ns)    0.51 (2.56 ps at 0.01321 ns)
+tt            nand2_1     0.14 (0.89 ps at 0.01321 ns)    0.46 (2.66 ps at 0.07019 ns)
+tt            nor2_1      0.07 (0.41 ps at 0.01321 ns)    0.27 (1.23 ps at 0.01321 ns)
+tt            buf_2       0.06 (0.61 ps at 0.07019 ns)    0.11 (0.46 ps at 0.07019 ns)
+tt            inv_1       0.13 (0.73 ps at 0.01321 ns)    0.48 (6.43 ps at 0.8596 ns)
+tt_bti_10y    inv_8       0.17 (1.05 ps at 0.07019 ns)    0.24 (1.15 ps at 0.07019 ns)
+tt_bti_10y    a21oi_1     0.04 (0.42 ps at 0.07019 ns)    0.50 (2.92 ps at 0.07019 ns)
+tt_bti_10y    mux2i_1     0.04 (0.41 ps at 0.07019 ns)    0.50 (2.93 ps at 0.07019 ns)
+tt_bti_10y    xnor2_1     0.06 (2.24 ps at 0.8596 ns)     0.48 (2.83 ps at 0.07019 ns)
+tt_bti_10y    ebufn_2     0.31 (3.20 ps at 0.01321 ns)    0.35 (1.71 ps at 0.01321 ns)
+tt_bti_10y    o211ai_4    0.26 (2.40 ps at 0.07019 ns)    0.53 (2.78 ps at 0.01321 ns)
+tt_bti_10y    nand2_1     0.12 (0.76 ps at 0.01321 ns)    0.49 (2.96 ps at 0.07019 ns)
+tt_bti_10y    nor2_1      0.06 (2.11 ps at 0.8596 ns)     0.28 (1.33 ps at 0.01321 ns)
+tt_bti_10y    buf_2       0.05 (0.53 ps at 0.07019 ns)    0.10 (0.44 ps at 0.07019 ns)
+tt_bti_10y    inv_1       0.12 (0.66 ps at 0.01321 ns)    0.52 (7.39 ps at 0.8596 ns)
+============  ==========  ==============================  ==============================
 
-The receiver's own delay is the harder figure everywhere, as the review expected, because the driver's delay hides part of an error in the total. inv_8 is not written at ``tt``, so it drives nothing there.
+The receiver's own delay is the harder figure everywhere, because the driver's delay hides part of an error in the total. inv_1 driving at 0.86 ns slew, with 6.43 ps of 13.5 ps allowed at ``tt``, is the largest error in ps.
+
+One-stage cases
+---------------
+
+Each cell's stage of the chain was timed alone at its lightest index load and 80 ps input slew, in OpenSTA on the library of the measured cells and in ngspice on the corner's netlist, before the final write. The error is OpenSTA's against ngspice's path delay on each input edge. The 1-year column comes from the 1-year run.
+
+==========  ===========  =================  =======================  ======================
+cell        load (fF)    tt rise, fall      tt_bti_10y rise, fall    tt_bti_1y rise, fall
+==========  ===========  =================  =======================  ======================
+inv_8       0.5          -0.77%, -0.41%     -0.74%, -0.40%           -0.77%, -0.41%
+a21oi_1     0.5          -0.57%, -0.11%     -0.55%, -0.08%           -0.55%, -0.09%
+mux2i_1     0.5          -0.57%, -0.40%     -0.56%, +0.05%           -0.55%, -0.12%
+xnor2_1     0.5          -1.54%, -0.14%     -1.48%, -0.14%           -1.50%, -0.14%
+ebufn_2     3.254        +23.99%, +9.06%    +24.13%, +8.75%          +24.07%, +8.87%
+o211ai_4    0.5          -1.12%, -0.09%     -1.12%, -0.10%           -1.13%, -0.10%
+nand2_1     0.5          -0.59%, -0.41%     -0.56%, -0.38%           -0.56%, -0.39%
+nor2_1      0.5          -0.60%, -0.16%     -0.60%, -0.09%           -0.60%, -0.12%
+buf_2       0.5          -1.37%, +0.10%     -1.21%, +0.11%           -1.28%, +0.11%
+inv_1       0.5          -0.69%, -0.41%     -0.64%, -0.40%           -0.66%, -0.39%
+==========  ===========  =================  =======================  ======================
+
+ebufn_2 misses 10% on its rising edge at every corner and is left out with its row (``aged-sense:liberty:sky130_fd_sc_hd__ebufn_2/tt/present`` and ``.../tt_bti_*/present``). Every other cell is within 1.6% on both edges. ``ebufn-one-stage-counted`` in ``tests/onestage.test`` ran the ebufn_2 case again with the capacitor raised by Z's capacitance in ngspice, and agreed with OpenSTA within 0.7% on both edges at both corners (OpenSTA 0.1350 ns against ngspice 0.1358 ns on the rising edge at ``tt``, -0.62%). So the whole miss is OpenSTA's count of the driver's own pin (Design, section One-stage cases). ebufn_2 comes back when one convention serves both tools: either signoff's arcs check indexes three-state tables by the total net capacitance, as the kit does and OpenSTA looks them up, or OpenSTA leaves a driver's own pin capacitance off its net.
 
 Path bench
 ----------
 
-The figures of this section come from a run of ``.ci/run`` on a clean clone of commit b9aafc8, which adds PBTI to the path bench of c52a33c, with ``JOBS=2`` beside one other CI clone. The chain of ``tests/cases/chain.v`` was timed at an input slew of 80 ps and an output load of 8 fF. inv_8 is not written at ``tt``, so the bench took it out of the chain there and named its row ``aged-sense:liberty:sky130_fd_sc_hd__inv_8/tt/present``. Every other kind is in the chain at both corners.
+The figures of this section come from the 1-year run, which timed the chain at all three corners. The chain of ``tests/cases/chain.v`` was timed at an input slew of 80 ps and an output load of 8 fF. ebufn_2 is not written at any corner, so the bench took it out of the chain and named its rows. Every other kind is in the chain at every corner.
 
 ============  ======  ================  ================  ========
 corner        input   OpenSTA (ns)      ngspice (ns)      error
 ============  ======  ================  ================  ========
-tt            rise    0.7233            0.6986            +3.53%
-tt            fall    0.7306            0.7302            +0.04%
-tt_bti_10y    rise    0.8703            0.8434            +3.19%
-tt_bti_10y    fall    0.8527            0.8409            +1.40%
-tt_bti_1y     rise    0.8512            0.8253            +3.14%
-tt_bti_1y     fall    0.8344            0.8227            +1.42%
+tt            rise    0.7113            0.7145            -0.45%
+tt            fall    0.7082            0.7089            -0.10%
+tt_bti_10y    rise    0.7414            0.7447            -0.43%
+tt_bti_10y    fall    0.7383            0.7386            -0.04%
+tt_bti_1y     rise    0.7300            0.7332            -0.43%
+tt_bti_1y     fall    0.7269            0.7273            -0.06%
 ============  ======  ================  ================  ========
 
-The 1-year rows come from ``make signoff-1y`` run afterwards on the same clone, which timed the chain at all three corners. Each stage's delay and output slew at ``tt_bti_10y`` with a rising input are given below, OpenSTA first. The bench prints the same for every path, corner and edge.
+Each stage's delay and output slew at ``tt_bti_10y`` with a rising input are given below, OpenSTA first. The bench prints the same for every path, corner and edge.
 
 ======================  ==============  ================  ================
 stage                   output          delay (ps)        slew (ps)
 ======================  ==============  ================  ================
-buf_2 A to X            rise            86.3 / 85.7       22.1 / 20.1
-nand2_1 A to Y          fall            29.2 / 28.2       21.6 / 21.5
-nor2_1 A to Y           rise            80.3 / 81.6       67.8 / 62.6
-a21oi_1 A1 to Y         fall            63.0 / 63.0       43.4 / 48.1
-xnor2_1 A to Y          rise            113.1 / 114.7     86.7 / 80.9
-mux2i_1 A0 to Y         fall            94.8 / 88.8       75.0 / 75.6
-o211ai_4 A1 to Y        rise            117.4 / 122.6     66.6 / 69.2
-ebufn_2 A to Z          rise            252.7 / 223.3     243.8 / 225.9
-inv_8 A to Y            fall            33.5 / 35.3       38.0 / 41.1
+buf_2 A to X            rise            85.3 / 84.9       21.8 / 19.9
+nand2_1 A to Y          fall            29.0 / 28.0       21.6 / 21.5
+nor2_1 A to Y           rise            78.8 / 80.0       66.8 / 61.8
+a21oi_1 A1 to Y         fall            62.4 / 62.5       43.3 / 48.1
+xnor2_1 A to Y          rise            110.9 / 112.4     85.4 / 79.8
+mux2i_1 A0 to Y         fall            94.0 / 88.3       74.8 / 75.7
+o211ai_4 A1 to Y        rise            178.9 / 184.8     148.7 / 159.4
+inv_8 A to Y            fall            18.9 / 18.3       20.3 / 23.6
+inv_1 A to Y            rise            83.2 / 85.5       94.2 / 94.9
 ======================  ==============  ================  ================
 
-The ebufn_2 stage is the slowest against ngspice on every path, 13% on this edge and 17% at ``tt``, where it drives the 8 fF output. OpenSTA adds Z's own 3.17 fF to its net (Design, section Path bench), and the other stages take some of it back, so each path stays within 4%.
-
-The one-stage ebufn_2 path of ``tests/pin_capacitance.test``, at the lightest index load of 3.2537 fF and 80 ps slew, shows the double count alone. It misses 10% on the rising edge and is the listed miss ``pin_capacitance.test:ebufn-one-stage``.
-
-============  ======  ================  ================  ========  ===============================
-corner        input   OpenSTA (ns)      ngspice (ns)      error     ngspice at 3.2537 + 3.17 fF
-============  ======  ================  ================  ========  ===============================
-tt            rise    0.1350            0.1089            +23.99%   0.1358 (-0.62%)
-tt            fall    0.1398            0.1281            +9.06%    0.1405 (-0.55%)
-tt_bti_10y    rise    0.1424            0.1147            +24.19%   0.1432 (-0.53%)
-tt_bti_10y    fall    0.1465            0.1348            +8.63%    0.1472 (-0.53%)
-============  ======  ================  ================  ========  ===============================
-
-No design could be mapped with the cells that both corners write whole (section Mapping), so no worst path of a mapped design was timed in CI. ``mapped-worst-path`` in ``tests/paths.test`` mapped ``compare_add.v`` with the 10-year library alone and timed its worst true path at ``tt_bti_10y``. OpenSTA's worst path, 0.4518 ns from ``a[0]`` to ``sum[2]``, is false, because no levels of the other inputs let it switch. The next, from ``a[0]`` through an xnor2_1, two nand2_1 and an xnor2_1 to ``sum[1]``, is true with b[0] = 0, b[1] = 1, a[1] = 0 and c = 1 (levels printed by a rerun of the test's steps on the same clone), and took 0.3305 ns in OpenSTA against 0.3086 ns in ngspice with a rising input (+7.09%) and 0.4377 ns against 0.4360 ns with a falling one (+0.40%). On the rising edge OpenSTA gives the first xnor2_1 output a slew of 131.5 ps where ngspice shows 48.1 ps, and the next nand2_1 is 17.5 ps slower in OpenSTA than in ngspice for that reason. This is the slew merging that the issue describes: OpenSTA 3.1 takes the worst slew over every arc into the pin, including the state that the held inputs exclude. The path still agrees within 10%, so the library is unchanged.
-
-Histograms
-----------
-
-``scripts/histograms.py`` drew the kit error histograms from signoff's ``models/reference.tt.csv`` into ``build/checks/tt/histograms/``. ``hand-count`` in ``tests/histograms.test`` counted the non-unate delay median again from the CSV and found it equal.
-
-====================  ======  =======  =========
-class                 figure  entries  median
-====================  ======  =======  =========
-combinational unate   delay   4440     8.63%
-combinational unate   slew    4440     8.10%
-non-unate             delay   1592     11.17%
-non-unate             slew    1592     7.79%
-enable                delay   126      6.86%
-enable                slew    126      5.76%
-disable               both    0        none
-====================  ======  =======  =========
-
-signoff's reference check does not compare disable arcs, so that class has no entries.
+Without ebufn_2, whose stage was 13% slow in OpenSTA when it drove the chain, every path agrees within 0.5%. o211ai_4 now drives inv_8's 16 fF input directly, which is why its stage is slower than in the earlier chain.
 
 Mapping
 -------
 
-Yosys could not map ``tests/cases/mapping.v`` or ``tests/cases/compare_add.v`` with the cells that both judged corners write whole. inv_8 is left out at ``tt`` and the ebufn_2 disable arc at both corners, so both cells are ``dont_use``, and without an inverter ABC's ``&nf`` ends with status B. Both cases stay as the listed misses ``mapping.test:flow-library`` and ``mapping.test:second-design``.
+Yosys mapped both designs once with the cells that every judged corner writes whole. ebufn_2 is ``dont_use``, since no corner writes it. With inv_1 as the inverter, both designs map at every corner. OpenSTA timed each mapped netlist at an input slew of 0.1 ns and an output load of 10 fF (worst path), and the path bench then timed the worst true path at 80 ps and 8 fF on both edges, in OpenSTA and in ngspice. The figures come from the 1-year run, which mapped both designs once and timed them at all three corners, as ``make test`` does at two.
 
-The mapping bench now also times each design's worst true path from transistors (Design, section Path bench), which has not run in CI for this reason. The 10-year library writes inv_8. ``tclsh checks/mapping.tcl DESIGN tt_nbti_10y``, run afterwards on the 97f1663 clone, mapped with it alone (ebufn_2 ``dont_use``), and OpenSTA timed the result at an input slew of 0.1 ns and an output load of 10 fF.
+====================  =====  ============================================  ============  ============  ============
+design                cells  kinds                                         corner        worst (ns)    true path
+====================  =====  ============================================  ============  ============  ============
+``mapping.v``         13     inv_1, nand2_1, nor2_1                        tt            0.3415        d to w
+``mapping.v``                                                              tt_bti_10y    0.3565        c to w
+``mapping.v``                                                              tt_bti_1y     0.3508        d to w
+``compare_add.v``     21     a21oi_1, inv_1, nand2_1, nor2_1, xnor2_1      tt            0.5955        a[0] to sum[1]
+``compare_add.v``                                                          tt_bti_10y    0.6252        a[0] to sum[1]
+``compare_add.v``                                                          tt_bti_1y     0.6139        a[0] to sum[1]
+====================  =====  ============================================  ============  ============  ============
 
-====================  =====  ===================================================  ================
-design                cells  kinds                                                worst path (ns)
-====================  =====  ===================================================  ================
-``mapping.v``         13     inv_8, nand2_1, nor2_1                               0.6356
-``compare_add.v``     19     a21oi_1, inv_8, nand2_1, nor2_1, xnor2_1             0.4790
-====================  =====  ===================================================  ================
+====================  ============  ======  ================  ================  ========
+design                corner        input   OpenSTA (ns)      ngspice (ns)      error
+====================  ============  ======  ================  ================  ========
+``mapping.v``         tt            rise    0.3196            0.3130            +2.10%
+``mapping.v``         tt            fall    0.2452            0.2357            +3.99%
+``mapping.v``         tt_bti_10y    rise    0.3336            0.3275            +1.85%
+``mapping.v``         tt_bti_10y    fall    0.2621            0.2532            +3.50%
+``mapping.v``         tt_bti_1y     rise    0.3283            0.3215            +2.09%
+``mapping.v``         tt_bti_1y     fall    0.2502            0.2405            +4.03%
+``compare_add.v``     tt            rise    0.5577            0.5557            +0.36%
+``compare_add.v``     tt            fall    0.4224            0.4237            -0.29%
+``compare_add.v``     tt_bti_10y    rise    0.5852            0.5829            +0.39%
+``compare_add.v``     tt_bti_10y    fall    0.4384            0.4400            -0.37%
+``compare_add.v``     tt_bti_1y     rise    0.5747            0.5725            +0.38%
+``compare_add.v``     tt_bti_1y     fall    0.4323            0.4338            -0.35%
+====================  ============  ======  ================  ================  ========
+
+OpenSTA's longest path was true in both designs at every corner, so no false path was skipped. The worst true path of ``mapping.v`` starts at d at ``tt`` and after 1 year and at c after 10 years, where two paths through the same stages swap order. ``compare_add.v`` runs from a[0] through inv_1, xnor2_1, a21oi_1 and xnor2_1 to sum[1] with a[1], b[1] and b[0] low and c high.
+
+Histograms
+----------
+
+``scripts/histograms.py`` drew the kit error histograms from signoff's ``models/reference.tt.csv`` and from the disable rows that ``checks/disable_kit.tcl`` wrote, into ``build/checks/tt/histograms/``. ``hand-count`` in ``tests/histograms.test`` counted the non-unate delay median again from the CSV and found it equal, and ``disable-row-hand`` read one disable row's values from the kit's text and from the measured table.
+
+=====================  ========  =========  ========
+class                  figure    entries    median
+=====================  ========  =========  ========
+combinational unate    delay     5290       9.19%
+combinational unate    slew      5290       8.49%
+non-unate              delay     1592       11.17%
+non-unate              slew      1592       7.79%
+enable                 delay     0          none
+enable                 slew      0          none
+disable                delay     98         49.12%
+disable                slew      0          none
+=====================  ========  =========  ========
+
+ebufn_2 is not written, so signoff's CSV holds no enable rows and the enable class is empty. signoff's reference check does not compare disable arcs in any case, so the disable rows are our own, from the measured tables of ebufn_2, which is still characterised, and delays only. The kit's disable transitions are zero and are not compared. The disable class has the largest median, because our 0 to Z delay stays below 41 ps where the kit's rises to 157 ps at slow ramps, and our 1 to Z delay falls to -246 ps at 1.5 ns where the kit's falls to -104 ps (section Three-state arcs).
 
 Three-state arcs
 ----------------
 
-The ebufn_2 disable delays and transitions at the lightest load are listed below, from the measured tables, although the library leaves the arc out. Every row of both tables is flat across load within the convergence bound.
+The ebufn_2 disable delays and transitions at the lightest load (3.2537 fF) are listed below from the measured tables, beside the kit's delays at the same points. The delay runs from TE_B's 50% crossing to the moment the holding current falls to 20% of its value before the edge. Every row of both tables is flat across load within the convergence bound (``ebufn-disable-loads`` in ``tests/flow.test``).
 
-==============  ==================  ==================  ==================  ==================
-slew (ns)       0 to Z delay (ps)   0 to Z trans (ps)   1 to Z delay (ps)   1 to Z trans (ps)
-==============  ==================  ==================  ==================  ==================
-0.01            29.6                8.2                 34.4                15.1
-0.0531          44.6                11.4                28.7                29.5
-0.1225          56.8                17.3                18.4                53.8
-0.2823          69.2                28.7                1.9                 115.6
-0.6507          76.7                49.0                -31.8               259.8
-1.5             56.1                85.1                -108.6              592.3
-==============  ==================  ==================  ==================  ==================
+============  =========  ======  ==========  ===============  ==============
+corner        slew (ns)  edge    delay (ps)  transition (ps)  kit delay (ps)
+============  =========  ======  ==========  ===============  ==============
+tt            0.01       0 to Z  24.6        8.2              46.7
+tt            1.5        0 to Z  40.6        85.1             157.1
+tt            0.01       1 to Z  21.4        15.1             37.4
+tt            1.5        1 to Z  -245.9      592.3            -103.7
+tt_bti_10y    0.01       0 to Z  24.9        8.4
+tt_bti_10y    1.5        0 to Z  48.8        86.4
+tt_bti_10y    0.01       1 to Z  21.9        15.4
+tt_bti_10y    1.5        1 to Z  -285.9      573.9
+============  =========  ======  ==========  ===============  ==============
 
-At slow ramps the pull-up current falls to 10% before TE_B reaches half the supply, so the 1 to Z delay is negative. The kit's own table for that edge falls the same way, to -104 ps at 1.5 ns. Its 0 to Z table rises to 157 ps where ours stays below 77 ps. signoff does not simulate disable arcs, so the held-out bench, the cell judge and ``disable-second-simulation`` are their judges. At 53 ps slew the second simulation gave 44.67 ps and 11.37 ps for 0 to Z and 28.79 ps and 29.46 ps for 1 to Z, within 0.11 ps of the tables.
+At slow ramps the pull-up current falls to 20% before TE_B reaches half the supply, so the 1 to Z delay is negative, as the kit's is. signoff does not simulate disable arcs, so the held-out bench, the cell judge and ``disable-second-simulation`` are their judges. In the suite of the 750412a run the second simulation, through a 10 Ohm resistor in series with the holding source at 53 ps slew, gave 38.41 ps and 11.37 ps for 0 to Z and 12.51 ps and 29.46 ps for 1 to Z, against 38.41 ps, 11.48 ps, 12.45 ps and 29.49 ps from the table decks, within 0.11 ps.
+
+Power
+-----
+
+Leakage per cell is the mean over the cell's input vectors, with the least and greatest vector. A Z-state vector of ebufn_2 is the mean of its output held at either rail. The aged cells leak more than the fresh ones (inv_8 with A high: 25.96 pW against 21.82 pW), although a raised threshold lowers the subthreshold current. Which current grows was not looked into. The shift is applied as a gate source, so an off device also sees a larger gate-to-drain voltage.
+
+==========  ==============  ===============  ======================  =======================
+cell        tt mean (pW)    tt range (pW)    tt_bti_10y mean (pW)    tt_bti_10y range (pW)
+==========  ==============  ===============  ======================  =======================
+inv_8       11.81           1.80 to 21.82    13.62                   1.29 to 25.96
+a21oi_1     1.55            0.29 to 2.73     1.77                    0.22 to 3.24
+mux2i_1     3.75            0.51 to 8.18     4.32                    0.38 to 9.73
+xnor2_1     3.73            0.45 to 5.68     4.27                    0.34 to 6.65
+ebufn_2     4.89            3.13 to 5.61     5.71                    3.47 to 6.61
+o211ai_4    6.05            0.24 to 32.73    6.96                    0.22 to 38.94
+nand2_1     1.49            0.06 to 5.46     1.72                    0.06 to 6.49
+nor2_1      1.52            0.18 to 2.73     1.75                    0.17 to 3.24
+buf_2       4.29            3.05 to 5.53     4.98                    3.42 to 6.55
+inv_1       1.48            0.23 to 2.73     1.70                    0.16 to 3.25
+==========  ==============  ===============  ======================  =======================
+
+The internal energy at the middle grid point of each arc's axes (the middle slew and the middle load) is given per arc class and output edge, as the median over the tables of the class with its range. A falling output of a combinational arc often has a negative energy, because the input's edge couples charge back into VPWR through the pull-up gates.
+
+=====================  ========  ========  =========================  ===============================
+class                  output    tables    tt median (range), fJ      tt_bti_10y median (range), fJ
+=====================  ========  ========  =========================  ===============================
+combinational unate    rise      25        8.03 (4.66 to 48.50)       7.89 (4.58 to 47.87)
+combinational unate    fall      25        -1.34 (-15.32 to 12.20)    -1.30 (-15.13 to 12.07)
+non-unate              rise      6         7.19 (0.58 to 17.54)       7.05 (0.62 to 17.25)
+non-unate              fall      6         6.96 (-2.48 to 15.90)      6.82 (-2.44 to 15.69)
+enable                 rise      1         20.20 (20.20 to 20.20)     19.85 (19.85 to 19.85)
+enable                 fall      1         19.88 (19.88 to 19.88)     19.65 (19.65 to 19.65)
+disable                rise      1         -6.23 (-6.23 to -6.23)     -6.16 (-6.16 to -6.16)
+disable                fall      1         -6.33 (-6.33 to -6.33)     -6.26 (-6.26 to -6.26)
+=====================  ========  ========  =========================  ===============================
+
+``checks/power_kit.tcl`` compared the fresh leakage with the kit's at each of its states, and the internal energy with the kit's rise plus fall energy per arc class at the kit's power grid points, where our tables are looked up bilinearly. These are figures and not gates. signoff's factor of 1.35 and our own tests are the bounds (Design, section Power).
+
+=====================  =========  ==============
+what                   entries    median error
+=====================  =========  ==============
+leakage                54         42.3%
+combinational unate    805        33.6%
+non-unate              147        49.0%
+enable                 56         99.9%
+disable                56         103.7%
+=====================  =========  ==============
+
+The kit's definition of internal energy may differ from ours. Its rise and fall tables of an output split the load's C VDD^2 between them (nand2_1 A: -0.267 pJ falling and +0.273 pJ rising at its heaviest load), so only their sum can be compared, and the kit states neither its window nor whether it subtracts leakage. The kit does not say how it took its three-state energies, and the enable and disable classes differ most. Its leakage differs from ours state by state in a pattern that fits a count of the VPWR pin alone. Where an off PMOS has its gate at VDD and its drain at 0 V, we and signoff also count the current that the n-well (VPB) gives its drain, about 1.5 pA for a 1 um device, and there the kit's value is far lower (nor2_1 with A and B high: 2.73 pW against 0.30 pW, a21oi_1 with every input high: 2.73 pW against 0.29 pW). Where the PMOS of a stack float apart instead, ours is lower (nor2_1 with A high and B low: 0.18 pW against 2.77 pW).
+
+``disable-energy-held`` in ``tests/power.test`` ran one ebufn_2 1 to Z point at 0.28 ns slew and the lightest load with only the load on Z (-6.64 fJ, equal to the written value) and in the table deck that holds Z at half the supply (22.52 fJ), 29 fJ apart. ``leakage-readback`` found inv_8's written leakage with A high equal to the eight PMOS off-currents of the threshold sweep's deck (21.82 pW, where the written value with A low is 1.80 pW), and ``energy-hand`` found inv_8's rising energy at 10 ps and 1.0355 pF plus C VDD^2 = 3.3549 pJ at 3.3980 pJ, 1.3% from the hand value, and its falling energy at -0.0106 pJ.
+
+The leakage, input-pin and three-state energy runs took 62.2 s of ngspice time at ``tt`` and 57.7 s at ``tt_bti_10y`` in the 750412a run, 18 runs at each corner. The table transients of the combinational arcs also save and integrate the VPWR current, which adds no run and is counted in the budget below.
 
 Ageing
 ------
 
-``flows/aged.tcl`` assumed the stress inputs given in Method, section Ageing. The kit has no ageing data, so these are assumptions, and the stress files and aged library headers say so. With every input at 0.5, each PMOS gated by an input has SP 0.5. The xnor2_1 PMOS gated by the internal NAND net has SP 0.25.
+The runs of this section and the next stressed the cells at a fixed 125 C. The default flow now takes the stress temperature of each interval from the die-temperature loop, which lowers the largest 10-year shifts to 36.27 mV and 15.73 mV (section Die-temperature loop). ``flows/aged.tcl`` assumed the stress inputs given in Method, section Ageing. The kit has no ageing data, so these are assumptions, and the stress files and aged library headers say so. With every input at 0.5, each PMOS gated by an input has SP 0.5. The xnor2_1 PMOS gated by the internal NAND net has SP 0.25.
 
 ===============  =====  ==============  ===============  ==================
 device           SP     shift at 1y     shift at 10y     swept at 10y
@@ -308,7 +397,7 @@ Xn_nand        0.95    39.54 mV, 39.54 mV              28.55 mV, 28.55 mV
 
 ``alter-second-simulation`` in the b9aafc8 run shifted the ``delvto`` of every a21oi_1 device on the fresh netlist, at the fourth slew and load of the A1 arc. The rising output took 153.4 ps against 152.8 ps in the 10-year table, and the falling output, which PBTI slows, 74.2 ps against 73.9 ps, both within 0.4%.
 
-``make study`` on the same clone characterised the nine cells at 10 years once more with the PMOS shift alone, from the NBTI inputs of the flow's stress file, and compared every table of the fresh corner at its grid points with both aged corners. The medians are over all grid points of the class and edge, and the worst is the largest change in magnitude. The measured tables of left-out arcs are included.
+``make study`` on the same clone characterised the nine cells of that release at 10 years once more with the PMOS shift alone, from the NBTI inputs of the flow's stress file, and compared every table of the fresh corner at its grid points with both aged corners. The medians are over all grid points of the class and edge, and the worst is the largest change in magnitude. The measured tables of left-out arcs are included.
 
 ====================================  ======  ======  ==============================  ==============================
 arc class                             output  points  NBTI alone: median, worst       both shifts: median, worst
@@ -323,7 +412,47 @@ three_state_enable negative_unate     fall    63      +12.53 ps (+4.98%), +53.67
 three_state_enable negative_unate     rise    63      +32.62 ps (+8.40%), +131.24 ps  +32.63 ps (+8.40%), +131.25 ps
 ====================================  ======  ======  ==============================  ==============================
 
-The run bears out the expectation for inverting arcs. With NBTI alone a falling output of a negative_unate arc does not slow, since its NMOS pull-down is untouched and its input comes from a source, and PBTI moves its median from -0.28% to +3.38%, while the rising output hardly changes. Positive_unate arcs (buf_2, ebufn_2 A and the xnor2_1 and mux2i_1 states) have an inverting first stage, so NBTI already slows their falling output through the first stage's rise, and PBTI slows both edges further, the rising output most (median +4.01% to +7.36%), through the first stage's fall. The three-state enable arcs gain about one point on the falling output with PBTI and nothing on the rising output. The worst disable changes, -58.65 ps on the 1 to Z edge, lie on the step of that delay near 35 ps slew (section Grid), which moves with ageing.
+The run bears out the expectation for inverting arcs. With NBTI alone a falling output of a negative_unate arc does not slow, since its NMOS pull-down is untouched and its input comes from a source, and PBTI moves its median from -0.28% to +3.38%, while the rising output hardly changes. Positive_unate arcs (buf_2, ebufn_2 A and the xnor2_1 and mux2i_1 states) have an inverting first stage, so NBTI already slows their falling output through the first stage's rise, and PBTI slows both edges further, the rising output most (median +4.01% to +7.36%), through the first stage's fall. The three-state enable arcs gain about one point on the falling output with PBTI and nothing on the rising output. The worst disable changes, -58.65 ps on the 1 to Z edge, lay on the step of that delay near 35 ps slew, which moves with ageing. That run still ended the disable delay at the 10% level, which has since moved to 20% (section Three-state arcs), and the study was not run again.
+
+Die-temperature loop
+--------------------
+
+In the 750412a run ``flows/aged.tcl`` took the stress temperature of every interval from the loop of the die in ``flows/die.tcl``: ``compare_add.v`` mapped to 21 cells (8 nand2_1, 4 inv_1, 4 xnor2_1, 3 nor2_1 and 2 a21oi_1), each scaled by 50000, every input toggling 5e7 times a second, at 45 C ambient behind 40 K/W. These are assumed inputs, and the aged libraries say so. The die's dynamic power from the fresh energies is 1.0122 W and its static power falls from 9.15 uW to 6.80 uW over the ten years, so the die sits 40.49 K above the ambient at every interval, between 85.4878 C and 85.4879 C. The hottest interval is the first. Our cells leak pW each, so at this size the leakage hardly moves the die temperature, and the loop matters through the dynamic power that it turns into a stress temperature.
+
+``make thermal``, run on the working tree at commit 750412a after its CI run, ran the loop again at 45 C and 85 C ambient, and ``scripts/thermal_plot.py`` drew the die temperature and power against time into ``doc/thermal_loop.png`` (generated, not edited).
+
+.. image:: thermal_loop.png
+
+At 45 C ambient the die sits at 85.49 C and at 85 C ambient at 125.49 C through all ten years. The static power falls as the shifts grow, from 9.2 uW to 6.8 uW at 45 C and from 76.1 uW to 37.4 uW at 85 C, against a dynamic power of 1.0122 W, so the die temperature moves by 0.0016 K at most.
+
+==========  ==============================  ==============================
+kind        largest shift at 10 years,      largest shift at 10 years,
+            fixed 125 C                     the loop's die temperature
+==========  ==============================  ==============================
+PMOS        50.00 mV (inv_8 Xp0)            36.27 mV (inv_8 Xp0)
+NMOS        21.69 mV (xnor2_1 Xn_nand)      15.73 mV (xnor2_1 Xn_nand)
+==========  ==============================  ==============================
+
+The fixed-temperature figures come from ``set_stress`` with the same inputs without the loop, and a characterisation of the 10-year corner from it, in a scratch build of the working tree at commit 750412a. ``flows/loop_change.tcl`` then compared those 10-year tables with the loop's tables of the 1-year run's build at every fresh grid point. The change is the loop's table less the fixed one, the median over the grid points of the class and edge, and the worst is the largest in magnitude.
+
+====================================  ========  ========  ===================  ===========
+arc class                             output    points    median               worst
+====================================  ========  ========  ===================  ===========
+combinational negative_unate          fall      4354      -1.72 ps (-0.91%)    -11.28 ps
+combinational negative_unate          rise      4354      -7.40 ps (-2.10%)    -45.05 ps
+combinational positive_unate          fall      524       -4.21 ps (-1.56%)    -19.39 ps
+combinational positive_unate          rise      524       -4.90 ps (-1.97%)    -32.50 ps
+three_state_disable positive_unate    fall      70        +2.26 ps (+5.26%)    +15.12 ps
+three_state_disable positive_unate    rise      70        -0.97 ps (-1.52%)    -3.64 ps
+three_state_enable negative_unate     fall      63        -4.17 ps (-1.59%)    -17.09 ps
+three_state_enable negative_unate     rise      63        -8.98 ps (-2.23%)    -37.39 ps
+====================================  ========  ========  ===================  ===========
+
+The loop lowers every stress, since the die runs about 40 K below the fixed 125 C, so the 10-year delays of every class but one edge fall. The exception is the 1 to Z disable delay, which ageing lowers, so less ageing raises it.
+
+``dynamic-second-simulation`` in ``tests/thermal.test`` toggled each kind of the die through 24 pseudo-random input edges per input at 2 ns spacing. The die's dynamic power from the fresh energies, 1.0122 W, was 1.6% below the 1.0287 W of the toggled fresh cells and 1.4% below the 1.0270 W of the toggled 10-year cells, so taking the energies from the fresh corner moves the die power by about 0.2%.
+
+The loop ran in 304 s of wall time in the 750412a run, two ngspice runs an interval, each confirming run beside the next interval's table run, and once more in the build of the planted fault ``shift_on_nmos``.
 
 Convergence
 -----------
@@ -341,6 +470,8 @@ ebufn_2    184    0.182             disable 1 to Z, A=1, at 1.5 ns slew, 3.25 fF
 o211ai_4   704    0.017             B1 falling ecsm30, at 1.5 ns slew, 0.5 fF
 =========  =====  ================  ==============================================================
 
+In the 750412a run the test ran all 3080 moves of the ten cells, which add the internal energy of every combinational table at the same four corners within 0.5% or 1 fJ, and every move passed.
+
 Pin capacitance
 ---------------
 
@@ -353,54 +484,58 @@ Netlists and models
 
 In the suite of the 4f6cd50 run, ``tests/equivalence.test`` ran each way over the kit's grid.
 
-======================================  =======  ============================================================
-what                                    figures  largest difference
-======================================  =======  ============================================================
-o211ai_4 C1, A1=0, A2=B1=1, both edges  1078     none
-ebufn_2 enable and disable, all states  1274     0.01 fs, 0.00003 of the convergence bound
-pin capacitance, both cells             14       none in the six digits of the 76 charges
-threshold shift at 10 years, 44 fingers 44       0.0001 mV
-======================================  =======  ============================================================
+=========================================  =======  ============================================================
+what                                       figures  largest difference
+=========================================  =======  ============================================================
+o211ai_4 C1, A1=0, A2=B1=1, both edges     1078     none
+ebufn_2 enable and disable, all states     1274     0.01 fs, 0.00003 of the convergence bound
+pin capacitance, both cells                14       none in the six digits of the 76 charges
+threshold shift at 10 years, 44 fingers    44       0.0001 mV
+=========================================  =======  ============================================================
 
-In the 97f1663 run the same test compared 1372 ebufn_2 figures, the disable transitions included, and the largest differences were unchanged.
+In the 97f1663 run the same test compared 1372 ebufn_2 figures, the disable transitions included, and the largest differences were unchanged. It now compares 1274, since the holding current's 90% to 10% fall time is no longer measured.
 
 Budget
 ------
 
-``tclsh flows/budget.tcl CORNER`` read every run folder of the 97f1663 run and counted the points of each deck. Confirmation, table, probe, pin capacitance and held-out runs are all counted. It also times the model load with one run of the arc deck that holds only an operating point, which took 0.06 to 0.09 s in repeated budget runs, 1% to 2% of the ngspice time of a corner.
+``tclsh flows/budget.tcl CORNER`` read every run folder of the 750412a run and counted the points of each deck (its leakage points count as points although each is an operating point). Confirmation, table, probe, pin capacitance, held-out, playback, one-stage, leakage, input-pin and three-state energy runs are all counted.
 
-============  ==========================  ====  ==========  ===========  ===========
-corner        cell                        runs  transients  seconds      s/transient
-============  ==========================  ====  ==========  ===========  ===========
-tt            ``inv_8``                   10    1590        20.4         0.012
-tt            ``a21oi_1``                 23    3606        107.6        0.029
-tt            ``mux2i_1``                 23    4060        195.3        0.048
-tt            ``xnor2_1``                 16    2552        141.3        0.055
-tt            ``ebufn_2``                 24    1614        82.1         0.050
-tt            ``o211ai_4``                30    5428        238.3        0.044
-tt            ``nand2_1``                 17    2212        45.6         0.020
-tt            ``nor2_1``                  16    1508        32.5         0.021
-tt            ``buf_2``                   7     322         12.0         0.036
-tt_nbti_10y   ``inv_8``                   6     906         11.0         0.012
-tt_nbti_10y   ``a21oi_1``                 12    3188        77.1         0.024
-tt_nbti_10y   ``mux2i_1``                 14    3580        138.7        0.038
-tt_nbti_10y   ``xnor2_1``                 9     2112        107.5        0.051
-tt_nbti_10y   ``ebufn_2``                 19    1738        104.4        0.059
-tt_nbti_10y   ``o211ai_4``                17    4920        196.4        0.040
-tt_nbti_10y   ``nand2_1``                 11    1452        31.7         0.021
-tt_nbti_10y   ``nor2_1``                  9     1276        24.5         0.019
-tt_nbti_10y   ``buf_2``                   4     248         9.4          0.037
-============  ==========================  ====  ==========  ===========  ===========
+============  ==============  ======  ============  =========  =============
+corner        cell            runs    transients    seconds    s/transient
+============  ==============  ======  ============  =========  =============
+tt            ``inv_8``       17      1120          32.4       0.027
+tt            ``a21oi_1``     30      3712          171.1      0.045
+tt            ``mux2i_1``     30      4152          334.2      0.079
+tt            ``xnor2_1``     22      2556          238.8      0.092
+tt            ``ebufn_2``     27      1278          137.8      0.105
+tt            ``o211ai_4``    37      5780          435.8      0.074
+tt            ``nand2_1``     23      1562          69.8       0.043
+tt            ``nor2_1``      23      1540          57.9       0.035
+tt            ``buf_2``       13      324           24.7       0.070
+tt            ``inv_1``       15      846           22.9       0.024
+tt_bti_10y    ``inv_8``       10      746           22.1       0.028
+tt_bti_10y    ``a21oi_1``     19      3294          155.2      0.047
+tt_bti_10y    ``mux2i_1``     21      3672          287.9      0.078
+tt_bti_10y    ``xnor2_1``     13      1780          181.1      0.101
+tt_bti_10y    ``ebufn_2``     20      1056          120.8      0.113
+tt_bti_10y    ``o211ai_4``    20      4246          324.5      0.076
+tt_bti_10y    ``nand2_1``     16      1328          56.8       0.042
+tt_bti_10y    ``nor2_1``      16      1308          50.6       0.038
+tt_bti_10y    ``buf_2``       10      250           21.4       0.082
+tt_bti_10y    ``inv_1``       10      640           16.3       0.024
+============  ==============  ======  ============  =========  =============
 
-Each flow records its own wall time in ``build/checks/CORNER/flow.tcl``, and the budget compares it with the summed ngspice time of the corner. The fresh wall time counts ``define_cell``, ``discover_arcs``, ``char_cell``, the held-out bench and the writer, and the aged one ``char_cell``, the held-out bench and the writer.
+Each flow records its own wall time, and the flows print each corner's ngspice time at their end.
 
-==============  ==========  ===========  ====  ====================================
-corner          ngspice     flow wall    jobs  wall times jobs over ngspice time
-==============  ==========  ===========  ====  ====================================
-tt              875.2 s     450 s        2     1.03
-tt_nbti_10y     700.7 s     369 s        2     1.05
-==============  ==========  ===========  ====  ====================================
+=========  ==========  ===========  ====  ==========================================
+run        corner      ngspice      jobs  wall time of the flow
+=========  ==========  ===========  ====  ==========================================
+750412a    tt          1525.4 s     2     794 s
+750412a    tt_bti_10y  1236.8 s     2     653 s, after 304 s of the loop
+c055072    tt          1422.9 s     2     744 s
+c055072    tt_bti_10y  1056.2 s     2     561 s
+7a0edba    tt          1309.3 s     2     685 s
+7a0edba    tt_bti_10y  975.6 s      2     526 s
+=========  ==========  ===========  ====  ==========================================
 
-``.ci/run`` took 1046 s in all, 17.4 minutes on two jobs. The run of d1ddc4a, with six cells, took 1014 s with the same refinement, and the 4f6cd50 run, with shared axes of at most 10 points and no aged refinement, 539 s. The three added cells cost about 90 s of ngspice at ``tt`` and 66 s at 10 years.
-
-The b9aafc8 run, with the playback and path benches and both shifts at 10 years, took 1279 s, 21.3 minutes on two jobs, while another CI clone ran beside it for its first 6 minutes. Its fresh flow took 528 s and its aged flow 429 s of wall time, and the path bench about 9 s for both corners. That is below the 40 minutes past which the design's fixed sample applies, so CI characterises every cell at both corners.
+``.ci/run`` took 2763 s in the 750412a run on two jobs, while other work ran beside it for most of it (the fixed-temperature scratch build and ``make thermal`` of section Die-temperature loop). On a clean clone of dc1d052, which only shares a helper between the stress inputs and the loop and adds tests, it took 2794 s (46.6 minutes), with another CI clone beside it for its first 8 minutes, and 300 cases passed. Its aged flow includes the loop (316 s), which also runs in the build of the planted fault ``shift_on_nmos`` that signoff's fault check makes (the fault check took 333 s). The run of 7a0edba, with the one-stage cases and before power, took 1696 s, and the run of c055072, with power and before the loop, 1755 s, each beside a build on five jobs for part of it. CI therefore now passes the 40 minutes past which the design's fixed sample applies, and that sample is not built, so CI still characterises every cell at both corners within the 60 minutes that CI allows.
