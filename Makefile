@@ -9,7 +9,7 @@ AGED_1Y := build/lib/tt_bti_1y/aged_sense_tt_bti_1y.lib
 SAMPLE := lib/aged_sense_tt_xnor2_1.lib
 SAMPLE_BUILT := build/lib/sample/aged_sense_tt_xnor2_1.lib
 
-.PHONY: all test suite signoff signoff-1y paths mapping study thermal mirror readback readback-sample vth stress-check sample clean
+.PHONY: all test suite signoff signoff-1y paths mapping study thermal mirror readback readback-sample view-check vth stress-check sample clean
 
 all: $(LIBRARY) $(AGED_10Y) $(AGED_1Y)
 
@@ -24,19 +24,21 @@ $(AGED_1Y): $(LIBRARY)
 
 # CI judges the fresh and 10-year corners; signoff goes first, since the suite draws the
 # histograms from its reference CSV, and the path and mapping benches before the suite, which
-# reads their reports
+# reads their reports. The view of the three-state cells is signed off whole beside the library.
 test: $(LIBRARY) $(AGED_10Y)
 	signoff run signoff/aged-sense.toml; signoff=$$?; \
+	signoff run signoff/aged-sense-view.toml; view=$$?; \
 	tclsh checks/paths.tcl tt tt_bti_10y; paths=$$?; \
 	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_bti_10y; mapping=$$?; \
 	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y; second=$$?; \
 	tclsh tests/all.tcl; suite=$$?; \
-	test $$suite -eq 0 -a $$signoff -eq 0 -a $$paths -eq 0 -a $$mapping -eq 0 -a $$second -eq 0
+	test $$suite -eq 0 -a $$signoff -eq 0 -a $$view -eq 0 -a $$paths -eq 0 -a $$mapping -eq 0 -a $$second -eq 0
 
 # The 1-year library is released only after its own SIGNOFF PASS; the chain is timed at every
 # corner, and both designs are mapped once and timed with the fresh and both aged libraries
 signoff-1y: $(AGED_1Y) $(AGED_10Y)
 	signoff run signoff/aged-sense.toml -D stamp=1y
+	signoff run signoff/aged-sense-view.toml -D stamp=1y
 	tclsh checks/paths.tcl tt tt_bti_10y tt_bti_1y
 	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_bti_10y tt_bti_1y
 	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y tt_bti_1y
@@ -70,6 +72,10 @@ readback:
 
 readback-sample:
 	tclsh checks/ecsm_readback.tcl tt $(SAMPLE_BUILT) sky130_fd_sc_hd__xnor2_1
+
+# The released tt library against its view, as the planted index fault needs
+view-check:
+	tclsh checks/view.tcl tt
 
 vth:
 	tclsh checks/vth.tcl tt_bti_10y

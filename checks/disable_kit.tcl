@@ -13,7 +13,9 @@ namespace eval ::aged_sense::disablekit {
 }
 
 # Rows of one cell at the fresh corner: each disable delay entry of the kit's grid, ours and the
-# kit's in ps. The kit's disable transitions are zero, so they are not compared.
+# kit's in ps. The kit's disable transitions are zero, so they are not compared. The kit indexes
+# a three-state output by the total net capacitance, so each kit point is taken at the capacitor
+# outside the pin, the kit's point less the kit's capacitance of the pin for that edge.
 
 proc ::aged_sense::disablekit::rows {cell} {
     set measured [::aged_sense::read_dict [::aged_sense::build_path meas tt $cell.tcl] "measurements of $cell at corner tt"]
@@ -28,6 +30,7 @@ proc ::aged_sense::disablekit::rows {cell} {
             set related [::aged_sense::kit::attribute $body related_pin]
             foreach table {cell_rise cell_fall} edge {rise fall} {
                 set key [disable_key $measured $related $output $edge]
+                set offset [expr {$output in [::aged_sense::grid::loaded_outputs $cell] ? [::aged_sense::kit::pin_capacitance $cell $output $edge] : 0.0}]
                 lassign [::aged_sense::char::table_axes $measured $key] slews loads
                 set ours [dict get $measured tables $key delay]
                 foreach group [::aged_sense::kit::groups $body $table] {
@@ -39,7 +42,7 @@ proc ::aged_sense::disablekit::rows {cell} {
                     for {set i 0} {$i < [llength $kitSlews]} {incr i} {
                         set row [grid_index $slews [lindex $kitSlews $i] $cell]
                         for {set j 0} {$j < [llength $kitLoads]} {incr j} {
-                            set own [lindex $ours $row [grid_index $loads [lindex $kitLoads $j] $cell]]
+                            set own [lindex $ours $row [grid_index $loads [expr {[lindex $kitLoads $j] - $offset}] $cell]]
                             lappend rows [list $cell $related-$output three_state_disable $table "$i $j" \
                                 [format %.4f [expr {$own * 1000}]] [format %.4f [expr {[lindex $values $i $j] * 1000}]]]
                         }

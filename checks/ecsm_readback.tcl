@@ -60,6 +60,30 @@ proc ::aged_sense::readback::waveforms {body key} {
     return {}
 }
 
+# The written capacitance of an output pin for one edge in pF, which OpenSTA adds to the net and
+# so to the index it looks up; 0 for an output that carries none
+
+proc ::aged_sense::readback::written_capacitance {body output edge} {
+    foreach group [::aged_sense::kit::groups $body pin] {
+        if {[lindex [dict get $group args] 0] ne $output} {
+            continue
+        }
+        set pinBody [dict get $group body]
+        set value [::aged_sense::kit::attribute $pinBody ${edge}_capacitance]
+        if {$value eq ""} {
+            if {[::aged_sense::kit::attribute $pinBody three_state] ne ""} {
+                error "the three-state output $output has no ${edge}_capacitance"
+            }
+            return 0.0
+        }
+        if {![string is double -strict $value]} {
+            error "the ${edge}_capacitance of $output is not a number: '$value'"
+        }
+        return [expr {double($value)}]
+    }
+    error "no output pin $output"
+}
+
 proc ::aged_sense::readback::side_dict {text} {
     set side [dict create]
     foreach item [split $text ,] {
@@ -155,7 +179,11 @@ proc ::aged_sense::readback::problems {corner library {cells ""}} {
                 lappend problems "$cell [join $key " "]: no ecsm_waveform groups in $library"
                 continue
             }
-            if {[catch {interpolate $found [dict get $direct slew] [dict get $direct load]} expected]} {
+            # The held-out run's capacitor is outside the pin, and the written index holds the pin too
+            if {[catch {
+                set written [expr {[dict get $direct load] + [written_capacitance $body [lindex $key 1] [lindex $key 3]]}]
+                interpolate $found [dict get $direct slew] $written
+            } expected]} {
                 lappend problems "$cell [join $key " "]: $expected"
                 continue
             }

@@ -122,7 +122,7 @@ proc ::aged_sense::heldout::cell {name corner} {
     set record [::aged_sense::char::simulation_record $name $arcRecord]
     set measured [::aged_sense::read_dict [::aged_sense::build_path meas $corner $name.tcl] \
         "measurements of $name at corner $corner (run char_cell first)"]
-    lassign [::aged_sense::kit::cell_axes $name] kitSlews kitLoads
+    lassign [::aged_sense::grid::kit_axes $name] kitSlews kitLoads
     set points {}
     set interpolations {}
     foreach spec [::aged_sense::char::table_specs [dict get $arcRecord arcs]] {

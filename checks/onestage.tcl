@@ -42,7 +42,7 @@ proc ::aged_sense::onestage::case {cell corner library folder} {
     if {[llength $problems] > 0} {
         error "the one-stage case of $cell cannot be timed at corner $corner:\n  [join $problems "\n  "]"
     }
-    set load [lindex [::aged_sense::kit::cell_axes $cell] 1 0]
+    set load [lindex [::aged_sense::grid::kit_axes $cell] 1 0]
     set stimulus [dict create slew [dict get $::aged_sense::paths::stimulus slew] load $load]
     file mkdir $folder
     set netlist [::aged_sense::verilog::write_design $design [file join $folder onestage.v] \

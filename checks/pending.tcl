@@ -7,6 +7,11 @@ if {![namespace exists ::aged_sense]} {
 
 namespace eval ::aged_sense::pending {
     variable configuration aged-sense
+    # The view that signoff judges whole, and the arcs items of its cells that may stand open on
+    # the released library under a tool: row
+    variable view aged-sense-view
+    variable view_file [file join [file dirname [file dirname [file normalize [info script]]]] signoff aged-sense-view.toml]
+    variable view_kinds {delay slew energy}
     variable guarded {reference arcs}
     variable benches {heldout playback paths onestage mapping grid}
     variable excludable {heldout playback grid}
@@ -72,29 +77,64 @@ proc ::aged_sense::pending::left_out {item exclusions} {
     return 0
 }
 
-# Whether an arcs item CELL/CORNER/KIND/... names one that signoff compares only roughly
+# The cells of the view configuration's [library] list
 
-proc ::aged_sense::pending::rough_item {item} {
-    return [regexp {^[^/*]+/[^/]+/(leakage|energy|capacitance)/} $item]
+proc ::aged_sense::pending::view_cells {file} {
+    set text [::aged_sense::read_text $file "view configuration"]
+    if {![regexp {\n\[library\][^\[]*?\ncells\s*=\s*\[([^\]]*)\]} "\n$text" -> list]} {
+        error "the view configuration $file lists no cells under \[library\]"
+    }
+    set cells [regexp -all -inline {"[^"]+"} $list]
+    if {[llength $cells] == 0} {
+        error "the view configuration $file lists no cells under \[library\]"
+    }
+    return [lmap cell $cells {string trim $cell \"}]
+}
+
+# Whether an arcs item CELL/CORNER/KIND/... names a delay, transition or energy item of one cell
+# that the view lists
+
+proc ::aged_sense::pending::stand_in_item {item cells args} {
+    variable view_kinds
+    set kinds [expr {[llength $args] > 0 ? $args : $view_kinds}]
+    if {![regexp {^([^/*?\[]+)/[^/]+/([^/]+)/} $item -> cell kind]} {
+        return 0
+    }
+    return [expr {$cell in $cells && $kind in $kinds}]
+}
+
+# Whether a row of the view names one arcs item exactly, for a fault of signoff itself
+
+proc ::aged_sense::pending::view_tool_item {row} {
+    variable view
+    return [expr {[dict get $row name] eq $view && [dict get $row check] eq "arcs" && [dict get $row item] ne ""
+        && ![regexp {[*?\[\]]} [dict get $row item]] && [string match "tool:*" [dict get $row reason]]}]
 }
 
 # Reasons that one row is refused
 
-proc ::aged_sense::pending::refusals {row exclusions checksFolder} {
+proc ::aged_sense::pending::refusals {row exclusions checksFolder viewCells} {
     variable guarded
     variable benches
     variable excludable
     variable titles
+    variable view
     set name [dict get $row name]
     set check [dict get $row check]
     set item [dict get $row item]
     set refusals {}
 
-    # Accuracy checks of signoff; of its arcs items only a leakage, energy or capacitance item,
-    # which signoff compares roughly, may stand open, and only for a fault of signoff itself
-    if {[signoff_name $name]} {
+    # Nothing of the view may stand open, since signoff itself judges it in place of the items below,
+    # but for one named delay or slew item that signoff's own deck gets wrong
+    if {[string match $name $view] && !([view_tool_item $row] && [stand_in_item $item $viewCells delay slew])} {
+        lappend refusals "covers the view configuration $view, which is signed off whole"
+    }
+
+    # Accuracy checks of signoff. Of its arcs items only the delay, transition and energy items of a
+    # cell that the view lists may stand open, for signoff placing the index outside the pin.
+    if {[signoff_name $name] && $name ne $view} {
         foreach part $guarded {
-            if {[string match $check $part] && !($part eq "arcs" && [rough_item $item] && [string match "tool:*" [dict get $row reason]])} {
+            if {[string match $check $part] && !($part eq "arcs" && [stand_in_item $item $viewCells] && [string match "tool:*" [dict get $row reason]])} {
                 lappend refusals "covers signoff's $part items, which are accuracy checks"
             }
         }
@@ -133,14 +173,14 @@ proc ::aged_sense::pending::refusals {row exclusions checksFolder} {
     return $refusals
 }
 
-proc ::aged_sense::pending::problems {text exclusions checksFolder} {
+proc ::aged_sense::pending::problems {text exclusions checksFolder viewCells} {
     set problems {}
     foreach row [rows $text] {
         if {[dict exists $row error]} {
             lappend problems "line [dict get $row line], '[dict get $row text]': [dict get $row error]"
             continue
         }
-        foreach refusal [refusals $row $exclusions $checksFolder] {
+        foreach refusal [refusals $row $exclusions $checksFolder $viewCells] {
             lappend problems "line [dict get $row line], [dict get $row key]: $refusal"
         }
     }
@@ -158,11 +198,18 @@ proc ::aged_sense::pending::exclusions {buildFolder} {
     return $exclusions
 }
 
-proc ::aged_sense::pending::check {file buildFolder checksFolder} {
+proc ::aged_sense::pending::check {file buildFolder checksFolder {viewFile ""}} {
+    variable view_file
+    if {$viewFile eq ""} {
+        set viewFile $view_file
+    }
     if {![file readable $file]} {
         return [list "pending list not found: $file"]
     }
-    return [problems [::aged_sense::read_text $file "pending list"] [exclusions $buildFolder] $checksFolder]
+    if {[catch {view_cells $viewFile} viewCells]} {
+        return [list $viewCells]
+    }
+    return [problems [::aged_sense::read_text $file "pending list"] [exclusions $buildFolder] $checksFolder $viewCells]
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

@@ -201,7 +201,7 @@ proc ::aged_sense::playback::cell {name corner excluded} {
         "measurements of $name at corner $corner (run char_cell first)"]
     set receiverMeasured [::aged_sense::read_dict [::aged_sense::build_path meas $corner [dict get $receiver cell].tcl] \
         "measurements of the receiver [dict get $receiver cell] at corner $corner"]
-    lassign [::aged_sense::kit::cell_axes $name] kitSlews kitLoads
+    lassign [::aged_sense::grid::kit_axes $name] kitSlews kitLoads
     set folders {}
     set points {}
     foreach slew [::aged_sense::heldout::positions $kitSlews] load [::aged_sense::heldout::positions $kitLoads] {

@@ -22,8 +22,9 @@ step          command             reads                                        w
                                                                                ``build/checks/CORNER/excluded.tcl``
 5             one-stage cases     measurements, exclusion list, corner         ``build/checks/CORNER/onestage.tcl``,
                                   netlist                                      ``build/checks/CORNER/excluded.tcl``
-6             ``write_liberty``   measurements, exclusion list, kit header,    ``build/lib/CORNER/aged_sense_CORNER.lib``
-                                  kit LEF
+6             ``write_liberty``   measurements, exclusion list, kit header,    ``build/lib/CORNER/aged_sense_CORNER.lib``,
+                                  kit LEF                                      with ``-view``
+                                                                               ``build/view/CORNER/aged_sense_view_CORNER.lib``
 ============  ==================  ===========================================  =============================================
 
 ``flows/fresh.tcl`` calls these for the cells in ``flows/cells.tcl``, with the playback bench after the held-out bench and the one-stage cases of the path bench after both, and also writes the one-cell sample that ``lib/`` holds. ``flows/aged.tcl STAMP`` then calls ``set_stress`` and the same steps for the aged corner ``tt_bti_STAMP``, starting from the fresh axes of each arc. ``flows/rewrite.tcl`` reruns discovery and the writer on the stored records and measurements, and ``flows/write.tcl`` the writer alone.
@@ -115,7 +116,7 @@ Grid
 
 Axes belong to an arc, that is its related pin, output and timing type, and its states and edges share them. Each arc refines its own axes, so a point that one arc needs is not simulated for the others, and ``char_cell`` runs the arcs of every cell it is given side by side in the pool, with the pin capacitance as one more part of each cell. ``grid.tcl`` holds the rule below and ``build/meas/CORNER/CELL.tcl`` holds the final axes of each arc, its refinement passes and its cell judge.
 
-An arc starts from the kit's grid of its cell. After a pass, every table of the arc, the disable tables included, is probed at the arithmetic midpoint of each interval of each axis along the first, middle and last line of the other axis. The arithmetic midpoint is where the error of linear interpolation peaks. A probe misses when its delay, its transition or any ECSM crossing is off the bilinear value of the table by more than the refinement bound, 2.5% or 1 ps, whichever is larger. Each interval with a miss adds its midpoint, rounded to four significant digits, and every table of the arc is run at the new points. When a pass wants more points than an axis has room for, the intervals whose worst miss is largest against its allowance come first. A miss that finds its axis full splits instead the intervals of the other axis that border the grid cells of its line (the probe's load line for a slew-line probe, and the other way round), ranked with that axis's own misses and within its cap. This lowers the other half of the cell judge's sum where the full axis cannot move.
+An arc starts from the kit's grid of its cell, on the capacitors that the decks place outside the output (section Three-state index). After a pass, every table of the arc, the disable tables included, is probed at the arithmetic midpoint of each interval of each axis along the first, middle and last line of the other axis. The arithmetic midpoint is where the error of linear interpolation peaks. A probe misses when its delay, its transition or any ECSM crossing is off the bilinear value of the table by more than the refinement bound, 2.5% or 1 ps, whichever is larger. Each interval with a miss adds its midpoint, rounded to four significant digits, and every table of the arc is run at the new points. When a pass wants more points than an axis has room for, the intervals whose worst miss is largest against its allowance come first. A miss that finds its axis full splits instead the intervals of the other axis that border the grid cells of its line (the probe's load line for a slew-line probe, and the other way round), ranked with that axis's own misses and within its cap. This lowers the other half of the cell judge's sum where the full axis cannot move.
 
 ==================================  =====================================================
 limit                               value
@@ -174,11 +175,20 @@ The mapping bench times the worst true path of each mapped design with the same 
 One-stage cases
 ~~~~~~~~~~~~~~~
 
-A three-state output has a load that the two tools count differently. OpenSTA adds the Liberty capacitance of every pin on a net to its load, the driver's own pin included, and per edge, from ``rise_capacitance`` and ``fall_capacitance``. ebufn_2's Z must carry a capacitance, measured with its driver off, of 3.17 fF rising and 2.95 fF falling. signoff's arcs check simulates a table's index as the external capacitor alone, and so do our decks, the held-out bench and the playback bench. The kit takes the other view. Its ebufn_2 timing tables start at 3.2537 fF, which is the 0.5 fF of its power tables plus its own Z capacitance of 2.754 fF. So OpenSTA looks our ebufn_2 tables up 3.17 fF heavier than the circuit is, and at the lightest index load of 3.2537 fF and 80 ps slew a one-stage path timed 24.0% slow on the rising edge (Results, section One-stage cases, gives the run). Tables on the kit's convention would match OpenSTA, but signoff's arcs check would then find every enabled Z table about 26 ps fast at the lightest index. An arcs item is an accuracy check that may not stand on the pending list, and signoff's one route for a cell it cannot judge, a ``[[cell]]`` bench, drops the cell's whole arcs check, pin capacitances included. The tables therefore keep signoff's convention, and the path bench decides which cells are written.
+``checks/onestage.tcl`` runs after the playback bench and before the final write, at every corner that the flow writes. It writes the measured cells that the exclusion list keeps into a library of their own (``build/checks/CORNER/onestage/measured.lib``), and times each cell's stage of the chain alone, between an input and an output port with the chain's constants on its side inputs. The stage sees the chain's input slew of 80 ps and the cell's lightest external capacitor (the first load of section Three-state index) as the load OpenSTA is given and ngspice places, on both edges, in OpenSTA from that library and in ngspice from the corner's netlist, with the same procedure as the chain. Its runs lie in ``build/runs/CORNER/CELL/onestage/``. A cell whose worse edge misses 10% is left out whole. Every arc of it goes to the exclusion list with the source ``onestage`` and the error, and it needs its row ``aged-sense:liberty:CELL/CORNER/present``. A case that cannot be timed, because a report or a measure is missing, stops the flow, and the exclusion list stays as the benches before left it, so the cell is neither kept nor dropped. No cell is left out this way today.
 
-``checks/onestage.tcl`` runs after the playback bench and before the final write, at every corner that the flow writes. It writes the measured cells that the exclusion list keeps into a library of their own (``build/checks/CORNER/onestage/measured.lib``), and times each cell's stage of the chain alone, between an input and an output port with the chain's constants on its side inputs. The stage sees the chain's input slew of 80 ps and the cell's lightest index load, on both edges, in OpenSTA from that library and in ngspice from the corner's netlist, with the same procedure as the chain. Its runs lie in ``build/runs/CORNER/CELL/onestage/``. A cell whose worse edge misses 10% is left out whole. Every arc of it goes to the exclusion list with the source ``onestage`` and the error, and it needs its row ``aged-sense:liberty:CELL/CORNER/present``. A case that cannot be timed, because a report or a measure is missing, stops the flow, and the exclusion list stays as the benches before left it, so the cell is neither kept nor dropped. Today only ebufn_2 is left out this way, at every corner. It keeps its arcs, tables, disable transitions, Z capacitance, held-out and playback results, so it can come back when one convention serves both tools. ``ebufn-one-stage-counted`` in ``tests/onestage.test`` adds the Z capacitance to the capacitor in ngspice and agrees with OpenSTA within 1%, which shows that the double count is the whole error.
+After the library is written, ``checks/ecsm_readback.tcl`` reads the ``ecsm_waveform`` groups back from the file, interpolates them at the held-out points and repeats the comparison with the stored direct runs, so a writer that swaps edges or indices fails CI. It looks a waveform up where OpenSTA would, at the held-out run's capacitor plus the output pin's written capacitance of that edge.
 
-After the library is written, ``checks/ecsm_readback.tcl`` reads the ``ecsm_waveform`` groups back from the file, interpolates them at the held-out points and repeats the comparison with the stored direct runs, so a writer that swaps edges or indices fails CI.
+Three-state index
+-----------------
+
+OpenSTA adds the Liberty capacitance of every pin on a net to its load, the driver's own pin included, per edge from ``rise_capacitance`` and ``fall_capacitance``. ebufn_2's Z carries a capacitance, measured with its driver off (3.17 fF rising and 2.95 fF falling at ``tt``), and both kits index such an output by the total net capacitance. The kit's ebufn_2 timing tables start at 3.2537 fF, its power tables' 0.5 fF plus its Z capacitance of 2.754 fF, and IHP's ``sg13g2_ebufn_2`` starts each edge at 1 fF plus that edge's capacitance. We index the same way.
+
+An arc of such a cell is characterised, refined and judged, and its held-out points are run, on an axis of capacitors outside the pin. That axis starts from the kit's load points of each edge less the kit's capacitance of the pin for that edge (``rise_capacitance`` or ``fall_capacitance`` where the kit writes one, ``capacitance`` otherwise), and the edges' points are joined after the subtraction. A point that is not positive ends ``char_cell`` with an error naming the cell and the edge. For ebufn_2 the axis runs from 0.4997 fF to 125.437 fF. The writer gives each edge's tables the index ``external + written capacitance of that edge``: ``cell_rise``, ``rise_transition`` with its waveforms and ``rise_power`` take ``rise_capacitance``, and the fall tables ``fall_capacitance``. A disable table follows the edge it names. OpenSTA then finds at a set load C exactly the run made with C outside the pin. The released library's header names the cells indexed this way.
+
+Every bench that simulates a point (the cell judge, the held-out bench, the ngspice side of every path) places the external capacitor. Every bench that reads the written library the way OpenSTA does (the ECSM read-back, and the path bench through OpenSTA itself) looks up at the written index. The playback bench reads the measured tables at the capacitor plus the receiver's capacitance, which is the written index less the driver's own capacitance, so it finds the same entry. The one-stage case of ebufn_2 at 0.4997 fF outside the pin agrees with ngspice within 1.2% at every corner, where the external-capacitor index of the earlier release timed 24% slow (Results, section One-stage cases).
+
+signoff's arcs check simulates a table's index as the capacitor outside the pin, so on the released library it finds ebufn_2's enabled tables fast at light loads, and its energy item about one own C VDD^2 apart. That is a fault of the check for an output that carries a capacitance, and those delay, slew and energy items stand open under ``tool:`` rows per corner. ``write_liberty -view`` therefore also writes, for every corner, a view library of the cells whose output carries a capacitance (``build/view/CORNER/aged_sense_view_CORNER.lib``), with the same timing groups and pin capacitances, the external capacitor as index and no power groups. ``signoff/aged-sense-view.toml`` signs the view off whole at the same corners, with the locked limits' bounds and ``unlike_kit`` on the reference check, since the released library carries the kit comparison. ``checks/view.tcl`` requires every table value, waveform and pin capacitance of the view to equal the released library's and every index_2 to differ by exactly the written capacitance of its edge, and ``tests/view.test`` runs it at ``tt`` and ``tt_bti_10y``.
 
 Ageing
 ------
@@ -221,7 +231,7 @@ Die-temperature loop
 
 Eq. (3) of the reference paper (Section 3) sets the die temperature from the die's power, T = Ta + P Rthermal, and P depends on T and on the shifts through the leakage. ``set_stress`` takes the die with ``-ambient TA -rthermal RTH -population {CELL COUNT ...} -toggles {PIN RATE ...}`` and then ignores ``-temperature``. Without ``-ambient`` the stress temperature stays the fixed ``-temperature``. ``tcl/thermal.tcl`` holds the loop.
 
-At interval n the die temperature is the lowest root of Ta + P(T) Rthermal - T, with P computed from the shifts of the interval before. One ngspice run evaluates the leakage of the population at 16 temperatures from Ta to 150 C, the upper limit of the models' use here. Each cell of the population has one instance with its current gate sources, and one more with its output held where a vector leaves it floating. Every input vector sets the instance's inputs and sweeps the temperature (``dc temp``), at the leakage gmin of section Power. The static power at each temperature is each cell's leakage weighted by the probability of each vector and its count. The dynamic power is each input's toggle rate times its energy per toggle, from the fresh measurements at the kit's middle slew and middle load (section Power), and it does not depend on T. ln P is interpolated linearly in T between the 16 points, and the root is found by bisection inside the first interval where Ta + P Rthermal - T changes sign. A second run at the root and 0.5 K below and above it must give the same root within 0.01 K. No sign change up to 150 C means thermal runaway or a die beyond the models' range, and ``set_stress`` ends with an error that names the interval and the temperatures. Every device's shift of the interval then uses A(T_n) of its own law, and the equivalent-time carry-over works as before with A taken at T_n. The runs of the loop lie in ``build/runs/thermal/``, each overwriting the last.
+At interval n the die temperature is the lowest root of Ta + P(T) Rthermal - T, with P computed from the shifts of the interval before. One ngspice run evaluates the leakage of the population at 16 temperatures from Ta to 150 C, the upper limit of the models' use here. Each cell of the population has one instance with its current gate sources, and one more with its output held where a vector leaves it floating. Every input vector sets the instance's inputs and sweeps the temperature (``dc temp``), at the leakage gmin of section Power. The static power at each temperature is each cell's leakage weighted by the probability of each vector and its count. The dynamic power is each input's toggle rate times its energy per toggle, from the fresh measurements at the kit's middle slew and middle load (section Power), and it does not depend on T. The load energy of an output with a capacitance of its own is taken at the written index. ln P is interpolated linearly in T between the 16 points, and the root is found by bisection inside the first interval where Ta + P Rthermal - T changes sign. A second run at the root and 0.5 K below and above it must give the same root within 0.01 K. No sign change up to 150 C means thermal runaway or a die beyond the models' range, and ``set_stress`` ends with an error that names the interval and the temperatures. Every device's shift of the interval then uses A(T_n) of its own law, and the equivalent-time carry-over works as before with A taken at T_n. The runs of the loop lie in ``build/runs/thermal/``, each overwriting the last.
 
 The stress file gives the loop's inputs, its hottest interval, and T with the static and dynamic power at every timestamp. Every aged library header states the ambient temperature, the thermal resistance, the population and the toggle rates as assumed inputs, with the hottest interval's temperature.
 
@@ -232,7 +242,7 @@ The energies come from the fresh measurements, because they move little with T a
 Liberty
 -------
 
-``write_liberty`` copies the header attributes from the kit's tt Liberty (units, thresholds, ``slew_derate_from_library``, ``nom_*``, ``operating_conditions`` and the ``voltage_map`` of VPWR, VGND, VPB and VNB). Each cell has one ``lu_table_template`` with its final axes, its LEF area, its leakage groups (section Power), the four ``pg_pin`` groups, and pins with direction, capacitance, related power and ground pins, function and internal power. A three-state output has its ``three_state`` condition and the capacitance measured with its driver off. No table value comes from the kit, and the file says in its first lines that it was generated and from which runs.
+``write_liberty`` copies the header attributes from the kit's tt Liberty (units, thresholds, ``slew_derate_from_library``, ``nom_*``, ``operating_conditions`` and the ``voltage_map`` of VPWR, VGND, VPB and VNB). Each cell has one ``lu_table_template`` with its final axes, its LEF area, its leakage groups (section Power), the four ``pg_pin`` groups, and pins with direction, capacitance, related power and ground pins, function and internal power. A three-state output has its ``three_state`` condition and the capacitance measured with its driver off, and its tables are indexed by the total net capacitance (section Three-state index). No table value comes from the kit, and the file says in its first lines that it was generated and from which runs.
 
 Power
 -----
@@ -249,8 +259,8 @@ Liberty group                   measured as
                                 cell's value is the mean over its vectors.
 ``internal_power`` under the    the energy drawn from VPWR over the table transient, less the leakage over the
 output, one group per arc and   same window, less the charge that the load took from VPWR when the output rises,
-state, ``rise_power`` and       all on the arc's axes. A state gets a ``when`` where its arc has several.
-``fall_power``
+state, ``rise_power`` and       all on the arc's axes. A state gets a ``when`` where its arc has several. An
+``fall_power``                  output with a capacitance of its own counts that capacitance with the load.
 ``internal_power`` of an input  the same energy, less leakage, for an edge that leaves every output as it was,
 pin, on slew                    at the kit's slews and lightest load, entry by entry the largest over the side
                                 states that hold the outputs (``build/runs/CORNER/CELL/inputs/``). A pin that
@@ -285,7 +295,7 @@ bench                             what it does
 Sign-off
 --------
 
-``signoff/aged-sense.toml`` includes the locked ``signoff/aged-sense.limits.toml`` and names the aged corner (``unlike_kit`` gives the reason it is not compared with the kit), the cells, their netlists ``build/netlist/{corner}/{cell}.spice`` and the planted faults. ``make test`` runs ``signoff run`` on it before the benches and the suite.
+``signoff/aged-sense.toml`` includes the locked ``signoff/aged-sense.limits.toml`` and names the aged corner (``unlike_kit`` gives the reason it is not compared with the kit), the cells, their netlists ``build/netlist/{corner}/{cell}.spice``, the kit's LEF, against which signoff compares every cell's area, and the planted faults. ``signoff/aged-sense-view.toml`` judges the view of section Three-state index. ``make test`` runs ``signoff run`` on both before the benches and the suite, and ``make signoff-1y`` runs both with ``-D stamp=1y``.
 
 ==============================  ========================================  ==============================================
 fault                           planted in                                caught by
@@ -303,11 +313,15 @@ SP_n taken as the probability   ``tcl/stress.tcl``                        ``make
 of low                                                                    shift)
 the largest PMOS shift applied  ``tcl/stress.tcl``                        ``make vth``, after ``flows/aged.tcl netlists``
 to every NMOS
+the released index without     the writer, ``tcl/liberty.tcl``           ``make view-check``, after ``flows/write.tcl``
+the pin's own capacitance
 ==============================  ========================================  ==============================================
+
+A fault's build never repeats the die-temperature loop. ``flows/aged.tcl netlists`` takes the temperature of every interval from the 10-year stress file of the build it copies and passes them to ``set_stress -temperatures``, since the temperatures are an input of the step that the fault touches and not what catches it.
 
 ``checks/mapping.tcl DESIGN CORNER ...`` maps a design once with ``abc -liberty`` on the first corner's library, passing ``-dont_use`` for every cell that some corner does not write whole, that is a cell missing from its library or one with an arc on its exclusion list. Every instance of the mapped netlist must be one of our usable cells. Before OpenSTA times the netlist at a corner, every instance must find every arc of its arc record in that corner's library, so a cell with a left-out arc fails the report instead of timing a shorter path. The worst true path is then timed at every corner as section Path bench describes, and a path that misses 10% at any corner fails the bench. ``make test`` maps ``tests/cases/mapping.v`` and ``tests/cases/compare_add.v`` (a 2-bit adder and compare) at ``tt`` and ``tt_bti_10y`` as gates before the suite, whose ``tests/mapping.test`` reads their reports, and ``make signoff-1y`` maps them again with the 1-year library as a third corner. With inv_1 beside inv_8, both designs map where either inverter is left out.
 
-The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by ``tests/pending.test``, refuses a row under signoff's own name whose check covers ``reference`` or ``arcs`` (``*`` included), whatever its reason, a ``miss:`` row that lists a case of the held-out, playback, path or mapping benches, of the one-stage cases or of their test files, and an ``unbuilt:checks:NAME`` row whose bench ``checks/NAME.tcl`` exists. A ``miss:heldout:`` or ``miss:playback:`` row passes only when an exclusion list of a corner it names leaves that arc out, and rows that leave a cell out (``.../present``) pass. The bare ``miss:*`` row names the category and covers no case, since the suite runner reads only rows ``miss:FILE.test:TEST``. A line that cannot be read as a key and a reason is refused too.
+The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by ``tests/pending.test``, refuses a row under signoff's own name whose check covers ``reference`` or ``arcs`` (``*`` included), but for a ``tool:`` row on a ``delay``, ``slew`` or ``energy`` item of a cell that the view configuration lists. It refuses every row on the view configuration but a ``tool:`` row that names one delay or slew item exactly, for a fault of signoff's own deck. It also refuses a ``miss:`` row that lists a case of the held-out, playback, path or mapping benches, of the one-stage cases or of their test files, and an ``unbuilt:checks:NAME`` row whose bench ``checks/NAME.tcl`` exists. A ``miss:heldout:`` or ``miss:playback:`` row passes only when an exclusion list of a corner it names leaves that arc out, and rows that leave a cell out (``.../present``) pass. The bare ``miss:*`` row names the category and covers no case, since the suite runner reads only rows ``miss:FILE.test:TEST``. A line that cannot be read as a key and a reason is refused too.
 
 signoff also checks that the committed sample ``lib/aged_sense_tt_xnor2_1.lib`` equals the one that the flow writes (``[[rebuilt]]``). xnor2_1 has a ``when`` group for each state of its non-unate arcs, each with its own waveforms.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), a third round reviewed power and the parts after it (findings 14 to 20), and a fourth round reviewed the three-state load, the disable level and the grid cap (findings 21 to 25). Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
+The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), a third round reviewed power and the parts after it (findings 14 to 20), a fourth round reviewed the three-state load, the disable level and the grid cap (findings 21 to 25), and a fifth round reviewed the three-state index, the CI budget and the twins' axes (findings 26 to 30). Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
 
 First review
 ------------
@@ -170,7 +170,7 @@ The third round reviewed power, the die-temperature loop and the SG13G2 twins. F
      - OpenSTA adds ebufn_2's own Z capacitance to the net and times a one-stage path at the lightest load 15.3% slow on one edge, while the tables were run with the capacitor equal to the index.
      - medium
      - None to the tables. The fourth round (finding 21) made the one-stage path a case that decides which cells are written.
-     - The one-stage cases of the path bench, which leave ebufn_2 out at every corner with its error (Results, section One-stage cases), and ``ebufn-one-stage-counted`` in ``tests/onestage.test``, which adds the Z capacitance to the capacitor and agrees with OpenSTA within 1%.
+     - The fifth round (finding 26) moved the tables of an output with a capacitance to the total net capacitance. ``flow-cases`` in ``tests/onestage.test`` times ebufn_2 alone at its lightest external capacitor within 10% at ``tt`` and ``tt_bti_10y`` (Results, section One-stage cases).
 
 Fourth round
 ------------
@@ -190,17 +190,17 @@ The fourth round reviewed the three-state load, the disable level and the grid c
      - A ``[[cell]]`` bench for ebufn_2 makes signoff's whole arcs check N/A for the cell, pin capacitances included, and its stand-in rows can stand on the pending list.
      - high
      - No bench route. The index stays the external capacitor, and a one-stage path of every cell at its lightest index load runs before the final write. A cell that misses 10% there is left out and listed with its error.
-     - ``checks/onestage.tcl`` runs before the final write at every corner, and ``flow-cases`` in ``tests/onestage.test`` finds ebufn_2 left out at ``tt`` and ``tt_bti_10y`` with its row and every other cell within 10%. ``bound-just-past``, ``worse-edge``, ``failed-case`` and ``unarced-case`` cover the verdict, and ``onestage-miss`` in ``tests/pending.test`` refuses a ``miss:`` row of a one-stage case. signoff's arcs check judges every written cell's tables and pin capacitances in full.
+     - ``checks/onestage.tcl`` runs before the final write at every corner, and ``flow-cases`` in ``tests/onestage.test`` finds every cell within 10% at ``tt`` and ``tt_bti_10y``, none left out. ``bound-just-past``, ``worse-edge``, ``failed-case`` and ``unarced-case`` cover the verdict, and ``onestage-miss`` in ``tests/pending.test`` refuses a ``miss:`` row of a one-stage case. signoff's arcs check judges every written cell's pin capacitances, and the view of finding 26 its three-state tables.
    * - 22
      - Under the kit's convention the playback bench would look a three-state driver up 3.17 fF light and leave ebufn_2 out for a bench error.
      - high
-     - Gone with finding 21. Playback keeps the external capacitor plus the receiver's capacitance.
-     - The playback bench, which looks every driver up at the capacitor plus the receiver's capacitance (Design, section Playback bench), and keeps ebufn_2 as a driver at every corner (Results, section Playback).
+     - Playback looks a driver's measured tables up at the capacitor plus the receiver's capacitance, which is the written index less the driver's own capacitance of that edge, so it finds the entry OpenSTA finds.
+     - The playback bench, which keeps ebufn_2 as a driver at every corner (Results, section Playback).
    * - 23
      - OpenSTA adds the rise and fall capacitance per edge, so one subtracted value is wrong on one edge.
      - high
-     - Gone with finding 21 for the tables. The SG13G2 kit comparison of three-state tables carries the kit's offset and is reported apart.
-     - The tables keep signoff's convention, so no subtracted value enters them, and Design, section One-stage cases, gives OpenSTA's per-edge count. The SG13G2 kit comparison is not built yet, and the twins keep their row ``unbuilt:release:sg13g2``.
+     - Each edge's tables carry the external capacitor plus that edge's written capacitance, and each edge's kit points lose the kit's capacitance of that edge before the edges are joined (finding 30).
+     - ``written-index-edges`` in ``tests/view.test`` reads every ebufn_2 table at ``tt`` and ``tt_bti_10y``, whose rise and fall capacitances differ. The SG13G2 twins are not built yet and keep their row ``unbuilt:release:sg13g2``.
    * - 24
      - inv_8 is the set's only inverter, so inv_8 left out at one corner stops every mapping, and the two mapping rows passed the pending check.
      - medium
@@ -215,3 +215,45 @@ The fourth round reviewed the three-state load, the disable level and the grid c
 The round also raised the axis cap to 20, and where a pass wants points on a full axis, the other axis's bordering intervals are split instead. ``axis-cap``, ``full-axis-splits-other`` and ``aged-cap`` in ``tests/grid.test`` cover the caps and the split.
 
 The review also planted eight one-line faults drawn at random in ``tcl/``, ``decks/`` and ``cells/``. Four survived CI. Two of them only moved leading white space in the written Liberty, which no reader sees, so no check pins them. The other two changed behaviour that no test saw. A disable edge computed as ``rise`` for both senses of the enable left the libraries as they were, because ebufn_2 enables on a falling edge. ``einvp-senses`` in ``tests/switch.test`` now analyses the kit's einvp_1, enabled by TE high, from a netlist written for the tests, and expects the disable arc on the falling edge with the kit's senses. A load capacitor hung from a floating node in the confirmation deck made ngspice warn of a singular matrix and moved the crossings, while every arc still confirmed. Every run log with an ngspice warning is now void, as a failed measure is, and ``floating-node-voids`` in ``tests/char.test`` runs a deck with a floating node and one without it.
+
+Fifth round
+-----------
+
+The fifth round reviewed the move of three-state tables to the total net capacitance that OpenSTA and both kits use, the CI budget and the twins' axes, with signoff runs on a scratch copy and one OpenSTA power run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - A stand-in that compares ``arc.sp`` with ``arc.sp`` passes a deck fault, for example an enable pull released at TE_B's 90% crossing, while signoff's failing items already stand under the row.
+     - high
+     - signoff itself stands in. Every corner also gets a view library of the cells whose output carries a capacitance, indexed by the external capacitor with no power groups, signed off whole under ``signoff/aged-sense-view.toml``. A test requires equal tables and index_2 apart by each edge's written capacitance, and ``tool:`` rows on the released library's arcs items are accepted only for the view's cells.
+     - The view's sign-off in ``make test`` and ``make signoff-1y`` (Results, section Sign-off, which gives the one item that stands under a ``tool:`` row). ``view-equal`` and ``view-other-edge`` in ``tests/view.test``, the ``[[fault]]`` entry ``index_without_own_capacitance`` through ``make view-check``, and ``view-tool``, ``view-rows`` and ``view-cells`` in ``tests/pending.test``.
+   * - 27
+     - A sample configuration that includes the locked limits inherits the locked ``tt`` corner and its whole library, and CI needed no sample at 2,794 s less the loop of the fault build.
+     - high
+     - No sky130 sample now. The build of ``shift_on_nmos`` takes each interval's die temperature from the copied build's 10-year stress file.
+     - ``set_stress -temperatures`` and the ``temperatures-*`` tests in ``tests/stress.test``, and the CI wall time in Results, section Budget.
+   * - 28
+     - The ECSM read-back interpolated the written waveforms at the held-out run's external load, so a three-state cell reads 3.17 fF light.
+     - medium
+     - The read-back looks the written waveforms up at the external capacitor plus the output pin's written capacitance of that edge.
+     - ``pin-capacitance-index`` and ``written-capacitance`` in ``tests/readback.test``, and ``flow-library-waveforms``, which reads ebufn_2 back at both corners.
+   * - 29
+     - OpenSTA's switching power counts the driver's own pin, so an energy that subtracts only the external charge counts the own capacitance twice.
+     - medium
+     - A pin with its own capacitance subtracts (external + own) VDD^2 on a rising output, and the die-temperature loop adds back the load energy at the written index.
+     - ``ebufn-energy-hand`` in ``tests/power.test``, where the own term is about 10 fJ against a bound of 1 fJ. The OpenSTA power run of the review was not repeated here.
+   * - 30
+     - Taking the union of the rise and fall index points before subtracting each edge's capacitance gives a negative external capacitor on one edge.
+     - low
+     - Subtract per edge, then join, and refuse a point that is not positive with an error that names the cell and edge.
+     - ``external-hand``, ``external-just-past`` and ``kit-axes-ebufn`` in ``tests/view.test``.
+
+The round also drew six one-line faults at random (seed 20261223) from ``tcl/``, ``checks/``, ``decks/`` and ``cells/``, and two survived CI. A simulated stage slew computed as ``abs(high - high)`` made every simulated slew of the path, one-stage and mapping reports read 0.0. ``stage-slew-hand`` in ``tests/paths.test`` reads a hand-written run log, and ``stage-slew-second-simulation`` compares one stage slew of inv_1 with an ``arc.sp`` run of the same point on both edges within 2% or 1 ps. A ``driver_spec`` that took the pin of a table key as its output never matched an exclusion entry. ``driver-spec-excluded`` in ``tests/playback.test`` gives it exclusion lists in both orders and checks which arc it picks.

@@ -68,7 +68,7 @@ We chose a step share of 0.02 with ``reltol`` 1e-3. The moves of the chosen valu
 Grid and refinement
 -------------------
 
-Each arc starts from the kit's own index points of the cell, 7 slews from 0.01 ns to 1.5 ns and 7 loads up to the cell's ``max_capacitance``, and refines its own axes by the rule of Design, section Grid. The probes of a pass sit at the arithmetic midpoint of each interval along the first, middle and last line of the other axis. On the widest load interval of inv_8, from 290 fF to 1035 fF, the geometric midpoint sees about 0.9 of the peak error of a smooth table and a point one third of the way in, in log space, about 0.65, because STA interpolates linearly in the index.
+Each arc starts from the kit's own index points of the cell, 7 slews from 0.01 ns to 1.5 ns and 7 loads up to the cell's ``max_capacitance``, and refines its own axes by the rule of Design, section Grid. The loads of a cell whose output carries a capacitance are the kit's points less the kit's capacitance of that pin for each edge, joined after the subtraction (Design, section Three-state index), which gives ebufn_2 the capacitors 0.4997 fF to 125.437 fF outside Z. The probes of a pass sit at the arithmetic midpoint of each interval along the first, middle and last line of the other axis. On the widest load interval of inv_8, from 290 fF to 1035 fF, the geometric midpoint sees about 0.9 of the peak error of a smooth table and a point one third of the way in, in log space, about 0.65, because STA interpolates linearly in the index.
 
 A probe takes its step bound from the table like any lone point (section Time step). The judge of a grid stopped at a count probes every line of the other axis, which costs about 2 n^2 points a table on an n by n grid against 6 n for a pass, so it runs once and only for such arcs.
 
@@ -82,30 +82,30 @@ Each table point records the times from the input's 50% crossing to the output's
 Held-out points
 ---------------
 
-The held-out points of a cell sit at one third, in log space, of the first, middle and last interval of each axis of the kit's grid, and at the arithmetic centre of the same intervals in both axes at once, so each table has eighteen. They are fixed by the kit's grid and never used by refinement. The held-out run takes its step bounds from the measured tables like a probe. At each point the ECSM crossings, and the 20% to 80% time they imply, are interpolated bilinearly from the tables and compared with the run, within 5% or 2 ps, whichever is larger. A disable arc has no waveform, and its delay and transition are compared instead, since signoff does not simulate disable arcs.
+The held-out points of a cell sit at one third, in log space, of the first, middle and last interval of each axis of the kit's grid, on the capacitors outside the pin for a three-state cell, and at the arithmetic centre of the same intervals in both axes at once, so each table has eighteen. They are fixed by the kit's grid and never used by refinement. The held-out run takes its step bounds from the measured tables like a probe. At each point the ECSM crossings, and the 20% to 80% time they imply, are interpolated bilinearly from the tables and compared with the run, within 5% or 2 ps, whichever is larger. A disable arc has no waveform, and its delay and transition are compared instead, since signoff does not simulate disable arcs.
 
 Pin capacitance
 ---------------
 
-A ramped source on the pin, at the middle index slew, with the output at the lightest index load, puts a charge on the pin. The capacitance is the magnitude of that charge, integrated over the ramp and 0.5 ns after it, divided by the supply. It is measured rising and falling in every side state, and each edge takes the state with the largest value. The pin's ``capacitance`` is the larger of its rise and fall values. A three-state output is measured the same way from a source on the output, with no load capacitor, in the input states that leave it in high impedance (for ebufn_2, TE_B high).
+A ramped source on the pin, at the middle index slew, with the output at the lightest load of the arcs' starting axes, puts a charge on the pin. The capacitance is the magnitude of that charge, integrated over the ramp and 0.5 ns after it, divided by the supply. It is measured rising and falling in every side state, and each edge takes the state with the largest value. The pin's ``capacitance`` is the larger of its rise and fall values. A three-state output is measured the same way from a source on the output, with no load capacitor, in the input states that leave it in high impedance (for ebufn_2, TE_B high).
 
 Power
 -----
 
 Leakage is the current of VPWR times the supply at an operating point of each input vector, with every input held at its rail. The VPB well shares the VPWR rail in the decks, so its junction current is part of it. The operating points run at a gmin of 1e-15 S. At ngspice's default of 1e-12 S the conductance that ngspice puts across every junction carried more current than the devices (mux2i_1 with every input low after 10 years: 5.6 pA against 0.19 pA), and signoff's leakage item missed by a factor of 30 on that state. A vector that leaves a three-state output floating is measured twice, with the output held at 0 V and at VDD through the deck's pull switch, and the written value is the mean. A floating output settles at a level that no design holds (ebufn_2 with A low floats at 0.45 V).
 
-The internal energy of a table point is E = -VDD Q - P_leak T - C_load VDD dV, in which Q is the integral of the VPWR branch current from the start of the deck to the end of the transient, T that window, P_leak the mean leakage of the vectors before and after the edge, and dV the output's rise over the window when the output rises (zero otherwise). The transient ends when the output is within 5% of its rail, so C_load VDD dV is the charge that the load took from VPWR in that window. Subtracting C_load VDD^2 there instead would take off 5% of the load's charge too much, about 0.17 pJ at inv_8's heaviest load. ``energy-hand`` in ``tests/power.test`` adds C_load VDD^2 to inv_8's rising energy at the fastest slew and heaviest load, where the internal part is small, and finds the hand value within 5%, and finds the falling energy within 5% of none, so a factor of 2 in the load term or a load term on the wrong edge fails. ``leakage-readback`` reads inv_8's leakage with A high back from the written library with its ``when`` and compares it with the off-currents of the eight PMOS fingers in the threshold sweep's deck, where a swapped state (A low) is 42% lower.
+The internal energy of a table point is E = -VDD Q - P_leak T - C_load VDD dV, in which Q is the integral of the VPWR branch current from the start of the deck to the end of the transient, T that window, P_leak the mean leakage of the vectors before and after the edge, and dV the output's rise over the window when the output rises (zero otherwise). The transient ends when the output is within 5% of its rail, so C_load VDD dV is the charge that the load took from VPWR in that window. Subtracting C_load VDD^2 there instead would take off 5% of the load's charge too much, about 0.17 pJ at inv_8's heaviest load. ``energy-hand`` in ``tests/power.test`` adds C_load VDD^2 to inv_8's rising energy at the fastest slew and heaviest load, where the internal part is small, and finds the hand value within 5%, and finds the falling energy within 5% of none, so a factor of 2 in the load term or a load term on the wrong edge fails. An output with a capacitance of its own (ebufn_2's Z) charges that capacitance from VPWR too, and OpenSTA's switching power counts it with the load, so its load term is (C_load + C_own) VDD dV, with C_own the written ``rise_capacitance``. ``ebufn-energy-hand`` runs ebufn_2's A to Z point with a rising output at the fastest slew and lightest load again, works out that term by hand and finds the written ``rise_power`` within 1 fJ, where the own term is about 10 fJ, so a term counted twice or not at all fails. ``leakage-readback`` reads inv_8's leakage with A high back from the written library with its ``when`` and compares it with the off-currents of the eight PMOS fingers in the threshold sweep's deck, where a swapped state (A low) is 42% lower.
 
 An input pin's energy is taken the same way with no load term, for an edge in a side state that leaves every output as it was, over the ramp and 0.5 ns after it. Three-state arcs have runs of their own (Design, section Power). The step of those runs is the share of the smaller of the ramp and the arc's transition at the point, as a probe takes it.
 
 Die-temperature loop
 --------------------
 
-The loop's temperatures are 16 points evenly spaced from Ta to 150 C. The static power at each is the sum over the population of count times each vector's probability times that vector's leakage, a floating output counted half at each rail. An input's energy per toggle is the mean of its two edges, over the side states weighted by their probabilities. In a state that the input sensitises it is the arc's internal energy at the kit's middle slew and middle load, plus C VDD^2 of that load when the output rises (an enable arc included, a disable arc not). In a state that holds the outputs it is the input pin's energy at the middle slew, and zero for a pin without one. The dynamic power is the sum over the population of count times each input's toggle rate times that energy.
+The loop's temperatures are 16 points evenly spaced from Ta to 150 C. The static power at each is the sum over the population of count times each vector's probability times that vector's leakage, a floating output counted half at each rail. An input's energy per toggle is the mean of its two edges, over the side states weighted by their probabilities. In a state that the input sensitises it is the arc's internal energy at the kit's middle slew and middle load, plus C VDD^2 of that load when the output rises (an enable arc included, a disable arc not), with the output's own written capacitance added to C where it has one. In a state that holds the outputs it is the input pin's energy at the middle slew, and zero for a pin without one. The dynamic power is the sum over the population of count times each input's toggle rate times that energy.
 
 The root is bisected to 1e-4 K inside the first interval where Ta + P Rthermal - T falls to zero or below, and Ta itself is the root when Rthermal P(Ta) is zero. The confirming run takes the root and the temperatures 0.5 K below and above it, and its root must lie within 0.01 K of the first.
 
-In the default flow each interval costs two short ngspice runs of about 0.3 s, so the 400 intervals of one ``set_stress`` take about 4 minutes on one core. The loop runs once for each of ``flows/aged.tcl 10y``, ``1y`` and ``netlists``.
+In the default flow each interval costs two short ngspice runs of about 0.3 s, so the 400 intervals of one ``set_stress`` take about 4 minutes on one core. The loop runs once for each of ``flows/aged.tcl 10y`` and ``1y``. The ``netlists`` build of a planted fault takes the temperature of every interval from the copied build's 10-year stress file with ``set_stress -temperatures`` and runs no loop.
 
 Ageing
 ------

@@ -1,6 +1,7 @@
 # NBTI- and PBTI-aged libraries of the cell set, after the fresh corner
 #
 #   tclsh flows/aged.tcl STAMP ?JOBS?     STAMP is 1y, 10y, or netlists to write the aged netlists alone
+#                                         at the die temperatures of the build's 10-year stress file
 #
 # The kit has no ageing data, so every stress input below is an assumption: the libraries say so.
 
@@ -53,17 +54,34 @@ for {set n 1} {$n <= $intervals} {incr n} {
 foreach cell $cells {
     define_cell $cell -netlist cells/$cell.spice -mirror
 }
-
-# The stress temperature of each interval comes from the die-temperature loop of the assumed die
-set_stress $cells -prefactor $prefactor -pbti [list $pbtiPrefactor $pbtiExponent $pbtiActivation] \
+set inputs [list -prefactor $prefactor -pbti [list $pbtiPrefactor $pbtiExponent $pbtiActivation] \
     -probability {* 0.5} -tref $tref -exponent $exponent \
     -activation $activation -temperature $temperature -lifetime $lifetime -intervals $intervals \
-    -stamps [list [list 1y $nearest] [list 10y $intervals]] \
-    -ambient [dict get $die ambient] -rthermal [dict get $die rthermal] -population [die_population $die] \
-    -toggles [dict get $die toggles]
+    -stamps [list [list 1y $nearest] [list 10y $intervals]]]
+
+# A fault's build does not repeat the loop. The die temperatures are an input of the step a fault
+# touches, not what catches it, so they are taken from the 10-year stress file of the copied build.
 if {$stamp eq "netlists"} {
+    if {[catch {aged_sense::stress::read_file tt_bti_10y} stress]} {
+        puts stderr "flows/aged.tcl netlists takes the die temperatures from the 10-year stress file of the build it copies: $stress"
+        exit 1
+    }
+    if {![dict exists $stress loop intervals]} {
+        puts stderr "flows/aged.tcl netlists takes the die temperatures from the loop of [aged_sense::build_path stress 10y.tcl], which holds none (run flows/aged.tcl 10y first, since a netlists build writes that file without its loop)"
+        exit 1
+    }
+    set entries [dict get $stress loop intervals]
+    if {[llength $entries] != $intervals || abs([lindex $entries end 1] - $seconds) > 1e-9 * $seconds} {
+        puts stderr "the loop of [aged_sense::build_path stress 10y.tcl] runs over [llength $entries] intervals to [lindex $entries end 1] s, not over the $intervals to $seconds s of this flow"
+        exit 1
+    }
+    set_stress $cells {*}$inputs -temperatures [lmap entry $entries {lindex $entry 2}]
     exit 0
 }
+
+# The stress temperature of each interval comes from the die-temperature loop of the assumed die
+set_stress $cells {*}$inputs -ambient [dict get $die ambient] -rthermal [dict get $die rthermal] \
+    -population [die_population $die] -toggles [dict get $die toggles]
 
 set corner tt_bti_$stamp
 set started [clock milliseconds]
@@ -72,6 +90,7 @@ aged_sense::heldout::run $cells $corner $jobs
 aged_sense::playback::run $cells $corner $jobs
 aged_sense::onestage::print $corner [aged_sense::onestage::run $cells $corner $jobs]
 write_liberty -corner $corner -out build/lib/$corner/aged_sense_$corner.lib
+write_liberty -corner $corner -view -out build/view/$corner/aged_sense_view_$corner.lib
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 aged_sense::write_dict [aged_sense::build_path checks $corner flow.tcl] "wall time of flows/aged.tcl $stamp, written by the flow" \
     [dict create seconds $seconds jobs $jobs]

@@ -26,6 +26,7 @@ aged_sense::heldout::run $cells tt $jobs
 aged_sense::playback::run $cells tt $jobs
 aged_sense::onestage::print tt [aged_sense::onestage::run $cells tt $jobs]
 write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib
+write_liberty -corner tt -view -out build/view/tt/aged_sense_view_tt.lib
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 aged_sense::write_dict [aged_sense::build_path checks tt flow.tcl] "wall time of flows/fresh.tcl, written by the flow" \
     [dict create seconds $seconds jobs $jobs]

@@ -361,7 +361,7 @@ proc ::aged_sense::char::pincap {name corner} {
     set record [simulation_record $name $arcRecord]
     set netlist [corner_netlist $name $corner]
     set base [::aged_sense::build_path runs $corner $name]
-    lassign [::aged_sense::kit::cell_axes $name] slews loads
+    lassign [::aged_sense::grid::kit_axes $name] slews loads
     set slew [lindex $slews [expr {[llength $slews] / 2}]]
     set runs [list [pincap_run $record $corner $netlist [file join $base pincap] pincap $slew [lindex $loads 0] \
         [input_pins $record]]]
@@ -385,7 +385,7 @@ proc ::aged_sense::char::power {name corner} {
     set record [simulation_record $name $arcRecord]
     set netlist [corner_netlist $name $corner]
     set base [::aged_sense::build_path runs $corner $name]
-    lassign [::aged_sense::kit::cell_axes $name] slews loads
+    lassign [::aged_sense::grid::kit_axes $name] slews loads
 
     # Leakage points, a Z vector at both rails
     set lines [list [::aged_sense::power::leakage_option]]
@@ -593,8 +593,9 @@ proc ::aged_sense::char::assemble {name corner parts} {
         dict set axes $part [dict create slews [dict get $result slews] loads [dict get $result loads]]
         foreach spec [table_specs [dict get $arcRecord arcs]] {
             if {[arc_name $spec] eq $part} {
+                set own [own_capacitance $name [dict get $parts pincap pincap] [lindex [dict get $spec key] 1] rise]
                 dict set result tables [dict get $spec key] [energy_table [dict get $result tables [dict get $spec key]] \
-                    $spec $inputs $leakage [dict get $result loads]]
+                    $spec $inputs $leakage [dict get $result loads] $own]
             }
         }
         set tables [dict merge $tables [dict get $result tables]]
@@ -611,20 +612,36 @@ proc ::aged_sense::char::assemble {name corner parts} {
     return $name
 }
 
-# A table's internal energy in pJ from its charge, swing and window grids, which it then drops
+# A table's internal energy in pJ from its charge, swing and window grids, which it then drops.
+# A rising output's load term counts the output's own capacitance with the external one, as
+# OpenSTA's switching power does; own: the written rise capacitance of the output in pF, or 0.
 
-proc ::aged_sense::char::energy_table {table spec inputs leakage loads} {
+proc ::aged_sense::char::energy_table {table spec inputs leakage loads {own 0.0}} {
     set leak [::aged_sense::power::edge_leakage $leakage $inputs [dict get $spec side] [dict get $spec pin] [dict get $spec input_edge]]
     set rising [expr {[dict get $spec output_edge] eq "rise"}]
     set energy {}
     foreach charges [dict get $table charge] swings [dict get $table swing] windows [dict get $table window] {
         set row {}
         foreach charge $charges swing $swings window $windows load $loads {
-            lappend row [::aged_sense::power::internal_energy $charge $window $leak $load $swing $rising]
+            lappend row [::aged_sense::power::internal_energy $charge $window $leak [expr {$load + $own}] $swing $rising]
         }
         lappend energy $row
     }
     return [dict merge [dict remove $table charge swing window] [dict create energy $energy]]
+}
+
+# The written capacitance of an output for one edge in pF, or 0 for an output that carries none
+#
+# pincap: the measured pin capacitances of the cell, as char_cell stores them
+
+proc ::aged_sense::char::own_capacitance {name pincap output edge} {
+    if {$output ni [::aged_sense::grid::loaded_outputs $name]} {
+        return 0.0
+    }
+    if {![dict exists $pincap $output $edge]} {
+        error "$name: no $edge capacitance measured for the output $output, which carries one"
+    }
+    return [expr {double([::aged_sense::liberty::value [dict get $pincap $output $edge]])}]
 }
 
 # The axes of the arc of a measured table
@@ -669,7 +686,7 @@ proc ::aged_sense::char::convergence {name corner} {
     set record [simulation_record $name $arcRecord]
     set arcs [dict get $arcRecord arcs]
     set netlist [::aged_sense::build_path netlist $corner $name.spice]
-    lassign [::aged_sense::kit::cell_axes $name] slews loads
+    lassign [::aged_sense::grid::kit_axes $name] slews loads
     set rows [list [lindex $slews 0] [lindex $slews end]]
     set corners [list [lindex $loads 0] [lindex $loads end]]
     set points {}
@@ -721,7 +738,7 @@ proc ::aged_sense::char::confirm {name result} {
     set record [simulation_record $name $result]
     set corner tt
     set netlist [::aged_sense::build_path netlist $corner $name.spice]
-    lassign [::aged_sense::kit::cell_axes $name] slews loads
+    lassign [::aged_sense::grid::kit_axes $name $result] slews loads
     set slew [lindex $slews [expr {[llength $slews] / 2}]]
     set load [lindex $loads [expr {[llength $loads] / 2}]]
     set lines {}

@@ -366,11 +366,14 @@ proc ::aged_sense::default_jobs {} {
     return $count
 }
 
-# write_liberty -corner CORNER -out FILE ?-cells NAMES?
+# write_liberty -corner CORNER -out FILE ?-cells NAMES? ?-view?
+#
+# With -view, the view of the cells whose output carries a capacitance, indexed by the external
+# capacitor, for signoff's arcs check.
 
 proc ::aged_sense::write_liberty {args} {
     variable cells
-    set options [parse_options write_liberty $args [list -corner required -out required -cells $cells]]
+    set options [parse_options write_liberty $args [list -corner required -out required -cells $cells -view flag]]
     set names [dict get $options -cells]
     if {[llength $names] == 0} {
         error "write_liberty: no cells defined (call define_cell first, or give -cells)"
@@ -378,7 +381,7 @@ proc ::aged_sense::write_liberty {args} {
     set corner [dict get $options -corner]
     set excluded [read_dict [build_path checks $corner excluded.tcl] \
         "exclusion list of corner $corner (run the held-out bench first)"]
-    set text [liberty::library $corner $names $excluded]
+    set text [liberty::library $corner $names $excluded [dict get $options -view]]
     write_file [dict get $options -out] $text
     return [dict get $options -out]
 }
@@ -406,7 +409,7 @@ proc ::aged_sense::set_stress {names args} {
     set options [parse_options set_stress $args {
         -prefactor required -pbti {} -probability {* 0.5} -phases {} -tref 25 -exponent 0.2 -activation 0.1
         -temperature 125 -lifetime 10 -intervals 400 -stamps {{10y 400}}
-        -ambient {} -rthermal {} -population {} -toggles {}
+        -temperatures {} -ambient {} -rthermal {} -population {} -toggles {}
     }]
     set model [stress::evaluate $names $options]
     set assumed [dict filter $options key -*]

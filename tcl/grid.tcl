@@ -18,12 +18,62 @@ proc ::aged_sense::grid::limit {name} {
     return [dict get $limits $name]
 }
 
+# Outputs of a cell that carry a capacitance of their own: its three-state outputs
+
+proc ::aged_sense::grid::loaded_outputs {name {arcRecord ""}} {
+    if {$arcRecord eq ""} {
+        set arcRecord [::aged_sense::arc_record $name]
+    }
+    return [dict keys [dict get $arcRecord three_state]]
+}
+
+# The kit's grid of a cell on the capacitors we run: its index points, or for a cell whose output
+# carries a capacitance the external capacitors, since the kit indexes such a cell by the total
+# net capacitance; arcRecord: the cell's arcs where they are not written yet
+
+proc ::aged_sense::grid::kit_axes {name {arcRecord ""}} {
+    lassign [::aged_sense::kit::cell_axes $name] slews loads
+    set outputs [loaded_outputs $name $arcRecord]
+    if {[llength $outputs] == 0} {
+        return [list $slews $loads]
+    }
+    if {[llength $outputs] > 1} {
+        error "$name has [llength $outputs] outputs with a capacitance of their own; one is supported"
+    }
+    set output [lindex $outputs 0]
+    set own [dict create]
+    foreach edge {rise fall} {
+        dict set own $edge [::aged_sense::kit::pin_capacitance $name $output $edge]
+    }
+    return [list $slews [external_loads $name [::aged_sense::kit::edge_loads $name] $own]]
+}
+
+# External capacitors from the index points of each edge less that edge's own capacitance,
+# subtracted before the edges are joined
+#
+# edges: {rise LOADS fall LOADS}; own: {rise C fall C}, all in pF
+
+proc ::aged_sense::grid::external_loads {name edges own} {
+    set points {}
+    foreach edge {rise fall} {
+        foreach load [dict get $edges $edge] {
+            set external [expr {$load - [dict get $own $edge]}]
+            if {$external <= 0} {
+                error [format "%s: the kit's %s index point %.7g pF less the pin's own %s capacitance %.7g pF leaves %.4g pF, which is no external capacitor" \
+                    $name $edge $load $edge [dict get $own $edge] $external]
+            }
+            lappend points [format %.6g $external]
+        }
+    }
+    return [lsort -real -unique $points]
+}
+
 # Starting axes of an arc with the largest count each may reach: the kit's grid at the fresh
 # corner, and at an aged corner the arc's fresh axes with room for a few more points
 
 proc ::aged_sense::grid::start {name corner arc} {
     if {$corner eq "tt"} {
-        lassign [::aged_sense::kit::cell_axes $name] slews loads
+        lassign [kit_axes $name] slews loads
         set cap [limit axis_points]
         return [list $slews $loads $cap $cap]
     }

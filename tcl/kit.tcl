@@ -261,6 +261,44 @@ proc ::aged_sense::kit::cell_axes {cell} {
     error "kit Liberty cell $cell has no cell_rise table to take index points from"
 }
 
+# Index points of the cell's rise and fall delay tables: {rise LOADS fall LOADS}
+
+proc ::aged_sense::kit::edge_loads {cell} {
+    foreach pin [groups [liberty_cell $cell] pin] {
+        foreach timing [groups [dict get $pin body] timing] {
+            set found [dict create]
+            foreach edge {rise fall} {
+                foreach table [groups [dict get $timing body] cell_$edge] {
+                    dict set found $edge [split_numbers [lindex [complex [dict get $table body] index_2] 0 0]]
+                }
+            }
+            if {[dict size $found] == 2} {
+                return $found
+            }
+        }
+    }
+    error "kit Liberty cell $cell has no timing group with both cell_rise and cell_fall to take index points from"
+}
+
+# The kit's capacitance of a pin for one edge, its rise_capacitance or fall_capacitance where the
+# kit writes one and its capacitance otherwise, in pF
+
+proc ::aged_sense::kit::pin_capacitance {cell pin edge} {
+    foreach group [groups [liberty_cell $cell] pin] {
+        if {[lindex [dict get $group args] 0] ne $pin} {
+            continue
+        }
+        foreach name [list ${edge}_capacitance capacitance] {
+            set value [attribute [dict get $group body] $name]
+            if {[string is double -strict $value]} {
+                return [expr {double($value)}]
+            }
+        }
+        error "kit Liberty pin $pin of $cell has no capacitance"
+    }
+    error "kit Liberty cell $cell has no pin $pin"
+}
+
 proc ::aged_sense::kit::split_numbers {text} {
     set numbers {}
     foreach item [split $text ","] {

@@ -198,9 +198,9 @@ proc ::aged_sense::liberty::input_power {depth cell slews energies} {
 # The internal_power groups of an arc under its output pin: one for each state, with its when
 # where the arc has several
 
-proc ::aged_sense::liberty::arc_power {cell arc measured} {
+proc ::aged_sense::liberty::arc_power {cell arc measured offsets} {
     lassign [::aged_sense::char::table_axes $measured [list [dict get $arc pin] [dict get $arc output] {} {} [dict get $arc type]]] slews loads
-    set template [string map {delay power} [arc_template $cell [::aged_sense::char::arc_name $arc] $slews $loads]]
+    set template [string map {delay power} [arc_template $cell [::aged_sense::char::arc_name $arc] $slews [shifted $loads [dict get $offsets rise]]]]
     set states [dict get $arc states]
     set text ""
     foreach state $states {
@@ -215,7 +215,7 @@ proc ::aged_sense::liberty::arc_power {cell arc measured} {
             if {![dict exists $measured tables $key energy]} {
                 error "$cell: no measured energy for [join $key " "]"
             }
-            append text [table 4 ${edge}_power $template $slews $loads [dict get $measured tables $key energy]]
+            append text [table 4 ${edge}_power $template $slews [shifted $loads [dict get $offsets $edge]] [dict get $measured tables $key energy]]
         }
         append text [line 3 "\}"]
     }
@@ -279,6 +279,13 @@ proc ::aged_sense::liberty::entrywise_max {tables} {
     return $result
 }
 
+# The index of an edge's tables: the external capacitors plus the written capacitance of that
+# edge, for an output that carries one
+
+proc ::aged_sense::liberty::shifted {loads offset} {
+    return [lmap load $loads {expr {$load + $offset}}]
+}
+
 # Timing groups of one arc
 #
 # A unate arc with one state per output edge is one group with its waveforms. A unate arc
@@ -288,20 +295,20 @@ proc ::aged_sense::liberty::entrywise_max {tables} {
 # A disable arc carries delay and transition tables without waveforms. Each table carries the
 # axes of its arc.
 
-proc ::aged_sense::liberty::timing_groups {cell arc measured} {
+proc ::aged_sense::liberty::timing_groups {cell arc measured offsets} {
     set states [dict get $arc states]
     if {[dict get $arc sense] eq "non_unate" || [merged $arc]} {
         set text ""
         if {[dict get $arc sense] ne "non_unate"} {
-            append text [timing_group $cell $arc $states [dict get $arc sense] "" $measured 0]
+            append text [timing_group $cell $arc $states [dict get $arc sense] "" $measured 0 $offsets]
         }
         foreach state $states {
             append text [timing_group $cell $arc [list $state] [dict get $state sense] \
-                [::aged_sense::switch::when [dict get $state side]] $measured 1]
+                [::aged_sense::switch::when [dict get $state side]] $measured 1 $offsets]
         }
         return $text
     }
-    return [timing_group $cell $arc $states [dict get $arc sense] "" $measured 1]
+    return [timing_group $cell $arc $states [dict get $arc sense] "" $measured 1 $offsets]
 }
 
 # Whether an arc has more than one state for some output edge
@@ -316,9 +323,9 @@ proc ::aged_sense::liberty::merged {arc} {
     return [expr {[llength [lsearch -all -inline -not [dict values $count] 1]] > 0}]
 }
 
-proc ::aged_sense::liberty::timing_group {cell arc states sense when measured withWaveforms} {
+proc ::aged_sense::liberty::timing_group {cell arc states sense when measured withWaveforms offsets} {
     lassign [::aged_sense::char::table_axes $measured [list [dict get $arc pin] [dict get $arc output] {} {} [dict get $arc type]]] slews loads
-    set template [arc_template $cell [::aged_sense::char::arc_name $arc] $slews $loads]
+    set template [arc_template $cell [::aged_sense::char::arc_name $arc] $slews [shifted $loads [dict get $offsets rise]]]
     set text [line 3 "timing () \{"]
     append text [line 4 "related_pin : [quote [dict get $arc pin]] ;"]
     append text [line 4 "timing_type : [dict get $arc type] ;"]
@@ -346,16 +353,17 @@ proc ::aged_sense::liberty::timing_group {cell arc states sense when measured wi
         if {[dict size $found] == 0} {
             continue
         }
-        append text [table 4 cell_$edge $template $slews $loads [entrywise_max [dict get $found delay]]]
+        set written [shifted $loads [dict get $offsets $edge]]
+        append text [table 4 cell_$edge $template $slews $written [entrywise_max [dict get $found delay]]]
         if {[dict exists $found transition]} {
             set inner ""
             if {$withWaveforms && [dict exists $found crossings]} {
                 if {[llength [dict get $found crossings]] != 1} {
                     error "$cell: waveforms of [dict get $arc pin] $edge would merge several states"
                 }
-                set inner [waveforms 5 $cell $slews $loads [lindex [dict get $found crossings] 0]]
+                set inner [waveforms 5 $cell $slews $written [lindex [dict get $found crossings] 0]]
             }
-            append text [table 4 ${edge}_transition $template $slews $loads [entrywise_max [dict get $found transition]] $inner]
+            append text [table 4 ${edge}_transition $template $slews $written [entrywise_max [dict get $found transition]] $inner]
         }
     }
     append text [line 3 "\}"]
@@ -373,7 +381,11 @@ proc ::aged_sense::liberty::capacitances {depth measured} {
     return $text
 }
 
-proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
+# One cell group. The view of a cell whose output carries a capacitance keeps its timing groups
+# and pin capacitances, indexes its tables by the external capacitor as signoff runs them, and
+# has no power groups.
+
+proc ::aged_sense::liberty::cell {name corner {excluded {}} {view 0}} {
     set record [::aged_sense::cell_record $name]
     set arcs [::aged_sense::arc_record $name]
     set measured [::aged_sense::read_dict [::aged_sense::build_path meas $corner $name.tcl] \
@@ -387,11 +399,23 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
         error "measurements of $name at corner $corner hold no power"
     }
     set power [dict get $measured power]
+
+    # Offset of each output's tables from the external capacitor, per edge
+    set offsets [dict create]
+    foreach output [dict get $record outputs] {
+        foreach edge {rise fall} {
+            dict set offsets $output $edge [expr {$view ? 0.0 : [::aged_sense::char::own_capacitance $name [dict get $measured pincap] $output $edge]}]
+        }
+    }
+
+    # Templates
     lassign [::aged_sense::kit::cell_axes $name] kitSlews kitLoads
     set text [template $name $kitSlews $kitLoads]
-    append text [power_template [power_template_name $name] $kitSlews $kitLoads]
-    if {[dict size [dict get $power inputs]] > 0} {
-        append text [power_template [power_template_name $name inputs] [dict get $power slews] {}]
+    if {!$view} {
+        append text [power_template [power_template_name $name] $kitSlews $kitLoads]
+        if {[dict size [dict get $power inputs]] > 0} {
+            append text [power_template [power_template_name $name inputs] [dict get $power slews] {}]
+        }
     }
     foreach arc [dict get $arcs arcs] {
         if {[left_out $arc $excluded]} {
@@ -399,14 +423,20 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
         }
         set arcName [::aged_sense::char::arc_name $arc]
         lassign [::aged_sense::char::table_axes $measured [list [dict get $arc pin] [dict get $arc output] {} {} [dict get $arc type]]] slews loads
+        set loads [shifted $loads [dict get $offsets [dict get $arc output] rise]]
         if {[arc_template $name $arcName $slews $loads] ne [template_name $name]} {
             append text [delay_template [template_name $name $arcName] $slews $loads]
-            append text [power_template [power_template_name $name $arcName] $slews $loads]
+            if {!$view} {
+                append text [power_template [power_template_name $name $arcName] $slews $loads]
+            }
         }
     }
+
     append text [line 1 "cell ([quote $name]) \{"]
     append text [line 2 "area : [format %.4f [::aged_sense::kit::cell_area $name]] ;"]
-    append text [leakage_groups 2 [dict get $power leakage]]
+    if {!$view} {
+        append text [leakage_groups 2 [dict get $power leakage]]
+    }
     foreach {pin type bias} [list $ground primary_ground $pwell  $pwell pwell ""  $nwell nwell ""  $supply primary_power $nwell] {
         append text [line 2 "pg_pin ([quote $pin]) \{"]
         append text [line 3 "pg_type : $type ;"]
@@ -425,7 +455,7 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
         append text [line 2 "pin ([quote $pin]) \{"]
         append text [line 3 "direction : input ;"]
         append text [capacitances 3 [dict get $measured pincap $pin]]
-        if {[dict exists $power inputs $pin]} {
+        if {!$view && [dict exists $power inputs $pin]} {
             append text [input_power 3 $name [dict get $power slews] [dict get $power inputs $pin]]
         }
         append text [line 3 "related_power_pin : [quote $supply] ;"]
@@ -448,12 +478,14 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}}} {
         append text [line 3 "related_ground_pin : [quote $ground] ;"]
         foreach arc [dict get $arcs arcs] {
             if {[dict get $arc output] eq $output && ![left_out $arc $excluded]} {
-                append text [timing_groups $name $arc $measured]
+                append text [timing_groups $name $arc $measured [dict get $offsets $output]]
             }
         }
-        foreach arc [dict get $arcs arcs] {
-            if {[dict get $arc output] eq $output && ![left_out $arc $excluded]} {
-                append text [arc_power $name $arc $measured]
+        if {!$view} {
+            foreach arc [dict get $arcs arcs] {
+                if {[dict get $arc output] eq $output && ![left_out $arc $excluded]} {
+                    append text [arc_power $name $arc $measured [dict get $offsets $output]]
+                }
             }
         }
         append text [line 2 "\}"]
@@ -473,14 +505,18 @@ proc ::aged_sense::liberty::left_out {arc excluded} {
     return 0
 }
 
-# excluded: cell to its exclusion entries; a cell whose every arc is named is left out whole
+# excluded: cell to its exclusion entries; a cell whose every arc is named is left out whole.
+# view: write the view of the cells whose output carries a capacitance, and no other cell.
 
-proc ::aged_sense::liberty::library {corner cells excluded} {
-    set library "aged_sense_$corner"
+proc ::aged_sense::liberty::library {corner cells excluded {view 0}} {
+    set library [expr {$view ? "aged_sense_view_$corner" : "aged_sense_$corner"}]
     set supplies [::aged_sense::kit::supplies]
     set body ""
     set written {}
     foreach name $cells {
+        if {$view && [llength [::aged_sense::grid::loaded_outputs $name]] == 0} {
+            continue
+        }
         set entries [expr {[dict exists $excluded $name] ? [dict get $excluded $name] : {}}]
         set kept [lmap arc [dict get [::aged_sense::arc_record $name] arcs] {
             if {[left_out $arc $entries]} continue
@@ -490,16 +526,30 @@ proc ::aged_sense::liberty::library {corner cells excluded} {
             continue
         }
         lappend written $name
-        append body [cell $name $corner $entries]
+        append body [cell $name $corner $entries $view]
     }
     set text "/* Generated by aged-sense write_liberty; do not edit.\n"
     if {[llength $written] == 0} {
+        if {$view} {
+            error "the view of corner $corner holds no cell: no cell whose output carries a capacitance is written there"
+        }
         error "every cell of corner $corner is left out by its exclusion list"
     }
     append text " * Corner $corner, cells [join $written " "].\n"
     append text " * Every table and capacitance comes from the ngspice runs under [::aged_sense::build_path runs $corner],\n"
     append text " * on the netlists in [::aged_sense::build_path netlist $corner]; header attributes and areas are the kit's.\n"
     append text " * Written on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] from the measurements of those runs.\n"
+    if {$view} {
+        append text " * The view of the released library aged_sense_$corner for signoff's arcs check: the same timing\n"
+        append text " * groups and pin capacitances, indexed by the capacitor outside the output pin, no power groups.\n"
+    } else {
+        set loaded [lmap name $written {expr {[llength [::aged_sense::grid::loaded_outputs $name]] ? $name : [continue]}}]
+        if {[llength $loaded] > 0} {
+            append text " * The tables of an output that carries a capacitance ([join $loaded " "]) are indexed by the total\n"
+            append text " * net capacitance, as OpenSTA looks them up: the capacitor outside the pin plus the pin's written\n"
+            append text " * rise_capacitance for a rising output and fall_capacitance for a falling one.\n"
+        }
+    }
     if {[regexp {^tt_(n?bti)_} $corner -> kind]} {
         set stress [::aged_sense::stress::read_file $corner]
         set assumed [dict get $stress assumed]

@@ -85,14 +85,14 @@ proc ::aged_sense::stress::check_end {stamps lifetime} {
 
 # The shift after each interval; the stress of an interval carries over through the equivalent time
 #
-# sps: the SP of the device in each interval. A device with SP 0, or under an A(T) of 0, keeps
-# its shift, since recovery is not modelled.
+# prefactors and sps hold A at the stress temperature and the device's SP for every interval. A
+# device with SP 0, or under an A(T) of 0, keeps its shift, since recovery is not modelled.
 
-proc ::aged_sense::stress::shifts {a exponent stamps sps} {
+proc ::aged_sense::stress::shifts {prefactors exponent stamps sps} {
     set shift 0.0
     set previous 0.0
     set result {}
-    foreach t $stamps sp $sps {
+    foreach t $stamps sp $sps a $prefactors {
         set shift [step $shift $a $exponent $sp [expr {$t - $previous}]]
         set previous $t
         lappend result $shift
@@ -253,13 +253,43 @@ proc ::aged_sense::stress::corner {label pbti} {
     return [expr {[llength $pbti] > 0 ? "tt_bti_$label" : "tt_nbti_$label"}]
 }
 
+# Checks of -temperatures, given instead of -temperature or the loop; an empty list gives none
+
+proc ::aged_sense::stress::check_temperatures {options} {
+    set temperatures [dict get $options -temperatures]
+    if {[catch {llength $temperatures} count]} {
+        error "set_stress: -temperatures takes a list of temperatures in C, one for each interval, not '$temperatures'"
+    }
+    if {$count == 0} {
+        return
+    }
+    if {[dict get $options -ambient] ne ""} {
+        error "set_stress: -temperatures and -ambient both set the stress temperatures; give one of them"
+    }
+    if {$count != [dict get $options -intervals]} {
+        error "set_stress: -temperatures gives $count temperatures for [dict get $options -intervals] intervals"
+    }
+    set n 0
+    foreach temperature $temperatures {
+        incr n
+        if {![string is double -strict $temperature] || $temperature != $temperature} {
+            error "set_stress: temperature $n of -temperatures must be a number, not '$temperature'"
+        }
+        if {$temperature <= -273.15} {
+            error "set_stress: temperature $n of -temperatures must lie above absolute zero, -273.15 C, not $temperature"
+        }
+    }
+}
+
 # One run of the model over the cells: SP per interval, shifts at every stamp; an NMOS is listed
-# only when PBTI is asked for. With -ambient, each interval's temperature comes from the
-# die-temperature loop, and the cells of its population are aged with the others.
+# only when PBTI is asked for. Each interval's temperature is -temperature, its entry of
+# -temperatures, or with -ambient the die temperature of the loop, whose population's cells are
+# aged with the others.
 
 proc ::aged_sense::stress::evaluate {names options} {
     variable year
     validate $options
+    check_temperatures $options
     set laws [dict create pmos [list [dict get $options -prefactor] [dict get $options -activation] [dict get $options -exponent]]]
     set pbti [dict get $options -pbti]
     if {[llength $pbti] > 0} {
@@ -302,27 +332,33 @@ proc ::aged_sense::stress::evaluate {names options} {
         }
     }
 
-    # Shifts at a fixed stress temperature, or interval by interval from the loop
+    # Stress temperature of every interval
     set records {}
-    if {!$loop} {
-        set temperatures [lrepeat $intervals [dict get $options -temperature]]
-        dict for {name cellDevices} $devices {
-            dict for {device entry} $cellDevices {
-                lassign [dict get $laws [dict get $entry kind]] reference activation exponent
-                set a [prefactor $reference $tref $activation [dict get $options -temperature]]
-                dict set devices $name $device shifts [shifts $a $exponent $stamps [dict get $entry sps]]
-            }
-        }
-    } else {
+    if {$loop} {
         lassign [::aged_sense::thermal::loop $devices $laws $tref $stamps $population $probabilities $options] devices temperatures records
-    }
-    set cells [dict create]
-    foreach name $names {
-        dict set cells $name [dict map {device entry} [dict get $devices $name] {dict remove $entry sps}]
+    } elseif {[llength [dict get $options -temperatures]] > 0} {
+        set temperatures [dict get $options -temperatures]
+    } else {
+        set temperatures [lrepeat $intervals [dict get $options -temperature]]
     }
     set a [dict map {kind law} $laws {
         lassign $law reference activation exponent
         lmap temperature $temperatures {prefactor $reference $tref $activation $temperature}
     }]
+
+    # Shifts under A at each interval's temperature, unless the loop stepped them
+    if {!$loop} {
+        dict for {name cellDevices} $devices {
+            dict for {device entry} $cellDevices {
+                set kind [dict get $entry kind]
+                dict set devices $name $device shifts \
+                    [shifts [dict get $a $kind] [lindex [dict get $laws $kind] 2] $stamps [dict get $entry sps]]
+            }
+        }
+    }
+    set cells [dict create]
+    foreach name $names {
+        dict set cells $name [dict map {device entry} [dict get $devices $name] {dict remove $entry sps}]
+    }
     return [dict create a $a temperatures $temperatures stamps $stamps cells $cells loop $records]
 }

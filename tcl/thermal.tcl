@@ -122,14 +122,15 @@ proc ::aged_sense::thermal::hottest {records} {
 # toggle, the mean of its two edges over the side states weighted by their probabilities. A
 # state that the input sensitises draws the arc's internal energy and, where the output rises, the
 # load's C VDD^2; a state that holds the output draws the input pin's energy. Energies are the
-# fresh corner's at the kit's middle slew and middle load, which is the load.
+# fresh corner's at the kit's middle slew and middle load, which is the load. An output with a
+# capacitance of its own charges it too, so its load term is taken at the written index.
 
 proc ::aged_sense::thermal::dynamic_power {cell probabilities toggles} {
     set vdd [dict get [::aged_sense::kit::header_facts] vdd]
     set arcRecord [::aged_sense::arc_record $cell]
     set measured [::aged_sense::read_dict [::aged_sense::build_path meas tt $cell.tcl] \
         "fresh measurements of $cell, whose energies the die-temperature loop takes (characterise tt first)"]
-    lassign [::aged_sense::kit::cell_axes $cell] slews loads
+    lassign [::aged_sense::grid::kit_axes $cell] slews loads
     set slew [lindex $slews [expr {[llength $slews] / 2}]]
     set load [lindex $loads [expr {[llength $loads] / 2}]]
     set inputs [dict get $arcRecord inputs]
@@ -165,7 +166,8 @@ proc ::aged_sense::thermal::dynamic_power {cell probabilities toggles} {
                     lassign [::aged_sense::char::table_axes $measured $key] arcSlews arcLoads
                     set value [::aged_sense::table::lookup $arcSlews $arcLoads [dict get $measured tables $key energy] $slew $load]
                     if {$outputEdge eq "rise" && [dict get $arc type] ne "three_state_disable"} {
-                        set value [expr {$value + $load * $vdd * $vdd}]
+                        set own [::aged_sense::char::own_capacitance $cell [dict get $measured pincap] [dict get $arc output] rise]
+                        set value [expr {$value + ($load + $own) * $vdd * $vdd}]
                     }
                 } elseif {[dict exists $measured power inputs $pin $edge]} {
                     set value [lindex [dict get $measured power inputs $pin $edge] [lsearch -real -exact $slews $slew]]

@@ -49,7 +49,7 @@ proc in_pool {label body} {
 proc tables_both_ways {cell chosen} {
     set arcRecord [aged_sense::arc_record $cell]
     set record [aged_sense::char::simulation_record $cell $arcRecord]
-    lassign [aged_sense::kit::cell_axes $cell] slews loads
+    lassign [aged_sense::grid::kit_axes $cell] slews loads
     set points {}
     foreach spec [aged_sense::char::table_specs [dict get $arcRecord arcs]] {
         if {[{*}$chosen $spec]} {
@@ -127,7 +127,7 @@ test pin-capacitance {every pin capacitance of both cells agrees both ways withi
     foreach cell [list $o211ai $ebufn] {
         set arcRecord [aged_sense::arc_record $cell]
         set record [aged_sense::char::simulation_record $cell $arcRecord]
-        lassign [aged_sense::kit::cell_axes $cell] slews loads
+        lassign [aged_sense::grid::kit_axes $cell] slews loads
         set slew [lindex $slews [expr {[llength $slews] / 2}]]
         set runs {}
         foreach way {kit merged} {

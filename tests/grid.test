@@ -64,7 +64,7 @@ test every-table-probed {every table is probed, the disable tables included, at 
 } -result {{a b c} 0.505 12}
 
 test arc-own-axes {an arc that needs points gets them while its neighbour arc on the same cell keeps the kit grid} -body {
-    lassign [aged_sense::kit::cell_axes sky130_fd_sc_hd__ebufn_2] slews loads
+    lassign [aged_sense::grid::kit_axes sky130_fd_sc_hd__ebufn_2] slews loads
     set result {}
     foreach {key delay} {{A Z TE_B=0 rise combinational} 0.097 {TE_B Z A=1 rise three_state_enable} 0.1} {
         set measured [flat_grid $key 0.1 0.2 $slews $loads]

@@ -48,7 +48,7 @@ test disable-row-hand {one disable row holds the kit's value and ours at its gri
     set values [string range $timing $open+7 [string first ");" $timing $open]-1]
     set kit [expr {[lindex [split [string trim [lindex [regexp -all -inline {"[^"]*"} $values] 2] \"] ,] 1] * 1000}]
     set measured [aged_sense::read_dict build/meas/tt/sky130_fd_sc_hd__ebufn_2.tcl measured]
-    lassign [aged_sense::kit::cell_axes sky130_fd_sc_hd__ebufn_2] slews loads
+    lassign [aged_sense::grid::kit_axes sky130_fd_sc_hd__ebufn_2] slews loads
     set key {TE_B Z A=1 fall three_state_disable}
     lassign [aged_sense::char::table_axes $measured $key] ourSlews ourLoads
     set own [expr {[lindex [dict get $measured tables $key delay] [lsearch -real $ourSlews [lindex $slews 2]] [lsearch -real $ourLoads [lindex $loads 1]]] * 1000}]

@@ -65,7 +65,7 @@ test unarced-case {a case whose library lacks the stage's arc cannot be timed an
     failure {aged_sense::onestage::case sky130_fd_sc_hd__a21oi_1 tt [cut_library $folder] $folder}
 } -match glob -result {the one-stage case of sky130_fd_sc_hd__a21oi_1 cannot be timed at corner tt:*input B1 has no arc in */cut.lib}
 
-test flow-cases {every cell but ebufn_2 times within 10% on both edges at both corners, and ebufn_2 is left out with its row} -body {
+test flow-cases {every cell times within 10% on both edges at both corners, ebufn_2 at the written index of its lightest external capacitor, and none is left out} -body {
     set problems {}
     foreach corner $corners {
         set report [aged_sense::read_dict build/checks/$corner/onestage.tcl "one-stage report of $corner"]
@@ -78,62 +78,16 @@ test flow-cases {every cell but ebufn_2 times within 10% on both edges at both c
             }
             set miss [dict get [aged_sense::onestage::verdict [dict get $report $cell]] miss]
             set out [expr {[dict exists $excluded $cell] && "onestage" in [lmap entry [dict get $excluded $cell] {lindex $entry 5}]}]
-            if {$miss != ($cell eq $ebufn) || $out != $miss} {
+            if {$miss || $out} {
                 lappend problems "$corner $cell: miss $miss, left out $out"
             }
         }
-        if {[aged_sense::paths::pending_row $ebufn $corner] eq ""} {
-            lappend problems "$corner: no pending row for $ebufn"
+        set lightest [lindex [aged_sense::grid::kit_axes $ebufn] 1 0]
+        if {[dict get $report $ebufn load] != $lightest} {
+            lappend problems "$corner $ebufn: case at [dict get $report $ebufn load] pF, not at the lightest external capacitor $lightest pF"
         }
     }
     set problems
 } -result {}
-
-# The measured library of each corner still holds ebufn_2, whose tables take the index as the external
-# capacitor; OpenSTA adds Z's own capacitance to the net
-proc ebufn_figures {corner} {
-    set text [read_text [aged_sense::onestage::measured_library $corner]]
-    set start [string first "cell (\"$::ebufn\")" $text]
-    set body [string range $text $start [string first "cell (" $text $start+10]]
-    regexp {related_pin : "A"[^\}]*?index_2 \("([0-9.eE+-]+)[,"]} $body -> lightest
-    regexp {pin \("Z"\) \{[^\}]*?\mcapacitance : ([0-9.eE+-]+) ;} $body -> capacitance
-    return [list $lightest $capacitance]
-}
-
-test figures-read {the lightest index and the Z capacitance are read at both corners} -body {
-    lmap corner $corners {
-        lassign [ebufn_figures $corner] lightest capacitance
-        list [expr {$lightest > 0.003 && $lightest < 0.004}] [expr {$capacitance > 0.003 && $capacitance < 0.004}]
-    }
-} -result {{1 1} {1 1}}
-
-test ebufn-one-stage-counted {with the capacitor raised by the Z capacitance, ngspice agrees with OpenSTA's one-stage delay within 10%} -body {
-    aged_sense::deck::configure 2
-    set results [aged_sense::run_cells "one-stage path, capacitance counted" $corners [list apply {{cell corner} {
-        lassign [ebufn_figures $corner] lightest capacitance
-        set stimulus [dict create slew [dict get $aged_sense::paths::stimulus slew] load $lightest]
-        set counted [dict replace $stimulus load [expr {$lightest + $capacitance}]]
-        set folder [file join $::root build tests onestage-counted $corner]
-        file mkdir $folder
-        set design [aged_sense::onestage::design $cell]
-        set netlist [aged_sense::verilog::write_design $design [file join $folder onestage.v] "one-stage case of $cell"]
-        set entries {}
-        foreach edge {rise fall} {
-            set path [aged_sense::paths::read_path [aged_sense::paths::sta [aged_sense::onestage::measured_library $corner] $netlist \
-                onestage $stimulus {} "report_checks -${edge}_from \[get_ports in\] -to \[get_ports out\]" $folder $edge]]
-            set run [aged_sense::deck::prepare [file join $folder $edge] [aged_sense::paths::deck $design $path $counted {} $corner counted]]
-            aged_sense::deck::submit [list $run]
-            lappend entries [aged_sense::paths::judge [dict get $path arrival] [dict get [aged_sense::paths::read_run $run 1] delay]]
-        }
-        return $entries
-    }} $ebufn]]
-    lmap corner $corners {
-        lmap entry [dict get $results $corner] {
-            puts [format "%s: OpenSTA %.4f ns, ngspice at the index plus the Z capacitance %.4f ns, %+.2f%%" $corner \
-                [dict get $entry sta] [dict get $entry simulated] [expr {[dict get $entry error] * 100}]]
-            expr {[dict get $entry ratio] <= 1.0}
-        }
-    }
-} -result {{1 1} {1 1}}
 
 cleanupTests

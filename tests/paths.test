@@ -22,7 +22,7 @@ test hand-sum {a path delay equals the hand sum of the cell delays that OpenSTA 
     set path [aged_sense::paths::read_path $report]
     list $count [llength [dict get $path stages]] [expr {abs($sum - [dict get $path arrival]) < 5e-5}] \
         [expr {abs([tcl::mathop::+ {*}[lmap stage [dict get $path stages] {dict get $stage delay}]] - $sum) < 5e-5}]
-} -result {9 9 1 1}
+} -result {10 10 1 1}
 
 test read-path-edges {the chain report at tt starts and ends on the input's edge after eight inversions} -body {
     lmap edge {rise fall} {
@@ -157,6 +157,97 @@ test evaluate-undriven {a net that no input or cell drives cannot be evaluated} 
     set design [reconverging [scratch paths-hand]]
     failure {aged_sense::paths::evaluate $design {a 1 b 1}}
 } -result {nets of reconverging cannot be evaluated: instances u2 u3 have inputs that no input or cell drives}
+
+# An inverting stage by hand: the input rises through 20%, 50% and 80% at 40, 70 and 100 ps, and
+# the output falls through 80%, 50% and 20% at 95, 120 and 165 ps
+proc stage_log {folder {dropped {}}} {
+    set text ""
+    foreach {name picoseconds} {path_low_0 40 path_mid_0 70 path_high_0 100 path_high_1 95 path_mid_1 120 path_low_1 165} {
+        if {$name ne $dropped} {
+            append text [format "%-20s=  %.6e\n" $name [expr {$picoseconds * 1e-12}]]
+        }
+    }
+    write_text [file join $folder run.log] $text
+    return $folder
+}
+
+test stage-slew-hand {hand crossings give a stage delay of 50 ps and a slew of 70 ps, and a log missing a crossing fails} -body {
+    set folder [scratch paths-stage-log]
+    set read [aged_sense::paths::read_run [stage_log $folder] 1]
+    set stage [lindex [dict get $read stages] 0]
+    list [format %.4f [dict get $read delay]] [format %.4f [dict get $stage delay]] [format %.4f [dict get $stage slew]] \
+        [failure {aged_sense::paths::read_run [stage_log $folder path_low_1] 1}]
+} -match glob -result {0.0500 0.0500 0.0700 {measure path_low_1 (low crossing of net 1) failed in */paths-stage-log/deck.sp}}
+
+set inverter sky130_fd_sc_hd__inv_1
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
+
+# The 20%-80% output time of inv_1 on each output edge at one point, from the path deck and from
+# the arc deck; runs inside the pool. The hand path gives its stage the input slew, which only
+# bounds the time step.
+proc stage_slews {design slew load} {
+    global inverter
+    set stimulus [dict create slew $slew load $load]
+    set folders [dict create]
+    foreach input {rise fall} output {fall rise} {
+        set stage [dict create instance u1 cell $inverter from A to Y from_edge $input edge $output delay 0.1 slew $slew cap $load]
+        set path [dict create start in start_edge $input start_slew $slew end out edge $output arrival 0.1 stages [list $stage]]
+        dict set folders $output [aged_sense::deck::prepare [aged_sense::build_path checks tt paths stage $input] \
+            [aged_sense::paths::deck $design $path $stimulus {} tt stage]]
+    }
+    aged_sense::deck::submit [dict values $folders]
+    set slews [dict create]
+    dict for {output folder} $folders {
+        dict set slews $output path [dict get [lindex [dict get [aged_sense::paths::read_run $folder 1] stages] 0] slew]
+    }
+
+    # Second simulation
+    set arcRecord [aged_sense::arc_record $inverter]
+    set record [aged_sense::char::simulation_record $inverter $arcRecord]
+    set points [lmap spec [aged_sense::char::table_specs [dict get $arcRecord arcs]] {
+        dict merge $spec [dict create slew $slew load $load bound ramp first 1]
+    }]
+    set runs [aged_sense::char::arc_runs $record tt [aged_sense::char::corner_netlist $inverter tt] \
+        [aged_sense::build_path runs tt $inverter] stage $points]
+    set derate [dict get [aged_sense::kit::header_facts] slew_derate_from_library]
+    foreach point [aged_sense::char::simulate $runs $record] {
+        dict set slews [dict get $point output_edge] arc [expr {[dict get $point transition] / $derate}]
+    }
+    return $slews
+}
+
+# The edges of inv_1 differ by more than the allowance, so a swapped edge fails as well
+test stage-slew-second-simulation {the simulated stage slew of inv_1 at 0.08 ns and 0.008 pF matches the arc deck within 2% or 1 ps on both output edges} -body {
+    set saved $aged_sense::build
+    set aged_sense::build [scratch paths-second-simulation]
+    try {
+        define_cell $inverter -netlist cells/$inverter.spice -mirror
+        discover_arcs $inverter -jobs $jobs
+        set design [dict create top stage inputs in outputs out instances [list [list u1 $inverter {A in Y out}]]]
+        set outcome [dict get [aged_sense::deck::run_all [list slews [list stage_slews $design 0.08 0.008]]] slews]
+    } finally {
+        set aged_sense::build $saved
+    }
+    if {[lindex $outcome 0] ne "ok"} {
+        error [lindex $outcome 1]
+    }
+    set slews [lindex $outcome 1]
+    set problems {}
+    foreach edge {rise fall} {
+        set path [dict get $slews $edge path]
+        set arc [dict get $slews $edge arc]
+        puts [format "inv_1 output %s: path deck %.4f ns, arc deck %.4f ns, %+.2f%%" $edge $path $arc [expr {($path - $arc) / $arc * 100}]]
+        if {abs($path - $arc) > max(0.02 * $arc, 0.001)} {
+            lappend problems [format "output %s: path deck %.4f ns, arc deck %.4f ns" $edge $path $arc]
+        }
+    }
+    set rise [dict get $slews rise arc]
+    set fall [dict get $slews fall arc]
+    if {abs($rise - $fall) <= max(0.02 * min($rise, $fall), 0.001)} {
+        lappend problems [format "the edges are within the allowance of each other (%.4f and %.4f ns)" $rise $fall]
+    }
+    set problems
+} -result {}
 
 test flow-chain {every kind of the chain is timed or named with its row, within 10% on both edges at both corners} -body {
     set problems {}

@@ -13,21 +13,44 @@ write_text [file join $benches heldout.tcl] "# held-out bench\n"
 
 proc refused {lines} {
     global excluded benches
-    aged_sense::pending::problems [join $lines \n] $excluded $benches
+    aged_sense::pending::problems [join $lines \n] $excluded $benches sky130_fd_sc_hd__ebufn_2
 }
 
 test signoff-arcs {a signoff row on the arcs check is refused} -body {
     refused {{aged-sense:arcs:sky130_fd_sc_hd__ebufn_2   the disable arcs}}
 } -result {{line 1, aged-sense:arcs:sky130_fd_sc_hd__ebufn_2: covers signoff's arcs items, which are accuracy checks}}
 
-test signoff-leakage-tool {a tool: row on one cell's leakage items passes, without tool: or on a delay item or every cell it is refused} -body {
+test view-tool {a tool: row on a delay, transition or energy item of the view's cell passes; on inv_1, on a capacitance or leakage item, on every cell or without tool: it is refused} -body {
     refused {
-        {aged-sense:arcs:sky130_fd_sc_hd__mux2i_1/tt_bti_10y/leakage/*   tool: the figure depends on the states beside it}
-        {aged-sense:arcs:sky130_fd_sc_hd__mux2i_1/tt_bti_10y/leakage/*   the leakage misses}
-        {aged-sense:arcs:sky130_fd_sc_hd__mux2i_1/tt_bti_10y/cell_rise/*   tool: the delay misses}
-        {aged-sense:arcs:*/tt_bti_10y/leakage/*   tool: every cell}
+        {aged-sense:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/*   tool: signoff places the index outside the pin}
+        {aged-sense:arcs:sky130_fd_sc_hd__ebufn_2/tt_bti_*/slew/*   tool: signoff places the index outside the pin}
+        {aged-sense:arcs:sky130_fd_sc_hd__ebufn_2/tt/energy/*   tool: signoff counts the pin's charge outside}
+        {aged-sense:arcs:sky130_fd_sc_hd__inv_1/tt/delay/*   tool: the delay misses}
+        {aged-sense:arcs:sky130_fd_sc_hd__ebufn_2/tt/capacitance/*   tool: the capacitance misses}
+        {aged-sense:arcs:sky130_fd_sc_hd__ebufn_2/tt/leakage/*   tool: the leakage misses}
+        {aged-sense:arcs:*/tt/delay/*   tool: every cell}
+        {aged-sense:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/*   the delay misses}
     }
-} -result {{line 2, aged-sense:arcs:sky130_fd_sc_hd__mux2i_1/tt_bti_10y/leakage/*: covers signoff's arcs items, which are accuracy checks} {line 3, aged-sense:arcs:sky130_fd_sc_hd__mux2i_1/tt_bti_10y/cell_rise/*: covers signoff's arcs items, which are accuracy checks} {line 4, aged-sense:arcs:*/tt_bti_10y/leakage/*: covers signoff's arcs items, which are accuracy checks}}
+} -result {{line 4, aged-sense:arcs:sky130_fd_sc_hd__inv_1/tt/delay/*: covers signoff's arcs items, which are accuracy checks} {line 5, aged-sense:arcs:sky130_fd_sc_hd__ebufn_2/tt/capacitance/*: covers signoff's arcs items, which are accuracy checks} {line 6, aged-sense:arcs:sky130_fd_sc_hd__ebufn_2/tt/leakage/*: covers signoff's arcs items, which are accuracy checks} {line 7, aged-sense:arcs:*/tt/delay/*: covers signoff's arcs items, which are accuracy checks} {line 8, aged-sense:arcs:sky130_fd_sc_hd__ebufn_2/tt/delay/*: covers signoff's arcs items, which are accuracy checks}}
+
+test view-rows {no row may stand on the view but a tool: row that names one delay or slew item of its cell} -body {
+    refused {
+        {aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/TE_B-Z~neg/rise/between   tool: signoff starts the enable from another state}
+        {aged-sense-view:liberty:*/present   left out}
+        {aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/TE_B-Z~neg/rise/between   the slew misses}
+        {aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/*   tool: every slew}
+        {aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/capacitance/Z   tool: the capacitance misses}
+        {aged-sense-view:arcs:sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise   tool: the delay misses}
+        {aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present   left out}
+    }
+} -result {{line 2, aged-sense-view:liberty:*/present: covers the view configuration aged-sense-view, which is signed off whole} {line 3, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/TE_B-Z~neg/rise/between: covers the view configuration aged-sense-view, which is signed off whole} {line 4, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/*: covers the view configuration aged-sense-view, which is signed off whole} {line 5, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/capacitance/Z: covers the view configuration aged-sense-view, which is signed off whole} {line 6, aged-sense-view:arcs:sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise: covers the view configuration aged-sense-view, which is signed off whole} {line 7, aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present: covers the view configuration aged-sense-view, which is signed off whole}}
+
+test view-cells {the view configuration's cells are read, and one that lists none or is missing fails} -body {
+    set folder [scratch pending-view]
+    set none [write_text [file join $folder none.toml] "kind = \"models\"\n\[library\]\ncells = \[\]\n"]
+    list [aged_sense::pending::view_cells signoff/aged-sense-view.toml] [failure {aged_sense::pending::view_cells $none}] \
+        [aged_sense::pending::check signoff/pending build checks [file join $folder nothing.toml]]
+} -match glob -result {sky130_fd_sc_hd__ebufn_2 {the view configuration */none.toml lists no cells under \[library\]} {{view configuration not found: */nothing.toml}}}
 
 test signoff-liberty {a signoff row on a liberty item passes} -body {
     refused {{aged-sense:liberty:*/opensta   tool: OpenSTA warns on the disable groups}}
@@ -41,9 +64,9 @@ test every-check {a row on every check of signoff covers both reference and arcs
     refused {{aged-sense:*   not signed off yet}}
 } -result {{line 1, aged-sense:*: covers signoff's reference items, which are accuracy checks} {line 1, aged-sense:*: covers signoff's arcs items, which are accuracy checks}}
 
-test glob-name {a row whose name is a glob over signoff is refused on arcs} -body {
+test glob-name {a row whose name is a glob over signoff is refused on arcs and on the view} -body {
     refused {{*:arcs:*   every arc}}
-} -result {{line 1, *:arcs:*: covers signoff's arcs items, which are accuracy checks}}
+} -result {{line 1, *:arcs:*: covers the view configuration aged-sense-view, which is signed off whole} {line 1, *:arcs:*: covers signoff's arcs items, which are accuracy checks}}
 
 test present {rows that leave a cell out pass, one corner or all} -body {
     refused {

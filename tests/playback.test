@@ -46,6 +46,7 @@ test worst-both-orders {the worst entry is the one furthest past its allowance, 
 } -result {own own}
 
 test missing-measurements {a driver without its measurements fails with a clear error} -body {
+    set saved $::aged_sense::build
     set ::aged_sense::build [scratch playback-missing]
     foreach folder {cells arcs} {
         file mkdir [file join $::aged_sense::build $folder]
@@ -54,7 +55,7 @@ test missing-measurements {a driver without its measurements fails with a clear 
         }
     }
     set result [failure {aged_sense::playback::cell sky130_fd_sc_hd__buf_2 tt {}}]
-    set ::aged_sense::build build
+    set ::aged_sense::build $saved
     set result
 } -match glob -result "measurements of sky130_fd_sc_hd__buf_2 at corner tt (run char_cell first) not found: *"
 
@@ -68,6 +69,39 @@ test no-waveform {a table without ECSM waveform cannot be played back} -body {
     failure {aged_sense::playback::point_deck [aged_sense::cell_record sky130_fd_sc_hd__ebufn_2] $spec \
         [aged_sense::cell_record sky130_fd_sc_hd__nand2_1] $measured $receiverMeasured 0.1 0.01 tt playback}
 } -match glob -result {sky130_fd_sc_hd__ebufn_2 TE_B Z A=0 rise three_state_disable: no ECSM waveform to play back}
+
+set a21oi sky130_fd_sc_hd__a21oi_1
+set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
+
+# Exclusion entries of a21oi_1 arcs to Y, in the order given, as the held-out bench writes them
+proc left_out {args} {
+    if {[llength $args] == 0} {
+        return {}
+    }
+    dict create $::a21oi [lmap pin $args {list $pin Y combinational delay "held-out miss" heldout}]
+}
+
+# The arcs of a21oi_1 come in the order A1, A2, B1, each with its falling output first
+test driver-spec-excluded {the driver table skips excluded arcs, given in either order, and is nothing once every arc is excluded} -body {
+    set saved $aged_sense::build
+    set aged_sense::build [scratch playback-excluded]
+    try {
+        define_cell $a21oi -netlist cells/$a21oi.spice -mirror
+        discover_arcs $a21oi -jobs $jobs
+        set specs [aged_sense::char::table_specs [dict get [aged_sense::arc_record $a21oi] arcs]]
+        set result {}
+        foreach pins {{} A1 {A1 A2} {A2 A1} {A1 A2 B1} {B1 A2 A1}} {
+            set spec [aged_sense::playback::driver_spec $a21oi [left_out {*}$pins]]
+            if {$spec ne "" && $spec ni $specs} {
+                error "driver_spec returned no table spec of $a21oi: $spec"
+            }
+            lappend result [expr {$spec eq "" ? "" : [dict get $spec key]}]
+        }
+    } finally {
+        set aged_sense::build $saved
+    }
+    set result
+} -result {{A1 Y A2=1,B1=0 fall combinational} {A2 Y A1=1,B1=0 fall combinational} {B1 Y A1=0,A2=0 fall combinational} {B1 Y A1=0,A2=0 fall combinational} {} {}}
 
 # One cell drives at a time, at three held-out points; a cell left out whole at a corner drives nothing
 test flow-playback {every cell written at both corners drove at three points, each miss is left out and listed} -body {

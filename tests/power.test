@@ -119,6 +119,45 @@ test missing-vpwr-current {a run log without the charge drawn from VPWR voids th
     failure {aged_sense::char::read_arc_run [list $folder [list p1 $point]] {name hand inputs {A B} outputs Y}}
 } -match glob -result {arc hand A B=0 fall is void: measure q_p1 (charge drawn from VPWR by hand A B=0 fall) failed in */power-nocharge/deck.sp}
 
+# The ebufn_2 A to Z point of a rising output at the fastest slew and lightest load, run again as
+# the table ran it: the energy from VPWR less leakage and less the hand load term, the external and
+# the written own capacitance times VDD and the output's rise, is the written rise_power there. The
+# own term is about 10 fJ there, so a term counted twice or not at all misses by far more than 1 fJ.
+test ebufn-energy-hand {one ebufn_2 energy of a rising output against a hand calculation of its load term with the pin's own capacitance} -body {
+    set arcRecord [aged_sense::arc_record $ebufn]
+    set record [aged_sense::char::simulation_record $ebufn $arcRecord]
+    set measured [aged_sense::read_dict build/meas/tt/$ebufn.tcl measured]
+    set key {A Z TE_B=0 rise combinational}
+    lassign [aged_sense::char::table_axes $measured $key] slews loads
+    set spec [lindex [lsearch -inline -index 1 [lmap spec [aged_sense::char::table_specs [dict get $arcRecord arcs]] {list $spec [dict get $spec key]}] $key] 0]
+    set point [dict merge $spec [dict create slew [lindex $slews 0] load [lindex $loads 0] bound ramp first 1]]
+    set run [aged_sense::char::arc_run $record tt [aged_sense::build_path netlist tt $ebufn.spice] \
+        [aged_sense::build_path runs tt $ebufn energy_hand] energy_hand [list $point]]
+    aged_sense::deck::configure 1
+    set outcome [dict get [aged_sense::deck::run_all [list hand [list apply {{run record} {
+        aged_sense::char::simulate [list $run] $record
+    }} $run $record]]] hand]
+    if {[lindex $outcome 0] ne "ok"} {
+        error [lindex $outcome 1]
+    }
+    set ran [lindex $outcome 1 0]
+
+    set pin [lsearch -inline -index 1 [lmap pin [aged_sense::kit::groups [written_cell $ebufn] pin] {list [dict get $pin body] [lindex [dict get $pin args] 0]}] Z]
+    set own [aged_sense::kit::attribute [lindex $pin 0] rise_capacitance]
+    set group [lindex [lmap entry [aged_sense::kit::groups [lindex $pin 0] internal_power] {
+        expr {[aged_sense::kit::attribute [dict get $entry body] related_pin] eq "A" ? $entry : [continue]}
+    }] 0]
+    set written [lindex [table_values [lindex [aged_sense::kit::groups [dict get $group body] rise_power] 0]] 0 0]
+    set leak [aged_sense::power::edge_leakage [dict get $measured power leakage] [dict get $arcRecord inputs] {TE_B 0} A rise]
+    set drawn [expr {-[dict get $ran charge] * $vdd - $leak * [dict get $ran window]}]
+    set term [expr {([lindex $loads 0] + $own) * 1e-12 * $vdd * [dict get $ran swing]}]
+    set hand [expr {($drawn - $term) * 1e12}]
+    puts [format "ebufn_2 A to Z rising at %s ns, %s pF outside: %.2f fJ drawn, load term %.2f fJ of which %.2f fJ own, %.2f fJ by hand, %.2f fJ written" \
+        [lindex $slews 0] [lindex $loads 0] [expr {$drawn * 1e15}] [expr {$term * 1e15}] [expr {$own * $vdd * [dict get $ran swing] * 1000}] \
+        [expr {$hand * 1000}] [expr {$written * 1000}]]
+    list [expr {abs($written - $hand) <= 0.001}] [expr {$own * $vdd * $vdd > 0.008}]
+} -result {1 1}
+
 # The ebufn_2 1 to Z point at the middle index slew and lightest load, once as the design runs it,
 # with only the load on Z, and once in the table deck, whose holding source the driver feeds
 test disable-energy-held {the disable energy with only the load is the written one, and the held deck's differs by more than 10 fJ and twice the energy, so the design does not take it} -body {

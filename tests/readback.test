@@ -37,4 +37,31 @@ test interpolate-hole {a grid with a missing waveform is refused} -body {
     failure {aged_sense::readback::interpolate {0.1 0.01 {1 2 3 4 5 6 7 8 9} 1.0 0.1 {1 2 3 4 5 6 7 8 9}} 0.4 0.04}
 } -result {ecsm_waveform groups do not cover the grid: none at slew 0.1, load 0.1}
 
+# The written ebufn_2 with its Z rise and fall capacitances set to zero, so that the read-back looks
+# its waveforms up at the capacitor outside the pin, about 3 fF light of where OpenSTA would
+test pin-capacitance-index {the read-back of ebufn_2 looks up at the written index, and misses where the pin's capacitance is left out} -body {
+    set ebufn sky130_fd_sc_hd__ebufn_2
+    set library build/lib/tt/aged_sense_tt.lib
+    set text [read_text $library]
+    set start [string first "cell (\"$ebufn\")" $text]
+    set at [string first "pin (\"Z\")" $text $start]
+    set end [string first "timing ()" $text $at]
+    set pin [regsub -all {(rise|fall)_capacitance : [0-9.]+ ;} [string range $text $at $end] {\1_capacitance : 0.0000000 ;}]
+    set doctored [write_text [file join [scratch readback-pin] doctored.lib] [string replace $text $at $end $pin]]
+    set problems [aged_sense::readback::problems tt $doctored $ebufn]
+    list [aged_sense::readback::problems tt $library $ebufn] [expr {[llength $problems] > 0}] \
+        [llength [lsearch -all -inline -not -glob $problems "$ebufn *"]]
+} -result {{} 1 0}
+
+test written-capacitance {a plain output has none, a three-state output without one and a garbled value fail} -body {
+    set body [aged_sense::kit::parse_liberty {
+        pin ("Y") { direction : output ; }
+        pin ("Z") { direction : output ; three_state : "TE_B" ; rise_capacitance : 0.0031700 ; }
+        pin ("W") { direction : output ; rise_capacitance : x ; }
+    }]
+    list [aged_sense::readback::written_capacitance $body Y rise] [aged_sense::readback::written_capacitance $body Z rise] \
+        [failure {aged_sense::readback::written_capacitance $body Z fall}] [failure {aged_sense::readback::written_capacitance $body W rise}] \
+        [failure {aged_sense::readback::written_capacitance $body V rise}]
+} -result {0.0 0.00317 {the three-state output Z has no fall_capacitance} {the rise_capacitance of W is not a number: 'x'} {no output pin V}}
+
 cleanupTests

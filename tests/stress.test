@@ -60,7 +60,7 @@ test steps-just-past {a schedule 1.1e-9 past the lifetime fails and one 0.9e-9 p
 test constant-stress {under constant stress the stepped shift is A SP^n t^n at every stamp} -body {
     set a 0.004
     set stamps [aged_sense::stress::timestamps $tenYears 400]
-    set shifts [aged_sense::stress::shifts $a 0.2 $stamps [lrepeat 400 0.7]]
+    set shifts [aged_sense::stress::shifts [lrepeat 400 $a] 0.2 $stamps [lrepeat 400 0.7]]
     set bad 0
     foreach t $stamps shift $shifts {
         if {![near $shift [expr {$a * pow(0.7, 0.2) * pow($t, 0.2)}]]} {
@@ -72,8 +72,9 @@ test constant-stress {under constant stress the stepped shift is A SP^n t^n at e
 
 test zero-sp {a device never stressed does not shift, and one stressed keeps its shift when SP falls to 0} -body {
     set stamps {100.0 200.0 300.0}
-    list [aged_sense::stress::shifts 0.004 0.2 $stamps {0 0 0}] \
-        [expr {[lindex [aged_sense::stress::shifts 0.004 0.2 $stamps {1 0 0}] 0] == [lindex [aged_sense::stress::shifts 0.004 0.2 $stamps {1 0 0}] 2]}]
+    set a {0.004 0.004 0.004}
+    list [aged_sense::stress::shifts $a 0.2 $stamps {0 0 0}] \
+        [expr {[lindex [aged_sense::stress::shifts $a 0.2 $stamps {1 0 0}] 0] == [lindex [aged_sense::stress::shifts $a 0.2 $stamps {1 0 0}] 2]}]
 } -result {{0.0 0.0 0.0} 1}
 
 test time-zero {at t = 0 the shift is 0} -body {
@@ -86,7 +87,7 @@ test phases-second-calculation {changing SP between intervals matches a second c
     set n 0.2
     set stamps [aged_sense::stress::timestamps $tenYears 6]
     set sps {0.9 0.1 0.9 0.1 0.9 0.1}
-    set model [aged_sense::stress::shifts $a $n $stamps $sps]
+    set model [aged_sense::stress::shifts [lrepeat 6 $a] $n $stamps $sps]
     set shift 0.0
     set last 0.0
     set hand {}
@@ -138,6 +139,88 @@ test nbti-alone {without -pbti no NMOS is listed or shifted, and the corner is t
     list [dict get $report corner] [lsort -unique [lmap {device entry} [dict get $report cells $xnor] {dict get $entry kind}]] \
         [regexp -all {(?n)^Vshift_xn} $netlist]
 } -result {tt_nbti_alone pmos 0}
+
+# The shift of every device at a stamp of the scratch build
+proc stamp_shifts {label} {
+    global xnor
+    set report [aged_sense::read_dict [file join $::aged_sense::build stress $label.tcl] stress]
+    return [dict map {device entry} [dict get $report cells $xnor] {dict get $entry shift}]
+}
+
+test temperatures-equal {a list of equal temperatures gives the shifts of -temperature at that value} -body {
+    set inputs {-prefactor 0.0004 -pbti {0.0003 0.25 0.12} -probability {A 0.1 B 0.5} -intervals 40}
+    set_stress $xnor {*}$inputs -temperature 85 -stamps {{fixed13 13} {fixed40 40}}
+    set_stress $xnor {*}$inputs -temperatures [lrepeat 40 85] -stamps {{listed13 13} {listed40 40}}
+    set same 0
+    foreach stamp {13 40} {
+        set listed [stamp_shifts listed$stamp]
+        dict for {device shift} [stamp_shifts fixed$stamp] {
+            incr same [near $shift [dict get $listed $device]]
+        }
+    }
+    set same
+} -result 20
+
+# Hand values with A_ref 0.0004 at 25 C and Ea 0.1 eV: A(125 C) = A_ref x 2.6580 and A(45 C) =
+# A_ref x 1.2772, SP 0.9, and intervals of 3.333 and 6.667 years. Hotter first, 41.87 mV after the
+# first interval is worth t_eq = 130.1 years at 45 C, and the second ends at 42.29 mV. Colder first,
+# 20.12 mV is worth 0.08539 years at 125 C, and the second ends at 48.21 mV.
+test temperatures-two-intervals {unequal temperatures in either order carry the shift over through the equivalent time} -body {
+    lassign [aged_sense::stress::timestamps $tenYears 2] t1 t2
+    set result {}
+    foreach {label temperatures} {hot {125 45} cold {45 125}} {
+        set_stress $xnor -prefactor 0.0004 -probability {A 0.1 B 0.5} -intervals 2 -temperatures $temperatures \
+            -stamps [list [list ${label}1 1] [list ${label}2 2]]
+        lassign [lmap temperature $temperatures {
+            expr {0.0004 * exp(-0.1 / 8.617333262e-5 * (1.0 / ($temperature + 273.15) - 1.0 / 298.15))}
+        }] a1 a2
+        set first [expr {$a1 * pow(0.9, 0.2) * pow($t1, 0.2)}]
+        set equivalent [expr {pow($first / ($a2 * pow(0.9, 0.2)), 1.0 / 0.2)}]
+        set second [expr {$a2 * pow(0.9, 0.2) * pow($equivalent + $t2 - $t1, 0.2)}]
+        set shift1 [dict get [stamp_shifts ${label}1] Xp_a]
+        set shift2 [dict get [stamp_shifts ${label}2] Xp_a]
+        lappend result [format %.2f [expr {$shift1 * 1000}]] [format %.4g [expr {$equivalent / $year}]] \
+            [format %.2f [expr {$shift2 * 1000}]] [near $shift1 $first] [near $shift2 $second]
+    }
+    set result
+} -result {41.87 130.1 42.29 1 1 20.12 0.08539 48.21 1 1}
+
+# A 10-year stress file as the loop writes it, with five intervals of unequal die temperature. The
+# second calculation is the closed form the equivalent-time steps reduce to, dVth = SP^n (sum of
+# A_k^(1/n) dt_k)^n.
+test temperatures-from-loop-file {the shifts at the die temperatures of a loop's stress file equal a second calculation, and the list is recorded} -setup {
+    set ::aged_sense::build [scratch stress-loop]
+    file mkdir [file join $::aged_sense::build cells]
+    file copy [file join [file dirname $::aged_sense::build] stress cells $xnor.tcl] [file join $::aged_sense::build cells]
+    set stamps [aged_sense::stress::timestamps $tenYears 5]
+    set intervals {}
+    foreach n {1 2 3 4 5} t $stamps temperature {84.1250 86.5000 88.2500 87.0000 85.5000} {
+        lappend intervals [list $n $t $temperature 0.61 0.43]
+    }
+    aged_sense::write_dict [file join $::aged_sense::build stress 10y.tcl] "a loop's stress file, written by hand" \
+        [dict create corner tt_bti_10y loop [dict create ambient 45 rthermal 40 hottest {3 88.2500} intervals $intervals]]
+} -body {
+    set temperatures [lmap entry [dict get [aged_sense::stress::read_file tt_bti_10y] loop intervals] {lindex $entry 2}]
+    set_stress $xnor -prefactor 0.0004 -pbti {0.0003 0.25 0.12} -probability {A 0.1 B 0.5} -intervals 5 \
+        -temperatures $temperatures -stamps {{again 5}}
+    set report [aged_sense::read_dict [file join $::aged_sense::build stress again.tcl] stress]
+    set laws {pmos {0.0004 0.2 0.1} nmos {0.0003 0.25 0.12}}
+    set same 0
+    dict for {device entry} [dict get $report cells $xnor] {
+        lassign [dict get $laws [dict get $entry kind]] reference exponent activation
+        set sum 0.0
+        set previous 0.0
+        foreach t $stamps temperature $temperatures {
+            set a [expr {$reference * exp(-$activation / 8.617333262e-5 * (1.0 / ($temperature + 273.15) - 1.0 / 298.15))}]
+            set sum [expr {$sum + pow($a, 1.0 / $exponent) * ($t - $previous)}]
+            set previous $t
+        }
+        incr same [near [dict get $entry shift] [expr {pow([dict get $entry sp], $exponent) * pow($sum, $exponent)}]]
+    }
+    list [dict size [dict get $report cells $xnor]] $same [dict get $report assumed -temperatures]
+} -cleanup {
+    set ::aged_sense::build [file join [file dirname $::aged_sense::build] stress]
+} -result {10 10 {84.1250 86.5000 88.2500 87.0000 85.5000}}
 
 proc shifts_of {pairs} {
     set devices [dict create]
@@ -205,6 +288,16 @@ test temperatures-absolute-zero {a stress or reference temperature at or below a
     }
     set result
 } -result {{{set_stress: -temperature must lie above absolute zero, -273.15 C, not -273.16} 0} {{set_stress: -temperature must lie above absolute zero, -273.15 C, not -273.15} 0} {{no error} 2} {{set_stress: -tref must lie above absolute zero, -273.15 C, not -273.16} 0} {{set_stress: -tref must lie above absolute zero, -273.15 C, not -273.15} 0} {{set_stress: A(T) at 125 C from A_ref at -273.14 C is too large to represent} 0}}
+
+test temperatures-refused {a list one entry short, a garbled entry, an entry at absolute zero and the list with -ambient are refused} -body {
+    set inputs {-intervals 3 -stamps {{end 3}}}
+    list [refused {*}$inputs -temperatures {85 85}] [refused {*}$inputs -temperatures {85 8x5 85}] \
+        [refused {*}$inputs -temperatures {85 -273.15 85}] [refused {*}$inputs -temperatures {85 85 85} -ambient 45]
+} -result {{{set_stress: -temperatures gives 2 temperatures for 3 intervals} 0} {{set_stress: temperature 2 of -temperatures must be a number, not '8x5'} 0} {{set_stress: temperature 2 of -temperatures must lie above absolute zero, -273.15 C, not -273.15} 0} {{set_stress: -temperatures and -ambient both set the stress temperatures; give one of them} 0}}
+
+test temperatures-empty {an empty -temperatures gives none, so -ambient goes on to its own checks} -body {
+    refused -temperatures {} -ambient 45
+} -result {{set_stress: with -ambient, -rthermal must be a number, not ''} 0}
 
 test prefactor-zero {a prefactor of zero shifts no device} -body {
     set ::aged_sense::build [scratch stress-zero]

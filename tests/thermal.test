@@ -83,7 +83,7 @@ test toggles-per-input {an input without a toggle rate and no * fails with its n
 proc toggle_energy {cell corner seed} {
     set vdd [dict get [aged_sense::kit::header_facts] vdd]
     set record [aged_sense::char::simulation_record $cell [aged_sense::arc_record $cell]]
-    lassign [aged_sense::kit::cell_axes $cell] slews loads
+    lassign [aged_sense::grid::kit_axes $cell] slews loads
     set slew [lindex $slews [expr {[llength $slews] / 2}]]
     set load [lindex $loads [expr {[llength $loads] / 2}]]
     set inputs [dict get $record inputs]

@@ -15,7 +15,7 @@ proc disable_delays {} {
     global ebufn
     set arcRecord [aged_sense::arc_record $ebufn]
     set record [aged_sense::char::simulation_record $ebufn $arcRecord]
-    lassign [aged_sense::kit::cell_axes $ebufn] slews loads
+    lassign [aged_sense::grid::kit_axes $ebufn] slews loads
     set points {}
     foreach spec [aged_sense::char::table_specs [dict get $arcRecord arcs]] {
         if {[dict get $spec type] eq "three_state_disable"} {
@@ -80,7 +80,7 @@ proc second_simulation {side slew load} {
 test disable-second-simulation {one disable delay and transition of each edge agree with the second simulation within 2% or 1 ps} -body {
     set arcRecord [aged_sense::arc_record $ebufn]
     set record [aged_sense::char::simulation_record $ebufn $arcRecord]
-    lassign [aged_sense::kit::cell_axes $ebufn] slews loads
+    lassign [aged_sense::grid::kit_axes $ebufn] slews loads
     set slew [lindex $slews 2]
     set load [lindex $loads 0]
     set points {}

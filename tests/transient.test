@@ -13,7 +13,7 @@ discover_arcs [list $a21oi $ebufn] -jobs $jobs
 # The first table of a type at the fastest index slew and the heaviest or lightest index load
 proc first_point {cell type load} {
     set arcRecord [aged_sense::arc_record $cell]
-    lassign [aged_sense::kit::cell_axes $cell] slews loads
+    lassign [aged_sense::grid::kit_axes $cell] slews loads
     foreach spec [aged_sense::char::table_specs [dict get $arcRecord arcs]] {
         if {[dict get $spec type] eq $type} {
             return [dict merge $spec [dict create slew [lindex $slews 0] load [lindex $loads $load] bound ramp first 1]]

@@ -1,14 +1,14 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, ECSM voltage waveforms, leakage per input vector and internal energy per arc and input pin, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data), with the stress temperature of every interval set by the die-temperature loop of an assumed die. Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and a cell that misses 10% there is left out (today ebufn_2, whose own Z capacitance OpenSTA adds to the load). The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, ECSM voltage waveforms, leakage per input vector and internal energy per arc and input pin, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data), with the stress temperature of every interval set by the die-temperature loop of an assumed die. Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and a cell that misses 10% there is left out. A three-state output's tables are indexed by the total net capacitance, the capacitor outside the pin plus that edge's written pin capacitance, as OpenSTA looks them up and both kits write them, and a view of those cells indexed by the outside capacitor is signed off beside each library. The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `make` | runs `flows/fresh.tcl` and `flows/aged.tcl`, and writes the libraries `build/lib/CORNER/aged_sense_CORNER.lib` of the corners `tt`, `tt_bti_1y` and `tt_bti_10y` |
-| `make test` | builds the `tt` and `tt_bti_10y` libraries, runs `signoff run signoff/aged-sense.toml`, the path bench (`checks/paths.tcl`), the mapping bench on both test designs (`checks/mapping.tcl`) and the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
-| `make signoff-1y` | signs off the 1-year library, which is released only after its own SIGNOFF PASS, times the chain at all three corners, and maps both test designs with the fresh, 10-year and 1-year libraries |
+| `make test` | builds the `tt` and `tt_bti_10y` libraries and their views, runs `signoff run` on `signoff/aged-sense.toml` and on the view's `signoff/aged-sense-view.toml`, the path bench (`checks/paths.tcl`), the mapping bench on both test designs (`checks/mapping.tcl`) and the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
+| `make signoff-1y` | signs off the 1-year library and its view, the library being released only after its own SIGNOFF PASS, times the chain at all three corners, and maps both test designs with the fresh, 10-year and 1-year libraries |
 | `make paths` | times the chain at `tt` and `tt_bti_10y` |
 | `make mapping` | maps both test designs once and times their worst true paths at `tt` and `tt_bti_10y` |
 | `make thermal` | runs the die-temperature loop of the 10-year corner at 45 C and 85 C ambient and plots the die temperature and power against time (`build/thermal/loop.png`) |
@@ -16,6 +16,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | `make mirror` | compares every cell netlist with the kit's, as the planted length fault needs |
 | `make readback` | compares the written ECSM waveforms of the `tt` library with the held-out runs |
 | `make readback-sample` | does the same on the one-cell sample that the flow writes, as the planted writer faults need |
+| `make view-check` | compares the `tt` library with its view (`checks/view.tcl`), as the planted index fault needs |
 | `make sample` | writes the committed one-cell sample `lib/aged_sense_tt_xnor2_1.lib` |
 | `make vth` | sweeps every device of the 10-year netlists against its fresh twin |
 | `make stress-check` | runs the hand calculations of the stress model (`tests/stress.test`) |
@@ -23,7 +24,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | `tclsh flows/budget.tcl CORNER` | prints the runs, transients and ngspice time of each cell, and the flow's wall time |
 | `tclsh checks/power_kit.tcl` | prints the median error of the fresh leakage and of the internal energy per arc class against the kit's tables |
 
-`JOBS=N` sets how many ngspice runs go at once (default 2). `.ci/run` installs what the project uses, calls `make test` with an empty HOME and prints `signoff/pending`.
+`JOBS=N` sets how many ngspice runs go at once (default 2). `.ci/run` installs what the project uses, calls `make test` with an empty HOME and `JOBS` set to the number of cores, and prints `signoff/pending`.
 
 ## Tools the project needs
 
@@ -36,7 +37,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | OpenSTA (`sta`) and Yosys | the project's own reading, mapping and timing checks |
 | Python 3.11 with numpy and matplotlib | the kit error histograms only |
 
-`signoff run signoff/aged-sense.toml` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN on parts that are not built yet and on the arcs and cells left out, each listed with its measured error. CI characterises every cell at `tt` and `tt_bti_10y`.
+`signoff run signoff/aged-sense.toml` is the project's sign-off, and `signoff run signoff/aged-sense-view.toml` judges the three-state cells at the index signoff simulates. Its last line gives the verdict, and only SIGNOFF PASS is signed off. Anything not yet met is listed in `signoff/pending`, which CI prints. This release ends SIGNOFF OPEN on parts that are not built yet and on `tool:` rows, each of which says what signoff does wrong for the item and what stands in. CI characterises every cell at `tt` and `tt_bti_10y`.
 
 ## Use from tclsh
 
@@ -57,8 +58,8 @@ The held-out bench writes the exclusion list that `write_liberty` needs.
 | --- | --- | --- |
 | `define_cell NAME -netlist FILE ?-mirror?` | the cell subcircuit, the kit's model library, and with `-mirror` the kit netlist of the same cell | `build/cells/NAME.tcl`, `build/cells/NAME.mirror`, `build/netlist/tt/NAME.spice` with parallel fingers merged, `build/models/tt.spice` with the device models of the defined cells |
 | `discover_arcs NAMES ?-jobs N?` | cell records, the kit's tt Liberty | `build/arcs/NAME.tcl`, `build/arcs/NAME.kitdiff`, a confirmation run under `build/runs/tt/NAME/confirm/` |
-| `set_stress NAMES -prefactor A_REF ?-pbti {A_N_REF M EA_N}? ?-ambient TA -rthermal RTH -population {CELL COUNT ...} -toggles {PIN RATE ...}? ?options?` | cell records, assumed stress inputs, and with `-ambient` the fresh measurements of the population | `build/stress/LABEL.tcl`, `build/netlist/CORNER/NAME.spice` with CORNER `tt_bti_LABEL` under `-pbti` and `tt_nbti_LABEL` without |
+| `set_stress NAMES -prefactor A_REF ?-pbti {A_N_REF M EA_N}? ?-ambient TA -rthermal RTH -population {CELL COUNT ...} -toggles {PIN RATE ...}? ?-temperatures {T1 ... TN}? ?options?` | cell records, assumed stress inputs, and with `-ambient` the fresh measurements of the population | `build/stress/LABEL.tcl`, `build/netlist/CORNER/NAME.spice` with CORNER `tt_bti_LABEL` under `-pbti` and `tt_nbti_LABEL` without |
 | `char_cell NAMES -corner CORNER ?-jobs N?` | arcs, the corner's netlist, the kit's index points (an aged corner: the fresh axes) | `build/meas/CORNER/NAME.tcl` with the tables, energies and leakage, run folders under `build/runs/CORNER/NAME/` |
-| `write_liberty -corner CORNER -out FILE ?-cells NAMES?` | measurements, the exclusion list of the held-out bench, the kit header and LEF | the library |
+| `write_liberty -corner CORNER -out FILE ?-cells NAMES? ?-view?` | measurements, the exclusion list of the held-out bench, the kit header and LEF | the library, or with `-view` the view of its three-state cells at the outside capacitor, without power groups |
 
 `discover_arcs` and `char_cell` take several cells at once so that their runs share the pool. Each pass of `char_cell` runs one ngspice process per arc. The documents Design, Method, Results and Design review in `doc/` give the design, the measurement method, the measured figures and the review findings with the tests that cover them.
