@@ -1,32 +1,35 @@
 Results
 =======
 
-The figures below come from one run of ``.ci/run`` on a clean clone of commit 750412a, with ``JOBS=2`` on an 8-core machine that ran other work beside it (the 750412a run), unless a section names another run. That commit characterises the ten cells at ``tt`` and ``tt_bti_10y`` with the grid cap of 20 points, the disable delay at the holding current's 20% level, the one-stage cases of the path bench and the power groups, and takes the aged corners' stress temperature from the die-temperature loop. The 1-year figures come from the four steps of ``make signoff-1y`` (signoff with ``-D stamp=1y``, the chain at the three corners and both mappings at the three corners), run on the working tree after ``make all`` with ``JOBS=5`` (the 1-year run). That tree's loop took each interval's temperature from the confirming run, where 750412a takes the table's root, which the confirming run holds within 0.01 K. The sections Ageing, PBTI, Convergence, Pin capacitance and Netlists and models keep the earlier runs they name, where their figures still stand.
+The figures below come from one run of ``JOBS=2 .ci/run`` on a clean clone of commit 51b2cce, on an 8-core machine that ran the 1-year run beside it (the 51b2cce run), unless a section names another run. That commit indexes a three-state output's tables by the total net capacitance and writes ebufn_2 at every corner, with the view of section Sign-off. The 1-year figures come from ``make all JOBS=4`` and then ``make signoff-1y`` (both signoff configurations with ``-D stamp=1y``, the chain at the three corners and both mappings at the three corners) on a second clean clone of 51b2cce (the 1-year run). The figures of the external-capacitor index that the one-stage cases and the kit comparison set beside the new ones come from ``make JOBS=6`` on a clean clone of ebce83e, the commit before (the ebce83e run). The sections Ageing, PBTI, Die-temperature loop, Convergence, Pin capacitance and Netlists and models keep the earlier runs they name, where their figures still stand.
 
 Sign-off
 --------
 
-In the 750412a run ``signoff run signoff/aged-sense.toml`` judged the ten cells at ``tt`` and ``tt_bti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic (18 of 18 items), reference, arcs (703 of 703 items, the leakage, energy and capacitance items among them) and faults (all seven planted faults caught) passed. Liberty passed 62 of its 64 items, and OpenSTA read both libraries with no warning. The two open items stand in ``signoff/pending``.
+In the 51b2cce run ``signoff run signoff/aged-sense.toml`` judged the ten cells at ``tt`` and ``tt_bti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic (20 of 20 items), liberty (88 of 88, the 20 area items against the kit's LEF among them), reference and faults (all eight planted faults caught) passed. Arcs passed 720 of its 749 items, and the other 29 are ebufn_2's delay, slew and energy items at both corners, which stand under the ``tool:`` rows of ``signoff/pending``. signoff simulates a table's index as a capacitor outside Z, where the released library, OpenSTA and both kits count Z's own capacitance in it (Design, section Three-state index). Every capacitance and leakage item of ebufn_2 passed.
 
-================================================  ==============================================================
-open item                                         reason
-================================================  ==============================================================
-``sky130_fd_sc_hd__ebufn_2/tt/present``           ebufn_2 is left out by its one-stage case (section One-stage
-                                                  cases)
-``sky130_fd_sc_hd__ebufn_2/tt_bti_10y/present``   the same at 10 years
-================================================  ==============================================================
+``signoff run signoff/aged-sense-view.toml`` judged the view of ebufn_2 at the capacitor outside Z at both corners and ended SIGNOFF OPEN. Lock, liberty (16 of 16) and logic (2 of 2) passed, and arcs passed 35 of its 36 items. The one open item is the enable slew between grid points at ``tt``.
 
-The 1-year run ended SIGNOFF OPEN on the same items at ``tt_bti_1y``, with arcs 706 of 706 and faults 7 of 7. It then timed the chain and both mapped designs within 10% at all three corners (sections Path bench and Mapping).
+================================================================  ==============================================
+open item                                                         reason
+================================================================  ==============================================
+``sky130_fd_sc_hd__ebufn_2/tt/slew/TE_B-Z~neg/rise/between``      signoff's enable deck starts from an output
+                                                                  stage that is not at rest (below)
+================================================================  ==============================================
+
+At 558.6 ps slew and 0.8775 fF outside Z, signoff's run gave a rising slew of 87.09 ps against 81.87 ps in the view's table (-6.0%, 4.35 ps allowed). signoff solves the operating point of that deck with Z floating, pulls Z to 0 V through about 6.2 kOhm from 0.43 ns to 1.93 ns, and lets it float for 0.5 ns before the TE_B ramp starts. In its waveform Z drifts to 11.6 mV before the ramp and the output starts to rise early. Its generated deck for that point, run again here with a 1 ps step, gave 87.22 ps, and the same deck with the pull on from the operating point gave 82.09 ps and a delay of 165.84 ps against 159.65 ps. Our ``arc.sp`` run of the point, with Z held at 0 V from the operating point until TE_B crosses its threshold, gave 82.05 ps and 165.89 ps. So the difference is the state signoff's deck starts from, and the item stands under a ``tool:`` row. ``view-enable-stand-in`` in ``tests/view.test`` runs our deck at that point and holds the table to it within 5% or 2 ps (82.05 ps run, 81.87 ps table). The issue asked for the view at SIGNOFF PASS, which this run does not reach.
+
+The 1-year run ended both configurations SIGNOFF OPEN on the same rows, with arcs 721 of 752 on the released libraries, the view's 1-year items all passing, and faults 8 of 8. It then timed the chain and both mapped designs within 10% at all three corners (sections Path bench and Mapping).
 
 =======================================  =========  =======
 figure                                   value      limit
 =======================================  =========  =======
-``kit_median_error_tt_plain_pct``        10.55      25
+``kit_median_error_tt_plain_pct``        10.65      25
 =======================================  =========  =======
 
 The reference check compares the fresh corner only. The aged corners carry ``unlike_kit``, because the kit has no ageing data.
 
-Before the loop, in the run of ``.ci/run`` on a clean clone of commit c055072 (10-year stress at a fixed 125 C), signoff's arcs check found three leakage items of mux2i_1 at ``tt_bti_10y`` missing, and they stood open under a ``tool:`` row. signoff solves the three states it samples for a cell in one operating point, and in that corner the node pull_down_a1 floats between two off NMOS when S and A1 are low. With every input low it gave 10.09 pW at its configured gmin and 117.1 pW at 1e-15 S beside A0&A1&S and A0&!A1&S. Its own deck, cut down by hand to that state alone and run again here, gave 337.9 pW and 0.338 pW. Our 0.338 pW agreed with the state alone. ``mux2i-leakage-alone`` in ``tests/power.test`` runs each of those states alone in signoff's compatibility mode and compares them with the written values. With the loop's lower stress, all 703 arcs items pass, so no row stands for it.
+In the run of ``.ci/run`` on a clean clone of commit c055072 (10-year stress at a fixed 125 C), signoff's arcs check found three leakage items of mux2i_1 at ``tt_bti_10y`` missing. signoff solves the three states it samples for a cell in one operating point, and in that corner the node pull_down_a1 floats between two off NMOS when S and A1 are low. ``mux2i-leakage-alone`` in ``tests/power.test`` runs each of those states alone in signoff's compatibility mode and compares them with the written values. With the loop's lower stress all those items pass, and the pending check no longer lets a ``tool:`` row stand on a leakage item.
 
 Cells and arcs
 --------------
@@ -63,9 +66,9 @@ mux2i_1     A1-Y-combinational              12x14   within the refinement bound 
 mux2i_1     S-Y-combinational               11x11   within the refinement bound    0.83   0.39   0.46    yes
 xnor2_1     A-Y-combinational               11x11   within the refinement bound    0.82   0.42   0.45    yes
 xnor2_1     B-Y-combinational               12x13   within the refinement bound    0.88   0.27   0.31    yes
-ebufn_2     A-Z-combinational               9x7     within the refinement bound    0.50   0.28   0.25    no
-ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound    0.66   0.46   0.37    no
-ebufn_2     TE_B-Z-three_state_disable      10x7    within the refinement bound    0.39   0.39   0.36    no
+ebufn_2     A-Z-combinational               9x7     within the refinement bound    0.52   0.32   0.34    yes
+ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound    0.79   0.48   0.40    yes
+ebufn_2     TE_B-Z-three_state_disable      10x7    within the refinement bound    0.39   0.39   0.36    yes
 o211ai_4    A1-Y-combinational              11x10   within the refinement bound    0.80   0.35   0.39    yes
 o211ai_4    A2-Y-combinational              11x13   within the refinement bound    0.87   0.39   0.42    yes
 o211ai_4    B1-Y-combinational              12x13   within the refinement bound    0.81   0.37   0.07    yes
@@ -92,9 +95,9 @@ mux2i_1     A1-Y-combinational              12x15   within the refinement bound 
 mux2i_1     S-Y-combinational               11x11   within the refinement bound    0.81   0.38   0.45    yes
 xnor2_1     A-Y-combinational               11x11   within the refinement bound    0.77   0.39   0.44    yes
 xnor2_1     B-Y-combinational               12x13   within the refinement bound    0.85   0.27   0.29    yes
-ebufn_2     A-Z-combinational               9x7     within the refinement bound    0.52   0.27   0.23    no
-ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound    0.59   0.41   0.34    no
-ebufn_2     TE_B-Z-three_state_disable      10x7    within the refinement bound    0.38   0.38   0.36    no
+ebufn_2     A-Z-combinational               9x7     within the refinement bound    0.53   0.32   0.32    yes
+ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound    0.70   0.44   0.36    yes
+ebufn_2     TE_B-Z-three_state_disable      10x7    within the refinement bound    0.38   0.38   0.36    yes
 o211ai_4    A1-Y-combinational              11x10   within the refinement bound    0.79   0.31   0.37    yes
 o211ai_4    A2-Y-combinational              11x13   within the refinement bound    0.88   0.40   0.39    yes
 o211ai_4    B1-Y-combinational              12x13   within the refinement bound    0.84   0.35   0.06    yes
@@ -121,9 +124,9 @@ mux2i_1     A1-Y-combinational              12x14   within the refinement bound 
 mux2i_1     S-Y-combinational               11x11   within the refinement bound    0.80   0.38   0.46    yes
 xnor2_1     A-Y-combinational               11x11   within the refinement bound    0.78   0.41   0.45    yes
 xnor2_1     B-Y-combinational               12x13   within the refinement bound    0.86   0.27   0.32    yes
-ebufn_2     A-Z-combinational               9x7     within the refinement bound    0.53   0.27   0.24    no
-ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound    0.60   0.43   0.35    no
-ebufn_2     TE_B-Z-three_state_disable      10x7    within the refinement bound    0.39   0.39   0.36    no
+ebufn_2     A-Z-combinational               9x7     within the refinement bound    0.51   0.32   0.33    yes
+ebufn_2     TE_B-Z-three_state_enable       9x7     within the refinement bound    0.73   0.45   0.38    yes
+ebufn_2     TE_B-Z-three_state_disable      10x7    within the refinement bound    0.39   0.39   0.36    yes
 o211ai_4    A1-Y-combinational              11x10   within the refinement bound    0.79   0.32   0.37    yes
 o211ai_4    A2-Y-combinational              11x13   within the refinement bound    0.88   0.41   0.40    yes
 o211ai_4    B1-Y-combinational              12x13   within the refinement bound    0.83   0.36   0.06    yes
@@ -136,12 +139,12 @@ buf_2       A-X-combinational               9x7     within the refinement bound 
 inv_1       A-Y-combinational               12x18   within the refinement bound    0.79   0.34   0.17    yes
 ==========  ==============================  ======  =============================  =====  =====  ======  =======
 
-Every arc stopped within the refinement bound at every corner, so no arc is left out by the cell judge. inv_8 at ``tt`` ends with 20 loads, the new cap, and its judge is 0.77, where the review's run of 22e9fdc found 1.15 at the cap of 16. The ebufn_2 disable arc, which ended its delay at the 10% level before, refines like the others with its delay at the 20% level (section Three-state arcs). ebufn_2 is characterised and judged in full at every corner, and it is not written, because its one-stage case misses (section One-stage cases).
+Every arc stopped within the refinement bound at every corner, so no arc is left out by the cell judge. inv_8 at ``tt`` ends with 20 loads, the new cap, and its judge is 0.77, where the review's run of 22e9fdc found 1.15 at the cap of 16. The ebufn_2 disable arc refines like the others with its delay at the 20% level (section Three-state arcs). ebufn_2's axes run on the capacitors outside Z, from 0.4997 fF to 125.437 fF, and it is written at every corner. Only its rows changed from the 750412a run, whose figures every other row repeats to the last digit.
 
 Playback
 --------
 
-Every characterised cell drove the nand2_1 receiver at three held-out points at each corner, ebufn_2 included. Each entry gives the worst share of the allowance of 5% or 2 ps with its error and the slew where it fell, for the delay from the driver's input and for the receiver's own delay. No delay missed, so the bench left nothing out.
+Every characterised cell drove the nand2_1 receiver at three held-out points at each corner. ebufn_2 drove at the capacitors one third into its external intervals, so its rows differ from the 750412a run, and the other rows repeat it. Each entry gives the worst share of the allowance of 5% or 2 ps with its error and the slew where it fell, for the delay from the driver's input and for the receiver's own delay. No delay missed, so the bench left nothing out.
 
 ============  ==========  ==============================  ==============================
 corner        cell        worst driver-input delay        worst receiver delay
@@ -150,7 +153,7 @@ tt            inv_8       0.17 (0.98 ps at 0.07019 ns)    0.24 (1.08 ps at 0.070
 tt            a21oi_1     0.07 (0.45 ps at 0.01321 ns)    0.47 (2.64 ps at 0.07019 ns)
 tt            mux2i_1     0.06 (0.42 ps at 0.01321 ns)    0.47 (2.65 ps at 0.07019 ns)
 tt            xnor2_1     0.05 (1.69 ps at 0.8596 ns)     0.45 (2.53 ps at 0.07019 ns)
-tt            ebufn_2     0.31 (3.04 ps at 0.01321 ns)    0.33 (1.78 ps at 0.07019 ns)
+tt            ebufn_2     0.25 (2.00 ps at 0.01321 ns)    0.35 (1.70 ps at 0.07019 ns)
 tt            o211ai_4    0.25 (2.16 ps at 0.07019 ns)    0.51 (2.56 ps at 0.01321 ns)
 tt            nand2_1     0.14 (0.89 ps at 0.01321 ns)    0.46 (2.66 ps at 0.07019 ns)
 tt            nor2_1      0.07 (0.41 ps at 0.01321 ns)    0.27 (1.23 ps at 0.01321 ns)
@@ -160,7 +163,7 @@ tt_bti_10y    inv_8       0.17 (1.05 ps at 0.07019 ns)    0.24 (1.15 ps at 0.070
 tt_bti_10y    a21oi_1     0.04 (0.42 ps at 0.07019 ns)    0.50 (2.92 ps at 0.07019 ns)
 tt_bti_10y    mux2i_1     0.04 (0.41 ps at 0.07019 ns)    0.50 (2.93 ps at 0.07019 ns)
 tt_bti_10y    xnor2_1     0.06 (2.24 ps at 0.8596 ns)     0.48 (2.83 ps at 0.07019 ns)
-tt_bti_10y    ebufn_2     0.31 (3.20 ps at 0.01321 ns)    0.35 (1.71 ps at 0.01321 ns)
+tt_bti_10y    ebufn_2     0.25 (2.11 ps at 0.01321 ns)    0.37 (1.85 ps at 0.07019 ns)
 tt_bti_10y    o211ai_4    0.26 (2.40 ps at 0.07019 ns)    0.53 (2.78 ps at 0.01321 ns)
 tt_bti_10y    nand2_1     0.12 (0.76 ps at 0.01321 ns)    0.49 (2.96 ps at 0.07019 ns)
 tt_bti_10y    nor2_1      0.06 (2.11 ps at 0.8596 ns)     0.28 (1.33 ps at 0.01321 ns)
@@ -173,7 +176,7 @@ The receiver's own delay is the harder figure everywhere, because the driver's d
 One-stage cases
 ---------------
 
-Each cell's stage of the chain was timed alone at its lightest index load and 80 ps input slew, in OpenSTA on the library of the measured cells and in ngspice on the corner's netlist, before the final write. The error is OpenSTA's against ngspice's path delay on each input edge. The 1-year column comes from the 1-year run.
+Each cell's stage of the chain was timed alone at its lightest external load and 80 ps input slew, in OpenSTA on the library of the measured cells and in ngspice on the corner's netlist, before the final write. For ebufn_2 that load is 0.4997 fF outside Z, which OpenSTA adds to Z's written capacitance and so looks up at the first written index. The error is OpenSTA's against ngspice's path delay on each input edge. The 1-year column comes from the 1-year run.
 
 ==========  ===========  =================  =======================  ======================
 cell        load (fF)    tt rise, fall      tt_bti_10y rise, fall    tt_bti_1y rise, fall
@@ -182,7 +185,7 @@ inv_8       0.5          -0.77%, -0.41%     -0.74%, -0.40%           -0.77%, -0.
 a21oi_1     0.5          -0.57%, -0.11%     -0.55%, -0.08%           -0.55%, -0.09%
 mux2i_1     0.5          -0.57%, -0.40%     -0.56%, +0.05%           -0.55%, -0.12%
 xnor2_1     0.5          -1.54%, -0.14%     -1.48%, -0.14%           -1.50%, -0.14%
-ebufn_2     3.254        +23.99%, +9.06%    +24.13%, +8.75%          +24.07%, +8.87%
+ebufn_2     0.4997       -1.13%, +0.09%     -1.03%, +0.09%           -1.08%, +0.09%
 o211ai_4    0.5          -1.12%, -0.09%     -1.12%, -0.10%           -1.13%, -0.10%
 nand2_1     0.5          -0.59%, -0.41%     -0.56%, -0.38%           -0.56%, -0.39%
 nor2_1      0.5          -0.60%, -0.16%     -0.60%, -0.09%           -0.60%, -0.12%
@@ -190,22 +193,35 @@ buf_2       0.5          -1.37%, +0.10%     -1.21%, +0.11%           -1.28%, +0.
 inv_1       0.5          -0.69%, -0.41%     -0.64%, -0.40%           -0.66%, -0.39%
 ==========  ===========  =================  =======================  ======================
 
-ebufn_2 misses 10% on its rising edge at every corner and is left out with its row (``aged-sense:liberty:sky130_fd_sc_hd__ebufn_2/tt/present`` and ``.../tt_bti_*/present``). Every other cell is within 1.6% on both edges. ``ebufn-one-stage-counted`` in ``tests/onestage.test`` ran the ebufn_2 case again with the capacitor raised by Z's capacitance in ngspice, and agreed with OpenSTA within 0.7% on both edges at both corners (OpenSTA 0.1350 ns against ngspice 0.1358 ns on the rising edge at ``tt``, -0.62%). So the whole miss is OpenSTA's count of the driver's own pin (Design, section One-stage cases). ebufn_2 comes back when one convention serves both tools: either signoff's arcs check indexes three-state tables by the total net capacitance, as the kit does and OpenSTA looks them up, or OpenSTA leaves a driver's own pin capacitance off its net.
+Every cell is within 1.6% on both edges at every corner, and none is left out. In the ebce83e run, whose ebufn_2 tables took the index as the capacitor outside Z, the same case at the lightest index of 3.2537 fF timed much slower in OpenSTA than in ngspice, and ebufn_2 was left out at every corner.
+
+==============  ====================================  ====================================
+corner          external index (ebce83e run)          written index (51b2cce run)
+==============  ====================================  ====================================
+tt              +23.99% (0.1350 ns, 0.1089 ns),       -1.13% (0.0830 ns, 0.0839 ns),
+                +9.06%                                +0.09%
+tt_bti_10y      +24.13% (0.1403 ns, 0.1130 ns),       -1.03% (0.0857 ns, 0.0866 ns),
+                +8.75%                                +0.09%
+tt_bti_1y       +24.07% (0.1383 ns, 0.1114 ns),       -1.08% (0.0847 ns, 0.0856 ns),
+                +8.87%                                +0.09%
+==============  ====================================  ====================================
+
+Each entry gives the rising and then the falling input edge, with OpenSTA's and ngspice's path delays of the rising edge. The rows of every other cell repeat the 750412a run.
 
 Path bench
 ----------
 
-The figures of this section come from the 1-year run, which timed the chain at all three corners. The chain of ``tests/cases/chain.v`` was timed at an input slew of 80 ps and an output load of 8 fF. ebufn_2 is not written at any corner, so the bench took it out of the chain and named its rows. Every other kind is in the chain at every corner.
+The figures of this section come from the 1-year run, which timed the chain at all three corners. The chain of ``tests/cases/chain.v`` was timed at an input slew of 80 ps and an output load of 8 fF. Every kind is in the chain at every corner, ebufn_2 included.
 
 ============  ======  ================  ================  ========
 corner        input   OpenSTA (ns)      ngspice (ns)      error
 ============  ======  ================  ================  ========
-tt            rise    0.7113            0.7145            -0.45%
-tt            fall    0.7082            0.7089            -0.10%
-tt_bti_10y    rise    0.7414            0.7447            -0.43%
-tt_bti_10y    fall    0.7383            0.7386            -0.04%
-tt_bti_1y     rise    0.7300            0.7332            -0.43%
-tt_bti_1y     fall    0.7269            0.7273            -0.06%
+tt            rise    0.8636            0.8694            -0.67%
+tt            fall    0.8216            0.8244            -0.34%
+tt_bti_10y    rise    0.9011            0.9070            -0.65%
+tt_bti_10y    fall    0.8556            0.8583            -0.32%
+tt_bti_1y     rise    0.8868            0.8927            -0.66%
+tt_bti_1y     fall    0.8427            0.8453            -0.31%
 ============  ======  ================  ================  ========
 
 Each stage's delay and output slew at ``tt_bti_10y`` with a rising input are given below, OpenSTA first. The bench prints the same for every path, corner and edge.
@@ -218,18 +234,19 @@ nand2_1 A to Y          fall            29.0 / 28.0       21.6 / 21.5
 nor2_1 A to Y           rise            78.8 / 80.0       66.8 / 61.8
 a21oi_1 A1 to Y         fall            62.4 / 62.5       43.3 / 48.1
 xnor2_1 A to Y          rise            110.9 / 112.4     85.4 / 79.8
-mux2i_1 A0 to Y         fall            94.0 / 88.3       74.8 / 75.7
-o211ai_4 A1 to Y        rise            178.9 / 184.8     148.7 / 159.4
-inv_8 A to Y            fall            18.9 / 18.3       20.3 / 23.6
-inv_1 A to Y            rise            83.2 / 85.5       94.2 / 94.9
+mux2i_1 A0 to Y         fall            94.0 / 88.2       74.8 / 75.5
+o211ai_4 A1 to Y        rise            115.1 / 120.1     65.8 / 68.3
+ebufn_2 A to Z          rise            221.5 / 224.7     204.4 / 221.3
+inv_8 A to Y            fall            18.5 / 15.8       25.5 / 33.9
+inv_1 A to Y            rise            85.6 / 90.5       94.2 / 95.2
 ======================  ==============  ================  ================
 
-Without ebufn_2, whose stage was 13% slow in OpenSTA when it drove the chain, every path agrees within 0.5%. o211ai_4 now drives inv_8's 16 fF input directly, which is why its stage is slower than in the earlier chain.
+With ebufn_2 back in the chain, whose stage was 13% slow in OpenSTA on the external-capacitor index, every path agrees within 0.7%. ebufn_2 now sits between o211ai_4 and inv_8, so o211ai_4 drives Z's input A instead of inv_8's 16 fF input, which is why its stage is faster than in the 750412a chain. ``stage-slew-second-simulation`` in ``tests/paths.test`` times a one-stage path of inv_1 at 80 ps and 8 fF and compares the simulated stage slew with an ``arc.sp`` run of the same point. In the suite of the 51b2cce run the path deck gave 89.99 ps rising and 42.65 ps falling, and the arc deck 90.01 ps and 42.67 ps.
 
 Mapping
 -------
 
-Yosys mapped both designs once with the cells that every judged corner writes whole. ebufn_2 is ``dont_use``, since no corner writes it. With inv_1 as the inverter, both designs map at every corner. OpenSTA timed each mapped netlist at an input slew of 0.1 ns and an output load of 10 fF (worst path), and the path bench then timed the worst true path at 80 ps and 8 fF on both edges, in OpenSTA and in ngspice. The figures come from the 1-year run, which mapped both designs once and timed them at all three corners, as ``make test`` does at two.
+Yosys mapped both designs once with the cells that every judged corner writes whole, which are all ten, so no cell is ``dont_use``. ABC maps no logic to the three-state ebufn_2, and the mapped netlists hold the same cells as in the 750412a run. With inv_1 as the inverter, both designs map at every corner. OpenSTA timed each mapped netlist at an input slew of 0.1 ns and an output load of 10 fF (worst path), and the path bench then timed the worst true path at 80 ps and 8 fF on both edges, in OpenSTA and in ngspice. The figures come from the 1-year run, which mapped both designs once and timed them at all three corners, as ``make test`` does at two. They repeat those of the 750412a run.
 
 ====================  =====  ============================================  ============  ============  ============
 design                cells  kinds                                         corner        worst (ns)    true path
@@ -269,22 +286,35 @@ Histograms
 =====================  ========  =========  ========
 class                  figure    entries    median
 =====================  ========  =========  ========
-combinational unate    delay     5290       9.19%
-combinational unate    slew      5290       8.49%
+combinational unate    delay     5416       9.30%
+combinational unate    slew      5416       8.69%
 non-unate              delay     1592       11.17%
 non-unate              slew      1592       7.79%
-enable                 delay     0          none
-enable                 slew      0          none
+enable                 delay     126        14.15%
+enable                 slew      126        14.15%
 disable                delay     98         49.12%
 disable                slew      0          none
 =====================  ========  =========  ========
 
-ebufn_2 is not written, so signoff's CSV holds no enable rows and the enable class is empty. signoff's reference check does not compare disable arcs in any case, so the disable rows are our own, from the measured tables of ebufn_2, which is still characterised, and delays only. The kit's disable transitions are zero and are not compared. The disable class has the largest median, because our 0 to Z delay stays below 41 ps where the kit's rises to 157 ps at slow ramps, and our 1 to Z delay falls to -246 ps at 1.5 ns where the kit's falls to -104 ps (section Three-state arcs).
+signoff's reference check does not compare disable arcs, so the disable rows are our own, from the measured tables of ebufn_2, and delays only. Each kit point of a disable table is taken at the capacitor outside Z, the kit's index less its Z capacitance of 2.754 fF, which does not matter for these load-independent delays. The kit's disable transitions are zero and are not compared. The disable class has the largest median, because our 0 to Z delay stays below 41 ps where the kit's rises to 157 ps at slow ramps, and our 1 to Z delay falls to -246 ps at 1.5 ns where the kit's falls to -104 ps (section Three-state arcs).
+
+The ebufn_2 rows of signoff's CSV, before and after the index moved to the total net capacitance, give these medians. The ebce83e run wrote no ebufn_2, so its rows come from ``signoff run --only reference`` on that build with its one-stage library, which holds ebufn_2 on the external-capacitor index, in the place of the ``tt`` library.
+
+=======================  ========  =========  ==================  =================
+ebufn_2 arc class        figure    entries    external index      written index
+=======================  ========  =========  ==================  =================
+combinational (A to Z)   delay     126        6.60%               13.79%
+combinational (A to Z)   slew      126        5.59%               17.50%
+enable                   delay     126        6.86%               14.15%
+enable                   slew      126        5.76%               14.15%
+=======================  ========  =========  ==================  =================
+
+Our ebufn_2 is faster than the kit's at every kit grid load. The median signed delay error of both classes runs from -25.4% at the kit's lightest load to -8.7% at its heaviest on the written index, and from -3.9% to -7.6% on the external index, which looked our tables up 2.754 fF heavier than the kit's point means. The kit's cells come from extracted layout and ours have no parasitics, which makes ours faster throughout the set. At the kit's lightest load of 3.2537 fF the written index lies below our first point of 3.67 fF rising (3.45 fF falling), so signoff extrapolates there.
 
 Three-state arcs
 ----------------
 
-The ebufn_2 disable delays and transitions at the lightest load (3.2537 fF) are listed below from the measured tables, beside the kit's delays at the same points. The delay runs from TE_B's 50% crossing to the moment the holding current falls to 20% of its value before the edge. Every row of both tables is flat across load within the convergence bound (``ebufn-disable-loads`` in ``tests/flow.test``).
+The ebufn_2 disable delays and transitions at the lightest load (0.4997 fF outside Z) are listed below from the measured tables, beside the kit's delays at the same points. The delay runs from TE_B's 50% crossing to the moment the holding current falls to 20% of its value before the edge. Every row of both tables is flat across load within the convergence bound (``ebufn-disable-loads`` in ``tests/flow.test``).
 
 ============  =========  ======  ==========  ===============  ==============
 corner        slew (ns)  edge    delay (ps)  transition (ps)  kit delay (ps)
@@ -299,7 +329,7 @@ tt_bti_10y    0.01       1 to Z  21.9        15.4
 tt_bti_10y    1.5        1 to Z  -285.9      573.9
 ============  =========  ======  ==========  ===============  ==============
 
-At slow ramps the pull-up current falls to 20% before TE_B reaches half the supply, so the 1 to Z delay is negative, as the kit's is. signoff does not simulate disable arcs, so the held-out bench, the cell judge and ``disable-second-simulation`` are their judges. In the suite of the 750412a run the second simulation, through a 10 Ohm resistor in series with the holding source at 53 ps slew, gave 38.41 ps and 11.37 ps for 0 to Z and 12.51 ps and 29.46 ps for 1 to Z, against 38.41 ps, 11.48 ps, 12.45 ps and 29.49 ps from the table decks, within 0.11 ps.
+At slow ramps the pull-up current falls to 20% before TE_B reaches half the supply, so the 1 to Z delay is negative, as the kit's is. signoff does not simulate disable arcs, so the held-out bench, the cell judge and ``disable-second-simulation`` are their judges. In the suite of the 51b2cce run the second simulation, through a 10 Ohm resistor in series with the holding source at 53 ps slew, gave 38.39 ps and 11.37 ps for 0 to Z and 12.49 ps and 29.46 ps for 1 to Z, against 38.41 ps, 11.48 ps, 12.45 ps and 29.49 ps from the table decks, within 0.11 ps.
 
 Power
 -----
@@ -321,36 +351,36 @@ buf_2       4.29            3.05 to 5.53     4.98                    3.42 to 6.5
 inv_1       1.48            0.23 to 2.73     1.70                    0.16 to 3.25
 ==========  ==============  ===============  ======================  =======================
 
-The internal energy at the middle grid point of each arc's axes (the middle slew and the middle load) is given per arc class and output edge, as the median over the tables of the class with its range. A falling output of a combinational arc often has a negative energy, because the input's edge couples charge back into VPWR through the pull-up gates.
+The internal energy at the middle grid point of each arc's axes (the middle slew and the middle load) is given per arc class and output edge, as the median over the tables of the class with its range, in the 51b2cce run. ebufn_2's rising outputs now leave Z's own C VDD^2 out of the energy (about 10 fJ), which moves its enable rise from 20.20 fJ in the 750412a run to 10.40 fJ and its A to Z rise, the least of the combinational unate class, to -1.92 fJ. A falling output of a combinational arc often has a negative energy, because the input's edge couples charge back into VPWR through the pull-up gates.
 
 =====================  ========  ========  =========================  ===============================
 class                  output    tables    tt median (range), fJ      tt_bti_10y median (range), fJ
 =====================  ========  ========  =========================  ===============================
-combinational unate    rise      25        8.03 (4.66 to 48.50)       7.89 (4.58 to 47.87)
-combinational unate    fall      25        -1.34 (-15.32 to 12.20)    -1.30 (-15.13 to 12.07)
+combinational unate    rise      25        7.96 (-1.92 to 48.50)      7.88 (-1.82 to 47.87)
+combinational unate    fall      25        -1.34 (-15.32 to 11.81)    -1.30 (-15.13 to 11.69)
 non-unate              rise      6         7.19 (0.58 to 17.54)       7.05 (0.62 to 17.25)
 non-unate              fall      6         6.96 (-2.48 to 15.90)      6.82 (-2.44 to 15.69)
-enable                 rise      1         20.20 (20.20 to 20.20)     19.85 (19.85 to 19.85)
-enable                 fall      1         19.88 (19.88 to 19.88)     19.65 (19.65 to 19.65)
-disable                rise      1         -6.23 (-6.23 to -6.23)     -6.16 (-6.16 to -6.16)
-disable                fall      1         -6.33 (-6.33 to -6.33)     -6.26 (-6.26 to -6.26)
+enable                 rise      1         10.40 (10.40 to 10.40)     10.26 (10.26 to 10.26)
+enable                 fall      1         19.80 (19.80 to 19.80)     19.39 (19.39 to 19.39)
+disable                rise      1         -5.98 (-5.98 to -5.98)     -5.92 (-5.92 to -5.92)
+disable                fall      1         -6.43 (-6.43 to -6.43)     -6.36 (-6.36 to -6.36)
 =====================  ========  ========  =========================  ===============================
 
-``checks/power_kit.tcl`` compared the fresh leakage with the kit's at each of its states, and the internal energy with the kit's rise plus fall energy per arc class at the kit's power grid points, where our tables are looked up bilinearly. These are figures and not gates. signoff's factor of 1.35 and our own tests are the bounds (Design, section Power).
+``checks/power_kit.tcl`` compared the fresh leakage with the kit's at each of its states, and the internal energy with the kit's rise plus fall energy per arc class at the kit's power grid points, where our tables are looked up bilinearly, in the 51b2cce run. The kit's ebufn_2 power tables start at 0.5 fF, which ebufn_2's axes now reach, so the three-state classes gained entries. These are figures and not gates. signoff's factor of 1.35 and our own tests are the bounds (Design, section Power).
 
 =====================  =========  ==============
 what                   entries    median error
 =====================  =========  ==============
 leakage                54         42.3%
-combinational unate    805        33.6%
+combinational unate    819        33.1%
 non-unate              147        49.0%
-enable                 56         99.9%
-disable                56         103.7%
+enable                 84         63.9%
+disable                84         123.5%
 =====================  =========  ==============
 
 The kit's definition of internal energy may differ from ours. Its rise and fall tables of an output split the load's C VDD^2 between them (nand2_1 A: -0.267 pJ falling and +0.273 pJ rising at its heaviest load), so only their sum can be compared, and the kit states neither its window nor whether it subtracts leakage. The kit does not say how it took its three-state energies, and the enable and disable classes differ most. Its leakage differs from ours state by state in a pattern that fits a count of the VPWR pin alone. Where an off PMOS has its gate at VDD and its drain at 0 V, we and signoff also count the current that the n-well (VPB) gives its drain, about 1.5 pA for a 1 um device, and there the kit's value is far lower (nor2_1 with A and B high: 2.73 pW against 0.30 pW, a21oi_1 with every input high: 2.73 pW against 0.29 pW). Where the PMOS of a stack float apart instead, ours is lower (nor2_1 with A high and B low: 0.18 pW against 2.77 pW).
 
-``disable-energy-held`` in ``tests/power.test`` ran one ebufn_2 1 to Z point at 0.28 ns slew and the lightest load with only the load on Z (-6.64 fJ, equal to the written value) and in the table deck that holds Z at half the supply (22.52 fJ), 29 fJ apart. ``leakage-readback`` found inv_8's written leakage with A high equal to the eight PMOS off-currents of the threshold sweep's deck (21.82 pW, where the written value with A low is 1.80 pW), and ``energy-hand`` found inv_8's rising energy at 10 ps and 1.0355 pF plus C VDD^2 = 3.3549 pJ at 3.3980 pJ, 1.3% from the hand value, and its falling energy at -0.0106 pJ.
+``disable-energy-held`` in ``tests/power.test`` ran one ebufn_2 1 to Z point at 0.28 ns slew and the lightest load with only the load on Z (-6.85 fJ, equal to the written value) and in the table deck that holds Z at half the supply (22.52 fJ), 29 fJ apart. ``ebufn-energy-hand`` ran ebufn_2's A to Z point with a rising output at 10 ps and 0.4997 fF outside Z again. VPWR gave 9.11 fJ beyond leakage, the load term (0.4997 fF + 3.1742 fF) VDD dV was 11.31 fJ, 9.77 fJ of it Z's own, and the hand value of -2.20 fJ equalled the written ``rise_power``. ``leakage-readback`` found inv_8's written leakage with A high equal to the eight PMOS off-currents of the threshold sweep's deck (21.82 pW, where the written value with A low is 1.80 pW), and ``energy-hand`` found inv_8's rising energy at 10 ps and 1.0355 pF plus C VDD^2 = 3.3549 pJ at 3.3980 pJ, 1.3% from the hand value, and its falling energy at -0.0106 pJ.
 
 The leakage, input-pin and three-state energy runs took 62.2 s of ngspice time at ``tt`` and 57.7 s at ``tt_bti_10y`` in the 750412a run, 18 runs at each corner. The table transients of the combinational arcs also save and integrate the VPWR current, which adds no run and is counted in the budget below.
 
@@ -452,7 +482,7 @@ The loop lowers every stress, since the die runs about 40 K below the fixed 125 
 
 ``dynamic-second-simulation`` in ``tests/thermal.test`` toggled each kind of the die through 24 pseudo-random input edges per input at 2 ns spacing. The die's dynamic power from the fresh energies, 1.0122 W, was 1.6% below the 1.0287 W of the toggled fresh cells and 1.4% below the 1.0270 W of the toggled 10-year cells, so taking the energies from the fresh corner moves the die power by about 0.2%.
 
-The loop ran in 304 s of wall time in the 750412a run, two ngspice runs an interval, each confirming run beside the next interval's table run, and once more in the build of the planted fault ``shift_on_nmos``.
+The loop ran in 304 s of wall time in the 750412a run, two ngspice runs an interval, each confirming run beside the next interval's table run, and once more in the build of the planted fault ``shift_on_nmos``, which since 51b2cce takes the copied build's temperatures instead (section Budget).
 
 Convergence
 -----------
@@ -530,6 +560,8 @@ Each flow records its own wall time, and the flows print each corner's ngspice t
 =========  ==========  ===========  ====  ==========================================
 run        corner      ngspice      jobs  wall time of the flow
 =========  ==========  ===========  ====  ==========================================
+51b2cce    tt          1832.4 s     2     959 s
+51b2cce    tt_bti_10y  1338.8 s     2     706 s, after the loop
 750412a    tt          1525.4 s     2     794 s
 750412a    tt_bti_10y  1236.8 s     2     653 s, after 304 s of the loop
 c055072    tt          1422.9 s     2     744 s
@@ -538,4 +570,6 @@ c055072    tt_bti_10y  1056.2 s     2     561 s
 7a0edba    tt_bti_10y  975.6 s      2     526 s
 =========  ==========  ===========  ====  ==========================================
 
-``.ci/run`` took 2763 s in the 750412a run on two jobs, while other work ran beside it for most of it (the fixed-temperature scratch build and ``make thermal`` of section Die-temperature loop). On a clean clone of dc1d052, which only shares a helper between the stress inputs and the loop and adds tests, it took 2794 s (46.6 minutes), with another CI clone beside it for its first 8 minutes, and 300 cases passed. Its aged flow includes the loop (316 s), which also runs in the build of the planted fault ``shift_on_nmos`` that signoff's fault check makes (the fault check took 333 s). The run of 7a0edba, with the one-stage cases and before power, took 1696 s, and the run of c055072, with power and before the loop, 1755 s, each beside a build on five jobs for part of it. CI therefore now passes the 40 minutes past which the design's fixed sample applies, and that sample is not built, so CI still characterises every cell at both corners within the 60 minutes that CI allows.
+``JOBS=2 .ci/run`` took 2659 s (44.3 minutes) on a clean clone of 51b2cce, with the 1-year run on four jobs beside it for its first 35 minutes, and 320 cases passed. The build of the planted fault ``shift_on_nmos`` now takes each interval's die temperature from the copied build's stress file, and signoff's fault check took 17 s where it took 333 s with the loop in the dc1d052 run. The runs and transients of each cell in the first table were not counted again for 51b2cce. ``.ci/run`` now passes ``JOBS`` from the number of cores, and the budget is held at 2 jobs.
+
+``.ci/run`` took 2763 s in the 750412a run on two jobs, while other work ran beside it for most of it (the fixed-temperature scratch build and ``make thermal`` of section Die-temperature loop). On a clean clone of dc1d052, which only shares a helper between the stress inputs and the loop and adds tests, it took 2794 s (46.6 minutes), with another CI clone beside it for its first 8 minutes, and 300 cases passed. Its aged flow includes the loop (316 s), which also runs in the build of the planted fault ``shift_on_nmos`` that signoff's fault check makes (the fault check took 333 s). The run of 7a0edba, with the one-stage cases and before power, took 1696 s, and the run of c055072, with power and before the loop, 1755 s, each beside a build on five jobs for part of it. CI then passed the 40 minutes past which the design's fixed sample applies. The design has since dropped the sky130 sample while the fault build reuses the loop's temperatures, so CI still characterises every cell at both corners within the 60 minutes that CI allows.
