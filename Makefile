@@ -9,7 +9,7 @@ AGED_1Y := build/lib/tt_bti_1y/aged_sense_tt_bti_1y.lib
 SAMPLE := lib/aged_sense_tt_xnor2_1.lib
 SAMPLE_BUILT := build/lib/sample/aged_sense_tt_xnor2_1.lib
 
-.PHONY: all test suite signoff signoff-1y paths mapping study thermal mirror readback readback-sample view-check vth stress-check sample clean
+.PHONY: all test suite signoff signoff-1y signoff-all twins twins-sample paths mapping study thermal mirror readback readback-sample view-check vth stress-check sample clean
 
 all: $(LIBRARY) $(AGED_10Y) $(AGED_1Y)
 
@@ -22,17 +22,26 @@ $(AGED_10Y): $(LIBRARY)
 $(AGED_1Y): $(LIBRARY)
 	tclsh flows/aged.tcl 1y $(JOBS)
 
-# CI judges the fresh and 10-year corners; signoff goes first, since the suite draws the
-# histograms from its reference CSV, and the path and mapping benches before the suite, which
-# reads their reports. The view of the three-state cells is signed off whole beside the library.
+# CI judges the fresh and 10-year corners and the fixed sample of the SG13G2 twins; signoff goes
+# first, since the suite draws the histograms from its reference CSV, and the path and mapping
+# benches before the suite, which reads their reports. The view of the three-state cells is
+# signed off whole beside each library.
 test: $(LIBRARY) $(AGED_10Y)
 	signoff run signoff/aged-sense.toml; signoff=$$?; \
 	signoff run signoff/aged-sense-view.toml; view=$$?; \
 	tclsh checks/paths.tcl tt tt_bti_10y; paths=$$?; \
 	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_bti_10y; mapping=$$?; \
 	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y; second=$$?; \
+	tclsh flows/sg13g2.tcl $(JOBS) sample; twins=$$?; \
+	signoff run signoff/aged-sense-sg13g2-sample.toml; twinsignoff=$$?; \
+	signoff run signoff/aged-sense-sg13g2-view.toml; twinview=$$?; \
+	tclsh checks/paths.tcl -chain tests/cases/chain_sg13g2_sample.v sg13g2_typ; twinpaths=$$?; \
+	tclsh checks/mapping.tcl tests/cases/mapping.v sg13g2_typ; twinmapping=$$?; \
+	tclsh checks/mapping.tcl tests/cases/compare_add.v sg13g2_typ; twinsecond=$$?; \
 	tclsh tests/all.tcl; suite=$$?; \
-	test $$suite -eq 0 -a $$signoff -eq 0 -a $$view -eq 0 -a $$paths -eq 0 -a $$mapping -eq 0 -a $$second -eq 0
+	for status in $$suite $$signoff $$view $$paths $$mapping $$second $$twins $$twinsignoff $$twinview $$twinpaths $$twinmapping $$twinsecond; do \
+		test $$status -eq 0 || exit 1; \
+	done
 
 # The 1-year library is released only after its own SIGNOFF PASS; the chain is timed at every
 # corner, and both designs are mapped once and timed with the fresh and both aged libraries
@@ -42,6 +51,22 @@ signoff-1y: $(AGED_1Y) $(AGED_10Y)
 	tclsh checks/paths.tcl tt tt_bti_10y tt_bti_1y
 	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_bti_10y tt_bti_1y
 	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y tt_bti_1y
+
+# Every twin at sg13g2_typ, and every cell of both kits signed off at every corner with the chain,
+# both mapped designs and the suite; CI builds the sample of the twins alone
+signoff-all: signoff-1y twins
+	signoff run signoff/aged-sense-sg13g2.toml
+	signoff run signoff/aged-sense-sg13g2-view.toml
+	tclsh checks/paths.tcl sg13g2_typ
+	tclsh checks/mapping.tcl tests/cases/mapping.v sg13g2_typ
+	tclsh checks/mapping.tcl tests/cases/compare_add.v sg13g2_typ
+	tclsh tests/all.tcl twins.test
+
+twins:
+	tclsh flows/sg13g2.tcl $(JOBS)
+
+twins-sample:
+	tclsh flows/sg13g2.tcl $(JOBS) sample
 
 suite: $(LIBRARY)
 	tclsh tests/all.tcl

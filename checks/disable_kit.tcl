@@ -18,7 +18,9 @@ namespace eval ::aged_sense::disablekit {
 # outside the pin, the kit's point less the kit's capacitance of the pin for that edge.
 
 proc ::aged_sense::disablekit::rows {cell} {
-    set measured [::aged_sense::read_dict [::aged_sense::build_path meas tt $cell.tcl] "measurements of $cell at corner tt"]
+    ::aged_sense::use_cells [list $cell]
+    set fresh [::aged_sense::kit::get corner]
+    set measured [::aged_sense::read_dict [::aged_sense::build_path meas $fresh $cell.tcl] "measurements of $cell at corner $fresh"]
     set rows {}
     foreach pin [::aged_sense::kit::groups [::aged_sense::kit::liberty_cell $cell] pin] {
         set output [lindex [dict get $pin args] 0]
@@ -102,9 +104,10 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root
     source [file join $root flows cells.tcl]
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh checks/disable_kit.tcl CSV"
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh checks/disable_kit.tcl CSV ?CORNER?"
         exit 2
     }
-    puts "wrote [aged_sense::disablekit::write [lindex $argv 0] $cells]"
+    set corner [expr {[llength $argv] > 1 ? [lindex $argv 1] : "tt"}]
+    puts "wrote [aged_sense::disablekit::write [lindex $argv 0] [corner_cells $corner]]"
 }

@@ -193,6 +193,7 @@ proc ::aged_sense::heldout::grid_exclusions {judges} {
 # also leaves out the arcs whose final grid misses the cell judge
 
 proc ::aged_sense::heldout::run {names corner jobs} {
+    ::aged_sense::use_corner $corner $names
     ::aged_sense::deck::configure $jobs
     set report [::aged_sense::run_cells "held-out bench at corner $corner" $names \
         [list apply {{corner name} {::aged_sense::heldout::cell $name $corner}} $corner]]
@@ -220,6 +221,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     cd $root
     source [file join $root flows cells.tcl]
     lassign [aged_sense::corner_arguments checks/heldout.tcl $argv] corner jobs
+    set cells [corner_cells $corner]
     set excluded [aged_sense::heldout::run $cells $corner $jobs]
     dict for {name misses} $excluded {
         puts "held-out miss, left out: $name $misses"

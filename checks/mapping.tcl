@@ -172,6 +172,7 @@ proc ::aged_sense::mapping::run {design corners cells folder} {
     if {[llength $corners] == 0} {
         error "mapping needs at least one corner"
     }
+    ::aged_sense::use_corners $corners
     set dontUse [dont_use $cells $corners]
     set mapped [map $design [library_path [lindex $corners 0]] $dontUse $folder]
     set instances [::aged_sense::verilog::instances [::aged_sense::read_text $mapped "mapped netlist"]]
@@ -203,13 +204,16 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     }
     set design [lindex $argv 0]
     set corners [lrange $argv 1 end]
+    set cells [corner_cells [lindex $corners 0]]
+    aged_sense::kit::use_corner [lindex $corners 0]
+    set fresh [aged_sense::kit::get corner]
     set name [file rootname [file tail $design]]
     aged_sense::deck::configure [aged_sense::default_jobs]
-    if {[catch {aged_sense::mapping::run $design $corners $cells [aged_sense::build_path checks mapping $name]} result]} {
+    if {[catch {aged_sense::mapping::run $design $corners $cells [aged_sense::build_path checks mapping $fresh $name]} result]} {
         puts "mapping failed: $result"
         exit 1
     }
-    aged_sense::write_dict [aged_sense::build_path checks mapping $name.tcl] \
+    aged_sense::write_dict [aged_sense::build_path checks mapping $fresh $name.tcl] \
         "mapping of $design at [join $corners " "], written by checks/mapping.tcl" $result
     puts "mapped $name with [dict get $result instances] cells of [join [dict get $result kinds] " "]"
     set misses 0

@@ -16,10 +16,10 @@ namespace eval ::aged_sense::onestage {}
 # the chain's constants on its side inputs
 
 proc ::aged_sense::onestage::design {cell} {
-    set chain [::aged_sense::verilog::read_design $::aged_sense::paths::chain]
+    set chain [::aged_sense::verilog::read_design [::aged_sense::paths::chain_file]]
     set entry [lsearch -inline -index 1 -exact [dict get $chain instances] $cell]
     if {$entry eq ""} {
-        error "the chain [file tail $::aged_sense::paths::chain] holds no stage of $cell"
+        error "the chain [file tail [::aged_sense::paths::chain_file]] holds no stage of $cell"
     }
     set pins [dict map {pin net} [lindex $entry 2] {
         if {[::aged_sense::verilog::constant $net]} {
@@ -91,6 +91,7 @@ proc ::aged_sense::onestage::measured_library {corner} {
 # case cannot be timed
 
 proc ::aged_sense::onestage::run {names corner jobs} {
+    ::aged_sense::use_corner $corner $names
     ::aged_sense::deck::configure $jobs
     set excludedFile [::aged_sense::build_path checks $corner excluded.tcl]
     set excluded [::aged_sense::read_dict $excludedFile "exclusion list of corner $corner (run the held-out bench first)"]
@@ -128,5 +129,6 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     cd $root
     source [file join $root flows cells.tcl]
     lassign [aged_sense::corner_arguments checks/onestage.tcl $argv] corner jobs
+    set cells [corner_cells $corner]
     aged_sense::onestage::print $corner [aged_sense::onestage::run $cells $corner $jobs]
 }

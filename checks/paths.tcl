@@ -1,6 +1,6 @@
 # Path bench: whole paths timed by OpenSTA from our library and by ngspice from transistors
 #
-#   tclsh checks/paths.tcl CORNER ?CORNER ...?
+#   tclsh checks/paths.tcl ?-chain FILE? CORNER ?CORNER ...?
 
 if {![namespace exists ::aged_sense]} {
     lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
@@ -14,7 +14,7 @@ namespace eval ::aged_sense::paths {
     }
     # Input slew (ns) and output load (pF) given to OpenSTA and applied in the decks
     variable stimulus {slew 0.08 load 0.008}
-    variable chain [file join [file dirname [file dirname [file normalize [info script]]]] tests cases chain.v]
+    variable cases [file join [file dirname [file dirname [file normalize [info script]]]] tests cases]
     # Longest paths OpenSTA reports, per group and per endpoint, for the search for a true one
     variable searched 50
     variable pending [file join [file dirname [file dirname [file normalize [info script]]]] signoff pending]
@@ -497,9 +497,8 @@ proc ::aged_sense::paths::mapped {netlist corner folder {stimulus ""}} {
 # pending rows
 
 proc ::aged_sense::paths::chain {corner {file ""} {stimulus ""}} {
-    variable chain
     if {$file eq ""} {
-        set file $chain
+        set file [chain_file]
     }
     if {$stimulus eq ""} {
         set stimulus $::aged_sense::paths::stimulus
@@ -533,11 +532,19 @@ proc ::aged_sense::paths::chain {corner {file ""} {stimulus ""}} {
     return [dict create missing $missing edges $edges]
 }
 
+# The chain of every cell kind of the selected kit
+
+proc ::aged_sense::paths::chain_file {} {
+    variable cases
+    return [file join $cases [::aged_sense::kit::get chain]]
+}
+
 # The chain at every corner in the pool; writes each corner's report
 
-proc ::aged_sense::paths::run {corners jobs} {
+proc ::aged_sense::paths::run {corners jobs {file ""}} {
+    ::aged_sense::use_corners $corners
     ::aged_sense::deck::configure $jobs
-    set report [::aged_sense::run_cells "path bench" $corners [list ::aged_sense::paths::chain]]
+    set report [::aged_sense::run_cells "path bench" $corners [list apply {{file corner} {::aged_sense::paths::chain $corner $file}} $file]]
     dict for {corner result} $report {
         ::aged_sense::write_dict [::aged_sense::build_path checks $corner paths.tcl] \
             "path bench at corner $corner, written by checks/paths.tcl" $result
@@ -563,11 +570,15 @@ proc ::aged_sense::paths::print {corner result} {
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root
+    set file ""
+    if {[lindex $argv 0] eq "-chain"} {
+        set argv [lassign $argv option file]
+    }
     if {[llength $argv] == 0} {
-        puts stderr "usage: tclsh checks/paths.tcl CORNER ?CORNER ...?"
+        puts stderr "usage: tclsh checks/paths.tcl ?-chain FILE? CORNER ?CORNER ...?"
         exit 2
     }
-    if {[catch {aged_sense::paths::run $argv [aged_sense::default_jobs]} report]} {
+    if {[catch {aged_sense::paths::run $argv [aged_sense::default_jobs] $file} report]} {
         puts "path bench failed: $report"
         exit 1
     }

@@ -7,10 +7,10 @@ if {![namespace exists ::aged_sense]} {
 
 namespace eval ::aged_sense::pending {
     variable configuration aged-sense
-    # The view that signoff judges whole, and the arcs items of its cells that may stand open on
-    # the released library under a tool: row
-    variable view aged-sense-view
-    variable view_file [file join [file dirname [file dirname [file normalize [info script]]]] signoff aged-sense-view.toml]
+    # The views that signoff judges whole, one for each kit's library, and the arcs items of their
+    # cells that may stand open on a released library under a tool: row
+    variable views {aged-sense-view aged-sense-sg13g2-view}
+    variable signoff_folder [file join [file dirname [file dirname [file normalize [info script]]]] signoff]
     variable view_kinds {delay slew energy}
     variable guarded {reference arcs}
     variable benches {heldout playback paths onestage mapping grid}
@@ -77,7 +77,16 @@ proc ::aged_sense::pending::left_out {item exclusions} {
     return 0
 }
 
-# The cells of the view configuration's [library] list
+# The cells of the view configurations' [library] lists
+
+proc ::aged_sense::pending::views_cells {folder} {
+    variable views
+    set cells {}
+    foreach view $views {
+        lappend cells {*}[view_cells [file join $folder $view.toml]]
+    }
+    return $cells
+}
 
 proc ::aged_sense::pending::view_cells {file} {
     set text [::aged_sense::read_text $file "view configuration"]
@@ -103,11 +112,11 @@ proc ::aged_sense::pending::stand_in_item {item cells args} {
     return [expr {$cell in $cells && $kind in $kinds}]
 }
 
-# Whether a row of the view names one arcs item exactly, for a fault of signoff itself
+# Whether a row of a view names one arcs item exactly, for a fault of signoff itself
 
 proc ::aged_sense::pending::view_tool_item {row} {
-    variable view
-    return [expr {[dict get $row name] eq $view && [dict get $row check] eq "arcs" && [dict get $row item] ne ""
+    variable views
+    return [expr {[dict get $row name] in $views && [dict get $row check] eq "arcs" && [dict get $row item] ne ""
         && ![regexp {[*?\[\]]} [dict get $row item]] && [string match "tool:*" [dict get $row reason]]}]
 }
 
@@ -118,7 +127,7 @@ proc ::aged_sense::pending::refusals {row exclusions checksFolder viewCells} {
     variable benches
     variable excludable
     variable titles
-    variable view
+    variable views
     set name [dict get $row name]
     set check [dict get $row check]
     set item [dict get $row item]
@@ -126,13 +135,15 @@ proc ::aged_sense::pending::refusals {row exclusions checksFolder viewCells} {
 
     # Nothing of the view may stand open, since signoff itself judges it in place of the items below,
     # but for one named delay or slew item that signoff's own deck gets wrong
-    if {[string match $name $view] && !([view_tool_item $row] && [stand_in_item $item $viewCells delay slew])} {
-        lappend refusals "covers the view configuration $view, which is signed off whole"
+    foreach view $views {
+        if {[string match $name $view] && !([view_tool_item $row] && [stand_in_item $item $viewCells delay slew])} {
+            lappend refusals "covers the view configuration $view, which is signed off whole"
+        }
     }
 
     # Accuracy checks of signoff. Of its arcs items only the delay, transition and energy items of a
     # cell that the view lists may stand open, for signoff placing the index outside the pin.
-    if {[signoff_name $name] && $name ne $view} {
+    if {[signoff_name $name] && $name ni $views} {
         foreach part $guarded {
             if {[string match $check $part] && !($part eq "arcs" && [stand_in_item $item $viewCells] && [string match "tool:*" [dict get $row reason]])} {
                 lappend refusals "covers signoff's $part items, which are accuracy checks"
@@ -198,15 +209,15 @@ proc ::aged_sense::pending::exclusions {buildFolder} {
     return $exclusions
 }
 
-proc ::aged_sense::pending::check {file buildFolder checksFolder {viewFile ""}} {
-    variable view_file
-    if {$viewFile eq ""} {
-        set viewFile $view_file
+proc ::aged_sense::pending::check {file buildFolder checksFolder {signoffFolder ""}} {
+    variable signoff_folder
+    if {$signoffFolder eq ""} {
+        set signoffFolder $signoff_folder
     }
     if {![file readable $file]} {
         return [list "pending list not found: $file"]
     }
-    if {[catch {view_cells $viewFile} viewCells]} {
+    if {[catch {views_cells $signoffFolder} viewCells]} {
         return [list $viewCells]
     }
     return [problems [::aged_sense::read_text $file "pending list"] [exclusions $buildFolder] $checksFolder $viewCells]

@@ -17,8 +17,6 @@ namespace eval ::aged_sense::playback {
         step_share 0.02
         tail 2e-9
     }
-    # The receiver is the A input of nand2_1 with B high, loaded by its middle index load
-    variable receiver {cell sky130_fd_sc_hd__nand2_1 pin A side {B 1}}
 }
 
 proc ::aged_sense::playback::limit {name} {
@@ -85,7 +83,7 @@ proc ::aged_sense::playback::driver_spec {name excluded} {
 # with the same capacitor and the same receiver
 
 proc ::aged_sense::playback::point_deck {driver spec receiverRecord measured receiverMeasured slew load corner run} {
-    variable receiver
+    set receiver [::aged_sense::kit::get receiver]
     set facts [::aged_sense::kit::header_facts]
     set vdd [dict get $facts vdd]
     set key [dict get $spec key]
@@ -190,7 +188,7 @@ proc ::aged_sense::playback::judge {values} {
 # One cell as a driver at three held-out points inside the pool; returns its entries
 
 proc ::aged_sense::playback::cell {name corner excluded} {
-    variable receiver
+    set receiver [::aged_sense::kit::get receiver]
     set spec [driver_spec $name $excluded]
     if {$spec eq ""} {
         return {}
@@ -229,6 +227,7 @@ proc ::aged_sense::playback::cell {name corner excluded} {
 # The bench over several cells; adds its misses to the exclusion list of the corner
 
 proc ::aged_sense::playback::run {names corner jobs} {
+    ::aged_sense::use_corner $corner $names
     ::aged_sense::deck::configure $jobs
     set excludedFile [::aged_sense::build_path checks $corner excluded.tcl]
     set excluded [::aged_sense::read_dict $excludedFile "exclusion list of corner $corner (run the held-out bench first)"]
@@ -257,6 +256,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     cd $root
     source [file join $root flows cells.tcl]
     lassign [aged_sense::corner_arguments checks/playback.tcl $argv] corner jobs
+    set cells [corner_cells $corner]
     dict for {name entries} [aged_sense::playback::run $cells $corner $jobs] {
         set entry [aged_sense::worst_entry $entries]
         if {$entry ne ""} {

@@ -129,10 +129,12 @@ proc ::aged_sense::powerkit::median {values} {
 
 proc ::aged_sense::powerkit::medians {cells} {
     variable floor
+    ::aged_sense::use_cells $cells
+    set fresh [::aged_sense::kit::get corner]
     set leakage {}
     set energy [dict create]
     foreach cell $cells {
-        set measured [::aged_sense::read_dict [::aged_sense::build_path meas tt $cell.tcl] "measurements of $cell at corner tt"]
+        set measured [::aged_sense::read_dict [::aged_sense::build_path meas $fresh $cell.tcl] "measurements of $cell at corner $fresh"]
         foreach row [leakage_rows $cell $measured] {
             lassign $row name when ours kit
             lappend leakage [error_share $ours $kit 1e-15]
@@ -153,11 +155,12 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     set root [file dirname [file dirname [file normalize [info script]]]]
     cd $root
     source [file join $root flows cells.tcl]
-    set result [aged_sense::powerkit::medians $cells]
+    set corner [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tt"}]
+    set result [aged_sense::powerkit::medians [corner_cells $corner]]
     dict for {class entry} $result {
         lassign $entry count median
         puts [format "%-20s %5d entries, median error %s" $class $count [expr {$median eq "none" ? "none" : [format %.1f%% [expr {$median * 100}]]}]]
     }
-    aged_sense::write_dict [aged_sense::build_path checks tt power_kit.tcl] \
-        "median errors of leakage and internal energy against the kit's tt tables, written by checks/power_kit.tcl" $result
+    aged_sense::write_dict [aged_sense::build_path checks $corner power_kit.tcl] \
+        "median errors of leakage and internal energy against the kit's tables of corner $corner, written by checks/power_kit.tcl" $result
 }

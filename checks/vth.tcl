@@ -99,7 +99,7 @@ proc ::aged_sense::vth::pairs {corner cells} {
     set requested [requested $corner]
     set pairs {}
     foreach cell $cells {
-        set fresh [devices [::aged_sense::build_path netlist tt $cell.spice] $cell]
+        set fresh [devices [::aged_sense::build_path netlist [::aged_sense::kit::get corner] $cell.spice] $cell]
         set aged [devices [::aged_sense::build_path netlist $corner $cell.spice] $cell]
         if {![dict exists $requested $cell]} {
             error "the stress file of corner $corner lists no device of $cell"
@@ -127,6 +127,7 @@ proc ::aged_sense::vth::pairs {corner cells} {
 # The sweep of a corner's netlists against the fresh ones; returns a row a device
 
 proc ::aged_sense::vth::sweep {corner cells folder} {
+    ::aged_sense::kit::use_corner $corner
     return [measure [pairs $corner $cells] $corner $folder]
 }
 
@@ -225,9 +226,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         puts stderr "usage: tclsh checks/vth.tcl CORNER ?CELL ...?"
         exit 2
     }
-    if {[llength $argv] > 1} {
-        set cells [lrange $argv 1 end]
-    }
+    set cells [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : [corner_cells $corner]}]
     set rows [aged_sense::vth::sweep $corner $cells [aged_sense::build_path runs $corner vth]]
     aged_sense::write_dict [aged_sense::build_path checks $corner vth.tcl] \
         "threshold sweep of corner $corner, written by checks/vth.tcl" [dict create rows $rows]

@@ -35,7 +35,7 @@ Package
 =================  =====================================================================
 file               contents
 =================  =====================================================================
-``kit.tcl``        kit names and paths, readers for the kit netlist, Liberty and LEF
+``kit.tcl``        the kit table, one entry a kit, and readers for the kit netlist, Liberty and LEF
 ``netlist.tcl``    subcircuit reader, the mirror comparison and the corner netlists
 ``models.tcl``     the model include cut from the kit's model section
 ``switch.tcl``     channel-connected partition, switch-level evaluation, function, arcs
@@ -100,7 +100,7 @@ A state's sense is positive_unate when a rising input gives a rising output, and
 
 Every sensitisation is confirmed by one transient at the middle point of the kit's grid, all of a cell's in one run. The output must cross 10% and 90% of the supply in the predicted direction. A disable arc is confirmed when the current into a source holding the output at half the supply ends below 1% of its value before the edge. A sensitisation that does not confirm stops ``discover_arcs`` with the arc, state and edges named, and no arc file is written for that cell.
 
-``discover_arcs`` compares the function and the ``three_state`` condition by truth table and the arcs by related pin, timing type and sense with the kit's tt Liberty, before the confirmation runs. Each line of ``build/arcs/CELL.kitdiff`` reads ``function PIN equal|unequal ...``, ``three_state PIN equal|unequal ...``, ``arc both|ours|kit OUTPUT PIN TYPE SENSE`` or ``when OUTPUT PIN SENSE ours CONDITION kit none``. The comparison never stops the flow. The test ``kitdiff-files`` fails on an unequal function or condition and on an ``arc kit`` line, a kit arc that we lack.
+``discover_arcs`` compares the function and the ``three_state`` condition by truth table and the arcs by related pin, timing type and sense with the kit's typical Liberty, before the confirmation runs. Each line of ``build/arcs/CELL.kitdiff`` reads ``function PIN equal|unequal ...``, ``three_state PIN equal|unequal ...``, ``arc both|ours|kit|states OUTPUT PIN TYPE SENSE`` or ``when OUTPUT PIN SENSE ours CONDITION kit none``. The comparison never stops the flow. The test ``kitdiff-files`` fails on an unequal function or condition and on an ``arc kit`` line, a kit arc that we lack.
 
 Runs
 ----
@@ -121,12 +121,12 @@ An arc starts from the kit's grid of its cell, on the capacitors that the decks 
 ==================================  =====================================================
 limit                               value
 ==================================  =====================================================
-refinement passes                   4
+refinement passes                   6
 points on an axis, fresh corner     20, a hard cap
 points on an axis, aged corner      the arc's fresh count plus 4, and 24 at most
 ==================================  =====================================================
 
-Refinement stops when every probe of a pass lies within the refinement bound, or at a count (four passes, or both axes full). The final grid is then judged cell by cell. For each table, figure and grid cell, the worst miss of the slew-line probes bordering the cell (on its lighter and heavier load line) plus the worst miss of the load-line probes bordering it, each as a share of the full bound of 5% or 2 ps, must stay within 1. A line error seen on one axis adds to one seen on the other at the centre of a grid cell, which is why they are summed. Where refinement stopped within its bound, the last probes serve the judge, and a grid cell without a bordering probe on an axis takes the worst probe of its interval on that axis. Where it stopped at a count, the final grid's midpoints are probed once more along every line of the other axis, so every grid cell has its bordering probes. An arc whose judge passes 1 is left out of the library like a held-out miss.
+Refinement stops when every probe of a pass lies within the refinement bound, or at a count (six passes, or both axes full). The count was four until the SG13G2 twins, whose kit grid starts with a far wider load interval than sky130's (inv_8 from 1 fF to 187 fF): halved once a pass, that interval left both twin inverters at the count with a judge of 1.09 and 1.01, and with six passes both stop within the bound. Every sky130 arc stops within the bound before its fourth pass, so the count moves no sky130 figure. The final grid is then judged cell by cell. For each table, figure and grid cell, the worst miss of the slew-line probes bordering the cell (on its lighter and heavier load line) plus the worst miss of the load-line probes bordering it, each as a share of the full bound of 5% or 2 ps, must stay within 1. A line error seen on one axis adds to one seen on the other at the centre of a grid cell, which is why they are summed. Where refinement stopped within its bound, the last probes serve the judge, and a grid cell without a bordering probe on an axis takes the worst probe of its interval on that axis. Where it stopped at a count, the final grid's midpoints are probed once more along every line of the other axis, so every grid cell has its bordering probes. An arc whose judge passes 1 is left out of the library like a held-out miss.
 
 The cell's ``lu_table_template`` holds the kit's grid, and each table carries the ``index_1`` and ``index_2`` of its arc. An arc whose axes differ from the kit's grid also gets a template of its own axes, which its tables name, because ABC refuses a table whose index has another length than its template's (an assertion in its Liberty reader, seen when Yosys first mapped with the refined library).
 
@@ -220,7 +220,7 @@ option                  meaning                                                 
 
 SP of a PMOS is the probability that its gate is 0, and SP_n of an NMOS the probability that its gate is 1. Both are summed exactly over all input vectors, each weighted by the product of its input probabilities, with internal gate nets from the switch-level evaluation. Time is stepped with Eq. (4) of Section 4 in floating-point seconds, and the last timestamp must equal the lifetime within 1e-9 of it. The shift of each device carries over from one interval to the next through its equivalent stress time, which gives the closed form under constant stress. A device whose SP falls to 0 keeps its shift, since recovery is not modelled. A bad value (a probability outside 0 to 1, n or m not positive, a negative prefactor, N below 1, a stamp past N, an input without a probability) ends with an error before anything is written.
 
-For each stamp ``set_stress`` writes ``build/stress/LABEL.tcl`` with the corner, the kind, SP and shift of every shifted device, and the aged netlists of the corner. With ``-pbti`` the corner is ``tt_bti_LABEL`` and both kinds shift, and without it the corner is ``tt_nbti_LABEL`` and no NMOS is touched. Every shifted device's gate is fed through its own DC source, of plus its shift for a PMOS and minus its shift for an NMOS, so that either device is weakened. Fingers are merged there only where their shifts agree as well. The default flow writes ``tt_bti_1y`` and ``tt_bti_10y``.
+For each stamp ``set_stress`` writes ``build/stress/CORNER.tcl`` with the corner, the kind, SP and shift of every shifted device, and the aged netlists of the corner. With ``-pbti`` the corner is ``tt_bti_LABEL`` and both kinds shift, and without it the corner is ``tt_nbti_LABEL`` and no NMOS is touched. Every shifted device's gate is fed through its own DC source, of plus its shift for a PMOS and minus its shift for an NMOS, so that either device is weakened. Fingers are merged there only where their shifts agree as well. The default flow writes ``tt_bti_1y`` and ``tt_bti_10y``.
 
 ``checks/vth.tcl`` copies every device of the aged netlists, with its gate source and its ``m``, and of the fresh ones into ``decks/vth.sp``, sweeps the gate at a drain bias of 0.05 V and reads the threshold where the drain current reaches 100 nA times W/L for each finger. The threshold magnitude of every device must move by its requested shift within 1 mV or 2%, whichever is larger, and a device the stress file does not list must stay within 1 mV. The requested shift is read from the stress file, never from the aged netlist's gate source, since a netlist writer that puts a wrong value there would otherwise be compared with itself (``hand-edited-source`` in ``tests/vth.test``). ``hand-shifts`` compares the measured shifts of two PMOS and two NMOS of xnor2_1 with hand-calculated ones at 125 C and 85 C with an input probability of 0.1, so that a wrong temperature factor, SP or SP_n cannot hide behind the value the model asked for.
 
@@ -325,10 +325,39 @@ The pending list may not hold an accuracy check. ``checks/pending.tcl``, run by 
 
 signoff also checks that the committed sample ``lib/aged_sense_tt_xnor2_1.lib`` equals the one that the flow writes (``[[rebuilt]]``). xnor2_1 has a ``when`` group for each state of its non-unate arcs, each with its own waveforms.
 
+SG13G2 twins
+------------
+
+The twins are the cells of IHP's ``sg13g2_stdcell`` library with the function and drive of cells of our set: ``sg13g2_inv_1``, ``sg13g2_inv_8``, ``sg13g2_a21oi_1``, ``sg13g2_xnor2_1``, ``sg13g2_ebufn_2``, ``sg13g2_nand2_1``, ``sg13g2_nor2_1`` and ``sg13g2_buf_2``. Each netlist under ``cells/`` is written by us from ``sg13_lv_nmos`` and ``sg13_lv_pmos`` instances with readable net names, one instance a kit instance with its ``ng`` fingers and without diffusion values, which the kit's models derive from ``ng``. ``define_cell -mirror`` compares W, L and ``ng`` of every merged device with the kit's netlist within 1%, past the kit's ``ad``, ``as``, ``pd`` and ``ps``.
+
+Everything that names a kit is one entry of the kit table in ``kit.tcl``:
+
+======================  =============================================  =============================================
+key                     sky130hd                                       ihp-sg13g2
+======================  =============================================  =============================================
+fresh corner            ``tt``                                         ``sg13g2_typ``
+models                  section ``tt`` of the combined library, cut    section ``mos_tt`` of ``cornerMOSlv.lib``, whole,
+                        to the devices used                            after ``pre_osdi`` of ``psp103.osdi`` and
+                                                                       ``psp103_nqs.osdi``
+supply and wells        VPWR, VGND, VPB, VNB                           VDD, VSS
+device parameters       W and L in um                                  W and L in m, and ``ng``
+Liberty                 ``sky130_fd_sc_hd__tt_025C_1v80.lib``          ``sg13g2_stdcell_typ_1p20V_25C.lib``
+chain, receiver         ``chain.v``, nand2_1 A                         ``chain_sg13g2.v``, sg13g2_nand2_1 A
+======================  =============================================  =============================================
+
+``define_cell -kit KIT`` selects a kit and records it in the cell record, and every command that takes a corner selects the corner's kit and refuses a cell of another kit. A corner belongs to a kit by its name, the kit's fresh corner or one of its aged corners ``FRESH_bti_LABEL`` and ``FRESH_nbti_LABEL``, and every build file is keyed by corner, the stress files included (``build/stress/CORNER.tcl``), so the two kits share no path. A kit name outside the table, such as ``nokit``, is refused with the names the table holds. IHP's Liberty has no ``voltage_map`` and no ``pg_pin``, so the writer maps VDD to the operating voltage and VSS to 0 V and writes those two ``pg_pin`` groups. IHP writes a non-unate arc as one group without ``when`` beside a group of each sense with its ``when``, and the kit comparison counts such a group as ours where our groups of both senses stand (``arc states`` in the kitdiff file).
+
+The kit's rise and fall tables of an arc may have different index points, and the arc's starting axes are their union. IHP indexes each edge of ``sg13g2_ebufn_2`` by 1 fF outside plus that edge's capacitance (4.4993 fF rising, 7.40361 fF falling), and each edge loses its own capacitance before the union (section Three-state index), which gives the same external points from 1 fF to 600 fF on both edges.
+
+``flows/sg13g2.tcl`` runs the twins through every step at ``sg13g2_typ``, with the held-out, playback and one-stage benches before the final write, the library ``build/lib/sg13g2_typ/aged_sense_sg13g2_typ.lib`` and its view. ``signoff/aged-sense-sg13g2.toml`` includes the locked limits and names the kit's LEF on a ``[[cell]]`` entry of each twin, so signoff compares every area, and ``signoff/aged-sense-sg13g2-view.toml`` judges the view of ``sg13g2_ebufn_2``. ``tests/twins.test`` checks that each configuration's globs match only libraries of its own kit and corner.
+
+A PSP transient costs more than a BSIM4 one, and all eight twins at 2 jobs would take CI past 50 minutes (Results, section Budget). CI therefore builds a fixed sample, ``sg13g2_ebufn_2``, ``sg13g2_xnor2_1`` and what the chain and the mapped designs need, ``sg13g2_nand2_1``, ``sg13g2_inv_1`` and ``sg13g2_buf_2`` (``flows/sg13g2.tcl JOBS sample``), since ABC maps with a NAND, an inverter and a buffer, and a library of the first four alone ended ``abc -liberty`` with status B, and signs it off under ``signoff/aged-sense-sg13g2-sample.toml``, which holds that corner and those cells alone with the locked bounds. It cannot include the locked limits, which would bring the whole library of the corner. The chain of the sample is ``tests/cases/chain_sg13g2_sample.v``. The tests of the twins read the cells that the build holds, so in CI they judge the sample. ``make signoff-all`` builds every twin and signs off both kits at every corner, with the twins' whole chain, both mapped designs and ``tests/twins.test`` on every twin.
+
 Parts not built yet
 -------------------
 
 Each part below keeps its row in ``signoff/pending`` until it lands.
 
-* The SG13G2 twins of the cell set (``unbuilt:release:sg13g2``).
+* The twins that IHP's kit lacks, ``sg13g2_mux2i_1`` and ``sg13g2_o211ai_4`` (``unbuilt:sg13g2:own-twins``).
+* The aged twin corners ``sg13g2_typ_bti_1y`` and ``sg13g2_typ_bti_10y`` (``unbuilt:sg13g2:aged``).
 

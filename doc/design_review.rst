@@ -113,7 +113,7 @@ The second round reviewed the changed plan: axes per arc that grow to a hard cap
      - With PBTI, the sweep reads the expected shift from the aged netlist's own gate source, so a wrong NMOS shift passes.
      - high
      - The expected shift comes from the stress file, signed by device kind.
-     - ``checks/vth.tcl`` reads each requested shift from ``build/stress/LABEL.tcl`` with the sign of its device kind. ``hand-edited-source`` in ``tests/vth.test`` edits one NMOS source of an aged xnor2_1 netlist and the sweep fails it. In CI, signoff runs the planted faults ``sp_n_probability_low`` (caught by ``pbti-hand-shift`` in ``tests/stress.test``) and ``shift_on_nmos`` (caught by ``make vth``, where each NMOS is held to its own PBTI shift).
+     - ``checks/vth.tcl`` reads each requested shift from ``build/stress/CORNER.tcl`` with the sign of its device kind. ``hand-edited-source`` in ``tests/vth.test`` edits one NMOS source of an aged xnor2_1 netlist and the sweep fails it. In CI, signoff runs the planted faults ``sp_n_probability_low`` (caught by ``pbti-hand-shift`` in ``tests/stress.test``) and ``shift_on_nmos`` (caught by ``make vth``, where each NMOS is held to its own PBTI shift).
    * - 11
      - Final probes on three lines judged at the full bound pass a grid whose cell centres miss, because slew and load errors add there.
      - high
@@ -135,7 +135,7 @@ The second round also found that a disable transition checked against an output 
 Third round
 -----------
 
-The third round reviewed power, the die-temperature loop and the SG13G2 twins. Findings 15, 17 and 18 bear on the power groups, finding 16 on the die-temperature loop and finding 20 on the path bench. Findings 14 and 19 belong to the SG13G2 twins, which are not built yet and keep their row ``unbuilt:release:sg13g2``.
+The third round reviewed power, the die-temperature loop and the SG13G2 twins. Findings 15, 17 and 18 bear on the power groups, finding 16 on the die-temperature loop and finding 20 on the path bench. Findings 14 and 19 belong to the SG13G2 twins.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +146,11 @@ The third round reviewed power, the die-temperature loop and the SG13G2 twins. F
      - severity
      - fix
      - covered by
+   * - 14
+     - The twins' fresh library would land in ``build/lib/tt/``, which the sky130 configuration reads, and the twins' aged flow would overwrite sky130's stress file and exclusion list.
+     - high
+     - Corner names unique across kits (``sg13g2_typ`` and its aged corners), every build file keyed by corner, the stress files included, and a test that each configuration's globs match only its own kit.
+     - ``configuration-globs`` in ``tests/twins.test`` reads every library that each configuration's globs match and requires its corner to be of that configuration's kit, and ``corner-kits`` maps every corner to its kit. Both kits' configurations run in CI.
    * - 15
      - ebufn_2 energies integrated in the decks that hold its output take in the current that the driver feeds into the holding source, 10 fJ to 0.24 pJ beside an internal energy of a few fJ.
      - high
@@ -166,6 +171,11 @@ The third round reviewed power, the die-temperature loop and the SG13G2 twins. F
      - low
      - No input-pin group for such a pin, as in the kit.
      - ``holding-states`` and ``inv8-no-input-group`` in ``tests/power.test``.
+   * - 19
+     - Eight one-finger SG13G2 instances pass a W-and-L mirror of the kit's one eight-finger instance, with 79% more drain area from the models' formulas.
+     - low
+     - The mirror compares ``ng`` too, and the twins are written with ``ng`` as the kit writes them, without diffusion values.
+     - ``mirror-fingers`` in ``tests/twins.test`` changes ``ng`` of one ebufn_2 twin device from 2 to 1 at the same W and fails the mirror, and ``twins-mirror`` mirrors every twin.
    * - 20
      - OpenSTA adds ebufn_2's own Z capacitance to the net and times a one-stage path at the lightest load 15.3% slow on one edge, while the tables were run with the capacitor equal to the index.
      - medium
@@ -200,7 +210,7 @@ The fourth round reviewed the three-state load, the disable level and the grid c
      - OpenSTA adds the rise and fall capacitance per edge, so one subtracted value is wrong on one edge.
      - high
      - Each edge's tables carry the external capacitor plus that edge's written capacitance, and each edge's kit points lose the kit's capacitance of that edge before the edges are joined (finding 30).
-     - ``written-index-edges`` in ``tests/view.test`` reads every ebufn_2 table at ``tt`` and ``tt_bti_10y``, whose rise and fall capacitances differ. The SG13G2 twins are not built yet and keep their row ``unbuilt:release:sg13g2``.
+     - ``written-index-edges`` in ``tests/view.test`` reads every ebufn_2 table at ``tt`` and ``tt_bti_10y``, whose rise and fall capacitances differ, and ``twin-union-after-subtraction`` in ``tests/twins.test`` takes the twin's points per edge. signoff's arcs check of the twin view passes at the external index.
    * - 24
      - inv_8 is the set's only inverter, so inv_8 left out at one corner stops every mapping, and the two mapping rows passed the pending check.
      - medium
@@ -254,6 +264,6 @@ The fifth round reviewed the move of three-state tables to the total net capacit
      - Taking the union of the rise and fall index points before subtracting each edge's capacitance gives a negative external capacitor on one edge.
      - low
      - Subtract per edge, then join, and refuse a point that is not positive with an error that names the cell and edge.
-     - ``external-hand``, ``external-just-past`` and ``kit-axes-ebufn`` in ``tests/view.test``.
+     - ``external-hand``, ``external-just-past`` and ``kit-axes-ebufn`` in ``tests/view.test``, and ``twin-union-after-subtraction`` in ``tests/twins.test``, which finds the twin's external axis from 1 fF to 600 fF on both edges and -1.90 fF where the union is taken first.
 
 The round also drew six one-line faults at random (seed 20261223) from ``tcl/``, ``checks/``, ``decks/`` and ``cells/``, and two survived CI. A simulated stage slew computed as ``abs(high - high)`` made every simulated slew of the path, one-stage and mapping reports read 0.0. ``stage-slew-hand`` in ``tests/paths.test`` reads a hand-written run log, and ``stage-slew-second-simulation`` compares one stage slew of inv_1 with an ``arc.sp`` run of the same point on both edges within 2% or 1 ps. A ``driver_spec`` that took the pin of a table key as its output never matched an exclusion entry. ``driver-spec-excluded`` in ``tests/playback.test`` gives it exclusion lists in both orders and checks which arc it picks.

@@ -6,7 +6,7 @@ This page says how each number in a library is measured. The figures it quotes c
 Netlists and models
 -------------------
 
-The decks simulate the corner netlists, in which parallel fingers are one instance with ``m=N``, and load the models from the include that ``define_cell`` cuts from the kit's section ``tt``. Neither changes what is measured. ``tests/equivalence.test`` runs the o211ai_4 C1 tables of one side state and the ebufn_2 enable and disable tables over the kit's grid twice, once with the kit's fingers from ``cells/`` and the whole ``.lib`` section and once as the flow runs them, and every delay, transition and ECSM crossing must agree within the convergence bound of 0.2 ps or 0.5%. It does the same for every pin capacitance of both cells within 0.5%, and for the threshold shift of every finger at 10 years, which must equal that of its merged device within the sweep's bound of 1 mV or 2%.
+The decks simulate the corner netlists, in which parallel fingers are one instance with ``m=N``, and load the models from the include that ``define_cell`` cuts from the kit's section ``tt``. The SG13G2 decks load section ``mos_tt`` of IHP's ``cornerMOSlv.lib`` whole, after ``pre_osdi`` of ``psp103.osdi`` and ``psp103_nqs.osdi`` at the head of their control block, and a twin keeps each kit instance with its ``ng`` fingers, so nothing is merged there. Neither changes what is measured. ``tests/equivalence.test`` runs the o211ai_4 C1 tables of one side state and the ebufn_2 enable and disable tables over the kit's grid twice, once with the kit's fingers from ``cells/`` and the whole ``.lib`` section and once as the flow runs them, and every delay, transition and ECSM crossing must agree within the convergence bound of 0.2 ps or 0.5%. It does the same for every pin capacitance of both cells within 0.5%, and for the threshold shift of every finger at 10 years, which must equal that of its merged device within the sweep's bound of 1 mV or 2%.
 
 Stimulus and thresholds
 -----------------------

@@ -67,12 +67,12 @@ if {$stamp eq "netlists"} {
         exit 1
     }
     if {![dict exists $stress loop intervals]} {
-        puts stderr "flows/aged.tcl netlists takes the die temperatures from the loop of [aged_sense::build_path stress 10y.tcl], which holds none (run flows/aged.tcl 10y first, since a netlists build writes that file without its loop)"
+        puts stderr "flows/aged.tcl netlists takes the die temperatures from the loop of [aged_sense::build_path stress tt_bti_10y.tcl], which holds none (run flows/aged.tcl 10y first, since a netlists build writes that file without its loop)"
         exit 1
     }
     set entries [dict get $stress loop intervals]
     if {[llength $entries] != $intervals || abs([lindex $entries end 1] - $seconds) > 1e-9 * $seconds} {
-        puts stderr "the loop of [aged_sense::build_path stress 10y.tcl] runs over [llength $entries] intervals to [lindex $entries end 1] s, not over the $intervals to $seconds s of this flow"
+        puts stderr "the loop of [aged_sense::build_path stress tt_bti_10y.tcl] runs over [llength $entries] intervals to [lindex $entries end 1] s, not over the $intervals to $seconds s of this flow"
         exit 1
     }
     set_stress $cells {*}$inputs -temperatures [lmap entry $entries {lindex $entry 2}]

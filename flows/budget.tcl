@@ -8,6 +8,8 @@ package require aged_sense
 cd $root
 source [file join $root flows cells.tcl]
 set corner [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tt"}]
+aged_sense::kit::use_corner $corner
+set cells [built_cells $corner]
 
 # Model load: one run of the arc deck with an operating point alone
 set record [aged_sense::cell_record [lindex $cells 0]]

@@ -13,6 +13,8 @@ if {$corner eq ""} {
     exit 2
 }
 
+aged_sense::kit::use_corner $corner
+set cells [built_cells $corner]
 set report [aged_sense::read_dict [aged_sense::build_path checks $corner heldout.tcl] "held-out report of $corner"]
 set excluded [aged_sense::read_dict [aged_sense::build_path checks $corner excluded.tcl] "exclusion list of $corner"]
 puts [format "%-10s %-30s %7s %-28s %6s %6s %6s  %s" cell arc axes stop judge third centre written]
@@ -33,7 +35,7 @@ foreach cell $cells {
             }
         }
         lassign [split $arc -] pin output type
-        puts [format "%-10s %-30s %3dx%-3d %-28s %6.2f %6.2f %6.2f  %s" [string map {sky130_fd_sc_hd__ ""} $cell] $arc \
+        puts [format "%-10s %-30s %3dx%-3d %-28s %6.2f %6.2f %6.2f  %s" [regsub {^(.*__|sg13g2_)} $cell ""] $arc \
             [llength [dict get $axes slews]] [llength [dict get $axes loads]] [dict get $refinement stop] \
             [dict get $refinement judge share] [dict get $worst third] [dict get $worst centre] \
             [expr {[list $pin $output $type] in $leftOut ? "left out" : "yes"}]]

@@ -736,7 +736,7 @@ proc ::aged_sense::char::convergence {name corner} {
 
 proc ::aged_sense::char::confirm {name result} {
     set record [simulation_record $name $result]
-    set corner tt
+    set corner [::aged_sense::kit::get corner]
     set netlist [::aged_sense::build_path netlist $corner $name.spice]
     lassign [::aged_sense::grid::kit_axes $name $result] slews loads
     set slew [lindex $slews [expr {[llength $slews] / 2}]]

@@ -93,24 +93,73 @@ proc ::aged_sense::cell_record {name} {
     return [read_dict [build_path cells $name.tcl] "cell record of $name (run define_cell first)"]
 }
 
+# Select the kit of the named cells, which must all belong to one
+
+proc ::aged_sense::use_cells {names} {
+    set found {}
+    foreach name $names {
+        set record [cell_record $name]
+        if {![dict exists $record kit]} {
+            error "cell record of $name names no kit (run define_cell again)"
+        }
+        if {[dict get $record kit] ni $found} {
+            lappend found [dict get $record kit]
+        }
+    }
+    if {[llength $found] > 1} {
+        error "the cells [join $names " "] belong to the kits [join $found " and "], and one command takes the cells of one kit"
+    }
+    if {[llength $found] == 1} {
+        kit::select [lindex $found 0]
+    }
+    return [kit::name]
+}
+
+# Select the one kit of several corners
+
+proc ::aged_sense::use_corners {corners} {
+    set kits [lsort -unique [lmap corner $corners {kit::of_corner $corner}]]
+    if {[llength $kits] > 1} {
+        error "the corners [join $corners " "] belong to the kits [join $kits " and "], and one run takes the corners of one kit"
+    }
+    return [kit::use_corner [lindex $corners 0]]
+}
+
+# Select the kit of a corner and check that the named cells belong to it
+
+proc ::aged_sense::use_corner {corner names} {
+    set kit [kit::use_corner $corner]
+    foreach name $names {
+        set record [cell_record $name]
+        if {![dict exists $record kit] || [dict get $record kit] ne $kit} {
+            error "$name does not belong to kit $kit of corner $corner"
+        }
+    }
+    return $kit
+}
+
 proc ::aged_sense::arc_record {name} {
     return [read_dict [build_path arcs $name.tcl] "arcs of $name (run discover_arcs first)"]
 }
 
-# define_cell NAME -netlist FILE ?-mirror?
+# define_cell NAME -netlist FILE ?-mirror? ?-kit KIT?
+#
+# The cell belongs to the given kit, or to the one selected last, and selects it.
 
 proc ::aged_sense::define_cell {name args} {
     variable cells
-    set options [parse_options define_cell $args {-netlist required -mirror flag}]
+    set options [parse_options define_cell $args [list -netlist required -mirror flag -kit [kit::name]]]
+    kit::select [dict get $options -kit]
     set file [dict get $options -netlist]
     set record [netlist::read_file $file $name]
     set record [dict merge $record [switch::port_roles $record]]
     dict set record netlist $file
+    dict set record kit [kit::name]
     set signals [switch::gate_signals $record]
 
     set report "mirror of $name against the kit netlist: "
     if {[dict get $options -mirror]} {
-        set kit [netlist::read_subckt [kit::subckt_text $name] $name "kit netlist"]
+        set kit [netlist::read_subckt [kit::subckt_text $name] $name "kit netlist" [kit::get ignored]]
         set differences [netlist::mirror_differences $record $signals $kit [switch::gate_signals $kit]]
         if {[llength $differences] > 0} {
             write_file [build_path cells $name.mirror] "$report[llength $differences] differences\n[join $differences \n]\n"
@@ -121,23 +170,26 @@ proc ::aged_sense::define_cell {name args} {
         append report "not compared\n"
     }
 
-    # The model include holds the devices of every cell record of the build and of this cell;
-    # it is written first, so a kit that lacks a device leaves no record behind
-    set devices [lmap device [dict get $record devices] {dict get $device model}]
-    foreach recordFile [glob -nocomplain -directory [build_path cells] *.tcl] {
-        if {[file tail $recordFile] ne "$name.tcl"} {
-            foreach device [dict get [read_dict $recordFile "cell record"] devices] {
-                lappend devices [dict get $device model]
+    # The model include holds the devices of every cell record of the kit in the build and of this
+    # cell; it is written first, so a kit that lacks a device leaves no record behind
+    if {[kit::get cut]} {
+        set devices [lmap device [dict get $record devices] {dict get $device model}]
+        foreach recordFile [glob -nocomplain -directory [build_path cells] *.tcl] {
+            set other [read_dict $recordFile "cell record"]
+            if {[file tail $recordFile] ne "$name.tcl" && [dict exists $other kit] && [dict get $other kit] eq [kit::name]} {
+                foreach device [dict get $other devices] {
+                    lappend devices [dict get $device model]
+                }
             }
         }
+        models::write $devices
     }
-    models::write $devices
 
     write_file [build_path cells $name.mirror] $report
     write_dict [build_path cells $name.tcl] "cell record of $name, read from $file by define_cell" $record
 
     # The fresh corner simulates the cell with its fingers merged
-    write_file [build_path netlist tt $name.spice] \
+    write_file [build_path netlist [kit::get corner] $name.spice] \
         [netlist::corner_netlist $record "generated by define_cell from $file, parallel fingers merged; do not edit"]
 
     if {$name ni $cells} {
@@ -153,6 +205,7 @@ proc ::aged_sense::define_cell {name args} {
 
 proc ::aged_sense::discover_arcs {names args} {
     set options [parse_options discover_arcs $args [list -jobs [default_jobs]]]
+    use_cells $names
     deck::configure [dict get $options -jobs]
     set results [dict create]
     foreach name $names {
@@ -184,7 +237,8 @@ proc ::aged_sense::discover_arcs {names args} {
 # Comparison with the kit's tt Liberty: it records and never stops the flow
 #
 # Lines read "function PIN equal|unequal ...", "three_state PIN equal|unequal ...",
-# "arc both|ours|kit OUTPUT PIN TYPE SENSE" and "when OUTPUT PIN SENSE ours CONDITION kit none".
+# "arc both|ours|kit|states OUTPUT PIN TYPE SENSE" and "when OUTPUT PIN SENSE ours CONDITION kit
+# none"; "states" marks a kit's non_unate group that our groups of both senses cover.
 
 proc ::aged_sense::kitdiff {result} {
     set name [dict get $result cell]
@@ -239,8 +293,19 @@ proc ::aged_sense::kitdiff {result} {
             }
         }
     }
+
+    # A kit's non_unate group without when is the union of its states, which our groups of both
+    # senses hold with their when
+    set covered {}
+    foreach arc $kitArcs {
+        lassign $arc output pin type sense
+        if {$sense eq "non_unate" && $arc ni $kitWhen && [list $output $pin $type positive_unate] in $ourArcs
+                && [list $output $pin $type negative_unate] in $ourArcs} {
+            lappend covered $arc
+        }
+    }
     foreach arc [lsort -unique [concat $ourArcs $kitArcs]] {
-        set where [expr {$arc in $ourArcs ? ($arc in $kitArcs ? "both" : "ours") : "kit"}]
+        set where [expr {$arc in $ourArcs ? ($arc in $kitArcs ? "both" : "ours") : ($arc in $covered ? "states" : "kit")}]
         lappend lines "arc $where [join $arc " "]"
     }
     return $lines
@@ -310,6 +375,7 @@ proc ::aged_sense::char_cell {names args} {
     set options [parse_options char_cell $args [list -corner required -jobs [default_jobs]]]
     deck::configure [dict get $options -jobs]
     set corner [dict get $options -corner]
+    use_corner $corner $names
 
     # Every arc of every cell refines on its own, so all share the pool
     set bodies {}
@@ -379,6 +445,7 @@ proc ::aged_sense::write_liberty {args} {
         error "write_liberty: no cells defined (call define_cell first, or give -cells)"
     }
     set corner [dict get $options -corner]
+    use_corner $corner $names
     set excluded [read_dict [build_path checks $corner excluded.tcl] \
         "exclusion list of corner $corner (run the held-out bench first)"]
     set text [liberty::library $corner $names $excluded [dict get $options -view]]
@@ -392,6 +459,7 @@ proc ::aged_sense::check_convergence {names args} {
     set options [parse_options check_convergence $args [list -corner required -jobs [default_jobs]]]
     deck::configure [dict get $options -jobs]
     set corner [dict get $options -corner]
+    use_corner $corner $names
     set result [run_cells check_convergence $names [list apply {{corner name} {::aged_sense::char::convergence $name $corner}} $corner]]
     write_dict [build_path checks $corner convergence.tcl] \
         "convergence moves at the four grid corners, written by check_convergence" $result
@@ -400,9 +468,9 @@ proc ::aged_sense::check_convergence {names args} {
 
 # set_stress NAMES -prefactor A_REF ?-pbti {PREFACTOR EXPONENT ACTIVATION}? ?options?
 #
-# Writes, for each stamp, build/stress/LABEL.tcl with the SP and shift of every shifted device
-# and the aged netlists build/netlist/CORNER/CELL.spice, where CORNER is tt_bti_LABEL with PBTI
-# and tt_nbti_LABEL without. The kit has no ageing data, so every value given here is an
+# Writes, for each stamp, build/stress/CORNER.tcl with the SP and shift of every shifted device
+# and the aged netlists build/netlist/CORNER/CELL.spice, where CORNER is FRESH_bti_LABEL with PBTI
+# and FRESH_nbti_LABEL without, FRESH being the kit's fresh corner. The kit has no ageing data, so every value given here is an
 # assumption, and the files say so.
 
 proc ::aged_sense::set_stress {names args} {
@@ -411,6 +479,7 @@ proc ::aged_sense::set_stress {names args} {
         -temperature 125 -lifetime 10 -intervals 400 -stamps {{10y 400}}
         -temperatures {} -ambient {} -rthermal {} -population {} -toggles {}
     }]
+    use_cells $names
     set model [stress::evaluate $names $options]
     set assumed [dict filter $options key -*]
     set note [expr {[llength [dict get $options -pbti]] > 0
@@ -433,7 +502,7 @@ proc ::aged_sense::set_stress {names args} {
                     shift [lindex [dict get $entry shifts] [expr {$index - 1}]]]
             }
         }
-        set stressFile [build_path stress $label.tcl]
+        set stressFile [build_path stress $corner.tcl]
         write_dict $stressFile "stress at $label, written by set_stress from assumed inputs (the kit has no ageing data)" $report
         foreach name $names {
             set record [cell_record $name]

@@ -12,7 +12,8 @@ namespace eval ::aged_sense::deck {
         pincap_window 0.5e-9
     }
     # "generated" reads the build's model include; "kit" reads the kit's whole section, as the
-    # test that proves the include changes no figure needs
+    # test that proves the include changes no figure needs. A kit whose section is not cut is
+    # always read whole.
     variable models generated
     variable templates [file join [file dirname [file dirname [file normalize [info script]]]] decks]
     variable queue {}
@@ -41,7 +42,24 @@ proc ::aged_sense::deck::fill {name mapping} {
     if {[regexp {@[A-Z_]+@} $text placeholder]} {
         error "deck $name: placeholder $placeholder is not filled"
     }
+
+    # A kit's compiled models load before ngspice reads the circuit
+    set pre [pre_lines]
+    if {[llength $pre] > 0} {
+        set at [string first "\n.control\n" $text]
+        if {$at < 0} {
+            error "deck $name has no .control section to load the compiled models of kit [::aged_sense::kit::name] in"
+        }
+        set text [string replace $text $at [expr {$at + 9}] "\n.control\n[join $pre \n]\n"]
+    }
     return $text
+}
+
+# The control lines that load the selected kit's compiled models, which ngspice runs before it
+# reads the circuit
+
+proc ::aged_sense::deck::pre_lines {} {
+    return [lmap file [::aged_sense::kit::osdi_files] {format "pre_osdi %s" [file normalize $file]}]
 }
 
 proc ::aged_sense::deck::number {value} {
@@ -52,6 +70,9 @@ proc ::aged_sense::deck::number {value} {
 
 proc ::aged_sense::deck::model_line {devices} {
     variable models
+    if {![::aged_sense::kit::get cut]} {
+        return ".lib \"[::aged_sense::kit::path models]\" [::aged_sense::kit::get section]"
+    }
     switch -- $models {
         generated {
             return ".include \"[file normalize [::aged_sense::models::include $devices]]\""

@@ -2,7 +2,7 @@
 
 namespace eval ::aged_sense::grid {
     variable limits {
-        passes 4
+        passes 6
         axis_points 20
         aged_extra 4
         aged_points 24
@@ -27,29 +27,30 @@ proc ::aged_sense::grid::loaded_outputs {name {arcRecord ""}} {
     return [dict keys [dict get $arcRecord three_state]]
 }
 
-# The kit's grid of a cell on the capacitors we run: its index points, or for a cell whose output
-# carries a capacitance the external capacitors, since the kit indexes such a cell by the total
-# net capacitance; arcRecord: the cell's arcs where they are not written yet
+# The kit's grid of a cell on the capacitors we run: the union of its rise and fall index points,
+# the loads of an output that carries a capacitance less that edge's capacitance, since the kit
+# indexes such an output by the total net capacitance; arcRecord: the cell's arcs where they are
+# not written yet
 
 proc ::aged_sense::grid::kit_axes {name {arcRecord ""}} {
-    lassign [::aged_sense::kit::cell_axes $name] slews loads
     set outputs [loaded_outputs $name $arcRecord]
-    if {[llength $outputs] == 0} {
-        return [list $slews $loads]
-    }
     if {[llength $outputs] > 1} {
         error "$name has [llength $outputs] outputs with a capacitance of their own; one is supported"
     }
-    set output [lindex $outputs 0]
-    set own [dict create]
+    set edges [::aged_sense::kit::edge_axes $name]
+    set own [dict create rise 0.0 fall 0.0]
     foreach edge {rise fall} {
-        dict set own $edge [::aged_sense::kit::pin_capacitance $name $output $edge]
+        if {[llength $outputs] == 1} {
+            dict set own $edge [::aged_sense::kit::pin_capacitance $name [lindex $outputs 0] $edge]
+        }
     }
-    return [list $slews [external_loads $name [::aged_sense::kit::edge_loads $name] $own]]
+    set slews [lsort -real -unique [concat [lindex [dict get $edges rise] 0] [lindex [dict get $edges fall] 0]]]
+    set loads [dict map {edge axes} $edges {lindex $axes 1}]
+    return [list $slews [external_loads $name $loads $own]]
 }
 
 # External capacitors from the index points of each edge less that edge's own capacitance,
-# subtracted before the edges are joined
+# subtracted before the edges are joined; a point with nothing subtracted keeps its value
 #
 # edges: {rise LOADS fall LOADS}; own: {rise C fall C}, all in pF
 
@@ -57,6 +58,10 @@ proc ::aged_sense::grid::external_loads {name edges own} {
     set points {}
     foreach edge {rise fall} {
         foreach load [dict get $edges $edge] {
+            if {[dict get $own $edge] == 0} {
+                lappend points $load
+                continue
+            }
             set external [expr {$load - [dict get $own $edge]}]
             if {$external <= 0} {
                 error [format "%s: the kit's %s index point %.7g pF less the pin's own %s capacitance %.7g pF leaves %.4g pF, which is no external capacitor" \
@@ -72,13 +77,14 @@ proc ::aged_sense::grid::external_loads {name edges own} {
 # corner, and at an aged corner the arc's fresh axes with room for a few more points
 
 proc ::aged_sense::grid::start {name corner arc} {
-    if {$corner eq "tt"} {
+    set fresh [::aged_sense::kit::get corner]
+    if {$corner eq $fresh} {
         lassign [kit_axes $name] slews loads
         set cap [limit axis_points]
         return [list $slews $loads $cap $cap]
     }
-    set fresh [::aged_sense::read_dict [::aged_sense::build_path meas tt $name.tcl] \
-        "fresh measurements of $name, whose axes corner $corner starts from (characterise tt first)"]
+    set fresh [::aged_sense::read_dict [::aged_sense::build_path meas $fresh $name.tcl] \
+        "fresh measurements of $name, whose axes corner $corner starts from (characterise $fresh first)"]
     if {![dict exists $fresh axes $arc]} {
         error "fresh measurements of $name hold no axes for arc $arc"
     }

@@ -1,37 +1,128 @@
 # Process kit names and readers for the kit's netlist, Liberty and LEF
 
 namespace eval ::aged_sense::kit {
-    variable table {
-        name sky130hd
-        models {sky130A/libs.tech/combined/sky130.lib.spice}
-        section tt
-        netlist {sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
-        liberty {sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib}
-        lef {sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef}
-        power VPWR
-        ground VGND
-        nwell VPB
-        pwell VNB
-        devices {
-            sky130_fd_pr__nfet_01v8 nmos
-            sky130_fd_pr__nfet_01v8_lvt nmos
-            sky130_fd_pr__pfet_01v8 pmos
-            sky130_fd_pr__pfet_01v8_hvt pmos
-            sky130_fd_pr__pfet_01v8_lvt pmos
+    # One entry a kit. corner: its fresh corner, whose aged corners are CORNER_bti_LABEL and
+    # CORNER_nbti_LABEL; cut: whether decks load a model include cut from the section or the whole
+    # section; osdi: compiled models loaded before a deck is read; parameters: device parameters
+    # beyond w, l and m that a netlist may carry and the mirror compares; ignored: those of the
+    # kit netlist that are not compared; unit: that of W and L in its netlists, which its models
+    # take; receiver: the playback bench's receiver; chain: the path bench's chain of every kind, a
+    # case of the tests.
+    variable kits {
+        sky130hd {
+            corner tt
+            models {sky130A/libs.tech/combined/sky130.lib.spice}
+            section tt
+            cut 1
+            osdi {}
+            netlist {sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
+            liberty {sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib}
+            lef {sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef}
+            power VPWR
+            ground VGND
+            nwell VPB
+            pwell VNB
+            devices {
+                sky130_fd_pr__nfet_01v8 nmos
+                sky130_fd_pr__nfet_01v8_lvt nmos
+                sky130_fd_pr__pfet_01v8 pmos
+                sky130_fd_pr__pfet_01v8_hvt pmos
+                sky130_fd_pr__pfet_01v8_lvt pmos
+            }
+            parameters {}
+            ignored {}
+            unit um
+            receiver {cell sky130_fd_sc_hd__nand2_1 pin A side {B 1}}
+            chain chain.v
+        }
+        ihp-sg13g2 {
+            corner sg13g2_typ
+            models {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
+            section mos_tt
+            cut 0
+            osdi {ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi}
+            netlist {ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice}
+            liberty {ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib}
+            lef {ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef}
+            power VDD
+            ground VSS
+            nwell {}
+            pwell {}
+            devices {
+                sg13_lv_nmos nmos
+                sg13_lv_pmos pmos
+            }
+            parameters {ng}
+            ignored {ad as pd ps}
+            unit m
+            receiver {cell sg13g2_nand2_1 pin A side {B 1}}
+            chain chain_sg13g2.v
         }
     }
+    variable active sky130hd
     variable cache [dict create]
 }
 
+# The kit that the commands work in; a flow selects it before it defines its cells
+
+proc ::aged_sense::kit::select {name} {
+    variable kits
+    variable active
+    if {![dict exists $kits $name]} {
+        error "no kit '$name' in the kit table, which holds [join [dict keys $kits] " and "]"
+    }
+    set active $name
+    return $name
+}
+
+proc ::aged_sense::kit::name {} {
+    variable active
+    return $active
+}
+
+proc ::aged_sense::kit::names {} {
+    variable kits
+    return [dict keys $kits]
+}
+
+# A corner's kit, its kind of shift and its stamp: {KIT "" ""} for a kit's fresh corner, and
+# {KIT bti|nbti LABEL} for one of its aged corners
+
+proc ::aged_sense::kit::parse_corner {corner} {
+    variable kits
+    dict for {name entry} $kits {
+        set fresh [dict get $entry corner]
+        if {$corner eq $fresh} {
+            return [list $name "" ""]
+        }
+        if {[string first ${fresh}_ $corner] == 0
+                && [regexp {^(n?bti)_([A-Za-z0-9]+)$} [string range $corner [string length ${fresh}_] end] -> kind label]} {
+            return [list $name $kind $label]
+        }
+    }
+    error "corner $corner belongs to no kit of the table (fresh corners [join [lmap name [dict keys $kits] {dict get $kits $name corner}] ", "] and their aged corners)"
+}
+
+proc ::aged_sense::kit::of_corner {corner} {
+    return [lindex [parse_corner $corner] 0]
+}
+
+# Select the kit of a corner, which every corner-keyed step calls first
+
+proc ::aged_sense::kit::use_corner {corner} {
+    return [select [of_corner $corner]]
+}
+
 proc ::aged_sense::kit::get {key} {
-    variable table
-    return [dict get $table $key]
+    variable kits
+    variable active
+    return [dict get $kits $active $key]
 }
 
 proc ::aged_sense::kit::root {} {
     global env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set: the kit files of [get name] are read from it"
+        error "PDK_ROOT is not set: the kit files of [name] are read from it"
     }
     return $env(PDK_ROOT)
 }
@@ -44,8 +135,28 @@ proc ::aged_sense::kit::path {key} {
     return $file
 }
 
+# The compiled models a deck loads first, as full paths
+
+proc ::aged_sense::kit::osdi_files {} {
+    set files {}
+    foreach relative [get osdi] {
+        set file [file join [root] $relative]
+        if {![file readable $file]} {
+            error "compiled model of kit [name] not found: $file"
+        }
+        lappend files $file
+    }
+    return $files
+}
+
+# Supply and well ports of the kit's cells; a kit without separate wells has two
+
 proc ::aged_sense::kit::supplies {} {
-    return [list [get power] [get ground] [get nwell] [get pwell]]
+    return [lmap key {power ground nwell pwell} {
+        set port [get $key]
+        if {$port eq ""} continue
+        set port
+    }]
 }
 
 proc ::aged_sense::kit::device_kind {model} {
@@ -196,7 +307,7 @@ proc ::aged_sense::kit::complex {body name} {
 
 proc ::aged_sense::kit::liberty_header {} {
     variable cache
-    if {![dict exists $cache header]} {
+    if {![dict exists $cache [name]:header]} {
         set text [slurp [path liberty]]
         set start [string first "library (" $text]
         set open [string first "\{" $text $start]
@@ -205,26 +316,27 @@ proc ::aged_sense::kit::liberty_header {} {
             error "kit Liberty [path liberty] has no library header"
         }
         set body [parse_liberty [string range $text [expr {$open + 1}] [lindex $end 0 0]]]
-        dict set cache header $body
+        dict set cache [name]:header $body
     }
-    return [dict get $cache header]
+    return [dict get $cache [name]:header]
 }
 
 proc ::aged_sense::kit::liberty_cell {cell} {
     variable cache
-    if {![dict exists $cache cell:$cell]} {
-        dict set cache cell:$cell [cell_group [slurp [path liberty]] $cell "kit Liberty"]
+    if {![dict exists $cache [name]:cell:$cell]} {
+        dict set cache [name]:cell:$cell [cell_group [slurp [path liberty]] $cell "kit Liberty"]
     }
-    return [dict get $cache cell:$cell]
+    return [dict get $cache [name]:cell:$cell]
 }
 
 # The parsed body of one cell group of a Liberty text
 
 proc ::aged_sense::kit::cell_group {text cell what} {
-    set start [string first "cell (\"$cell\")" $text]
-    if {$start < 0} {
+    # A kit may write the cell's name without quotes
+    if {![regexp -indices "cell\\s*\\(\\s*\"?[string map {. \\.} $cell]\"?\\s*\\)" $text found]} {
         error "$what has no cell $cell"
     }
+    set start [lindex $found 0]
     set open [string first "\{" $text $start]
     set depth 0
     set end -1
@@ -261,15 +373,17 @@ proc ::aged_sense::kit::cell_axes {cell} {
     error "kit Liberty cell $cell has no cell_rise table to take index points from"
 }
 
-# Index points of the cell's rise and fall delay tables: {rise LOADS fall LOADS}
+# Index points of the cell's rise and fall delay tables, from its first timing group that holds
+# both: {rise {SLEWS LOADS} fall {SLEWS LOADS}}
 
-proc ::aged_sense::kit::edge_loads {cell} {
+proc ::aged_sense::kit::edge_axes {cell} {
     foreach pin [groups [liberty_cell $cell] pin] {
         foreach timing [groups [dict get $pin body] timing] {
             set found [dict create]
             foreach edge {rise fall} {
                 foreach table [groups [dict get $timing body] cell_$edge] {
-                    dict set found $edge [split_numbers [lindex [complex [dict get $table body] index_2] 0 0]]
+                    dict set found $edge [list [split_numbers [lindex [complex [dict get $table body] index_1] 0 0]] \
+                        [split_numbers [lindex [complex [dict get $table body] index_2] 0 0]]]
                 }
             }
             if {[dict size $found] == 2} {
@@ -329,8 +443,8 @@ proc ::aged_sense::kit::cell_area {cell} {
 
 proc ::aged_sense::kit::header_facts {} {
     variable cache
-    if {[dict exists $cache facts]} {
-        return [dict get $cache facts]
+    if {[dict exists $cache [name]:facts]} {
+        return [dict get $cache [name]:facts]
     }
     set header [liberty_header]
     set conditions [lindex [groups $header operating_conditions] 0]
@@ -362,6 +476,6 @@ proc ::aged_sense::kit::header_facts {} {
             error "kit Liberty operating_conditions have no number for $name"
         }
     }
-    dict set cache facts $facts
+    dict set cache [name]:facts $facts
     return $facts
 }

@@ -64,6 +64,16 @@ proc ::aged_sense::liberty::header {pins} {
     foreach entry [::aged_sense::kit::complex $kit voltage_map] {
         dict set maps [lindex $entry 0] [lindex $entry 1]
     }
+
+    # A kit header without voltage maps gets the supply at its operating voltage and ground at 0
+    if {[dict size $maps] == 0} {
+        set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+        foreach {key level} [list power $vdd nwell $vdd ground 0 pwell 0] {
+            if {[::aged_sense::kit::get $key] ne ""} {
+                dict set maps [::aged_sense::kit::get $key] $level
+            }
+        }
+    }
     foreach pin $pins {
         if {![dict exists $maps $pin]} {
             error "kit Liberty header has no voltage_map for $pin"
@@ -438,13 +448,16 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}} {view 0}} {
         append text [leakage_groups 2 [dict get $power leakage]]
     }
     foreach {pin type bias} [list $ground primary_ground $pwell  $pwell pwell ""  $nwell nwell ""  $supply primary_power $nwell] {
+        if {$pin eq ""} {
+            continue
+        }
         append text [line 2 "pg_pin ([quote $pin]) \{"]
         append text [line 3 "pg_type : $type ;"]
         append text [line 3 "voltage_name : [quote $pin] ;"]
-        if {$bias ne ""} {
-            append text [line 3 "related_bias_pin : [quote $bias] ;"]
-        } else {
+        if {$type in {pwell nwell}} {
             append text [line 3 "physical_connection : device_layer ;"]
+        } elseif {$bias ne ""} {
+            append text [line 3 "related_bias_pin : [quote $bias] ;"]
         }
         append text [line 2 "\}"]
     }
@@ -550,7 +563,8 @@ proc ::aged_sense::liberty::library {corner cells excluded {view 0}} {
             append text " * rise_capacitance for a rising output and fall_capacitance for a falling one.\n"
         }
     }
-    if {[regexp {^tt_(n?bti)_} $corner -> kind]} {
+    set kind [::aged_sense::stress::kind $corner]
+    if {$kind ne ""} {
         set stress [::aged_sense::stress::read_file $corner]
         set assumed [dict get $stress assumed]
         set names {-prefactor -tref -exponent -activation -temperature -lifetime -probability -phases}

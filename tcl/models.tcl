@@ -209,7 +209,7 @@ proc ::aged_sense::models::relative {root file} {
 # The include of the build, written by define_cell for the device models of every cell record
 
 proc ::aged_sense::models::location {} {
-    return [::aged_sense::build_path models [::aged_sense::kit::get section].spice]
+    return [::aged_sense::build_path models [::aged_sense::kit::get corner].spice]
 }
 
 proc ::aged_sense::models::devices {path} {

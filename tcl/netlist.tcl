@@ -44,10 +44,12 @@ proc ::aged_sense::netlist::logical_lines {text} {
 
 # Read one subcircuit: its ports and its devices
 #
-# Returns {name N ports P devices D}; each device is a dict with name, model,
-# kind, drain, gate, source, bulk, w and l (in um, as the kit writes them) and line.
+# Returns {name N ports P devices D}; each device is a dict with name, model, kind, drain, gate,
+# source, bulk, w and l (in the kit's own unit, which the models take) and line, and ng where the
+# kit's devices carry fingers. ignored: parameters that are read past, as the kit netlist's
+# diffusion values are.
 
-proc ::aged_sense::netlist::read_subckt {text cell source} {
+proc ::aged_sense::netlist::read_subckt {text cell source {ignored {}}} {
     set inside 0
     set found 0
     set ports {}
@@ -80,7 +82,7 @@ proc ::aged_sense::netlist::read_subckt {text cell source} {
         if {[string index $head 0] ni {x m}} {
             error "$where: only transistors are read, not '[lindex $words 0]'"
         }
-        set device [device_record $words $where]
+        set device [device_record $words $where $ignored]
         if {[dict get $device m] != 1} {
             error "$where: m=[dict get $device m] is not read in a cell netlist; write each finger as a device"
         }
@@ -109,7 +111,7 @@ proc ::aged_sense::netlist::read_subckt {text cell source} {
     return [dict create name $cell ports $ports devices $devices]
 }
 
-proc ::aged_sense::netlist::device_record {words where} {
+proc ::aged_sense::netlist::device_record {words where {ignored {}}} {
     set nodes {}
     set model ""
     set parameters [dict create]
@@ -131,10 +133,13 @@ proc ::aged_sense::netlist::device_record {words where} {
     set model [lindex $nodes 4]
     set kind [::aged_sense::kit::device_kind $model]
     if {$kind eq ""} {
-        error "$where: unknown device model $model"
+        error "$where: device model $model is not one of kit [::aged_sense::kit::name], whose devices are [join [dict keys [::aged_sense::kit::get devices]] " "]"
     }
+    set fingers [::aged_sense::kit::get parameters]
     foreach key [dict keys $parameters] {
-        if {$key ni {w l m mult nf}} {
+        if {$key in $ignored} {
+            dict unset parameters $key
+        } elseif {$key ni [concat {w l m mult nf} $fingers]} {
             error "$where: parameter $key is not read"
         }
     }
@@ -164,8 +169,19 @@ proc ::aged_sense::netlist::device_record {words where} {
         }
     }
     lassign $nodes drain gate source bulk
-    return [dict create name [lindex $words 0] model $model kind $kind \
+    set device [dict create name [lindex $words 0] model $model kind $kind \
         drain $drain gate $gate source $source bulk $bulk w $size(w) l $size(l) m $multiplier line $where]
+    if {"ng" in $fingers} {
+        set count 1
+        if {[dict exists $parameters ng]} {
+            set count [dict get $parameters ng]
+            if {![string is integer -strict $count] || $count < 1} {
+                error "$where: ng=$count is not a whole number of fingers"
+            }
+        }
+        dict set device ng $count
+    }
+    return $device
 }
 
 proc ::aged_sense::netlist::read_file {file cell} {
@@ -230,13 +246,17 @@ proc ::aged_sense::netlist::merged_groups {record gateSignals} {
         set gate [dict get $gateSignals [dict get $device gate]]
         set key [list [dict get $device kind] $gate [dict get $positions $name]]
         set parallel [list $key $channel [format %.6g [dict get $device l]]]
+        set fingers [expr {[dict exists $device ng] ? [dict get $device ng] : ""}]
         if {[dict exists $merged $parallel]} {
             dict with merged $parallel {
                 set w [expr {$w + [dict get $device w]}]
+                if {$ng ne ""} {
+                    set ng [expr {$ng + $fingers}]
+                }
                 lappend names $name
             }
         } else {
-            dict set merged $parallel [dict create key $key w [dict get $device w] l [dict get $device l] names [list $name]]
+            dict set merged $parallel [dict create key $key w [dict get $device w] l [dict get $device l] ng $fingers names [list $name]]
         }
     }
     set groups [dict create]
@@ -263,7 +283,7 @@ proc ::aged_sense::netlist::compare_size {first second} {
 }
 
 proc ::aged_sense::netlist::relative_difference {ours theirs} {
-    return [expr {abs($ours - $theirs) / abs($theirs)}]
+    return [expr {abs(double($ours) - $theirs) / abs(double($theirs))}]
 }
 
 # Returns a list of differences; each is a sentence naming the device, its value and the kit's
@@ -297,12 +317,16 @@ proc ::aged_sense::netlist::mirror_differences {ours oursSignals kit kitSignals 
             continue
         }
         foreach mine $ourEntries theirs $kitEntries {
-            foreach field {w l} {
+            foreach field {w l ng} {
                 set a [dict get $mine $field]
                 set b [dict get $theirs $field]
+                if {$a eq "" && $b eq ""} {
+                    continue
+                }
                 if {[relative_difference $a $b] > $tolerance} {
-                    lappend differences [format "%s: %s %s = %.4g um, kit %s %s = %.4g um (%.2f%% off, limit %.2g%%)" \
-                        [join [dict get $mine names] +] $label $field $a [join [dict get $theirs names] +] $field $b \
+                    set unit [expr {$field eq "ng" ? "" : " [::aged_sense::kit::get unit]"}]
+                    lappend differences [format "%s: %s %s = %.4g%s, kit %s %s = %.4g%s (%.2f%% off, limit %.2g%%)" \
+                        [join [dict get $mine names] +] $label $field $a $unit [join [dict get $theirs names] +] $field $b $unit \
                         [expr {100.0 * [relative_difference $a $b]}] [expr {100.0 * $tolerance}]]
                 }
             }
@@ -323,7 +347,8 @@ proc ::aged_sense::netlist::merge_fingers {devices {shifts {}}} {
         set name [dict get $device name]
         set shift [expr {[dict exists $shifts $name] ? double([dict get $shifts $name]) : ""}]
         set key [list [dict get $device model] [dict get $device drain] [dict get $device gate] \
-            [dict get $device source] [dict get $device bulk] [dict get $device w] [dict get $device l] $shift]
+            [dict get $device source] [dict get $device bulk] [dict get $device w] [dict get $device l] \
+            [expr {[dict exists $device ng] ? [dict get $device ng] : ""}] $shift]
         if {[dict exists $merged $key]} {
             dict set merged $key m [expr {[dict get $merged $key m] + 1}]
             dict set merged $key fingers [concat [dict get $merged $key fingers] [list $name]]
@@ -349,6 +374,9 @@ proc ::aged_sense::netlist::corner_netlist {record comment {shifts {}}} {
             set gate $shifted
         }
         set line "$name [dict get $device drain] $gate [dict get $device source] [dict get $device bulk] [dict get $device model] w=[dict get $device w] l=[dict get $device l]"
+        if {[dict exists $device ng]} {
+            append line " ng=[dict get $device ng]"
+        }
         if {[dict get $device m] > 1} {
             append line " m=[dict get $device m]"
         }

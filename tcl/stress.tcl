@@ -232,14 +232,20 @@ proc ::aged_sense::stress::largest {cells kind} {
     return $largest
 }
 
-# The stress file of an aged corner, refused when another corner wrote it, since an NBTI-alone
-# run and a both-shifts run share the file of their label
+# The kind of a corner's shifts: bti for both, nbti for the PMOS shift alone, or nothing for the
+# fresh corner of its kit
+
+proc ::aged_sense::stress::kind {corner} {
+    return [lindex [::aged_sense::kit::parse_corner $corner] 1]
+}
+
+# The stress file of an aged corner, refused when another corner wrote it
 
 proc ::aged_sense::stress::read_file {corner} {
-    if {![regexp {^tt_n?bti_(.+)$} $corner -> label]} {
+    if {[kind $corner] eq ""} {
         error "corner $corner is no aged corner"
     }
-    set file [::aged_sense::build_path stress $label.tcl]
+    set file [::aged_sense::build_path stress $corner.tcl]
     set stress [::aged_sense::read_dict $file "stress file of corner $corner"]
     if {![dict exists $stress corner] || [dict get $stress corner] ne $corner} {
         error "stress file $file was not written for corner $corner"
@@ -247,10 +253,10 @@ proc ::aged_sense::stress::read_file {corner} {
     return $stress
 }
 
-# The corner of a stamp: both shifts, or the PMOS shift alone
+# The corner of a stamp in the selected kit: both shifts, or the PMOS shift alone
 
 proc ::aged_sense::stress::corner {label pbti} {
-    return [expr {[llength $pbti] > 0 ? "tt_bti_$label" : "tt_nbti_$label"}]
+    return "[::aged_sense::kit::get corner]_[expr {[llength $pbti] > 0 ? "bti" : "nbti"}]_$label"
 }
 
 # Checks of -temperatures, given instead of -temperature or the loop; an empty list gives none

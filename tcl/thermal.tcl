@@ -128,8 +128,9 @@ proc ::aged_sense::thermal::hottest {records} {
 proc ::aged_sense::thermal::dynamic_power {cell probabilities toggles} {
     set vdd [dict get [::aged_sense::kit::header_facts] vdd]
     set arcRecord [::aged_sense::arc_record $cell]
-    set measured [::aged_sense::read_dict [::aged_sense::build_path meas tt $cell.tcl] \
-        "fresh measurements of $cell, whose energies the die-temperature loop takes (characterise tt first)"]
+    set fresh [::aged_sense::kit::get corner]
+    set measured [::aged_sense::read_dict [::aged_sense::build_path meas $fresh $cell.tcl] \
+        "fresh measurements of $cell, whose energies the die-temperature loop takes (characterise $fresh first)"]
     lassign [::aged_sense::grid::kit_axes $cell] slews loads
     set slew [lindex $slews [expr {[llength $slews] / 2}]]
     set load [lindex $loads [expr {[llength $loads] / 2}]]
@@ -264,7 +265,7 @@ proc ::aged_sense::thermal::leakage_run {population probabilities sources temps 
     }
     set lines [list "* aged-sense die-temperature loop: population leakage at [llength $temps] temperatures" \
         [::aged_sense::deck::model_line [lsort -unique $models]] {*}$includes {*}$circuit \
-        ".control" "set num_threads=1" [::aged_sense::power::leakage_option] {*}$control ".endc" ".end"]
+        ".control" {*}[::aged_sense::deck::pre_lines] "set num_threads=1" [::aged_sense::power::leakage_option] {*}$control ".endc" ".end"]
     ::aged_sense::write_file [file join $folder deck.sp] [join $lines \n]\n
     return [list $folder $temps $points]
 }

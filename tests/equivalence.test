@@ -156,7 +156,7 @@ test pin-capacitance {every pin capacitance of both cells agrees both ways withi
 test threshold-sweep {every finger's threshold shift at 10 years equals its merged device's within 1 mV or 2%, for both kinds} -body {
     set_stress [list $o211ai $ebufn] -prefactor 0.00075 -pbti {0.0003 0.2 0.1} -stamps {{10y 400}}
     set merged [aged_sense::vth::sweep tt_bti_10y [list $o211ai $ebufn] [aged_sense::build_path runs tt_bti_10y vth_merged]]
-    set stress [aged_sense::read_dict [aged_sense::build_path stress 10y.tcl] stress]
+    set stress [aged_sense::read_dict [aged_sense::build_path stress tt_bti_10y.tcl] stress]
     set pairs {}
     set groups [dict create]
     foreach cell [list $o211ai $ebufn] {

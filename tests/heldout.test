@@ -54,6 +54,8 @@ test exclusions-named {a table past the bound names its arc with the error, one 
 
 test missing-exclusion-list {write_liberty fails when the exclusion list is missing} -body {
     set ::aged_sense::build [scratch heldout-missing]
+    file mkdir [file join $::aged_sense::build cells]
+    file copy build/cells/sky130_fd_sc_hd__inv_8.tcl [file join $::aged_sense::build cells]
     set result [failure {write_liberty -corner tt -out [file join $::aged_sense::build lib.lib] -cells sky130_fd_sc_hd__inv_8}]
     set ::aged_sense::build build
     set result

@@ -58,6 +58,8 @@ test disable-row-hand {one disable row holds the kit's value and ours at its gri
 test disable-missing-measurements {disable rows of a cell without measurements fail} -body {
     set saved $aged_sense::build
     set aged_sense::build [scratch histograms-empty]
+    file mkdir [file join $aged_sense::build cells]
+    file copy [file join $saved cells sky130_fd_sc_hd__ebufn_2.tcl] [file join $aged_sense::build cells]
     set result [failure {aged_sense::disablekit::rows sky130_fd_sc_hd__ebufn_2}]
     set aged_sense::build $saved
     set result

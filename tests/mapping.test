@@ -6,7 +6,7 @@ set corners {tt tt_bti_10y}
 
 # The mapping bench runs before the suite in make test, and its reports are read here
 proc mapping_report {name} {
-    aged_sense::read_dict build/checks/mapping/$name.tcl "mapping report of $name (run checks/mapping.tcl first)"
+    aged_sense::read_dict build/checks/mapping/tt/$name.tcl "mapping report of $name (run checks/mapping.tcl first)"
 }
 
 # Kinds outside the flow's cells, corners without a worst path, and edges of the worst true path
@@ -82,9 +82,10 @@ test instances-read {the instances of a mapped netlist are read with their pins 
     aged_sense::verilog::instances "module m (a, y);\n  sky130_fd_sc_hd__buf_2 _3_ (\n    .A(a\[0\]),\n    .X(_1_)\n  );\n  sky130_fd_sc_hd__nor2_1 _4_ (\n    .A(_1_),\n    .B(b),\n    .Y(y)\n  );\nendmodule\n"
 } -result {{_3_ sky130_fd_sc_hd__buf_2 {A {a[0]} X _1_}} {_4_ sky130_fd_sc_hd__nor2_1 {A _1_ B b Y y}}}
 
-test missing-library {a corner without its library fails} -body {
-    failure {aged_sense::mapping::run $cases/mapping.v {nokit} $flowCells [scratch mapping-missing]}
-} -match glob -result {library not found: *nokit*}
+test missing-library {a corner without its library fails, and a corner of no kit is refused} -body {
+    list [failure {aged_sense::mapping::run $cases/mapping.v {tt_bti_none} $flowCells [scratch mapping-missing]}] \
+        [failure {aged_sense::mapping::run $cases/mapping.v {nokit} $flowCells [scratch mapping-missing]}]
+} -match glob -result {{library not found: *tt_bti_none*} {corner nokit belongs to no kit of the table*}}
 
 test missing-design {a missing design fails} -body {
     failure {aged_sense::mapping::map $cases/nothing_here.v [aged_sense::mapping::library_path tt] {} [scratch mapping-missing]}

@@ -62,7 +62,7 @@ test unclosed-subckt {a subcircuit without .ends is refused} -body {
 
 test unknown-model {an unknown device model is named with its line} -body {
     failure {define_cell $a21oi -netlist $cases/a21oi_unknown_model.spice}
-} -match glob -result "*a21oi_unknown_model.spice line 5: unknown device model nokit_nfet_01v8"
+} -match glob -result "*a21oi_unknown_model.spice line 5: device model nokit_nfet_01v8 is not one of kit sky130hd, whose devices are *"
 
 test garbled-width {a width that is no number is named with its line} -body {
     failure {define_cell $a21oi -netlist $cases/a21oi_garbled_width.spice}

@@ -13,7 +13,7 @@ write_text [file join $benches heldout.tcl] "# held-out bench\n"
 
 proc refused {lines} {
     global excluded benches
-    aged_sense::pending::problems [join $lines \n] $excluded $benches sky130_fd_sc_hd__ebufn_2
+    aged_sense::pending::problems [join $lines \n] $excluded $benches {sky130_fd_sc_hd__ebufn_2 sg13g2_ebufn_2}
 }
 
 test signoff-arcs {a signoff row on the arcs check is refused} -body {
@@ -43,14 +43,14 @@ test view-rows {no row may stand on the view but a tool: row that names one dela
         {aged-sense-view:arcs:sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise   tool: the delay misses}
         {aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present   left out}
     }
-} -result {{line 2, aged-sense-view:liberty:*/present: covers the view configuration aged-sense-view, which is signed off whole} {line 3, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/TE_B-Z~neg/rise/between: covers the view configuration aged-sense-view, which is signed off whole} {line 4, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/*: covers the view configuration aged-sense-view, which is signed off whole} {line 5, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/capacitance/Z: covers the view configuration aged-sense-view, which is signed off whole} {line 6, aged-sense-view:arcs:sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise: covers the view configuration aged-sense-view, which is signed off whole} {line 7, aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present: covers the view configuration aged-sense-view, which is signed off whole}}
+} -result {{line 2, aged-sense-view:liberty:*/present: covers the view configuration aged-sense-view, which is signed off whole} {line 3, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/TE_B-Z~neg/rise/between: covers the view configuration aged-sense-view, which is signed off whole} {line 4, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/*: covers the view configuration aged-sense-view, which is signed off whole} {line 5, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/capacitance/Z: covers the view configuration aged-sense-view, which is signed off whole} {line 6, aged-sense-view:arcs:sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise: covers the view configuration aged-sense-view, which is signed off whole} {line 7, aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present: covers the view configuration aged-sense-view, which is signed off whole} {line 7, aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present: covers the view configuration aged-sense-sg13g2-view, which is signed off whole}}
 
 test view-cells {the view configuration's cells are read, and one that lists none or is missing fails} -body {
     set folder [scratch pending-view]
     set none [write_text [file join $folder none.toml] "kind = \"models\"\n\[library\]\ncells = \[\]\n"]
-    list [aged_sense::pending::view_cells signoff/aged-sense-view.toml] [failure {aged_sense::pending::view_cells $none}] \
-        [aged_sense::pending::check signoff/pending build checks [file join $folder nothing.toml]]
-} -match glob -result {sky130_fd_sc_hd__ebufn_2 {the view configuration */none.toml lists no cells under \[library\]} {{view configuration not found: */nothing.toml}}}
+    list [aged_sense::pending::views_cells signoff] [failure {aged_sense::pending::view_cells $none}] \
+        [aged_sense::pending::check signoff/pending build checks $folder]
+} -match glob -result {{sky130_fd_sc_hd__ebufn_2 sg13g2_ebufn_2} {the view configuration */none.toml lists no cells under \[library\]} {{view configuration not found: */aged-sense-view.toml}}}
 
 test signoff-liberty {a signoff row on a liberty item passes} -body {
     refused {{aged-sense:liberty:*/opensta   tool: OpenSTA warns on the disable groups}}
@@ -66,7 +66,7 @@ test every-check {a row on every check of signoff covers both reference and arcs
 
 test glob-name {a row whose name is a glob over signoff is refused on arcs and on the view} -body {
     refused {{*:arcs:*   every arc}}
-} -result {{line 1, *:arcs:*: covers the view configuration aged-sense-view, which is signed off whole} {line 1, *:arcs:*: covers signoff's arcs items, which are accuracy checks}}
+} -result {{line 1, *:arcs:*: covers the view configuration aged-sense-view, which is signed off whole} {line 1, *:arcs:*: covers the view configuration aged-sense-sg13g2-view, which is signed off whole} {line 1, *:arcs:*: covers signoff's arcs items, which are accuracy checks}}
 
 test present {rows that leave a cell out pass, one corner or all} -body {
     refused {

@@ -49,7 +49,7 @@ proc sweep_build {name cells} {
     set folder [scratch $name]
     file copy build/models [file join $folder models]
     file mkdir [file join $folder stress]
-    file copy build/stress/10y.tcl [file join $folder stress]
+    file copy build/stress/tt_bti_10y.tcl [file join $folder stress]
     foreach corner {tt tt_bti_10y} {
         file mkdir [file join $folder netlist $corner]
         foreach cell $cells {
@@ -69,10 +69,11 @@ test missing-netlist {a corner without netlists, or without its stress file, fai
 
 test stress-other-corner {a stress file written for another corner is refused} -body {
     set ::aged_sense::build [sweep_build vth-other {}]
+    file copy [aged_sense::build_path stress tt_bti_10y.tcl] [aged_sense::build_path stress tt_nbti_10y.tcl]
     failure {aged_sense::vth::sweep tt_nbti_10y $xnor [aged_sense::build_path runs vth]}
 } -cleanup {
     set ::aged_sense::build build
-} -match glob -result {stress file */10y.tcl was not written for corner tt_nbti_10y}
+} -match glob -result {stress file */tt_nbti_10y.tcl was not written for corner tt_nbti_10y}
 
 # Finding 10 of the design review: the requested shift comes from the stress file, so an NMOS
 # source edited in the aged netlist is caught
@@ -120,7 +121,7 @@ test alter-second-simulation {aged delays of both output edges agree within 2% w
     set arcRecord [aged_sense::arc_record $a21oi]
     set record [aged_sense::char::simulation_record $a21oi $arcRecord]
     set measured [aged_sense::read_dict build/meas/$corner/$a21oi.tcl meas]
-    set stress [aged_sense::read_dict build/stress/10y.tcl stress]
+    set stress [aged_sense::read_dict build/stress/tt_bti_10y.tcl stress]
     set models [dict create]
     foreach device [dict get $record devices] {
         dict set models [dict get $device name] [dict get $device model]

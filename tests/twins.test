@@ -1,0 +1,169 @@
+# The SG13G2 twins: the kit table, their netlists and mirror, and the twins that the build holds
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root checks onestage.tcl]
+source [file join $root checks view.tcl]
+source [file join $root checks ecsm_readback.tcl]
+set corner sg13g2_typ
+set ebufn sg13g2_ebufn_2
+
+# The twins that the build characterised at sg13g2_typ: every twin after make signoff-all, CI's
+# sample after make test
+proc built_twins {} {
+    global corner
+    dict get [aged_sense::read_dict [aged_sense::build_path checks $corner flow.tcl] "flow record of $corner"] cells
+}
+
+# A twin netlist with one line changed, defined into a scratch build
+proc define_changed {name cell from to} {
+    global cases
+    set text [read_text cells/$cell.spice]
+    if {[string first $from $text] < 0} {
+        error "$cell has no '$from' to change"
+    }
+    set file [write_text [file join [scratch $name] $cell.spice] [string map [list $from $to] $text]]
+    set saved $aged_sense::build
+    set aged_sense::build [scratch $name-build]
+    set message [failure {define_cell $cell -netlist $file -mirror -kit ihp-sg13g2}]
+    set aged_sense::build $saved
+    aged_sense::kit::select sky130hd
+    return $message
+}
+
+test twins-mirror {every twin netlist mirrors the kit's cell in W, L and fingers} -body {
+    set saved $aged_sense::build
+    set aged_sense::build [scratch twins-mirror]
+    set found {}
+    foreach cell $twins {
+        if {[catch {define_cell $cell -netlist cells/$cell.spice -mirror -kit ihp-sg13g2} message]} {
+            lappend found $message
+        }
+    }
+    set aged_sense::build $saved
+    aged_sense::kit::select sky130hd
+    set found
+} -result {}
+
+test mirror-fingers {a twin with ng changed from 2 to 1 at the same total W fails the mirror} -body {
+    define_changed twins-fingers $ebufn "Xp_te pull_up TE_B VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2" \
+        "Xp_te pull_up TE_B VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=1"
+} -match glob -result "*Xp_te: pmos gated by TE_B at stack position 0 ng = 1, kit XP2 ng = 2 (50.00% off*"
+
+test wrong-kind {a twin device of another kit's model is refused with the device and the kit named} -body {
+    define_changed twins-kind sg13g2_inv_1 "Xn_a Y A VSS VSS sg13_lv_nmos" "Xn_a Y A VSS VSS sky130_fd_pr__nfet_01v8"
+} -match glob -result "*line 3: device model sky130_fd_pr__nfet_01v8 is not one of kit ihp-sg13g2, whose devices are sg13_lv_nmos sg13_lv_pmos"
+
+test nokit {a kit name outside the table is refused with its name, by the table and by define_cell} -body {
+    list [failure {aged_sense::kit::select nokit}] \
+        [failure {define_cell sg13g2_inv_1 -netlist cells/sg13g2_inv_1.spice -kit nokit}] [aged_sense::kit::name]
+} -result {{no kit 'nokit' in the kit table, which holds sky130hd and ihp-sg13g2} {no kit 'nokit' in the kit table, which holds sky130hd and ihp-sg13g2} sky130hd}
+
+test corner-kits {every corner maps to its kit, an aged one by its fresh corner, and another is refused} -body {
+    list [lmap name {tt tt_bti_10y sg13g2_typ sg13g2_typ_bti_1y} {aged_sense::kit::of_corner $name}] \
+        [failure {aged_sense::kit::of_corner sg13g2_slow}]
+} -result {{sky130hd sky130hd ihp-sg13g2 ihp-sg13g2} {corner sg13g2_slow belongs to no kit of the table (fresh corners tt, sg13g2_typ and their aged corners)}}
+
+# IHP indexes each edge of sg13g2_ebufn_2 by 1 fF plus that edge's capacitance (4.4993 fF rising,
+# 7.40361 fF falling); joined first, the rising 5.4993 fF would lose the fall capacitance
+test twin-union-after-subtraction {the ebufn_2 twin's external axis is each edge's points less that edge's capacitance, joined after} -body {
+    aged_sense::kit::select ihp-sg13g2
+    set edges [aged_sense::kit::edge_axes $ebufn]
+    set rise [aged_sense::kit::pin_capacitance $ebufn Z rise]
+    set fall [aged_sense::kit::pin_capacitance $ebufn Z fall]
+    set loads [lindex [aged_sense::grid::kit_axes $ebufn [dict create three_state {Z TE_B}]] 1]
+    set joined [lsort -real -unique [concat [lindex [dict get $edges rise] 1] [lindex [dict get $edges fall] 1]]]
+    aged_sense::kit::select sky130hd
+    list [format %.4f [expr {$rise * 1000}]] [format %.4f [expr {$fall * 1000}]] [llength $loads] [lindex $loads 0] [lindex $loads end] \
+        [format %.4f [expr {([lindex $joined 0] - $fall) * 1000}]]
+} -result {4.4993 7.4036 7 0.001 0.6 -1.9043}
+
+test twin-thresholds {the twin library's thresholds, units and operating voltage are the kit header's, read from it} -body {
+    aged_sense::kit::select ihp-sg13g2
+    set kit [aged_sense::kit::liberty_header]
+    set text [read_text [aged_sense::build_path lib $corner aged_sense_$corner.lib]]
+    set found {}
+    foreach name {slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall input_threshold_pct_rise nom_voltage time_unit leakage_power_unit} {
+        regexp "\n\\s*$name : \"?(\[^;\"\]+)\"? ;" $text -> ours
+        lappend found [expr {[string trim $ours] eq [aged_sense::kit::attribute $kit $name]}]
+    }
+    aged_sense::kit::select sky130hd
+    lappend found [regexp {voltage_map \("VDD", 1.2\)} $text] [expr {[string first VPWR $text] < 0}]
+} -result {1 1 1 1 1 1 1 1}
+
+# Each signoff configuration reads only the libraries of its own kit
+test configuration-globs {every library that a configuration's globs match is of that configuration's kit and corner} -body {
+    set found {}
+    set count 0
+    foreach file [glob signoff/*.toml] {
+        set text [read_text $file]
+        foreach include [regexp -all -inline {include = "([^"]+)"} $text] {
+            if {[string match *.toml $include] && [file exists $include]} {
+                append text \n[read_text $include]
+            }
+        }
+        if {![regexp {\nkit = "([^"]+)"} "\n$text" -> kit]} {
+            lappend found "$file names no kit"
+            continue
+        }
+        set stamp [expr {[regexp {\nstamp = "([^"]+)"} $text -> value] ? $value : ""}]
+        foreach {whole glob} [regexp -all -inline {lib = \["([^"]+)"\]} $text] {
+            set glob [string map [list {$stamp} $stamp] $glob]
+            foreach library [glob -nocomplain $glob] {
+                incr count
+                regexp {library \("aged_sense_(?:view_)?([^"]+)"\)} [read_text $library] -> libraryCorner
+                if {[aged_sense::kit::of_corner $libraryCorner] ne $kit} {
+                    lappend found "$file matches $library of corner $libraryCorner, which is not of kit $kit"
+                }
+                if {[file tail [file dirname $library]] ne $libraryCorner} {
+                    lappend found "$file matches $library, written for corner $libraryCorner"
+                }
+            }
+        }
+    }
+    list [expr {$count >= 5}] $found
+} -result {1 {}}
+
+test flow-twins {the twins the build holds pass their one-stage cases within 10% and none is left out} -body {
+    set report [aged_sense::read_dict build/checks/$corner/onestage.tcl "one-stage report of $corner"]
+    set excluded [aged_sense::read_dict build/checks/$corner/excluded.tcl "exclusion list of $corner"]
+    set found {}
+    foreach cell [built_twins] {
+        if {![dict exists $report $cell]} {
+            lappend found "$cell: no case"
+        } elseif {[dict get [aged_sense::onestage::verdict [dict get $report $cell]] miss]} {
+            lappend found "$cell: misses 10%"
+        }
+        if {[dict exists $excluded $cell]} {
+            lappend found "$cell: left out, [dict get $excluded $cell]"
+        }
+    }
+    list [expr {$ebufn in [built_twins]}] $found
+} -result {1 {}}
+
+test flow-twin-view {the twin view holds the released ebufn_2 tables at the external index} -body {
+    aged_sense::kit::select ihp-sg13g2
+    set problems [aged_sense::view::problems [aged_sense::build_path lib $corner aged_sense_$corner.lib] [aged_sense::view::path $corner]]
+    aged_sense::kit::select sky130hd
+    set problems
+} -result {}
+
+test flow-twin-readback {the twin library's waveforms agree with the held-out runs of the twins} -body {
+    aged_sense::kit::select ihp-sg13g2
+    set problems [aged_sense::readback::problems $corner [aged_sense::build_path lib $corner aged_sense_$corner.lib] [built_twins]]
+    aged_sense::kit::select sky130hd
+    set problems
+} -result {}
+
+test flow-twin-kitdiff {no twin has an unequal function or lacks a kit arc} -body {
+    set found {}
+    foreach cell [built_twins] {
+        set lines [split [string trim [read_text [aged_sense::build_path arcs $cell.kitdiff]]] \n]
+        if {[llength [lsearch -all -regexp $lines {^function \S+ equal}]] == 0} {
+            lappend found "$cell: no function compared"
+        }
+        lappend found {*}[lsearch -all -inline -regexp $lines {^(function \S+ unequal|three_state \S+ unequal|arc kit |kit:)}]
+    }
+    set found
+} -result {}
+
+cleanupTests

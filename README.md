@@ -1,14 +1,17 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, ECSM voltage waveforms, leakage per input vector and internal energy per arc and input pin, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data), with the stress temperature of every interval set by the die-temperature loop of an assumed die. Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and a cell that misses 10% there is left out. A three-state output's tables are indexed by the total net capacitance, the capacitor outside the pin plus that edge's written pin capacitance, as OpenSTA looks them up and both kits write them, and a view of those cells indexed by the outside capacitor is signed off beside each library. The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, ECSM voltage waveforms, leakage per input vector and internal energy per arc and input pin, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data), with the stress temperature of every interval set by the die-temperature loop of an assumed die. Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and a cell that misses 10% there is left out. A three-state output's tables are indexed by the total net capacitance, the capacitor outside the pin plus that edge's written pin capacitance, as OpenSTA looks them up and both kits write them, and a view of those cells indexed by the outside capacitor is signed off beside each library. It also characterises eight SG13G2 twins of the set (`inv_1`, `inv_8`, `a21oi_1`, `xnor2_1`, `ebufn_2`, `nand2_1`, `nor2_1` and `buf_2` of IHP's `sg13g2_stdcell`) at the kit's typical corner `sg13g2_typ`, 1.2 V and 25 C, through the same steps and benches. The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
 | `make` | runs `flows/fresh.tcl` and `flows/aged.tcl`, and writes the libraries `build/lib/CORNER/aged_sense_CORNER.lib` of the corners `tt`, `tt_bti_1y` and `tt_bti_10y` |
-| `make test` | builds the `tt` and `tt_bti_10y` libraries and their views, runs `signoff run` on `signoff/aged-sense.toml` and on the view's `signoff/aged-sense-view.toml`, the path bench (`checks/paths.tcl`), the mapping bench on both test designs (`checks/mapping.tcl`) and the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
+| `make test` | builds the `tt` and `tt_bti_10y` libraries and their views, runs `signoff run` on `signoff/aged-sense.toml` and on the view's `signoff/aged-sense-view.toml`, the path bench (`checks/paths.tcl`) and the mapping bench on both test designs (`checks/mapping.tcl`), then builds the fixed sample of the SG13G2 twins and runs the same on it under `signoff/aged-sense-sg13g2-sample.toml` and `signoff/aged-sense-sg13g2-view.toml`, and last the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
 | `make signoff-1y` | signs off the 1-year library and its view, the library being released only after its own SIGNOFF PASS, times the chain at all three corners, and maps both test designs with the fresh, 10-year and 1-year libraries |
+| `make signoff-all` | does what `make signoff-1y` does, builds every SG13G2 twin at `sg13g2_typ` and signs it off under `signoff/aged-sense-sg13g2.toml` and its view, times the twins' chain and both mapped designs, and runs `tests/twins.test` on every twin |
+| `make twins` | writes `build/lib/sg13g2_typ/aged_sense_sg13g2_typ.lib` of every twin (`flows/sg13g2.tcl`) |
+| `make twins-sample` | writes the same library of CI's fixed sample of the twins |
 | `make paths` | times the chain at `tt` and `tt_bti_10y` |
 | `make mapping` | maps both test designs once and times their worst true paths at `tt` and `tt_bti_10y` |
 | `make thermal` | runs the die-temperature loop of the 10-year corner at 45 C and 85 C ambient and plots the die temperature and power against time (`build/thermal/loop.png`) |
@@ -32,7 +35,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | --- | --- |
 | tclsh 8.6 with tcltest | the package, the flows and the suite |
 | ngspice 45 | every simulation |
-| the sky130A kit under `$PDK_ROOT` | device models, the kit netlists that our cells mirror, the tt Liberty header, index points and reference tables, the LEF areas |
+| the sky130A and ihp-sg13g2 kits under `$PDK_ROOT` | device models (IHP's compiled PSP models too), the kit netlists that our cells mirror, the typical Liberty header, index points and reference tables, the LEF areas |
 | `signoff` | the sign-off of the written libraries, with OpenSTA and Yosys behind it |
 | OpenSTA (`sta`) and Yosys | the project's own reading, mapping and timing checks |
 | Python 3.11 with numpy and matplotlib | the kit error histograms only |
@@ -56,9 +59,9 @@ The held-out bench writes the exclusion list that `write_liberty` needs.
 
 | command | reads | writes |
 | --- | --- | --- |
-| `define_cell NAME -netlist FILE ?-mirror?` | the cell subcircuit, the kit's model library, and with `-mirror` the kit netlist of the same cell | `build/cells/NAME.tcl`, `build/cells/NAME.mirror`, `build/netlist/tt/NAME.spice` with parallel fingers merged, `build/models/tt.spice` with the device models of the defined cells |
+| `define_cell NAME -netlist FILE ?-mirror? ?-kit KIT?` | the cell subcircuit of the kit `KIT` (`sky130hd`, the default, or `ihp-sg13g2`), the kit's model library, and with `-mirror` the kit netlist of the same cell | `build/cells/NAME.tcl`, `build/cells/NAME.mirror`, `build/netlist/FRESH/NAME.spice` of the kit's fresh corner with parallel fingers merged, and for sky130 `build/models/tt.spice` with the device models of the defined cells |
 | `discover_arcs NAMES ?-jobs N?` | cell records, the kit's tt Liberty | `build/arcs/NAME.tcl`, `build/arcs/NAME.kitdiff`, a confirmation run under `build/runs/tt/NAME/confirm/` |
-| `set_stress NAMES -prefactor A_REF ?-pbti {A_N_REF M EA_N}? ?-ambient TA -rthermal RTH -population {CELL COUNT ...} -toggles {PIN RATE ...}? ?-temperatures {T1 ... TN}? ?options?` | cell records, assumed stress inputs, and with `-ambient` the fresh measurements of the population | `build/stress/LABEL.tcl`, `build/netlist/CORNER/NAME.spice` with CORNER `tt_bti_LABEL` under `-pbti` and `tt_nbti_LABEL` without |
+| `set_stress NAMES -prefactor A_REF ?-pbti {A_N_REF M EA_N}? ?-ambient TA -rthermal RTH -population {CELL COUNT ...} -toggles {PIN RATE ...}? ?-temperatures {T1 ... TN}? ?options?` | cell records, assumed stress inputs, and with `-ambient` the fresh measurements of the population | `build/stress/CORNER.tcl` and `build/netlist/CORNER/NAME.spice`, with CORNER `tt_bti_LABEL` under `-pbti` and `tt_nbti_LABEL` without (the kit's fresh corner in place of `tt`) |
 | `char_cell NAMES -corner CORNER ?-jobs N?` | arcs, the corner's netlist, the kit's index points (an aged corner: the fresh axes) | `build/meas/CORNER/NAME.tcl` with the tables, energies and leakage, run folders under `build/runs/CORNER/NAME/` |
 | `write_liberty -corner CORNER -out FILE ?-cells NAMES? ?-view?` | measurements, the exclusion list of the held-out bench, the kit header and LEF | the library, or with `-view` the view of its three-state cells at the outside capacitor, without power groups |
 
