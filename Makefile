@@ -9,7 +9,7 @@ AGED_1Y := build/lib/tt_bti_1y/aged_sense_tt_bti_1y.lib
 SAMPLE := lib/aged_sense_tt_xnor2_1.lib
 SAMPLE_BUILT := build/lib/sample/aged_sense_tt_xnor2_1.lib
 
-.PHONY: all test suite signoff signoff-1y signoff-all twins twins-sample paths mapping study thermal mirror readback readback-sample view-check vth stress-check sample clean
+.PHONY: all test suite signoff signoff-1y signoff-all twins twins-sample twins-aged vth-twins paths mapping study thermal mirror readback readback-sample view-check vth stress-check sample clean
 
 all: $(LIBRARY) $(AGED_10Y) $(AGED_1Y)
 
@@ -52,18 +52,31 @@ signoff-1y: $(AGED_1Y) $(AGED_10Y)
 	tclsh checks/mapping.tcl tests/cases/mapping.v tt tt_bti_10y tt_bti_1y
 	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y tt_bti_1y
 
-# Every twin at sg13g2_typ, and every cell of both kits signed off at every corner with the chain,
-# both mapped designs and the suite; CI builds the sample of the twins alone
-signoff-all: signoff-1y twins
+# Every twin at sg13g2_typ and both aged twin corners, and every cell of both kits signed off at
+# every corner with the chain, both mapped designs, the threshold sweep and the twins' tests; CI
+# builds the sample of the twins alone
+signoff-all: signoff-1y twins-aged
 	signoff run signoff/aged-sense-sg13g2.toml
+	signoff run signoff/aged-sense-sg13g2.toml -D stamp=1y
 	signoff run signoff/aged-sense-sg13g2-view.toml
-	tclsh checks/paths.tcl sg13g2_typ
-	tclsh checks/mapping.tcl tests/cases/mapping.v sg13g2_typ
-	tclsh checks/mapping.tcl tests/cases/compare_add.v sg13g2_typ
+	signoff run signoff/aged-sense-sg13g2-view.toml -D stamp=1y
+	tclsh checks/paths.tcl sg13g2_typ sg13g2_typ_bti_10y sg13g2_typ_bti_1y
+	tclsh checks/mapping.tcl tests/cases/mapping.v sg13g2_typ sg13g2_typ_bti_10y sg13g2_typ_bti_1y
+	tclsh checks/mapping.tcl tests/cases/compare_add.v sg13g2_typ sg13g2_typ_bti_10y sg13g2_typ_bti_1y
+	tclsh checks/vth.tcl sg13g2_typ_bti_10y
+	tclsh checks/vth.tcl sg13g2_typ_bti_1y
 	tclsh tests/all.tcl twins.test
 
 twins:
 	tclsh flows/sg13g2.tcl $(JOBS)
+
+twins-aged: twins
+	tclsh flows/aged.tcl 10y $(JOBS) ihp-sg13g2
+	tclsh flows/aged.tcl 1y $(JOBS) ihp-sg13g2
+
+# The twins' 10-year sweep, as the planted twin fault needs
+vth-twins:
+	tclsh checks/vth.tcl sg13g2_typ_bti_10y
 
 twins-sample:
 	tclsh flows/sg13g2.tcl $(JOBS) sample

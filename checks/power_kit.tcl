@@ -134,6 +134,10 @@ proc ::aged_sense::powerkit::medians {cells} {
     set leakage {}
     set energy [dict create]
     foreach cell $cells {
+        # The kit has no tables of a cell of our own
+        if {[::aged_sense::kit::own $cell] ne ""} {
+            continue
+        }
         set measured [::aged_sense::read_dict [::aged_sense::build_path meas $fresh $cell.tcl] "measurements of $cell at corner $fresh"]
         foreach row [leakage_rows $cell $measured] {
             lassign $row name when ours kit

@@ -76,6 +76,9 @@ proc ::aged_sense::vth::device_lines {id device vdd} {
     set drain [expr {[dict get $device kind] eq "pmos" ? $vdd - [setting drain] : [setting drain]}]
     set rail [expr {[dict get $device kind] eq "pmos" ? "vpower" : "0"}]
     set line "X$id d_$id g_$id $rail $rail [dict get $device model] w=[dict get $device w] l=[dict get $device l]"
+    if {[dict exists $device ng]} {
+        append line " ng=[dict get $device ng]"
+    }
     if {[dict get $device m] > 1} {
         append line " m=[dict get $device m]"
     }

@@ -315,6 +315,8 @@ the largest PMOS shift applied  ``tcl/stress.tcl``                        ``make
 to every NMOS
 the released index without     the writer, ``tcl/liberty.tcl``           ``make view-check``, after ``flows/write.tcl``
 the pin's own capacitance
+the largest PMOS shift applied  ``tcl/stress.tcl``                        ``make vth-twins``, after ``flows/aged.tcl
+to every twin NMOS                                                        netlists 2 ihp-sg13g2`` (aged-sense-sg13g2.toml)
 ==============================  ========================================  ==============================================
 
 A fault's build never repeats the die-temperature loop. ``flows/aged.tcl netlists`` takes the temperature of every interval from the 10-year stress file of the build it copies and passes them to ``set_stress -temperatures``, since the temperatures are an input of the step that the fault touches and not what catches it.
@@ -328,7 +330,9 @@ signoff also checks that the committed sample ``lib/aged_sense_tt_xnor2_1.lib`` 
 SG13G2 twins
 ------------
 
-The twins are the cells of IHP's ``sg13g2_stdcell`` library with the function and drive of cells of our set: ``sg13g2_inv_1``, ``sg13g2_inv_8``, ``sg13g2_a21oi_1``, ``sg13g2_xnor2_1``, ``sg13g2_ebufn_2``, ``sg13g2_nand2_1``, ``sg13g2_nor2_1`` and ``sg13g2_buf_2``. Each netlist under ``cells/`` is written by us from ``sg13_lv_nmos`` and ``sg13_lv_pmos`` instances with readable net names, one instance a kit instance with its ``ng`` fingers and without diffusion values, which the kit's models derive from ``ng``. ``define_cell -mirror`` compares W, L and ``ng`` of every merged device with the kit's netlist within 1%, past the kit's ``ad``, ``as``, ``pd`` and ``ps``.
+The twins are the cells of IHP's ``sg13g2_stdcell`` library with the function and drive of cells of our set: ``sg13g2_inv_1``, ``sg13g2_inv_8``, ``sg13g2_a21oi_1``, ``sg13g2_xnor2_1``, ``sg13g2_ebufn_2``, ``sg13g2_nand2_1``, ``sg13g2_nor2_1`` and ``sg13g2_buf_2``, and two twins of our own, ``sg13g2_mux2i_1`` and ``sg13g2_o211ai_4``, for the cells that the kit lacks. Each netlist under ``cells/`` is written by us from ``sg13_lv_nmos`` and ``sg13_lv_pmos`` instances with readable net names, one instance a kit instance with its ``ng`` fingers and without diffusion values, which the kit's models derive from ``ng``. ``define_cell -mirror`` compares W, L and ``ng`` of every merged device with the kit's netlist within 1%, past the kit's ``ad``, ``as``, ``pd`` and ``ps``.
+
+The own twins are built from the kit's devices and derived from a kit cell by the rules of their kit table entry (``own``). ``sg13g2_mux2i_1`` is the inverting core of ``sg13g2_mux2_1``, its select inverter and the two stacks that drive its node ``net6``, which becomes Y, without the output inverter. ``sg13g2_o211ai_4`` is ``sg13g2_o21ai_1`` with every device at four fingers (``ng=4``, four times W, the same L) and C1 added at B1's sizes, in series with B1 on the output side of the pull-down and beside B1 in the pull-up. Its pull-down runs Y, C1, B1, then A1 beside A2 to VSS, and every multi-finger device has its drain on the output side, as the kit writes ``sg13g2_inv_8``. ``define_cell -mirror`` builds the record that each own twin must equal from its source cell in the kit netlist and compares it as for any twin, with the stack position of every device and, for a device of several fingers, the side its drain is on, since a C1 placed next to the A pair and drains on the rail side both keep every W, L and ``ng``. Their starting axes are the source cell's (the kit writes ``sg13g2_mux2_1``'s tables at X, which the pin map takes for Y), and ``sg13g2_o211ai_4`` takes the load axis and ``max_capacitance`` of ``sg13g2_inv_4``, to 1.2 pF, since ``sg13g2_o21ai_1``'s 0.3 pF would cover a quarter of its range. Their function and arcs are compared with those of the sky130 cell they twin (a ``twin:`` line in the kitdiff file), and their area is the LEF area of the source cell times one and four, an estimate that the library's header states and no check compares. signoff leaves them out of the kit median, and their ``[[cell]]`` entries name no LEF.
 
 Everything that names a kit is one entry of the kit table in ``kit.tcl``:
 
@@ -351,13 +355,12 @@ The kit's rise and fall tables of an arc may have different index points, and th
 
 ``flows/sg13g2.tcl`` runs the twins through every step at ``sg13g2_typ``, with the held-out, playback and one-stage benches before the final write, the library ``build/lib/sg13g2_typ/aged_sense_sg13g2_typ.lib`` and its view. ``signoff/aged-sense-sg13g2.toml`` includes the locked limits and names the kit's LEF on a ``[[cell]]`` entry of each twin, so signoff compares every area, and ``signoff/aged-sense-sg13g2-view.toml`` judges the view of ``sg13g2_ebufn_2``. ``tests/twins.test`` checks that each configuration's globs match only libraries of its own kit and corner.
 
-A PSP transient costs more than a BSIM4 one, and all eight twins at 2 jobs would take CI past 50 minutes (Results, section Budget). CI therefore builds a fixed sample, ``sg13g2_ebufn_2``, ``sg13g2_xnor2_1`` and what the chain and the mapped designs need, ``sg13g2_nand2_1``, ``sg13g2_inv_1`` and ``sg13g2_buf_2`` (``flows/sg13g2.tcl JOBS sample``), since ABC maps with a NAND, an inverter and a buffer, and a library of the first four alone ended ``abc -liberty`` with status B, and signs it off under ``signoff/aged-sense-sg13g2-sample.toml``, which holds that corner and those cells alone with the locked bounds. It cannot include the locked limits, which would bring the whole library of the corner. The chain of the sample is ``tests/cases/chain_sg13g2_sample.v``. The tests of the twins read the cells that the build holds, so in CI they judge the sample. ``make signoff-all`` builds every twin and signs off both kits at every corner, with the twins' whole chain, both mapped designs and ``tests/twins.test`` on every twin.
+A PSP transient costs more than a BSIM4 one, and all eight twins at 2 jobs would take CI past 50 minutes (Results, section Budget). CI therefore builds a fixed sample, ``sg13g2_ebufn_2``, ``sg13g2_xnor2_1`` and what the chain and the mapped designs need, ``sg13g2_nand2_1``, ``sg13g2_inv_1`` and ``sg13g2_buf_2`` (``flows/sg13g2.tcl JOBS sample``), since ABC maps with a NAND, an inverter and a buffer, and a library of the first four alone ended ``abc -liberty`` with status B, and signs it off under ``signoff/aged-sense-sg13g2-sample.toml``, which holds that corner and those cells alone with the locked bounds. It cannot include the locked limits, which would bring the whole library of the corner. The chain of the sample is ``tests/cases/chain_sg13g2_sample.v``. The tests of the twins read the cells that the build holds, so in CI they judge the sample. ``make signoff-all`` builds every twin at every twin corner and signs off both kits at every corner, with the twins' whole chain, both mapped designs, the twins' sweep and ``tests/twins.test`` on every twin.
+
+The twins age by the method of section Ageing. ``tclsh flows/aged.tcl STAMP JOBS ihp-sg13g2`` runs ``set_stress`` on the twins with NBTI and PBTI and the same assumed coefficients, input probabilities and timestamps as the sky130 set, and SP and SP_n come from the twins' own switch-level evaluation. The die of the loop is ``tests/cases/compare_add.v`` mapped with the fresh twin library, each cell scaled by 50000, with the sky130 die's ambient, thermal resistance and toggle rates, all assumed and stated in each aged twin library's header. The corners ``sg13g2_typ_bti_1y`` and ``sg13g2_typ_bti_10y`` go through every bench of the fresh twin corner, and ``checks/vth.tcl`` holds every twin device, NMOS and PMOS, to its own requested shift from the stress file within 1 mV or 2%, with the constant current of 100 nA times the twin's own W and L. The planted fault ``shift_on_nmos_twins`` gives every twin NMOS the largest PMOS shift and the twins' sweep (``make vth-twins``) catches it. ``signoff/aged-sense-sg13g2.toml`` judges an aged twin corner with ``unlike_kit`` beside the fresh one, the 10-year one by default and the 1-year one with ``-D stamp=1y``. Both run in ``make signoff-all`` only, since CI holds the fixed sample at the fresh corner. ``tclsh flows/twin_ageing.tcl`` compares the 10-year delay change of each twin table with that of its sky130 counterpart at the middle grid point.
 
 Parts not built yet
 -------------------
 
-Each part below keeps its row in ``signoff/pending`` until it lands.
-
-* The twins that IHP's kit lacks, ``sg13g2_mux2i_1`` and ``sg13g2_o211ai_4`` (``unbuilt:sg13g2:own-twins``).
-* The aged twin corners ``sg13g2_typ_bti_1y`` and ``sg13g2_typ_bti_10y`` (``unbuilt:sg13g2:aged``).
+Every part of the specification is built. ``signoff/pending`` keeps only the category rows, the listed miss and the ``tool:`` rows.
 

@@ -267,3 +267,36 @@ The fifth round reviewed the move of three-state tables to the total net capacit
      - ``external-hand``, ``external-just-past`` and ``kit-axes-ebufn`` in ``tests/view.test``, and ``twin-union-after-subtraction`` in ``tests/twins.test``, which finds the twin's external axis from 1 fF to 600 fF on both edges and -1.90 fF where the union is taken first.
 
 The round also drew six one-line faults at random (seed 20261223) from ``tcl/``, ``checks/``, ``decks/`` and ``cells/``, and two survived CI. A simulated stage slew computed as ``abs(high - high)`` made every simulated slew of the path, one-stage and mapping reports read 0.0. ``stage-slew-hand`` in ``tests/paths.test`` reads a hand-written run log, and ``stage-slew-second-simulation`` compares one stage slew of inv_1 with an ``arc.sp`` run of the same point on both edges within 2% or 1 ps. A ``driver_spec`` that took the pin of a table key as its output never matched an exclusion entry. ``driver-spec-excluded`` in ``tests/playback.test`` gives it exclusion lists in both orders and checks which arc it picks.
+
+The same round worked cases through the plan's own twins, with ngspice runs of the derived netlists and signoff runs on a hand-written library.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 31
+     - Without a LEF signoff writes no area item, and a library-wide IHP LEF fails the liberty check on a twin the kit lacks.
+     - medium
+     - ``lef`` on the ``[[cell]]`` entry of each kit twin, none on the own twins, whose estimated areas no check compares, and ``[library] lef`` on sky130.
+     - The area items of signoff's liberty check on both kits (Results, sections Sign-off and SG13G2 twins).
+   * - 32
+     - "C1 in series with B1" leaves the stack order open, and swapped drains on four-finger devices pass a W, L and ``ng`` mirror.
+     - medium
+     - The o211ai_4 twin written out in the sky130 cell's order with drains on the output side, and a mirror that checks stack order and drain side against the record derived from ``sg13g2_o21ai_1``.
+     - ``own-twin-stack-order`` and ``own-twin-drain-side`` in ``tests/twins.test``, each of which fails the mirror, and ``own-twins-mirror``.
+   * - 33
+     - The o211ai_4 twin on o21ai_1's load axis, to 0.3 pF, covers a quarter of its range.
+     - medium
+     - Load axis and ``max_capacitance`` of the kit's four-finger inverter, to 1.2 pF.
+     - ``own-twin-axes`` in ``tests/twins.test``, and the twin's axes in Results, section SG13G2 twins.
+   * - 34
+     - Starting axes looked up by related pin and output find no ``sg13g2_mux2_1`` Y and no ``sg13g2_o21ai_1`` C1.
+     - low
+     - The kit table's ``own`` entry names the source cell whose index points the twin starts from, taken by cell as for every cell.
+     - ``own-twin-axes`` in ``tests/twins.test``.
+

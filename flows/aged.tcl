@@ -1,7 +1,8 @@
-# NBTI- and PBTI-aged libraries of the cell set, after the fresh corner
+# NBTI- and PBTI-aged libraries of a kit's cell set, after its fresh corner
 #
-#   tclsh flows/aged.tcl STAMP ?JOBS?     STAMP is 1y, 10y, or netlists to write the aged netlists alone
-#                                         at the die temperatures of the build's 10-year stress file
+#   tclsh flows/aged.tcl STAMP ?JOBS? ?KIT?    STAMP is 1y, 10y, or netlists to write the aged netlists
+#                                              alone at the die temperatures of the build's 10-year
+#                                              stress file; KIT is sky130hd, the default, or ihp-sg13g2
 #
 # The kit has no ageing data, so every stress input below is an assumption: the libraries say so.
 
@@ -15,14 +16,20 @@ source [file join $root checks heldout.tcl]
 source [file join $root checks playback.tcl]
 source [file join $root checks onestage.tcl]
 
-lassign $argv stamp jobs
-if {$stamp ni {1y 10y netlists}} {
-    puts stderr "usage: tclsh flows/aged.tcl 1y|10y|netlists ?JOBS?"
+lassign $argv stamp jobs kit
+if {$stamp ni {1y 10y netlists} || [llength $argv] > 3} {
+    puts stderr "usage: tclsh flows/aged.tcl 1y|10y|netlists ?JOBS? ?KIT?"
     exit 2
 }
 if {$jobs eq ""} {
     set jobs [aged_sense::default_jobs]
 }
+if {$kit eq ""} {
+    set kit sky130hd
+}
+aged_sense::kit::select $kit
+set fresh [aged_sense::kit::get corner]
+set cells [dict get $cell_sets $kit]
 
 # Assumed NBTI: SP 0.5 at 125 C would give 50 mV after 10 years, with n 0.2 and Ea 0.1 eV at T_ref
 # 25 C; the stress temperature of each interval then comes from the die-temperature loop
@@ -52,7 +59,7 @@ for {set n 1} {$n <= $intervals} {incr n} {
 }
 
 foreach cell $cells {
-    define_cell $cell -netlist cells/$cell.spice -mirror
+    define_cell $cell -netlist cells/$cell.spice -mirror -kit $kit
 }
 set inputs [list -prefactor $prefactor -pbti [list $pbtiPrefactor $pbtiExponent $pbtiActivation] \
     -probability {* 0.5} -tref $tref -exponent $exponent \
@@ -62,17 +69,17 @@ set inputs [list -prefactor $prefactor -pbti [list $pbtiPrefactor $pbtiExponent 
 # A fault's build does not repeat the loop. The die temperatures are an input of the step a fault
 # touches, not what catches it, so they are taken from the 10-year stress file of the copied build.
 if {$stamp eq "netlists"} {
-    if {[catch {aged_sense::stress::read_file tt_bti_10y} stress]} {
+    if {[catch {aged_sense::stress::read_file ${fresh}_bti_10y} stress]} {
         puts stderr "flows/aged.tcl netlists takes the die temperatures from the 10-year stress file of the build it copies: $stress"
         exit 1
     }
     if {![dict exists $stress loop intervals]} {
-        puts stderr "flows/aged.tcl netlists takes the die temperatures from the loop of [aged_sense::build_path stress tt_bti_10y.tcl], which holds none (run flows/aged.tcl 10y first, since a netlists build writes that file without its loop)"
+        puts stderr "flows/aged.tcl netlists takes the die temperatures from the loop of [aged_sense::build_path stress ${fresh}_bti_10y.tcl], which holds none (run flows/aged.tcl 10y first, since a netlists build writes that file without its loop)"
         exit 1
     }
     set entries [dict get $stress loop intervals]
     if {[llength $entries] != $intervals || abs([lindex $entries end 1] - $seconds) > 1e-9 * $seconds} {
-        puts stderr "the loop of [aged_sense::build_path stress tt_bti_10y.tcl] runs over [llength $entries] intervals to [lindex $entries end 1] s, not over the $intervals to $seconds s of this flow"
+        puts stderr "the loop of [aged_sense::build_path stress ${fresh}_bti_10y.tcl] runs over [llength $entries] intervals to [lindex $entries end 1] s, not over the $intervals to $seconds s of this flow"
         exit 1
     }
     set_stress $cells {*}$inputs -temperatures [lmap entry $entries {lindex $entry 2}]
@@ -81,9 +88,9 @@ if {$stamp eq "netlists"} {
 
 # The stress temperature of each interval comes from the die-temperature loop of the assumed die
 set_stress $cells {*}$inputs -ambient [dict get $die ambient] -rthermal [dict get $die rthermal] \
-    -population [die_population $die] -toggles [dict get $die toggles]
+    -population [die_population $die $fresh] -toggles [dict get $die toggles]
 
-set corner tt_bti_$stamp
+set corner ${fresh}_bti_$stamp
 set started [clock milliseconds]
 char_cell $cells -corner $corner -jobs $jobs
 aged_sense::heldout::run $cells $corner $jobs

@@ -15,8 +15,10 @@ set cell_sets {
     ihp-sg13g2 {
         sg13g2_inv_8
         sg13g2_a21oi_1
+        sg13g2_mux2i_1
         sg13g2_xnor2_1
         sg13g2_ebufn_2
+        sg13g2_o211ai_4
         sg13g2_nand2_1
         sg13g2_nor2_1
         sg13g2_buf_2

@@ -7,12 +7,12 @@
 
 set die [dict create design tests/cases/compare_add.v scale 50000 ambient 45 rthermal 40 toggles {* 5e7}]
 
-# The population of the die from the fresh library's mapping, cell to count; checks/mapping.tcl
-# must be loaded
+# The population of the die from the mapping with the fresh library of a kit, cell to count;
+# checks/mapping.tcl must be loaded
 
-proc die_population {die} {
-    set mapped [aged_sense::mapping::map [dict get $die design] [aged_sense::mapping::library_path tt] {} \
-        [aged_sense::build_path checks thermal mapping]]
+proc die_population {die fresh} {
+    set mapped [aged_sense::mapping::map [dict get $die design] [aged_sense::mapping::library_path $fresh] {} \
+        [aged_sense::build_path checks thermal mapping $fresh]]
     set population [dict create]
     foreach entry [aged_sense::verilog::instances [aged_sense::read_text $mapped "mapped netlist"]] {
         dict incr population [lindex $entry 1] [dict get $die scale]

@@ -159,7 +159,11 @@ proc ::aged_sense::define_cell {name args} {
 
     set report "mirror of $name against the kit netlist: "
     if {[dict get $options -mirror]} {
-        set kit [netlist::read_subckt [kit::subckt_text $name] $name "kit netlist" [kit::get ignored]]
+        if {[kit::own $name] ne ""} {
+            set kit [netlist::derived_record $name]
+        } else {
+            set kit [netlist::read_subckt [kit::subckt_text $name] $name "kit netlist" [kit::get ignored]]
+        }
         set differences [netlist::mirror_differences $record $signals $kit [switch::gate_signals $kit]]
         if {[llength $differences] > 0} {
             write_file [build_path cells $name.mirror] "$report[llength $differences] differences\n[join $differences \n]\n"
@@ -244,8 +248,12 @@ proc ::aged_sense::kitdiff {result} {
     set name [dict get $result cell]
     set inputs [dict get $result inputs]
     set lines {}
-    if {[catch {kit::liberty_cell $name} body]} {
-        return [list "kit: $body"]
+    if {[catch {kit::comparison_cell $name} compared]} {
+        return [list "kit: $compared"]
+    }
+    lassign $compared kitName kitCell body
+    if {$kitCell ne $name} {
+        lappend lines "twin: compared with $kitCell of kit $kitName"
     }
     set kitArcs {}
     set kitWhen {}

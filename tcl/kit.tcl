@@ -7,7 +7,7 @@ namespace eval ::aged_sense::kit {
     # beyond w, l and m that a netlist may carry and the mirror compares; ignored: those of the
     # kit netlist that are not compared; unit: that of W and L in its netlists, which its models
     # take; receiver: the playback bench's receiver; chain: the path bench's chain of every kind, a
-    # case of the tests.
+    # case of the tests; own: cells that the kit lacks, which we derive from a kit cell (below).
     variable kits {
         sky130hd {
             corner tt
@@ -31,6 +31,7 @@ namespace eval ::aged_sense::kit {
             }
             parameters {}
             ignored {}
+            own {}
             unit um
             receiver {cell sky130_fd_sc_hd__nand2_1 pin A side {B 1}}
             chain chain.v
@@ -57,6 +58,16 @@ namespace eval ::aged_sense::kit {
             unit m
             receiver {cell sg13g2_nand2_1 pin A side {B 1}}
             chain chain_sg13g2.v
+            own {
+                sg13g2_mux2i_1 {
+                    source sg13g2_mux2_1 ports {Y A0 A1 S VDD VSS} drop {XP5 XN5} nets {net6 Y}
+                    area 1 twin {sky130hd sky130_fd_sc_hd__mux2i_1}
+                }
+                sg13g2_o211ai_4 {
+                    source sg13g2_o21ai_1 ports {Y A1 A2 B1 C1 VDD VSS} fingers 4 stacked {C1 B1}
+                    loads sg13g2_inv_4 area 4 twin {sky130hd sky130_fd_sc_hd__o211ai_4}
+                }
+            }
         }
     }
     variable active sky130hd
@@ -358,9 +369,50 @@ proc ::aged_sense::kit::cell_group {text cell what} {
     return [parse_liberty [string range $text [expr {$open + 1}] [expr {$end - 1}]]]
 }
 
-# Index points of the cell's delay tables
+# A cell of our own that the kit lacks, derived from a kit cell, or nothing. Its entry names the
+# source cell and the twin's ports; drop: source devices it leaves out; nets: source nets renamed;
+# fingers: a factor on every W and ng; stacked {NEW OLD}: NEW added in series with OLD on the
+# output side of the pull-down and beside OLD in the pull-up, at OLD's sizes; loads: the kit cell
+# whose load points it starts from; area: a factor on the source's LEF area, an estimate; twin:
+# the kit and cell whose function and arcs it is compared with.
+
+proc ::aged_sense::kit::own {cell} {
+    set own [get own]
+    if {![dict exists $own $cell]} {
+        return ""
+    }
+    return [dict get $own $cell]
+}
+
+# The Liberty cell that a cell's function and arcs are compared with: the kit's own, or for a cell
+# of our own the cell of the other kit that it twins, with its kit named
+
+proc ::aged_sense::kit::comparison_cell {cell} {
+    set own [own $cell]
+    if {$own eq ""} {
+        return [list [name] $cell [liberty_cell $cell]]
+    }
+    lassign [dict get $own twin] kit twin
+    set saved [name]
+    select $kit
+    set failed [catch {liberty_cell $twin} body]
+    select $saved
+    if {$failed} {
+        error $body
+    }
+    return [list $kit $twin $body]
+}
+
+# Index points of the cell's delay tables; a cell of our own takes its source's slews and the
+# loads of its load cell
 
 proc ::aged_sense::kit::cell_axes {cell} {
+    set own [own $cell]
+    if {$own ne ""} {
+        set slews [lindex [cell_axes [dict get $own source]] 0]
+        set loads [lindex [cell_axes [expr {[dict exists $own loads] ? [dict get $own loads] : [dict get $own source]}]] 1]
+        return [list $slews $loads]
+    }
     foreach pin [groups [liberty_cell $cell] pin] {
         foreach timing [groups [dict get $pin body] timing] {
             foreach table [groups [dict get $timing body] cell_rise] {
@@ -377,6 +429,10 @@ proc ::aged_sense::kit::cell_axes {cell} {
 # both: {rise {SLEWS LOADS} fall {SLEWS LOADS}}
 
 proc ::aged_sense::kit::edge_axes {cell} {
+    if {[own $cell] ne ""} {
+        set axes [cell_axes $cell]
+        return [dict create rise $axes fall $axes]
+    }
     foreach pin [groups [liberty_cell $cell] pin] {
         foreach timing [groups [dict get $pin body] timing] {
             set found [dict create]
@@ -428,6 +484,10 @@ proc ::aged_sense::kit::split_numbers {text} {
 # Cell area from the kit LEF
 
 proc ::aged_sense::kit::cell_area {cell} {
+    set own [own $cell]
+    if {$own ne ""} {
+        return [expr {[dict get $own area] * [cell_area [dict get $own source]]}]
+    }
     set text [slurp [path lef]]
     set start [string first "MACRO $cell\n" $text]
     if {$start < 0} {

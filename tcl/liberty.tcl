@@ -556,6 +556,13 @@ proc ::aged_sense::liberty::library {corner cells excluded {view 0}} {
         append text " * The view of the released library aged_sense_$corner for signoff's arcs check: the same timing\n"
         append text " * groups and pin capacitances, indexed by the capacitor outside the output pin, no power groups.\n"
     } else {
+        foreach name $written {
+            set own [::aged_sense::kit::own $name]
+            if {$own ne ""} {
+                append text " * $name is our own twin of [lindex [dict get $own twin] 1], built from the kit's devices since the kit lacks it; its\n"
+                append text " *   area is an estimate, the LEF area of [dict get $own source] times [dict get $own area].\n"
+            }
+        }
         set loaded [lmap name $written {expr {[llength [::aged_sense::grid::loaded_outputs $name]] ? $name : [continue]}}]
         if {[llength $loaded] > 0} {
             append text " * The tables of an output that carries a capacitance ([join $loaded " "]) are indexed by the total\n"

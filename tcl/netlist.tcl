@@ -184,6 +184,60 @@ proc ::aged_sense::netlist::device_record {words where {ignored {}}} {
     return $device
 }
 
+# The kit record that a cell of our own mirrors: its source cell in the kit netlist, changed by the
+# rules of the kit table's entry
+
+proc ::aged_sense::netlist::derived_record {cell} {
+    set own [::aged_sense::kit::own $cell]
+    if {$own eq ""} {
+        error "$cell is no cell of our own in kit [::aged_sense::kit::name]"
+    }
+    set source [dict get $own source]
+    set record [read_subckt [::aged_sense::kit::subckt_text $source] $source "kit netlist" [::aged_sense::kit::get ignored]]
+    set rename [expr {[dict exists $own nets] ? [dict get $own nets] : {}}]
+    set drop [expr {[dict exists $own drop] ? [dict get $own drop] : {}}]
+    set factor [expr {[dict exists $own fingers] ? [dict get $own fingers] : 1}]
+    set devices {}
+    foreach device [dict get $record devices] {
+        if {[dict get $device name] in $drop} {
+            continue
+        }
+        foreach end {drain gate source bulk} {
+            set net [dict get $device $end]
+            if {[dict exists $rename $net]} {
+                dict set device $end [dict get $rename $net]
+            }
+        }
+        dict set device w [expr {[dict get $device w] * $factor}]
+        if {[dict exists $device ng]} {
+            dict set device ng [expr {[dict get $device ng] * $factor}]
+        }
+        lappend devices $device
+    }
+
+    # A stacked input: in series with the old one on the output side of the pull-down, beside it
+    # in the pull-up
+    if {[dict exists $own stacked]} {
+        lassign [dict get $own stacked] added old
+        set stacked {}
+        foreach device $devices {
+            if {[dict get $device gate] ne $old} {
+                lappend stacked $device
+                continue
+            }
+            set copy [dict merge $device [dict create name [dict get $device name]_$added gate $added]]
+            if {[dict get $device kind] eq "nmos"} {
+                set node [string tolower ${added}_[dict get $device name]]
+                set copy [dict merge $copy [dict create source $node]]
+                dict set device drain $node
+            }
+            lappend stacked $device $copy
+        }
+        set devices $stacked
+    }
+    return [dict create name $cell ports [dict get $own ports] devices $devices]
+}
+
 proc ::aged_sense::netlist::read_file {file cell} {
     return [read_subckt [::aged_sense::read_text $file "netlist file"] $cell $file]
 }
@@ -237,8 +291,46 @@ proc ::aged_sense::netlist::stack_positions {record} {
     return $positions
 }
 
+# Whether each device with fingers has its drain on the output side, farther from its rail than
+# its source: device to 1 or 0. A device of one finger is symmetric and not listed.
+
+proc ::aged_sense::netlist::drain_sides {record} {
+    set sides [dict create]
+    foreach kind {nmos pmos} rail [list [::aged_sense::kit::get ground] [::aged_sense::kit::get power]] {
+        set distance [dict create $rail 0]
+        set changed 1
+        while {$changed} {
+            set changed 0
+            foreach device [dict get $record devices] {
+                if {[dict get $device kind] ne $kind} {
+                    continue
+                }
+                set ends [list [dict get $device drain] [dict get $device source]]
+                foreach from $ends to [lreverse $ends] {
+                    if {[dict exists $distance $from]} {
+                        set step [expr {[dict get $distance $from] + 1}]
+                        if {![dict exists $distance $to] || [dict get $distance $to] > $step} {
+                            dict set distance $to $step
+                            set changed 1
+                        }
+                    }
+                }
+            }
+        }
+        foreach device [dict get $record devices] {
+            if {[dict get $device kind] ne $kind || ![dict exists $device ng] || [dict get $device ng] < 2} {
+                continue
+            }
+            dict set sides [dict get $device name] \
+                [expr {[dict get $distance [dict get $device drain]] > [dict get $distance [dict get $device source]]}]
+        }
+    }
+    return $sides
+}
+
 proc ::aged_sense::netlist::merged_groups {record gateSignals} {
     set positions [stack_positions $record]
+    set sides [drain_sides $record]
     set merged [dict create]
     foreach device [dict get $record devices] {
         set name [dict get $device name]
@@ -247,6 +339,7 @@ proc ::aged_sense::netlist::merged_groups {record gateSignals} {
         set key [list [dict get $device kind] $gate [dict get $positions $name]]
         set parallel [list $key $channel [format %.6g [dict get $device l]]]
         set fingers [expr {[dict exists $device ng] ? [dict get $device ng] : ""}]
+        set side [expr {[dict exists $sides $name] ? [dict get $sides $name] : ""}]
         if {[dict exists $merged $parallel]} {
             dict with merged $parallel {
                 set w [expr {$w + [dict get $device w]}]
@@ -254,9 +347,11 @@ proc ::aged_sense::netlist::merged_groups {record gateSignals} {
                     set ng [expr {$ng + $fingers}]
                 }
                 lappend names $name
+                lappend drains $side
             }
         } else {
-            dict set merged $parallel [dict create key $key w [dict get $device w] l [dict get $device l] ng $fingers names [list $name]]
+            dict set merged $parallel [dict create key $key w [dict get $device w] l [dict get $device l] ng $fingers \
+                names [list $name] drains [list $side]]
         }
     }
     set groups [dict create]
@@ -317,6 +412,13 @@ proc ::aged_sense::netlist::mirror_differences {ours oursSignals kit kitSignals 
             continue
         }
         foreach mine $ourEntries theirs $kitEntries {
+            set ours [lsort [dict get $mine drains]]
+            set theirsSides [lsort [dict get $theirs drains]]
+            if {$ours ne $theirsSides && "0" in $ours} {
+                lappend differences "[join [dict get $mine names] +]: $label has its drain on the rail side, the kit's [join [dict get $theirs names] +] on the output side"
+            } elseif {$ours ne $theirsSides} {
+                lappend differences "[join [dict get $mine names] +]: $label has its drain on another side than the kit's [join [dict get $theirs names] +]"
+            }
             foreach field {w l ng} {
                 set a [dict get $mine $field]
                 set b [dict get $theirs $field]

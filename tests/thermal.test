@@ -127,7 +127,7 @@ proc toggle_energy {cell corner seed} {
 }
 
 test dynamic-second-simulation {the die's dynamic power from the fresh energies agrees within 20% with the cells toggling at their rates, fresh and after 10 years} -body {
-    set population [die_population $die]
+    set population [die_population $die tt]
     set rate 5e7
     set model 0.0
     set result {}

@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root checks onestage.tcl]
 source [file join $root checks view.tcl]
 source [file join $root checks ecsm_readback.tcl]
+source [file join $root checks vth.tcl]
 set corner sg13g2_typ
 set ebufn sg13g2_ebufn_2
 
@@ -165,5 +166,133 @@ test flow-twin-kitdiff {no twin has an unequal function or lacks a kit arc} -bod
     }
     set found
 } -result {}
+
+# Own twins
+
+test own-twins-mirror {each own twin mirrors the kit cell it comes from, by the rules of its kit table entry} -body {
+    set saved $aged_sense::build
+    set aged_sense::build [scratch twins-own]
+    set found {}
+    foreach cell {sg13g2_mux2i_1 sg13g2_o211ai_4} {
+        if {[catch {define_cell $cell -netlist cells/$cell.spice -mirror -kit ihp-sg13g2} message]} {
+            lappend found $message
+        }
+    }
+    set aged_sense::build $saved
+    aged_sense::kit::select sky130hd
+    set found
+} -result {}
+
+# C1 at the A pair makes the twin 21% slower at 1 fF, and four-finger drains on the rail side slow
+# B1 by 5%, while W, L and ng all agree
+test own-twin-stack-order {an o211ai_4 twin with C1 next to the A pair fails the mirror} -body {
+    set text [read_text cells/sg13g2_o211ai_4.spice]
+    set changed [string map {"Xn_c1 Y C1 c1_stack VSS" "Xn_c1 c1_stack C1 or_node VSS" "Xn_b1 c1_stack B1 or_node VSS" "Xn_b1 Y B1 c1_stack VSS"} $text]
+    set file [write_text [file join [scratch twins-order] sg13g2_o211ai_4.spice] $changed]
+    set saved $aged_sense::build
+    set aged_sense::build [scratch twins-order-build]
+    set message [failure {define_cell sg13g2_o211ai_4 -netlist $file -mirror -kit ihp-sg13g2}]
+    set aged_sense::build $saved
+    aged_sense::kit::select sky130hd
+    list [expr {$changed ne $text}] [string match "*Xn_c1: nmos gated by C1 at stack position 1 has no kit counterpart*" $message]
+} -result {1 1}
+
+test own-twin-drain-side {an o211ai_4 twin with its four-finger drains on the rail side fails the mirror} -body {
+    define_changed twins-drains sg13g2_o211ai_4 "Xn_a1 or_node A1 VSS VSS" "Xn_a1 VSS A1 or_node VSS"
+} -match glob -result "*Xn_a1: nmos gated by A1 at stack position 0 has its drain on the rail side, the kit's XN2 on the output side*"
+
+test own-twin-functions {each own twin computes the function of the sky130 cell it twins over every input vector} -body {
+    set saved $aged_sense::build
+    set aged_sense::build [scratch twins-functions]
+    set found {}
+    foreach {cell twin} {sg13g2_mux2i_1 sky130_fd_sc_hd__mux2i_1 sg13g2_o211ai_4 sky130_fd_sc_hd__o211ai_4} {
+        define_cell $cell -netlist cells/$cell.spice -kit ihp-sg13g2
+        set result [aged_sense::switch::analyse [aged_sense::cell_record $cell]]
+        aged_sense::kit::select sky130hd
+        set body [aged_sense::kit::liberty_cell $twin]
+        set function [aged_sense::kit::attribute [dict get [lindex [lmap pin [aged_sense::kit::groups $body pin] {
+            expr {[aged_sense::kit::attribute [dict get $pin body] direction] eq "output" ? $pin : [continue]}
+        }] 0] body] function]
+        set index 0
+        set vectors 0
+        foreach vector [aged_sense::switch::vectors [dict get $result inputs]] {
+            set expected [aged_sense::switch::evaluate_function $function $vector]
+            if {[lindex [dict get $result truth Y] $index] != $expected} {
+                lappend found "$cell at [aged_sense::switch::vector_text $vector]"
+            }
+            incr index
+            incr vectors
+        }
+        lappend found "$cell $vectors"
+    }
+    set aged_sense::build $saved
+    aged_sense::kit::select sky130hd
+    set found
+} -result {{sg13g2_mux2i_1 8} {sg13g2_o211ai_4 16}}
+
+test own-twin-axes {the o211ai_4 twin starts from o21ai_1's slews and the loads of the kit's four-finger inverter, to 1.2 pF} -body {
+    aged_sense::kit::select ihp-sg13g2
+    lassign [aged_sense::kit::cell_axes sg13g2_o211ai_4] slews loads
+    set expected [list [lindex [aged_sense::kit::cell_axes sg13g2_o21ai_1] 0] [lindex [aged_sense::kit::cell_axes sg13g2_inv_4] 1]]
+    set area [aged_sense::kit::cell_area sg13g2_o211ai_4]
+    set source [aged_sense::kit::cell_area sg13g2_o21ai_1]
+    aged_sense::kit::select sky130hd
+    list [expr {[list $slews $loads] eq $expected}] [lindex $loads end] [expr {abs($area - 4 * $source) < 1e-9}]
+} -result {1 1.2 1}
+
+# Stress on the twins
+
+# A_n(125 C) = A_n,ref exp(-Ea_n/k (1/398.15 - 1/298.15)), SP_n 0.1 for the NMOS gated by A
+test twin-pbti-hand {an SG13G2 NMOS at input probability 0.1 gets the hand-calculated PBTI shift} -body {
+    set saved $aged_sense::build
+    set aged_sense::build [scratch twins-pbti]
+    define_cell sg13g2_xnor2_1 -netlist cells/sg13g2_xnor2_1.spice -kit ihp-sg13g2
+    set corners [set_stress sg13g2_xnor2_1 -prefactor 0.004 -pbti {0.0003 0.2 0.1} -probability {A 0.1 B 0.5} -stamps {{hand 400}}]
+    set report [aged_sense::stress::read_file [lindex $corners 0]]
+    set netlist [read_text [aged_sense::build_path netlist [lindex $corners 0] sg13g2_xnor2_1.spice]]
+    set aged_sense::build $saved
+    aged_sense::kit::select sky130hd
+    set tenYears [expr {10 * 31557600.0}]
+    set hand [expr {0.0003 * exp(-0.1 / 8.617333262e-5 * (1.0 / 398.15 - 1.0 / 298.15)) * pow(0.1, 0.2) * pow($tenYears, 0.2)}]
+    regexp {(?n)^Vshift_xn_a xn_a_gate A DC (\S+)$} $netlist -> source
+    list $corners [dict get $report cells sg13g2_xnor2_1 Xn_a kind] [format %.3f [expr {$hand * 1000}]] \
+        [expr {abs([dict get $report cells sg13g2_xnor2_1 Xn_a shift] - $hand) <= 1e-9 * $hand}] [expr {abs($source + $hand) <= 1e-6 * $hand}]
+} -result {sg13g2_typ_bti_hand nmos 25.205 1 1}
+
+# The twin inv_1 with its PMOS behind a gate source of 50 mV and, in a copy, of 53 mV, against a
+# stress file that asks for 50 mV; 2% of 50 mV is 1 mV
+test twin-sweep-bound {the sweep finds a twin PMOS shifted by 50 mV within its bound and a copy shifted by 53 mV outside it} -body {
+    set saved $aged_sense::build
+    set result {}
+    foreach {name source} {twins-sweep-50 0.050 twins-sweep-53 0.053} {
+        set aged_sense::build [scratch $name]
+        define_cell sg13g2_inv_1 -netlist cells/sg13g2_inv_1.spice -kit ihp-sg13g2
+        set sweepCorner sg13g2_typ_bti_sweep
+        aged_sense::write_dict [aged_sense::build_path stress $sweepCorner.tcl] "a stress file written by hand" \
+            [dict create corner $sweepCorner cells [dict create sg13g2_inv_1 [dict create Xp_a [dict create kind pmos sp 0.5 shift 0.050]]]]
+        aged_sense::write_file [aged_sense::build_path netlist $sweepCorner sg13g2_inv_1.spice] \
+            [aged_sense::netlist::corner_netlist [aged_sense::cell_record sg13g2_inv_1] "aged by hand" [dict create Xp_a $source]]
+        set rows [aged_sense::vth::sweep $sweepCorner sg13g2_inv_1 [aged_sense::build_path runs vth]]
+        set row [lsearch -inline -index 3 [lmap row $rows {list [dict get $row device] [dict get $row expected] [dict get $row move] [dict get $row kind]}] pmos]
+        lappend result [format %.1f [expr {[lindex $row 2] * 1000}]] [llength [aged_sense::vth::problems $rows]]
+    }
+    set aged_sense::build $saved
+    aged_sense::kit::select sky130hd
+    set result
+} -result {50.0 0 53.0 1}
+
+test twin-runaway {a die of twins whose loop runs away ends with the runaway error, naming the interval} -body {
+    set saved $aged_sense::build
+    set aged_sense::build [scratch twins-runaway]
+    file mkdir [aged_sense::build_path arcs] [aged_sense::build_path meas $corner]
+    define_cell sg13g2_inv_1 -netlist cells/sg13g2_inv_1.spice -kit ihp-sg13g2
+    file copy -force [file join $saved arcs sg13g2_inv_1.tcl] [aged_sense::build_path arcs sg13g2_inv_1.tcl]
+    file copy -force [file join $saved meas $corner sg13g2_inv_1.tcl] [aged_sense::build_path meas $corner sg13g2_inv_1.tcl]
+    set message [failure {set_stress sg13g2_inv_1 -prefactor 0.004 -pbti {0.0003 0.2 0.1} -intervals 4 -stamps {{runaway 4}} \
+        -ambient 45 -rthermal 1e9 -population {sg13g2_inv_1 1000} -toggles {* 5e7}}]
+    set aged_sense::build $saved
+    aged_sense::kit::select sky130hd
+    set message
+} -match glob -result {*interval 1: no die temperature between Ta 45.00 C and 150.00 C, where Ta + P Rthermal is * C: thermal runaway or a die beyond the models' range*}
 
 cleanupTests

@@ -1,6 +1,6 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, ECSM voltage waveforms, leakage per input vector and internal energy per arc and input pin, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data), with the stress temperature of every interval set by the die-temperature loop of an assumed die. Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and a cell that misses 10% there is left out. A three-state output's tables are indexed by the total net capacitance, the capacitor outside the pin plus that edge's written pin capacitance, as OpenSTA looks them up and both kits write them, and a view of those cells indexed by the outside capacitor is signed off beside each library. It also characterises eight SG13G2 twins of the set (`inv_1`, `inv_8`, `a21oi_1`, `xnor2_1`, `ebufn_2`, `nand2_1`, `nor2_1` and `buf_2` of IHP's `sg13g2_stdcell`) at the kit's typical corner `sg13g2_typ`, 1.2 V and 25 C, through the same steps and benches. The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, ECSM voltage waveforms, leakage per input vector and internal energy per arc and input pin, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data), with the stress temperature of every interval set by the die-temperature loop of an assumed die. Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and a cell that misses 10% there is left out. A three-state output's tables are indexed by the total net capacitance, the capacitor outside the pin plus that edge's written pin capacitance, as OpenSTA looks them up and both kits write them, and a view of those cells indexed by the outside capacitor is signed off beside each library. It also characterises SG13G2 twins of all ten cells at the kit's typical corner `sg13g2_typ`, 1.2 V and 25 C, and aged after 1 and 10 years, through the same steps and benches: eight twins of cells of IHP's `sg13g2_stdcell` (`inv_1`, `inv_8`, `a21oi_1`, `xnor2_1`, `ebufn_2`, `nand2_1`, `nor2_1` and `buf_2`), and `sg13g2_mux2i_1` and `sg13g2_o211ai_4`, our own twins from the kit's devices, since the kit lacks those cells. The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
 
 ## Commands
 
@@ -12,6 +12,9 @@ aged-sense characterises standard cells from their transistor netlists and write
 | `make signoff-all` | does what `make signoff-1y` does, builds every SG13G2 twin at `sg13g2_typ` and signs it off under `signoff/aged-sense-sg13g2.toml` and its view, times the twins' chain and both mapped designs, and runs `tests/twins.test` on every twin |
 | `make twins` | writes `build/lib/sg13g2_typ/aged_sense_sg13g2_typ.lib` of every twin (`flows/sg13g2.tcl`) |
 | `make twins-sample` | writes the same library of CI's fixed sample of the twins |
+| `make twins-aged` | writes the twins' libraries at `sg13g2_typ_bti_10y` and `sg13g2_typ_bti_1y` (`flows/aged.tcl STAMP JOBS ihp-sg13g2`) |
+| `make vth-twins` | sweeps every device of the twins' 10-year netlists against its fresh twin |
+| `tclsh flows/twin_ageing.tcl` | prints the 10-year delay change of each twin table beside its sky130 counterpart |
 | `make paths` | times the chain at `tt` and `tt_bti_10y` |
 | `make mapping` | maps both test designs once and times their worst true paths at `tt` and `tt_bti_10y` |
 | `make thermal` | runs the die-temperature loop of the 10-year corner at 45 C and 85 C ambient and plots the die temperature and power against time (`build/thermal/loop.png`) |
