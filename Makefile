@@ -60,6 +60,8 @@ signoff-all: signoff-1y twins-aged
 	signoff run signoff/aged-sense-sg13g2.toml -D stamp=1y
 	signoff run signoff/aged-sense-sg13g2-view.toml
 	signoff run signoff/aged-sense-sg13g2-view.toml -D stamp=1y
+	tclsh checks/point.tcl sg13g2_typ_bti_1y sg13g2_ebufn_2 TE_B Z A=1 rise three_state_enable 0.9519 0.01245
+	tclsh checks/point.tcl sg13g2_typ_bti_1y sg13g2_ebufn_2 TE_B Z A=1 rise three_state_enable 1.107 0.01817
 	tclsh checks/paths.tcl sg13g2_typ sg13g2_typ_bti_10y sg13g2_typ_bti_1y
 	tclsh checks/mapping.tcl tests/cases/mapping.v sg13g2_typ sg13g2_typ_bti_10y sg13g2_typ_bti_1y
 	tclsh checks/mapping.tcl tests/cases/compare_add.v sg13g2_typ sg13g2_typ_bti_10y sg13g2_typ_bti_1y

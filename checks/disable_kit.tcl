@@ -44,7 +44,7 @@ proc ::aged_sense::disablekit::rows {cell} {
                     for {set i 0} {$i < [llength $kitSlews]} {incr i} {
                         set row [grid_index $slews [lindex $kitSlews $i] $cell]
                         for {set j 0} {$j < [llength $kitLoads]} {incr j} {
-                            set own [lindex $ours $row [grid_index $loads [expr {[lindex $kitLoads $j] - $offset}] $cell]]
+                            set own [lindex $ours $row [grid_index $loads [outside $cell [lindex $kitLoads $j] $offset] $cell]]
                             lappend rows [list $cell $related-$output three_state_disable $table "$i $j" \
                                 [format %.4f [expr {$own * 1000}]] [format %.4f [expr {[lindex $values $i $j] * 1000}]]]
                         }
@@ -66,6 +66,18 @@ proc ::aged_sense::disablekit::disable_key {measured pin output edge} {
         }
     }
     error "measurements of [dict get $measured cell] hold no $edge disable table from $pin to $output"
+}
+
+# A kit index point less the pin's capacitance, rounded as the grid rounds it when it builds the
+# external axis. Both kits print six digits, so the plain difference can sit a few parts per
+# million off our point.
+
+proc ::aged_sense::disablekit::outside {cell load offset} {
+    if {$offset == 0} {
+        return $load
+    }
+    return [lindex [::aged_sense::grid::external_loads $cell [dict create rise [list $load] fall {}] \
+        [dict create rise $offset fall $offset]] 0]
 }
 
 # The position of a kit index point on our axis, which starts from the kit's grid and only grows

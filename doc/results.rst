@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from one run of ``JOBS=2 .ci/run`` on a clean clone of commit 51b2cce, on an 8-core machine that ran the 1-year run beside it (the 51b2cce run), unless a section names another run. That commit indexes a three-state output's tables by the total net capacitance and writes ebufn_2 at every corner, with the view of section Sign-off. The 1-year figures come from ``make all JOBS=4`` and then ``make signoff-1y`` (both signoff configurations with ``-D stamp=1y``, the chain at the three corners and both mappings at the three corners) on a second clean clone of 51b2cce (the 1-year run). The figures of the external-capacitor index that the one-stage cases and the kit comparison set beside the new ones come from ``make JOBS=6`` on a clean clone of ebce83e, the commit before (the ebce83e run). The sections Ageing, PBTI, Die-temperature loop, Convergence, Pin capacitance and Netlists and models keep the earlier runs they name, where their figures still stand.
+The figures below come from one run of ``JOBS=2 .ci/run`` on a clean clone of commit 51b2cce, on an 8-core machine that ran the 1-year run beside it (the 51b2cce run), unless a section names another run. That commit indexes a three-state output's tables by the total net capacitance and writes ebufn_2 at every corner, with the view of section Sign-off. The 1-year figures come from ``make all JOBS=4`` and then ``make signoff-1y`` (both signoff configurations with ``-D stamp=1y``, the chain at the three corners and both mappings at the three corners) on a second clean clone of 51b2cce (the 1-year run). The figures of the external-capacitor index that the one-stage cases and the kit comparison set beside the new ones come from ``make JOBS=6`` on a clean clone of ebce83e, the commit before (the ebce83e run). The sections Ageing, PBTI, Die-temperature loop, Convergence, Pin capacitance and Netlists and models keep the earlier runs they name, where their figures still stand. The sections SG13G2 twins and SG13G2 ageing come from a run of ``make signoff-all`` that they describe (the signoff-all run), and from the CI run of 254980c for the twins' fixed sample.
 
 Sign-off
 --------
@@ -525,6 +525,97 @@ threshold shift at 10 years, 44 fingers    44       0.0001 mV
 
 In the 97f1663 run the same test compared 1372 ebufn_2 figures, the disable transitions included, and the largest differences were unchanged. It now compares 1274, since the holding current's 90% to 10% fall time is no longer measured.
 
+SG13G2 twins
+------------
+
+The figures of this section come from ``make signoff-all JOBS=7`` on a clean clone of b439115 with the twins' die scale of 16000 (the signoff-all run). Its first aged twin step ended with the runaway error, since at the earlier scale of 50000 the twins' die drew 3.1 W and Ta + P Rthermal stood at 169.61 C at 150 C. With the scale changed, the two aged twin flows and every later step of the target ran one by one on the same build. ``tests/twins.test`` first failed on the flow record, whose list of cells ``flows/sg13g2.tcl`` wrote across lines. That record was written again as a one-line list, and the test then passed all 20 cases. The view's 1-year sign-off was run again after its four ``tool:`` rows were added. The CI figures of the fixed sample come from ``JOBS=2 .ci/run`` on a clean clone of 254980c (the 254980c run).
+
+==============================================  ==========================  ===========  ==================================
+configuration                                   corners                     verdict      arcs passed
+==============================================  ==========================  ===========  ==================================
+``aged-sense-sg13g2.toml``                      sg13g2_typ, 10 years        OPEN         734 of 752
+``aged-sense-sg13g2.toml -D stamp=1y``          sg13g2_typ, 1 year          OPEN         730 of 750
+``aged-sense-sg13g2-view.toml``                 sg13g2_typ, 10 years        PASS         36 of 36
+``aged-sense-sg13g2-view.toml -D stamp=1y``     sg13g2_typ, 1 year          OPEN         32 of 36
+``aged-sense-sg13g2-sample.toml``               sg13g2_typ (254980c run)    OPEN         99 of 112
+``aged-sense-sg13g2-view.toml``                 sg13g2_typ (254980c run)    PASS         18 of 18
+==============================================  ==========================  ===========  ==================================
+
+Lock, liberty (84 of 84 items, the areas of the kit twins against the kit's LEF among them), logic (20 of 20), reference and faults (the planted ``shift_on_nmos_twins`` caught) passed in both runs of ``aged-sense-sg13g2.toml``. Every arcs item that did not pass is a delay, slew or energy item of ``sg13g2_ebufn_2`` under the ``tool:`` rows on signoff's index, as for sky130's ebufn_2. The four open items of the view's 1-year run are the enable arc rising at 951.9 ps and 12.45 fF outside Z and between grid points at 1107 ps and 18.17 fF. signoff's run gave 205.4 ps of delay and 198.3 ps of slew at the first point. Its generated deck for that point, run again here with the pull on from the operating point, gave 212.2 ps and 191.2 ps, and our ``arc.sp`` gave 220.15 ps and 183.83 ps, which the table holds. ``checks/point.tcl`` then held the table to our deck at both points, 183.83 ps against 183.83 ps of slew at the first and 276.67 ps against 280.99 ps of delay and 226.62 ps against 229.07 ps of slew at the second. The items stand under ``tool:`` rows, and the 1-year twin view is not signed off.
+
+===========================================  =========  =======
+figure                                       value      limit
+===========================================  =========  =======
+``kit_median_error_sg13g2_typ_plain_pct``    4.03       25
+===========================================  =========  =======
+
+signoff compared the eight kit twins with IHP's tables and left ``sg13g2_mux2i_1`` and ``sg13g2_o211ai_4`` out, for want of a kit table. Their areas, 18.144 um² and 36.288 um², are the estimates of the design and were compared with nothing. ``scripts/histograms.py`` drew the classes from signoff's CSV and ``checks/disable_kit.tcl`` wrote the disable rows of the twin at ``sg13g2_typ``. That script first refused the twin, since IHP's index points, printed to six digits, less Z's capacitance fell 2.3 parts per million off our axis. It now rounds each point as the grid does, and ``disable-six-digits`` in ``tests/histograms.test`` holds it to that.
+
+=====================  ========  =========  ========
+class                  figure    entries    median
+=====================  ========  =========  ========
+combinational unate    delay     2547       4.43%
+combinational unate    slew      2547       4.60%
+non-unate              delay     840        1.84%
+non-unate              slew      840        1.55%
+enable                 delay     252        10.77%
+enable                 slew      252        3.83%
+disable                delay     98         31.27%
+=====================  ========  =========  ========
+
+Every twin arc at every twin corner ended within the refinement bound and was written, with a cell judge from 0.58 to 0.95 at ``sg13g2_typ``, 0.35 to 0.88 at ``sg13g2_typ_bti_10y`` and 0.44 to 0.83 at ``sg13g2_typ_bti_1y`` (``tclsh flows/report.tcl CORNER``). The held-out bench's worst share was 0.67 and the playback bench's 0.44. Each twin's stage of ``chain_sg13g2.v`` timed alone at 1 fF and 80 ps, IHP's lightest load, agrees with ngspice within 1.03% on both edges at every corner.
+
+==========  ==================  ========================  =======================
+twin        sg13g2_typ          sg13g2_typ_bti_10y        sg13g2_typ_bti_1y
+            rise, fall          rise, fall                rise, fall
+==========  ==================  ========================  =======================
+inv_8       -0.82%, -0.81%      -0.90%, -0.85%            -0.86%, -0.85%
+a21oi_1     -0.75%, -0.76%      -0.70%, -0.29%            -0.72%, -0.45%
+mux2i_1     -0.87%, -1.03%      -0.81%, -0.45%            -0.83%, -0.75%
+xnor2_1     -0.36%, -0.11%      -0.22%, -0.10%            -0.27%, -0.10%
+ebufn_2     -0.54%, -0.32%      -0.41%, -0.14%            -0.46%, -0.20%
+o211ai_4    -0.29%, -0.05%      -0.18%, -0.08%            -0.20%, -0.07%
+nand2_1     -0.72%, -0.87%      -0.73%, -0.84%            -0.73%, -0.84%
+nor2_1      -0.84%, -0.94%      -0.82%, -0.63%            -0.83%, -0.83%
+buf_2       -0.58%, -0.31%      -0.35%, -0.09%            -0.42%, -0.15%
+inv_1       -0.83%, -0.87%      -0.86%, -0.86%            -0.86%, -0.87%
+==========  ==================  ========================  =======================
+
+The whole chain of ten twins and the two mapped designs were timed in OpenSTA and ngspice at the three corners, each within the bound of 10%.
+
+======================  ==================  ======  ================  ================  ======
+design                  corner              input   OpenSTA (ns)      ngspice (ns)      error
+======================  ==================  ======  ================  ================  ======
+``chain_sg13g2.v``      sg13g2_typ          rise    0.7640            0.7539            +1.35%
+``chain_sg13g2.v``      sg13g2_typ          fall    0.7257            0.7196            +0.85%
+``chain_sg13g2.v``      sg13g2_typ_bti_10y  rise    0.8124            0.8016            +1.34%
+``chain_sg13g2.v``      sg13g2_typ_bti_10y  fall    0.7715            0.7651            +0.83%
+``chain_sg13g2.v``      sg13g2_typ_bti_1y   rise    0.7939            0.7833            +1.35%
+``chain_sg13g2.v``      sg13g2_typ_bti_1y   fall    0.7541            0.7477            +0.85%
+``mapping.v``           sg13g2_typ          rise    0.3037            0.2902            +4.64%
+``mapping.v``           sg13g2_typ_bti_10y  rise    0.3224            0.3088            +4.42%
+``mapping.v``           sg13g2_typ_bti_1y   rise    0.3153            0.3017            +4.50%
+``compare_add.v``       sg13g2_typ          fall    0.4444            0.4215            +5.43%
+``compare_add.v``       sg13g2_typ_bti_10y  rise    0.4901            0.4665            +5.06%
+``compare_add.v``       sg13g2_typ_bti_1y   fall    0.4587            0.4361            +5.18%
+======================  ==================  ======  ================  ================  ======
+
+The rows of the mapped designs give the edge with the larger error. ``mapping.v`` mapped to 13 cells of ``sg13g2_inv_1``, ``sg13g2_nand2_1`` and ``sg13g2_nor2_1``, and ``compare_add.v`` to 19 cells of those and ``sg13g2_a21oi_1`` and ``sg13g2_xnor2_1``.
+
+SG13G2 ageing
+-------------
+
+The twins' die is ``compare_add.v`` as mapped above, 4 ``sg13g2_inv_1``, 6 ``sg13g2_nand2_1``, 5 ``sg13g2_xnor2_1``, 2 ``sg13g2_nor2_1`` and 2 ``sg13g2_a21oi_1``, each scaled by 16000, with the sky130 die's assumed ambient, thermal resistance and toggle rates. Its dynamic power is 0.9943 W and its static power falls from 244.5 uW to 135.3 uW over the ten years, so the die runs at 84.7801 C in the first interval and 84.7757 C in the last, against 85.49 C for the sky130 die. ``checks/vth.tcl`` swept the 58 devices of each aged twin corner, and each moved by its requested shift within 1 mV or 2%.
+
+==========  ===================================  ===================================  ===================================
+kind        twins at 1 year                      twins at 10 years                    sky130 at 10 years (750412a run)
+==========  ===================================  ===================================  ===================================
+PMOS        22.73 mV (inv_8 Xp_a)                36.03 mV (inv_8 Xp_a)                36.27 mV (inv_8 Xp0)
+NMOS        9.86 mV (xnor2_1 Xn_nand)            15.63 mV (xnor2_1 Xn_nand)           15.73 mV (xnor2_1 Xn_nand)
+==========  ===================================  ===================================  ===================================
+
+``tclsh flows/twin_ageing.tcl`` compared the 10-year delay change of each twin table at the middle point of its fresh axes with that of the sky130 table it twins at that table's own middle point. Over the 64 tables other than the disable ones, the twins' median change is +6.73% against +4.38% for sky130, +7.39% against +4.93% on rising outputs and +3.29% against +2.78% on falling ones, and the twin's change is the larger in 62 of the 64. The shifts are almost equal, so we read the difference as the supply's. A shift of 36 mV takes a larger share of the gate overdrive at 1.2 V than at 1.8 V. The disable arc of ``sg13g2_ebufn_2`` with A at 1 goes from -6.56 ps to -18.23 ps at its middle point, which is +177.7% of a delay near zero, where sky130's goes from -30.46 ps to -37.51 ps (+23.2%).
+
 Budget
 ------
 
@@ -557,18 +648,26 @@ tt_bti_10y    ``inv_1``       10      640           16.3       0.024
 
 Each flow records its own wall time, and the flows print each corner's ngspice time at their end.
 
-=========  ==========  ===========  ====  ==========================================
-run        corner      ngspice      jobs  wall time of the flow
-=========  ==========  ===========  ====  ==========================================
-51b2cce    tt          1832.4 s     2     959 s
-51b2cce    tt_bti_10y  1338.8 s     2     706 s, after the loop
-750412a    tt          1525.4 s     2     794 s
-750412a    tt_bti_10y  1236.8 s     2     653 s, after 304 s of the loop
-c055072    tt          1422.9 s     2     744 s
-c055072    tt_bti_10y  1056.2 s     2     561 s
-7a0edba    tt          1309.3 s     2     685 s
-7a0edba    tt_bti_10y  975.6 s      2     526 s
-=========  ==========  ===========  ====  ==========================================
+===========  ==================  ===========  ====  ==========================================
+run          corner              ngspice      jobs  wall time of the flow
+===========  ==================  ===========  ====  ==========================================
+signoff-all  sg13g2_typ          3297.3 s     7     557 s, every twin
+signoff-all  sg13g2_typ_bti_10y  2695.7 s     7     448 s, after the loop
+signoff-all  sg13g2_typ_bti_1y   2537.7 s     7     424 s
+254980c      tt                  1105.6 s     2     579 s
+254980c      tt_bti_10y          924.8 s      2     496 s, after the loop
+254980c      sg13g2_typ          1216.7 s     2     653 s, the sample
+51b2cce      tt                  1832.4 s     2     959 s
+51b2cce      tt_bti_10y          1338.8 s     2     706 s, after the loop
+750412a      tt                  1525.4 s     2     794 s
+750412a      tt_bti_10y          1236.8 s     2     653 s, after 304 s of the loop
+c055072      tt                  1422.9 s     2     744 s
+c055072      tt_bti_10y          1056.2 s     2     561 s
+7a0edba      tt                  1309.3 s     2     685 s
+7a0edba      tt_bti_10y          975.6 s      2     526 s
+===========  ==================  ===========  ====  ==========================================
+
+``JOBS=2 .ci/run`` took 2494 s (41.6 minutes) on a clean clone of 254980c with nothing beside it, and 332 cases passed. Its twin sample of five cells took 653 s of the flow. In the signoff-all run ``flows/budget.tcl sg13g2_typ`` counted 303 runs for the ten twins, from 0.040 s a transient for ``sg13g2_inv_1`` to 0.210 s for ``sg13g2_ebufn_2`` on 7 jobs. The whole twin corner on 2 jobs would add about half of its 3297 s of ngspice to CI, which is why CI builds the sample.
 
 ``JOBS=2 .ci/run`` took 2659 s (44.3 minutes) on a clean clone of 51b2cce, with the 1-year run on four jobs beside it for its first 35 minutes, and 320 cases passed. The build of the planted fault ``shift_on_nmos`` now takes each interval's die temperature from the copied build's stress file, and signoff's fault check took 17 s where it took 333 s with the loop in the dc1d052 run. The runs and transients of each cell in the first table were not counted again for 51b2cce. ``.ci/run`` now passes ``JOBS`` from the number of cores, and the budget is held at 2 jobs.
 

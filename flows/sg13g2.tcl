@@ -35,5 +35,5 @@ write_liberty -corner $corner -out build/lib/$corner/aged_sense_$corner.lib -cel
 write_liberty -corner $corner -view -out build/view/$corner/aged_sense_view_$corner.lib -cells $twins
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 aged_sense::write_dict [aged_sense::build_path checks $corner flow.tcl] "wall time of flows/sg13g2.tcl, written by the flow" \
-    [dict create seconds $seconds jobs $jobs cells $twins]
+    [dict create seconds $seconds jobs $jobs cells [list {*}$twins]]
 puts [format "corner %s: %.1f s of ngspice, %.1f s wall time at %d jobs" $corner [aged_sense::deck::spent $corner] $seconds $jobs]

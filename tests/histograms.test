@@ -65,6 +65,13 @@ test disable-missing-measurements {disable rows of a cell without measurements f
     set result
 } -match glob -result {measurements of sky130_fd_sc_hd__ebufn_2 at corner tt not found: *}
 
+test disable-six-digits {a kit point printed to six digits less the pin's capacitance finds our point, and one 0.1 fF away does not} -body {
+    set axis {0.001 0.0468 0.1296}
+    list [aged_sense::disablekit::grid_index $axis [aged_sense::disablekit::outside hand 0.134099 0.0044993] hand] \
+        [aged_sense::disablekit::grid_index $axis [aged_sense::disablekit::outside hand 0.0468 0] hand] \
+        [failure {aged_sense::disablekit::grid_index $axis [aged_sense::disablekit::outside hand 0.134199 0.0044993] hand}]
+} -result {2 1 {hand: kit index point 0.1297 is not on the measured axis}}
+
 # The non-unate delay median counted again here: rows whose arc has a when and no group without
 test hand-count {the non-unate delay median equals a count made here from the CSV} -body {
     set rows [lrange [split [string trim [read_text $csv]] \n] 1 end]

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root checks view.tcl]
+source [file join $root checks point.tcl]
 set ebufn sky130_fd_sc_hd__ebufn_2
 set corners {tt tt_bti_10y}
 
@@ -145,33 +146,15 @@ test view-no-power {the view holds no power groups, and the released ebufn_2 doe
 # signoff's arcs check of the view at tt missed its ebufn_2 enable slew between points (slew 558.6 ps,
 # 0.8775 fF outside Z), where its deck starts the enable from an output stage that is not at rest.
 # Our own run of that point stands in, against the table the view writes, within 5% or 2 ps.
+test point-refused {a point of a table the cell lacks, or of a corner without measurements, is refused} -body {
+    list [failure {aged_sense::point::judge tt $ebufn {TE_B Z A=1 rise combinational} 0.5586 0.0008775}] \
+        [string match {*not found*} [failure {aged_sense::point::judge tt_nbti_1y $ebufn {TE_B Z A=1 rise three_state_enable} 0.5586 0.0008775}]]
+} -result {{sky130_fd_sc_hd__ebufn_2 at tt has no table {TE_B Z A=1 rise combinational}} 1}
+
 test view-enable-stand-in {the enable table of ebufn_2 at signoff's missed point agrees with an arc.sp run there} -body {
-    source [file join $root checks heldout.tcl]
-    set arcRecord [aged_sense::arc_record $ebufn]
-    set record [aged_sense::char::simulation_record $ebufn $arcRecord]
-    set measured [aged_sense::read_dict [aged_sense::build_path meas tt $ebufn.tcl] measured]
-    set key {TE_B Z A=1 rise three_state_enable}
-    lassign [aged_sense::char::table_axes $measured $key] slews loads
-    set spec [lindex [lsearch -inline -index 1 [lmap spec [aged_sense::char::table_specs [dict get $arcRecord arcs]] {list $spec [dict get $spec key]}] $key] 0]
-    set slew 0.5586
-    set load 0.0008775
-    set point [dict merge $spec [dict create slew $slew load $load first 1 \
-        bound [aged_sense::char::lighter_bound $slews $loads [dict get $measured tables $key transition] $slew $load]]]
-    set run [aged_sense::char::arc_run $record tt [aged_sense::build_path netlist tt $ebufn.spice] \
-        [aged_sense::build_path runs tt $ebufn view_stand_in] view_stand_in [list $point]]
-    aged_sense::deck::configure 1
-    set outcome [dict get [aged_sense::deck::run_all [list run [list apply {{run record} {
-        aged_sense::char::simulate [list $run] $record
-    }} $run $record]]] run]
-    if {[lindex $outcome 0] ne "ok"} {
-        error [lindex $outcome 1]
-    }
-    set direct [lindex $outcome 1 0]
-    set table [dict create key $key delay [aged_sense::table::lookup $slews $loads [dict get $measured tables $key delay] $slew $load] \
-        transition [aged_sense::table::lookup $slews $loads [dict get $measured tables $key transition] $slew $load]]
-    set entries [aged_sense::heldout::judge [list [dict filter $direct key key slew load delay transition]] [list $table]]
+    set entries [aged_sense::point::judge tt $ebufn {TE_B Z A=1 rise three_state_enable} 0.5586 0.0008775]
     foreach entry $entries {
-        puts [format "ebufn_2 enable rise at %s ns, %s pF outside: %s %.2f ps from the table, %.2f ps run" $slew $load \
+        puts [format "ebufn_2 enable rise at 0.5586 ns, 0.0008775 pF outside: %s %.2f ps from the table, %.2f ps run" \
             [dict get $entry figure] [expr {[dict get $entry table] * 1000}] [expr {[dict get $entry run] * 1000}]]
     }
     lmap entry $entries {expr {[dict get $entry ratio] <= 1.0}}
