@@ -247,31 +247,38 @@ proc ::aged_sense::netlist::read_file {file cell} {
 # Devices are keyed by kind, gate signal and stack position; parallel devices
 # (same kind, gate and channel nets) are merged by adding their widths.
 
+# The channel count from a rail to every net that devices of one kind reach from it
+
+proc ::aged_sense::netlist::rail_distances {record kind rail} {
+    set distance [dict create $rail 0]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        foreach device [dict get $record devices] {
+            if {[dict get $device kind] ne $kind} {
+                continue
+            }
+            set ends [list [dict get $device drain] [dict get $device source]]
+            foreach from $ends to [lreverse $ends] {
+                if {[dict exists $distance $from]} {
+                    set step [expr {[dict get $distance $from] + 1}]
+                    if {![dict exists $distance $to] || [dict get $distance $to] > $step} {
+                        dict set distance $to $step
+                        set changed 1
+                    }
+                }
+            }
+        }
+    }
+    return $distance
+}
+
 proc ::aged_sense::netlist::stack_positions {record} {
     set power [::aged_sense::kit::get power]
     set ground [::aged_sense::kit::get ground]
     set positions [dict create]
     foreach kind {nmos pmos} rail [list $ground $power] {
-        set distance [dict create $rail 0]
-        set changed 1
-        while {$changed} {
-            set changed 0
-            foreach device [dict get $record devices] {
-                if {[dict get $device kind] ne $kind} {
-                    continue
-                }
-                set ends [list [dict get $device drain] [dict get $device source]]
-                foreach from $ends to [lreverse $ends] {
-                    if {[dict exists $distance $from]} {
-                        set step [expr {[dict get $distance $from] + 1}]
-                        if {![dict exists $distance $to] || [dict get $distance $to] > $step} {
-                            dict set distance $to $step
-                            set changed 1
-                        }
-                    }
-                }
-            }
-        }
+        set distance [rail_distances $record $kind $rail]
         foreach device [dict get $record devices] {
             if {[dict get $device kind] ne $kind} {
                 continue
@@ -297,26 +304,7 @@ proc ::aged_sense::netlist::stack_positions {record} {
 proc ::aged_sense::netlist::drain_sides {record} {
     set sides [dict create]
     foreach kind {nmos pmos} rail [list [::aged_sense::kit::get ground] [::aged_sense::kit::get power]] {
-        set distance [dict create $rail 0]
-        set changed 1
-        while {$changed} {
-            set changed 0
-            foreach device [dict get $record devices] {
-                if {[dict get $device kind] ne $kind} {
-                    continue
-                }
-                set ends [list [dict get $device drain] [dict get $device source]]
-                foreach from $ends to [lreverse $ends] {
-                    if {[dict exists $distance $from]} {
-                        set step [expr {[dict get $distance $from] + 1}]
-                        if {![dict exists $distance $to] || [dict get $distance $to] > $step} {
-                            dict set distance $to $step
-                            set changed 1
-                        }
-                    }
-                }
-            }
-        }
+        set distance [rail_distances $record $kind $rail]
         foreach device [dict get $record devices] {
             if {[dict get $device kind] ne $kind || ![dict exists $device ng] || [dict get $device ng] < 2} {
                 continue
