@@ -549,7 +549,7 @@ figure                                       value      limit
 ``kit_median_error_sg13g2_typ_plain_pct``    4.03       25
 ===========================================  =========  =======
 
-signoff compared the eight kit twins with IHP's tables and left ``sg13g2_mux2i_1`` and ``sg13g2_o211ai_4`` out, for want of a kit table. Their areas, 18.144 um² and 36.288 um², are the estimates of the design and were compared with nothing. ``scripts/histograms.py`` drew the classes from signoff's CSV and ``checks/disable_kit.tcl`` wrote the disable rows of the twin at ``sg13g2_typ``. That script first refused the twin, since IHP's index points, printed to six digits, less Z's capacitance fell 2.3 parts per million off our axis. It now rounds each point as the grid does, and ``disable-six-digits`` in ``tests/histograms.test`` holds it to that.
+signoff compared the eight kit twins with IHP's tables and left ``sg13g2_mux2i_1`` and ``sg13g2_o211ai_4``, our own twins, out for want of a kit table. Their areas of 18.144 um² and 36.288 um² are estimates, the LEF areas of ``sg13g2_mux2_1`` and of four ``sg13g2_o21ai_1``, which the library's header states and nothing compares. ``scripts/histograms.py`` drew the classes from signoff's CSV and ``checks/disable_kit.tcl`` wrote the disable rows of the twin at ``sg13g2_typ``. That script first refused the twin, since IHP's index points, printed to six digits, less Z's capacitance fell 2.3 parts per million off our axis. It now rounds each point as the grid does, and ``disable-six-digits`` in ``tests/histograms.test`` holds it to that.
 
 =====================  ========  =========  ========
 class                  figure    entries    median
@@ -563,7 +563,139 @@ enable                 slew      252        3.83%
 disable                delay     98         31.27%
 =====================  ========  =========  ========
 
-Every twin arc at every twin corner ended within the refinement bound and was written, with a cell judge from 0.58 to 0.95 at ``sg13g2_typ``, 0.35 to 0.88 at ``sg13g2_typ_bti_10y`` and 0.44 to 0.83 at ``sg13g2_typ_bti_1y`` (``tclsh flows/report.tcl CORNER``). The held-out bench's worst share was 0.67 and the playback bench's 0.44. Each twin's stage of ``chain_sg13g2.v`` timed alone at 1 fF and 80 ps, IHP's lightest load, agrees with ngspice within 1.03% on both edges at every corner.
+``scripts/histograms.py`` drew one histogram per class and figure from the signoff-all run's CSV and disable rows into ``build/checks/sg13g2_typ/histograms/``, and those images are committed unedited in ``doc/sg13g2_histograms/``.
+
+.. image:: sg13g2_histograms/combinational_unate_delay.png
+
+
+Every twin arc at every twin corner ended within the refinement bound and was written. The columns are those of section Grid, from ``tclsh flows/report.tcl CORNER``.
+
+At ``sg13g2_typ``:
+
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+cell        arc                             axes    stop                           judge  third  centre  written
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+inv_8       A-Y-combinational               11x15   within the refinement bound    0.69   0.48   0.54    yes
+a21oi_1     A1-Y-combinational              11x10   within the refinement bound    0.94   0.42   0.44    yes
+a21oi_1     A2-Y-combinational              10x10   within the refinement bound    0.70   0.40   0.34    yes
+a21oi_1     B1-Y-combinational              11x12   within the refinement bound    0.77   0.45   0.50    yes
+mux2i_1     A0-Y-combinational              11x11   within the refinement bound    0.75   0.46   0.46    yes
+mux2i_1     A1-Y-combinational              11x11   within the refinement bound    0.75   0.46   0.46    yes
+mux2i_1     S-Y-combinational               9x10    within the refinement bound    0.77   0.58   0.66    yes
+xnor2_1     A-Y-combinational               10x10   within the refinement bound    0.69   0.39   0.33    yes
+xnor2_1     B-Y-combinational               11x10   within the refinement bound    0.81   0.41   0.46    yes
+ebufn_2     A-Z-combinational               7x10    within the refinement bound    0.58   0.38   0.35    yes
+ebufn_2     TE_B-Z-three_state_enable       12x11   within the refinement bound    0.67   0.50   0.55    yes
+ebufn_2     TE_B-Z-three_state_disable      8x7     within the refinement bound    0.48   0.36   0.29    yes
+o211ai_4    A1-Y-combinational              11x10   within the refinement bound    0.90   0.40   0.29    yes
+o211ai_4    A2-Y-combinational              12x13   within the refinement bound    0.74   0.38   0.39    yes
+o211ai_4    B1-Y-combinational              10x12   within the refinement bound    0.90   0.44   0.49    yes
+o211ai_4    C1-Y-combinational              10x13   within the refinement bound    0.75   0.45   0.50    yes
+nand2_1     A-Y-combinational               11x12   within the refinement bound    0.74   0.48   0.53    yes
+nand2_1     B-Y-combinational               11x11   within the refinement bound    0.65   0.46   0.52    yes
+nor2_1      A-Y-combinational               12x11   within the refinement bound    0.80   0.44   0.48    yes
+nor2_1      B-Y-combinational               11x12   within the refinement bound    0.77   0.45   0.50    yes
+buf_2       A-X-combinational               7x9     within the refinement bound    0.82   0.51   0.37    yes
+inv_1       A-Y-combinational               10x12   within the refinement bound    0.95   0.48   0.53    yes
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+
+At ``sg13g2_typ_bti_10y``:
+
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+cell        arc                             axes    stop                           judge  third  centre  written
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+inv_8       A-Y-combinational               11x15   within the refinement bound    0.71   0.45   0.50    yes
+a21oi_1     A1-Y-combinational              12x10   within the refinement bound    0.81   0.45   0.43    yes
+a21oi_1     A2-Y-combinational              11x10   within the refinement bound    0.68   0.39   0.33    yes
+a21oi_1     B1-Y-combinational              11x13   within the refinement bound    0.67   0.44   0.49    yes
+mux2i_1     A0-Y-combinational              12x13   within the refinement bound    0.66   0.40   0.45    yes
+mux2i_1     A1-Y-combinational              11x13   within the refinement bound    0.65   0.40   0.45    yes
+mux2i_1     S-Y-combinational               10x10   within the refinement bound    0.81   0.59   0.67    yes
+xnor2_1     A-Y-combinational               11x10   within the refinement bound    0.68   0.37   0.32    yes
+xnor2_1     B-Y-combinational               12x10   within the refinement bound    0.88   0.41   0.41    yes
+ebufn_2     A-Z-combinational               7x10    within the refinement bound    0.55   0.39   0.33    yes
+ebufn_2     TE_B-Z-three_state_enable       13x11   within the refinement bound    0.69   0.51   0.57    yes
+ebufn_2     TE_B-Z-three_state_disable      8x7     within the refinement bound    0.35   0.31   0.35    yes
+o211ai_4    A1-Y-combinational              11x10   within the refinement bound    0.87   0.44   0.28    yes
+o211ai_4    A2-Y-combinational              12x13   within the refinement bound    0.77   0.37   0.33    yes
+o211ai_4    B1-Y-combinational              10x13   within the refinement bound    0.74   0.43   0.46    yes
+o211ai_4    C1-Y-combinational              10x13   within the refinement bound    0.86   0.50   0.47    yes
+nand2_1     A-Y-combinational               11x13   within the refinement bound    0.58   0.44   0.49    yes
+nand2_1     B-Y-combinational               12x11   within the refinement bound    0.85   0.43   0.48    yes
+nor2_1      A-Y-combinational               12x11   within the refinement bound    0.81   0.49   0.47    yes
+nor2_1      B-Y-combinational               12x13   within the refinement bound    0.64   0.44   0.49    yes
+buf_2       A-X-combinational               7x9     within the refinement bound    0.72   0.52   0.37    yes
+inv_1       A-Y-combinational               11x13   within the refinement bound    0.63   0.45   0.50    yes
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+
+At ``sg13g2_typ_bti_1y``:
+
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+cell        arc                             axes    stop                           judge  third  centre  written
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+inv_8       A-Y-combinational               11x15   within the refinement bound    0.67   0.46   0.51    yes
+a21oi_1     A1-Y-combinational              12x10   within the refinement bound    0.83   0.41   0.43    yes
+a21oi_1     A2-Y-combinational              10x10   within the refinement bound    0.72   0.40   0.33    yes
+a21oi_1     B1-Y-combinational              11x13   within the refinement bound    0.67   0.44   0.49    yes
+mux2i_1     A0-Y-combinational              11x13   within the refinement bound    0.65   0.40   0.45    yes
+mux2i_1     A1-Y-combinational              11x13   within the refinement bound    0.65   0.40   0.45    yes
+mux2i_1     S-Y-combinational               10x10   within the refinement bound    0.79   0.59   0.66    yes
+xnor2_1     A-Y-combinational               11x10   within the refinement bound    0.68   0.38   0.33    yes
+xnor2_1     B-Y-combinational               12x10   within the refinement bound    0.83   0.41   0.43    yes
+ebufn_2     A-Z-combinational               7x10    within the refinement bound    0.55   0.37   0.34    yes
+ebufn_2     TE_B-Z-three_state_enable       13x11   within the refinement bound    0.68   0.51   0.57    yes
+ebufn_2     TE_B-Z-three_state_disable      8x7     within the refinement bound    0.44   0.33   0.33    yes
+o211ai_4    A1-Y-combinational              11x11   within the refinement bound    0.69   0.39   0.29    yes
+o211ai_4    A2-Y-combinational              12x13   within the refinement bound    0.73   0.37   0.35    yes
+o211ai_4    B1-Y-combinational              10x13   within the refinement bound    0.71   0.43   0.47    yes
+o211ai_4    C1-Y-combinational              10x13   within the refinement bound    0.83   0.47   0.49    yes
+nand2_1     A-Y-combinational               11x13   within the refinement bound    0.60   0.45   0.51    yes
+nand2_1     B-Y-combinational               12x11   within the refinement bound    0.82   0.44   0.49    yes
+nor2_1      A-Y-combinational               12x11   within the refinement bound    0.83   0.47   0.48    yes
+nor2_1      B-Y-combinational               11x13   within the refinement bound    0.67   0.44   0.49    yes
+buf_2       A-X-combinational               7x9     within the refinement bound    0.74   0.51   0.36    yes
+inv_1       A-Y-combinational               11x13   within the refinement bound    0.62   0.45   0.51    yes
+==========  ==============================  ======  =============================  =====  =====  ======  =======
+
+Every twin drove the ``sg13g2_nand2_1`` receiver at three held-out points at each corner, and no delay missed. The columns are those of section Playback.
+
+==================  ==========  ==============================  ==============================
+corner              twin        worst driver-input delay        worst receiver delay
+==================  ==========  ==============================  ==============================
+sg13g2_typ          inv_8       0.25 (5.93 ps at 0.2152 ns)     0.43 (10.46 ps at 1.587 ns)
+sg13g2_typ          a21oi_1     0.13 (1.84 ps at 0.03221 ns)    0.26 (2.94 ps at 0.03221 ns)
+sg13g2_typ          mux2i_1     0.14 (2.09 ps at 0.03221 ns)    0.24 (2.65 ps at 0.03221 ns)
+sg13g2_typ          xnor2_1     0.11 (1.64 ps at 0.03221 ns)    0.24 (2.72 ps at 0.03221 ns)
+sg13g2_typ          ebufn_2     0.08 (1.64 ps at 0.03221 ns)    0.11 (4.72 ps at 1.587 ns)
+sg13g2_typ          o211ai_4    0.14 (2.08 ps at 0.03221 ns)    0.31 (3.39 ps at 0.03221 ns)
+sg13g2_typ          nand2_1     0.21 (2.90 ps at 0.03221 ns)    0.22 (3.79 ps at 0.2152 ns)
+sg13g2_typ          nor2_1      0.14 (3.60 ps at 0.2152 ns)     0.43 (10.53 ps at 1.587 ns)
+sg13g2_typ          buf_2       0.24 (7.69 ps at 0.2152 ns)     0.39 (7.69 ps at 0.2152 ns)
+sg13g2_typ          inv_1       0.16 (1.93 ps at 0.03221 ns)    0.43 (10.62 ps at 1.587 ns)
+sg13g2_typ_bti_10y  inv_8       0.26 (6.57 ps at 0.2152 ns)     0.44 (6.50 ps at 0.2152 ns)
+sg13g2_typ_bti_10y  a21oi_1     0.11 (1.72 ps at 0.03221 ns)    0.31 (5.85 ps at 0.2152 ns)
+sg13g2_typ_bti_10y  mux2i_1     0.13 (1.99 ps at 0.03221 ns)    0.31 (5.75 ps at 0.2152 ns)
+sg13g2_typ_bti_10y  xnor2_1     0.10 (1.54 ps at 0.03221 ns)    0.31 (5.76 ps at 0.2152 ns)
+sg13g2_typ_bti_10y  ebufn_2     0.09 (1.88 ps at 0.03221 ns)    0.10 (4.84 ps at 1.587 ns)
+sg13g2_typ_bti_10y  o211ai_4    0.15 (2.32 ps at 0.03221 ns)    0.31 (3.70 ps at 0.03221 ns)
+sg13g2_typ_bti_10y  nand2_1     0.20 (2.87 ps at 0.03221 ns)    0.32 (5.98 ps at 0.2152 ns)
+sg13g2_typ_bti_10y  nor2_1      0.16 (4.27 ps at 0.2152 ns)     0.44 (6.59 ps at 0.2152 ns)
+sg13g2_typ_bti_10y  buf_2       0.24 (8.14 ps at 0.2152 ns)     0.40 (8.16 ps at 0.2152 ns)
+sg13g2_typ_bti_10y  inv_1       0.16 (4.10 ps at 0.2152 ns)     0.44 (11.89 ps at 1.587 ns)
+sg13g2_typ_bti_1y   inv_8       0.26 (6.33 ps at 0.2152 ns)     0.44 (11.29 ps at 1.587 ns)
+sg13g2_typ_bti_1y   a21oi_1     0.12 (1.77 ps at 0.03221 ns)    0.27 (5.00 ps at 0.2152 ns)
+sg13g2_typ_bti_1y   mux2i_1     0.14 (2.03 ps at 0.03221 ns)    0.27 (4.89 ps at 0.2152 ns)
+sg13g2_typ_bti_1y   xnor2_1     0.10 (1.58 ps at 0.03221 ns)    0.27 (4.91 ps at 0.2152 ns)
+sg13g2_typ_bti_1y   ebufn_2     0.09 (1.79 ps at 0.03221 ns)    0.10 (4.79 ps at 1.587 ns)
+sg13g2_typ_bti_1y   o211ai_4    0.15 (2.23 ps at 0.03221 ns)    0.31 (3.58 ps at 0.03221 ns)
+sg13g2_typ_bti_1y   nand2_1     0.20 (2.88 ps at 0.03221 ns)    0.29 (5.15 ps at 0.2152 ns)
+sg13g2_typ_bti_1y   nor2_1      0.16 (4.02 ps at 0.2152 ns)     0.43 (11.37 ps at 1.587 ns)
+sg13g2_typ_bti_1y   buf_2       0.24 (7.97 ps at 0.2152 ns)     0.40 (7.98 ps at 0.2152 ns)
+sg13g2_typ_bti_1y   inv_1       0.15 (1.93 ps at 0.03221 ns)    0.44 (11.50 ps at 1.587 ns)
+==================  ==========  ==============================  ==============================
+
+
+Each twin's stage of ``chain_sg13g2.v`` timed alone at 1 fF and 80 ps, IHP's lightest load, agrees with ngspice within 1.03% on both edges at every corner.
 
 ==========  ==================  ========================  =======================
 twin        sg13g2_typ          sg13g2_typ_bti_10y        sg13g2_typ_bti_1y
@@ -605,7 +737,7 @@ The rows of the mapped designs give the edge with the larger error. ``mapping.v`
 SG13G2 ageing
 -------------
 
-The twins' die is ``compare_add.v`` as mapped above, 4 ``sg13g2_inv_1``, 6 ``sg13g2_nand2_1``, 5 ``sg13g2_xnor2_1``, 2 ``sg13g2_nor2_1`` and 2 ``sg13g2_a21oi_1``, each scaled by 16000, with the sky130 die's assumed ambient, thermal resistance and toggle rates. Its dynamic power is 0.9943 W and its static power falls from 244.5 uW to 135.3 uW over the ten years, so the die runs at 84.7801 C in the first interval and 84.7757 C in the last, against 85.49 C for the sky130 die. ``checks/vth.tcl`` swept the 58 devices of each aged twin corner, and each moved by its requested shift within 1 mV or 2%.
+The twins' die is ``compare_add.v`` as mapped above, 4 ``sg13g2_inv_1``, 6 ``sg13g2_nand2_1``, 5 ``sg13g2_xnor2_1``, 2 ``sg13g2_nor2_1`` and 2 ``sg13g2_a21oi_1``, each scaled by 16000, with the sky130 die's assumed ambient, thermal resistance and toggle rates. Its dynamic power is 0.9943 W and its static power falls from 244.5 uW to 135.3 uW over the ten years, so the die runs at 84.7801 C in the first interval, 84.7770 C at the 1-year stamp (interval 126) and 84.7757 C at the 10-year stamp (interval 400), against 85.49 C for the sky130 die. ``checks/vth.tcl`` swept the 58 devices of each aged twin corner, and each moved by its requested shift within 1 mV or 2%.
 
 ==========  ===================================  ===================================  ===================================
 kind        twins at 1 year                      twins at 10 years                    sky130 at 10 years (750412a run)
@@ -614,7 +746,7 @@ PMOS        22.73 mV (inv_8 Xp_a)                36.03 mV (inv_8 Xp_a)          
 NMOS        9.86 mV (xnor2_1 Xn_nand)            15.63 mV (xnor2_1 Xn_nand)           15.73 mV (xnor2_1 Xn_nand)
 ==========  ===================================  ===================================  ===================================
 
-``tclsh flows/twin_ageing.tcl`` compared the 10-year delay change of each twin table at the middle point of its fresh axes with that of the sky130 table it twins at that table's own middle point. Over the 64 tables other than the disable ones, the twins' median change is +6.73% against +4.38% for sky130, +7.39% against +4.93% on rising outputs and +3.29% against +2.78% on falling ones, and the twin's change is the larger in 62 of the 64. The shifts are almost equal, so we read the difference as the supply's. A shift of 36 mV takes a larger share of the gate overdrive at 1.2 V than at 1.8 V. The disable arc of ``sg13g2_ebufn_2`` with A at 1 goes from -6.56 ps to -18.23 ps at its middle point, which is +177.7% of a delay near zero, where sky130's goes from -30.46 ps to -37.51 ps (+23.2%).
+Both kits age under the same assumed NBTI and PBTI coefficients, since neither kit has ageing data, so the comparison shows how each kit's devices respond to one assumed stress and not how either ages in silicon. ``tclsh flows/twin_ageing.tcl`` compared the 10-year delay change of each twin table at the middle point of its fresh axes with that of the sky130 table it twins at that table's own middle point. Over the 64 tables other than the disable ones, the twins' median change is +6.73% against +4.38% for sky130, +7.39% against +4.93% on rising outputs and +3.29% against +2.78% on falling ones, and the twin's change is the larger in 62 of the 64. The shifts are almost equal, so we read the difference as the supply's. A shift of 36 mV takes a larger share of the gate overdrive at 1.2 V than at 1.8 V. The disable arc of ``sg13g2_ebufn_2`` with A at 1 goes from -6.56 ps to -18.23 ps at its middle point, which is +177.7% of a delay near zero, where sky130's goes from -30.46 ps to -37.51 ps (+23.2%).
 
 Budget
 ------
