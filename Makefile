@@ -34,7 +34,7 @@ test: $(LIBRARY) $(AGED_10Y)
 	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y; second=$$?; \
 	tclsh flows/sg13g2.tcl $(JOBS) sample; twins=$$?; \
 	signoff run signoff/aged-sense-sg13g2-sample.toml; twinsignoff=$$?; \
-	signoff run signoff/aged-sense-sg13g2-view.toml; twinview=$$?; \
+	signoff run signoff/aged-sense-sg13g2-view-sample.toml; twinview=$$?; \
 	tclsh checks/paths.tcl -chain tests/cases/chain_sg13g2_sample.v sg13g2_typ; twinpaths=$$?; \
 	tclsh checks/mapping.tcl tests/cases/mapping.v sg13g2_typ; twinmapping=$$?; \
 	tclsh checks/mapping.tcl tests/cases/compare_add.v sg13g2_typ; twinsecond=$$?; \

@@ -7,9 +7,9 @@ if {![namespace exists ::aged_sense]} {
 
 namespace eval ::aged_sense::pending {
     variable configuration aged-sense
-    # The views that signoff judges whole, one for each kit's library, and the arcs items of their
-    # cells that may stand open on a released library under a tool: row
-    variable views {aged-sense-view aged-sense-sg13g2-view}
+    # The views that signoff judges whole, one for each kit's library and CI's of the twins' sample,
+    # and the arcs items of their cells that may stand open on a released library under a tool: row
+    variable views {aged-sense-view aged-sense-sg13g2-view aged-sense-sg13g2-view-sample}
     variable signoff_folder [file join [file dirname [file dirname [file normalize [info script]]]] signoff]
     variable view_kinds {delay slew energy}
     variable guarded {reference arcs}
@@ -83,7 +83,11 @@ proc ::aged_sense::pending::views_cells {folder} {
     variable views
     set cells {}
     foreach view $views {
-        lappend cells {*}[view_cells [file join $folder $view.toml]]
+        foreach cell [view_cells [file join $folder $view.toml]] {
+            if {$cell ni $cells} {
+                lappend cells $cell
+            }
+        }
     }
     return $cells
 }

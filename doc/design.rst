@@ -357,7 +357,7 @@ The kit's rise and fall tables of an arc may have different index points, and th
 
 ``flows/sg13g2.tcl`` runs the twins through every step at ``sg13g2_typ``, with the held-out, playback and one-stage benches before the final write, the library ``build/lib/sg13g2_typ/aged_sense_sg13g2_typ.lib`` and its view. ``signoff/aged-sense-sg13g2.toml`` includes the locked limits and names the kit's LEF on a ``[[cell]]`` entry of each twin, so signoff compares every area, and ``signoff/aged-sense-sg13g2-view.toml`` judges the view of ``sg13g2_ebufn_2``. ``tests/twins.test`` checks that each configuration's globs match only libraries of its own kit and corner.
 
-A PSP transient costs more than a BSIM4 one, and all ten twins at 2 jobs would take CI past 50 minutes (Results, section Budget). CI therefore builds a fixed sample, ``sg13g2_ebufn_2``, ``sg13g2_xnor2_1`` and what the chain and the mapped designs need, ``sg13g2_nand2_1``, ``sg13g2_inv_1`` and ``sg13g2_buf_2`` (``flows/sg13g2.tcl JOBS sample``), since ABC maps with a NAND, an inverter and a buffer, and a library of the first four alone ended ``abc -liberty`` with status B, and signs it off under ``signoff/aged-sense-sg13g2-sample.toml``, which holds that corner and those cells alone with the locked bounds. It cannot include the locked limits, which would bring the whole library of the corner. The chain of the sample is ``tests/cases/chain_sg13g2_sample.v``. The tests of the twins read the cells that the build holds, so in CI they judge the sample. ``make signoff-all`` builds every twin at every twin corner and signs off both kits at every corner, with the twins' whole chain, both mapped designs, the twins' sweep and ``tests/twins.test`` on every twin.
+A PSP transient costs more than a BSIM4 one, and all ten twins at 2 jobs would take CI past 50 minutes (Results, section Budget). CI therefore builds a fixed sample, ``sg13g2_ebufn_2``, ``sg13g2_xnor2_1`` and what the chain and the mapped designs need, ``sg13g2_nand2_1``, ``sg13g2_inv_1`` and ``sg13g2_buf_2`` (``flows/sg13g2.tcl JOBS sample``), since ABC maps with a NAND, an inverter and a buffer, and a library of the first four alone ended ``abc -liberty`` with status B, and signs it off under ``signoff/aged-sense-sg13g2-sample.toml``, which holds that corner and those cells alone with the locked bounds. It cannot include the locked limits, which would bring the whole library of the corner. Its view is signed off under ``signoff/aged-sense-sg13g2-view-sample.toml``, which holds the fresh corner alone, since CI builds no aged twin corner. The chain of the sample is ``tests/cases/chain_sg13g2_sample.v``. The tests of the twins read the cells that the build holds, so in CI they judge the sample. ``make signoff-all`` builds every twin at every twin corner and signs off both kits at every corner, with the twins' whole chain, both mapped designs, the twins' sweep and ``tests/twins.test`` on every twin.
 
 The twins age by the method of section Ageing. ``tclsh flows/aged.tcl STAMP JOBS ihp-sg13g2`` runs ``set_stress`` on the twins with NBTI and PBTI and the same assumed coefficients, input probabilities and timestamps as the sky130 set, and SP and SP_n come from the twins' own switch-level evaluation. The die of the loop is ``tests/cases/compare_add.v`` mapped with the fresh twin library, with the sky130 die's ambient, thermal resistance and toggle rates, all assumed and stated in each aged twin library's header. Its cells are scaled by 16000 instead of 50000, so that it draws about 1 W like the sky130 die: the energies are taken at each cell's middle index load, which IHP's grid puts about twenty times higher than sky130's, and at 50000 copies the twins' die drew 3.1 W and had no temperature below 150 C, which ended ``set_stress`` with the runaway error. The corners ``sg13g2_typ_bti_1y`` and ``sg13g2_typ_bti_10y`` go through every bench of the fresh twin corner, and ``checks/vth.tcl`` holds every twin device, NMOS and PMOS, to its own requested shift from the stress file within 1 mV or 2%, with the constant current of 100 nA times the twin's own W and L. The planted fault ``shift_on_nmos_twins`` gives every twin NMOS the largest PMOS shift and the twins' sweep (``make vth-twins``) catches it. ``signoff/aged-sense-sg13g2.toml`` judges an aged twin corner with ``unlike_kit`` beside the fresh one, the 10-year one by default and the 1-year one with ``-D stamp=1y``. Both run in ``make signoff-all`` only, since CI holds the fixed sample at the fresh corner. ``tclsh flows/twin_ageing.tcl`` compares the 10-year delay change of each twin table with that of its sky130 counterpart at the middle grid point.
 

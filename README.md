@@ -7,7 +7,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | command | what it does |
 | --- | --- |
 | `make` | runs `flows/fresh.tcl` and `flows/aged.tcl`, and writes the libraries `build/lib/CORNER/aged_sense_CORNER.lib` of the corners `tt`, `tt_bti_1y` and `tt_bti_10y` |
-| `make test` | builds the `tt` and `tt_bti_10y` libraries and their views, runs `signoff run` on `signoff/aged-sense.toml` and on the view's `signoff/aged-sense-view.toml`, the path bench (`checks/paths.tcl`) and the mapping bench on both test designs (`checks/mapping.tcl`), then builds the fixed sample of the SG13G2 twins and runs the same on it under `signoff/aged-sense-sg13g2-sample.toml` and `signoff/aged-sense-sg13g2-view.toml`, and last the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
+| `make test` | builds the `tt` and `tt_bti_10y` libraries and their views, runs `signoff run` on `signoff/aged-sense.toml` and on the view's `signoff/aged-sense-view.toml`, the path bench (`checks/paths.tcl`) and the mapping bench on both test designs (`checks/mapping.tcl`), then builds the fixed sample of the SG13G2 twins and runs the same on it under `signoff/aged-sense-sg13g2-sample.toml` and `signoff/aged-sense-sg13g2-view-sample.toml`, and last the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
 | `make signoff-1y` | signs off the 1-year library and its view, the library being released only after its own SIGNOFF PASS, times the chain at all three corners, and maps both test designs with the fresh, 10-year and 1-year libraries |
 | `make signoff-all` | does what `make signoff-1y` does, builds every SG13G2 twin at `sg13g2_typ`, `sg13g2_typ_bti_10y` and `sg13g2_typ_bti_1y`, signs them off under `signoff/aged-sense-sg13g2.toml` and its view at both stamps, holds the two 1-year view points that signoff's enable deck misses to our own runs (`checks/point.tcl`), times the twins' chain and both mapped designs at the three corners, sweeps both aged twin corners and runs `tests/twins.test` on every twin |
 | `make twins` | writes `build/lib/sg13g2_typ/aged_sense_sg13g2_typ.lib` of every twin (`flows/sg13g2.tcl`) |
