@@ -528,7 +528,7 @@ In the 97f1663 run the same test compared 1372 ebufn_2 figures, the disable tran
 SG13G2 twins
 ------------
 
-The figures of this section come from ``make signoff-all JOBS=7`` on a clean clone of b439115 with the twins' die scale of 16000 (the signoff-all run). Its first aged twin step ended with the runaway error, since at the earlier scale of 50000 the twins' die drew 3.1 W and Ta + P Rthermal stood at 169.61 C at 150 C. With the scale changed, the two aged twin flows and every later step of the target ran one by one on the same build. ``tests/twins.test`` first failed on the flow record, whose list of cells ``flows/sg13g2.tcl`` wrote across lines. That record was written again as a one-line list, and the test then passed all 20 cases. The view's 1-year sign-off was run again after its four ``tool:`` rows were added. The CI figures of the fixed sample come from ``JOBS=2 .ci/run`` on a clean clone of 254980c (the 254980c run).
+The figures of this section come from ``make signoff-all JOBS=7`` on a clean clone of b439115 with the twins' die scale of 16000 (the signoff-all run). Its first aged twin step ended with the runaway error, since at the earlier scale of 50000 the twins' die drew 3.1 W and Ta + P Rthermal stood at 169.61 C at 150 C. With the scale changed, the two aged twin flows and every later step of the target ran one by one on the same build. ``tests/twins.test`` first failed on the flow record, whose list of cells ``flows/sg13g2.tcl`` wrote across lines. That record was written again as a one-line list, and the test then passed all 20 cases. The view's 1-year sign-off was run again after its four ``tool:`` rows were added. The CI figures of the fixed sample come from ``JOBS=2 .ci/run`` on a clean clone of 254980c (the 254980c run). Since b439115 the view configuration names the 10-year twin corner, which CI does not build, and the CI run of 9519427 failed on that sign-off alone. CI has signed off the fresh twin view under ``aged-sense-sg13g2-view-sample.toml`` since f08f02b, and the CI run of that commit on a clean clone (the f08f02b run) gave the sample's two rows below.
 
 ==============================================  ==========================  ===========  ==================================
 configuration                                   corners                     verdict      arcs passed
@@ -537,8 +537,8 @@ configuration                                   corners                     verd
 ``aged-sense-sg13g2.toml -D stamp=1y``          sg13g2_typ, 1 year          OPEN         730 of 750
 ``aged-sense-sg13g2-view.toml``                 sg13g2_typ, 10 years        PASS         36 of 36
 ``aged-sense-sg13g2-view.toml -D stamp=1y``     sg13g2_typ, 1 year          OPEN         32 of 36
-``aged-sense-sg13g2-sample.toml``               sg13g2_typ (254980c run)    OPEN         99 of 112
-``aged-sense-sg13g2-view.toml``                 sg13g2_typ (254980c run)    PASS         18 of 18
+``aged-sense-sg13g2-sample.toml``               sg13g2_typ (f08f02b run)    OPEN         99 of 112
+``aged-sense-sg13g2-view-sample.toml``          sg13g2_typ (f08f02b run)    PASS         18 of 18
 ==============================================  ==========================  ===========  ==================================
 
 Lock, liberty (84 of 84 items, the areas of the kit twins against the kit's LEF among them), logic (20 of 20), reference and faults (the planted ``shift_on_nmos_twins`` caught) passed in both runs of ``aged-sense-sg13g2.toml``. Every arcs item that did not pass is a delay, slew or energy item of ``sg13g2_ebufn_2`` under the ``tool:`` rows on signoff's index, as for sky130's ebufn_2. The four open items of the view's 1-year run are the enable arc rising at 951.9 ps and 12.45 fF outside Z and between grid points at 1107 ps and 18.17 fF. signoff's run gave 205.4 ps of delay and 198.3 ps of slew at the first point. Its generated deck for that point, run again here with the pull on from the operating point, gave 212.2 ps and 191.2 ps, and our ``arc.sp`` gave 220.15 ps and 183.83 ps, which the table holds. ``checks/point.tcl`` then held the table to our deck at both points, 183.83 ps against 183.83 ps of slew at the first and 276.67 ps against 280.99 ps of delay and 226.62 ps against 229.07 ps of slew at the second. The items stand under ``tool:`` rows, and the 1-year twin view is not signed off.
@@ -798,6 +798,8 @@ c055072      tt_bti_10y          1056.2 s     2     561 s
 7a0edba      tt                  1309.3 s     2     685 s
 7a0edba      tt_bti_10y          975.6 s      2     526 s
 ===========  ==================  ===========  ====  ==========================================
+
+``JOBS=2 .ci/run`` took 2876 s (47.9 minutes) on a clean clone of f08f02b with nothing beside it, and 342 cases passed. Its flows spent 1401.1 s of ngspice in 739.8 s at ``tt``, 989.0 s in 522.6 s at ``tt_bti_10y`` and 1300.2 s in 695.3 s at ``sg13g2_typ``. The CI run of 9519427 took 2726 s and passed 342 cases, and failed only on the twin view's sign-off named in section SG13G2 twins.
 
 ``JOBS=2 .ci/run`` took 2494 s (41.6 minutes) on a clean clone of 254980c with nothing beside it, and 332 cases passed. Its twin sample of five cells took 653 s of the flow. In the signoff-all run ``flows/budget.tcl sg13g2_typ`` counted 303 runs for the ten twins, from 0.040 s a transient for ``sg13g2_inv_1`` to 0.210 s for ``sg13g2_ebufn_2`` on 7 jobs. The whole twin corner on 2 jobs would add about half of its 3297 s of ngspice to CI, which is why CI builds the sample.
 
