@@ -170,12 +170,18 @@ proc ::aged_sense::kit::supplies {} {
     }]
 }
 
-proc ::aged_sense::kit::device_kind {model} {
-    set devices [get devices]
-    if {![dict exists $devices $model]} {
+# An entry of one of the kit's tables by name, or nothing
+
+proc ::aged_sense::kit::entry {table name} {
+    set entries [get $table]
+    if {![dict exists $entries $name]} {
         return ""
     }
-    return [dict get $devices $model]
+    return [dict get $entries $name]
+}
+
+proc ::aged_sense::kit::device_kind {model} {
+    return [entry devices $model]
 }
 
 proc ::aged_sense::kit::slurp {file} {
@@ -377,11 +383,7 @@ proc ::aged_sense::kit::cell_group {text cell what} {
 # the kit and cell whose function and arcs it is compared with.
 
 proc ::aged_sense::kit::own {cell} {
-    set own [get own]
-    if {![dict exists $own $cell]} {
-        return ""
-    }
-    return [dict get $own $cell]
+    return [entry own $cell]
 }
 
 # The Liberty cell that a cell's function and arcs are compared with: the kit's own, or for a cell

@@ -400,11 +400,11 @@ proc ::aged_sense::netlist::mirror_differences {ours oursSignals kit kitSignals 
             continue
         }
         foreach mine $ourEntries theirs $kitEntries {
-            set ours [lsort [dict get $mine drains]]
-            set theirsSides [lsort [dict get $theirs drains]]
-            if {$ours ne $theirsSides && "0" in $ours} {
+            set ourSides [lsort [dict get $mine drains]]
+            set theirSides [lsort [dict get $theirs drains]]
+            if {$ourSides ne $theirSides && "0" in $ourSides} {
                 lappend differences "[join [dict get $mine names] +]: $label has its drain on the rail side, the kit's [join [dict get $theirs names] +] on the output side"
-            } elseif {$ours ne $theirsSides} {
+            } elseif {$ourSides ne $theirSides} {
                 lappend differences "[join [dict get $mine names] +]: $label has its drain on another side than the kit's [join [dict get $theirs names] +]"
             }
             foreach field {w l ng} {

@@ -143,14 +143,14 @@ test view-no-power {the view holds no power groups, and the released ebufn_2 doe
     }
 } -result {{0 0} {1 1}}
 
-# signoff's arcs check of the view at tt missed its ebufn_2 enable slew between points (slew 558.6 ps,
-# 0.8775 fF outside Z), where its deck starts the enable from an output stage that is not at rest.
-# Our own run of that point stands in, against the table the view writes, within 5% or 2 ps.
 test point-refused {a point of a table the cell lacks, or of a corner without measurements, is refused} -body {
     list [failure {aged_sense::point::judge tt $ebufn {TE_B Z A=1 rise combinational} 0.5586 0.0008775}] \
         [string match {*not found*} [failure {aged_sense::point::judge tt_nbti_1y $ebufn {TE_B Z A=1 rise three_state_enable} 0.5586 0.0008775}]]
 } -result {{sky130_fd_sc_hd__ebufn_2 at tt has no table {TE_B Z A=1 rise combinational}} 1}
 
+# signoff's arcs check of the view at tt missed its ebufn_2 enable slew between points (slew 558.6 ps,
+# 0.8775 fF outside Z), where its deck starts the enable from an output stage that is not at rest.
+# Our own run of that point stands in, against the table the view writes, within 5% or 2 ps.
 test view-enable-stand-in {the enable table of ebufn_2 at signoff's missed point agrees with an arc.sp run there} -body {
     set entries [aged_sense::point::judge tt $ebufn {TE_B Z A=1 rise three_state_enable} 0.5586 0.0008775]
     foreach entry $entries {
