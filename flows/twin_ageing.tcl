@@ -24,15 +24,17 @@ proc delay_change {cell fresh aged key} {
     return [list [expr {100.0 * ($new - $old) / $old}] $slew $load]
 }
 
-aged_sense::kit::select ihp-sg13g2
-puts [format "%-18s %-44s %9s %9s" twin table sg13g2 sky130]
-foreach twin $twins {
-    set own [aged_sense::kit::own $twin]
-    set cell [expr {$own ne "" ? [lindex [dict get $own twin] 1] : [string map {sg13g2_ sky130_fd_sc_hd__} $twin]}]
-    set measured [aged_sense::read_dict [aged_sense::build_path meas sg13g2_typ $twin.tcl] "measurements of $twin"]
-    foreach key [lsort [dict keys [dict get $measured tables]]] {
-        lassign [delay_change $twin sg13g2_typ sg13g2_typ_bti_10y $key] twinChange
-        lassign [delay_change $cell tt tt_bti_10y $key] skyChange
-        puts [format "%-18s %-44s %+8.2f%% %+8.2f%%" $twin [join $key " "] $twinChange $skyChange]
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    aged_sense::kit::select ihp-sg13g2
+    puts [format "%-18s %-44s %9s %9s" twin table sg13g2 sky130]
+    foreach twin $twins {
+        set own [aged_sense::kit::own $twin]
+        set cell [expr {$own ne "" ? [lindex [dict get $own twin] 1] : [string map {sg13g2_ sky130_fd_sc_hd__} $twin]}]
+        set measured [aged_sense::read_dict [aged_sense::build_path meas sg13g2_typ $twin.tcl] "measurements of $twin"]
+        foreach key [lsort [dict keys [dict get $measured tables]]] {
+            lassign [delay_change $twin sg13g2_typ sg13g2_typ_bti_10y $key] twinChange
+            lassign [delay_change $cell tt tt_bti_10y $key] skyChange
+            puts [format "%-18s %-44s %+8.2f%% %+8.2f%%" $twin [join $key " "] $twinChange $skyChange]
+        }
     }
 }

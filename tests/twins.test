@@ -295,4 +295,40 @@ test twin-runaway {a die of twins whose loop runs away ends with the runaway err
     set message
 } -match glob -result {*interval 1: no die temperature between Ta 45.00 C and 150.00 C, where Ta + P Rthermal is * C: thermal runaway or a die beyond the models' range*}
 
+# Ageing comparison at one point, on two measurement files written into a scratch build
+source [file join $root flows twin_ageing.tcl]
+
+proc ageing_measurements {name} {
+    set key {A Y {} rise combinational}
+    set saved $aged_sense::build
+    set aged_sense::build [scratch $name]
+    write_text [aged_sense::build_path meas fresh cell.tcl] [join [list \
+        "cell cell" \
+        [list axes [dict create A-Y-combinational {slews {0.02 0.1 0.4} loads {0.002 0.01 0.04}}]] \
+        [list tables [dict create $key {delay {{0.030 0.040 0.090} {0.045 0.060 0.110} {0.075 0.095 0.150}}}]]] \n]\n
+    write_text [aged_sense::build_path meas aged cell.tcl] [join [list \
+        "cell cell" \
+        [list axes [dict create A-Y-combinational {slews {0.02 0.05 0.2 0.4} loads {0.002 0.006 0.02 0.04}}]] \
+        [list tables [dict create $key {delay {{0.031 0.035 0.052 0.093} {0.040 0.050 0.080 0.105} {0.062 0.070 0.100 0.130} {0.080 0.090 0.120 0.160}}}]]] \n]\n
+    return [list $saved $key]
+}
+
+test twin-ageing-hand {the delay change at the fresh middle point matches a hand interpolation of the refined aged table} -body {
+    lassign [ageing_measurements twin-ageing-hand] saved key
+    set change [delay_change cell fresh aged $key]
+    set aged_sense::build $saved
+
+    # 0.1 ns and 10 fF lie a third and two sevenths into the aged intervals: 1.37/21 ns against 0.060 ns
+    set hand [expr {100.0 * (1.37 / 21 - 0.060) / 0.060}]
+    list [format %.4f [lindex $change 0]] [format %.4f $hand] [lrange $change 1 2]
+} -result {8.7302 8.7302 {0.1 0.01}}
+
+test twin-ageing-missing {an aged corner without measurements, or without the table's arc, fails} -body {
+    lassign [ageing_measurements twin-ageing-missing] saved key
+    set messages [list [string match {*measurements of cell at nocorner*} [failure {delay_change cell fresh nocorner $key}]] \
+        [failure {delay_change cell fresh aged {B Y {} rise combinational}}]]
+    set aged_sense::build $saved
+    set messages
+} -result {1 {measurements of cell hold no axes for arc B-Y-combinational}}
+
 cleanupTests
