@@ -6,10 +6,11 @@ SOURCES := $(wildcard tcl/*.tcl decks/*.sp cells/*.spice flows/*.tcl checks/*.tc
 
 AGED_10Y := build/lib/tt_bti_10y/aged_sense_tt_bti_10y.lib
 AGED_1Y := build/lib/tt_bti_1y/aged_sense_tt_bti_1y.lib
+HISTORY_CORNERS := tt tt_bti_10y tt_bti_1y sg13g2_typ sg13g2_typ_bti_10y sg13g2_typ_bti_1y
 SAMPLE := lib/aged_sense_tt_xnor2_1.lib
 SAMPLE_BUILT := build/lib/sample/aged_sense_tt_xnor2_1.lib
 
-.PHONY: all test suite signoff signoff-1y signoff-all twins twins-sample twins-aged vth-twins paths mapping study thermal mirror readback readback-sample view-check vth stress-check sample clean
+.PHONY: all test suite signoff signoff-1y signoff-all twins twins-sample twins-aged vth-twins history paths mapping study thermal mirror readback readback-sample view-check vth stress-check sample clean
 
 all: $(LIBRARY) $(AGED_10Y) $(AGED_1Y)
 
@@ -53,8 +54,8 @@ signoff-1y: $(AGED_1Y) $(AGED_10Y)
 	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y tt_bti_1y
 
 # Every twin at sg13g2_typ and both aged twin corners, and every cell of both kits signed off at
-# every corner with the chain, both mapped designs, the threshold sweep and the twins' tests; CI
-# builds the sample of the twins alone
+# every corner with the chain, both mapped designs, the threshold sweep, the twins' tests and the
+# history bench; CI builds the sample of the twins alone
 signoff-all: signoff-1y twins-aged
 	signoff run signoff/aged-sense-sg13g2.toml
 	signoff run signoff/aged-sense-sg13g2.toml -D stamp=1y
@@ -68,6 +69,12 @@ signoff-all: signoff-1y twins-aged
 	tclsh checks/vth.tcl sg13g2_typ_bti_10y
 	tclsh checks/vth.tcl sg13g2_typ_bti_1y
 	tclsh tests/all.tcl twins.test
+	$(MAKE) history
+
+# Every enable grid point of both kits' three-state cells at every written corner, run again after
+# the data input switched while the driver was off, for the results; no difference gates
+history:
+	for corner in $(HISTORY_CORNERS); do tclsh checks/history.tcl $$corner $(JOBS) || exit 1; done
 
 twins:
 	tclsh flows/sg13g2.tcl $(JOBS)

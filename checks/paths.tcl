@@ -254,18 +254,8 @@ proc ::aged_sense::paths::deck {design path stimulus held corner run} {
         }
     }
 
-    # Middle and slew-threshold crossings of every net on the path, on the edge OpenSTA gives it
-    set measures {}
     set edges [concat [list $edge] [lmap stage [dict get $path stages] {dict get $stage edge}]]
-    set index 0
-    foreach net [path_nets $design $path] netEdge $edges {
-        set node v([spice_net $net])
-        foreach {name share} [list mid [dict get $facts output_threshold_pct_$netEdge] \
-                low [dict get $facts slew_lower_threshold_pct_$netEdge] high [dict get $facts slew_upper_threshold_pct_$netEdge]] {
-            lappend measures "meas tran path_${name}_$index when $node=[::aged_sense::deck::number [expr {$share * $vdd}]] $netEdge=LAST"
-        }
-        incr index
-    }
+    set measures [crossing_measures [lmap net [path_nets $design $path] {spice_net $net}] $edges]
     set slews [concat [list [dict get $stimulus slew]] [lmap stage [dict get $path stages] {dict get $stage slew}]]
     set step [expr {[limit step_share] * min($ramp, [::tcl::mathfunc::min {*}$slews] * 1e-9)}]
     set stop [expr {$start + $ramp + 2.0 * [dict get $path arrival] * 1e-9 + [limit tail]}]
@@ -278,6 +268,26 @@ proc ::aged_sense::paths::deck {design path stimulus held corner run} {
         @MEASURES@ [join $measures \n]]]
 }
 
+# Middle and slew-threshold crossings of each net, the last ones on the edge OpenSTA gives it, and
+# the last crossing of the middle either way, which tells a net that ends on the wrong side
+
+proc ::aged_sense::paths::crossing_measures {nets edges} {
+    set facts [::aged_sense::kit::header_facts]
+    set vdd [dict get $facts vdd]
+    set measures {}
+    set index 0
+    foreach net $nets edge $edges {
+        set mid [::aged_sense::deck::number [expr {[dict get $facts output_threshold_pct_$edge] * $vdd}]]
+        foreach {name share} [list mid [dict get $facts output_threshold_pct_$edge] \
+                low [dict get $facts slew_lower_threshold_pct_$edge] high [dict get $facts slew_upper_threshold_pct_$edge]] {
+            lappend measures "meas tran path_${name}_$index when v($net)=[::aged_sense::deck::number [expr {$share * $vdd}]] $edge=LAST"
+        }
+        lappend measures "meas tran path_last_$index when v($net)=$mid cross=LAST"
+        incr index
+    }
+    return $measures
+}
+
 # Stage delays and slews of one run, in ns, from its measured crossings
 
 proc ::aged_sense::paths::read_run {folder count} {
@@ -285,8 +295,12 @@ proc ::aged_sense::paths::read_run {folder count} {
     set crossings {}
     for {set index 0} {$index <= $count} {incr index} {
         set point [dict create]
-        foreach name {mid low high} {
+        foreach name {mid low high last} {
             dict set point $name [expr {[::aged_sense::measure::value $values path_${name}_$index $folder "$name crossing of net $index"] * 1e9}]
+        }
+        if {[dict get $point last] != [dict get $point mid]} {
+            error [format "net %d ends on the wrong side in %s: its last crossing of the middle, at %.4f ns, goes against its edge, whose last one is at %.4f ns" \
+                $index [file join $folder deck.sp] [dict get $point last] [dict get $point mid]]
         }
         lappend crossings $point
     }
@@ -295,7 +309,7 @@ proc ::aged_sense::paths::read_run {folder count} {
         set before [lindex $crossings $index-1]
         set after [lindex $crossings $index]
         lappend stages [dict create delay [expr {[dict get $after mid] - [dict get $before mid]}] \
-            slew [expr {abs([dict get $after high] - [dict get $after low])}]]
+            slew [::aged_sense::measure::library_slew [expr {abs([dict get $after high] - [dict get $after low])}]]]
     }
     return [dict create delay [expr {[dict get [lindex $crossings end] mid] - [dict get [lindex $crossings 0] mid]}] stages $stages]
 }

@@ -134,10 +134,23 @@ proc ::aged_sense::vth::sweep {corner cells folder} {
     return [measure [pairs $corner $cells] $corner $folder]
 }
 
-# One deck sweeping both devices of every pair; the threshold is where |Id| reaches the
-# current times W/L of each finger
+# One deck sweeping both devices of every pair, run at once; the threshold is where |Id|
+# reaches the current times W/L of each finger
 
 proc ::aged_sense::vth::measure {pairs corner folder} {
+    set rows [sweep_deck $pairs $corner $folder]
+    global env
+    set env(OMP_NUM_THREADS) 1
+    if {[catch {exec ngspice -b [file join $folder deck.sp] > [file join $folder run.log] 2>@1} message]} {
+        error "ngspice failed in [file join $folder deck.sp]: $message"
+    }
+    return [moves $rows $folder]
+}
+
+# The sweep's deck in its folder, for a caller that runs it in the pool; returns the rows that
+# moves reads the run's log by
+
+proc ::aged_sense::vth::sweep_deck {pairs corner folder} {
     set facts [::aged_sense::kit::header_facts]
     set vdd [dict get $facts vdd]
     set lines {}
@@ -165,11 +178,12 @@ proc ::aged_sense::vth::measure {pairs corner folder} {
         @VDD@ [::aged_sense::deck::number $vdd] @STEP@ [::aged_sense::deck::number [setting step]] \
         @DEVICES@ [join $lines \n] @MEASURES@ [join $measures \n]]]
     ::aged_sense::deck::prepare $folder $text
-    global env
-    set env(OMP_NUM_THREADS) 1
-    if {[catch {exec ngspice -b [file join $folder deck.sp] > [file join $folder run.log] 2>@1} message]} {
-        error "ngspice failed in [file join $folder deck.sp]: $message"
-    }
+    return $rows
+}
+
+# Each pair's threshold move from a sweep's log
+
+proc ::aged_sense::vth::moves {rows folder} {
     set values [::aged_sense::measure::read_log [file join $folder run.log] {v_d[0-9]+}]
     set result {}
     foreach row $rows {

@@ -166,7 +166,7 @@ output load            8 fF, on every output port
 bound                  10% of the ngspice path delay, on each input edge
 =====================  ===========================================================
 
-OpenSTA is given the slew with ``set_input_transition`` and the load with ``set_load``, and ``report_checks -unconstrained`` reports the path from the input port on each edge with the slew and capacitance of every pin. The deck holds the whole netlist with the same input ramp, constants tied to the rails and the same capacitor on every output. It measures the 50% crossing and the 20% and 80% crossings of every net on the path, each on the edge that OpenSTA gives it, so a net that switches the other way fails its measure. The results give each stage's delay and slew from both tools. The maximum step is 2% of the smallest slew on the path, and the stop time allows twice OpenSTA's path delay.
+OpenSTA is given the slew with ``set_input_transition`` and the load with ``set_load``, and ``report_checks -unconstrained`` reports the path from the input port on each edge with the slew and capacitance of every pin. The deck holds the whole netlist with the same input ramp, constants tied to the rails and the same capacitor on every output. It measures the last 50%, 20% and 80% crossings of every net on the path on the edge that OpenSTA gives it, as the arc deck takes its ECSM crossings, and the last crossing of the 50% level either way. A net that switches the other way fails its measure, and one whose last crossing goes against its edge ends on the wrong side and fails the run (``last-crossing`` in ``tests/paths.test``). A stage's slew is its 20% to 80% time divided by ``slew_derate_from_library``, as the arc deck writes it. The results give each stage's delay and slew from both tools. The maximum step is 2% of the smallest slew on the path, and the stop time allows twice OpenSTA's path delay.
 
 The mapping bench times the worst true path of each mapped design with the same procedure. OpenSTA's longest paths are taken in order of arrival, and a path is true when some levels of the other inputs let the start input switch every net of the path on the edge OpenSTA gives it, evaluated with the functions that ``discover_arcs`` found. Levels that hold every side input of the path still are preferred, counting up; a reconverging path may need a side input that switches with it, and that net is named. OpenSTA then times the path under those levels with ``set_case_analysis``, and ngspice holds the other inputs at them. OpenSTA's worst path can be false, because it times every arc whatever the side inputs do, so the number of false paths skipped is reported.
 
@@ -190,7 +190,9 @@ Every bench that simulates a point (the cell judge, the held-out bench, the ngsp
 
 signoff's arcs check simulates a table's index as the capacitor outside the pin, so on the released library it finds ebufn_2's enabled tables fast at light loads, and its energy item about one own C VDD^2 apart. That is a fault of the check for an output that carries a capacitance, and those delay, slew and energy items stand open under ``tool:`` rows per corner. ``write_liberty -view`` therefore also writes, for every corner, a view library of the cells whose output carries a capacitance (``build/view/CORNER/aged_sense_view_CORNER.lib``), with the same timing groups and pin capacitances, the external capacitor as index and no power groups. ``signoff/aged-sense-view.toml`` signs the view off whole at the same corners, with the locked limits' bounds and ``unlike_kit`` on the reference check, since the released library carries the kit comparison. ``checks/view.tcl`` requires every table value, waveform and pin capacitance of the view to equal the released library's and every index_2 to differ by exactly the written capacitance of its edge, and ``tests/view.test`` runs it at ``tt`` and ``tt_bti_10y``.
 
-signoff's deck for an enable arc solves its operating point with the output floating, pulls the output to its starting rail through a few kOhm for about 1.5 ns and releases it before the enable ramp, so the three-state stage does not start at rest. Our ``arc.sp`` holds the output from the operating point until the enable input crosses its threshold. Where this difference alone takes a view item past its bound, the item stands under a ``tool:`` row that names it exactly and gives both runs, and ``checks/point.tcl CORNER CELL PIN OUTPUT WHEN EDGE TYPE SLEW LOAD`` runs our deck at that point and holds the table to it under the held-out bounds. ``view-enable-stand-in`` in ``tests/view.test`` does this for the ``tt`` item in CI, and ``make signoff-all`` for the twin items at ``sg13g2_typ_bti_1y`` (Results, section SG13G2 twins). A check of our deck against our deck cannot find a fault of that deck, so these items stay open until signoff's deck starts from rest.
+An enable arc is characterised from rest, as both kits characterise it (Method, section Three-state arcs). ebufn_2's output stage keeps a history, though. The node between the TE_B pull-up pair and the A drive pair is isolated while the driver is disabled, so after A switches shortly before the enable, or after an operating point solved with Z floating, it starts the edge at another voltage than at rest. signoff's enable deck has both: A switches 2.5 ns before the TE_B ramp, and its operating point is solved with Z floating. An NLDM table has no history, so where that alone takes a view item past its bound, the item stands under a ``tool:`` row that names the mechanism and gives both decks' values at its point, and ``checks/point.tcl CORNER CELL PIN OUTPUT WHEN EDGE TYPE SLEW LOAD`` runs our deck at that point and holds the table to it under the held-out bounds. ``view-enable-stand-in`` in ``tests/view.test`` does this for the ``tt`` item in CI, and ``make signoff-all`` for the twin items at ``sg13g2_typ_bti_1y`` (Results, section SG13G2 twins). A check of our deck against our deck cannot find a fault of that deck, so these items stay open until signoff's deck starts from rest.
+
+The history bench (``checks/history.tcl CORNER``, ``make history``) measures how far the history moves the enable tables. It runs every enable grid point of every three-state cell again, with the data input switched from its other value during a lead-in while the driver is disabled, and writes the differences from the table to ``build/checks/CORNER/history.tcl``. It gates nothing, and the tables keep the rest state. ``make signoff-all`` runs it at all six corners, and Results, section Three-state arcs, gives the largest differences.
 
 Ageing
 ------
@@ -364,5 +366,5 @@ The twins age by the method of section Ageing. ``tclsh flows/aged.tcl STAMP JOBS
 Parts not built yet
 -------------------
 
-Every part of the specification is built. ``signoff/pending`` keeps only the category rows, the listed miss and the ``tool:`` rows.
+The storage cells (dfxtp_1, dfrtp_1 and dlxtp_1) with their constraints, power, ageing and register benches, the slow and fast process corners with the aged slow corner, and the scenario study on the reference paper's circuits are not built yet, and neither are the planted faults of those parts. Each stands in ``signoff/pending`` under an ``unbuilt:`` row, beside the category rows, the listed miss and the ``tool:`` rows.
 

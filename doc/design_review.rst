@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), a third round reviewed power and the parts after it (findings 14 to 20), a fourth round reviewed the three-state load, the disable level and the grid cap (findings 21 to 25), and a fifth round reviewed the three-state index, the CI budget and the twins' axes (findings 26 to 30). Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
+The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), a third round reviewed power and the parts after it (findings 14 to 20), a fourth round reviewed the three-state load, the disable level and the grid cap (findings 21 to 25), a fifth round reviewed the three-state index, the CI budget and the twins' axes (findings 26 to 30), and a sixth round reviewed the storage cells, the process corners and the enable arc's history (findings 35 to 39, and the history of the output stage). Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
 
 First review
 ------------
@@ -300,3 +300,48 @@ The same round worked cases through the plan's own twins, with ngspice runs of t
      - The kit table's ``own`` entry names the source cell whose index points the twin starts from, taken by cell as for every cell.
      - ``own-twin-axes`` in ``tests/twins.test``.
 
+Sixth round
+-----------
+
+The sixth round reviewed the storage cells, the slow and fast process corners and the history of ebufn_2's output stage, with a ternary evaluator of the storage rules on the kit's dfxtp_1, ngspice runs of the kit's dlxtp_1 and ebufn_2, and Yosys on s27. Findings 35 to 39 bear on parts that are not built yet, and each keeps its ``unbuilt:`` row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 35
+     - Taking every input change through X leaves dfxtp_1's master, slave and Q at X through four clock cycles.
+     - high
+     - A binary change of one input, with the changed input's loop-free fan-out settled before the storage loops, and races judged by the confirming transient.
+     - Not built yet (``unbuilt:storage:cells``).
+   * - 36
+     - The process corners as corners of the main configuration fail signoff on the files that CI does not build, and a mapping with the cells every corner writes stops Yosys on s27.
+     - high
+     - The process corners under a configuration of their own in ``make signoff-all``, and CI's slow-corner sample under its own with no mapping.
+     - Not built yet (``unbuilt:corners:process``).
+   * - 37
+     - Two flip-flops at both CI corners take CI past the 50 minutes kept for noise.
+     - high
+     - The first storage cell measures its cost first, and CI keeps dfrtp_1 alone and drops the xnor2_1 and ebufn_2 twins from its sample.
+     - Not built yet (``unbuilt:storage:cells``).
+   * - 38
+     - A latch's closing-edge delay moves one for one with the separation, and most of the kit's hold values are negative.
+     - medium
+     - Latch constraints on the D to Q delay, signed separations, and a bracket that spans both ramps and the neighbour's value.
+     - Not built yet (``unbuilt:storage:constraints``).
+   * - 39
+     - At a clock duty of 0.5 the planted duty fault changes no SP.
+     - medium
+     - The fault's hand calculation runs at a duty of 0.25.
+     - Not built yet (``unbuilt:faults:storage``).
+
+The history of the output stage was found outside the round, by running signoff's enable deck for the open item of the view at ``tt`` (558.6 ps, 0.8775 fF, Z rising) and changing one element at a time. The node between the TE_B pull-up pair and the A drive pair is isolated while the driver is disabled, so after A switches while TE_B is high, or after an operating point solved with Z floating, the enable edge starts away from rest. The row's earlier cause, Z released 0.5 ns before the ramp, changes nothing. The design keeps the kits' rest state in the tables, states the mechanism and both decks' values in the ``tool:`` rows of the sky130 view at ``tt`` and of the twins' view at ``sg13g2_typ_bti_1y``, and measures the spread with the history bench. ``history-second-simulation`` in ``tests/history.test`` holds one history point of each enable table to a deck written by hand, and the ``make signoff-all`` run of Results, section Three-state arcs, gives the largest differences at all six corners.
+
+The review of 6360ee2 also drew six one-line faults at random (seed 20261224) from ``tcl/``, ``checks/``, ``decks/`` and ``cells/``, and one survived CI. It moved the lower limit of ``set_stress -ambient`` from -273.15 C to -409.725 C, and the libraries stayed byte for byte the same. ``ambient-absolute-zero`` in ``tests/thermal.test`` refuses an ambient of -273.15 C and takes -273.14 C, which catches it.
+
+Two conventions of the previous release were set right at the same time, though no figure moved. ``slew_derate_from_library`` was applied inverted from Liberty's definition, where the threshold-to-threshold time is the library value times the derate. Both kits write 1.0, and ``derate-written`` and ``derate-ramp`` in ``tests/char.test`` now set 0.5. The path deck already took each net's last crossing on its edge, but nothing failed a net whose last crossing of the middle goes the other way, and no test had a waveform that crosses more than once. ``last-crossing`` in ``tests/paths.test`` runs a net through the middle three times, ending on each side.

@@ -11,16 +11,18 @@ The decks simulate the corner netlists, in which parallel fingers are one instan
 Stimulus and thresholds
 -----------------------
 
-Every input is a straight ramp. Its 20% to 80% time, divided by ``slew_derate_from_library``, is the index slew, so the full ramp lasts slew / 0.6 with the kit's thresholds. This is the kit's ``ramp`` driver waveform and the one that signoff uses. The ramp starts 10 ps into the transient, so the operating point is taken with the inputs at their starting rails. Inputs outside the arc sit at the rails of the side state.
+Every input is a straight ramp. Its 20% to 80% time is the index slew times ``slew_derate_from_library``, as Liberty defines the derate, so the full ramp lasts slew / 0.6 with the kit's thresholds and derate of 1.0. This is the kit's ``ramp`` driver waveform and the one that signoff uses. The ramp starts 10 ps into the transient, so the operating point is taken with the inputs at their starting rails. Inputs outside the arc sit at the rails of the side state.
 
-Delay runs from the input's 50% crossing to the output's 50% crossing, and transition is the output's 20% to 80% time multiplied by ``slew_derate_from_library``. All thresholds and the supply come from the kit's tt Liberty header, not from the code. The load is one capacitor on the output. A transient stops once the input ramp has ended and the output is within 5% of its final rail, and at the latest 20 ns after the ramp ends. Both conditions are needed because at a slow ramp and a light load the output can settle before the input crosses its threshold. A measure that finds no crossing voids the arc. So does a transient that reaches its end time, because its output has not settled and its last crossings may not be the last. Each point prints the time its transient stopped, and the reader compares it with the end time. ``end-after-settling`` in ``tests/transient.test`` runs an a21oi_1 point at the fastest slew and the heaviest load, where the output settles well after the ramp, with its end time set 2 ps after and 2 ps before the moment the design's run settled. The first gives the same delay and the second is void.
+Delay runs from the input's 50% crossing to the output's 50% crossing, and transition is the output's 20% to 80% time divided by ``slew_derate_from_library``. Both kits write a derate of 1.0. ``derate-written`` and ``derate-ramp`` in ``tests/char.test`` set it to 0.5: a measured 100 ps is then written as 200 ps, and a library slew of 200 ps gives a ramp of 100 ps / 0.6 between the rails. All thresholds and the supply come from the kit's tt Liberty header, not from the code. The load is one capacitor on the output. A transient stops once the input ramp has ended and the output is within 5% of its final rail, and at the latest 20 ns after the ramp ends. Both conditions are needed because at a slow ramp and a light load the output can settle before the input crosses its threshold. A measure that finds no crossing voids the arc. So does a transient that reaches its end time, because its output has not settled and its last crossings may not be the last. Each point prints the time its transient stopped, and the reader compares it with the end time. ``end-after-settling`` in ``tests/transient.test`` runs an a21oi_1 point at the fastest slew and the heaviest load, where the output settles well after the ramp, with its end time set 2 ps after and 2 ps before the moment the design's run settled. The first gives the same delay and the second is void.
 
 Three-state arcs
 ----------------
 
-An enable arc starts with the output held at the opposite rail by a switch of 1 Ohm, which opens when the enable input crosses its threshold. The delay and transition are then measured as above.
+An enable arc starts from rest, as both kits characterise it. The data input sits at its final value from the operating point, and the output is held at the opposite rail by a switch of 1 Ohm, which opens when the enable input crosses its threshold. The delay and transition are then measured as above.
 
-A disable arc cannot be measured by a pull to the opposite rail, because the ebufn_2 pull-up is weak. The output is instead held at half the supply by an ideal source behind a 1 Ohm switch. The disable delay runs from the enable input's threshold crossing to the moment the current through that source falls to 20% of its value at the start of the ramp. That is the library's lower slew threshold, where the turn-off transition ends. The disable transition is the fall time of the same current between 80% and 20% of that value, the kit's slew thresholds, multiplied by ``slew_derate_from_library``, which is the time the driver takes to turn off. Both measure the driver, so they do not depend on the load. OpenSTA expects transition tables in every timing group, and gives Warning 1210 without them. At a slow ramp the current can fall to 20% before the input reaches its threshold, so the delay can be negative.
+The ebufn_2 output stage keeps a history. The node between the TE_B pull-up pair and the A drive pair is isolated while the driver is disabled, so it starts the enable edge at another voltage after A has switched shortly before, or after an operating point solved with Z floating. The history bench (``checks/history.tcl``) runs every enable grid point a second time with a lead-in: the data input ramps from its other value at the start of the transient, with the point's own ramp, and the enable ramp starts 2.5 ns after the data ramp ends, as in signoff's enable deck. The output is held as before. It reports the largest difference of delay and of slew from the table at each cell and corner, and the tables keep the rest state. ``history-second-simulation`` in ``tests/history.test`` runs one such point of each enable table again in a deck written by hand, with PWL sources, the kit's fingers and the whole model section, and the two agree within 2% or 1 ps.
+
+A disable arc cannot be measured by a pull to the opposite rail, because the ebufn_2 pull-up is weak. The output is instead held at half the supply by an ideal source behind a 1 Ohm switch. The disable delay runs from the enable input's threshold crossing to the moment the current through that source falls to 20% of its value at the start of the ramp. That is the library's lower slew threshold, where the turn-off transition ends. The disable transition is the fall time of the same current between 80% and 20% of that value, the kit's slew thresholds, divided by ``slew_derate_from_library``, which is the time the driver takes to turn off. Both measure the driver, so they do not depend on the load. OpenSTA expects transition tables in every timing group, and gives Warning 1210 without them. At a slow ramp the current can fall to 20% before the input reaches its threshold, so the delay can be negative.
 
 The 20% level is taken at its last crossing. A 10% level was used first. In the ebufn_2 1 to Z arc the current levels off close to 10% for about 8 ps once the enable ramp has ended, so the 10% time moved by about 4.6 ps between two slews 2 ps apart (about 33 ps, at the lightest load), and no table can follow such a step. A 50% level is continuous too, but it ends the 1 to Z delay far earlier than the kit does at slow ramps. The 20% level lies above the plateau and moves smoothly with the slew. ``disable-last-crossing`` in ``tests/threestate.test`` runs the disable measures on a made-up holding current that crosses its 20% level three times, and the delay ends at the last crossing (173.33 ps, where the first gives 87.06 ps and the 10% level 206.67 ps).
 

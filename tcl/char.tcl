@@ -96,16 +96,24 @@ proc ::aged_sense::char::prepare_points {record corner netlist folder run fixtur
 
 # One run per arc (related pin, output and timing type) holding the points of all its states and
 # edges, so that the runs of one pass spread over the pool; each table's points keep their order,
-# which the step bounds of a deck rely on
+# which the step bounds of a deck rely on. A check may split them by table instead (by "table"),
+# since a table's step bounds come from its own points alone.
 
-proc ::aged_sense::char::arc_runs {record corner netlist base label points} {
-    set byArc [dict create]
+proc ::aged_sense::char::arc_runs {record corner netlist base label points {by arc}} {
+    set groups [dict create]
     foreach point $points {
-        dict lappend byArc [arc_name $point] $point
+        set name [arc_name $point]
+        if {$by eq "table"} {
+            lassign [dict get $point key] pin output side edge
+            set name [file join $name [join [concat $side $edge] _]]
+        } elseif {$by ne "arc"} {
+            error "runs are split by arc or by table, not by '$by'"
+        }
+        dict lappend groups $name $point
     }
     set runs {}
-    dict for {arc arcPoints} $byArc {
-        lappend runs [arc_run $record $corner $netlist [file join $base $label $arc] "$label $arc" $arcPoints]
+    dict for {name groupPoints} $groups {
+        lappend runs [arc_run $record $corner $netlist [file join $base $label $name] "$label $name" $groupPoints]
     }
     return $runs
 }
@@ -143,7 +151,6 @@ proc ::aged_sense::char::simulation_record {name arcRecord} {
 proc ::aged_sense::char::read_arc_run {run record} {
     lassign $run folder ids
     set values [::aged_sense::measure::read_log [file join $folder run.log]]
-    set derate [dict get [::aged_sense::kit::header_facts] slew_derate_from_library]
     set results {}
     foreach {id point} $ids {
         set what "[dict get $record name] [dict get $point pin] [::aged_sense::switch::vector_text [dict get $point side]] [dict get $point output_edge]"
@@ -160,7 +167,7 @@ proc ::aged_sense::char::read_arc_run {run record} {
             if {$transition <= 0} {
                 error "transition $transition is not positive in [file join $folder deck.sp]"
             }
-            dict set point transition [expr {$transition * $derate * 1e9}]
+            dict set point transition [expr {[::aged_sense::measure::library_slew $transition] * 1e9}]
             if {[dict get $point type] ne "three_state_disable"} {
                 set crossings {}
                 for {set level 1} {$level <= [llength $::aged_sense::measure::ecsm_levels]} {incr level} {
@@ -701,7 +708,7 @@ proc ::aged_sense::char::convergence {name corner} {
             dict set ::aged_sense::deck::settings reltol [expr {[dict get $saved reltol] / 2.0}]
             dict set ::aged_sense::deck::settings step_share [expr {[dict get $saved step_share] / 2.0}]
         }
-        dict set runs $label [arc_runs $record $corner $netlist $base convergence_$label $points]
+        dict set runs $label [arc_runs $record $corner $netlist $base convergence_$label $points table]
         set ::aged_sense::deck::settings $saved
     }
     ::aged_sense::deck::submit [lmap run [concat {*}[dict values $runs]] {lindex $run 0}]

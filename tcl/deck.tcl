@@ -165,8 +165,11 @@ proc ::aged_sense::deck::cell_mapping {record corner netlist run fixture overrid
 
 # Control lines setting every input: the switching pin ramps, the others sit at their side state;
 # the switching pin may be an output driven by its own source
+#
+# lead: a lead-in in seconds before the switching pin's ramp, during which the other inputs ramp
+# from their other values to the side state, as the history bench needs
 
-proc ::aged_sense::deck::drive {record pin edge side ramp} {
+proc ::aged_sense::deck::drive {record pin edge side ramp {lead 0}} {
     set vdd [dict get [::aged_sense::kit::header_facts] vdd]
     set lines {}
     set pins [dict get $record inputs]
@@ -174,14 +177,16 @@ proc ::aged_sense::deck::drive {record pin edge side ramp} {
         lappend pins $pin
     }
     foreach input $pins {
+        set at [setting start]
         if {$input eq $pin} {
             lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+            set at [expr {$at + $lead}]
         } else {
-            set from [expr {[dict get $side $input] ? $vdd : 0}]
-            set to $from
+            set to [expr {[dict get $side $input] ? $vdd : 0}]
+            set from [expr {$lead > 0 ? $vdd - $to : $to}]
         }
         set net [string tolower $input]
-        lappend lines "alter @v$net\[pulse\] = \[ [number $from] [number $to] [number [setting start]] [number $ramp] [number $ramp] 1 2 \]"
+        lappend lines "alter @v$net\[pulse\] = \[ [number $from] [number $to] [number $at] [number $ramp] [number $ramp] 1 2 \]"
     }
     return $lines
 }

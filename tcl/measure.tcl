@@ -8,12 +8,19 @@ namespace eval ::aged_sense::measure {
     variable harmless {{command 'stop' would set breakpoint in the past}}
 }
 
-# Full length of a straight ramp whose thresholds-to-thresholds time is the index slew
+# Full length of a straight ramp for a library slew; Liberty's threshold-to-threshold time is the
+# library slew times slew_derate_from_library
 
 proc ::aged_sense::measure::ramp {slew edge} {
     set facts [::aged_sense::kit::header_facts]
     set span [expr {[dict get $facts slew_upper_threshold_pct_$edge] - [dict get $facts slew_lower_threshold_pct_$edge]}]
-    return [expr {$slew / [dict get $facts slew_derate_from_library] / $span}]
+    return [expr {$slew * [dict get $facts slew_derate_from_library] / $span}]
+}
+
+# The library slew of a measured threshold-to-threshold time
+
+proc ::aged_sense::measure::library_slew {time} {
+    return [expr {$time / [dict get [::aged_sense::kit::header_facts] slew_derate_from_library]}]
 }
 
 proc ::aged_sense::measure::crossing {edge fraction} {
@@ -25,12 +32,18 @@ proc ::aged_sense::measure::output_net {record} {
     return [string tolower [lindex [dict get $record outputs] 0]]
 }
 
-# Time at which a ramp starting at the deck's start crosses the input threshold
+# Time at which a ramp starting at the deck's start, after a lead-in, crosses the input threshold
 
-proc ::aged_sense::measure::input_crossing_time {edge ramp} {
+proc ::aged_sense::measure::input_crossing_time {edge ramp {lead 0}} {
     set threshold [dict get [::aged_sense::kit::header_facts] input_threshold_pct_$edge]
     set fraction [expr {$edge eq "rise" ? $threshold : 1.0 - $threshold}]
-    return [expr {[::aged_sense::deck::setting start] + $ramp * $fraction}]
+    return [expr {[::aged_sense::deck::setting start] + $lead + $ramp * $fraction}]
+}
+
+# The lead-in of a point in seconds: the history bench's, or none
+
+proc ::aged_sense::measure::lead {point} {
+    return [expr {[dict exists $point lead] ? [dict get $point lead] : 0.0}]
 }
 
 # Sources, load and, on a three-state cell, the pull and the holding source of one point
@@ -40,8 +53,9 @@ proc ::aged_sense::measure::input_crossing_time {edge ramp} {
 
 proc ::aged_sense::measure::stimulus {record point ramp} {
     set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    set lead [lead $point]
     dict with point {}
-    set lines [::aged_sense::deck::drive $record $pin $input_edge $side $ramp]
+    set lines [::aged_sense::deck::drive $record $pin $input_edge $side $ramp $lead]
     lappend lines "alter cload = [::aged_sense::deck::number [expr {$load * 1e-12}]]"
     if {![dict get $record three_state]} {
         return $lines
@@ -50,7 +64,7 @@ proc ::aged_sense::measure::stimulus {record point ramp} {
     set hold {0 0 0}
     set rail 0
     if {$type eq "three_state_enable"} {
-        set pull [list 1 0 [input_crossing_time $input_edge $ramp]]
+        set pull [list 1 0 [input_crossing_time $input_edge $ramp $lead]]
         set rail [expr {$output_edge eq "rise" ? 0 : $vdd}]
     } elseif {$type eq "three_state_disable"} {
         set hold {1 1 0}
@@ -66,11 +80,11 @@ proc ::aged_sense::measure::stimulus {record point ramp} {
 # A transient stops once the input ramp has ended and the output is near its final rail;
 # the output of a slow ramp can settle before the input crosses its threshold
 
-proc ::aged_sense::measure::stop_condition {record edge ramp} {
+proc ::aged_sense::measure::stop_condition {record edge ramp {lead 0}} {
     set vdd [dict get [::aged_sense::kit::header_facts] vdd]
     set settle [::aged_sense::deck::setting settle]
     set out [output_net $record]
-    set after "time > [::aged_sense::deck::number [expr {[::aged_sense::deck::setting start] + $ramp}]]"
+    set after "time > [::aged_sense::deck::number [expr {[::aged_sense::deck::setting start] + $lead + $ramp}]]"
     if {$edge eq "rise"} {
         return "$after when v($out) > [::aged_sense::deck::number [expr {(1.0 - $settle) * $vdd}]]"
     }
@@ -82,7 +96,7 @@ proc ::aged_sense::measure::stop_condition {record edge ramp} {
 
 proc ::aged_sense::measure::end_time {point} {
     set ramp [expr {[ramp [dict get $point slew] [dict get $point input_edge]] * 1e-9}]
-    set start [::aged_sense::deck::setting start]
+    set start [expr {[::aged_sense::deck::setting start] + [lead $point]}]
     if {[dict get $point type] eq "three_state_disable"} {
         return [expr {$start + $ramp + [::aged_sense::deck::setting disable_window]}]
     }
@@ -91,10 +105,10 @@ proc ::aged_sense::measure::end_time {point} {
 
 # One table point: delay and transition of the output edge for one input edge
 #
-# point: dict with id, pin, type, side, input_edge, output_edge, slew, load, bound and first;
-# bound is "ramp", "chain" (the transition just measured in this deck), "row" (the transition
-# of the last lightest load run in this deck) or a known output transition; first marks the
-# lightest load of a row.
+# point: dict with id, pin, type, side, input_edge, output_edge, slew, load, bound and first, and
+# lead for the history bench; bound is "ramp", "chain" (the transition just measured in this
+# deck), "row" (the transition of the last lightest load run in this deck) or a known output
+# transition; first marks the lightest load of a row.
 
 proc ::aged_sense::measure::arc_point {record point} {
     set facts [::aged_sense::kit::header_facts]
@@ -135,7 +149,7 @@ proc ::aged_sense::measure::arc_point {record point} {
         # The energy of a combinational arc comes from the same transient; a three-state arc's
         # decks hold its output by a source that the driver feeds, so its energy has runs of its own
         set energy [expr {$type eq "combinational"}]
-        lappend lines "delete all" "save v($in) v($out)[expr {$energy ? " vpower#branch" : ""}]" "stop when [stop_condition $record $output_edge $ramp]"
+        lappend lines "delete all" "save v($in) v($out)[expr {$energy ? " vpower#branch" : ""}]" "stop when [stop_condition $record $output_edge $ramp [lead $point]]"
         lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
         lappend lines "let s_$id = vecmax(time)" "print s_$id"
         lappend lines "meas tran d_$id $trigger targ v($out) val=[crossing $output_edge [dict get $facts output_threshold_pct_$output_edge]] $output_edge=1"

@@ -84,6 +84,34 @@ test measure-units {delays come back in ns with the kit's slew derate} -body {
         [dict get $result charge] [dict get $result swing] [dict get $result window]
 } -result {0.0150 0.0400 {0.001 0.002 0.003 0.004 0.005 0.006 0.007 0.008 0.009} -2.0e-15 -1.8 1.000000e-09}
 
+# The kit's header with another slew derate for the length of a script
+proc with_derate {derate script} {
+    set key [aged_sense::kit::name]:facts
+    set saved [aged_sense::kit::header_facts]
+    dict set aged_sense::kit::cache $key [dict replace $saved slew_derate_from_library $derate]
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        dict set aged_sense::kit::cache $key $saved
+    }
+}
+
+# Liberty's threshold-to-threshold time is the library slew times the derate, so at 0.5 a measured
+# 100 ps is written as 200 ps, and a library slew of 200 ps is a 100 ps 20% to 80% time
+test derate-written {at a derate of 0.5 and 20% and 80% thresholds, a measured 100 ps is written as 200 ps} -body {
+    set facts [aged_sense::kit::header_facts]
+    set run [fake_run char-derate [point_log p1 1.5e-11 1.0e-10] [list p1 [point k fall 0.1 0.001 0 0]]]
+    list [dict get $facts slew_lower_threshold_pct_fall] [dict get $facts slew_upper_threshold_pct_fall] \
+        [with_derate 0.5 {format %.4f [dict get [lindex [aged_sense::char::read_arc_run $run $record] 0] transition]}] \
+        [with_derate 1.0 {format %.4f [dict get [lindex [aged_sense::char::read_arc_run $run $record] 0] transition]}]
+} -result {0.2 0.8 0.2000 0.1000}
+
+test derate-ramp {at a derate of 0.5, a library slew of 200 ps gives a ramp of 100 ps / 0.6 between the rails on both edges} -body {
+    with_derate 0.5 {
+        lmap edge {rise fall} {format %.5f [aged_sense::measure::ramp 0.2 $edge]}
+    }
+} -result {0.16667 0.16667}
+
 test missing-crossing-voids-arc {a missing ECSM crossing voids the arc} -body {
     set run [fake_run char-crossing [point_log p1 1.5e-11 4.0e-11 e5] [list p1 [point k fall 0.1 0.001 0 0]]]
     failure {aged_sense::char::read_arc_run $run $record}

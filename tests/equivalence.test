@@ -37,15 +37,7 @@ proc prepare {way script} {
     }
 }
 
-proc in_pool {label body} {
-    set outcome [dict get [aged_sense::deck::run_all [list $label $body]] $label]
-    if {[lindex $outcome 0] ne "ok"} {
-        error [lindex $outcome 1]
-    }
-    return [lindex $outcome 1]
-}
-
-# Every point of the chosen tables on the kit's grid, run both ways
+# Every point of the chosen tables on the kit's grid, run both ways inside the pool
 proc tables_both_ways {cell chosen} {
     set arcRecord [aged_sense::arc_record $cell]
     set record [aged_sense::char::simulation_record $cell $arcRecord]
@@ -62,13 +54,10 @@ proc tables_both_ways {cell chosen} {
             aged_sense::char::arc_runs $record tt [netlist_of $cell $way] [aged_sense::build_path runs tt $cell] $way $points
         }]
     }
-    return [in_pool $cell [list apply {{runs record} {
-        set result [dict create]
-        foreach way {kit merged} {
-            dict set result $way [aged_sense::char::simulate [dict get $runs $way] $record]
-        }
-        return $result
-    }} $runs $record]]
+    aged_sense::deck::submit [lmap run [concat {*}[dict values $runs]] {lindex $run 0}]
+    return [dict map {way wayRuns} $runs {
+        concat {*}[lmap run $wayRuns {aged_sense::char::read_arc_run $run $record}]
+    }]
 }
 
 # Moves of every figure as a share of the convergence bound; a share above 1 fails
@@ -111,34 +100,99 @@ proc three_state {spec} {
     return [string match three_state_* [dict get $spec type]]
 }
 
+# Every pin capacitance of both cells both ways inside the pool: cell to {kit merged}, each pin
+# to its edges
+proc pin_capacitances {} {
+    global o211ai ebufn
+    set runs {}
+    foreach cell [list $o211ai $ebufn] {
+        set arcRecord [aged_sense::arc_record $cell]
+        set record [aged_sense::char::simulation_record $cell $arcRecord]
+        lassign [aged_sense::grid::kit_axes $cell] slews loads
+        set slew [lindex $slews [expr {[llength $slews] / 2}]]
+        foreach way {kit merged} {
+            prepare $way {
+                set folder [aged_sense::build_path runs tt $cell pincap_$way]
+                lappend runs [list $cell $record [aged_sense::char::pincap_run $record tt [netlist_of $cell $way] $folder pincap_$way $slew \
+                    [lindex $loads 0] [concat [aged_sense::char::input_pins $record] [aged_sense::char::three_state_pins $record $arcRecord]]]]
+            }
+        }
+    }
+    aged_sense::deck::submit [lmap entry $runs {lindex $entry 2 0}]
+    set result [dict create]
+    foreach entry $runs {
+        lassign $entry cell record run
+        dict lappend result $cell [aged_sense::char::read_pincap_run $run $record]
+    }
+    return $result
+}
+
+# Each device's threshold shift at 10 years, swept on the merged corner netlists with the generated
+# models and on the kit's fingers with the whole section, inside the pool
+proc threshold_sweeps {} {
+    global o211ai ebufn
+    set cells [list $o211ai $ebufn]
+    set_stress $cells -prefactor 0.00075 -pbti {0.0003 0.2 0.1} -stamps {{10y 400}}
+    aged_sense::kit::use_corner tt_bti_10y
+    set stress [aged_sense::read_dict [aged_sense::build_path stress tt_bti_10y.tcl] stress]
+    set pairs {}
+    set groups [dict create]
+    foreach cell $cells {
+        set shifts [dict map {device entry} [dict get $stress cells $cell] {dict get $entry shift}]
+        foreach group [aged_sense::netlist::merge_fingers [dict get [aged_sense::cell_record $cell] devices] $shifts] {
+            foreach finger [dict get $group fingers] {
+                dict set groups $cell $finger [dict get $group name]
+            }
+        }
+        foreach device [dict get [aged_sense::cell_record $cell] devices] {
+            set name [dict get $device name]
+            set shift [expr {[dict exists $shifts $name] ? [dict get $shifts $name] : 0.0}]
+            set source [expr {[dict get $device kind] eq "nmos" ? -$shift : $shift}]
+            lappend pairs [dict create cell $cell device $name kind [dict get $device kind] expected $shift fresh_shift 0.0 \
+                fresh [dict merge $device {shift 0.0}] aged [dict merge $device [dict create shift $source]]]
+        }
+    }
+    set mergedFolder [aged_sense::build_path runs tt_bti_10y vth_merged]
+    set kitFolder [aged_sense::build_path runs tt_bti_10y vth_kit]
+    set mergedRows [aged_sense::vth::sweep_deck [aged_sense::vth::pairs tt_bti_10y $cells] tt_bti_10y $mergedFolder]
+    set kitRows [prepare kit {aged_sense::vth::sweep_deck $pairs tt_bti_10y $kitFolder}]
+    aged_sense::deck::submit [list $mergedFolder $kitFolder]
+    return [dict create groups $groups merged [aged_sense::vth::moves $mergedRows $mergedFolder] \
+        kit [aged_sense::vth::moves $kitRows $kitFolder]]
+}
+
+# Every deck of the file goes to the pool at once, as the flows hand theirs over, and each test
+# reads its outcome
+set outcomes [aged_sense::deck::run_all [list \
+    o211ai [list tables_both_ways $o211ai c1_first_state] \
+    ebufn [list tables_both_ways $ebufn three_state] \
+    pincap pin_capacitances \
+    vth threshold_sweeps]]
+
+proc outcome {name} {
+    global outcomes
+    lassign [dict get $outcomes $name] status value
+    if {$status ne "ok"} {
+        error $value
+    }
+    return $value
+}
+
 test o211ai-table {the o211ai_4 C1 tables of one state agree both ways within 0.2 ps or 0.5%} -body {
-    set moves [moves [tables_both_ways $o211ai c1_first_state]]
+    set moves [moves [outcome o211ai]]
     list [llength $moves] [expr {[dict get [worst $moves] share] <= 1.0}]
 } -result {1078 1}
 
 test ebufn-three-state {the ebufn_2 enable and disable tables agree both ways within 0.2 ps or 0.5%} -body {
-    set moves [moves [tables_both_ways $ebufn three_state]]
+    set moves [moves [outcome ebufn]]
     list [llength $moves] [expr {[dict get [worst $moves] share] <= 1.0}]
 } -result {1274 1}
 
 test pin-capacitance {every pin capacitance of both cells agrees both ways within 0.5%} -body {
     set problems {}
     set count 0
-    foreach cell [list $o211ai $ebufn] {
-        set arcRecord [aged_sense::arc_record $cell]
-        set record [aged_sense::char::simulation_record $cell $arcRecord]
-        lassign [aged_sense::grid::kit_axes $cell] slews loads
-        set slew [lindex $slews [expr {[llength $slews] / 2}]]
-        set runs {}
-        foreach way {kit merged} {
-            prepare $way {
-                set folder [aged_sense::build_path runs tt $cell pincap_$way]
-                lappend runs [aged_sense::char::pincap_run $record tt [netlist_of $cell $way] $folder pincap_$way $slew [lindex $loads 0] \
-                    [concat [aged_sense::char::input_pins $record] [aged_sense::char::three_state_pins $record $arcRecord]]]
-            }
-        }
-        in_pool $cell [list aged_sense::deck::submit [lmap run $runs {lindex $run 0}]]
-        lassign [lmap run $runs {aged_sense::char::read_pincap_run $run $record}] kit merged
+    dict for {cell ways} [outcome pincap] {
+        lassign $ways kit merged
         dict for {pin edges} $kit {
             foreach edge {rise fall} {
                 incr count
@@ -154,30 +208,12 @@ test pin-capacitance {every pin capacitance of both cells agrees both ways withi
 } -result {14 {}}
 
 test threshold-sweep {every finger's threshold shift at 10 years equals its merged device's within 1 mV or 2%, for both kinds} -body {
-    set_stress [list $o211ai $ebufn] -prefactor 0.00075 -pbti {0.0003 0.2 0.1} -stamps {{10y 400}}
-    set merged [aged_sense::vth::sweep tt_bti_10y [list $o211ai $ebufn] [aged_sense::build_path runs tt_bti_10y vth_merged]]
-    set stress [aged_sense::read_dict [aged_sense::build_path stress tt_bti_10y.tcl] stress]
-    set pairs {}
-    set groups [dict create]
-    foreach cell [list $o211ai $ebufn] {
-        set shifts [dict map {device entry} [dict get $stress cells $cell] {dict get $entry shift}]
-        foreach group [aged_sense::netlist::merge_fingers [dict get [aged_sense::cell_record $cell] devices] $shifts] {
-            foreach finger [dict get $group fingers] {
-                dict set groups $cell $finger [dict get $group name]
-            }
-        }
-        foreach device [dict get [aged_sense::cell_record $cell] devices] {
-            set name [dict get $device name]
-            set shift [expr {[dict exists $shifts $name] ? [dict get $shifts $name] : 0.0}]
-            set source [expr {[dict get $device kind] eq "nmos" ? -$shift : $shift}]
-            lappend pairs [dict create cell $cell device $name kind [dict get $device kind] expected $shift fresh_shift 0.0 \
-                fresh [dict merge $device {shift 0.0}] aged [dict merge $device [dict create shift $source]]]
-        }
-    }
-    set kit [prepare kit {aged_sense::vth::measure $pairs tt_bti_10y [aged_sense::build_path runs tt_bti_10y vth_kit]}]
+    set sweeps [outcome vth]
+    set groups [dict get $sweeps groups]
+    set merged [dict get $sweeps merged]
     set problems {}
     set largest 0.0
-    foreach row $kit {
+    foreach row [dict get $sweeps kit] {
         set group [dict get $groups [dict get $row cell] [dict get $row device]]
         foreach entry $merged {
             if {[dict get $entry cell] eq [dict get $row cell] && [dict get $entry device] eq $group} {
@@ -192,7 +228,7 @@ test threshold-sweep {every finger's threshold shift at 10 years equals its merg
         }
     }
     puts [format "largest difference of a threshold shift: %.5f mV" [expr {$largest * 1e3}]]
-    list [llength $kit] [llength $merged] $problems
+    list [llength [dict get $sweeps kit]] [llength $merged] $problems
 } -result {44 20 {}}
 
 cleanupTests

@@ -162,7 +162,7 @@ test evaluate-undriven {a net that no input or cell drives cannot be evaluated} 
 # the output falls through 80%, 50% and 20% at 95, 120 and 165 ps
 proc stage_log {folder {dropped {}}} {
     set text ""
-    foreach {name picoseconds} {path_low_0 40 path_mid_0 70 path_high_0 100 path_high_1 95 path_mid_1 120 path_low_1 165} {
+    foreach {name picoseconds} {path_low_0 40 path_mid_0 70 path_high_0 100 path_last_0 70 path_high_1 95 path_mid_1 120 path_low_1 165 path_last_1 120} {
         if {$name ne $dropped} {
             append text [format "%-20s=  %.6e\n" $name [expr {$picoseconds * 1e-12}]]
         }
@@ -179,11 +179,31 @@ test stage-slew-hand {hand crossings give a stage delay of 50 ps and a slew of 7
         [failure {aged_sense::paths::read_run [stage_log $folder path_low_1] 1}]
 } -match glob -result {0.0500 0.0500 0.0700 {measure path_low_1 (low crossing of net 1) failed in */paths-stage-log/deck.sp}}
 
+# A net rising through half the supply three times, falling twice between: the bench takes its
+# last rising crossing, 2.5 ns, and the start's 0.5 ns gives a delay of 2 ns. Ending low, the same
+# net has its last rising crossing at 2.5 ns but its last crossing of the middle at 3.5 ns.
+proc crossing_run {folder ending} {
+    set measures [aged_sense::paths::crossing_measures {n_in n_out} {rise rise}]
+    set deck [join [list "* a net that crosses the middle three times" \
+        "Vin n_in 0 PWL(0 0 1n 1.8)" "Rin n_in 0 1k" \
+        "Vout n_out 0 PWL(0 0 1n 1.8 1.2n 1.8 2n 0 3n 1.8 $ending)" "Rout n_out 0 1k" \
+        ".control" "tran 1p 5n" {*}$measures ".endc" ".end"] \n]
+    write_text [file join $folder deck.sp] "$deck\n"
+    exec ngspice -b [file join $folder deck.sp] > [file join $folder run.log] 2>@1
+    return $folder
+}
+
+test last-crossing {a net that crosses the middle three times times its stage at the last crossing, and one that ends on the wrong side fails} -body {
+    set high [aged_sense::paths::read_run [crossing_run [scratch paths-crossing-high] "5n 1.8"] 1]
+    list [format %.4f [dict get $high delay]] \
+        [failure {aged_sense::paths::read_run [crossing_run [scratch paths-crossing-low] "4n 0 5n 0"] 1}]
+} -match glob -result {2.0000 {net 1 ends on the wrong side in */paths-crossing-low/deck.sp: its last crossing of the middle, at 3.5000 ns, goes against its edge, whose last one is at 2.5000 ns}}
+
 set inverter sky130_fd_sc_hd__inv_1
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 
-# The 20%-80% output time of inv_1 on each output edge at one point, from the path deck and from
-# the arc deck; runs inside the pool. The hand path gives its stage the input slew, which only
+# The output slew of inv_1 on each output edge at one point, from the path deck and from the arc
+# deck; runs inside the pool. The hand path gives its stage the input slew, which only
 # bounds the time step.
 proc stage_slews {design slew load} {
     global inverter
@@ -209,9 +229,8 @@ proc stage_slews {design slew load} {
     }]
     set runs [aged_sense::char::arc_runs $record tt [aged_sense::char::corner_netlist $inverter tt] \
         [aged_sense::build_path runs tt $inverter] stage $points]
-    set derate [dict get [aged_sense::kit::header_facts] slew_derate_from_library]
     foreach point [aged_sense::char::simulate $runs $record] {
-        dict set slews [dict get $point output_edge] arc [expr {[dict get $point transition] / $derate}]
+        dict set slews [dict get $point output_edge] arc [dict get $point transition]
     }
     return $slews
 }

@@ -67,6 +67,20 @@ test population-undefined {a population naming a cell that is not defined fails 
     set result
 } -result {set_stress: the population names sky130_fd_sc_hd__nokit_1, which is not defined (run define_cell first)}
 
+test ambient-absolute-zero {an ambient at absolute zero is refused, and one just above it is taken} -body {
+    set saved $aged_sense::build
+    set aged_sense::build [scratch thermal-ambient]
+    try {
+        define_cell sky130_fd_sc_hd__inv_1 -netlist cells/sky130_fd_sc_hd__inv_1.spice
+        lmap ambient {-273.15 -273.14} {
+            failure {aged_sense::thermal::population [dict create -ambient $ambient -rthermal 40 \
+                -population {sky130_fd_sc_hd__inv_1 1} -toggles {* 5e7}]}
+        }
+    } finally {
+        set aged_sense::build $saved
+    }
+} -result {{set_stress: -ambient must lie above absolute zero and below 150.0 C, not -273.15} {no error}}
+
 test population-garbled {a count below 1 and a negative toggle rate are refused} -body {
     list [failure {aged_sense::thermal::population {-ambient 45 -rthermal 40 -population {sky130_fd_sc_hd__inv_1 0} -toggles {* 5e7}}}] \
         [failure {aged_sense::thermal::population {-ambient 45 -rthermal 40 -population {sky130_fd_sc_hd__inv_1 1} -toggles {* -1}}}]

@@ -73,7 +73,7 @@ proc second_simulation {side slew load} {
     exec ngspice -b [file join $folder deck.sp] > [file join $folder run.log] 2>@1
     set values [aged_sense::measure::read_log [file join $folder run.log] {second_[a-z]+}]
     return [list [expr {[dict get $values second_delay] * 1e9}] \
-        [expr {[dict get $values second_fall] * [dict get $facts slew_derate_from_library] * 1e9}]]
+        [expr {[dict get $values second_fall] / [dict get $facts slew_derate_from_library] * 1e9}]]
 }
 
 # 0 to Z and 1 to Z differ by more than 10 ps in delay at this slew, so a swapped edge fails

@@ -9,11 +9,12 @@ aged-sense characterises standard cells from their transistor netlists and write
 | `make` | runs `flows/fresh.tcl` and `flows/aged.tcl`, and writes the libraries `build/lib/CORNER/aged_sense_CORNER.lib` of the corners `tt`, `tt_bti_1y` and `tt_bti_10y` |
 | `make test` | builds the `tt` and `tt_bti_10y` libraries and their views, runs `signoff run` on `signoff/aged-sense.toml` and on the view's `signoff/aged-sense-view.toml`, the path bench (`checks/paths.tcl`) and the mapping bench on both test designs (`checks/mapping.tcl`), then builds the fixed sample of the SG13G2 twins and runs the same on it under `signoff/aged-sense-sg13g2-sample.toml` and `signoff/aged-sense-sg13g2-view-sample.toml`, and last the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
 | `make signoff-1y` | signs off the 1-year library and its view, the library being released only after its own SIGNOFF PASS, times the chain at all three corners, and maps both test designs with the fresh, 10-year and 1-year libraries |
-| `make signoff-all` | does what `make signoff-1y` does, builds every SG13G2 twin at `sg13g2_typ`, `sg13g2_typ_bti_10y` and `sg13g2_typ_bti_1y`, signs them off under `signoff/aged-sense-sg13g2.toml` and its view at both stamps, holds the two 1-year view points that signoff's enable deck misses to our own runs (`checks/point.tcl`), times the twins' chain and both mapped designs at the three corners, sweeps both aged twin corners and runs `tests/twins.test` on every twin |
+| `make signoff-all` | does what `make signoff-1y` does, builds every SG13G2 twin at `sg13g2_typ`, `sg13g2_typ_bti_10y` and `sg13g2_typ_bti_1y`, signs them off under `signoff/aged-sense-sg13g2.toml` and its view at both stamps, holds the two 1-year view points that signoff's enable deck misses to our own runs (`checks/point.tcl`), times the twins' chain and both mapped designs at the three corners, sweeps both aged twin corners, runs `tests/twins.test` on every twin and ends with `make history` |
 | `make twins` | writes `build/lib/sg13g2_typ/aged_sense_sg13g2_typ.lib` of every twin (`flows/sg13g2.tcl`) |
 | `make twins-sample` | writes the same library of CI's fixed sample of the twins |
 | `make twins-aged` | writes the twins' libraries at `sg13g2_typ_bti_10y` and `sg13g2_typ_bti_1y` (`flows/aged.tcl STAMP JOBS ihp-sg13g2`) |
 | `make vth-twins` | sweeps every device of the twins' 10-year netlists against its fresh twin |
+| `make history` | runs every enable grid point of `ebufn_2` and `sg13g2_ebufn_2` at all six corners again, after the data input switched while the driver was off, and prints the largest differences of delay and slew from the tables (`checks/history.tcl`) |
 | `tclsh flows/twin_ageing.tcl` | prints the 10-year delay change of each twin table beside its sky130 counterpart |
 | `make paths` | times the chain at `tt` and `tt_bti_10y` |
 | `make mapping` | maps both test designs once and times their worst true paths at `tt` and `tt_bti_10y` |
@@ -28,6 +29,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | `make stress-check` | runs the hand calculations of the stress model (`tests/stress.test`) |
 | `tclsh flows/report.tcl CORNER` | prints each arc's final axes, its cell judge and its worst held-out shares |
 | `tclsh flows/budget.tcl CORNER` | prints the runs, transients and ngspice time of each cell, and the flow's wall time |
+| `tclsh checks/history.tcl CORNER ?JOBS?` | runs the history bench at one corner and writes `build/checks/CORNER/history.tcl` |
 | `tclsh checks/point.tcl CORNER CELL PIN OUTPUT WHEN EDGE TYPE SLEW LOAD` | runs `arc.sp` at one point of a table and holds the table to it under the held-out bounds |
 | `tclsh checks/power_kit.tcl` | prints the median error of the fresh leakage and of the internal energy per arc class against the kit's tables |
 
