@@ -35,12 +35,11 @@ test: $(LIBRARY) $(AGED_10Y)
 	tclsh checks/mapping.tcl tests/cases/compare_add.v tt tt_bti_10y; second=$$?; \
 	tclsh flows/sg13g2.tcl $(JOBS) sample; twins=$$?; \
 	signoff run signoff/aged-sense-sg13g2-sample.toml; twinsignoff=$$?; \
-	signoff run signoff/aged-sense-sg13g2-view-sample.toml; twinview=$$?; \
 	tclsh checks/paths.tcl -chain tests/cases/chain_sg13g2_sample.v sg13g2_typ; twinpaths=$$?; \
 	tclsh checks/mapping.tcl tests/cases/mapping.v sg13g2_typ; twinmapping=$$?; \
 	tclsh checks/mapping.tcl tests/cases/compare_add.v sg13g2_typ; twinsecond=$$?; \
 	tclsh tests/all.tcl; suite=$$?; \
-	for status in $$suite $$signoff $$view $$paths $$mapping $$second $$twins $$twinsignoff $$twinview $$twinpaths $$twinmapping $$twinsecond; do \
+	for status in $$suite $$signoff $$view $$paths $$mapping $$second $$twins $$twinsignoff $$twinpaths $$twinmapping $$twinsecond; do \
 		test $$status -eq 0 || exit 1; \
 	done
 
@@ -57,6 +56,9 @@ signoff-1y: $(AGED_1Y) $(AGED_10Y)
 # every corner with the chain, both mapped designs, the threshold sweep, the twins' tests and the
 # history bench; CI builds the sample of the twins alone
 signoff-all: signoff-1y twins-aged
+	tclsh flows/storage.tcl $(JOBS)
+	signoff run signoff/aged-sense-all.toml
+	signoff run signoff/aged-sense-all.toml -D stamp=1y
 	signoff run signoff/aged-sense-sg13g2.toml
 	signoff run signoff/aged-sense-sg13g2.toml -D stamp=1y
 	signoff run signoff/aged-sense-sg13g2-view.toml
@@ -68,7 +70,7 @@ signoff-all: signoff-1y twins-aged
 	tclsh checks/mapping.tcl tests/cases/compare_add.v sg13g2_typ sg13g2_typ_bti_10y sg13g2_typ_bti_1y
 	tclsh checks/vth.tcl sg13g2_typ_bti_10y
 	tclsh checks/vth.tcl sg13g2_typ_bti_1y
-	tclsh tests/all.tcl twins.test
+	tclsh tests/all.tcl twins.test full/twins.test
 	$(MAKE) history
 
 # Every enable grid point of both kits' three-state cells at every written corner, run again after

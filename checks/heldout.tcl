@@ -221,7 +221,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     cd $root
     source [file join $root flows cells.tcl]
     lassign [aged_sense::corner_arguments checks/heldout.tcl $argv] corner jobs
-    set cells [corner_cells $corner]
+    set cells [built_cells $corner]
     set excluded [aged_sense::heldout::run $cells $corner $jobs]
     dict for {name misses} $excluded {
         puts "held-out miss, left out: $name $misses"

@@ -97,7 +97,9 @@ proc ::aged_sense::onestage::run {names corner jobs} {
     set excluded [::aged_sense::read_dict $excludedFile "exclusion list of corner $corner (run the held-out bench first)"]
     set library [::aged_sense::write_liberty -corner $corner -out [measured_library $corner] -cells $names]
     set written [dict keys [::aged_sense::mapping::library_cells $library]]
-    set cells [lmap name $names {if {$name ni $written} continue; set name}]
+
+    # A cell that holds state has no stage in the chain; its register path is not built yet
+    set cells [lmap name $names {if {$name ni $written || [::aged_sense::holds_state $name]} continue; set name}]
     set report [::aged_sense::run_cells "one-stage cases at corner $corner" $cells [list apply {{corner library name} {
         ::aged_sense::onestage::case $name $corner $library [::aged_sense::build_path runs $corner $name onestage]
     }} $corner $library]]
@@ -129,6 +131,6 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     cd $root
     source [file join $root flows cells.tcl]
     lassign [aged_sense::corner_arguments checks/onestage.tcl $argv] corner jobs
-    set cells [corner_cells $corner]
+    set cells [built_cells $corner]
     aged_sense::onestage::print $corner [aged_sense::onestage::run $cells $corner $jobs]
 }

@@ -7,9 +7,9 @@ if {![namespace exists ::aged_sense]} {
 
 namespace eval ::aged_sense::pending {
     variable configuration aged-sense
-    # The views that signoff judges whole, one for each kit's library and CI's of the twins' sample,
-    # and the arcs items of their cells that may stand open on a released library under a tool: row
-    variable views {aged-sense-view aged-sense-sg13g2-view aged-sense-sg13g2-view-sample}
+    # The views that signoff judges whole, one for each kit's library, and the arcs items of their
+    # cells that may stand open on a released library under a tool: row
+    variable views {aged-sense-view aged-sense-sg13g2-view}
     variable signoff_folder [file join [file dirname [file dirname [file normalize [info script]]]] signoff]
     variable view_kinds {delay slew energy}
     variable guarded {reference arcs}

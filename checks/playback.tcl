@@ -66,14 +66,17 @@ proc ::aged_sense::playback::side_sources {prefix side} {
 }
 
 # The driver table a cell plays back: its first combinational table of an arc that the corner
-# writes, or nothing
+# writes, or for a cell that has none its first table of a clock edge, or nothing
 
 proc ::aged_sense::playback::driver_spec {name excluded} {
     set entries [expr {[dict exists $excluded $name] ? [lmap entry [dict get $excluded $name] {lrange $entry 0 2}] : {}}]
-    foreach spec [::aged_sense::char::table_specs [dict get [::aged_sense::arc_record $name] arcs]] {
-        set arc [list [dict get $spec pin] [lindex [dict get $spec key] 1] [dict get $spec type]]
-        if {[dict get $spec type] eq "combinational" && $arc ni $entries} {
-            return $spec
+    set specs [::aged_sense::char::table_specs [dict get [::aged_sense::arc_record $name] arcs]]
+    foreach types {combinational {rising_edge falling_edge}} {
+        foreach spec $specs {
+            set arc [list [dict get $spec pin] [lindex [dict get $spec key] 1] [dict get $spec type]]
+            if {[dict get $spec type] in $types && $arc ni $entries} {
+                return $spec
+            }
         }
     }
     return {}
@@ -105,11 +108,18 @@ proc ::aged_sense::playback::point_deck {driver spec receiverRecord measured rec
     set levels [lmap share [::aged_sense::measure::ecsm_voltages $outputEdge] {expr {$share * $vdd}}]
     lassign [expr {$outputEdge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
 
-    # The driver input starts late enough that the joined waveform starts after time 0
+    # The driver input starts late enough that the joined waveform starts after time 0, and a
+    # driver that holds state starts it after the lead-in that stores the other value
+    set lead {}
     set start [::aged_sense::deck::setting start]
+    if {[dict exists $spec path]} {
+        set lead [::aged_sense::measure::lead_in $driver [dict merge $spec [dict create slew $slew load $load]] $ramp]
+        set start [dict get $lead edge]
+    }
     set fraction [expr {$inputEdge eq "rise" ? [dict get $facts input_threshold_pct_rise] : 1.0 - [dict get $facts input_threshold_pct_fall]}]
     set earliest [lindex [pwl 0.0 $times $levels $from $to] 0 0]
-    set start [expr {max($start, $start - $earliest - $ramp * $fraction)}]
+    set shift [expr {max(0.0, -$earliest - $ramp * $fraction)}]
+    set start [expr {$start + $shift}]
     set crossing [expr {$start + $ramp * $fraction}]
     set points [pwl $crossing $times $levels $from $to]
 
@@ -128,12 +138,19 @@ proc ::aged_sense::playback::point_deck {driver spec receiverRecord measured rec
     # Transistor circuit: the driver's own input ramp, side state, capacitor and the same receiver
     set driverPin [dict get $spec pin]
     set driverOutput [lindex [dict get $driver outputs] 0]
-    lassign [expr {$inputEdge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] inFrom inTo
-    lassign [side_sources cell_side [dict get $spec side]] sideLines driverNets
-    lappend lines {*}$sideLines
-    lappend lines "Vcell_in cell_in 0 PWL(0 $inFrom [::aged_sense::deck::number $start] $inFrom [::aged_sense::deck::number [expr {$start + $ramp}]] $inTo)"
-    lappend lines [::aged_sense::deck::instance Xcell_driver $driver [dict merge $driverNets [dict create $driverPin cell_in $driverOutput cell_mid]]]
-    lappend lines "Ccell_mid cell_mid 0 [::aged_sense::deck::number [expr {$load * 1e-12}]]"
+    if {[llength $lead] > 0} {
+        set driverNets [dict map {pin wave} [dict get $lead waves] {expr {$pin eq $driverPin ? "cell_in" : "cell_side_[string tolower $pin]"}}]
+        lappend lines {*}[lead_sources $lead $shift $driverPin] \
+            [::aged_sense::deck::instance Xcell_driver $driver [dict merge $driverNets [dict create $driverOutput cell_mid]]]
+        lappend lines {*}[held_load cell_mid $load [dict get $lead rail] [expr {[dict get $lead joined] + $shift}]]
+    } else {
+        lassign [expr {$inputEdge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] inFrom inTo
+        lassign [side_sources cell_side [dict get $spec side]] sideLines driverNets
+        lappend lines {*}$sideLines
+        lappend lines "Vcell_in cell_in 0 PWL(0 $inFrom [::aged_sense::deck::number $start] $inFrom [::aged_sense::deck::number [expr {$start + $ramp}]] $inTo)"
+        lappend lines [::aged_sense::deck::instance Xcell_driver $driver [dict merge $driverNets [dict create $driverPin cell_in $driverOutput cell_mid]]]
+        lappend lines "Ccell_mid cell_mid 0 [::aged_sense::deck::number [expr {$load * 1e-12}]]"
+    }
     lassign [side_sources cell_receiver_side [dict get $receiver side]] sideLines receiverNets
     lappend lines {*}$sideLines
     lappend lines [::aged_sense::deck::instance Xcell_receiver $receiverRecord [dict merge $receiverNets [dict create $receiverPin cell_mid $receiverOutput cell_out]]]
@@ -146,7 +163,7 @@ proc ::aged_sense::playback::point_deck {driver spec receiverRecord measured rec
     set measures [list \
         "meas tran play_total_p trig at=[::aged_sense::deck::number $crossing] targ v(play_out) val=$half $receiverEdge=LAST" \
         "meas tran play_own_p trig v(play_in) val=$half $outputEdge=1 targ v(play_out) val=$half $receiverEdge=LAST" \
-        "meas tran cell_total_p trig v(cell_in) val=$inputLevel $inputEdge=1 targ v(cell_out) val=$half $receiverEdge=LAST" \
+        "meas tran cell_total_p trig v(cell_in) val=$inputLevel $inputEdge=1 td=[::aged_sense::deck::number $start] targ v(cell_out) val=$half $receiverEdge=LAST" \
         "meas tran cell_own_p trig v(cell_mid) val=$half $outputEdge=LAST targ v(cell_out) val=$half $receiverEdge=LAST"]
     set transition [::aged_sense::table::lookup {*}[::aged_sense::char::table_axes $measured $key] \
         [dict get $measured tables $key transition] $slew [expr {$load + $capacitance}]]
@@ -169,6 +186,32 @@ proc ::aged_sense::playback::point_deck {driver spec receiverRecord measured rec
         @CIRCUITS@ [join $lines \n] @STEP@ [::aged_sense::deck::number $step] @STOP@ [::aged_sense::deck::number $stop] \
         @MEASURES@ [join $measures \n]]]
     return [list $text $points]
+}
+
+# PWL sources of a driver's lead-in, every time shifted; the measured pin drives cell_in
+
+proc ::aged_sense::playback::lead_sources {lead shift pin} {
+    set lines {}
+    dict for {input wave} [dict get $lead waves] {
+        set net [expr {$input eq $pin ? "cell_in" : "cell_side_[string tolower $input]"}]
+        set points [lmap {time level} $wave {format "%s %s" [::aged_sense::deck::number [expr {$time == 0 ? 0 : $time + $shift}]] [::aged_sense::deck::number $level]}]
+        lappend lines "V$net $net 0 PWL([join $points " "])"
+    }
+    return $lines
+}
+
+# A driver's capacitor behind a switch, charged to the stored value's rail until it joins the
+# output, as in seq.sp
+
+proc ::aged_sense::playback::held_load {net load rail joined} {
+    set times [lmap value [::aged_sense::measure::switched $joined 1] {::aged_sense::deck::number $value}]
+    set joins [lmap value [::aged_sense::measure::switched $joined 0] {::aged_sense::deck::number $value}]
+    return [list "Scell_load $net cell_loaded cell_loadcontrol 0 cell_switch" \
+        "Ccell_mid cell_loaded 0 [::aged_sense::deck::number [expr {$load * 1e-12}]]" \
+        "Scell_charge cell_loaded cell_rail cell_chargecontrol 0 cell_switch" \
+        "Vcell_rail cell_rail 0 [::aged_sense::deck::number $rail]" \
+        "Vcell_loadcontrol cell_loadcontrol 0 PWL($joins)" "Vcell_chargecontrol cell_chargecontrol 0 PWL($times)" \
+        ".model cell_switch sw vt=0.5 vh=0 ron=1 roff=1e12"]
 }
 
 # The two delays of one point against their allowances; returns one entry a delay
@@ -256,7 +299,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     cd $root
     source [file join $root flows cells.tcl]
     lassign [aged_sense::corner_arguments checks/playback.tcl $argv] corner jobs
-    set cells [corner_cells $corner]
+    set cells [built_cells $corner]
     dict for {name entries} [aged_sense::playback::run $cells $corner $jobs] {
         set entry [aged_sense::worst_entry $entries]
         if {$entry ne ""} {

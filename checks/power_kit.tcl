@@ -22,6 +22,8 @@ proc ::aged_sense::powerkit::arc_class {arc} {
     switch -- [dict get $arc type] {
         three_state_enable {return enable}
         three_state_disable {return disable}
+        rising_edge - falling_edge {return "clock to output"}
+        clear - preset {return "clear or preset"}
     }
     return [expr {[dict get $arc sense] eq "non_unate" ? "non-unate" : "combinational unate"}]
 }
@@ -30,6 +32,11 @@ proc ::aged_sense::powerkit::arc_class {arc} {
 
 proc ::aged_sense::powerkit::leakage_rows {cell measured} {
     set rows {}
+
+    # The leakage of a cell that holds state is not measured yet
+    if {[::aged_sense::holds_state $cell]} {
+        return $rows
+    }
     set inputs [dict get [::aged_sense::arc_record $cell] inputs]
     foreach group [::aged_sense::kit::groups [::aged_sense::kit::liberty_cell $cell] leakage_power] {
         set when [::aged_sense::kit::attribute [dict get $group body] when]
@@ -61,15 +68,20 @@ proc ::aged_sense::powerkit::energy_rows {cell measured} {
             set related [::aged_sense::kit::attribute $body related_pin]
             set when [::aged_sense::kit::attribute $body when]
             set sums {}
+            set indices {}
             foreach edge {rise fall} {
                 foreach table [::aged_sense::kit::groups $body ${edge}_power] {
                     set kitSlews [::aged_sense::kit::split_numbers [lindex [::aged_sense::kit::complex [dict get $table body] index_1] 0 0]]
                     set kitLoads [::aged_sense::kit::split_numbers [lindex [::aged_sense::kit::complex [dict get $table body] index_2] 0 0]]
                     set values [lmap row [lindex [::aged_sense::kit::complex [dict get $table body] values] 0] {::aged_sense::kit::split_numbers $row}]
                     lappend sums $values
+                    lappend indices [list $kitSlews $kitLoads]
                 }
             }
-            if {[llength $sums] != 2} {
+
+            # A group with a scalar table, as the kit writes for an edge that a clear never
+            # causes, has no sum of two tables
+            if {[llength $sums] != 2 || [lindex $indices 0] ne [lindex $indices 1]} {
                 continue
             }
             foreach arc [dict get $arcRecord arcs] {
@@ -160,7 +172,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     cd $root
     source [file join $root flows cells.tcl]
     set corner [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tt"}]
-    set result [aged_sense::powerkit::medians [corner_cells $corner]]
+    set result [aged_sense::powerkit::medians [built_cells $corner]]
     dict for {class entry} $result {
         lassign $entry count median
         puts [format "%-20s %5d entries, median error %s" $class $count [expr {$median eq "none" ? "none" : [format %.1f%% [expr {$median * 100}]]}]]

@@ -243,7 +243,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         puts stderr "usage: tclsh checks/vth.tcl CORNER ?CELL ...?"
         exit 2
     }
-    set cells [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : [corner_cells $corner]}]
+    set cells [expr {[llength $argv] > 1 ? [lrange $argv 1 end] : [stateless [corner_cells $corner]]}]
     set rows [aged_sense::vth::sweep $corner $cells [aged_sense::build_path runs $corner vth]]
     aged_sense::write_dict [aged_sense::build_path checks $corner vth.tcl] \
         "threshold sweep of corner $corner, written by checks/vth.tcl" [dict create rows $rows]

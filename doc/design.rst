@@ -3,7 +3,7 @@ Design
 
 aged-sense turns a cell's transistor netlist into Liberty timing models. Five commands make up a flow, and each is a thin layer over one part of the ``aged_sense`` package in ``tcl/``. Every step writes its result under ``build/`` as a plain Tcl dict, so a later step can be rerun alone and a planted fault can be built without simulating again.
 
-This release builds the fresh ``tt`` corner of the ten cells below and corners aged by NBTI and PBTI after 1 and 10 years, with NLDM tables and ECSM voltage waveforms on axes that each arc refines for itself. It judges every final grid cell by cell, checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
+This release builds the fresh ``tt`` corner of the thirteen cells below, three of which hold state, and corners of the ten that hold none aged by NBTI and PBTI after 1 and 10 years, with NLDM tables and ECSM voltage waveforms on axes that each arc refines for itself. It judges every final grid cell by cell, checks the waveforms at held-out points and again as written, checks the threshold shifts with a device sweep, and leaves out what misses. The parts that are not built yet are named at the end, with the rules they must follow.
 
 Flow
 ----
@@ -39,6 +39,8 @@ file               contents
 ``netlist.tcl``    subcircuit reader, the mirror comparison and the corner netlists
 ``models.tcl``     the model include cut from the kit's model section
 ``switch.tcl``     channel-connected partition, switch-level evaluation, function, arcs
+``storage.tcl``    charge on isolated nets, the state graph, the form finder and the lead-ins
+``lvs.tcl``        the netgen mirror of a cell that holds state
 ``deck.tcl``       simulator settings, template filling and the run pool
 ``measure.tcl``    ``.measure`` lines of each point and the reader of run logs
 ``grid.tcl``       axes per arc, refinement probes, the points they add and the cell judge
@@ -65,20 +67,28 @@ cell                           function                         devices  arcs (s
 ``sky130_fd_sc_hd__nor2_1``    Y = !(A|B)                       4        A 1, B 1
 ``sky130_fd_sc_hd__buf_2``     X = A, two stages                6        A 1
 ``sky130_fd_sc_hd__inv_1``     Y = !A                           2        A 1
+``sky130_fd_sc_hd__dfrtp_1``   Q takes D at the rising edge of  28       CLK rising_edge 2, RESET_B clear 4
+                               CLK, cleared while RESET_B is
+                               low
+``sky130_fd_sc_hd__dfxtp_1``   Q takes D at the rising edge of  24       CLK rising_edge 2
+                               CLK
+``sky130_fd_sc_hd__dlxtp_1``   Q follows D while GATE is high   18       D 1 (GATE high), GATE rising_edge 2
 =============================  ===============================  =======  =====================================
 
 ABC, behind Yosys, cannot map a design with the first six cells alone, because it needs a two-input NAND or NOR to match both phases of an AND node. nand2_1 and nor2_1 close that gap, and buf_2 gives the timed paths a buffer. Its first stage drives the internal net ``a_bar``, which the switch-level analysis evaluates like any other gate net. ABC also needs an inverter. While inv_8 was the only one, inv_8 left out at one corner stopped every mapping (status B), so inv_1 is a second inverter.
 
-Each netlist in ``cells/`` is written by us from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` instances with the kit's cell name and port order, readable internal nets and no parasitics. Sizes are in um, as the kit's models take them. Each cell keeps the kit's fingers, so every device falls in the same model bin as the kit's. The kit's o211ai_4 has 32 devices, four fingers on each of its eight transistor positions, and ours has the same.
+Each netlist in ``cells/`` is written by us from ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8_hvt`` instances, and the storage cells' pass devices from ``sky130_fd_pr__special_nfet_01v8``, with the kit's cell name and port order, readable internal nets and no parasitics. Sizes are in um, as the kit's models take them. Each cell keeps the kit's fingers, so every device falls in the same model bin as the kit's. The kit's o211ai_4 has 32 devices, four fingers on each of its eight transistor positions, and ours has the same.
 
 ``define_cell`` writes the corner netlist ``build/netlist/tt/CELL.spice`` from the cell netlist with its parallel fingers merged. Devices of one model on the same drain, gate, source and bulk with the same W and L become one instance with ``m=N``, named after the first finger, so every finger keeps its width and its model bin. The o211ai_4 has 12 instances there instead of 32, and inv_8 has 2 instead of 16. Fingers whose drain and source are swapped are not merged, although they are parallel. signoff simulates these corner netlists, so it judges what we characterised, while ``cells/`` keeps the kit's fingers device by device for the mirror. A cell netlist with ``m`` on a device is refused.
 
 ``define_cell -mirror`` reads the kit netlist of the same cell and groups the devices of both by kind, gate signal and stack position. The gate signal is a port name, or the truth table of the internal net that drives the gate. The stack position is the number of devices between a device and its rail. Parallel devices (same kind, gate, channel nets and length) are merged by adding their widths. Every width and length must agree within 1%. A difference names our device, its value, the kit's device and its value, and the command fails after writing the report. A missing file, a missing subcircuit, an unknown device model and a garbled line each end with an error that names the file and line.
 
+A storage node has no function of the inputs to group by, so a cell whose components form a loop is mirrored by netgen instead (``tcl/lvs.tcl``). ``define_cell -mirror`` runs ``netgen -batch`` on our netlist and the kit's in ``build/cells/CELL.lvs/``, with the kit's setup file ``sky130A_setup.tcl`` and a property tolerance on W and L set after it. Every device must match uniquely, and every W or L listed must lie within 1% of the kit's value, as for the other cells. netgen takes its tolerance as a share of the mean of the two values, so it is given 2 x 0.01 / 2.01, which lists every pair more than 1% apart, and the listed pairs are then held to 1% of the kit's value. The kit's setup file lets netgen merge parallel devices, so the count of devices of each model is compared as well. A difference of size, count, port order or topology ends the command with every difference named, and a netgen that is missing, fails or prints a result that cannot be read is a failure.
+
 Switch-level analysis
 ---------------------
 
-Devices that share a source or drain net other than a rail form a channel-connected component. Components are evaluated in the order of their gate dependencies, and a cell whose components form a loop is refused. For every input vector a net is 1 when conducting devices join it to VPWR, 0 when they join it to VGND, Z when neither does and X when both do. An X on a gate or an output stops the command with the vector named.
+Devices that share a source or drain net other than a rail form a channel-connected component. Components are evaluated in the order of their gate dependencies, and a cell whose components form a loop holds state (section Storage cells). For every input vector a net is 1 when conducting devices join it to VPWR, 0 when they join it to VGND, Z when neither does and X when both do. An X on a gate or an output stops the command with the vector named.
 
 The output's truth table gives the Liberty ``function`` as a cover of prime implicants, with Z vectors as don't cares, and the ``three_state`` condition as the cover of the Z vectors. An input is sensitised in a side state when toggling it changes the output.
 
@@ -102,10 +112,37 @@ Every sensitisation is confirmed by one transient at the middle point of the kit
 
 ``discover_arcs`` compares the function and the ``three_state`` condition by truth table and the arcs by related pin, timing type and sense with the kit's typical Liberty, before the confirmation runs. Each line of ``build/arcs/CELL.kitdiff`` reads ``function PIN equal|unequal ...``, ``three_state PIN equal|unequal ...``, ``arc both|ours|kit|states OUTPUT PIN TYPE SENSE`` or ``when OUTPUT PIN SENSE ours CONDITION kit none``. The comparison never stops the flow. The test ``kitdiff-files`` fails on an unequal function or condition and on an ``arc kit`` line, a kit arc that we lack.
 
+Storage cells
+-------------
+
+A cell whose components form a loop is evaluated with charge storage (``tcl/storage.tcl``). A net joined to a rail by conducting devices takes its value, and X where it is joined to both. A net that no conducting path joins to a rail keeps its charge. Nets joined only to each other share their charge when they agree and become X when they do not, and the charge of a net that drives a gate or leaves the cell outweighs that of a node inside a stack. A device whose gate is X may conduct, so a value holds only where it holds whether that device conducts or not. An input change is binary. The loop-free fan-out of the inputs, the clock's inverters among them, settles first, and the loops and what they drive are then evaluated in turn until no net changes. A cell that has not settled after as many rounds as it has nets is refused. Taking the clock through X instead joins master and slave at once and leaves every storage net X (design review, finding 35).
+
+From power-up, every net X, each input vector and then every single-input change builds the cell's state graph, up to 4096 states. A state is known when every net that drives a gate or leaves the cell holds 0 or 1. A cell with no known state is refused with the longest sequence searched, and one whose storage nets go back to X after a change from a known state is refused with the sequence that does it. The form is found from the changes between known states. An input that holds the output at one value in every known state with the input at one level is a clear or a preset. The cell is an ``ff`` when the output moves only on one edge of one input, to a function of the others that takes both values, and a ``latch`` when the output follows a function of the others while one input sits at one level and holds at the other. ``next_state``, ``data_in``, ``clear`` and ``preset`` are written as covers of prime implicants, the output's function is ``IQ``, and a cell that fits neither form is refused with its state graph in ``build/arcs/CELL.graph``. ``discover_arcs`` compares the form attribute by attribute over every input vector with the kit's ``ff`` or ``latch`` group, in lines ``form KIND equal|unequal`` and ``KIND ATTRIBUTE equal|unequal``, and the kit's constraint arcs, which stand under its input pins, as ``arc kit PIN RELATED TYPE``.
+
+=================================  ==========================================================================
+arc                                states and tables
+=================================  ==========================================================================
+clock to output, ``rising_edge``   one state for each stored value, the side inputs at the values that make the
+(``falling_edge``), non_unate      clock edge change it; one ``timing`` group, cell_rise from the state that
+                                   stores 1 and cell_fall from the one that stores 0
+``clear`` or ``preset``            one state for each level of the other inputs that leaves the output at the
+                                   other value; unate, so written like a unate arc of several states
+latch data to output,              the states with the enable at its open level; written like any
+``combinational``                  combinational arc
+=================================  ==========================================================================
+
+The timing type follows the edge that moved the output in the state graph, not the form. Every edge-triggered or asynchronous state also holds the value stored before its edge and the lead-in that reaches it, the shortest path of changes from power-up to a known state with that value and the side inputs. Such points run in ``decks/seq.sp``, where every input is a PWL source that follows the lead-in, one change a step, and then the measured edge, and the deck checks the output at the edge against the stored value before anything else is read (Method, section Sequential arcs). A latch's data arc needs no lead-in, since the open latch has one operating point, and runs in ``arc.sp``. Each table of a sequential arc is a run of its own, so the four clear tables of dfrtp_1 run side by side.
+
+Confirmation walks the state graph in one transient at the middle slew and load of the kit's grid: from power-up to the first known state and then through every change out of every known state, taking the shortest way to the nearest state with a change not yet taken, with states that differ only in the charge inside a stack taken as one. The output must lie within 10% of the supply of the switch-level value at the end of every step. This captures both values on the clock edge, clears, opens and closes the latch and moves the data while the clock holds.
+
+The writer gives a storage cell its ``ff`` or ``latch`` group and ``clock : true`` on the clock or enable pin. Its arc energies come from the table transients, from the measured edge to the end, less the load's charge on a rising output, like a combinational arc's. A storage cell's leakage and input-pin energies depend on the stored value, which the operating points of ``char::power`` cannot set. They are not measured yet, so the cell has no leakage groups, and its arc energies leave out the leakage over the window (``unbuilt:storage:power-ageing``). The held-out bench runs its tables with their lead-ins, and playback drives the receiver from the first clock-to-output table of a cell that has no combinational one, the driver's inputs following its lead-in and its capacitor joining its output half a step before the edge, as in ``seq.sp``. A storage cell has no stage in the chain, so the one-stage cases leave it to the register path, which is not built yet (``unbuilt:storage:benches``).
+
+CI characterises dfrtp_1 at ``tt`` with the other cells (``flows/fresh.tcl``), and ``make signoff-all`` adds dfxtp_1 and dlxtp_1 there with ``flows/storage.tcl``, which runs the held-out, playback and one-stage benches of every cell again, since the held-out bench writes the corner's exclusion list anew, and writes the ``tt`` library once more. No aged corner holds a storage cell until their stress is summed over the stored value, and each stands in ``signoff/pending`` under its presence row at ``tt_bti_*``. Their constraint arcs stand there under ``unbuilt:constraints:CELL`` rows that name them, which ``kitdiff-files`` reads.
+
 Runs
 ----
 
-``decks/arc.sp``, ``decks/confirm.sp`` and ``decks/pincap.sp`` are ngspice templates with ``@NAME@`` placeholders filled by ``string map``. Each deck includes ``build/models/tt.spice``, which ``define_cell`` cuts from section ``tt`` of the kit's combined model library. It holds the subcircuits of the device models that the cell records of the build use, with the ``.option`` lines of the section and the ``.param`` statements those subcircuits reach, directly or through other parameters, in the kit's order. Its first lines name the generator, the section and every file read. The whole section takes about 4.5 s to load and the include 0.1 s. A device that the section does not define, a file that the section includes and the kit lacks, and a card other than a model, subcircuit, parameter, option or include end the generation with an error naming them. A deck whose cell uses a device model that the include lacks fails with the device named. The cell is instantiated once, every input is a ``PULSE`` source, and the load is one capacitor. A three-state cell's decks also hold a switched pull from the output to a rail and a switched source holding the output at half the supply. Each point of a run changes the sources, the load and the switches with ``alter`` and runs one transient, so the models load once per run. One run holds every state and edge of one arc (related pin, output and timing type) for one corner and pass. It lives in ``build/runs/CORNER/CELL/PASS/PIN-OUTPUT-TYPE/`` with its deck, its log and the wall time of its ngspice process, and pin capacitance has runs of its own beside them.
+``decks/arc.sp``, ``decks/seq.sp``, ``decks/confirm.sp`` and ``decks/pincap.sp`` are ngspice templates with ``@NAME@`` placeholders filled by ``string map``. Each deck includes ``build/models/tt.spice``, which ``define_cell`` cuts from section ``tt`` of the kit's combined model library. It holds the subcircuits of the device models that the cell records of the build use, with the ``.option`` lines of the section and the ``.param`` statements those subcircuits reach, directly or through other parameters, in the kit's order. Its first lines name the generator, the section and every file read. The whole section takes about 4.5 s to load and the include 0.1 s. A device that the section does not define, a file that the section includes and the kit lacks, and a card other than a model, subcircuit, parameter, option or include end the generation with an error naming them. A deck whose cell uses a device model that the include lacks fails with the device named. The cell is instantiated once, every input is a ``PULSE`` source, and the load is one capacitor. A three-state cell's decks also hold a switched pull from the output to a rail and a switched source holding the output at half the supply. Each point of a run changes the sources, the load and the switches with ``alter`` and runs one transient, so the models load once per run. One run holds every state and edge of one arc (related pin, output and timing type) for one corner and pass. It lives in ``build/runs/CORNER/CELL/PASS/PIN-OUTPUT-TYPE/`` with its deck, its log and the wall time of its ngspice process, and pin capacitance has runs of its own beside them.
 
 The runner keeps at most ``-jobs N`` ngspice processes going, each on one thread. A cell's confirmation and characterisation are coroutines that hand their runs to the pool and wait for them, so several cells given to one ``discover_arcs`` or ``char_cell`` share the pool. A pass hands all of its arc runs over at once, so the arcs of one large cell run side by side instead of one after the other. A failed ``.measure`` voids the arc, and the error names the arc and the deck. So does any ngspice warning in the run log, such as a singular matrix at a floating node, except the refused breakpoint of a transient that has already stopped on its condition. No measurement file is then written for that cell.
 
@@ -299,13 +336,15 @@ bench                             what it does
 Sign-off
 --------
 
-``signoff/aged-sense.toml`` includes the locked ``signoff/aged-sense.limits.toml`` and names the aged corner (``unlike_kit`` gives the reason it is not compared with the kit), the cells, their netlists ``build/netlist/{corner}/{cell}.spice``, the kit's LEF, against which signoff compares every cell's area, and the planted faults. ``signoff/aged-sense-view.toml`` judges the view of section Three-state index. ``make test`` runs ``signoff run`` on both before the benches and the suite, and ``make signoff-1y`` runs both with ``-D stamp=1y``.
+``signoff/aged-sense.toml`` includes the locked ``signoff/aged-sense.limits.toml`` and names the aged corner (``unlike_kit`` gives the reason it is not compared with the kit), the cells, their netlists ``build/netlist/{corner}/{cell}.spice``, the kit's LEF, against which signoff compares every cell's area, and the planted faults. ``signoff/aged-sense-view.toml`` judges the view of section Three-state index. ``make test`` runs ``signoff run`` on both before the benches and the suite, and ``make signoff-1y`` runs both with ``-D stamp=1y``. ``signoff/aged-sense-all.toml`` lists every cell as ``make signoff-all`` writes it, the storage cells that ``flows/storage.tcl`` adds at ``tt`` included, since signoff judges every cell of a corner's library against its configuration's list, and ``make signoff-all`` runs it at both stamps. The planted faults run under ``aged-sense.toml`` alone.
 
 ==============================  ========================================  ==============================================
 fault                           planted in                                caught by
 ==============================  ========================================  ==============================================
 one pull-down length doubled    ``cells/sky130_fd_sc_hd__a21oi_1.spice``  ``make mirror`` (``define_cell -mirror``)
 wrong sense on one xnor2 arc    sense labelling in ``tcl/switch.tcl``     signoff liberty, after ``flows/rewrite.tcl``
+the stored value taken after    the form finder in ``tcl/storage.tcl``    signoff logic, after ``flows/rewrite.tcl``,
+the other clock edge                                                      and ``kitdiff-files``
 waveforms of the other edge     the writer, ``tcl/liberty.tcl``           ``make readback-sample``, after
                                                                           ``flows/sample.tcl``
 ``index_1`` and ``index_2``     the writer, ``tcl/liberty.tcl``           ``make readback-sample``, after
@@ -359,12 +398,12 @@ The kit's rise and fall tables of an arc may have different index points, and th
 
 ``flows/sg13g2.tcl`` runs the twins through every step at ``sg13g2_typ``, with the held-out, playback and one-stage benches before the final write, the library ``build/lib/sg13g2_typ/aged_sense_sg13g2_typ.lib`` and its view. ``signoff/aged-sense-sg13g2.toml`` includes the locked limits and names the kit's LEF on a ``[[cell]]`` entry of each twin, so signoff compares every area, and ``signoff/aged-sense-sg13g2-view.toml`` judges the view of ``sg13g2_ebufn_2``. ``tests/twins.test`` checks that each configuration's globs match only libraries of its own kit and corner.
 
-A PSP transient costs more than a BSIM4 one, and all ten twins at 2 jobs would take CI past 50 minutes (Results, section Budget). CI therefore builds a fixed sample, ``sg13g2_ebufn_2``, ``sg13g2_xnor2_1`` and what the chain and the mapped designs need, ``sg13g2_nand2_1``, ``sg13g2_inv_1`` and ``sg13g2_buf_2`` (``flows/sg13g2.tcl JOBS sample``), since ABC maps with a NAND, an inverter and a buffer, and a library of the first four alone ended ``abc -liberty`` with status B, and signs it off under ``signoff/aged-sense-sg13g2-sample.toml``, which holds that corner and those cells alone with the locked bounds. It cannot include the locked limits, which would bring the whole library of the corner. Its view is signed off under ``signoff/aged-sense-sg13g2-view-sample.toml``, which holds the fresh corner alone, since CI builds no aged twin corner. The chain of the sample is ``tests/cases/chain_sg13g2_sample.v``. The tests of the twins read the cells that the build holds, so in CI they judge the sample. ``make signoff-all`` builds every twin at every twin corner and signs off both kits at every corner, with the twins' whole chain, both mapped designs, the twins' sweep and ``tests/twins.test`` on every twin.
+A PSP transient costs more than a BSIM4 one, and all ten twins at 2 jobs would take CI past 50 minutes (Results, section Budget). CI therefore builds a fixed sample of what the chain and the mapped designs need, ``sg13g2_nand2_1``, ``sg13g2_nor2_1``, ``sg13g2_inv_1`` and ``sg13g2_buf_2`` (``flows/sg13g2.tcl JOBS sample``), since ABC maps with a NAND, an inverter and a buffer, and signs it off under ``signoff/aged-sense-sg13g2-sample.toml``, which holds that corner and those cells alone with the locked bounds. It cannot include the locked limits, which would bring the whole library of the corner. The sample held ``sg13g2_xnor2_1`` and ``sg13g2_ebufn_2`` too until the storage cells came, and those two, with the twins' view and ``tests/full/twins.test``, which reads it, moved to ``make signoff-all`` to make room for dfrtp_1 in CI, since sky130's ebufn_2 still carries the three-state index through CI. The chain of the sample is ``tests/cases/chain_sg13g2_sample.v``. The tests of the twins read the cells that the build holds, so in CI they judge the sample. ``make signoff-all`` builds every twin at every twin corner and signs off both kits at every corner, with the twins' whole chain, both mapped designs, the twins' sweep and ``tests/twins.test`` on every twin.
 
 The twins age by the method of section Ageing. ``tclsh flows/aged.tcl STAMP JOBS ihp-sg13g2`` runs ``set_stress`` on the twins with NBTI and PBTI and the same assumed coefficients, input probabilities and timestamps as the sky130 set, and SP and SP_n come from the twins' own switch-level evaluation. The die of the loop is ``tests/cases/compare_add.v`` mapped with the fresh twin library, with the sky130 die's ambient, thermal resistance and toggle rates, all assumed and stated in each aged twin library's header. Its cells are scaled by 16000 instead of 50000, so that it draws about 1 W like the sky130 die: the energies are taken at each cell's middle index load, which IHP's grid puts about twenty times higher than sky130's, and at 50000 copies the twins' die drew 3.1 W and had no temperature below 150 C, which ended ``set_stress`` with the runaway error. The corners ``sg13g2_typ_bti_1y`` and ``sg13g2_typ_bti_10y`` go through every bench of the fresh twin corner, and ``checks/vth.tcl`` holds every twin device, NMOS and PMOS, to its own requested shift from the stress file within 1 mV or 2%, with the constant current of 100 nA times the twin's own W and L. The planted fault ``shift_on_nmos_twins`` gives every twin NMOS the largest PMOS shift and the twins' sweep (``make vth-twins``) catches it. ``signoff/aged-sense-sg13g2.toml`` judges an aged twin corner with ``unlike_kit`` beside the fresh one, the 10-year one by default and the 1-year one with ``-D stamp=1y``. Both run in ``make signoff-all`` only, since CI holds the fixed sample at the fresh corner. ``tclsh flows/twin_ageing.tcl`` compares the 10-year delay change of each twin table with that of its sky130 counterpart at the middle grid point.
 
 Parts not built yet
 -------------------
 
-The storage cells (dfxtp_1, dfrtp_1 and dlxtp_1) with their constraints, power, ageing and register benches, the slow and fast process corners with the aged slow corner, and the scenario study on the reference paper's circuits are not built yet, and neither are the planted faults of those parts. Each stands in ``signoff/pending`` under an ``unbuilt:`` row, beside the category rows, the listed miss and the ``tool:`` rows.
+The constraint arcs, power, ageing and register benches of the storage cells, the slow and fast process corners with the aged slow corner, and the scenario study on the reference paper's circuits are not built yet, and neither are the planted faults of those parts. Each stands in ``signoff/pending`` under an ``unbuilt:`` row, beside the category rows, the listed miss and the ``tool:`` rows.
 

@@ -303,7 +303,7 @@ The same round worked cases through the plan's own twins, with ngspice runs of t
 Sixth round
 -----------
 
-The sixth round reviewed the storage cells, the slow and fast process corners and the history of ebufn_2's output stage, with a ternary evaluator of the storage rules on the kit's dfxtp_1, ngspice runs of the kit's dlxtp_1 and ebufn_2, and Yosys on s27. Findings 35 to 39 bear on parts that are not built yet, and each keeps its ``unbuilt:`` row in ``signoff/pending``.
+The sixth round reviewed the storage cells, the slow and fast process corners and the history of ebufn_2's output stage, with a ternary evaluator of the storage rules on the kit's dfxtp_1, ngspice runs of the kit's dlxtp_1 and ebufn_2, and Yosys on s27. Findings 35 and 37 came with the storage cells' arcs. Findings 36, 38 and 39 bear on parts that are not built yet, and each keeps its ``unbuilt:`` row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +318,7 @@ The sixth round reviewed the storage cells, the slow and fast process corners an
      - Taking every input change through X leaves dfxtp_1's master, slave and Q at X through four clock cycles.
      - high
      - A binary change of one input, with the changed input's loop-free fan-out settled before the storage loops, and races judged by the confirming transient.
-     - Not built yet (``unbuilt:storage:cells``).
+     - ``form-dfxtp``, ``form-falling-clock``, ``form-dfrtp-dlxtp`` and ``never-leaves-x`` in ``tests/storage.test``, and the confirming walk of every storage cell in ``discover_arcs``.
    * - 36
      - The process corners as corners of the main configuration fail signoff on the files that CI does not build, and a mapping with the cells every corner writes stops Yosys on s27.
      - high
@@ -328,12 +328,12 @@ The sixth round reviewed the storage cells, the slow and fast process corners an
      - Two flip-flops at both CI corners take CI past the 50 minutes kept for noise.
      - high
      - The first storage cell measures its cost first, and CI keeps dfrtp_1 alone and drops the xnor2_1 and ebufn_2 twins from its sample.
-     - Not built yet (``unbuilt:storage:cells``).
+     - dfrtp_1's cost and the CI time at 2 jobs in Results, section Budget.
    * - 38
      - A latch's closing-edge delay moves one for one with the separation, and most of the kit's hold values are negative.
      - medium
      - Latch constraints on the D to Q delay, signed separations, and a bracket that spans both ramps and the neighbour's value.
-     - Not built yet (``unbuilt:storage:constraints``).
+     - Not built yet (the ``unbuilt:constraints:`` rows of the three cells).
    * - 39
      - At a clock duty of 0.5 the planted duty fault changes no SP.
      - medium

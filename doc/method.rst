@@ -28,6 +28,15 @@ The 20% level is taken at its last crossing. A 10% level was used first. In the 
 
 ``disable-second-simulation`` in ``tests/threestate.test`` measures one disable delay and transition of each edge a second way, on the kit's fingers with the whole model section, as the voltage across a 10 Ohm resistor in series with the holding source, with the same 20% level. At 53 ps slew and the lightest load the 0 to Z and 1 to Z delays differ by 26 ps and their transitions by 18 ps, so a swapped edge or a factor of 2 fails (Results, section Three-state arcs, gives the run). The transient runs to 0.5 ns after the ramp ends. That window is bounded from below by the latest fall of the holding current after the ramp's end, which is largest at the fastest slew, where the ramp ends before the driver has turned off. A window that ends before the current has fallen to its last level leaves the measures unmeasured and voids the arc, and ``disable-window`` in ``tests/transient.test`` shows this 2 ps short of that moment on ebufn_2 at 10 ps slew, where a window 2 ps past it gives the delay. A longer window only costs transient time and moves no figure, so no test pins its upper end.
 
+Sequential arcs
+---------------
+
+A point of a clock, clear or preset arc starts at the operating point of the first vector of its lead-in, where ngspice leaves the storage nets wherever it settles them. The lead-in's changes follow one step apart, each a ramp of the 10 ps lead slew, and the measured edge comes one step after the last change with the point's own ramp. A step is four lead ramps and no less than 0.5 ns, within which an output that drives no load settles after a clock edge. The lead-in ramps are fast whatever the point's slew, because the step bound of the measured edge holds over the whole transient, and a lead-in at a 1.5 ns ramp would last tens of ns at a step set by the flip-flop's fast output edge.
+
+The load capacitor hangs on a 1 Ohm switch and is held at the stored value's rail through a second switch until it joins the output half a step before the edge. The lead-in's own output edges therefore settle without the load, and the measured edge starts from rest with it. The output at the edge must lie within 5% of the supply of the stored value, or the point is void with its lead-in named, before any other measure is read. ``lead-in-wrong-stored`` in ``tests/storage.test`` gives a dfxtp_1 point a lead-in that stores the other value at the same inputs.
+
+Every measure of such a point starts at its edge. Delay, transition and ECSM crossings are read as for a combinational arc, and the energy integrates VPWR from the edge to the transient's end, with the output's rise taken from its value at the edge.
+
 Time step
 ---------
 

@@ -29,7 +29,7 @@ if {$kit eq ""} {
 }
 aged_sense::kit::select $kit
 set fresh [aged_sense::kit::get corner]
-set cells [dict get $cell_sets $kit]
+set cells [stateless [dict get $cell_sets $kit]]
 
 # Assumed NBTI: SP 0.5 at 125 C would give 50 mV after 10 years, with n 0.2 and Ea 0.1 eV at T_ref
 # 25 C; the stress temperature of each interval then comes from the die-temperature loop

@@ -11,6 +11,7 @@ set cell_sets {
         sky130_fd_sc_hd__nor2_1
         sky130_fd_sc_hd__buf_2
         sky130_fd_sc_hd__inv_1
+        sky130_fd_sc_hd__dfrtp_1
     }
     ihp-sg13g2 {
         sg13g2_inv_8
@@ -28,11 +29,20 @@ set cell_sets {
 set cells [dict get $cell_sets sky130hd]
 set twins [dict get $cell_sets ihp-sg13g2]
 
-# CI's fixed sample of the twins: the three-state twin, xnor2_1, and what the chain and the mapped
-# designs need, since ABC maps with a NAND, an inverter and a buffer and fails with status B when
-# the library lacks the buffer; signoff/aged-sense-sg13g2-sample.toml and chain_sg13g2_sample.v
-# hold the same
-set twin_sample {sg13g2_ebufn_2 sg13g2_xnor2_1 sg13g2_nand2_1 sg13g2_inv_1 sg13g2_buf_2}
+# The storage cells: CI builds dfrtp_1 alone at tt, and make signoff-all adds the others there
+# (flows/storage.tcl); no aged corner holds one until the stress over stored values is built
+set storage_cells {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1}
+set signoff_storage {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1}
+
+# The cells of a list that hold no state
+proc stateless {names} {
+    return [lmap name $names {if {$name in $::storage_cells} continue; set name}]
+}
+
+# CI's fixed sample of the twins: what the chain and the mapped designs need, since ABC maps with a
+# NAND, an inverter and a buffer and fails with status B when the library lacks the buffer;
+# signoff/aged-sense-sg13g2-sample.toml and chain_sg13g2_sample.v hold the same
+set twin_sample {sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_1 sg13g2_buf_2}
 
 # The cell set of a corner's kit
 proc corner_cells {corner} {

@@ -8,6 +8,7 @@ lappend auto_path [file join $root tcl]
 package require aged_sense
 cd $root
 source [file join $root flows cells.tcl]
+set cells [stateless $cells]
 source [file join $root flows study.tcl]
 
 if {[llength $argv] != 1} {

@@ -32,7 +32,11 @@ aged_sense::heldout::run $twins $corner $jobs
 aged_sense::playback::run $twins $corner $jobs
 aged_sense::onestage::print $corner [aged_sense::onestage::run $twins $corner $jobs]
 write_liberty -corner $corner -out build/lib/$corner/aged_sense_$corner.lib -cells $twins
-write_liberty -corner $corner -view -out build/view/$corner/aged_sense_view_$corner.lib -cells $twins
+
+# The view holds the twins whose output carries a capacitance, which CI's sample lacks
+if {[llength [lmap twin $twins {expr {[llength [aged_sense::grid::loaded_outputs $twin]] ? $twin : [continue]}}]] > 0} {
+    write_liberty -corner $corner -view -out build/view/$corner/aged_sense_view_$corner.lib -cells $twins
+}
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 aged_sense::write_dict [aged_sense::build_path checks $corner flow.tcl] "wall time of flows/sg13g2.tcl, written by the flow" \
     [dict create seconds $seconds jobs $jobs cells [list {*}$twins]]

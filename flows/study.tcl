@@ -10,6 +10,7 @@ lappend auto_path [file join $root tcl]
 package require aged_sense
 cd $root
 source [file join $root flows cells.tcl]
+set cells [stateless $cells]
 namespace eval ::aged_sense::study {}
 
 proc ::aged_sense::study::median {values} {

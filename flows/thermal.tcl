@@ -7,6 +7,7 @@ lappend auto_path [file join $root tcl]
 package require aged_sense
 cd $root
 source [file join $root flows cells.tcl]
+set cells [stateless $cells]
 
 if {[llength $argv] == 0} {
     puts stderr "usage: tclsh flows/thermal.tcl AMBIENT ?AMBIENT ...?"

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-CLASSES = ["combinational unate", "non-unate", "enable", "disable"]
+CLASSES = ["combinational unate", "non-unate", "enable", "disable", "clock to output", "clear or preset"]
 FIGURES = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew", "fall_transition": "slew"}
 COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 
@@ -42,6 +42,10 @@ def arc_class(row, unate_arcs):
         return "enable"
     if row["timing_type"] == "three_state_disable":
         return "disable"
+    if row["timing_type"] in ("rising_edge", "falling_edge"):
+        return "clock to output"
+    if row["timing_type"] in ("clear", "preset"):
+        return "clear or preset"
     base = (row["cell"], row["arc"].split("@")[0])
     if base in unate_arcs:
         return "combinational unate" if "@" not in row["arc"] else None

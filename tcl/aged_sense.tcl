@@ -4,7 +4,7 @@ namespace eval ::aged_sense {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit netlist models switch table deck measure power grid char stress thermal liberty commands} {
+foreach part {kit netlist lvs models switch storage table deck measure power grid char stress thermal liberty commands} {
     source [file join $::aged_sense::home $part.tcl]
 }
 

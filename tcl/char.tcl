@@ -21,9 +21,14 @@ proc ::aged_sense::char::table_specs {arcs} {
         foreach state [dict get $arc states] {
             foreach edge [dict get $state edges] {
                 lassign $edge inputEdge outputEdge
-                lappend specs [dict create key [::aged_sense::switch::table_key $arc $state $outputEdge] \
+                set spec [dict create key [::aged_sense::switch::table_key $arc $state $outputEdge] \
                     pin [dict get $arc pin] type [dict get $arc type] side [dict get $state side] \
                     input_edge $inputEdge output_edge $outputEdge]
+                if {[dict exists $state lead]} {
+                    dict set spec stored [dict get $state stored]
+                    dict set spec path [dict get $state lead]
+                }
+                lappend specs $spec
             }
         }
     }
@@ -83,14 +88,20 @@ proc ::aged_sense::char::arc_run {record corner netlist folder run points} {
         lappend ids $id $point
         lappend lines {*}[::aged_sense::measure::arc_point $record $point] ""
     }
-    prepare_points $record $corner $netlist $folder $run [fixture $record] $lines
+
+    # Points that start from a stored value follow their lead-in in seq.sp
+    if {[llength $points] > 0 && [dict exists [lindex $points 0] path]} {
+        prepare_points $record $corner $netlist $folder $run sequence $lines seq.sp
+    } else {
+        prepare_points $record $corner $netlist $folder $run [fixture $record] $lines
+    }
     return [list $folder $ids]
 }
 
-# The folder of an arc.sp run holding the given control lines
+# The folder of an arc.sp run, or of another template, holding the given control lines
 
-proc ::aged_sense::char::prepare_points {record corner netlist folder run fixture lines} {
-    return [::aged_sense::deck::prepare $folder [::aged_sense::deck::fill arc.sp [::aged_sense::deck::cell_mapping $record \
+proc ::aged_sense::char::prepare_points {record corner netlist folder run fixture lines {template arc.sp}} {
+    return [::aged_sense::deck::prepare $folder [::aged_sense::deck::fill $template [::aged_sense::deck::cell_mapping $record \
         $corner $netlist $run $fixture [list @POINTS@ [join $lines \n]]]]]
 }
 
@@ -155,6 +166,9 @@ proc ::aged_sense::char::read_arc_run {run record} {
     foreach {id point} $ids {
         set what "[dict get $record name] [dict get $point pin] [::aged_sense::switch::vector_text [dict get $point side]] [dict get $point output_edge]"
         if {[catch {
+            if {[dict exists $point path]} {
+                ::aged_sense::measure::check_stored $values $id $folder [dict get $point stored] [dict get $point path]
+            }
             dict set point delay [expr {[::aged_sense::measure::value $values d_$id $folder "delay of $what"] * 1e9}]
             if {[dict get $point type] ne "three_state_disable"} {
                 set end [::aged_sense::measure::value $values s_$id $folder "end of the transient of $what"]
@@ -175,10 +189,14 @@ proc ::aged_sense::char::read_arc_run {run record} {
                 }
                 dict set point crossings $crossings
             }
-            if {[dict get $point type] eq "combinational"} {
+            if {[dict get $point type] ni {three_state_enable three_state_disable}} {
                 dict set point charge [::aged_sense::measure::value $values q_$id $folder "charge drawn from VPWR by $what"]
                 dict set point swing [::aged_sense::measure::value $values w_$id $folder "output swing of $what"]
-                dict set point window $end
+                if {[dict exists $point path]} {
+                    dict set point window [expr {$end - [::aged_sense::measure::lead $point] - [::aged_sense::deck::setting start]}]
+                } else {
+                    dict set point window $end
+                }
             }
         } message]} {
             error "arc $what is void: $message"
@@ -390,6 +408,12 @@ proc ::aged_sense::char::pincap {name corner} {
 proc ::aged_sense::char::power {name corner} {
     set arcRecord [::aged_sense::arc_record $name]
     set record [simulation_record $name $arcRecord]
+
+    # The leakage and input-pin energies of a cell that holds state depend on the stored value,
+    # which these points cannot set; they are not measured yet
+    if {[dict exists $arcRecord form]} {
+        return [dict create leakage {} inputs {} slews {} runs {}]
+    }
     set netlist [corner_netlist $name $corner]
     set base [::aged_sense::build_path runs $corner $name]
     lassign [::aged_sense::grid::kit_axes $name] slews loads
@@ -489,8 +513,11 @@ proc ::aged_sense::char::arc {name corner arc} {
     set runs {}
     set passes {}
 
+    # A sequential arc's points each carry a lead-in, and its tables run side by side
+    set by [expr {[dict exists [lindex $specs 0] path] ? "table" : "arc"}]
+
     set pass 1
-    set tableRuns [arc_runs $record $corner $netlist $base pass1 [missing $specs $measured $slews $loads]]
+    set tableRuns [arc_runs $record $corner $netlist $base pass1 [missing $specs $measured $slews $loads] $by]
     store measured [simulate $tableRuns $record]
     lappend runs {*}[lmap run $tableRuns {run_entry $run}]
     # A grid left at a count keeps its points, and its midpoints are probed along every line
@@ -499,7 +526,7 @@ proc ::aged_sense::char::arc {name corner arc} {
     while 1 {
         set lines [expr {$final eq "" ? "three" : "every"}]
         set probeRuns [arc_runs $record $corner $netlist $base probe$pass \
-            [::aged_sense::grid::probe_points $specs $measured $slews $loads $lines]]
+            [::aged_sense::grid::probe_points $specs $measured $slews $loads $lines] $by]
         set entries [::aged_sense::grid::errors [simulate $probeRuns $record] $measured $slews $loads]
         lappend runs {*}[lmap run $probeRuns {run_entry $run}]
         if {$final ne ""} {
@@ -520,7 +547,7 @@ proc ::aged_sense::char::arc {name corner arc} {
         }
         set slews [lsort -real [concat $slews [dict get $refined slew]]]
         set loads [lsort -real [concat $loads [dict get $refined load]]]
-        set tableRuns [arc_runs $record $corner $netlist $base pass$pass [missing $specs $measured $slews $loads]]
+        set tableRuns [arc_runs $record $corner $netlist $base pass$pass [missing $specs $measured $slews $loads] $by]
         store measured [simulate $tableRuns $record]
         lappend runs {*}[lmap run $tableRuns {run_entry $run}]
         if {$pass > [::aged_sense::grid::limit passes]} {
@@ -530,7 +557,7 @@ proc ::aged_sense::char::arc {name corner arc} {
 
     # A three-state arc's energy comes from runs of its own on the final grid
     set supplied $measured
-    if {[dict get [lindex $specs 0] type] ne "combinational"} {
+    if {[dict get [lindex $specs 0] type] in {three_state_enable three_state_disable}} {
         set run [energy_run $record $corner $netlist [file join $base energy $arc] "energy $arc" $specs $measured $slews $loads]
         ::aged_sense::deck::submit [list [lindex $run 0]]
         set supplied [dict create]
@@ -624,7 +651,7 @@ proc ::aged_sense::char::assemble {name corner parts} {
 # OpenSTA's switching power does; own: the written rise capacitance of the output in pF, or 0.
 
 proc ::aged_sense::char::energy_table {table spec inputs leakage loads {own 0.0}} {
-    set leak [::aged_sense::power::edge_leakage $leakage $inputs [dict get $spec side] [dict get $spec pin] [dict get $spec input_edge]]
+    set leak [expr {[dict size $leakage] == 0 ? 0.0 : [::aged_sense::power::edge_leakage $leakage $inputs [dict get $spec side] [dict get $spec pin] [dict get $spec input_edge]]}]
     set rising [expr {[dict get $spec output_edge] eq "rise"}]
     set energy {}
     foreach charges [dict get $table charge] swings [dict get $table swing] windows [dict get $table window] {
@@ -742,6 +769,9 @@ proc ::aged_sense::char::convergence {name corner} {
 # returns the sensitisations that did not confirm, each naming arc, state and edge
 
 proc ::aged_sense::char::confirm {name result} {
+    if {[dict exists $result form]} {
+        return [confirm_walk $name $result]
+    }
     set record [simulation_record $name $result]
     set corner [::aged_sense::kit::get corner]
     set netlist [::aged_sense::build_path netlist $corner $name.spice]
@@ -777,6 +807,66 @@ proc ::aged_sense::char::confirm {name result} {
             }
         } elseif {![dict exists $values l_$id] || ![dict exists $values u_$id]} {
             lappend unconfirmed "$what: the output did not cross 10% and 90% that way in [file join $folder deck.sp]"
+        }
+    }
+    return $unconfirmed
+}
+
+# Confirmation of a cell that holds state: one transient walks through every change out of every
+# known state, one change a lead-in step at the kit's middle slew and load, and the output must
+# sit within 10% of the supply of the switch-level value at the end of each step
+
+proc ::aged_sense::char::confirm_walk {name result} {
+    set record [simulation_record $name $result]
+    set corner [::aged_sense::kit::get corner]
+    set netlist [::aged_sense::build_path netlist $corner $name.spice]
+    set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    set out [::aged_sense::measure::output_net $record]
+    lassign [::aged_sense::grid::kit_axes $name $result] slews loads
+    set slew [lindex $slews [expr {[llength $slews] / 2}]]
+    set load [lindex $loads [expr {[llength $loads] / 2}]]
+    set ramp [expr {[::aged_sense::measure::ramp $slew rise] * 1e-9}]
+    set step [::aged_sense::measure::lead_step $ramp]
+    set steps [::aged_sense::storage::walk_steps $record $out]
+
+    set vector [lindex $steps 0]
+    set waves [dict map {input value} $vector {list 0 [expr {$value ? $vdd : 0}]}]
+    set at [::aged_sense::deck::setting start]
+    set checks {}
+    foreach change [lrange $steps 1 end] {
+        lassign $change pin value expected
+        dict lappend waves $pin $at [expr {$value ? 0 : $vdd}] [expr {$at + $ramp}] [expr {$value ? $vdd : 0}]
+        set at [expr {$at + $step}]
+        lappend checks [list [expr {$at - $ramp}] $expected "$pin=$value"]
+    }
+    set lines [lmap {input wave} $waves {
+        format "alter @v%s\[pwl\] = \[ %s \]" [string tolower $input] [join [lmap value $wave {::aged_sense::deck::number $value}] " "]
+    }]
+    lappend lines "alter cload = [::aged_sense::deck::number [expr {$load * 1e-12}]]" "delete all" "save v($out)" \
+        "tran [::aged_sense::deck::number [expr {[::aged_sense::deck::setting step_share] * $ramp}]] [::aged_sense::deck::number $at] 0 [::aged_sense::deck::number [expr {[::aged_sense::deck::setting step_share] * $ramp}]]"
+    set index 0
+    foreach check $checks {
+        lappend lines "meas tran c[incr index]_p1 find v($out) at=[::aged_sense::deck::number [lindex $check 0]]"
+    }
+    set folder [::aged_sense::build_path runs $corner $name confirm]
+    ::aged_sense::deck::prepare $folder [::aged_sense::deck::fill confirm.sp \
+        [::aged_sense::deck::cell_mapping $record $corner $netlist confirm sequence [list @POINTS@ [join $lines \n]]]]
+    ::aged_sense::deck::submit [list $folder]
+    set values [::aged_sense::measure::read_log [file join $folder run.log]]
+    set unconfirmed {}
+    set index 0
+    set sequence [::aged_sense::switch::vector_text $vector]
+    foreach check $checks {
+        lassign $check time expected change
+        append sequence ", $change"
+        set name c[incr index]_p1
+        if {$expected eq "X"} {
+            continue
+        }
+        if {![dict exists $values $name]} {
+            lappend unconfirmed "$out was not measured after $sequence in [file join $folder deck.sp]"
+        } elseif {abs([dict get $values $name] - $expected * $vdd) > 0.1 * $vdd} {
+            lappend unconfirmed [format "%s sits at %.3f V, not at %s, after %s in %s" $out [dict get $values $name] $expected $sequence [file join $folder deck.sp]]
         }
     }
     return $unconfirmed

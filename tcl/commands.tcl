@@ -142,6 +142,12 @@ proc ::aged_sense::arc_record {name} {
     return [read_dict [build_path arcs $name.tcl] "arcs of $name (run discover_arcs first)"]
 }
 
+# Whether a cell holds state, by the form that discover_arcs found
+
+proc ::aged_sense::holds_state {name} {
+    return [dict exists [arc_record $name] form]
+}
+
 # define_cell NAME -netlist FILE ?-mirror? ?-kit KIT?
 #
 # The cell belongs to the given kit, or to the one selected last, and selects it.
@@ -155,7 +161,12 @@ proc ::aged_sense::define_cell {name args} {
     set record [dict merge $record [switch::port_roles $record]]
     dict set record netlist $file
     dict set record kit [kit::name]
-    set signals [switch::gate_signals $record]
+
+    # A cell that holds state has no gate signals, and netgen mirrors it instead
+    set looped [switch::has_loop $record]
+    if {!$looped} {
+        set signals [switch::gate_signals $record]
+    }
 
     set report "mirror of $name against the kit netlist: "
     if {[dict get $options -mirror]} {
@@ -164,12 +175,20 @@ proc ::aged_sense::define_cell {name args} {
         } else {
             set kit [netlist::read_subckt [kit::subckt_text $name] $name "kit netlist" [kit::get ignored]]
         }
-        set differences [netlist::mirror_differences $record $signals $kit [switch::gate_signals $kit]]
+        if {$looped} {
+            set differences [lvs::mirror_differences $record $kit]
+        } else {
+            set differences [netlist::mirror_differences $record $signals $kit [switch::gate_signals $kit]]
+        }
         if {[llength $differences] > 0} {
             write_file [build_path cells $name.mirror] "$report[llength $differences] differences\n[join $differences \n]\n"
             error "define_cell $name: the netlist does not mirror the kit:\n  [join $differences "\n  "]"
         }
-        append report "every device within 1%\n"
+        if {$looped} {
+            append report "every device within 1%, each matched uniquely by netgen\n"
+        } else {
+            append report "every device within 1%\n"
+        }
     } else {
         append report "not compared\n"
     }
@@ -257,19 +276,35 @@ proc ::aged_sense::kitdiff {result} {
     }
     set kitArcs {}
     set kitWhen {}
+    if {[dict exists $result form]} {
+        lappend lines {*}[kitdiff_form [dict get $result form] $body $inputs]
+    }
     foreach pin [kit::groups $body pin] {
         set pinName [lindex [dict get $pin args] 0]
         set pinBody [dict get $pin body]
+
+        # Constraint arcs sit under the constrained input
         if {[kit::attribute $pinBody direction] ni {output inout}} {
+            foreach timing [kit::groups $pinBody timing] {
+                lappend kitArcs [list $pinName [kit::attribute [dict get $timing body] related_pin] \
+                    [kit::attribute [dict get $timing body] timing_type]]
+            }
             continue
         }
         if {![dict exists $result functions $pinName]} {
             lappend lines "function $pinName unequal: the kit has an output we lack"
             continue
         }
-        set table [dict get $result truth $pinName]
-        lappend lines [compare_function function $pinName [dict get $result functions $pinName] \
-            [kit::attribute $pinBody function] $inputs [lmap value $table {expr {$value eq "Z" ? "-" : $value}}]]
+        if {[dict exists $result form]} {
+            set ours [dict get $result functions $pinName]
+            set theirs [string map {" " ""} [kit::attribute $pinBody function]]
+            lappend lines "function $pinName [expr {$ours eq $theirs ? "equal" : "unequal"}]: ours $ours, kit $theirs"
+            set table {}
+        } else {
+            set table [dict get $result truth $pinName]
+            lappend lines [compare_function function $pinName [dict get $result functions $pinName] \
+                [kit::attribute $pinBody function] $inputs [lmap value $table {expr {$value eq "Z" ? "-" : $value}}]]
+        }
         set kitThree [kit::attribute $pinBody three_state]
         if {$kitThree ne "" || [dict exists $result three_state $pinName]} {
             set ours [expr {[dict exists $result three_state $pinName] ? [dict get $result three_state $pinName] : "0"}]
@@ -289,7 +324,7 @@ proc ::aged_sense::kitdiff {result} {
     set ourArcs {}
     foreach arc [dict get $result arcs] {
         set base [list [dict get $arc output] [dict get $arc pin] [dict get $arc type]]
-        if {[dict get $arc sense] ne "non_unate"} {
+        if {[dict get $arc sense] ne "non_unate" || [dict get $arc type] ne "combinational"} {
             lappend ourArcs [concat $base [dict get $arc sense]]
             continue
         }
@@ -315,6 +350,41 @@ proc ::aged_sense::kitdiff {result} {
     foreach arc [lsort -unique [concat $ourArcs $kitArcs]] {
         set where [expr {$arc in $ourArcs ? ($arc in $kitArcs ? "both" : "ours") : ($arc in $covered ? "states" : "kit")}]
         lappend lines "arc $where [join $arc " "]"
+    }
+    return $lines
+}
+
+# The form of a cell that holds state against the kit's ff or latch group, attribute by
+# attribute over every input vector; lines "form KIND equal|unequal ..." and "KIND ATTRIBUTE
+# equal|unequal ..."
+
+proc ::aged_sense::kitdiff_form {form body inputs} {
+    lassign [storage::liberty_group $form] kind variables ours
+    set kitKind ""
+    foreach candidate {ff latch} {
+        if {[llength [kit::groups $body $candidate]] > 0} {
+            set kitKind $candidate
+            set theirs [dict create]
+            set group [lindex [kit::groups $body $candidate] 0]
+            foreach name {clocked_on next_state enable data_in clear preset} {
+                set value [kit::attribute [dict get $group body] $name]
+                if {$value ne ""} {
+                    dict set theirs $name $value
+                }
+            }
+        }
+    }
+    if {$kitKind ne $kind} {
+        return [list "form unequal: ours $kind, kit [expr {$kitKind eq "" ? "none" : $kitKind}]"]
+    }
+    set lines [list "form $kind equal: ours $kind, kit $kitKind"]
+    foreach name [lsort -unique [concat [dict keys $ours] [dict keys $theirs]]] {
+        if {![dict exists $ours $name] || ![dict exists $theirs $name]} {
+            lappend lines "$kind $name unequal: ours [expr {[dict exists $ours $name] ? [dict get $ours $name] : "none"}], kit [expr {[dict exists $theirs $name] ? [dict get $theirs $name] : "none"}]"
+            continue
+        }
+        set expected [lmap vector [switch::vectors $inputs] {switch::evaluate_function [dict get $ours $name] $vector}]
+        lappend lines [compare_function $kind $name [dict get $ours $name] [dict get $theirs $name] $inputs $expected]
     }
     return $lines
 }

@@ -10,6 +10,9 @@ namespace eval ::aged_sense::deck {
         settle 0.05
         disable_window 0.5e-9
         pincap_window 0.5e-9
+        lead_slew 0.01
+        lead_ramps 4
+        lead_floor 0.5e-9
     }
     # "generated" reads the build's model include; "kit" reads the kit's whole section, as the
     # test that proves the include changes no figure needs. A kit whose section is not cut is
@@ -118,7 +121,8 @@ proc ::aged_sense::deck::instance {name record nets} {
 # The parts common to every cell deck: models, supplies, sources and the instance
 
 # fixture: "" for none, "three_state" for the output pull and holding source of a
-# three-state cell, "output_source" for a source on the output, as pin capacitance needs
+# three-state cell, "output_source" for a source on the output, as pin capacitance needs, and
+# "sequence" for the sources of seq.sp, which follow a lead-in
 
 proc ::aged_sense::deck::cell_mapping {record corner netlist run fixture overrides} {
     set header [::aged_sense::kit::header_facts]
@@ -127,10 +131,15 @@ proc ::aged_sense::deck::cell_mapping {record corner netlist run fixture overrid
     set sources {}
     foreach pin [dict get $record inputs] {
         set net [string tolower $pin]
-        lappend sources "V$net $net 0 PULSE(0 0 [number [setting start]] 1p 1p 1 2)"
+        if {$fixture eq "sequence"} {
+            lappend sources "V$net $net 0 PWL(0 0 1 0)"
+        } else {
+            lappend sources "V$net $net 0 PULSE(0 0 [number [setting start]] 1p 1p 1 2)"
+        }
     }
     set extra {}
     switch -- $fixture {
+        sequence {}
         three_state {
             lappend extra "Spull $output pullrail pullcontrol 0 rail_switch" \
                 "Vpullrail pullrail 0 PULSE(0 0 0 1p 1p 1 2)" \

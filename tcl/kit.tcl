@@ -25,6 +25,7 @@ namespace eval ::aged_sense::kit {
             devices {
                 sky130_fd_pr__nfet_01v8 nmos
                 sky130_fd_pr__nfet_01v8_lvt nmos
+                sky130_fd_pr__special_nfet_01v8 nmos
                 sky130_fd_pr__pfet_01v8 pmos
                 sky130_fd_pr__pfet_01v8_hvt pmos
                 sky130_fd_pr__pfet_01v8_lvt pmos

@@ -206,13 +206,37 @@ proc ::aged_sense::liberty::input_power {depth cell slews energies} {
 }
 
 # The internal_power groups of an arc under its output pin: one for each state, with its when
-# where the arc has several
+# where the arc has several, or for an arc of a cell that holds state one group whose tables hold,
+# entry by entry, the largest energy of its states
 
 proc ::aged_sense::liberty::arc_power {cell arc measured offsets} {
     lassign [::aged_sense::char::table_axes $measured [list [dict get $arc pin] [dict get $arc output] {} {} [dict get $arc type]]] slews loads
     set template [string map {delay power} [arc_template $cell [::aged_sense::char::arc_name $arc] $slews [shifted $loads [dict get $offsets rise]]]]
     set states [dict get $arc states]
     set text ""
+    if {[dict get $arc type] in {rising_edge falling_edge clear preset}} {
+        append text [line 3 "internal_power () \{"]
+        append text [line 4 "related_pin : [quote [dict get $arc pin]] ;"]
+        foreach edge {rise fall} {
+            set energies {}
+            foreach state $states {
+                foreach pair [dict get $state edges] {
+                    if {[lindex $pair 1] eq $edge} {
+                        set key [::aged_sense::switch::table_key $arc $state $edge]
+                        if {![dict exists $measured tables $key energy]} {
+                            error "$cell: no measured energy for [join $key " "]"
+                        }
+                        lappend energies [dict get $measured tables $key energy]
+                    }
+                }
+            }
+            if {[llength $energies] > 0} {
+                append text [table 4 ${edge}_power $template $slews [shifted $loads [dict get $offsets $edge]] [entrywise_max $energies]]
+            }
+        }
+        append text [line 3 "\}"]
+        return $text
+    }
     foreach state $states {
         append text [line 3 "internal_power () \{"]
         append text [line 4 "related_pin : [quote [dict get $arc pin]] ;"]
@@ -307,6 +331,11 @@ proc ::aged_sense::liberty::shifted {loads offset} {
 
 proc ::aged_sense::liberty::timing_groups {cell arc measured offsets} {
     set states [dict get $arc states]
+
+    # A clock edge's arc is one group, its states giving the output's two edges
+    if {[dict get $arc type] in {rising_edge falling_edge}} {
+        return [timing_group $cell $arc $states [dict get $arc sense] "" $measured [expr {![merged $arc]}] $offsets]
+    }
     if {[dict get $arc sense] eq "non_unate" || [merged $arc]} {
         set text ""
         if {[dict get $arc sense] ne "non_unate"} {
@@ -444,8 +473,20 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}} {view 0}} {
 
     append text [line 1 "cell ([quote $name]) \{"]
     append text [line 2 "area : [format %.4f [::aged_sense::kit::cell_area $name]] ;"]
-    if {!$view} {
+
+    # The leakage of a cell that holds state is not measured yet
+    if {!$view && [dict size [dict get $power leakage]] > 0} {
         append text [leakage_groups 2 [dict get $power leakage]]
+    }
+    set clock ""
+    if {[dict exists $arcs form]} {
+        lassign [::aged_sense::storage::liberty_group [dict get $arcs form]] kind variables attributes
+        append text [line 2 "$kind ([join [lmap variable $variables {quote $variable}] ", "]) \{"]
+        foreach {attribute value} $attributes {
+            append text [line 3 "$attribute : [quote $value] ;"]
+        }
+        append text [line 2 "\}"]
+        set clock [dict get [dict get $arcs form] [expr {$kind eq "ff" ? "clock" : "enable"}]]
     }
     foreach {pin type bias} [list $ground primary_ground $pwell  $pwell pwell ""  $nwell nwell ""  $supply primary_power $nwell] {
         if {$pin eq ""} {
@@ -467,6 +508,9 @@ proc ::aged_sense::liberty::cell {name corner {excluded {}} {view 0}} {
         }
         append text [line 2 "pin ([quote $pin]) \{"]
         append text [line 3 "direction : input ;"]
+        if {$pin eq $clock} {
+            append text [line 3 "clock : true ;"]
+        }
         append text [capacitances 3 [dict get $measured pincap $pin]]
         if {!$view && [dict exists $power inputs $pin]} {
             append text [input_power 3 $name [dict get $power slews] [dict get $power inputs $pin]]

@@ -40,10 +40,29 @@ proc ::aged_sense::measure::input_crossing_time {edge ramp {lead 0}} {
     return [expr {[::aged_sense::deck::setting start] + $lead + $ramp * $fraction}]
 }
 
-# The lead-in of a point in seconds: the history bench's, or none
+# The lead-in of a point in seconds: that of a sequential point's path of changes, the history
+# bench's, or none
 
 proc ::aged_sense::measure::lead {point} {
+    if {[dict exists $point path]} {
+        return [expr {max([llength [dict get $point path]] - 1, 1) * [lead_step [lead_ramp]]}]
+    }
     return [expr {[dict exists $point lead] ? [dict get $point lead] : 0.0}]
+}
+
+# The ramp of a lead-in's changes in seconds, that of the lead-in slew whatever the point's slew.
+# The measured edge's step bound holds over the whole transient, and a lead-in at a slow point's
+# own ramp would last tens of ns at a step set by its fast output edge.
+
+proc ::aged_sense::measure::lead_ramp {} {
+    return [expr {[ramp [::aged_sense::deck::setting lead_slew] rise] * 1e-9}]
+}
+
+# The time between the changes of a sequence: a count of their ramp, and no less than the floor
+# within which an output that drives no load settles after a clock edge
+
+proc ::aged_sense::measure::lead_step {ramp} {
+    return [expr {max([::aged_sense::deck::setting lead_ramps] * $ramp, [::aged_sense::deck::setting lead_floor])}]
 }
 
 # Sources, load and, on a three-state cell, the pull and the holding source of one point
@@ -75,6 +94,62 @@ proc ::aged_sense::measure::stimulus {record point ramp} {
         lappend lines "alter @v$name\[pulse\] = \[ $from $to [::aged_sense::deck::number $at] 1p 1p 1 2 \]"
     }
     return $lines
+}
+
+# The lead-in of a sequential point: every input follows the path of changes that brings the
+# cell to its stored value from power-up, one change a step, and then the measured edge
+#
+# Returns a dict: waves (input to its PWL times and levels), edge (the time the measured ramp
+# starts), joined (when the load joins the output) and rail (the stored value's level). The
+# load waits on a switch, charged to that rail, and joins the output half a step before the
+# edge, so that the lead-in's own output edges settle without it.
+
+proc ::aged_sense::measure::lead_in {record point ramp} {
+    set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    set start [::aged_sense::deck::setting start]
+    set leadRamp [lead_ramp]
+    set step [lead_step $leadRamp]
+    dict with point {}
+    set vector [lindex $path 0]
+    set waves [dict map {input value} $vector {list 0 [expr {$value ? $vdd : 0}]}]
+    set at $start
+    foreach change [lrange $path 1 end] {
+        lassign $change input value
+        dict lappend waves $input $at [expr {$value ? 0 : $vdd}] [expr {$at + $leadRamp}] [expr {$value ? $vdd : 0}]
+        dict set vector $input $value
+        set at [expr {$at + $step}]
+    }
+    set edgeTime [expr {$start + [lead $point]}]
+    set before [dict merge $side [dict create $pin [expr {$input_edge eq "rise" ? 0 : 1}]]]
+    foreach input [dict keys $vector] {
+        if {[dict get $vector $input] != [dict get $before $input]} {
+            error "the lead-in of [dict get $record name] $pin ends at [::aged_sense::switch::vector_text $vector], not at [::aged_sense::switch::vector_text $before]"
+        }
+    }
+    dict lappend waves $pin $edgeTime [expr {$input_edge eq "rise" ? 0 : $vdd}] [expr {$edgeTime + $ramp}] [expr {$input_edge eq "rise" ? $vdd : 0}]
+    return [dict create waves $waves edge $edgeTime joined [expr {$edgeTime - $step / 2.0}] rail [expr {$stored ? $vdd : 0}]]
+}
+
+# The control lines that set a sequential point's sources and load in seq.sp
+
+proc ::aged_sense::measure::sequence {record point ramp} {
+    set lead [lead_in $record $point $ramp]
+    set lines {}
+    dict for {input wave} [dict get $lead waves] {
+        lappend lines "alter @v[string tolower $input]\[pwl\] = \[ [join [lmap value $wave {::aged_sense::deck::number $value}] " "] \]"
+    }
+    set joined [dict get $lead joined]
+    lappend lines "alter cload = [::aged_sense::deck::number [expr {[dict get $point load] * 1e-12}]]" \
+        "alter vloadrail = [::aged_sense::deck::number [dict get $lead rail]]" \
+        "alter @vprechargecontrol\[pwl\] = \[ [join [lmap value [switched $joined 1] {::aged_sense::deck::number $value}] " "] \]" \
+        "alter @vloadcontrol\[pwl\] = \[ [join [lmap value [switched $joined 0] {::aged_sense::deck::number $value}] " "] \]"
+    return $lines
+}
+
+# The PWL times and levels of a switch control that starts at a level and turns at a time
+
+proc ::aged_sense::measure::switched {at from} {
+    return [list 0 $from $at $from [expr {$at + 1e-12}] [expr {1 - $from}]]
 }
 
 # A transient stops once the input ramp has ended and the output is near its final rail;
@@ -118,8 +193,17 @@ proc ::aged_sense::measure::arc_point {record point} {
     set in [string tolower $pin]
     set out [output_net $record]
     set lines [list "* $id: $type $pin [::aged_sense::switch::vector_text $side] $input_edge to $output_edge, slew $slew, load $load"]
-    lappend lines {*}[stimulus $record $point $ramp]
-    set trigger "trig v($in) val=[crossing $input_edge [dict get $facts input_threshold_pct_$input_edge]] $input_edge=1"
+
+    # A sequential point's measures start at its edge, after the lead-in's own edges
+    set after ""
+    set edgeStart [::aged_sense::deck::number [expr {[::aged_sense::deck::setting start] + [lead $point]}]]
+    if {[dict exists $point path]} {
+        lappend lines {*}[sequence $record $point $ramp]
+        set after " td=$edgeStart"
+    } else {
+        lappend lines {*}[stimulus $record $point $ramp]
+    }
+    set trigger "trig v($in) val=[crossing $input_edge [dict get $facts input_threshold_pct_$input_edge]] $input_edge=1$after"
 
     if {$bound eq "ramp"} {
         lappend lines "set tmax = [::aged_sense::deck::number [expr {$share * $ramp}]]"
@@ -148,12 +232,17 @@ proc ::aged_sense::measure::arc_point {record point} {
         set stopTime [end_time $point]
         # The energy of a combinational arc comes from the same transient; a three-state arc's
         # decks hold its output by a source that the driver feeds, so its energy has runs of its own
-        set energy [expr {$type eq "combinational"}]
+        set energy [expr {$type ni {three_state_enable three_state_disable}}]
         lappend lines "delete all" "save v($in) v($out)[expr {$energy ? " vpower#branch" : ""}]" "stop when [stop_condition $record $output_edge $ramp [lead $point]]"
         lappend lines "tran \$tmax [::aged_sense::deck::number $stopTime] 0 \$tmax"
         lappend lines "let s_$id = vecmax(time)" "print s_$id"
-        lappend lines "meas tran d_$id $trigger targ v($out) val=[crossing $output_edge [dict get $facts output_threshold_pct_$output_edge]] $output_edge=1"
-        lappend lines "meas tran t_$id trig v($out) val=[crossing $output_edge $first] $output_edge=1 targ v($out) val=[crossing $output_edge $second] $output_edge=1"
+
+        # The stored value is read at the edge before anything else is measured
+        if {[dict exists $point path]} {
+            lappend lines "meas tran b_$id find v($out) at=$edgeStart"
+        }
+        lappend lines "meas tran d_$id $trigger targ v($out) val=[crossing $output_edge [dict get $facts output_threshold_pct_$output_edge]] $output_edge=1$after"
+        lappend lines "meas tran t_$id trig v($out) val=[crossing $output_edge $first] $output_edge=1$after targ v($out) val=[crossing $output_edge $second] $output_edge=1$after"
         # A fast input can push the output past its 10% point and back through the coupling
         # of the gates, so each ECSM crossing is the last one before the output settles
         set level 0
@@ -161,7 +250,7 @@ proc ::aged_sense::measure::arc_point {record point} {
             lappend lines "meas tran e[incr level]_$id $trigger targ v($out) val=[crossing $output_edge $share] $output_edge=LAST"
         }
         if {$energy} {
-            lappend lines {*}[::aged_sense::power::energy_measures $id $out]
+            lappend lines {*}[::aged_sense::power::energy_measures $id $out {*}[expr {[dict exists $point path] ? $edgeStart : ""}]]
         }
     }
 
@@ -192,6 +281,18 @@ proc ::aged_sense::measure::disable_measures {id trigger source} {
     lappend lines "meas tran d_$id $trigger targ $current val=\$&low cross=LAST"
     lappend lines "meas tran t_$id trig $current val=\$&high cross=1 targ $current val=\$&low cross=LAST"
     return $lines
+}
+
+# The output at a sequential point's edge against the value its lead-in stored, within the
+# settling share of the supply; a lead-in that stored another value voids the point
+
+proc ::aged_sense::measure::check_stored {values id folder stored path} {
+    set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    set level [value $values b_$id $folder "output at the edge"]
+    if {abs($level - ($stored ? $vdd : 0)) > [::aged_sense::deck::setting settle] * $vdd} {
+        error [format "the lead-in %s left the output at %.4g V at the edge, not at the stored %s, in %s" \
+            [::aged_sense::storage::path_text $path] $level $stored [file join $folder deck.sp]]
+    }
 }
 
 # The ECSM voltage points of an output edge as shares of the supply

@@ -369,13 +369,17 @@ proc ::aged_sense::netlist::relative_difference {ours theirs} {
     return [expr {abs(double($ours) - $theirs) / abs(double($theirs))}]
 }
 
+proc ::aged_sense::netlist::port_differences {ours kit} {
+    if {[dict get $ours ports] ne [dict get $kit ports]} {
+        return [list "port order [join [dict get $ours ports] " "] differs from the kit's [join [dict get $kit ports] " "]"]
+    }
+    return {}
+}
+
 # Returns a list of differences; each is a sentence naming the device, its value and the kit's
 
 proc ::aged_sense::netlist::mirror_differences {ours oursSignals kit kitSignals {tolerance 0.01}} {
-    set differences {}
-    if {[dict get $ours ports] ne [dict get $kit ports]} {
-        lappend differences "port order [join [dict get $ours ports] " "] differs from the kit's [join [dict get $kit ports] " "]"
-    }
+    set differences [port_differences $ours $kit]
     set ourGroups [merged_groups $ours $oursSignals]
     set kitGroups [merged_groups $kit $kitSignals]
     foreach key [lsort -unique [concat [dict keys $ourGroups] [dict keys $kitGroups]]] {

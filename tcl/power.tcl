@@ -97,12 +97,17 @@ proc ::aged_sense::power::input_point {record point} {
     return $lines
 }
 
-# The lines that measure the energy of a table transient, after it: the charge from VPWR up to
-# the transient's end, and the output's rise over the same window
+# The lines that measure the energy of a table transient, after it: the charge from VPWR from the
+# transient's start, or from a sequential point's edge, up to its end, and the output's rise over
+# the same window
 
-proc ::aged_sense::power::energy_measures {id out} {
-    return [list "meas tran q_$id integ vpower#branch from=0 to=\$&s_$id" \
-        "let w_$id = v($out)\[length(v($out))-1\] - v($out)\[0\]" "print w_$id"]
+proc ::aged_sense::power::energy_measures {id out {from 0}} {
+    if {$from == 0} {
+        return [list "meas tran q_$id integ vpower#branch from=0 to=\$&s_$id" \
+            "let w_$id = v($out)\[length(v($out))-1\] - v($out)\[0\]" "print w_$id"]
+    }
+    return [list "meas tran q_$id integ vpower#branch from=$from to=\$&s_$id" "meas tran a_$id find v($out) at=$from" \
+        "let w_$id = v($out)\[length(v($out))-1\] - a_$id" "print w_$id"]
 }
 
 # The leakage power of a vector, in W, from a cell's leakage results

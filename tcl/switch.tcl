@@ -40,6 +40,41 @@ proc ::aged_sense::switch::port_roles {record} {
 # Channel-connected components in the order of their gate dependencies
 
 proc ::aged_sense::switch::components {record} {
+    lassign [order $record [channel_components $record]] ordered stuck
+    if {[llength $stuck] > 0} {
+        set nets [lmap component $stuck {join [dict get $component nets] ","}]
+        error "[dict get $record name]: its components form a loop or read a net that nothing drives (components at nets [join $nets "; "])"
+    }
+    return $ordered
+}
+
+# Whether a cell's components form a loop through their gates, which holds state
+
+proc ::aged_sense::switch::has_loop {record} {
+    set components [channel_components $record]
+    lassign [order $record $components] ordered stuck
+    if {[llength $stuck] == 0} {
+        return 0
+    }
+    set driven [dict get [port_roles $record] inputs]
+    lappend driven [::aged_sense::kit::get power] [::aged_sense::kit::get ground]
+    foreach component $components {
+        lappend driven {*}[dict get $component nets]
+    }
+    foreach component $stuck {
+        foreach gate [dict get $component gates] {
+            if {$gate ni $driven} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Devices grouped by shared source or drain nets other than the rails, each group with its nets
+# and the nets on its gates
+
+proc ::aged_sense::switch::channel_components {record} {
     set rails [list [::aged_sense::kit::get power] [::aged_sense::kit::get ground]]
     set devices [dict get $record devices]
     set count [llength $devices]
@@ -64,7 +99,6 @@ proc ::aged_sense::switch::components {record} {
     for {set i 0} {$i < $count} {incr i} {
         dict lappend members [find parent $i] [lindex $devices $i]
     }
-    set roles [port_roles $record]
     set components {}
     dict for {root group} $members {
         set nets {}
@@ -81,17 +115,18 @@ proc ::aged_sense::switch::components {record} {
         }
         lappend components [dict create devices $group nets $nets gates $gates]
     }
+    return $components
+}
 
-    # Outputs: nets that drive a gate elsewhere or are output ports
-    set allGates {}
-    foreach device $devices {
-        lappend allGates [dict get $device gate]
-    }
+# Components in the order of their gate dependencies, each with its outputs (nets that drive a
+# gate elsewhere or are output ports); returns {ordered stuck}, stuck holding those that wait on
+# a loop or on a net that nothing drives
+
+proc ::aged_sense::switch::order {record components} {
+    set roles [port_roles $record]
+    set allGates [lmap device [dict get $record devices] {dict get $device gate}]
     set ordered {}
-    set known [dict get $roles inputs]
-    foreach rail $rails {
-        lappend known $rail
-    }
+    set known [concat [dict get $roles inputs] [list [::aged_sense::kit::get power] [::aged_sense::kit::get ground]]]
     while {[llength $components] > 0} {
         set rest {}
         set progress 0
@@ -119,15 +154,11 @@ proc ::aged_sense::switch::components {record} {
             }
         }
         if {!$progress} {
-            set stuck {}
-            foreach component $rest {
-                lappend stuck [join [dict get $component nets] ","]
-            }
-            error "[dict get $record name]: its components form a loop or read a net that nothing drives (components at nets [join $stuck "; "])"
+            return [list $ordered $rest]
         }
         set components $rest
     }
-    return $ordered
+    return [list $ordered {}]
 }
 
 proc ::aged_sense::switch::find {parentVar i} {
@@ -606,9 +637,13 @@ proc ::aged_sense::switch::vector_code {inputs vector} {
     return $code
 }
 
-# Function, three-state condition, truth tables of the outputs and arcs of a cell
+# Function, three-state condition, truth tables of the outputs and arcs of a cell; a cell whose
+# components form a loop holds state, and its form and arcs come from the storage rules
 
 proc ::aged_sense::switch::analyse {record} {
+    if {[has_loop $record]} {
+        return [::aged_sense::storage::analyse $record]
+    }
     set inputs [dict get $record inputs]
     set outputs [dict get $record outputs]
     set tables [truth_tables $record]

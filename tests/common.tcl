@@ -75,3 +75,17 @@ proc drop_cell {text cell} {
     }
     return [string replace $text $open [group_end $text $open] ""]
 }
+
+# The kit's arcs that a cell lacks and that signoff/pending names under its unbuilt: row of
+# constraints, each as "PIN TYPE"
+proc unbuilt_arcs {pending cell} {
+    set named {}
+    foreach line [split $pending \n] {
+        if {[regexp "^unbuilt:constraints:$cell\\s+.*?: (.*)$" $line -> list]} {
+            foreach item [split [string map {" and " ", "} $list] ,] {
+                lappend named [string trim $item]
+            }
+        }
+    }
+    return $named
+}

@@ -20,10 +20,10 @@ test convergence-corners {delay, transition, every ECSM crossing and the energy 
             }
         }
     }
-    # Four corners of 66 tables: delay, transition and nine ECSM crossings, the energy of the 62
-    # combinational ones, and delay and transition for the two disable tables
+    # Four corners of 72 tables: delay, transition and nine ECSM crossings, the energy of the 62
+    # combinational ones and of dfrtp_1's six, and delay and transition for the two disable tables
     list $count $problems
-} -result {3080 {}}
+} -result {3368 {}}
 
 test convergence-just-past {0.19 ps passes and 0.21 ps fails on a small delay, 0.49% and 0.51% on a large one} -body {
     list [aged_sense::char::converged 0.00019 0.02] [aged_sense::char::converged 0.00021 0.02] \

@@ -4,17 +4,28 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set library build/lib/tt/aged_sense_tt.lib
 set a21oi sky130_fd_sc_hd__a21oi_1
 
-test kitdiff-files {no flow cell has an unequal function or lacks a kit arc} -body {
+test kitdiff-files {no flow cell has an unequal function or form, or lacks a kit arc that signoff/pending does not name as unbuilt} -body {
+    set pending [read_text signoff/pending]
     set found {}
     foreach cell $flowCells {
         set lines [split [string trim [read_text build/arcs/$cell.kitdiff]] \n]
         if {[llength [lsearch -all -regexp $lines {^function \S+ equal}]] == 0} {
             lappend found "$cell: no function compared"
         }
-        lappend found {*}[lsearch -all -inline -regexp $lines {^(function \S+ unequal|three_state \S+ unequal|arc kit |kit:)}]
+        set named [unbuilt_arcs $pending $cell]
+        foreach line [lsearch -all -inline -regexp $lines {^(function \S+ unequal|three_state \S+ unequal|form unequal|(ff|latch) \S+ unequal|arc kit |kit:)}] {
+            if {![regexp {^arc kit (\S+) \S+ (\S+)$} $line -> pin type] || "$pin $type" ni $named} {
+                lappend found "$cell: $line"
+            }
+        }
     }
     set found
 } -result {}
+
+test kitdiff-unbuilt {a kit arc that the unbuilt row names is read from it, and one it does not name is not} -body {
+    set pending "unbuilt:constraints:cell   the constraint arcs of cell are not built yet: D setup_rising, D hold_rising and CLK min_pulse_width\n"
+    list [unbuilt_arcs $pending cell] [unbuilt_arcs $pending other]
+} -result {{{D setup_rising} {D hold_rising} {CLK min_pulse_width}} {}}
 
 # Gate area times the oxide capacitance of each bin (toxe 4.148 nm for the nfet, 4.23 nm for the
 # pfet_hvt at L 0.15 um in the kit's tt models): 8 x 0.65 x 0.15 and 8 x 1.0 x 0.15 um2.
@@ -223,10 +234,10 @@ test ebufn-output-capacitance {Z carries a capacitance measured with the driver 
         [string match *TE_B=1 [dict get $z rise_state]] [string match *TE_B=1 [dict get $z fall_state]]
 } -result {1 1 1}
 
-# Groups with a when: six of the non-unate xnor2 and mux2i S states, and thirteen states of the
-# merged unate arcs (a21oi B1 3, mux2i A0 2 and A1 2, o211ai B1 3 and C1 3). ebufn_2 is left out
-# of the final library by its one-stage case, so the groups are read from the library of the
-# measured cells that the same writer wrote before the final one.
+# Groups with a when: six of the non-unate xnor2 and mux2i S states, and seventeen states of the
+# merged unate arcs (a21oi B1 3, mux2i A0 2 and A1 2, o211ai B1 3 and C1 3, dfrtp_1's clear 4);
+# dfrtp_1's clock arc is one group without a when. The groups are read from the library of the
+# measured cells that the one-stage cases write before the final one.
 test written-groups {the writer gives the senses, whens and three-state groups of the design} -body {
     set text [read_text build/checks/tt/onestage/measured.lib]
     set groups {}
@@ -238,7 +249,8 @@ test written-groups {the writer gives the senses, whens and three-state groups o
         incr whens [expr {[lindex $group 2] ne ""}]
     }
     set expected {{three_state_enable negative_unate {}} {three_state_disable positive_unate {}}}
-    list $whens [expr {[lsearch -inline -all $groups {three_state_*}] eq $expected}] [regexp {three_state : "TE_B" ;} $text]
-} -result {19 1 1}
+    list $whens [expr {[lsearch -inline -all $groups {three_state_*}] eq $expected}] [regexp {three_state : "TE_B" ;} $text] \
+        [lsearch -inline -all $groups {rising_edge *}]
+} -result {23 1 1 {{rising_edge non_unate {}}}}
 
 cleanupTests

@@ -32,8 +32,9 @@ test flow-medians {every class of signoff's CSV and of our disable rows gets its
     lassign [histograms_of [list $csv $disable] build/checks/tt/histograms] status output
     set medians [medians build/checks/tt/histograms]
     list $status [dict size $medians] [file exists build/checks/tt/histograms/combinational_unate_delay.png] \
-        [dict get $medians "disable delay"] [file exists build/checks/tt/histograms/disable_delay.png]
-} -result {0 8 1 {98 *} 1} -match glob
+        [dict get $medians "disable delay"] [file exists build/checks/tt/histograms/disable_delay.png] \
+        [expr {[lindex [dict get $medians "clock to output delay"] 0] > 0}] [expr {[lindex [dict get $medians "clear or preset delay"] 0] > 0}]
+} -result {0 12 1 {98 *} 1 1 1} -match glob
 
 # The kit's 1 to Z delay at its third slew and second load, read here from the kit's text, and ours
 # from the measured table at the same grid point

@@ -81,9 +81,16 @@ test failed-define-writes-nothing {a refused netlist leaves no cell record} -bod
     set found
 } -result 0
 
-test loop-refused {a cell whose components form a loop is refused} -body {
-    failure {define_cell looped -netlist $cases/looped.spice}
-} -match glob -result "looped: its components form a loop*"
+test loop-refused {a cell whose loop fits neither storage form is refused with its state graph} -body {
+    set saved $aged_sense::build
+    set aged_sense::build [scratch netlist-looped]
+    try {
+        define_cell looped -netlist $cases/looped.spice
+        failure {aged_sense::switch::analyse [aged_sense::cell_record looped]}
+    } finally {
+        set aged_sense::build $saved
+    }
+} -match glob -result "looped fits neither an ff nor a latch form; its state graph (3 changes) is in *looped.graph:*A=1 Y=0: A fall gives Y=0*"
 
 test si-suffixes {sizes with suffixes are read as ngspice reads them} -body {
     list [aged_sense::netlist::number 650000u] [aged_sense::netlist::number 1e+06u] [aged_sense::netlist::number 0.15] [failure {aged_sense::netlist::number 1.5q}]

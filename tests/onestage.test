@@ -65,13 +65,21 @@ test unarced-case {a case whose library lacks the stage's arc cannot be timed an
     failure {aged_sense::onestage::case sky130_fd_sc_hd__a21oi_1 tt [cut_library $folder] $folder}
 } -match glob -result {the one-stage case of sky130_fd_sc_hd__a21oi_1 cannot be timed at corner tt:*input B1 has no arc in */cut.lib}
 
-test flow-cases {every cell times within 10% on both edges at both corners, ebufn_2 at the written index of its lightest external capacitor, and none is left out} -body {
+test flow-cases {every cell that holds no state times within 10% on both edges at both corners, ebufn_2 at the written index of its lightest external capacitor, and none is left out} -body {
     set problems {}
     foreach corner $corners {
         set report [aged_sense::read_dict build/checks/$corner/onestage.tcl "one-stage report of $corner"]
         set excluded [aged_sense::read_dict build/checks/$corner/excluded.tcl "exclusion list of $corner"]
         aged_sense::onestage::print $corner $report
-        foreach cell $flowCells {
+        foreach cell [built_cells $corner] {
+
+            # A cell that holds state has no stage in the chain, and its register path is unbuilt
+            if {[aged_sense::holds_state $cell]} {
+                if {[dict exists $report $cell]} {
+                    lappend problems "$corner $cell: a case of a cell that holds state"
+                }
+                continue
+            }
             if {![dict exists $report $cell]} {
                 lappend problems "$corner $cell: no case"
                 continue

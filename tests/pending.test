@@ -43,7 +43,7 @@ test view-rows {no row may stand on the view but a tool: row that names one dela
         {aged-sense-view:arcs:sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise   tool: the delay misses}
         {aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present   left out}
     }
-} -result {{line 2, aged-sense-view:liberty:*/present: covers the view configuration aged-sense-view, which is signed off whole} {line 3, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/TE_B-Z~neg/rise/between: covers the view configuration aged-sense-view, which is signed off whole} {line 4, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/*: covers the view configuration aged-sense-view, which is signed off whole} {line 5, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/capacitance/Z: covers the view configuration aged-sense-view, which is signed off whole} {line 6, aged-sense-view:arcs:sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise: covers the view configuration aged-sense-view, which is signed off whole} {line 7, aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present: covers the view configuration aged-sense-view, which is signed off whole} {line 7, aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present: covers the view configuration aged-sense-sg13g2-view, which is signed off whole} {line 7, aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present: covers the view configuration aged-sense-sg13g2-view-sample, which is signed off whole}}
+} -result {{line 2, aged-sense-view:liberty:*/present: covers the view configuration aged-sense-view, which is signed off whole} {line 3, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/TE_B-Z~neg/rise/between: covers the view configuration aged-sense-view, which is signed off whole} {line 4, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/slew/*: covers the view configuration aged-sense-view, which is signed off whole} {line 5, aged-sense-view:arcs:sky130_fd_sc_hd__ebufn_2/tt/capacitance/Z: covers the view configuration aged-sense-view, which is signed off whole} {line 6, aged-sense-view:arcs:sky130_fd_sc_hd__inv_1/tt/delay/A-Y/rise: covers the view configuration aged-sense-view, which is signed off whole} {line 7, aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present: covers the view configuration aged-sense-view, which is signed off whole} {line 7, aged-sense*:liberty:sky130_fd_sc_hd__ebufn_2/tt/present: covers the view configuration aged-sense-sg13g2-view, which is signed off whole}}
 
 test view-cells {the view configuration's cells are read, and one that lists none or is missing fails} -body {
     set folder [scratch pending-view]
@@ -66,7 +66,7 @@ test every-check {a row on every check of signoff covers both reference and arcs
 
 test glob-name {a row whose name is a glob over signoff is refused on arcs and on the view} -body {
     refused {{*:arcs:*   every arc}}
-} -result {{line 1, *:arcs:*: covers the view configuration aged-sense-view, which is signed off whole} {line 1, *:arcs:*: covers the view configuration aged-sense-sg13g2-view, which is signed off whole} {line 1, *:arcs:*: covers the view configuration aged-sense-sg13g2-view-sample, which is signed off whole} {line 1, *:arcs:*: covers signoff's arcs items, which are accuracy checks}}
+} -result {{line 1, *:arcs:*: covers the view configuration aged-sense-view, which is signed off whole} {line 1, *:arcs:*: covers the view configuration aged-sense-sg13g2-view, which is signed off whole} {line 1, *:arcs:*: covers signoff's arcs items, which are accuracy checks}}
 
 test present {rows that leave a cell out pass, one corner or all} -body {
     refused {

@@ -109,7 +109,7 @@ test flow-playback {every cell written at both corners drove at three points, ea
     foreach corner {tt tt_bti_10y} {
         set report [aged_sense::read_dict build/checks/$corner/playback.tcl playback]
         set excluded [aged_sense::read_dict build/checks/$corner/excluded.tcl excluded]
-        foreach cell $flowCells {
+        foreach cell [built_cells $corner] {
             set spec [aged_sense::playback::driver_spec $cell $excluded]
             set entries [dict get $report $cell]
             if {$spec eq ""} {

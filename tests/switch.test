@@ -91,12 +91,19 @@ test cover-dont-care {high impedance vectors are don't cares of the function} -b
     aged_sense::switch::sop {A TE_B} {0 Z 1 Z} 1 Z
 } -result {A}
 
-test kitdiff-cells {no cell of the set has an unequal function or lacks a kit arc} -body {
-    set lines {}
+test kitdiff-cells {no cell of the set has an unequal function or form, or lacks a kit arc that signoff/pending does not name as unbuilt} -body {
+    set pending [read_text signoff/pending]
+    set found {}
     foreach cell $flowCells {
-        lappend lines {*}[aged_sense::kitdiff [analyse $cell]]
+        set named [unbuilt_arcs $pending $cell]
+        foreach line [aged_sense::kitdiff [analyse $cell]] {
+            if {[regexp {^(function \S+ unequal|three_state \S+ unequal|form unequal|(ff|latch) \S+ unequal|arc ours |kit:)} $line]
+                    || ([regexp {^arc kit } $line] && !([regexp {^arc kit (\S+) \S+ (\S+)$} $line -> pin type] && "$pin $type" in $named))} {
+                lappend found "$cell: $line"
+            }
+        }
     }
-    lsearch -all -inline -regexp $lines {^(function \S+ unequal|three_state \S+ unequal|arc (kit|ours) |kit:)}
+    set found
 } -result {}
 
 test kitdiff-unequal-function {an unequal function and a missing kit arc are recorded, not raised} -body {

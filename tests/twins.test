@@ -138,14 +138,7 @@ test flow-twins {the twins the build holds pass their one-stage cases within 10%
             lappend found "$cell: left out, [dict get $excluded $cell]"
         }
     }
-    list [expr {$ebufn in [built_twins]}] $found
-} -result {1 {}}
-
-test flow-twin-view {the twin view holds the released ebufn_2 tables at the external index} -body {
-    aged_sense::kit::select ihp-sg13g2
-    set problems [aged_sense::view::problems [aged_sense::build_path lib $corner aged_sense_$corner.lib] [aged_sense::view::path $corner]]
-    aged_sense::kit::select sky130hd
-    set problems
+    set found
 } -result {}
 
 test flow-twin-readback {the twin library's waveforms agree with the held-out runs of the twins} -body {

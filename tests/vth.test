@@ -11,7 +11,7 @@ proc row {kind expected move} {
 
 # The nine cells' 100 fingers are 60 devices once merged
 test flow-10y {every PMOS and NMOS of the 10-year netlists moves by its requested shift} -body {
-    set rows [aged_sense::vth::sweep tt_bti_10y $flowCells [scratch vth-flow]]
+    set rows [aged_sense::vth::sweep tt_bti_10y [stateless $flowCells] [scratch vth-flow]]
     foreach kind {pmos nmos} {
         set worst 0.0
         foreach row $rows {
