@@ -12,6 +12,8 @@ set cell_sets {
         sky130_fd_sc_hd__buf_2
         sky130_fd_sc_hd__inv_1
         sky130_fd_sc_hd__dfrtp_1
+        sky130_fd_sc_hd__dfxtp_1
+        sky130_fd_sc_hd__dlxtp_1
     }
     ihp-sg13g2 {
         sg13g2_inv_8
@@ -26,13 +28,15 @@ set cell_sets {
         sg13g2_inv_1
     }
 }
-set cells [dict get $cell_sets sky130hd]
-set twins [dict get $cell_sets ihp-sg13g2]
 
 # The storage cells: CI builds dfrtp_1 alone at tt, and make signoff-all adds the others there
 # (flows/storage.tcl); no aged corner holds one until the stress over stored values is built
 set storage_cells {sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1}
 set signoff_storage {sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1}
+
+# CI's sky130 cells, and the twins
+set cells [lmap cell [dict get $cell_sets sky130hd] {if {$cell in $signoff_storage} continue; set cell}]
+set twins [dict get $cell_sets ihp-sg13g2]
 
 # The cells of a list that hold no state
 proc stateless {names} {
