@@ -1,7 +1,7 @@
 Results
 =======
 
-The figures below come from one run of ``JOBS=2 .ci/run`` on a clean clone of commit 51b2cce, on an 8-core machine that ran the 1-year run beside it (the 51b2cce run), unless a section names another run. That commit indexes a three-state output's tables by the total net capacitance and writes ebufn_2 at every corner, with the view of section Sign-off. The 1-year figures come from ``make all JOBS=4`` and then ``make signoff-1y`` (both signoff configurations with ``-D stamp=1y``, the chain at the three corners and both mappings at the three corners) on a second clean clone of 51b2cce (the 1-year run). The figures of the external-capacitor index that the one-stage cases and the kit comparison set beside the new ones come from ``make JOBS=6`` on a clean clone of ebce83e, the commit before (the ebce83e run). The sections Ageing, PBTI, Die-temperature loop, Convergence, Pin capacitance and Netlists and models keep the earlier runs they name, where their figures still stand. The sections SG13G2 twins and SG13G2 ageing come from a run of ``make signoff-all`` that they describe (the signoff-all run), and from the CI run of 254980c for the twins' fixed sample.
+The figures below come from one run of ``JOBS=2 .ci/run`` on a clean clone of commit 51b2cce, on an 8-core machine that ran the 1-year run beside it (the 51b2cce run), unless a section names another run. That commit indexes a three-state output's tables by the total net capacitance and writes ebufn_2 at every corner, with the view of section Sign-off. The 1-year figures come from ``make all JOBS=4`` and then ``make signoff-1y`` (both signoff configurations with ``-D stamp=1y``, the chain at the three corners and both mappings at the three corners) on a second clean clone of 51b2cce (the 1-year run). The figures of the external-capacitor index that the one-stage cases and the kit comparison set beside the new ones come from ``make JOBS=6`` on a clean clone of ebce83e, the commit before (the ebce83e run). The sections Ageing, PBTI, Die-temperature loop, Convergence, Pin capacitance and Netlists and models keep the earlier runs they name, where their figures still stand. The sections SG13G2 twins and SG13G2 ageing come from a run of ``make signoff-all`` that they describe (the signoff-all run), and from the CI run of 254980c for the twins' fixed sample. The sections Storage cells and History of the enable arcs, the tables of signoff's enable decks and the first two paragraphs of Budget come from the later runs they name: the CI runs of 75fcb5a and 814680d, ``make signoff-all`` on a clean clone of 814680d, and ``make history`` and the deck runs on the signoff-all build of 6360ee2.
 
 Sign-off
 --------
@@ -17,7 +17,22 @@ open item                                                         reason
                                                                   stage that is not at rest (below)
 ================================================================  ==============================================
 
-At 558.6 ps slew and 0.8775 fF outside Z, signoff's run gave a rising slew of 87.09 ps against 81.87 ps in the view's table (-6.0%, 4.35 ps allowed). signoff solves the operating point of that deck with Z floating, pulls Z to 0 V through about 6.2 kOhm from 0.43 ns to 1.93 ns, and lets it float for 0.5 ns before the TE_B ramp starts. In its waveform Z drifts to 11.6 mV before the ramp and the output starts to rise early. Its generated deck for that point, run again here with a 1 ps step, gave 87.22 ps, and the same deck with the pull on from the operating point gave 82.09 ps and a delay of 165.84 ps against 159.65 ps. Our ``arc.sp`` run of the point, with Z held at 0 V from the operating point until TE_B crosses its threshold, gave 82.05 ps and 165.89 ps. So the difference is the state signoff's deck starts from, and the item stands under a ``tool:`` row. ``view-enable-stand-in`` in ``tests/view.test`` runs our deck at that point and holds the table to it within 5% or 2 ps (82.05 ps run, 81.87 ps table). The issue asked for the view at SIGNOFF PASS, which this run does not reach.
+At 558.6 ps slew and 0.8775 fF outside Z, signoff's run gave a rising slew of 87.09 ps against 81.87 ps in the view's table (-6.0%, 4.35 ps allowed). Its generated deck for that point, taken from the ``make signoff-all`` build of 6360ee2 and run again here with one element changed at a time (the deck runs), gave the values below. In that deck A switches from 0 to 1 while the driver is disabled, 2.5 ns before the TE_B ramp, and the operating point is solved with Z floating. Either leaves the node between the TE_B pull-up pair and the A drive pair away from where it sits at rest, and the enable edge starts from that history. Releasing Z 0.5 ns before the ramp changes nothing here.
+
+==============================================================  ==========  =========
+deck                                                            delay (ps)  slew (ps)
+==============================================================  ==========  =========
+signoff's deck as written                                       160.06      87.09
+the same at a 1 ps step                                         160.27      86.80
+from rest, A high and Z pulled low from the operating point     165.84      82.09
+A switching alone                                               160.74      86.46
+the operating point with Z floating alone                       159.65      87.22
+``arc.sp`` from rest                                            165.89      82.05
+``arc.sp`` after the history bench's lead-in                    161.23      85.93
+the view's table                                                164.73      81.87
+==============================================================  ==========  =========
+
+The item stands under a ``tool:`` row that gives these values, and ``view-enable-stand-in`` in ``tests/view.test`` runs our deck at that point and holds the table to it within 5% or 2 ps. Section Three-state arcs gives the history bench's largest differences.
 
 The 1-year run ended both configurations SIGNOFF OPEN on the same rows, with arcs 721 of 752 on the released libraries, the view's 1-year items all passing, and faults 8 of 8. It then timed the chain and both mapped designs within 10% at all three corners (sections Path bench and Mapping).
 
@@ -48,6 +63,39 @@ cell                            pin   sense             our ``when``
 ==============================  ====  ================  ===================
 
 The kit writes transition tables of zero for the ebufn_2 disable arcs, and we write the turn-off time of the driver (section Three-state arcs).
+
+Storage cells
+-------------
+
+The figures of this section come from the CI run of 814680d (dfrtp_1) and from ``make signoff-all JOBS=4`` on a clean clone of 814680d, beside that CI run (the 814680d signoff-all run), which adds dfxtp_1 and dlxtp_1 at ``tt``. netgen matched each of the three netlists with the kit's uniquely, every W and L within 1%. Each form equals the kit's attribute by attribute, every delay arc of the kit has its counterpart, and the kit's constraint arcs stand under the ``unbuilt:constraints:`` rows.
+
+===========  =====================================  ======  ======  =====================================
+cell         form                                   states  known   changes in the confirming walk
+===========  =====================================  ======  ======  =====================================
+dfrtp_1      ff, clocked_on CLK, next_state D,      77      71      56
+             clear !RESET_B
+dfxtp_1      ff, clocked_on CLK, next_state D       24      18      26
+dlxtp_1      latch, enable GATE, data_in D          16      12      17
+===========  =====================================  ======  ======  =====================================
+
+Every confirming walk agreed with the switch-level values at every step. Each arc stopped within the refinement bound, and none missed at a held-out point. The last two columns give the kit's median error of the arc's tables from signoff's CSV of the signoff-all run, the clear arc's default group and its four ``when`` groups taken together.
+
+=============================  =====  ======  ==================  ===============  =================
+arc                            axes   judge   held-out worst      kit median       kit median
+                                              (third, centre)     delay            slew
+=============================  =====  ======  ==================  ===============  =================
+dfrtp_1 CLK-Q rising_edge      7x7    0.48    0.37, 0.44          36.2%            20.6%
+dfrtp_1 RESET_B-Q clear        7x8    0.88    0.60, 0.57          17.3% to 17.8%   16.2% to 19.7%
+dfxtp_1 CLK-Q rising_edge      7x7    0.48    0.39, 0.46          33.6%            13.8%
+dlxtp_1 D-Q combinational      7x7    0.31    0.25, 0.30          20.3%            12.5%
+dlxtp_1 GATE-Q rising_edge     7x7    0.48    0.38, 0.46          29.4%            12.6%
+=============================  =====  ======  ==================  ===============  =================
+
+Our clock to output delays are faster than the kit's at light loads (dfrtp_1 at 10 ps and 0.5 fF: 163 ps rising against the kit's 281 ps) and slower at the heaviest load, as a netlist without parasitics would be. The kit median of the whole library at ``tt`` was 10.94% with dfrtp_1 in the CI run and 11.13% with all three cells in the signoff-all run (10.65% without them in the review's run). Playback drove the receiver from each cell at its three held-out points within its bound, the worst at 0.33 of the allowance for dfrtp_1, 0.29 for dfxtp_1 and 0.29 for dlxtp_1, each on the receiver's own delay at 70.2 ps slew.
+
+signoff passed logic, liberty and arcs on dfrtp_1 at ``tt`` in the CI run, and on all three cells at ``tt`` under ``aged-sense-all.toml`` in the signoff-all run (logic 3 of 3 items, arcs 62 of 62). Its liberty check notes the setup and hold arcs that the library leaves out. The three liberty items that stand open are the storage cells' presence at the aged corner, under their rows. ``flows/budget.tcl tt`` of the signoff-all run counted 352.4 s of ngspice for dfrtp_1, whose four clear tables cost most of it, 116.8 s for dfxtp_1 and 105.5 s for dlxtp_1, and ``flows/storage.tcl`` took 106.7 s at 4 jobs to add the two cells and run the benches of every cell again. Section Budget gives dfrtp_1's cost in CI.
+
+The planted ``stored_after_falling_edge`` was caught by signoff's logic check in the CI run, where the faulted library said ``clocked_on : "!CLK"`` and 14 of 57 steps of dfrtp_1 differed in a trial on a scratch build, and its liberty check found both clock arcs against the function.
 
 Grid
 ----
@@ -331,6 +379,30 @@ tt_bti_10y    1.5        1 to Z  -285.9      573.9
 
 At slow ramps the pull-up current falls to 20% before TE_B reaches half the supply, so the 1 to Z delay is negative, as the kit's is. signoff does not simulate disable arcs, so the held-out bench, the cell judge and ``disable-second-simulation`` are their judges. In the suite of the 51b2cce run the second simulation, through a 10 Ohm resistor in series with the holding source at 53 ps slew, gave 38.39 ps and 11.37 ps for 0 to Z and 12.49 ps and 29.46 ps for 1 to Z, against 38.41 ps, 11.48 ps, 12.45 ps and 29.49 ps from the table decks, within 0.11 ps.
 
+History of the enable arcs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make history JOBS=6`` with the history bench of 75fcb5a ran every enable grid point of both kits' three-state cells again on the build of ``make signoff-all JOBS=6`` on a clean clone of 6360ee2 (the history run). The data input ramped from its other value at the start of the transient, and the enable ramp started 2.5 ns after that ramp ended. The ``tt`` and ``tt_bti_10y`` libraries of that build equal those that the CI run of 75fcb5a wrote, but for the line that dates them. Each row gives the largest difference from the table at the corner, after the data switched, at the point where it lies.
+
+==================  ==================  =====================================  =====================================
+corner              cell                delay                                  slew
+==================  ==================  =====================================  =====================================
+tt                  ebufn_2             -10.82 ps (226.89 to 216.07), rise,    +10.91 ps (168.23 to 179.15), rise,
+                                        1.5 ns, 0.4997 fF                      1.5 ns, 0.4997 fF
+tt_bti_10y          ebufn_2             -10.49 ps (280.86 to 270.37), rise,    +10.30 ps (162.56 to 172.86), rise,
+                                        1.5 ns, 0.4997 fF                      1.5 ns, 0.4997 fF
+tt_bti_1y           ebufn_2             -10.73 ps (261.07 to 250.34), rise,    +10.65 ps (164.47 to 175.13), rise,
+                                        1.5 ns, 0.4997 fF                      1.5 ns, 0.4997 fF
+sg13g2_typ          sg13g2_ebufn_2      -9.78 ps (213.82 to 204.04), fall,     +4.02 ps (52.02 to 56.03), rise,
+                                        2.5074 ns, 1 fF                        0.3294 ns, 1 fF
+sg13g2_typ_bti_10y  sg13g2_ebufn_2      -10.87 ps (277.27 to 266.40), fall,    +6.32 ps (67.14 to 73.45), rise,
+                                        2.5074 ns, 1 fF                        0.4851 ns, 1 fF
+sg13g2_typ_bti_1y   sg13g2_ebufn_2      -10.45 ps (253.17 to 242.72), fall,    +5.31 ps (68.08 to 73.40), rise,
+                                        2.5074 ns, 1 fF                        0.4851 ns, 1 fF
+==================  ==================  =====================================  =====================================
+
+After the data switched, every largest difference makes the enable faster and its slew slower, by about 4.8% of the delay at sky130's slowest slew and lightest load. The tables keep the rest state, and the bench gates nothing. ``history-second-simulation`` in ``tests/history.test`` ran one point of each ebufn_2 enable table at 282.3 ps and the lightest load through a deck written by hand in the CI run of 75fcb5a, and the bench and that deck agreed within 0.01 ps (rise 110.50 ps and 50.35 ps, fall 147.80 ps and 16.16 ps, against 113.72 ps, 48.12 ps, 150.58 ps and 15.68 ps from rest).
+
 Power
 -----
 
@@ -541,7 +613,20 @@ configuration                                   corners                     verd
 ``aged-sense-sg13g2-view-sample.toml``          sg13g2_typ (f08f02b run)    PASS         18 of 18
 ==============================================  ==========================  ===========  ==================================
 
-Lock, liberty (84 of 84 items, the areas of the kit twins against the kit's LEF among them), logic (20 of 20), reference and faults (the planted ``shift_on_nmos_twins`` caught) passed in both runs of ``aged-sense-sg13g2.toml``. Every arcs item that did not pass is a delay, slew or energy item of ``sg13g2_ebufn_2`` under the ``tool:`` rows on signoff's index, as for sky130's ebufn_2. The four open items of the view's 1-year run are the enable arc rising at 951.9 ps and 12.45 fF outside Z and between grid points at 1107 ps and 18.17 fF. signoff's run gave 205.4 ps of delay and 198.3 ps of slew at the first point. Its generated deck for that point, run again here with the pull on from the operating point, gave 212.2 ps and 191.2 ps, and our ``arc.sp`` gave 220.15 ps and 183.83 ps, which the table holds. ``checks/point.tcl`` then held the table to our deck at both points, 183.83 ps against 183.83 ps of slew at the first and 276.67 ps against 280.99 ps of delay and 226.62 ps against 229.07 ps of slew at the second. The items stand under ``tool:`` rows, and the 1-year twin view is not signed off.
+Lock, liberty (84 of 84 items, the areas of the kit twins against the kit's LEF among them), logic (20 of 20), reference and faults (the planted ``shift_on_nmos_twins`` caught) passed in both runs of ``aged-sense-sg13g2.toml``. Every arcs item that did not pass is a delay, slew or energy item of ``sg13g2_ebufn_2`` under the ``tool:`` rows on signoff's index, as for sky130's ebufn_2. The four open items of the view's 1-year run are the enable arc rising at 951.9 ps and 12.45 fF outside Z and between grid points at 1107 ps and 18.17 fF. signoff's generated deck, from the ``make signoff-all`` build of 6360ee2 and run again here one element at a time (the deck runs), gave the values below. Two things set it apart from ``arc.sp``. It has the history of sky130's deck, A switching while the driver is disabled and an operating point with Z floating. It also lets Z float from 0.86 ns before the TE_B ramp, so Z rises with the driver's first current, where ``arc.sp`` holds it at 0 V through 1 Ohm until TE_B crosses half the supply, as the kits characterise an enable from rest. signoff's own 4 kOhm pull held until that crossing gave 214.45 ps and 189.03 ps, and its simulator options moved no figure by more than 0.02 ps.
+
+=========================================================================  ===================  ===================
+deck                                                                       951.9 ps, 12.45 fF   1107 ps, 18.17 fF
+=========================================================================  ===================  ===================
+signoff's deck as written (delay, slew in ps)                              205.4, 198.3         263.0, 246.7
+the same at a 1 ps step                                                    205.51, 197.87       263.10, 246.22
+from rest, Z pulled from the operating point and released before the ramp  212.22, 191.16       269.27, 240.02
+from rest, Z held through 1 Ohm until TE_B crosses half the supply         220.18, 183.79       281.08, 229.10
+``arc.sp``                                                                 220.15, 183.83       280.99, 229.07
+the view's table                                                           220.15, 183.83       276.67, 226.62
+=========================================================================  ===================  ===================
+
+``checks/point.tcl`` holds the table to our deck at both points. The items stand under ``tool:`` rows that give these values, and the 1-year twin view is not signed off.
 
 ===========================================  =========  =======
 figure                                       value      limit
@@ -798,6 +883,10 @@ c055072      tt_bti_10y          1056.2 s     2     561 s
 7a0edba      tt                  1309.3 s     2     685 s
 7a0edba      tt_bti_10y          975.6 s      2     526 s
 ===========  ==================  ===========  ====  ==========================================
+
+``JOBS=2 .ci/run`` took 1517 s (25.3 minutes) on a clean clone of 814680d, beside a ``make signoff-all JOBS=4`` run for its whole length, and 381 cases passed (the 814680d run). Its flows spent 1106.0 s of ngspice in 579.2 s at ``tt``, 662.4 s in 350.3 s at ``tt_bti_10y`` and 140.7 s in 73.2 s at ``sg13g2_typ``, now the sample of four twins. ``flows/budget.tcl tt`` counted 342.1 s of ngspice for dfrtp_1 there, 826 transients in 27 runs at 0.41 s a transient, where the design expected a flip-flop to cost about as much as o211ai_4 (229.3 s in the same run). A first build whose lead-in ramped at each point's own slew cost 888.8 s, since the step bound of a slow point's fast output edge then held over a lead-in of up to 30 ns. The same machine ran ``JOBS=2 .ci/run`` on a clean clone of 75fcb5a in 1630 s with other builds beside it (the 75fcb5a run), 353 cases passing, with 851.7 s of ngspice in 444.4 s at ``tt`` and 747.9 s in 406.0 s at the five-twin sample. The review's CI of 6360ee2 took 2967 s at 2 jobs on its own machine, about 1.8 times as long as this one takes for the same flows, which would put the 814680d run at about 46 minutes there, inside the 50 minutes that the budget keeps for noise.
+
+The suite alone (``JOBS=2 tclsh tests/all.tcl`` with an empty HOME) took 306 s on the build of the 75fcb5a run and 304 s for the suite of 6360ee2 on the same build, each beside other work. At 2 jobs both files that the review named are bound by their ngspice time. ``convergence.test`` spent 217 s of ngspice of the ten cells in 112 s to 116 s either way, run alone beside other work. Its runs are now one a table, which shortened its longest run of those cells from 15.6 s to 3.3 s in the 814680d run, for a gain where more jobs are given. In the 814680d run it spent 285.4 s of ngspice with dfrtp_1, whose longest table took 20.1 s. ``equivalence.test`` now hands every deck of its four cases to the pool at once and took 46 s where it took 65 s.
 
 ``JOBS=2 .ci/run`` took 2876 s (47.9 minutes) on a clean clone of f08f02b with nothing beside it, and 342 cases passed. Its flows spent 1401.1 s of ngspice in 739.8 s at ``tt``, 989.0 s in 522.6 s at ``tt_bti_10y`` and 1300.2 s in 695.3 s at ``sg13g2_typ``. The CI run of 9519427 took 2726 s and passed 342 cases, and failed only on the twin view's sign-off named in section SG13G2 twins.
 
