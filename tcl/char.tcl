@@ -830,18 +830,15 @@ proc ::aged_sense::char::confirm_walk {name result} {
     set steps [::aged_sense::storage::walk_steps $record $out]
 
     set vector [lindex $steps 0]
-    set waves [dict map {input value} $vector {list 0 [expr {$value ? $vdd : 0}]}]
+    set waves [::aged_sense::measure::step_waves $vector [lrange $steps 1 end] $step $ramp]
     set at [::aged_sense::deck::setting start]
     set checks {}
     foreach change [lrange $steps 1 end] {
         lassign $change pin value expected
-        dict lappend waves $pin $at [expr {$value ? 0 : $vdd}] [expr {$at + $ramp}] [expr {$value ? $vdd : 0}]
         set at [expr {$at + $step}]
         lappend checks [list [expr {$at - $ramp}] $expected "$pin=$value"]
     }
-    set lines [lmap {input wave} $waves {
-        format "alter @v%s\[pwl\] = \[ %s \]" [string tolower $input] [join [lmap value $wave {::aged_sense::deck::number $value}] " "]
-    }]
+    set lines [lmap {input wave} $waves {::aged_sense::deck::pwl [string tolower $input] $wave}]
     lappend lines "alter cload = [::aged_sense::deck::number [expr {$load * 1e-12}]]" "delete all" "save v($out)" \
         "tran [::aged_sense::deck::number [expr {[::aged_sense::deck::setting step_share] * $ramp}]] [::aged_sense::deck::number $at] 0 [::aged_sense::deck::number [expr {[::aged_sense::deck::setting step_share] * $ramp}]]"
     set index 0

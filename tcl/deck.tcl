@@ -69,6 +69,12 @@ proc ::aged_sense::deck::number {value} {
     return [format %.6g $value]
 }
 
+# The control line that sets a PWL source to a list of times and levels
+
+proc ::aged_sense::deck::pwl {source wave} {
+    return "alter @v$source\[pwl\] = \[ [join [lmap value $wave {number $value}] " "] \]"
+}
+
 # The line that loads the device models of a deck
 
 proc ::aged_sense::deck::model_line {devices} {

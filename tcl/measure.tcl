@@ -111,13 +111,9 @@ proc ::aged_sense::measure::lead_in {record point ramp} {
     set step [lead_step $leadRamp]
     dict with point {}
     set vector [lindex $path 0]
-    set waves [dict map {input value} $vector {list 0 [expr {$value ? $vdd : 0}]}]
-    set at $start
+    set waves [step_waves $vector [lrange $path 1 end] $step $leadRamp]
     foreach change [lrange $path 1 end] {
-        lassign $change input value
-        dict lappend waves $input $at [expr {$value ? 0 : $vdd}] [expr {$at + $leadRamp}] [expr {$value ? $vdd : 0}]
-        dict set vector $input $value
-        set at [expr {$at + $step}]
+        dict set vector {*}[lrange $change 0 1]
     }
     set edgeTime [expr {$start + [lead $point]}]
     set before [dict merge $side [dict create $pin [expr {$input_edge eq "rise" ? 0 : 1}]]]
@@ -130,19 +126,34 @@ proc ::aged_sense::measure::lead_in {record point ramp} {
     return [dict create waves $waves edge $edgeTime joined [expr {$edgeTime - $step / 2.0}] rail [expr {$stored ? $vdd : 0}]]
 }
 
+# PWL waves of every input from a starting vector, then one change a step from the deck's start,
+# each a ramp from the other level
+
+proc ::aged_sense::measure::step_waves {vector changes step ramp} {
+    set vdd [dict get [::aged_sense::kit::header_facts] vdd]
+    set waves [dict map {input value} $vector {list 0 [expr {$value ? $vdd : 0}]}]
+    set at [::aged_sense::deck::setting start]
+    foreach change $changes {
+        lassign $change input value
+        dict lappend waves $input $at [expr {$value ? 0 : $vdd}] [expr {$at + $ramp}] [expr {$value ? $vdd : 0}]
+        set at [expr {$at + $step}]
+    }
+    return $waves
+}
+
 # The control lines that set a sequential point's sources and load in seq.sp
 
 proc ::aged_sense::measure::sequence {record point ramp} {
     set lead [lead_in $record $point $ramp]
     set lines {}
     dict for {input wave} [dict get $lead waves] {
-        lappend lines "alter @v[string tolower $input]\[pwl\] = \[ [join [lmap value $wave {::aged_sense::deck::number $value}] " "] \]"
+        lappend lines [::aged_sense::deck::pwl [string tolower $input] $wave]
     }
     set joined [dict get $lead joined]
     lappend lines "alter cload = [::aged_sense::deck::number [expr {[dict get $point load] * 1e-12}]]" \
         "alter vloadrail = [::aged_sense::deck::number [dict get $lead rail]]" \
-        "alter @vprechargecontrol\[pwl\] = \[ [join [lmap value [switched $joined 1] {::aged_sense::deck::number $value}] " "] \]" \
-        "alter @vloadcontrol\[pwl\] = \[ [join [lmap value [switched $joined 0] {::aged_sense::deck::number $value}] " "] \]"
+        [::aged_sense::deck::pwl prechargecontrol [switched $joined 1]] \
+        [::aged_sense::deck::pwl loadcontrol [switched $joined 0]]
     return $lines
 }
 
