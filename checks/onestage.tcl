@@ -70,9 +70,15 @@ proc ::aged_sense::onestage::exclusions {cell corner result} {
     set error [format "%+.1f%% on the %s input edge at %s pF, OpenSTA %.4f ns, ngspice %.4f ns, at corner %s" \
         [expr {[dict get $worst error] * 100}] [dict get $worst input_edge] [dict get $result load] \
         [dict get $worst sta] [dict get $worst simulated] $corner]
+    return [whole_cell $cell $error onestage]
+}
+
+# Exclusion entries that name every arc of a cell once, with an error and the bench's name
+
+proc ::aged_sense::onestage::whole_cell {cell error source} {
     set entries {}
     foreach arc [dict get [::aged_sense::arc_record $cell] arcs] {
-        set entry [list [dict get $arc pin] [dict get $arc output] [dict get $arc type] path $error onestage]
+        set entry [list [dict get $arc pin] [dict get $arc output] [dict get $arc type] path $error $source]
         if {$entry ni $entries} {
             lappend entries $entry
         }
@@ -95,7 +101,7 @@ proc ::aged_sense::onestage::run {names corner jobs} {
     ::aged_sense::deck::configure $jobs
     set excludedFile [::aged_sense::build_path checks $corner excluded.tcl]
     set excluded [::aged_sense::read_dict $excludedFile "exclusion list of corner $corner (run the held-out bench first)"]
-    set library [::aged_sense::write_liberty -corner $corner -out [measured_library $corner] -cells $names]
+    set library [::aged_sense::write_liberty -corner $corner -out [measured_library $corner] -cells $names -measured]
     set written [dict keys [::aged_sense::mapping::library_cells $library]]
 
     # A cell that holds state has no stage in the chain; its register path is not built yet

@@ -234,7 +234,9 @@ proc ::aged_sense::paths::deck {design path stimulus held corner run} {
         lappend lines "Vheld_[spice_net $port] [spice_net $port] 0 [expr {[dict get $held $port] ? $vdd : 0}]"
     }
     foreach port [dict get $design outputs] {
-        lappend lines "Cload_[spice_net $port] [spice_net $port] 0 [::aged_sense::deck::number [expr {[dict get $stimulus load] * 1e-12}]]"
+        if {[dict get $stimulus load] > 0} {
+            lappend lines "Cload_[spice_net $port] [spice_net $port] 0 [::aged_sense::deck::number [expr {[dict get $stimulus load] * 1e-12}]]"
+        }
     }
 
     # Instances

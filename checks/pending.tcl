@@ -13,11 +13,12 @@ namespace eval ::aged_sense::pending {
     variable signoff_folder [file join [file dirname [file dirname [file normalize [info script]]]] signoff]
     variable view_kinds {delay slew energy}
     variable guarded {reference arcs}
-    variable benches {heldout playback paths onestage mapping grid}
+    variable benches {heldout playback paths onestage nets mapping grid}
     variable excludable {heldout playback grid}
     variable titles {
         heldout "held-out bench" playback "playback bench" paths "path bench"
-        onestage "one-stage cases of the path bench" mapping "mapping bench" grid "cell judge of the grid"
+        onestage "one-stage cases of the path bench" nets "nets of the path bench" mapping "mapping bench"
+        grid "cell judge of the grid"
     }
 }
 

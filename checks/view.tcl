@@ -1,4 +1,4 @@
-# The view library against the released one: equal tables, index_2 apart by the written capacitance
+# The view library against the library of the measured cells: equal tables, index_2 apart by the written capacitance
 #
 #   tclsh checks/view.tcl CORNER
 
@@ -38,25 +38,25 @@ proc ::aged_sense::view::numbers {body name} {
     return [::aged_sense::kit::split_numbers [join [lindex $found 0] ", "]]
 }
 
-# Problems of one table pair: equal index_1 and values, and the released index_2 the view's plus
+# Problems of one table pair: equal index_1 and values, and the measured index_2 the view's plus
 # the written capacitance of the table's edge
 
-proc ::aged_sense::view::table_problems {where released view capacitance} {
+proc ::aged_sense::view::table_problems {where measured view capacitance} {
     variable tolerance
     set problems {}
     foreach name {index_1 values} {
-        if {[numbers $released $name] ne [numbers $view $name]} {
+        if {[numbers $measured $name] ne [numbers $view $name]} {
             lappend problems "$where: $name differs"
         }
     }
-    set releasedLoads [numbers $released index_2]
+    set measuredLoads [numbers $measured index_2]
     set viewLoads [numbers $view index_2]
-    if {[llength $releasedLoads] != [llength $viewLoads]} {
-        return [concat $problems [list "$where: index_2 holds [llength $releasedLoads] points released and [llength $viewLoads] in the view"]]
+    if {[llength $measuredLoads] != [llength $viewLoads]} {
+        return [concat $problems [list "$where: index_2 holds [llength $measuredLoads] points measured and [llength $viewLoads] in the view"]]
     }
-    foreach a $releasedLoads b $viewLoads {
+    foreach a $measuredLoads b $viewLoads {
         if {abs($a - $b - $capacitance) > $tolerance} {
-            lappend problems [format "%s: index_2 %.8g pF released and %.8g pF in the view are apart by %.8g pF, not the written %.7f pF" \
+            lappend problems [format "%s: index_2 %.8g pF measured and %.8g pF in the view are apart by %.8g pF, not the written %.7f pF" \
                 $where $a $b [expr {$a - $b}] $capacitance]
             break
         }
@@ -72,9 +72,9 @@ proc ::aged_sense::view::pin_groups {body} {
     return $pins
 }
 
-# Problems of one cell of the view against the released cell
+# Problems of one cell of the view against the measured cell
 
-proc ::aged_sense::view::cell_problems {cell released view} {
+proc ::aged_sense::view::cell_problems {cell measured view} {
     variable tables
     set problems {}
     foreach kind {internal_power leakage_power} {
@@ -84,38 +84,38 @@ proc ::aged_sense::view::cell_problems {cell released view} {
             }
         }
     }
-    set releasedPins [pin_groups $released]
+    set measuredPins [pin_groups $measured]
     set viewPins [pin_groups $view]
-    if {[lsort [dict keys $releasedPins]] ne [lsort [dict keys $viewPins]]} {
-        return [concat $problems [list "$cell: pins [lsort [dict keys $viewPins]] in the view, [lsort [dict keys $releasedPins]] released"]]
+    if {[lsort [dict keys $measuredPins]] ne [lsort [dict keys $viewPins]]} {
+        return [concat $problems [list "$cell: pins [lsort [dict keys $viewPins]] in the view, [lsort [dict keys $measuredPins]] measured"]]
     }
-    dict for {pin releasedBody} $releasedPins {
+    dict for {pin measuredBody} $measuredPins {
         set viewBody [dict get $viewPins $pin]
         foreach name {direction capacitance rise_capacitance fall_capacitance function three_state max_capacitance} {
-            if {[::aged_sense::kit::attribute $releasedBody $name] ne [::aged_sense::kit::attribute $viewBody $name]} {
+            if {[::aged_sense::kit::attribute $measuredBody $name] ne [::aged_sense::kit::attribute $viewBody $name]} {
                 lappend problems "$cell $pin: $name differs"
             }
         }
-        set releasedTimings [::aged_sense::kit::groups $releasedBody timing]
+        set measuredTimings [::aged_sense::kit::groups $measuredBody timing]
         set viewTimings [::aged_sense::kit::groups $viewBody timing]
-        if {[llength $releasedTimings] != [llength $viewTimings]} {
-            lappend problems "$cell $pin: [llength $releasedTimings] timing groups released, [llength $viewTimings] in the view"
+        if {[llength $measuredTimings] != [llength $viewTimings]} {
+            lappend problems "$cell $pin: [llength $measuredTimings] timing groups measured, [llength $viewTimings] in the view"
             continue
         }
         set own [dict create]
         foreach edge {rise fall} {
-            set value [::aged_sense::kit::attribute $releasedBody ${edge}_capacitance 0]
+            set value [::aged_sense::kit::attribute $measuredBody ${edge}_capacitance 0]
             if {![string is double -strict $value]} {
                 error "$cell $pin: ${edge}_capacitance is not a number: '$value'"
             }
             dict set own $edge $value
         }
-        foreach releasedTiming $releasedTimings viewTiming $viewTimings {
-            set releasedBody [dict get $releasedTiming body]
+        foreach measuredTiming $measuredTimings viewTiming $viewTimings {
+            set measuredBody [dict get $measuredTiming body]
             set viewBody [dict get $viewTiming body]
             set label {}
             foreach name {related_pin timing_type timing_sense when} {
-                set value [::aged_sense::kit::attribute $releasedBody $name]
+                set value [::aged_sense::kit::attribute $measuredBody $name]
                 if {$value ne [::aged_sense::kit::attribute $viewBody $name]} {
                     lappend problems "$cell $pin: timing groups differ in $name"
                 }
@@ -124,22 +124,22 @@ proc ::aged_sense::view::cell_problems {cell released view} {
                 }
             }
             foreach {table edge} $tables {
-                set releasedTables [::aged_sense::kit::groups $releasedBody $table]
+                set measuredTables [::aged_sense::kit::groups $measuredBody $table]
                 set viewTables [::aged_sense::kit::groups $viewBody $table]
-                if {[llength $releasedTables] != [llength $viewTables]} {
-                    lappend problems "$cell $pin [join $label " "]: [llength $releasedTables] $table groups released, [llength $viewTables] in the view"
+                if {[llength $measuredTables] != [llength $viewTables]} {
+                    lappend problems "$cell $pin [join $label " "]: [llength $measuredTables] $table groups measured, [llength $viewTables] in the view"
                     continue
                 }
-                foreach a $releasedTables b $viewTables {
+                foreach a $measuredTables b $viewTables {
                     set where "$cell $pin [join $label " "] $table"
                     lappend problems {*}[table_problems $where [dict get $a body] [dict get $b body] [dict get $own $edge]]
-                    set releasedWaveforms [::aged_sense::kit::groups [dict get $a body] ecsm_waveform]
+                    set measuredWaveforms [::aged_sense::kit::groups [dict get $a body] ecsm_waveform]
                     set viewWaveforms [::aged_sense::kit::groups [dict get $b body] ecsm_waveform]
-                    if {[llength $releasedWaveforms] != [llength $viewWaveforms]} {
-                        lappend problems "$where: [llength $releasedWaveforms] ecsm_waveform groups released, [llength $viewWaveforms] in the view"
+                    if {[llength $measuredWaveforms] != [llength $viewWaveforms]} {
+                        lappend problems "$where: [llength $measuredWaveforms] ecsm_waveform groups measured, [llength $viewWaveforms] in the view"
                         continue
                     }
-                    foreach c $releasedWaveforms d $viewWaveforms {
+                    foreach c $measuredWaveforms d $viewWaveforms {
                         lappend problems {*}[table_problems "$where ecsm_waveform" [dict get $c body] [dict get $d body] [dict get $own $edge]]
                     }
                 }
@@ -149,20 +149,20 @@ proc ::aged_sense::view::cell_problems {cell released view} {
     return $problems
 }
 
-# Problems of a view against its released library: every released cell with a three-state
+# Problems of a view against its measured library: every measured cell with a three-state
 # output is in the view, and no other
 
-proc ::aged_sense::view::problems {releasedFile viewFile} {
+proc ::aged_sense::view::problems {measuredFile viewFile} {
     if {[catch {
-        set releasedText [library_text $releasedFile "released library"]
+        set measuredText [library_text $measuredFile "measured library"]
         set viewText [library_text $viewFile "view library"]
     } message]} {
         return [list $message]
     }
     set problems {}
     set expected {}
-    foreach cell [cell_names $releasedText] {
-        set body [::aged_sense::kit::cell_group $releasedText $cell $releasedFile]
+    foreach cell [cell_names $measuredText] {
+        set body [::aged_sense::kit::cell_group $measuredText $cell $measuredFile]
         foreach pin [::aged_sense::kit::groups $body pin] {
             if {[::aged_sense::kit::attribute [dict get $pin body] three_state] ne ""} {
                 lappend expected $cell
@@ -172,7 +172,7 @@ proc ::aged_sense::view::problems {releasedFile viewFile} {
     }
     set cells [cell_names $viewText]
     if {[lsort $cells] ne [lsort $expected]} {
-        lappend problems "the view holds cells {$cells}, and the released cells with a three-state output are {$expected}"
+        lappend problems "the view holds cells {$cells}, and the measured cells with a three-state output are {$expected}"
     }
     if {[llength $cells] == 0} {
         lappend problems "the view holds no cell"
@@ -182,7 +182,7 @@ proc ::aged_sense::view::problems {releasedFile viewFile} {
             continue
         }
         if {[catch {
-            cell_problems $cell [::aged_sense::kit::cell_group $releasedText $cell $releasedFile] \
+            cell_problems $cell [::aged_sense::kit::cell_group $measuredText $cell $measuredFile] \
                 [::aged_sense::kit::cell_group $viewText $cell $viewFile]
         } found]} {
             lappend problems "$cell: $found"
@@ -200,14 +200,14 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         exit 2
     }
     set corner [lindex $argv 0]
-    set released [::aged_sense::build_path lib $corner aged_sense_$corner.lib]
+    set measured [::aged_sense::build_path checks $corner onestage measured.lib]
     set view [aged_sense::view::path $corner]
-    set problems [aged_sense::view::problems $released $view]
+    set problems [aged_sense::view::problems $measured $view]
     foreach problem $problems {
         puts "view check: $problem"
     }
     if {[llength $problems] > 0} {
         exit 1
     }
-    puts "view check: $view holds the tables of $released at the external index"
+    puts "view check: $view holds the tables of $measured at the external index"
 }

@@ -214,18 +214,33 @@ One-stage cases
 
 ``checks/onestage.tcl`` runs after the playback bench and before the final write, at every corner that the flow writes. It writes the measured cells that the exclusion list keeps into a library of their own (``build/checks/CORNER/onestage/measured.lib``), and times each cell's stage of the chain alone, between an input and an output port with the chain's constants on its side inputs. The stage sees the chain's input slew of 80 ps and the cell's lightest external capacitor (the first load of section Three-state index) as the load OpenSTA is given and ngspice places, on both edges, in OpenSTA from that library and in ngspice from the corner's netlist, with the same procedure as the chain. Its runs lie in ``build/runs/CORNER/CELL/onestage/``. A cell whose worse edge misses 10% is left out whole. Every arc of it goes to the exclusion list with the source ``onestage`` and the error, and it needs its row ``aged-sense:liberty:CELL/CORNER/present``. A case that cannot be timed, because a report or a measure is missing, stops the flow, and the exclusion list stays as the benches before left it, so the cell is neither kept nor dropped. No cell is left out this way today.
 
+``checks/nets.tcl`` runs after the one-stage cases, on the same library of the measured cells, at every corner that the flow writes. It times the nets of ``tests/cases/nets.tcl``. Each row drives a net from an input port through one driver, with several receivers on the net, and the net is the output port with no load of its own. The receivers' other inputs are tied, and each receiver's output carries the cell that the row names, or nothing.
+
+==============================================  ================================================
+driver                                          receivers on the net
+==============================================  ================================================
+inv_1                                           4 and 30 inv_1, each loaded by an inv_1
+inv_1                                           30 nand2_1 A (B high), each loaded by an inv_1
+inv_1                                           8 o211ai_4 C1 (A1 high, A2 low, B1 high), each loaded by an inv_1
+inv_1                                           40 dfxtp_1 D (CLK low)
+buf_2                                           80 inv_1, each loaded by an inv_1
+ebufn_2 enabled (TE_B low)                      3, 7 and 15 disabled ebufn_2 (TE_B high) at A low and at A high, and one inv_1
+==============================================  ================================================
+
+Each row is timed on both edges at 0.1 ns and 1.0 ns input slew, in OpenSTA and in ngspice with the chain's procedure, from the input's middle to the net's last middle crossing, and held to 10%. Only the driver needs an arc, since a receiver's pin adds its capacitance and is no part of the path. A row names the cell whose pin capacitance it judges, and a row that misses leaves that cell out whole with the source ``nets``, under its row ``aged-sense:liberty:CELL/CORNER/present``. A row that needs a cell the corner does not characterise is named as not timed. In CI that is the dfxtp_1 row, which ``flows/storage.tcl`` times at ``tt`` in ``make signoff-all``. The report is ``build/checks/CORNER/nets.tcl``, and ``flow-rows`` in ``tests/nets.test`` reads it. The library of the measured cells (``write_liberty -measured``) and the view keep a cell that only these rows leave out, since they judge its pin capacitance on a net and not its tables. The bus rows leave ebufn_2 out at every sky130 corner (section Three-state index).
+
 After the library is written, ``checks/ecsm_readback.tcl`` reads the ``ecsm_waveform`` groups back from the file, interpolates them at the held-out points and repeats the comparison with the stored direct runs, so a writer that swaps edges or indices fails CI. It looks a waveform up where OpenSTA would, at the held-out run's capacitor plus the output pin's written capacitance of that edge.
 
 Three-state index
 -----------------
 
-OpenSTA adds the Liberty capacitance of every pin on a net to its load, the driver's own pin included, per edge from ``rise_capacitance`` and ``fall_capacitance``. ebufn_2's Z carries a capacitance, measured with its driver off (3.17 fF rising and 2.95 fF falling at ``tt``), and both kits index such an output by the total net capacitance. The kit's ebufn_2 timing tables start at 3.2537 fF, its power tables' 0.5 fF plus its Z capacitance of 2.754 fF, and IHP's ``sg13g2_ebufn_2`` starts each edge at 1 fF plus that edge's capacitance. We index the same way.
+OpenSTA adds the Liberty capacitance of every pin on a net to its load, the driver's own pin included, per edge from ``rise_capacitance`` and ``fall_capacitance``. ebufn_2's Z carries a capacitance, measured with its driver off (3.48 fF rising and 4.42 fF falling at ``tt``, each the larger of its two A states), and both kits index such an output by the total net capacitance. A disabled ebufn_2 on a bus takes a charge by the net's middle that depends on its A (1.12 fF rising and 4.42 fF falling at A high, 3.48 fF and 1.26 fF at A low), so one value per edge cannot time a bus at both data states. The bus rows of the path bench's nets miss 10% with the larger state, with the mean of the two and with the best single value tried, so ebufn_2 is left out of the sky130 libraries at every corner and listed with those figures (Results, section Nets with several receivers). Its tables stay in the view, which signoff judges. The kit's ebufn_2 timing tables start at 3.2537 fF, its power tables' 0.5 fF plus its Z capacitance of 2.754 fF, and IHP's ``sg13g2_ebufn_2`` starts each edge at 1 fF plus that edge's capacitance. We index the same way.
 
 An arc of such a cell is characterised, refined and judged, and its held-out points are run, on an axis of capacitors outside the pin. That axis starts from the kit's load points of each edge less the kit's capacitance of the pin for that edge (``rise_capacitance`` or ``fall_capacitance`` where the kit writes one, ``capacitance`` otherwise), and the edges' points are joined after the subtraction. A point that is not positive ends ``char_cell`` with an error naming the cell and the edge. For ebufn_2 the axis runs from 0.4997 fF to 125.437 fF. The writer gives each edge's tables the index ``external + written capacitance of that edge``: ``cell_rise``, ``rise_transition`` with its waveforms and ``rise_power`` take ``rise_capacitance``, and the fall tables ``fall_capacitance``. A disable table follows the edge it names. OpenSTA then finds at a set load C exactly the run made with C outside the pin. The released library's header names the cells indexed this way.
 
 Every bench that simulates a point (the cell judge, the held-out bench, the ngspice side of every path) places the external capacitor. Every bench that reads the written library the way OpenSTA does (the ECSM read-back, and the path bench through OpenSTA itself) looks up at the written index. The playback bench reads the measured tables at the capacitor plus the receiver's capacitance, which is the written index less the driver's own capacitance, so it finds the same entry. The one-stage case of ebufn_2 at 0.4997 fF outside the pin agrees with ngspice within 1.2% at every corner, where the external-capacitor index of the earlier release timed 24% slow (Results, section One-stage cases).
 
-signoff's arcs check simulates a table's index as the capacitor outside the pin, so on the released library it finds ebufn_2's enabled tables fast at light loads, and its energy item about one own C VDD^2 apart. That is a fault of the check for an output that carries a capacitance, and those delay, slew and energy items stand open under ``tool:`` rows per corner. ``write_liberty -view`` therefore also writes, for every corner, a view library of the cells whose output carries a capacitance (``build/view/CORNER/aged_sense_view_CORNER.lib``), with the same timing groups and pin capacitances, the external capacitor as index and no power groups. ``signoff/aged-sense-view.toml`` signs the view off whole at the same corners, with the locked limits' bounds and ``unlike_kit`` on the reference check, since the released library carries the kit comparison. ``checks/view.tcl`` requires every table value, waveform and pin capacitance of the view to equal the released library's and every index_2 to differ by exactly the written capacitance of its edge, and ``tests/view.test`` runs it at ``tt`` and ``tt_bti_10y``.
+signoff's arcs check simulates a table's index as the capacitor outside the pin, so on the released library it finds ebufn_2's enabled tables fast at light loads, and its energy item about one own C VDD^2 apart. That is a fault of the check for an output that carries a capacitance, and those delay, slew and energy items stand open under ``tool:`` rows per corner. ``write_liberty -view`` therefore also writes, for every corner, a view library of the cells whose output carries a capacitance (``build/view/CORNER/aged_sense_view_CORNER.lib``), with the same timing groups and pin capacitances, the external capacitor as index and no power groups. ``signoff/aged-sense-view.toml`` signs the view off whole at the same corners, with the locked limits' bounds and ``unlike_kit`` on the reference check, since the released library carries the kit comparison. ``checks/view.tcl`` requires every table value, waveform and pin capacitance of the view to equal those of the library of the measured cells, whose tables the final write releases, and every index_2 to differ by exactly the written capacitance of its edge, and ``tests/view.test`` runs it at ``tt`` and ``tt_bti_10y``.
 
 An enable arc is characterised from rest, as both kits characterise it (Method, section Three-state arcs). ebufn_2's output stage keeps a history, though. The node between the TE_B pull-up pair and the A drive pair is isolated while the driver is disabled, so after A switches shortly before the enable, or after an operating point solved with Z floating, it starts the edge at another voltage than at rest. signoff's enable deck has both: A switches 2.5 ns before the TE_B ramp, and its operating point is solved with Z floating. An NLDM table has no history, so where that alone takes a view item past its bound, the item stands under a ``tool:`` row that names the mechanism and gives both decks' values at its point, and ``checks/point.tcl CORNER CELL PIN OUTPUT WHEN EDGE TYPE SLEW LOAD`` runs our deck at that point and holds the table to it under the held-out bounds. ``view-enable-stand-in`` in ``tests/view.test`` does this for the ``tt`` item in CI, and ``make signoff-all`` for the twin items at ``sg13g2_typ_bti_1y`` (Results, section SG13G2 twins). A check of our deck against our deck cannot find a fault of that deck, so these items stay open until signoff's deck starts from rest.
 

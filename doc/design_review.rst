@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), a third round reviewed power and the parts after it (findings 14 to 20), a fourth round reviewed the three-state load, the disable level and the grid cap (findings 21 to 25), a fifth round reviewed the three-state index, the CI budget and the twins' axes (findings 26 to 30), and a sixth round reviewed the storage cells, the process corners and the enable arc's history (findings 35 to 39, and the history of the output stage). Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
+The plan was reviewed before any code was written (findings 1 to 8), five cases were then read against the first release (section Cases read against the first release), the changed plan for the next releases was reviewed in a second round (findings 9 to 13), a third round reviewed power and the parts after it (findings 14 to 20), a fourth round reviewed the three-state load, the disable level and the grid cap (findings 21 to 25), a fifth round reviewed the three-state index, the CI budget and the twins' axes (findings 26 to 30), and a sixth round reviewed the storage cells, the process corners and the enable arc's history (findings 35 to 39, and the history of the output stage). Finding 40 came from timing whole nets with several receivers. Each table names, for each finding, the case that failed, the fix now in the design and the test or run that covers it. A row whose part is not built yet says so, and the part keeps its row in ``signoff/pending``.
 
 First review
 ------------
@@ -339,6 +339,11 @@ The sixth round reviewed the storage cells, the slow and fast process corners an
      - medium
      - The fault's hand calculation runs at a duty of 0.25.
      - Not built yet (``unbuilt:faults:storage``).
+   * - 40
+     - Nets with several receivers, and a bus of disabled ebufn_2, timed up to 100% off.
+     - high
+     - Pin capacitance as the charge by the pin's middle; ebufn_2 left out, since one value fits neither data state.
+     - ``flow-rows`` in ``tests/nets.test``, and ``pincap-driver-match``.
 
 The history of the output stage was found outside the round, by running signoff's enable deck for the open item of the view at ``tt`` (558.6 ps, 0.8775 fF, Z rising) and changing one element at a time. The node between the TE_B pull-up pair and the A drive pair is isolated while the driver is disabled, so after A switches while TE_B is high, or after an operating point solved with Z floating, the enable edge starts away from rest. The row's earlier cause, Z released 0.5 ns before the ramp, changes nothing. The design keeps the kits' rest state in the tables, states the mechanism and both decks' values in the ``tool:`` rows of the sky130 view at ``tt`` and of the twins' view at ``sg13g2_typ_bti_1y``, and measures the spread with the history bench. ``history-second-simulation`` in ``tests/history.test`` holds one history point of each enable table to a deck written by hand, and the ``make signoff-all`` run of Results, section Three-state arcs, gives the largest differences at all six corners.
 

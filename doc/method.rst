@@ -98,7 +98,11 @@ The held-out points of a cell sit at one third, in log space, of the first, midd
 Pin capacitance
 ---------------
 
-A ramped source on the pin, at the middle index slew, with the output at the lightest load of the arcs' starting axes, puts a charge on the pin. The capacitance is the magnitude of that charge, integrated over the ramp and 0.5 ns after it, divided by the supply. It is measured rising and falling in every side state, and each edge takes the state with the largest value. The pin's ``capacitance`` is the larger of its rise and fall values. A three-state output is measured the same way from a source on the output, with no load capacitor, in the input states that leave it in high impedance (for ebufn_2, TE_B high).
+The written capacitance is the capacitor into which a driver reaches the middle of the supply as soon as it does into the pin. A driver reaches the middle when it has delivered the charge that the load takes by then, so the capacitance is the charge that a ramped source puts on the pin from the start of the deck to the pin's own half-supply crossing, divided by half the supply. The charge over the whole swing would count the gate-to-drain charge that moves while the receiver itself switches, which for most pins happens on one side of the middle only, and a driver's delay sees little of it on the other edge. Results, section Pin capacitance, gives both values of every pin.
+
+The ramp's slew lies halfway in log space between the middle and the largest slew of the kit's axis (0.4286 ns for sky130). A receiver that switches early moves more of its charge before the middle, so the value grows with the ramp, and a net's load decides most of its delay on slow nets, which this ramp favours. The output sits at the lightest load of the arcs' starting axes. The pin is measured rising and falling in every side state, and each edge takes the state with the largest value. The pin's ``capacitance`` is the larger of its rise and fall values. The charge over the whole swing of that state is stored beside it, since signoff's capacitance item and the gate-area test take that quantity. A three-state output is measured the same way from a source on the output, with no load capacitor, in the input states that leave it in high impedance (for ebufn_2, TE_B high).
+
+``pincap-driver-match`` in ``tests/flow.test`` is the second simulation. An inv_1, its input ramped at 0.1 ns, drives 30 inv_1 each loaded by an inv_1, and again 30 times the written capacitance. The delays agree within 5% on both edges, and the falling value in place of the rising one misses by more than 10%.
 
 Power
 -----

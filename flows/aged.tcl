@@ -15,6 +15,7 @@ source [file join $root flows die.tcl]
 source [file join $root checks heldout.tcl]
 source [file join $root checks playback.tcl]
 source [file join $root checks onestage.tcl]
+source [file join $root checks nets.tcl]
 
 lassign $argv stamp jobs kit
 if {$stamp ni {1y 10y netlists} || [llength $argv] > 3} {
@@ -96,6 +97,7 @@ char_cell $cells -corner $corner -jobs $jobs
 aged_sense::heldout::run $cells $corner $jobs
 aged_sense::playback::run $cells $corner $jobs
 aged_sense::onestage::print $corner [aged_sense::onestage::run $cells $corner $jobs]
+aged_sense::nets::print $corner [aged_sense::nets::run $cells $corner $jobs]
 write_liberty -corner $corner -out build/lib/$corner/aged_sense_$corner.lib
 write_liberty -corner $corner -view -out build/view/$corner/aged_sense_view_$corner.lib
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -18,13 +18,15 @@ discover_arcs $cells -jobs $jobs
 char_cell $cells -corner tt -jobs $jobs
 
 # The held-out bench writes the exclusion list that the writer needs, and the playback bench and
-# the one-stage cases add to it
+# the one-stage cases and the nets of the path bench add to it
 source [file join $root checks heldout.tcl]
 source [file join $root checks playback.tcl]
 source [file join $root checks onestage.tcl]
+source [file join $root checks nets.tcl]
 aged_sense::heldout::run $cells tt $jobs
 aged_sense::playback::run $cells tt $jobs
 aged_sense::onestage::print tt [aged_sense::onestage::run $cells tt $jobs]
+aged_sense::nets::print tt [aged_sense::nets::run $cells tt $jobs]
 write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib
 write_liberty -corner tt -view -out build/view/tt/aged_sense_view_tt.lib
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

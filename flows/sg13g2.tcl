@@ -24,13 +24,15 @@ discover_arcs $twins -jobs $jobs
 char_cell $twins -corner $corner -jobs $jobs
 
 # The held-out bench writes the exclusion list that the writer needs, and the playback bench and
-# the one-stage cases add to it
+# the one-stage cases and the nets of the path bench add to it
 source [file join $root checks heldout.tcl]
 source [file join $root checks playback.tcl]
 source [file join $root checks onestage.tcl]
+source [file join $root checks nets.tcl]
 aged_sense::heldout::run $twins $corner $jobs
 aged_sense::playback::run $twins $corner $jobs
 aged_sense::onestage::print $corner [aged_sense::onestage::run $twins $corner $jobs]
+aged_sense::nets::print $corner [aged_sense::nets::run $twins $corner $jobs]
 write_liberty -corner $corner -out build/lib/$corner/aged_sense_$corner.lib -cells $twins
 
 # The view holds the twins whose output carries a capacitance, which CI's sample lacks

@@ -10,6 +10,7 @@ source [file join $root flows cells.tcl]
 source [file join $root checks heldout.tcl]
 source [file join $root checks playback.tcl]
 source [file join $root checks onestage.tcl]
+source [file join $root checks nets.tcl]
 
 set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : [aged_sense::default_jobs]}]
 set started [clock milliseconds]
@@ -25,6 +26,7 @@ set all [concat $cells $signoff_storage]
 aged_sense::heldout::run $all tt $jobs
 aged_sense::playback::run $all tt $jobs
 aged_sense::onestage::print tt [aged_sense::onestage::run $all tt $jobs]
+aged_sense::nets::print tt [aged_sense::nets::run $all tt $jobs]
 write_liberty -corner tt -out build/lib/tt/aged_sense_tt.lib -cells $all
 write_liberty -corner tt -view -out build/view/tt/aged_sense_view_tt.lib -cells $all
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -282,8 +282,9 @@ proc ::aged_sense::char::below {axis value} {
     return $found
 }
 
-# Pin capacitance: charge over swing, rising and falling, in every side state; a three-state
-# output is measured in the states that turn its driver off, from a source of its own
+# Pin capacitance: the charge that a ramped source puts on the pin by the pin's half-supply
+# crossing, over half the supply, rising and falling, in every side state; a three-state output is
+# measured in the states that turn its driver off, from a source of its own
 
 proc ::aged_sense::char::pincap_run {record corner netlist folder run slew load pins} {
     set lines {}
@@ -339,6 +340,9 @@ proc ::aged_sense::char::three_state_pins {record arcRecord} {
     return $pins
 }
 
+# The written value of each pin and edge in pF, the state that gives it, and the charge over the
+# whole swing in that state over the supply, which signoff and the gate-area test compare
+
 proc ::aged_sense::char::read_pincap_run {run record} {
     lassign $run folder ids
     set values [::aged_sense::measure::read_log [file join $folder run.log]]
@@ -347,14 +351,25 @@ proc ::aged_sense::char::read_pincap_run {run record} {
     foreach {id point} $ids {
         set pin [dict get $point pin]
         set edge [dict get $point edge]
-        set charge [::aged_sense::measure::value $values q_$id $folder "charge on $pin, $edge"]
-        set capacitance [expr {abs($charge) / $vdd * 1e12}]
+        set charge [::aged_sense::measure::value $values q_$id $folder "charge on $pin by its middle, $edge"]
+        set swing [::aged_sense::measure::value $values w_$id $folder "charge on $pin over the swing, $edge"]
+        set capacitance [expr {abs($charge) / ($vdd / 2.0) * 1e12}]
         if {![dict exists $result $pin $edge] || $capacitance > [dict get $result $pin $edge]} {
             dict set result $pin $edge $capacitance
             dict set result $pin ${edge}_state [::aged_sense::switch::vector_text [dict get $point side]]
+            dict set result $pin ${edge}_swing [expr {abs($swing) / $vdd * 1e12}]
         }
     }
     return $result
+}
+
+# The slew of the pin capacitance ramp: halfway in log space between the middle and the largest
+# slew of the kit's axis. The charge by the middle grows with the ramp, since a receiver that
+# switches early moves its gate-to-drain charge sooner, and a net's load matters most to its delay
+# on the slow nets, so the ramp leans to the slow end.
+
+proc ::aged_sense::char::pincap_slew {slews} {
+    return [expr {sqrt([lindex $slews [expr {[llength $slews] / 2}]] * [lindex $slews end])}]
 }
 
 # The parts of a cell's characterisation that run side by side: its pin capacitance, its leakage
@@ -378,7 +393,7 @@ proc ::aged_sense::char::corner_netlist {name corner} {
     return $netlist
 }
 
-# Pin capacitance of the inputs and of a three-state output, at the kit's middle slew and
+# Pin capacitance of the inputs and of a three-state output, at the ramp of pincap_slew and the
 # lightest load; runs inside a coroutine of the pool
 
 proc ::aged_sense::char::pincap {name corner} {
@@ -387,7 +402,7 @@ proc ::aged_sense::char::pincap {name corner} {
     set netlist [corner_netlist $name $corner]
     set base [::aged_sense::build_path runs $corner $name]
     lassign [::aged_sense::grid::kit_axes $name] slews loads
-    set slew [lindex $slews [expr {[llength $slews] / 2}]]
+    set slew [pincap_slew $slews]
     set runs [list [pincap_run $record $corner $netlist [file join $base pincap] pincap $slew [lindex $loads 0] \
         [input_pins $record]]]
     set outputs [three_state_pins $record $arcRecord]

@@ -510,14 +510,16 @@ proc ::aged_sense::default_jobs {} {
     return $count
 }
 
-# write_liberty -corner CORNER -out FILE ?-cells NAMES? ?-view?
+# write_liberty -corner CORNER -out FILE ?-cells NAMES? ?-view? ?-measured?
 #
 # With -view, the view of the cells whose output carries a capacitance, indexed by the external
-# capacitor, for signoff's arcs check.
+# capacitor, for signoff's arcs check. With -measured, the library of the measured cells that the
+# benches before the final write read. Both keep a cell that only the nets of the path bench leave
+# out, since those judge its pin capacitance on a net and not its tables.
 
 proc ::aged_sense::write_liberty {args} {
     variable cells
-    set options [parse_options write_liberty $args [list -corner required -out required -cells $cells -view flag]]
+    set options [parse_options write_liberty $args [list -corner required -out required -cells $cells -view flag -measured flag]]
     set names [dict get $options -cells]
     if {[llength $names] == 0} {
         error "write_liberty: no cells defined (call define_cell first, or give -cells)"
@@ -526,6 +528,9 @@ proc ::aged_sense::write_liberty {args} {
     use_corner $corner $names
     set excluded [read_dict [build_path checks $corner excluded.tcl] \
         "exclusion list of corner $corner (run the held-out bench first)"]
+    if {[dict get $options -view] || [dict get $options -measured]} {
+        set excluded [dict map {name entries} $excluded {lmap entry $entries {expr {[lindex $entry 5] eq "nets" ? [continue] : $entry}}}]
+    }
     set text [liberty::library $corner $names $excluded [dict get $options -view]]
     write_file [dict get $options -out] $text
     return [dict get $options -out]

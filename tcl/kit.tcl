@@ -7,7 +7,8 @@ namespace eval ::aged_sense::kit {
     # beyond w, l and m that a netlist may carry and the mirror compares; ignored: those of the
     # kit netlist that are not compared; unit: that of W and L in its netlists, which its models
     # take; receiver: the playback bench's receiver; chain: the path bench's chain of every kind, a
-    # case of the tests; own: cells that the kit lacks, which we derive from a kit cell (below).
+    # case of the tests; nets: the path bench's nets with several receivers, a case of the tests,
+    # or none; own: cells that the kit lacks, which we derive from a kit cell (below).
     variable kits {
         sky130hd {
             corner tt
@@ -36,6 +37,7 @@ namespace eval ::aged_sense::kit {
             unit um
             receiver {cell sky130_fd_sc_hd__nand2_1 pin A side {B 1}}
             chain chain.v
+            nets nets.tcl
         }
         ihp-sg13g2 {
             corner sg13g2_typ
@@ -59,6 +61,7 @@ namespace eval ::aged_sense::kit {
             unit m
             receiver {cell sg13g2_nand2_1 pin A side {B 1}}
             chain chain_sg13g2.v
+            nets {}
             own {
                 sg13g2_mux2i_1 {
                     source sg13g2_mux2_1 ports {Y A0 A1 S VDD VSS} drop {XP5 XN5} nets {net6 Y}

@@ -357,7 +357,8 @@ proc ::aged_sense::measure::pincap_point {record point} {
     lappend lines "alter cload = [::aged_sense::deck::number [expr {$load * 1e-12}]]"
     lappend lines "delete all" "save v$net#branch"
     lappend lines "tran [::aged_sense::deck::number [expr {$share * $ramp}]] [::aged_sense::deck::number $stopTime] 0 [::aged_sense::deck::number [expr {$share * $ramp}]]"
-    lappend lines "meas tran q_$id integ v$net#branch from=0 to=[::aged_sense::deck::number $stopTime]"
+    lappend lines "meas tran q_$id integ v$net#branch from=0 to=[::aged_sense::deck::number [expr {[::aged_sense::deck::setting start] + $ramp / 2.0}]]"
+    lappend lines "meas tran w_$id integ v$net#branch from=0 to=[::aged_sense::deck::number $stopTime]"
     lappend lines "destroy all"
     return $lines
 }

@@ -133,14 +133,27 @@ test negative-transition {a transition of zero or less voids the arc} -body {
     failure {aged_sense::char::read_arc_run $run $record}
 } -match glob -result "arc hand A B=0 fall is void: transition -4.0e-11 is not positive in *"
 
-test pincap-largest-state {pin capacitance takes the state with the larger charge, in both orders} -body {
+# 1.8 fC by the middle of a 1.8 V swing is 2 fF, and 5.4 fC over the swing 3 fF
+test pincap-largest-state {pin capacitance takes the state with the larger charge by the middle, in both orders, with that state's swing} -body {
     set ids [list p1 [dict create pin A side {B 0} edge rise] p2 [dict create pin A side {B 1} edge rise]]
-    set one [fake_run char-cap1 "q_p1 = -1.8e-15\nq_p2 = -3.6e-15\n" $ids]
-    set two [fake_run char-cap2 "q_p1 = -3.6e-15\nq_p2 = -1.8e-15\n" $ids]
+    set one [fake_run char-cap1 "q_p1 = -0.9e-15\nw_p1 = -7.2e-15\nq_p2 = -1.8e-15\nw_p2 = -5.4e-15\n" $ids]
+    set two [fake_run char-cap2 "q_p1 = -1.8e-15\nw_p1 = -5.4e-15\nq_p2 = -0.9e-15\nw_p2 = -7.2e-15\n" $ids]
     set a [aged_sense::char::read_pincap_run $one $record]
     set b [aged_sense::char::read_pincap_run $two $record]
-    list [format %.4f [dict get $a A rise]] [dict get $a A rise_state] [format %.4f [dict get $b A rise]] [dict get $b A rise_state]
-} -result {0.0020 B=1 0.0020 B=0}
+    lmap result [list $a $b] {
+        list [format %.4f [dict get $result A rise]] [dict get $result A rise_state] [format %.4f [dict get $result A rise_swing]]
+    }
+} -result {{0.0020 B=1 0.0030} {0.0020 B=0 0.0030}}
+
+test pincap-missing-charge {a log without the charge over the swing, or with a garbled one, fails} -body {
+    set ids [list p1 [dict create pin A side {B 0} edge fall]]
+    list [failure {aged_sense::char::read_pincap_run [fake_run char-cap3 "q_p1 = -0.9e-15\n" $ids] $record}] \
+        [failure {aged_sense::char::read_pincap_run [fake_run char-cap4 "q_p1 = -0.9e-15\nw_p1 = nan\n" $ids] $record}]
+} -match glob -result {{measure w_p1 (charge on A over the swing, fall) failed in *char-cap3/deck.sp} {*measure w_p1 is 'nan', not a number}}
+
+test pincap-slew-hand {the ramp lies halfway in log space between the middle and the largest slew: 0.4286 ns on the kit's axis} -body {
+    format %.4f [aged_sense::char::pincap_slew {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}]
+} -result 0.4286
 
 test missing-points-bounds {a new load column takes its step bound from the lighter measured load, a new row from the faster one} -body {
     set measured [dict create]

@@ -109,7 +109,7 @@ proc pin_capacitances {} {
         set arcRecord [aged_sense::arc_record $cell]
         set record [aged_sense::char::simulation_record $cell $arcRecord]
         lassign [aged_sense::grid::kit_axes $cell] slews loads
-        set slew [lindex $slews [expr {[llength $slews] / 2}]]
+        set slew [aged_sense::char::pincap_slew $slews]
         foreach way {kit merged} {
             prepare $way {
                 set folder [aged_sense::build_path runs tt $cell pincap_$way]

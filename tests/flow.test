@@ -28,20 +28,78 @@ test kitdiff-unbuilt {a kit arc that the unbuilt row names is read from it, and 
 } -result {{{D setup_rising} {D hold_rising} {CLK min_pulse_width}} {}}
 
 # Gate area times the oxide capacitance of each bin (toxe 4.148 nm for the nfet, 4.23 nm for the
-# pfet_hvt at L 0.15 um in the kit's tt models): 8 x 0.65 x 0.15 and 8 x 1.0 x 0.15 um2.
-test pincap-hand {inv_8 A capacitance is within 10% of gate area times Cox} -body {
+# pfet_hvt at L 0.15 um in the kit's tt models): 8 x 0.65 x 0.15 and 8 x 1.0 x 0.15 um2. The
+# charge over the whole swing is the quantity that gate area gives.
+test pincap-hand {inv_8 A charge over the swing is within 10% of gate area times Cox} -body {
     set epsilon [expr {3.9 * 8.854e-12}]
     set hand [expr {(8 * 0.65 * 0.15e-12 * $epsilon / 4.148e-9 + 8 * 1.0 * 0.15e-12 * $epsilon / 4.23e-9) * 1e12}]
     set measured [aged_sense::read_dict build/meas/tt/sky130_fd_sc_hd__inv_8.tcl meas]
     set result {}
     foreach edge {rise fall} {
-        set value [dict get $measured pincap A $edge]
+        set value [dict get $measured pincap A ${edge}_swing]
         if {abs($value - $hand) > 0.1 * $hand} {
             lappend result [format "%s %.5f pF against %.5f pF by hand" $edge $value $hand]
         }
     }
     set result
 } -result {}
+
+# A second simulation of inv_1 A: an inv_1, its input ramped at 0.1 ns, drives 30 inv_1 each
+# loaded by an inv_1, and again 30 times the written capacitance of the pins' edge. The delays
+# agree within 5%, and the other edge's value misses by more than 10% where the pins rise.
+proc driver_delays {values} {
+    set inverter sky130_fd_sc_hd__inv_1
+    set record [aged_sense::cell_record $inverter]
+    set vdd [dict get [aged_sense::kit::header_facts] vdd]
+    set ramp [expr {[aged_sense::measure::ramp 0.1 rise] * 1e-9}]
+    set lines [list "* inv_1 into 30 inv_1 and into 30 times the written capacitance" \
+        [aged_sense::deck::model_line [lmap device [dict get $record devices] {dict get $device model}]] \
+        ".include \"[file normalize [aged_sense::build_path netlist tt $inverter.spice]]\"" ".temp 25" \
+        "Vpower vpower 0 $vdd" "Vground vground 0 0" "Vin in 0 PULSE(0 $vdd 10p $ramp $ramp 1 2)" \
+        [aged_sense::deck::instance Xpins $record {A in Y pins}] [aged_sense::deck::instance Xcapacitor $record {A in Y capacitor}] \
+        "Cwritten capacitor 0 1f"]
+    for {set k 1} {$k <= 30} {incr k} {
+        lappend lines [aged_sense::deck::instance Xr$k $record [dict create A pins Y r$k]] [aged_sense::deck::instance Xl$k $record [dict create A r$k Y l$k]]
+    }
+    lappend lines .control "set num_threads=1"
+    foreach {edge input} {rise fall fall rise} {
+        lassign [expr {$input eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+        lappend lines "alter @vin\[pulse\] = \[ $from $to 10p $ramp $ramp 1 2 \]" \
+            "alter cwritten = [aged_sense::deck::number [expr {30 * [dict get $values $edge] * 1e-12}]]" \
+            "tran 1p 3n" "meas tran in_$edge when v(in)=[expr {$vdd / 2}] $input=1" \
+            "meas tran pins_$edge when v(pins)=[expr {$vdd / 2}] $edge=LAST" \
+            "meas tran capacitor_$edge when v(capacitor)=[expr {$vdd / 2}] $edge=LAST" "destroy all"
+    }
+    lappend lines .endc .end
+    set folder [scratch pincap-driver]
+    write_text [file join $folder deck.sp] [join $lines \n]\n
+    exec ngspice -b [file join $folder deck.sp] > [file join $folder run.log] 2>@1
+    set log [aged_sense::measure::read_log [file join $folder run.log] {[a-z]+_(?:rise|fall)}]
+    set delays {}
+    foreach edge {rise fall} {
+        foreach net {pins capacitor} {
+            dict set delays $edge $net [expr {[dict get $log ${net}_$edge] - [dict get $log in_$edge]}]
+        }
+    }
+    return $delays
+}
+
+test pincap-driver-match {an inv_1 driving 30 inv_1 A takes as long as into 30 times the written capacitance, and the other edge's value misses} -body {
+    set pin [dict get [aged_sense::read_dict build/meas/tt/sky130_fd_sc_hd__inv_1.tcl meas] pincap A]
+    set delays [driver_delays [dict create rise [dict get $pin rise] fall [dict get $pin fall]]]
+    set swapped [driver_delays [dict create rise [dict get $pin fall] fall [dict get $pin rise]]]
+    set result {}
+    foreach edge {rise fall} {
+        set pins [dict get $delays $edge pins]
+        set error [expr {([dict get $delays $edge capacitor] - $pins) / $pins}]
+        set other [expr {([dict get $swapped $edge capacitor] - $pins) / $pins}]
+        puts [format "inv_1 A pins %s: %.2f ps into the pins, %+.2f%% into the written capacitance, %+.2f%% into the other edge's" \
+            $edge [expr {$pins * 1e12}] [expr {$error * 100}] [expr {$other * 100}]]
+        lappend result [expr {abs($error) <= 0.05}]
+    }
+    set rising [dict get $delays rise pins]
+    lappend result [expr {abs([dict get $swapped rise capacitor] - $rising) > 0.10 * $rising}]
+} -result {1 1 1}
 
 test b1-slowest-state {the written B1 tables hold the slowest of its three states entry by entry} -body {
     set measured [aged_sense::read_dict build/meas/tt/$a21oi.tcl meas]

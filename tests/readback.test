@@ -41,7 +41,9 @@ test interpolate-hole {a grid with a missing waveform is refused} -body {
 # its waveforms up at the capacitor outside the pin, about 3 fF light of where OpenSTA would
 test pin-capacitance-index {the read-back of ebufn_2 looks up at the written index, and misses where the pin's capacitance is left out} -body {
     set ebufn sky130_fd_sc_hd__ebufn_2
-    set library build/lib/tt/aged_sense_tt.lib
+
+    # The library of the measured cells, since the nets of the path bench leave ebufn_2 out of the release
+    set library build/checks/tt/onestage/measured.lib
     set text [read_text $library]
     set start [string first "cell (\"$ebufn\")" $text]
     set at [string first "pin (\"Z\")" $text $start]

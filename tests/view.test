@@ -6,8 +6,11 @@ source [file join $root checks point.tcl]
 set ebufn sky130_fd_sc_hd__ebufn_2
 set corners {tt tt_bti_10y}
 
+# The library of the measured cells that the one-stage cases write, whose tables the final write
+# releases; the view is held to it, since a cell that the nets of the path bench leave out stays
+# in the view
 proc released {corner} {
-    aged_sense::build_path lib $corner aged_sense_$corner.lib
+    aged_sense::build_path checks $corner onestage measured.lib
 }
 
 # The numbers of one complex attribute of a parsed group
@@ -133,7 +136,7 @@ test view-garbled {a missing view, a view without the three-state cell and one w
     list [aged_sense::view::problems [released tt] [file join $folder none.lib]] \
         [lindex [aged_sense::view::problems [released tt] $empty] 0] \
         [lsort -unique [aged_sense::view::problems [released tt] $powered]]
-} -match glob -result {{{view library not found: */none.lib}} {the view holds cells {}, and the released cells with a three-state output are {sky130_fd_sc_hd__ebufn_2}} {{sky130_fd_sc_hd__ebufn_2: the view holds internal_power groups}}}
+} -match glob -result {{{view library not found: */none.lib}} {the view holds cells {}, and the measured cells with a three-state output are {sky130_fd_sc_hd__ebufn_2}} {{sky130_fd_sc_hd__ebufn_2: the view holds internal_power groups}}}
 
 test view-no-power {the view holds no power groups, and the released ebufn_2 does} -body {
     lmap file [list [aged_sense::view::path tt] [released tt]] {

@@ -1,6 +1,6 @@
 # aged-sense
 
-aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, ECSM voltage waveforms, leakage per input vector and internal energy per arc and input pin, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also characterises three storage cells at `tt`, the flip-flops `dfrtp_1` and `dfxtp_1` and the latch `dlxtp_1`, whose `ff` or `latch` form the switch-level analysis finds with charge on isolated nets, with their clock to output, clear and transparent arcs measured after a lead-in through their own inputs and their arc energies. Their constraint arcs, leakage, input-pin energies and aged corners are not built yet. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data), with the stress temperature of every interval set by the die-temperature loop of an assumed die. Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and a cell that misses 10% there is left out. A three-state output's tables are indexed by the total net capacitance, the capacitor outside the pin plus that edge's written pin capacitance, as OpenSTA looks them up and both kits write them, and a view of those cells indexed by the outside capacitor is signed off beside each library. It characterises SG13G2 twins of all ten combinational cells at the kit's typical corner `sg13g2_typ`, 1.2 V and 25 C, and aged after 1 and 10 years, through the same steps and benches: eight twins of cells of IHP's `sg13g2_stdcell` (`inv_1`, `inv_8`, `a21oi_1`, `xnor2_1`, `ebufn_2`, `nand2_1`, `nor2_1` and `buf_2`), and `sg13g2_mux2i_1` and `sg13g2_o211ai_4`, our own twins from the kit's devices, since the kit lacks those cells. The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
+aged-sense characterises standard cells from their transistor netlists and writes Liberty libraries whose every table comes from its own ngspice runs. It is a Tcl package for tclsh. This release characterises the fresh `tt` corner of ten sky130 cells (`inv_8`, `a21oi_1`, `mux2i_1`, `xnor2_1`, `ebufn_2`, `o211ai_4`, `nand2_1`, `nor2_1`, `buf_2` and `inv_1` of `sky130_fd_sc_hd`) with NLDM delay and transition tables, ECSM voltage waveforms, leakage per input vector and internal energy per arc and input pin, including non-unate arcs with `when` conditions and three-state enable and disable arcs. It also characterises three storage cells at `tt`, the flip-flops `dfrtp_1` and `dfxtp_1` and the latch `dlxtp_1`, whose `ff` or `latch` form the switch-level analysis finds with charge on isolated nets, with their clock to output, clear and transparent arcs measured after a lead-in through their own inputs and their arc energies. Their constraint arcs, leakage, input-pin energies and aged corners are not built yet. It also writes libraries aged by NBTI on the PMOS and PBTI on the NMOS devices after 1 and 10 years, from assumed stress inputs (the kit has no ageing data), with the stress temperature of every interval set by the die-temperature loop of an assumed die. Each arc refines its own axes until interpolation holds or a count is reached, and its final grid is judged cell by cell. A held-out bench checks every table at eighteen points between its grid points, and both leave out what misses. A playback bench drives a receiver with the ECSM waveforms of every written cell and compares it with the driver's transistors. A path bench times a chain of every written cell kind in OpenSTA from the written libraries and in ngspice from the transistors, and the mapping bench times the worst true path of each mapped design the same way. Before the final write, each cell is timed alone at its lightest index load, and nets with several receivers or a bus of disabled ebufn_2 are timed the same way, and a cell that misses 10% there is left out. The bus leaves ebufn_2 out of the sky130 libraries, since a disabled driver's pin capacitance depends on its data input; its tables stay in the view. A pin's capacitance is the charge it takes by its half-supply crossing, which is what a driver's delay sees. A three-state output's tables are indexed by the total net capacitance, the capacitor outside the pin plus that edge's written pin capacitance, as OpenSTA looks them up and both kits write them, and a view of those cells indexed by the outside capacitor is signed off beside each library. It characterises SG13G2 twins of all ten combinational cells at the kit's typical corner `sg13g2_typ`, 1.2 V and 25 C, and aged after 1 and 10 years, through the same steps and benches: eight twins of cells of IHP's `sg13g2_stdcell` (`inv_1`, `inv_8`, `a21oi_1`, `xnor2_1`, `ebufn_2`, `nand2_1`, `nor2_1` and `buf_2`), and `sg13g2_mux2i_1` and `sg13g2_o211ai_4`, our own twins from the kit's devices, since the kit lacks those cells. The flows print one line per finished ngspice run and end each corner with its ngspice and wall time.
 
 ## Commands
 
@@ -10,7 +10,7 @@ aged-sense characterises standard cells from their transistor netlists and write
 | `make test` | builds the `tt` and `tt_bti_10y` libraries and their views, runs `signoff run` on `signoff/aged-sense.toml` and on the view's `signoff/aged-sense-view.toml`, the path bench (`checks/paths.tcl`) and the mapping bench on both test designs (`checks/mapping.tcl`), then builds the fixed sample of the SG13G2 twins and runs the same on it under `signoff/aged-sense-sg13g2-sample.toml`, and last the tcltest suite (`tests/all.tcl`), and fails when any of them fails |
 | `make signoff-1y` | signs off the 1-year library and its view, the library being released only after its own SIGNOFF PASS, times the chain at all three corners, and maps both test designs with the fresh, 10-year and 1-year libraries |
 | `make signoff-all` | does what `make signoff-1y` does, adds `dfxtp_1` and `dlxtp_1` to the `tt` library (`flows/storage.tcl`) and signs off every sky130 cell under `signoff/aged-sense-all.toml` at both stamps, builds every SG13G2 twin at `sg13g2_typ`, `sg13g2_typ_bti_10y` and `sg13g2_typ_bti_1y`, signs them off under `signoff/aged-sense-sg13g2.toml` and its view at both stamps, holds the two 1-year view points that signoff's enable deck misses to our own runs (`checks/point.tcl`), times the twins' chain and both mapped designs at the three corners, sweeps both aged twin corners, runs `tests/twins.test` on every twin with `tests/full/twins.test` on the three-state twin and its view, and ends with `make history` |
-| `tclsh flows/storage.tcl ?JOBS?` | characterises `dfxtp_1` and `dlxtp_1` at `tt`, runs the held-out, playback and one-stage benches of every cell of the corner again and writes `build/lib/tt/aged_sense_tt.lib` with all thirteen cells |
+| `tclsh flows/storage.tcl ?JOBS?` | characterises `dfxtp_1` and `dlxtp_1` at `tt`, runs the held-out, playback and one-stage benches and the nets of every cell of the corner again and writes `build/lib/tt/aged_sense_tt.lib` with all thirteen cells |
 | `make twins` | writes `build/lib/sg13g2_typ/aged_sense_sg13g2_typ.lib` of every twin (`flows/sg13g2.tcl`) |
 | `make twins-sample` | writes the same library of CI's fixed sample of the twins |
 | `make twins-aged` | writes the twins' libraries at `sg13g2_typ_bti_10y` and `sg13g2_typ_bti_1y` (`flows/aged.tcl STAMP JOBS ihp-sg13g2`) |
