@@ -156,10 +156,14 @@ proc ::aged_sense::readback::problems {corner library {cells ""}} {
             }
             continue
         }
+        # The nets of the path bench leave a cell out whole, so a library that holds the cell is one
+        # that keeps it, such as the library of the measured cells
         set leftOut {}
         if {[dict exists $excluded $cell]} {
             foreach entry [dict get $excluded $cell] {
-                lappend leftOut [lrange $entry 0 2]
+                if {[lindex $entry 5] ne "nets"} {
+                    lappend leftOut [lrange $entry 0 2]
+                }
             }
         }
         set bodies [dict create]

@@ -240,7 +240,7 @@ An arc of such a cell is characterised, refined and judged, and its held-out poi
 
 Every bench that simulates a point (the cell judge, the held-out bench, the ngspice side of every path) places the external capacitor. Every bench that reads the written library the way OpenSTA does (the ECSM read-back, and the path bench through OpenSTA itself) looks up at the written index. The playback bench reads the measured tables at the capacitor plus the receiver's capacitance, which is the written index less the driver's own capacitance, so it finds the same entry. The one-stage case of ebufn_2 at 0.4997 fF outside the pin agrees with ngspice within 1.2% at every corner, where the external-capacitor index of the earlier release timed 24% slow (Results, section One-stage cases).
 
-signoff's arcs check simulates a table's index as the capacitor outside the pin, so on the released library it finds ebufn_2's enabled tables fast at light loads, and its energy item about one own C VDD^2 apart. That is a fault of the check for an output that carries a capacitance, and those delay, slew and energy items stand open under ``tool:`` rows per corner. ``write_liberty -view`` therefore also writes, for every corner, a view library of the cells whose output carries a capacitance (``build/view/CORNER/aged_sense_view_CORNER.lib``), with the same timing groups and pin capacitances, the external capacitor as index and no power groups. ``signoff/aged-sense-view.toml`` signs the view off whole at the same corners, with the locked limits' bounds and ``unlike_kit`` on the reference check, since the released library carries the kit comparison. ``checks/view.tcl`` requires every table value, waveform and pin capacitance of the view to equal those of the library of the measured cells, whose tables the final write releases, and every index_2 to differ by exactly the written capacitance of its edge, and ``tests/view.test`` runs it at ``tt`` and ``tt_bti_10y``.
+signoff's arcs check simulates a table's index as the capacitor outside the pin, so on the released library it finds ebufn_2's enabled tables fast at light loads, and its energy item about one own C VDD^2 apart. That is a fault of the check for an output that carries a capacitance, and where a released library holds such a cell, as the twins' library holds ``sg13g2_ebufn_2`` in ``make signoff-all``, those delay, slew and energy items stand open under ``tool:`` rows per corner. The sky130 libraries leave ebufn_2 out (above), so no such row stands for them. ``write_liberty -view`` therefore also writes, for every corner, a view library of the cells whose output carries a capacitance (``build/view/CORNER/aged_sense_view_CORNER.lib``), with the same timing groups and pin capacitances, the external capacitor as index and no power groups. ``signoff/aged-sense-view.toml`` signs the view off whole at the same corners, with the locked limits' bounds and ``unlike_kit`` on the reference check, since the released library carries the kit comparison. ``checks/view.tcl`` requires every table value, waveform and pin capacitance of the view to equal those of the library of the measured cells, whose tables the final write releases, and every index_2 to differ by exactly the written capacitance of its edge, and ``tests/view.test`` runs it at ``tt`` and ``tt_bti_10y``.
 
 An enable arc is characterised from rest, as both kits characterise it (Method, section Three-state arcs). ebufn_2's output stage keeps a history, though. The node between the TE_B pull-up pair and the A drive pair is isolated while the driver is disabled, so after A switches shortly before the enable, or after an operating point solved with Z floating, it starts the edge at another voltage than at rest. signoff's enable deck has both: A switches 2.5 ns before the TE_B ramp, and its operating point is solved with Z floating. An NLDM table has no history, so where that alone takes a view item past its bound, the item stands under a ``tool:`` row that names the mechanism and gives both decks' values at its point, and ``checks/point.tcl CORNER CELL PIN OUTPUT WHEN EDGE TYPE SLEW LOAD`` runs our deck at that point and holds the table to it under the held-out bounds. ``view-enable-stand-in`` in ``tests/view.test`` does this for the ``tt`` item in CI, and ``make signoff-all`` for the twin items at ``sg13g2_typ_bti_1y`` (Results, section SG13G2 twins). A check of our deck against our deck cannot find a fault of that deck, so these items stay open until signoff's deck starts from rest.
 
@@ -371,10 +371,11 @@ SP_n taken as the probability   ``tcl/stress.tcl``                        ``make
 of low                                                                    shift)
 the largest PMOS shift applied  ``tcl/stress.tcl``                        ``make vth``, after ``flows/aged.tcl netlists``
 to every NMOS
-the released index without     the writer, ``tcl/liberty.tcl``           ``make view-check``, after ``flows/write.tcl``
+the released index without      the writer, ``tcl/liberty.tcl``           ``make view-check``, after ``flows/write.tcl``
 the pin's own capacitance
-the largest PMOS shift applied  ``tcl/stress.tcl``                        ``make vth-twins``, after ``flows/aged.tcl
-to every twin NMOS                                                        netlists 2 ihp-sg13g2`` (aged-sense-sg13g2.toml)
+the largest PMOS shift applied  ``tcl/stress.tcl``                        ``make vth-twins``, after
+to every twin NMOS                                                        ``flows/aged.tcl netlists 2 ihp-sg13g2``
+                                                                          (aged-sense-sg13g2.toml)
 ==============================  ========================================  ==============================================
 
 A fault's build never repeats the die-temperature loop. ``flows/aged.tcl netlists`` takes the temperature of every interval from the 10-year stress file of the build it copies and passes them to ``set_stress -temperatures``, since the temperatures are an input of the step that the fault touches and not what catches it.

@@ -6,6 +6,8 @@ The figures below come from one run of ``JOBS=2 .ci/run`` on a clean clone of co
 Sign-off
 --------
 
+In the e38cec8 run ``signoff run signoff/aged-sense.toml`` judged the nine cells that the sky130 libraries now write, with dfrtp_1 at ``tt``. Lock, logic (19 of 19), reference, arcs (735 of 735) and faults (all nine planted faults caught) passed, and liberty stood open on the rows of ebufn_2 at both corners and of dfrtp_1 at ``tt_bti_10y``, since those cells are not in the libraries. The rebuilt item failed, since the committed sample of xnor2_1 still held the old capacitances, and the commit after it writes the sample again. ``signoff run signoff/aged-sense-view.toml`` judged ebufn_2's tables in the view and stood open on the one enable slew item of its ``tool:`` row, with the capacitance items not compared under ``differs`` (section Pin capacitance). The figures of the rest of this section come from the 51b2cce run, which still wrote ebufn_2.
+
 In the 51b2cce run ``signoff run signoff/aged-sense.toml`` judged the ten cells at ``tt`` and ``tt_bti_10y`` and ended SIGNOFF OPEN. Lock, rebuilt, logic (20 of 20 items), liberty (88 of 88, the 20 area items against the kit's LEF among them), reference and faults (all eight planted faults caught) passed. Arcs passed 720 of its 749 items, and the other 29 are ebufn_2's delay, slew and energy items at both corners, which stand under the ``tool:`` rows of ``signoff/pending``. signoff simulates a table's index as a capacitor outside Z, where the released library, OpenSTA and both kits count Z's own capacitance in it (Design, section Three-state index). Every capacitance and leakage item of ebufn_2 passed.
 
 ``signoff run signoff/aged-sense-view.toml`` judged the view of ebufn_2 at the capacitor outside Z at both corners and ended SIGNOFF OPEN. Lock, liberty (16 of 16) and logic (2 of 2) passed, and arcs passed 35 of its 36 items. The one open item is the enable slew between grid points at ``tt``.
@@ -255,6 +257,44 @@ tt_bti_1y       +24.07% (0.1383 ns, 0.1114 ns),       -1.08% (0.0847 ns, 0.0856 
 ==============  ====================================  ====================================
 
 Each entry gives the rising and then the falling input edge, with OpenSTA's and ngspice's path delays of the rising edge. The rows of every other cell repeat the 750412a run.
+
+Nets with several receivers
+---------------------------
+
+The rows of ``tests/cases/nets.tcl`` ran before the final write of the e38cec8 run. Each figure is the row's worst of its two slews and two input edges, OpenSTA against ngspice.
+
+=================  ============================  ============================
+row                tt                            tt_bti_10y
+=================  ============================  ============================
+fanout_4_inv_1     +5.28% (fall, 0.1 ns)         +5.04% (fall, 0.1 ns)
+fanout_30_inv_1    -2.72% (fall, 0.1 ns)         -2.94% (fall, 0.1 ns)
+fanout_30_nand2_1  -1.61% (fall, 0.1 ns)         -1.69% (fall, 0.1 ns)
+fanout_8_o211ai_4  -0.88% (rise, 1.0 ns)         -0.77% (rise, 1.0 ns)
+fanout_80_buf_2    -5.36% (rise, 0.1 ns)         -5.78% (rise, 0.1 ns)
+fanout_40_dfxtp_1  not timed (not built in CI)   not timed (no aged dfxtp_1)
+bus_3_a_low        +22.61% (fall, 0.1 ns)        +21.75% (fall, 0.1 ns)
+bus_3_a_high       +45.08% (rise, 0.1 ns)        +46.31% (rise, 0.1 ns)
+bus_7_a_low        +42.08% (fall, 0.1 ns)        +40.51% (fall, 0.1 ns)
+bus_7_a_high       +78.74% (rise, 0.1 ns)        +80.87% (rise, 0.1 ns)
+bus_15_a_low       +72.80% (fall, 0.1 ns)        +70.31% (fall, 0.1 ns)
+bus_15_a_high      +114.90% (rise, 0.1 ns)       +118.12% (rise, 0.1 ns)
+=================  ============================  ============================
+
+``tclsh flows/storage.tcl 8`` on the build of the e38cec8 run timed the dfxtp_1 row at ``tt``, and its worst figure was +4.75% (fall, 0.1 ns).
+
+The same bench on the tables and capacitances of 9bf72a2, charge over the whole swing, missed every row as the review found. Its worst figures at ``tt`` were +18.80% for fanout_4_inv_1, +19.61% for fanout_30_inv_1, +19.81% for fanout_30_nand2_1, +20.22% for fanout_8_o211ai_4, +14.92% for fanout_80_buf_2, +14.09% for fanout_40_dfxtp_1 and +100.03% for bus_15_a_high.
+
+A disabled ebufn_2 takes a charge by the net's middle that depends on its A. Z reads 3.48 fF rising and 1.26 fF falling at A low and 1.12 fF and 4.42 fF at A high at ``tt`` (3.47, 1.22, 1.10 and 4.33 fF after 10 years), so no value per edge times the bus at both data states. Three values were tried in OpenSTA against the same ngspice runs, with Z's capacitance set in the library of the measured cells.
+
+==============================================  =========================  =========================
+Z capacitance                                   worst bus row, tt          worst bus row, tt_bti_10y
+==============================================  =========================  =========================
+the larger state, as the library writes it      +114.90%                   +118.12%
+the mean of the two A states                    +53.6%                     +55.0%
+the best single value tried                     -38.1% (1.92 / 2.28 fF)    +37.9% (1.96 / 2.30 fF)
+==============================================  =========================  =========================
+
+ebufn_2 is therefore left out of the sky130 libraries at every corner, under its rows ``aged-sense:liberty:sky130_fd_sc_hd__ebufn_2/tt/present`` and ``.../tt_bti_*/present``, and the chain is timed without it. Its tables stay in the view, which signoff judges. The twins' ``sg13g2_ebufn_2`` has no bus row, and its Z is measured the same way, so the same miss is to be expected there.
 
 Path bench
 ----------
@@ -577,7 +617,39 @@ In the 750412a run the test ran all 3080 moves of the ten cells, which add the i
 Pin capacitance
 ---------------
 
-In the d951964 run, the inv_8 A capacitance is 16.44 fF rising and 16.45 fF falling, 0.9% above gate area times the oxide capacitance of each model bin, 16.29 fF (8 x 0.65 x 0.15 um² at 4.148 nm and 8 x 1.0 x 0.15 um² at 4.23 nm). ``pincap-hand`` in ``tests/flow.test`` allows 10%. The ebufn_2 Z capacitance with TE_B high is 3.17 fF rising and 2.95 fF falling, from the run at commit 429cca8.
+The written values come from the e38cec8 run at ``tt``, each the charge by the pin's middle at a 0.4286 ns ramp over half the supply, in the state that gives the larger value, beside the charge over the whole swing in that state over the supply.
+
+==========  =======  ==============  ==============  =====================
+cell        pin      rise / fall     over the swing  states (rise / fall)
+==========  =======  ==============  ==============  =====================
+inv_8       A        17.62 / 13.18   16.49 / 16.45
+inv_1       A        2.12 / 1.65     2.05 / 2.06
+buf_2       A        1.29 / 1.07     1.33 / 1.33
+nand2_1     A        2.04 / 1.65     2.06 / 2.06     B=1 / B=1
+nand2_1     B        2.07 / 1.67     2.02 / 1.80     A=1 / A=0
+nor2_1      A        2.03 / 1.63     2.03 / 2.04     B=0 / B=0
+nor2_1      B        2.10 / 1.63     2.05 / 2.06     A=0 / A=0
+a21oi_1     A1       1.99 / 1.67     2.03 / 1.80     A2=1,B1=0 / A2=0,B1=1
+a21oi_1     A2       2.04 / 1.67     1.99 / 1.80     A1=1,B1=0 / A1=0,B1=0
+a21oi_1     B1       2.10 / 1.64     2.05 / 2.05     A1=0,A2=0 / A1=0,A2=0
+mux2i_1     A0       2.03 / 1.63     2.06 / 2.06     A1=1,S=0 / A1=0,S=0
+mux2i_1     A1       2.03 / 1.63     2.06 / 2.06     A0=1,S=1 / A0=0,S=1
+mux2i_1     S        4.09 / 3.31     4.04 / 3.86     A0=0,A1=1 / A0=0,A1=0
+xnor2_1     A        4.00 / 3.30     3.83 / 3.78     B=1 / B=0
+xnor2_1     B        3.84 / 3.26     3.44 / 3.27     A=0 / A=1
+o211ai_4    A1       8.06 / 6.67     7.95 / 7.23     A2=0,B1=1,C1=1 / A2=0,B1=0,C1=0
+o211ai_4    A2       8.00 / 6.67     8.09 / 7.23     A1=0,B1=1,C1=1 / A1=0,B1=0,C1=0
+o211ai_4    B1       8.20 / 6.67     8.08 / 7.20     A1=1,A2=1,C1=1 / A1=1,A2=1,C1=0
+o211ai_4    C1       8.13 / 6.58     8.24 / 8.24     A1=1,A2=1,B1=1
+ebufn_2     A        1.30 / 1.07     1.33 / 1.33     TE_B=1
+ebufn_2     TE_B     3.71 / 2.33     3.21 / 3.26     A=1
+ebufn_2     Z        3.48 / 4.42     2.54 / 2.97     A=0,TE_B=1 / A=1,TE_B=1
+dfrtp_1     CLK      1.30 / 1.07     1.33 / 1.33     D=0,RESET_B=1
+dfrtp_1     D        1.08 / 0.92     1.09 / 1.09     CLK=1,RESET_B=0
+dfrtp_1     RESET_B  1.95 / 1.84     1.91 / 1.94     CLK=1,D=0 / CLK=0,D=0
+==========  =======  ==============  ==============  =====================
+
+Values are in fF. A rising input whose receiver switches early takes more of its gate-to-drain charge before the middle than over the swing shares out, and a falling one less, so most falling values lie about 20% under the charge over the swing. The inv_8 A charge over the swing is 1.2% above gate area times the oxide capacitance of each model bin, 16.29 fF (8 x 0.65 x 0.15 um² at 4.148 nm and 8 x 1.0 x 0.15 um² at 4.23 nm), within the 10% of ``pincap-hand``. In ``pincap-driver-match`` an inv_1 reached the middle of 30 inv_1 A pins in 540.73 ps with the pins rising and 202.42 ps with them falling, and 30 times the written value gave -2.72% and +0.08%, where the other edge's value gave -22.02% and +22.55%. signoff's capacitance item compares the charge over the swing within a factor of 1.35, and ebufn_2 TE_B falling is 1.36 to 1.40 times under it at both corners, which ``signoff/aged-sense-view.toml`` states under ``differs``. Every pin of the released library lies within the factor.
 
 Netlists and models
 -------------------
@@ -883,6 +955,8 @@ c055072      tt_bti_10y          1056.2 s     2     561 s
 7a0edba      tt                  1309.3 s     2     685 s
 7a0edba      tt_bti_10y          975.6 s      2     526 s
 ===========  ==================  ===========  ====  ==========================================
+
+``JOBS=7 .ci/run`` took 710 s (11.8 minutes) on a clean clone of e38cec8, beside another build for its first eight minutes, and 390 cases passed and 3 failed, which the next commit mends (the e38cec8 run). Its flows spent 968.1 s of ngspice at ``tt`` and 474.0 s at ``tt_bti_10y``. The nets of the path bench took 44 runs and 48.8 s of ngspice at ``tt_bti_10y``, and the dfxtp_1 row, which CI does not run, took 101.5 s of ngspice at ``tt`` in the storage flow on that build. No run at 2 jobs was made for this commit.
 
 ``JOBS=2 .ci/run`` took 1517 s (25.3 minutes) on a clean clone of 814680d, beside a ``make signoff-all JOBS=4`` run for its whole length, and 381 cases passed (the 814680d run). Its flows spent 1106.0 s of ngspice in 579.2 s at ``tt``, 662.4 s in 350.3 s at ``tt_bti_10y`` and 140.7 s in 73.2 s at ``sg13g2_typ``, now the sample of four twins. ``flows/budget.tcl tt`` counted 342.1 s of ngspice for dfrtp_1 there, 826 transients in 27 runs at 0.41 s a transient, where the design expected a flip-flop to cost about as much as o211ai_4 (229.3 s in the same run). A first build whose lead-in ramped at each point's own slew cost 888.8 s, since the step bound of a slow point's fast output edge then held over a lead-in of up to 30 ns. The same machine ran ``JOBS=2 .ci/run`` on a clean clone of 75fcb5a in 1630 s with other builds beside it (the 75fcb5a run), 353 cases passing, with 851.7 s of ngspice in 444.4 s at ``tt`` and 747.9 s in 406.0 s at the five-twin sample. The review's CI of 6360ee2 took 2967 s at 2 jobs on its own machine, about 1.8 times as long as this one takes for the same flows, which would put the 814680d run at about 46 minutes there, inside the 50 minutes that the budget keeps for noise.
 

@@ -8,7 +8,8 @@ proc chain_report {corner edge} {
     read_text build/checks/$corner/paths/chain/$edge.sta.log
 }
 
-# The Delay column of every instance output line, summed here apart from read_path
+# The Delay column of every instance output line, summed here apart from read_path; the tt
+# library leaves ebufn_2 out, so nine of the chain's ten kinds are timed
 test hand-sum {a path delay equals the hand sum of the cell delays that OpenSTA reports for it} -body {
     set report [chain_report tt rise]
     set sum 0.0
@@ -22,7 +23,7 @@ test hand-sum {a path delay equals the hand sum of the cell delays that OpenSTA 
     set path [aged_sense::paths::read_path $report]
     list $count [llength [dict get $path stages]] [expr {abs($sum - [dict get $path arrival]) < 5e-5}] \
         [expr {abs([tcl::mathop::+ {*}[lmap stage [dict get $path stages] {dict get $stage delay}]] - $sum) < 5e-5}]
-} -result {10 10 1 1}
+} -result {9 9 1 1}
 
 test read-path-edges {the chain report at tt starts and ends on the input's edge after eight inversions} -body {
     lmap edge {rise fall} {

@@ -5,7 +5,9 @@ source [file join $root checks vth.tcl]
 source [file join $root checks power_kit.tcl]
 set inv8 sky130_fd_sc_hd__inv_8
 set ebufn sky130_fd_sc_hd__ebufn_2
-set library build/lib/tt/aged_sense_tt.lib
+# The library of the measured cells, whose tables the final write releases; it still holds
+# ebufn_2, which the nets of the path bench leave out of the release
+set library build/checks/tt/onestage/measured.lib
 set vdd [dict get [aged_sense::kit::header_facts] vdd]
 
 # The parsed body of one cell of the written library
