@@ -649,7 +649,7 @@ dfrtp_1     D        1.08 / 0.92     1.09 / 1.09     CLK=1,RESET_B=0
 dfrtp_1     RESET_B  1.95 / 1.84     1.91 / 1.94     CLK=1,D=0 / CLK=0,D=0
 ==========  =======  ==============  ==============  =====================
 
-Values are in fF. A rising input whose receiver switches early takes more of its gate-to-drain charge before the middle than over the swing shares out, and a falling one less, so most falling values lie about 20% under the charge over the swing. The inv_8 A charge over the swing is 1.2% above gate area times the oxide capacitance of each model bin, 16.29 fF (8 x 0.65 x 0.15 um² at 4.148 nm and 8 x 1.0 x 0.15 um² at 4.23 nm), within the 10% of ``pincap-hand``. In ``pincap-driver-match`` an inv_1 reached the middle of 30 inv_1 A pins in 540.73 ps with the pins rising and 202.42 ps with them falling, and 30 times the written value gave -2.72% and +0.08%, where the other edge's value gave -22.02% and +22.55%. signoff's capacitance item compares the charge over the swing within a factor of 1.35, and ebufn_2 TE_B falling is 1.36 to 1.40 times under it at both corners, which ``signoff/aged-sense-view.toml`` states under ``differs``. Every pin of the released library lies within the factor.
+Values are in fF. A receiver that switches before its input's middle moves its gate-to-drain charge early, so rising values lie up to 16% over the charge over the swing (ebufn_2 TE_B) and falling ones up to 20% under it (inv_1 A, inv_8 A, nand2_1 A, mux2i_1 A0 and A1, o211ai_4 C1). The inv_8 A charge over the swing is 1.2% above gate area times the oxide capacitance of each model bin, 16.29 fF (8 x 0.65 x 0.15 um² at 4.148 nm and 8 x 1.0 x 0.15 um² at 4.23 nm), within the 10% of ``pincap-hand``. In ``pincap-driver-match`` an inv_1 reached the middle of 30 inv_1 A pins in 540.73 ps with the pins rising and 202.42 ps with them falling, and 30 times the written value gave -2.72% and +0.08%, where the other edge's value gave -22.02% and +22.55%. signoff's capacitance item compares the charge over the swing within a factor of 1.35, and ebufn_2 TE_B falling is 1.36 to 1.40 times under it at both corners, which ``signoff/aged-sense-view.toml`` states under ``differs``. Every pin of the released library lies within the factor.
 
 Netlists and models
 -------------------
