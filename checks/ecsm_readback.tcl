@@ -160,10 +160,8 @@ proc ::aged_sense::readback::problems {corner library {cells ""}} {
         # that keeps it, such as the library of the measured cells
         set leftOut {}
         if {[dict exists $excluded $cell]} {
-            foreach entry [dict get $excluded $cell] {
-                if {[lindex $entry 5] ne "nets"} {
-                    lappend leftOut [lrange $entry 0 2]
-                }
+            foreach entry [::aged_sense::table_exclusions [dict get $excluded $cell]] {
+                lappend leftOut [lrange $entry 0 2]
             }
         }
         set bodies [dict create]

@@ -510,6 +510,13 @@ proc ::aged_sense::default_jobs {} {
     return $count
 }
 
+# Exclusion entries of a cell that leave its tables out: all but those of the nets of the path
+# bench, which judge its pin capacitance on a net and leave it out of the release alone
+
+proc ::aged_sense::table_exclusions {entries} {
+    return [lmap entry $entries {expr {[lindex $entry 5] eq "nets" ? [continue] : $entry}}]
+}
+
 # write_liberty -corner CORNER -out FILE ?-cells NAMES? ?-view? ?-measured?
 #
 # With -view, the view of the cells whose output carries a capacitance, indexed by the external
@@ -529,7 +536,7 @@ proc ::aged_sense::write_liberty {args} {
     set excluded [read_dict [build_path checks $corner excluded.tcl] \
         "exclusion list of corner $corner (run the held-out bench first)"]
     if {[dict get $options -view] || [dict get $options -measured]} {
-        set excluded [dict map {name entries} $excluded {lmap entry $entries {expr {[lindex $entry 5] eq "nets" ? [continue] : $entry}}}]
+        set excluded [dict map {name entries} $excluded {table_exclusions $entries}]
     }
     set text [liberty::library $corner $names $excluded [dict get $options -view]]
     write_file [dict get $options -out] $text
